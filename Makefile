@@ -1,0 +1,72 @@
+# =============================================================================
+# Makefile: Tildar netlists, benches and tests
+# =============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+APT     := make python3 python3-venv python3-pip
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CELLS   := tildar_doubler tildar_pfd tildar_cp tildar_lpf tildar_vco \
+           tildar_div4 tildar_outbuf tildar_bias
+CONFIG  := signoff/tildar.toml
+CORNER  ?= tt
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlist lock lock-plot test ring loop doubler pfd pump filter bias divider outbuf behavioural clean
+
+all: netlist
+
+# -----------------------------------------------------------------------------
+# Set-up: Debian packages, then a virtual environment for Python
+# -----------------------------------------------------------------------------
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	@for tool in ngspice xschem signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	dpkg -s $(APT) >/dev/null 2>&1 || \
+	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); }
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS)
+
+# xschem netlist, then the wire-load pass
+build/xschem/%.spice: xschem/cells/%.sch xschem/xschemrc $(wildcard xschem/devices/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@test -s $@
+
+build/netlist/%.spice: build/xschem/%.spice tildar/wireload.py $(VENV)/.done
+	@mkdir -p build/netlist
+	$(PYTHON) -m tildar.wireload $< $@
+
+# main job: the transistor loop at one corner
+lock: setup netlist
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# one bench at one corner
+ring doubler pfd pump filter bias divider outbuf: setup netlist
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+loop: lock
+
+# plots for the README, from the last tt runs
+lock-plot:
+	$(PYTHON) -m tildar.loopplot build/signoff/tildar.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+behavioural: setup
+	@mkdir -p build
+	cd build && ngspice -b ../benches/behavioural_loop.sp
+	$(PYTHON) -m tildar.behavpost
+
+clean:
+	rm -rf build

@@ -1,0 +1,156 @@
+=============================
+Tildar design review findings
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work began. Each finding is listed below with
+its failing case, its severity, the fix that was taken into the plan, and the test
+or run that covers it in this project. A finding whose test belongs to a part that
+is not built yet says so, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Presets taken wholly from bias current times a resistor move by about
+       x1.33 at ss and 125 °C, so the high preset (0.53 V) leaves the window
+       (top 0.415 V), and the low preset drops under 0.20 V at ff and -40 °C.
+     - Serious
+     - The middle preset comes from a vdd divider. Only the low-to-high step
+       (about 0.12 V) is made by the bias current in a resistor.
+     - Bias bench (``bias``) prints each preset, the window ends and both margins
+       at every corner. The crossings are run outside CI.
+   * - R2
+     - Preset steps settle through R and C1 (tau 100 to 200 ns) against 25.6 ns
+       of settle time, so the gain step reads 17 to 40% short and the trim comes
+       out high.
+     - Serious
+     - The loop is open during calibration. R-C1 is parked at the middle preset,
+       and a buffer drives vctrl alone. Settle time is set in nanoseconds.
+     - Filter bench (``filter``) measures vctrl settling to 1% after each preset
+       step at every corner. The model's parking switch comes with the model.
+   * - R3
+     - A one-sided binary search can leave the target 11% from the chosen band's
+       middle-preset frequency, beyond the reach of the slow corner.
+     - Serious
+     - The neighbouring band on the other side is counted too, and the band
+       whose count is nearer the target is kept.
+     - The loop bench calibrates this way before each transistor run. The logic
+       bench and the model's cold starts are not built yet (pending).
+   * - R4
+     - At 0.6 /V a 128-cycle window gives only 11.5 fb16 counts of gain, so the
+       trim is off by up to 17% and the bandwidth reaches 0.053 of fref2.
+     - Serious
+     - The count is kept in units of fb through the second divider's Gray
+       state, the window gives at least 40 counts, and the division is rounded.
+     - Logic bench at gains of 0.6 and 1.5 /V and the model's bandwidth rows
+       (not built yet, pending).
+   * - R5
+     - The planned span ignored the band capacitors' spread and the fast card,
+       so range_low fails at ff.
+     - Serious
+     - The typical span is centred at 1.65 GHz or lower up to 7.7 GHz or higher.
+     - Ring bench rows at every corner in CI, and the ring bench run once at
+       ss and -40 °C and at ff and 125 °C (README, section 4).
+   * - R6
+     - Model agreement by settling time jumps between 64 and 180% for a 2%
+       bandwidth difference at ff.
+     - Serious
+     - Agreement is the larger of the fitted-bandwidth difference and the peak
+       difference of the normalised phase-error responses.
+     - pytest case of the bandwidth fit on two synthesised responses of known
+       bandwidth ratio. The loop bench's step_error_pct comes with the model
+       (pending).
+   * - R7
+     - The CI time did not close (about 65 minutes against 30).
+     - Serious
+     - Model fits measure only what the model needs. The transistor loop starts
+       at the lock point with a 30 ps error.
+     - The loop bench prints its CPU time and its cost per time step. .ci/run
+       prints each bench's CPU time, and the README states the wall time of the
+       last CI run.
+   * - R8
+     - A reference just outside the range that the ring still reaches cannot be
+       flagged.
+     - Moderate
+     - search_fail means beyond the ring's reach. The failing case runs at about
+       150 MHz.
+     - Logic bench out-of-range case and a model sweep of the reference (not
+       built yet, pending).
+   * - R9
+     - The second divider runs at 0.3 to 1.25 GHz, below the divider budget, and
+       its dynamic nodes must hold for up to 1.6 ns.
+     - Moderate
+     - The second instance works from 0.3 to 2.5 GHz with keepers enabled on its
+       dynamic nodes.
+     - Divider bench (``divider``) runs both instances at both ends of their
+       input ranges at every corner, and at the crossings outside CI.
+   * - R10
+     - With 20 fF of vctrl parasitics on top of C2 and 80 ps of loop delay the
+       phase margin at ss is 54.9°.
+     - Moderate
+     - C2 of 115 fF includes the parasitics (drawn 95 fF) and the loop delay is
+       held to 50 ps.
+     - The model's phase-margin rows with the fitted parasitic and delays (not
+       built yet, pending). The filter, pump and ring benches print their share
+       of the vctrl capacitance.
+   * - R11
+     - The input spur has about 3 dB of margin at ff with a 49% duty input.
+     - Moderate
+     - fc is held near fref2/25 and the C2 to C1 ratio is kept.
+     - Loop bench spur rows. spur_input and spur_reference run at every corner.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan found the cases below. Each was worked through by
+hand or by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Lock is judged by a count error of 8 in one 32-cycle window, which is
+       6.25% of frequency. A loop whose vctrl has hit its limit with the ring
+       4% slow counts about 123 of 128 edges per window, so lock stays asserted
+       while the clock is wrong. A dead pump or PFD also shows lock, because the
+       band search alone leaves the ring within about 5% of the target.
+     - Serious
+     - The difference between the fb count and four times the logic-cycle count
+       accumulates across windows. Lock is asserted only while that sum stays
+       still, and is cleared when it drifts by 8 (section 3 of the logic
+       description).
+     - Logic bench cases with a ring held 4% slow and with a dead pump (not built
+       yet, pending).
+   * - S2
+     - The band is chosen once at start-up. A ring that drifts with temperature
+       or supply at fixed vctrl can use up the reach left between the lock point
+       and the end of the tuning window, after which the pump loses headroom.
+     - Serious
+     - See section 3 below for the measured drift.
+     - Ring drift runs at tt with the band held (README, section 4).
+   * - S3
+     - The second divider's stage code and the fb16 Gray counter together are
+       not a Gray code. At the stage wrap the counter's bit changes later than
+       the stage bits, so a read in between is 4 counts low, enough to put the
+       trim 12% high at the lowest ring gain.
+     - Serious
+     - Two Gray counters are clocked on opposite edges of fb16, and the sampled
+       stage code selects the one that is not near its transition (section 2 of
+       the logic description).
+     - Logic bench case with the divider's stage delay modelled (not built yet,
+       pending).

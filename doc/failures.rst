@@ -1,0 +1,114 @@
+=======================
+Tildar design failures
+=======================
+
+Each failure met while the first loop was built is noted with its cause and its
+fix. Figures name the bench and corner of the run that showed them. Attempts at a
+specification row that is still missed are numbered under section 3.
+
+1. Blocks
+=========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - tildar_bias
+     - vpre_mid sat 11 mV low at tt. The core PMOS pair was unbalanced by its
+       drain voltage, so the step sink pulled more than the source pushed, and
+       the divider switch's on-resistance added to the error.
+     - A 30 kOhm resistor matches the drain voltage of the mirror leg, the
+       divider switch was widened to 12 fins and its on-resistance taken out of
+       the drawn divider resistor. The error is about 1 mV at tt.
+   * - tildar_bias
+     - Output currents came out 45% high (18.2 uA into icp at tt).
+     - The source resistor of the beta multiplier was raised from 10 to 12.5 kOhm.
+   * - tildar_lpf
+     - A single-stage stacked OTA follower had a DC gain of 28 to 38, so the
+       preset steps came out about 3% short.
+     - Two-stage Miller followers. The park error is under 0.1 mV and the vctrl
+       step equals the bias step within 0.1 mV.
+   * - tildar_lpf
+     - Preset settling took 9.0 ns at ss with a 150 fF Miller capacitor.
+     - The capacitor was cut to 100 fF (6.1 ns at ss). At 75 fF the follower rang.
+   * - tildar_lpf
+     - The .ac operating point did not converge at ff with the buffers gated off
+       by cal_en, because their internal nodes floated at -40 °C.
+     - The buffers run whenever the bias runs (43 uW at tt).
+   * - tildar_cp
+     - Mismatch of 12.9% and flatness of 9.2% at ss in the first cut. The 8-fin
+       switches dropped 86 mV at the top of the window and the output devices sat
+       on their knee at 1.56 uA per fin.
+     - 24-fin switches and output devices of twice the size, at half the
+       current density (mismatch 3.0% at ss).
+   * - tildar_cp
+     - The dummy node sat 20 mV (ss) and 8 mV (tt) off vctrl, from the replica
+       amplifier's own offset with slvt loads.
+     - lvt loads and a larger input pair and tail (1.7 mV at tt).
+   * - tildar_cp
+     - The pump bench's operating point failed at ss and -40 °C with cp_en low.
+     - cp_en is swept down in the bench instead of stepped.
+   * - tildar_doubler
+     - Pulse of 82 ps at ss with a 12-stage delay chain, then 5 ps between the
+       pulses after rising and falling edges.
+     - Ten stages, a 2-fin late inverter and a 2-fin first stage.
+   * - tildar_doubler
+     - Skew up to 4.5 ps with an lvt input NMOS, which was far too coarse a step.
+     - slvt input, with the skew trimmed by a 2-fin early pass gate (1.2 ps worst).
+   * - tildar_pfd
+     - up/upb and dn/dnb were misaligned by 5 to 8.5 ps because the upb branch
+       also drove the reset NAND.
+     - The NAND is taken from up and dn, then a 2-fin inverter (0.5 ps worst).
+   * - tildar_pfd
+     - Reset pulse of 52.9 ps at ss, slowed again by the 4·cwire output loads.
+     - 2-fin NAND and reset inverter, 3-fin clear, arm and drive devices
+       (48.9 ps at ss).
+   * - Benches
+     - At -40 °C ngspice's operating point failed on chains of stacked devices
+       that were already powered (doubler and PFD benches). rshunt helped once
+       and then failed on a variant.
+     - Benches ramp every supply from 0 to vdd and start from that power-up.
+
+2. Loop
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Step
+     - Failure and cause
+     - Fix
+   * - Behavioural loop
+     - With a 1 ps maximum step the XSPICE bridges put every edge on a 1 ps
+       point, so the error moved in 3.3% steps and the overshoot read 11.5%.
+     - 0.2 ps maximum step, waveforms resampled to 1 ps before writing.
+   * - Behavioural loop
+     - Fitting the error response without an offset read fc 13% high, because
+       the PFD delivers each error as one charge packet at its edge.
+     - The fitted step is placed half a ref2 period before the first edge.
+   * - Loop bench, behavioural ring
+     - The operating point failed in one of the band-search runs (gmin and source
+       stepping both failed), and ngspice still exited 0.
+     - Every loop run starts from a power-up ramp with uic, and the bench checks
+       that each run reached its stop time.
+   * - Loop bench, transistors
+     - The preset runs measured the ring while the preset buffer was still
+       recovering from power-up, so the gain read low and the lock voltage
+       predicted from it gave 4.80 GHz instead of 5.00 GHz.
+     - The preset runs last 7 ns and measure after 5 ns. The lock voltage is
+       found on the free-running ring by a secant search.
+   * - Loop bench, transistors
+     - The first fb edge after loop closing moved by 16 ps between the alignment
+       run and the locked run, so the start error was not 30 ps. The PFD keeps
+       switching the pump's steering devices while cp_en is low, and their
+       feedthrough on vctrl depends on the reference's timing.
+     - The reference delay is aligned in the same runs that find the lock
+       voltage, until the error is 30 ± 2 ps and the frequency within 0.1%.
+   * - Loop bench
+     - The stop-time check compared against ngspice's six-digit echo with a
+       relative tolerance of 1e-6 and failed a complete run.
+     - Tolerance of 1e-4 of the stop time.

@@ -1,0 +1,131 @@
+# =============================================================================
+# test_noise.py: phase noise spectrum and jitter integration
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from tildar.noise import integrate_jitter, phase_noise
+
+PERIOD = 200e-12
+SIGMA = 10e-15
+COUNT = 2**18
+
+
+def random_walk_edges(seed=1):
+    rng = np.random.default_rng(seed)
+    return np.arange(COUNT) * PERIOD + 1e-12 + np.cumsum(rng.normal(0, SIGMA, COUNT))
+
+
+def analytic_l(f):
+    # random walk of time error, step SIGMA per period: L = SIGMA^2 / (T^3 f^2)
+    return 10 * np.log10(SIGMA**2 / (PERIOD**3 * f**2))
+
+
+def analytic_jitter(f1, f2):
+    return math.sqrt(SIGMA**2 / (2 * np.pi**2 * PERIOD) * (1 / f1 - 1 / f2))
+
+
+@pytest.fixture(scope="module")
+def spectrum():
+    return phase_noise(random_walk_edges(), PERIOD, segment=4096)
+
+
+# =============================================================================
+# phase_noise
+# =============================================================================
+
+def test_random_walk_slope(spectrum):
+    f, l_dbc = spectrum
+    band = (f >= 10e6) & (f <= 500e6)
+    slope = np.polyfit(np.log10(f[band]), l_dbc[band], 1)[0]
+    assert slope == pytest.approx(-20.0, abs=2.0)
+
+
+def test_random_walk_level(spectrum):
+    f, l_dbc = spectrum
+    band = (f >= 10e6) & (f <= 100e6)
+    assert np.mean(l_dbc[band] - analytic_l(f[band])) == pytest.approx(0.0, abs=1.0)
+
+
+def test_default_segment_and_axis():
+    f, l_dbc = phase_noise(random_walk_edges(seed=2)[:2**14], PERIOD)
+    assert f[0] > 0
+    assert f[-1] == pytest.approx(0.5 / PERIOD)
+    assert f[1] - f[0] == pytest.approx(1 / (PERIOD * 2**9))
+    assert l_dbc.shape == f.shape
+
+
+def test_frequency_offset_does_not_leak():
+    # 100 ppm fast clock measured against the nominal period
+    edges = random_walk_edges() * (1 - 1e-4)
+    f, l_dbc = phase_noise(edges, PERIOD, segment=4096)
+    band = (f >= 10e6) & (f <= 100e6)
+    assert np.mean(l_dbc[band] - analytic_l(f[band])) == pytest.approx(0.0, abs=1.0)
+
+
+@pytest.mark.parametrize("edges, period", [
+    (np.arange(100) * PERIOD, PERIOD),
+    (np.arange(1000)[::-1] * PERIOD, PERIOD),
+    (np.where(np.arange(1000) == 5, np.nan, np.arange(1000) * PERIOD), PERIOD),
+    (np.arange(1000) * PERIOD, 0.0),
+])
+def test_phase_noise_bad_input_raises(edges, period):
+    with pytest.raises(ValueError):
+        phase_noise(edges, period)
+
+
+# =============================================================================
+# integrate_jitter
+# =============================================================================
+
+@pytest.mark.parametrize("f1, f2", [(10e6, 1e9), (5e6, 100e6)])
+def test_random_walk_jitter(spectrum, f1, f2):
+    f, l_dbc = spectrum
+    jitter = integrate_jitter(f, l_dbc, f1, f2, carrier=1 / PERIOD)
+    assert jitter == pytest.approx(analytic_jitter(f1, f2), rel=0.2)
+
+
+def test_flat_spectrum_exact():
+    # -100 dBc/Hz over 1 MHz to 101 MHz at 5 GHz
+    f = np.geomspace(1e3, 1e9, 61)
+    jitter = integrate_jitter(f, np.full_like(f, -100.0), 1e6, 101e6, carrier=5e9)
+    assert jitter == pytest.approx(math.sqrt(2 * 1e-10 * 100e6) / (2 * np.pi * 5e9), rel=1e-9)
+
+
+def test_power_law_exact_between_points():
+    # -20 dB/decade sampled at only three points
+    f = np.array([1e4, 1e6, 1e8])
+    l_dbc = -60.0 - 20.0 * np.log10(f / 1e4)
+    integral = 1e-6 * 1e8 * (1 / 2e4 - 1 / 5e7)
+    jitter = integrate_jitter(f, l_dbc, 2e4, 5e7, carrier=2.5e9)
+    assert jitter == pytest.approx(math.sqrt(2 * integral) / (2 * np.pi * 2.5e9), rel=1e-9)
+
+
+def test_jitter_scales_with_carrier():
+    f = np.geomspace(1e4, 1e8, 5)
+    l_dbc = np.full_like(f, -110.0)
+    at_low = integrate_jitter(f, l_dbc, 1e4, 1e8, carrier=2.5e9)
+    at_high = integrate_jitter(f, l_dbc, 1e4, 1e8, carrier=5e9)
+    assert at_low / at_high == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("f1, f2", [(1e3, 1e6), (1e5, 2e8), (1e6, 1e5)])
+def test_band_outside_data_raises(f1, f2):
+    f = np.geomspace(1e4, 1e8, 5)
+    with pytest.raises(ValueError):
+        integrate_jitter(f, np.full_like(f, -110.0), f1, f2, carrier=5e9)
+
+
+def test_jitter_bad_input_raises():
+    f = np.geomspace(1e4, 1e8, 5)
+    with pytest.raises(ValueError):
+        integrate_jitter(f, np.array([-110.0, np.nan, -110, -110, -110]), 1e5, 1e7, carrier=5e9)
+    with pytest.raises(ValueError):
+        integrate_jitter(f[::-1], np.full_like(f, -110.0), 1e5, 1e7, carrier=5e9)
+    with pytest.raises(ValueError):
+        integrate_jitter(f, np.full(4, -110.0), 1e5, 1e7, carrier=5e9)
+    with pytest.raises(TypeError):
+        integrate_jitter(f, np.full_like(f, -110.0), 1e5, 1e7)

@@ -1,0 +1,1 @@
+"""Measurements, fits and netlist tools of the Tildar clock multiplier."""
