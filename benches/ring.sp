@@ -71,6 +71,7 @@ let tstop  = 0
 let tguess = 0
 let tstep  = 0
 let tend   = 0
+let tmax   = 0
 let run    = 0
 let vtuning = vlo
 let level0 = 0
@@ -111,7 +112,9 @@ while band < 16
 *   The stop time follows the last period seen, with room for the next band
 *   to run 35% slower. The step is 1 ps, or 2 ps below 7 GHz, and the stop
 *   time is rounded to 10 ps, because longer steps and a stop time off the
-*   step grid have aborted runs on this kit.
+*   step grid have aborted runs on this kit. The largest step is held 3%
+*   under the print step. Equal to it, some runs reached the stop time short
+*   by 1e-24 s and aborted on the last step.
     if side = 0
       let tguess = 1.35*period
     else
@@ -122,7 +125,8 @@ while band < 16
     if tguess > 140p
       let tstep = 2p
     end
-    tran $&tstep $&tstop 0 $&tstep uic
+    let tmax = 0.97*tstep
+    tran $&tstep $&tstop 0 $&tmax uic
 
     let tend = time[length(time) - 1]
     if tend < 0.999*tstop
@@ -160,5 +164,47 @@ while band < 16
 end
 
 echo "ring.csv holds $&rows runs"
+
+* =============================================================================
+* Duty of outp and outn, band 2 at the window centre
+* =============================================================================
+* Four whole cycles after the start-up are averaged. The k-th fall is counted
+* from the first rise, so each fall belongs to the rise with the same number.
+alter vb0 dc = 0
+alter vb1 dc = $&vlevel
+alter vb2 dc = 0
+alter vb3 dc = 0
+let vtuning = (vlevel - 0.05)/2
+alter vtune dc = $&vtuning
+save outp outn
+tran 1p 5n 0 0.97p uic
+
+let tend = time[length(time) - 1]
+if tend < 0.999*5n
+  echo "ERROR: duty run stopped at $&tend of 5n"
+else
+  let duty_high_p = 0
+  let duty_high_n = 0
+  meas tran dp_r1 when v(outp)=$&vmid rise=1 td=1n > /dev/null
+  meas tran dp_r5 when v(outp)=$&vmid rise=5 td=1n > /dev/null
+  meas tran dn_r1 when v(outn)=$&vmid rise=1 td=1n > /dev/null
+  meas tran dn_r5 when v(outn)=$&vmid rise=5 td=1n > /dev/null
+  let cycle = 1
+  while cycle < 5
+    meas tran dp_rise_$&cycle when v(outp)=$&vmid rise=$&cycle td=1n > /dev/null
+    meas tran dp_fall_$&cycle when v(outp)=$&vmid fall=$&cycle td=dp_r1 > /dev/null
+    meas tran dn_rise_$&cycle when v(outn)=$&vmid rise=$&cycle td=1n > /dev/null
+    meas tran dn_fall_$&cycle when v(outn)=$&vmid fall=$&cycle td=dn_r1 > /dev/null
+    let duty_high_p = duty_high_p + dp_fall_$&cycle - dp_rise_$&cycle
+    let duty_high_n = duty_high_n + dn_fall_$&cycle - dn_rise_$&cycle
+    let cycle = cycle + 1
+  end
+  let duty_outp_pct = 100*duty_high_p/(dp_r5 - dp_r1)
+  let duty_outn_pct = 100*duty_high_n/(dn_r5 - dn_r1)
+  let duty_freq_ghz = 4/(dp_r5 - dp_r1)/1e9
+  echo "duty_freq_ghz = $&duty_freq_ghz"
+  echo "duty_outp_pct = $&duty_outp_pct"
+  echo "duty_outn_pct = $&duty_outn_pct"
+end
 .endc
 .end

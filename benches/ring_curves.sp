@@ -66,6 +66,7 @@ let tguess  = 0
 let tstop   = 0
 let tstep   = 0
 let tend    = 0
+let tmax    = 0
 let span    = 0
 let fghz    = 0
 let pmw     = 0
@@ -110,7 +111,10 @@ while band < 16
     if tguess > 140p
       let tstep = 2p
     end
-    tran $&tstep $&tstop 0 $&tstep uic
+*   The largest step is held 3% under the print step, as in the ring bench,
+*   to avoid an abort on the last step.
+    let tmax = 0.97*tstep
+    tran $&tstep $&tstop 0 $&tmax uic
 
     let tend = time[length(time) - 1]
     if tend < 0.999*tstop
@@ -137,11 +141,11 @@ end
 * =============================================================================
 * vctrl pin capacitance while running
 * =============================================================================
-* Band 3 at the window centre runs near 5 GHz. The ring is run twice with a
+* Band 2 at the window centre runs near 5 GHz. The ring is run twice with a
 * step of +25 mV and -25 mV on vctrl, and the difference of the charge that
 * the step source delivers cancels the ripple that the tail node couples in.
 * vctrl carries no top-level wire load here, so the figure is the ring's own.
-alter vb0 dc = $&vlevel
+alter vb0 dc = 0
 alter vb1 dc = $&vlevel
 alter vb2 dc = 0
 alter vb3 dc = 0

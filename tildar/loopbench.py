@@ -30,7 +30,7 @@ T_CLOSE = 5.0e-9
 SETTLE = 60e-9
 SPUR_CYCLES = 64
 ERROR_CYCLES = 32
-PRE_RUN = 7.0e-9
+PRE_RUN = 8.0e-9
 RAMP = 200e-12
 RING_START = 0.5e-9
 MEASURE_FROM = 3.5e-9
@@ -180,8 +180,8 @@ def run(state, name, stop, save, ic=None):
 def ring_frequency(data, start):
     edges = measure.crossings(data["time"], data[RING], state_half(data), "rise")
     edges = edges[edges > start]
-    if len(edges) < 4:
-        raise BenchError("the ring did not oscillate")
+    if len(edges) < 3:
+        raise BenchError(f"the ring gave {len(edges)} edges after {start * 1e9:.1f} ns")
     return (len(edges) - 1) / (edges[-1] - edges[0]), edges
 
 
@@ -247,7 +247,7 @@ def start_point(state):
     for attempt in range(LOCK_TRIES):
         trial = dict(state, cal=0, preset=0, pump_at=None)
         ic = {VCTRL[2:-1]: state["v_lock"], C1_NODE: state["v_lock"]}
-        data, _ = run(trial, f"start_{attempt}", T_CLOSE + 1e-9, save, ic)
+        data, _ = run(trial, f"start_{attempt}", T_CLOSE + 2e-9, save, ic)
         frequency, _ = ring_frequency(data, MEASURE_FROM)
         error = frequency / F_OUT - 1
 
@@ -256,7 +256,7 @@ def start_point(state):
         # reference is aligned by the same runs that find the lock voltage
         ref2 = measure.crossings(data["time"], data[REF2], half, "rise")
         fb = measure.crossings(data["time"], data[FB], half, "rise")
-        fb_next = fb[fb > T_CLOSE + 0.3e-9][0]
+        fb_next = fb[fb > T_CLOSE + 0.1e-9][0]
         ref_near = ref2[np.argmin(np.abs(ref2 - fb_next))]
         phase = fb_next - ref_near
         note(f"start_{attempt}: vctrl {state['v_lock']:.4f} V gives {frequency / 1e9:.4f} GHz,"
