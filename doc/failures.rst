@@ -66,6 +66,55 @@ specification row that is still missed are numbered under section 3.
      - Reset pulse of 52.9 ps at ss, slowed again by the 4·cwire output loads.
      - 2-fin NAND and reset inverter, 3-fin clear, arm and drive devices
        (48.9 ps at ss).
+   * - tildar_vco
+     - Band overlap failed at ss with balanced gain, because the binary bank
+       makes the step between bands 0 and 1 about 1.27 there (capacitors +20%).
+     - Relative gain raised to about 1.4 /V and the bank's unit trimmed.
+   * - tildar_vco
+     - fmin at ff was 3.2 to 3.6 GHz, the ring about 30% too fast.
+     - Tail current cut (2.3 GHz at ff).
+   * - tildar_vco
+     - Overlap of -1.8% at ss and -40 °C with an rvt control device, whose gain
+       fell to 1.07 /V near threshold when cold.
+     - lvt control device, holding 1.39 to 1.45 /V from -40 to 125 °C.
+   * - tildar_vco
+     - The ring bench aborted with "timestep too small", once at its stop time,
+       which voided the run.
+     - Steps of 1 ps, or 2 ps below 7 GHz, and a largest step of 0.97 of the
+       print step. The bench checks that each run reached its stop time.
+   * - tildar_vco
+     - With vco_en held high the first ring did not start from the state where
+       both sides of every stage are equal (the quarter-strength cross-coupling
+       holds it).
+     - Open. The ring always starts from the stopped state that vco_en low
+       forces, so the sequencer must raise vco_en from low, as planned.
+   * - tildar_vco
+     - First ring: local gain varied about 5x across the tuning window, because
+       the control device worked through its threshold. The pump is trimmed
+       from the average gain between the low and high presets, so the loop at
+       ss (lock at 0.28 V) was too slow to settle and read 27.1 ps against the
+       25 ps limit, and the input spur moved with the local gain.
+     - A V-to-I stage (slvt NMOS and degenerated PMOS on vctrl into one PMOS
+       diode) starves both the heads and the tails of the ring. Local gain now
+       varies at most 1.42x in a band at tt, 1.30x at ss and 1.60x at ff.
+   * - tildar_vco
+     - First ring: outp and outn had 61 to 71% duty, because only the pull-downs
+       were starved, and the AC-coupled buffer passed it to clk_out (36 to 41%).
+     - The same V-to-I stage starves pull-ups and pull-downs alike. Ring duty is
+       46 to 50% at every corner, clk_out 48.4 to 50.9%.
+   * - tildar_vco
+     - Overlap at ss fell to 2.9% with the new starving and a 2.8 fF unit.
+     - Unit capacitor of 2.4 fF (6.6% at ss, Kvco/f 1.34 /V at tt).
+   * - tildar_div4
+     - clk to q0 took 44 ps at tt, through two flip-flop stages and two buffers.
+     - slvt devices and the TSPC flip-flop that evaluates on the falling internal
+       clock, so the rising q0 edge is a one-stage path (25.6 ps at tt).
+   * - tildar_div4
+     - Without keepers the second instance miscounted at 0.3 GHz at ff and 125 °C.
+     - 1-fin keepers with an enable device at the rail, on with keep_en high.
+   * - tildar_outbuf
+     - clk_out reached only 0.62 V with 47% duty at ss and 5 GHz.
+     - Drive stages of 1, 5 and 18/16 fins.
    * - Benches
      - At -40 °C ngspice's operating point failed on chains of stacked devices
        that were already powered (doubler and PFD benches). rshunt helped once
@@ -112,3 +161,40 @@ specification row that is still missed are numbered under section 3.
      - The stop-time check compared against ngspice's six-digit echo with a
        relative tolerance of 1e-6 and failed a complete run.
      - Tolerance of 1e-4 of the stop time.
+
+3. Rows missed on the way
+=========================
+
+Each run of a row that missed is listed below with its figure, so that the
+attempts at a row can be counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 38 38
+
+   * - Row
+     - Attempt
+     - Run and figure
+     - Cause and change
+   * - spur_input
+     - 1
+     - Loop bench at tt with the first ring (locked in band 2 at 0.369 V):
+       -33.9 dBc against -35 dBc.
+     - The local ring gain at the lock point was 1.8 times the average that the
+       trim used, so the loop bandwidth and the input spur were high. The ring
+       was made linear (section 1).
+   * - spur_input
+     - 2
+     - Loop bench at tt with the linear ring: -40.4 dBc, and -39.9 dBc at ff,
+       -41.7 dBc at ss. Met.
+     - None.
+   * - lock_corners
+     - 1
+     - Loop bench at ss with the first ring: 27.1 ps against 25 ps, still
+       settling after 160 ns.
+     - Low local gain at the ss lock point (section 1). The linear ring gives
+       15.2 ps at ss. Met.
+   * - outbuf_duty
+     - 1
+     - Output buffer bench driven by the first ring: 36 to 41%.
+     - Ring duty (section 1). 48.4 to 50.9% with the second ring. Met.

@@ -36,8 +36,9 @@ stuck at the end of its tuning window can stay under. The logic therefore lets
 the difference between the fb count and four times the logic-cycle count run on
 across windows. Lock is asserted only while that running difference stays within
 2 counts over two windows, and is cleared when it has drifted by 8 counts since
-lock was asserted. A dead pump or PFD leaves the ring free-running at the band
-search's frequency, which drifts, so it never shows lock.
+lock was asserted. A dead pump or PFD leaves the ring free-running within about
+5% of the target after the band search, so the running difference grows by
+several counts a window and lock is never asserted.
 
 The bench includes a ring held 4% slow at the end of its window, and a dead pump,
 and in both lock must stay low.
