@@ -65,4 +65,75 @@ and fault that is not met or not built yet, with its reason, and CI prints it.
 
 ## 4. Notes on the runs
 
-NOTES
+### 4.1 Loop bench
+
+The loop bench (`tildar/loopbench.py`, bench `loop`) calibrates the way the logic
+will. It searches the band by binary search at the middle preset, counts the
+neighbouring band, measures the ring gain between the low and high presets, and
+sets the trim to 16.08 divided by the relative gain, rounded. It then finds the
+lock voltage on the free-running ring, aligns the reference so that ref2 leads fb
+by 30 ps at loop closing, and runs the closed loop for 60 ns of settling and 64
+input cycles with tracking on. The reference is a 625 MHz pulse source with 49%
+duty and 20 ps edges through 500 Ohm. Every run starts from a 200 ps supply ramp,
+because ngspice's operating point of the core does not converge at every corner.
+The start point comes from transistor runs of the same deck, not from block fits,
+since the model is not built yet.
+
+The table below gives each corner's run (loop bench, schematic, commit c0caa5a).
+
+| Corner | Band | Trim | vctrl at lock (V) | Phase error (ps) | Static offset (ps) | Settling to 3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 11 | 0.334 | 10.7 | 1.8 | 37.6 | -40.4 | -77.0 | 0.76 |
+| ss | 0 | 13 | 0.316 | 15.2 | 4.4 | 106 | -41.7 | -57.2 | 0.59 |
+| ff | 6 | 10 | 0.338 | 11.7 | 2.7 | 34.4 | -39.9 | -65.3 | 1.04 |
+
+The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
+the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
+also the input spur. At ss the slow tail of the type-II response had not settled
+to 3 ps within the run, though the error stayed inside ±25 ps. Power at tt splits
+into 0.51 mW for the ring, 0.14 mW for pump, filter and bias, 0.07 mW for the output
+buffer and 0.04 mW for doubler, PFD and dividers (loop bench, tt, last 32 input
+cycles). No figure of this bench is random jitter: the run is noiseless.
+
+At tt the loop bench took 201 CPU seconds, of which the locked run took 149 s for
+85,219 time points, 1.74 ms a step (loop bench, tt, R7). The last CI run took
+CI_WALL on 8 cores.
+
+### 4.2 Ring temperature crossings (R5)
+
+The ring bench was run once outside CI at ss and -40 °C and at ff and 125 °C. At
+both process corners 125 °C is the slower temperature at the fast end of the range
+(fmax 5.49 against 5.99 GHz at ss, 9.74 against 10.95 GHz at ff). At the slow end
+the two temperatures lie within 1% (fmin 0.92 against 0.91 GHz at ss, 2.33 against
+2.32 GHz at ff). The worst overlap is at ss and 125 °C (6.6% against 15.4%). The
+slow-hot and fast-cold corners therefore remain the range extremes (ring bench,
+schematic).
+
+### 4.3 Ring drift with the band held
+
+Band 2 is the band that gives 5.0 GHz at tt, 25 °C and 0.70 V (at vctrl 0.334 V).
+The table below gives its span over the tuning window when temperature and supply
+move while the band is held (ring bench by hand at tt process, schematic).
+
+| Temperature | vdd | Band 2 at 0.20 V (GHz) | Band 2 at vdd - 0.25 V (GHz) |
+|---|---|---|---|
+| 25 °C | 0.700 V | 4.04 | 5.67 |
+| -40 °C | 0.665 V | 3.76 | 5.36 |
+| -40 °C | 0.735 V | 4.46 | 6.61 |
+| 125 °C | 0.665 V | 3.83 | 4.99 |
+| 125 °C | 0.735 V | 4.42 | 5.91 |
+
+At 125 °C and 0.665 V the held band no longer reaches 5.0 GHz, so a loop that
+locked at 25 °C and 0.70 V would run out of tuning range. This stands open in
+`signoff/pending` (ring_band_drift).
+
+### 4.4 Open items
+
+Every row, bench, cell and fault that is not met or not built is listed in
+`signoff/pending` with its reason. The model, offset, noise, logic and flow benches
+are not built, so the lock-time, bandwidth, phase-margin, jitter, model-agreement,
+static-phase-error and logic rows stand there. The four faults, the doubled
+wire-load report and the datasheet are not built either. The design review and its
+tests are in `doc/design_review.rst`, the design failures and every attempt at a
+missed row in `doc/failures.rst`, and the rules that the control logic must keep in
+`doc/logic.rst`.
