@@ -15,6 +15,8 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
+.SECONDARY:
+
 .PHONY: all setup netlist lock lock-plot test ring loop doubler pfd pump filter bias divider outbuf behavioural clean
 
 all: netlist

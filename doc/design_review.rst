@@ -59,7 +59,7 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - Serious
      - The typical span is centred at 1.65 GHz or lower up to 7.7 GHz or higher.
      - Ring bench rows at every corner in CI, and the ring bench run once at
-       ss and -40 °C and at ff and 125 °C (README, section 4).
+       ss and -40 °C and at ff and 125 °C (README, section 4.2).
    * - R6
      - Model agreement by settling time jumps between 64 and 180% for a 2%
        bandwidth difference at ff.
@@ -148,7 +148,7 @@ hand or by the shortest run that shows it.
        moving with vdd. A supply-regulated ring or a band re-search when vctrl
        reaches a window end is needed (``signoff/pending``, ring_band_drift).
      - Ring bench run by hand at tt with the band held, at -40 and 125 °C and
-       0.665 and 0.735 V (README, section 4).
+       0.665 and 0.735 V (README, section 4.3).
    * - S3
      - The second divider's stage code and the fb16 Gray counter together are
        not a Gray code. At the stage wrap the counter's bit changes later than

@@ -34,14 +34,73 @@ built yet, so the loop bench drives band, trim, track_en and the presets itself.
 | tildar_pfd | Pass-transistor PFD with NAND reset |
 | tildar_cp | Current-steering pump, replica amplifier on the dummy node, tracking pair, 5-bit trim |
 | tildar_lpf | R, C1, C2, the R-C1 park switch, the preset mux and two followers |
-| tildar_vco | Four pseudo-differential stages with feed-forward, vctrl starving, 4-bit capacitor bank |
+| tildar_vco | Four pseudo-differential stages held complementary by quarter-strength cross-coupled inverters, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
 | tildar_outbuf | AC-coupled self-biased inverter and drive stages into 20 fF |
 | tildar_bias | Constant-gm cell with start-up, vdd-divider middle preset, I·R preset step |
 
 ## 2. Results
 
-RESULTS_TABLE
+The rows of the specification that this first loop can judge are given below,
+worst over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and
+ff (0.735 V, -40 °C, R and C -20%). Every figure comes from the schematic (the xschem
+cells with junction areas and estimated wire loads) in the CI run of `signoff run
+signoff/tildar.toml` at commit 6a2a518. Only SIGNOFF
+PASS is signed off, and the run ends SIGNOFF OPEN because the model, offset, noise,
+logic and flow benches are not built.
+
+| Row | Limit | Worst | Corner | Bench | Source |
+|---|---|---|---|---|---|
+| Output range, low end (range_low) | 2.50 GHz or less | 2.32 GHz | ff | ring | schematic |
+| Output range, high end (range_high) | 5.00 GHz or more | 5.49 GHz | ss | ring | schematic |
+| Band overlap (band_overlap) | 5% or more | 6.6% | ss | ring | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.7 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 15.2 ps | ss | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -39.9 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -57.2 dBc | ss | loop | schematic |
+| Power at 5 GHz (power) | 12 mW or less | 0.76 mW | tt | loop | schematic |
+| Power, stretch (power_stretch) | 8 mW or less | 0.76 mW | tt | loop | schematic |
+| Lock time, bandwidth, phase margin | | not built | | model | |
+| Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
+| Model agreement | 20% or less | not built | | loop | |
+| Static phase error under mismatch | 25 ps or less | not built | | offset | |
+
+The block budgets of the architecture are held as the project's own rows in the
+same run. Their worst figures are given below (schematic, same CI run).
+
+| Block budget | Limit | Worst | Corner |
+|---|---|---|---|
+| Low preset above the window bottom (R1) | 0 mV or more | 34.8 mV | ss |
+| High preset below the window top (R1) | 0 mV or more | 27.8 mV | ss |
+| Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
+| vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.06 ns | ss |
+| Pump up against down current over the window | 5% or less | 3.0% | ss |
+| Pump current over the window, tracking off | 10% or less | 2.4% | ss |
+| Doubler pulse after a rising and a falling edge | 40 to 80 ps | 41.9 to 76.8 ps | ff, ss |
+| Doubler rise-to-fall delay skew | ±2 ps | 0.89 ps | ff |
+| PFD reset pulse | 25 to 50 ps | 27.3 to 48.9 ps | ff, ss |
+| PFD at 1.4 GHz | pass | pass | all |
+| Both dividers at both ends of their input ranges (R9) | divide by 4 | 4 | all |
+| Second divider's stage code 00, 01, 11, 10 | pass | pass | all |
+| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 48.4% | ss |
+
+The bias presets by corner are listed below (bias bench, schematic, same CI run).
+The window is 0.20 V to vdd - 0.25 V.
+
+| Corner | Low preset (V) | Middle preset (V) | High preset (V) | Window top (V) | Step (mV) |
+|---|---|---|---|---|---|
+| tt | 0.262 | 0.324 | 0.385 | 0.450 | 122.7 |
+| ss | 0.235 | 0.310 | 0.387 | 0.415 | 152.4 |
+| ff | 0.285 | 0.339 | 0.391 | 0.485 | 106.2 |
+
+The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
+schematic), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
+schematic). Local ring gain varies at most 1.42 times across the window in any band
+at tt, 1.30 at ss and 1.60 at ff (ring_curves deck, schematic).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 ## 3. Set-up and use
 
@@ -79,7 +138,7 @@ because ngspice's operating point of the core does not converge at every corner.
 The start point comes from transistor runs of the same deck, not from block fits,
 since the model is not built yet.
 
-The table below gives each corner's run (loop bench, schematic, commit c0caa5a).
+The table below gives each corner's run (loop bench, schematic, CI run at commit 6a2a518).
 
 | Corner | Band | Trim | vctrl at lock (V) | Phase error (ps) | Static offset (ps) | Settling to 3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -97,7 +156,7 @@ cycles). No figure of this bench is random jitter: the run is noiseless.
 
 At tt the loop bench took 201 CPU seconds, of which the locked run took 149 s for
 85,219 time points, 1.74 ms a step (loop bench, tt, R7). The last CI run took
-CI_WALL on 8 cores.
+189 s of wall time on 8 cores, with the Python environment already in place (the CI run above).
 
 ### 4.2 Ring temperature crossings (R5)
 
@@ -137,3 +196,8 @@ wire-load report and the datasheet are not built either. The design review and i
 tests are in `doc/design_review.rst`, the design failures and every attempt at a
 missed row in `doc/failures.rst`, and the rules that the control logic must keep in
 `doc/logic.rst`.
+
+The ring keeps its two sides complementary with cross-coupled inverters, not with
+the feed-forward pass devices of the original 0.18 um design. That departure is
+listed in `signoff/pending` (ring_feedforward) until the feed-forward version is
+drawn and compared.
