@@ -124,6 +124,12 @@ specification row that is still missed are numbered under section 3.
 2. Loop
 =======
 
+The loop was closed first on behavioural blocks (``benches/behavioural_loop.sp``),
+which gave fc of 48.5 MHz at 5 GHz and 25.0 MHz at 2.5 GHz against 48.4 and 24.8 MHz
+from the linear model (``tildar/loopcalc.py``). It was then run with every block on
+transistors except the ring, which was a behavioural phase integrator in a run kept
+outside the project, and last with every block on transistors.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 43 43

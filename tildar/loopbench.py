@@ -37,6 +37,8 @@ MEASURE_FROM = 3.5e-9
 PRESET_SETTLED = 5.0e-9
 MAX_STEP = 2e-12
 
+# Icp * R * (Kvco / fout) = 2 * pi / 25 puts fc at fref2 / 25, so with a unit of
+# 3.125 uA and R = 5 kOhm the trim code is 16.08 over the relative gain in 1/V
 TRIM_CONSTANT = 16.08
 TRIM_MIN, TRIM_MAX = 1, 31
 BAND_BITS = 4
