@@ -141,14 +141,16 @@ hand or by the shortest run that shows it.
        or supply at fixed vctrl can use up the reach left between the lock point
        and the end of the tuning window, after which the pump loses headroom.
      - Serious
-     - Holds, and is open. Band 2, chosen for 5.0 GHz at tt, 25 °C and 0.70 V,
-       spans 3.83 to 4.99 GHz at 125 °C and 0.665 V, so the loop would run out
-       of window while locked. The drift is mostly the ring's supply
-       sensitivity (-10% for -5% of vdd at fixed vctrl) and the window top
-       moving with vdd. A supply-regulated ring or a band re-search when vctrl
-       reaches a window end is needed (``signoff/pending``, ring_band_drift).
-     - Ring bench run by hand at tt with the band held, at -40 and 125 °C and
-       0.665 and 0.735 V (README, section 4.3).
+     - Holds, and is open. A band chosen at -40 °C and 0.735 V no longer
+       reaches 5.0 GHz at 125 °C and 0.665 V at ss (band 1, 4.52 GHz at the
+       window top) or at ff (band 6, 4.58 GHz). At tt band 2 keeps 5.0 GHz
+       with under 1% to spare. The drift is mostly from the supply: the
+       band's top falls about 10% for -5% of vdd, as the ring slows and the
+       window top moves down. A supply-regulated
+       ring or a band re-search when vctrl reaches a window end is needed
+       (``signoff/pending``, ring_band_drift).
+     - Ring bench run by hand with the band held, across -40 to 125 °C and
+       0.665 to 0.735 V at tt, ss and ff (README, section 4.3).
    * - S3
      - The second divider's stage code and the fb16 Gray counter together are
        not a Gray code. At the stage wrap the counter's bit changes later than

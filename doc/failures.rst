@@ -105,6 +105,22 @@ specification row that is still missed are numbered under section 3.
    * - tildar_vco
      - Overlap at ss fell to 2.9% with the new starving and a 2.8 fF unit.
      - Unit capacitor of 2.4 fF (6.6% at ss, Kvco/f 1.34 /V at tt).
+   * - tildar_vco
+     - Feed-forward pass gates of 2 to 4 fins from the node two stages back
+       latched the ring at start-up (p and n sides frozen at 0.15 and 0.49 V),
+       because the feed-forward agrees with the latched state of the 8-node
+       loop. Without the cross-coupled inverters the ring latched as well.
+     - 1-fin pass gates, enabled by vco_en so that they do not fight the
+       stopped state, and the 6-fin cross-coupled inverters kept.
+   * - tildar_vco
+     - The 1-fin feed-forward slowed the starved ring (band 0 at 0.20 V fell from
+       5.57 to 4.80 GHz at tt), because current leaks through the pass gate into
+       the pull-down of the node it drives.
+     - Head and tail sources of 72 fins, and a 4-fin NMOS against a 5-fin PMOS
+       in the tuning pair to keep Kvco/f at ff under 1.5 /V.
+   * - tildar_vco
+     - Kvco/f is 1.66 to 1.68 /V at ss and -40 °C, above 1.5 /V.
+     - Open. Lower gain there drops the overlap at ss below 5%.
    * - tildar_div4
      - clk to q0 took 44 ps at tt, through two flip-flop stages and two buffers.
      - slvt devices and the TSPC flip-flop that evaluates on the falling internal
@@ -198,8 +214,8 @@ attempts at a row can be counted.
      - 1
      - Loop bench at ss with the first ring: 27.1 ps against 25 ps, still
        settling after 160 ns.
-     - Low local gain at the ss lock point (section 1). The linear ring gives
-       15.2 ps at ss. Met.
+     - Low local gain at the ss lock point (section 1). The linear ring gave
+       15.2 ps at ss, and the ring with feed-forward pass gates 16.8 ps. Met.
    * - outbuf_duty
      - 1
      - Output buffer bench driven by the first ring: 36 to 41%.

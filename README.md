@@ -34,7 +34,7 @@ built yet, so the loop bench drives band, trim, track_en and the presets itself.
 | tildar_pfd | Pass-transistor PFD with NAND reset |
 | tildar_cp | Current-steering pump, replica amplifier on the dummy node, tracking pair, 5-bit trim |
 | tildar_lpf | R, C1, C2, the R-C1 park switch, the preset mux and two followers |
-| tildar_vco | Four pseudo-differential stages held complementary by quarter-strength cross-coupled inverters, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
+| tildar_vco | Four pseudo-differential stages with 1-fin feed-forward pass gates and quarter-strength cross-coupled inverters, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
 | tildar_outbuf | AC-coupled self-biased inverter and drive stages into 20 fF |
 | tildar_bias | Constant-gm cell with start-up, vdd-divider middle preset, I·R preset step |
@@ -45,21 +45,21 @@ The rows of the specification that this first loop can judge are given below,
 worst over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and
 ff (0.735 V, -40 °C, R and C -20%). Every figure comes from the schematic (the xschem
 cells with junction areas and estimated wire loads) in the CI run of `signoff run
-signoff/tildar.toml` at commit 6a2a518. Only SIGNOFF
+signoff/tildar.toml` at commit 5e39ca8. Only SIGNOFF
 PASS is signed off, and the run ends SIGNOFF OPEN because the model, offset, noise,
 logic and flow benches are not built.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output range, low end (range_low) | 2.50 GHz or less | 2.32 GHz | ff | ring | schematic |
-| Output range, high end (range_high) | 5.00 GHz or more | 5.49 GHz | ss | ring | schematic |
-| Band overlap (band_overlap) | 5% or more | 6.6% | ss | ring | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.7 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 15.2 ps | ss | loop | schematic |
+| Output range, low end (range_low) | 2.50 GHz or less | 2.29 GHz | ff | ring | schematic |
+| Output range, high end (range_high) | 5.00 GHz or more | 5.48 GHz | ss | ring | schematic |
+| Band overlap (band_overlap) | 5% or more | 6.9% | ss | ring | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.8 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 16.8 ps | ss | loop | schematic |
 | Input spur (spur_input) | -35 dBc or less | -39.9 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -57.2 dBc | ss | loop | schematic |
-| Power at 5 GHz (power) | 12 mW or less | 0.76 mW | tt | loop | schematic |
-| Power, stretch (power_stretch) | 8 mW or less | 0.76 mW | tt | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -55.6 dBc | ss | loop | schematic |
+| Power at 5 GHz (power) | 12 mW or less | 0.80 mW | tt | loop | schematic |
+| Power, stretch (power_stretch) | 8 mW or less | 0.80 mW | tt | loop | schematic |
 | Lock time, bandwidth, phase margin | | not built | | model | |
 | Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
 | Model agreement | 20% or less | not built | | loop | |
@@ -82,7 +82,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 | PFD at 1.4 GHz | pass | pass | all |
 | Both dividers at both ends of their input ranges (R9) | divide by 4 | 4 | all |
 | Second divider's stage code 00, 01, 11, 10 | pass | pass | all |
-| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 48.4% | ss |
+| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 48.7% | ss |
 
 The bias presets by corner are listed below (bias bench, schematic, same CI run).
 The window is 0.20 V to vdd - 0.25 V.
@@ -95,8 +95,8 @@ The window is 0.20 V to vdd - 0.25 V.
 
 The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
 schematic), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
-schematic). Local ring gain varies at most 1.42 times across the window in any band
-at tt, 1.30 at ss and 1.60 at ff (ring_curves deck, schematic).
+schematic). Local ring gain varies at most 1.35 times across the window in any band
+at tt (ring_curves deck, schematic).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -138,53 +138,58 @@ because ngspice's operating point of the core does not converge at every corner.
 The start point comes from transistor runs of the same deck, not from block fits,
 since the model is not built yet.
 
-The table below gives each corner's run (loop bench, schematic, CI run at commit 6a2a518).
+The table below gives each corner's run (loop bench, schematic, CI run at commit 5e39ca8).
 
 | Corner | Band | Trim | vctrl at lock (V) | Phase error (ps) | Static offset (ps) | Settling to 3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 11 | 0.334 | 10.7 | 1.8 | 37.6 | -40.4 | -77.0 | 0.76 |
-| ss | 0 | 13 | 0.316 | 15.2 | 4.4 | 106 | -41.7 | -57.2 | 0.59 |
-| ff | 6 | 10 | 0.338 | 11.7 | 2.7 | 34.4 | -39.9 | -65.3 | 1.04 |
+| tt | 2 | 11 | 0.343 | 10.8 | 1.9 | 37.6 | -40.2 | -77.1 | 0.80 |
+| ss | 0 | 13 | 0.320 | 16.8 | 5.7 | 110 | -41.8 | -55.6 | 0.61 |
+| ff | 6 | 10 | 0.349 | 11.8 | 2.8 | 34.4 | -39.9 | -68.9 | 1.10 |
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
 also the input spur. At ss the slow tail of the type-II response had not settled
 to 3 ps within the run, though the error stayed inside ±25 ps. Power at tt splits
-into 0.51 mW for the ring, 0.14 mW for pump, filter and bias, 0.07 mW for the output
+into 0.54 mW for the ring, 0.14 mW for pump, filter and bias, 0.07 mW for the output
 buffer and 0.04 mW for doubler, PFD and dividers (loop bench, tt, last 32 input
 cycles). No figure of this bench is random jitter: the run is noiseless.
 
-At tt the loop bench took 201 CPU seconds, of which the locked run took 149 s for
-85,219 time points, 1.74 ms a step (loop bench, tt, R7). The last CI run took
-189 s of wall time on 8 cores, with the Python environment already in place (the CI run above).
+At tt the loop bench took 152 CPU seconds, of which the locked run took 103 s for
+85,220 time points, 1.21 ms a step (loop bench, tt, R7). The last CI run took
+177 s of wall time on 8 cores, with the Python environment already in place.
 
 ### 4.2 Ring temperature crossings (R5)
 
 The ring bench was run once outside CI at ss and -40 °C and at ff and 125 °C. At
 both process corners 125 °C is the slower temperature at the fast end of the range
-(fmax 5.49 against 5.99 GHz at ss, 9.74 against 10.95 GHz at ff). At the slow end
-the two temperatures lie within 1% (fmin 0.92 against 0.91 GHz at ss, 2.33 against
-2.32 GHz at ff). The worst overlap is at ss and 125 °C (6.6% against 15.4%). The
-slow-hot and fast-cold corners therefore remain the range extremes (ring bench,
-schematic).
+(fmax 5.48 against 5.77 GHz at ss, 9.88 against 10.77 GHz at ff), and -40 °C is the
+slower one at the slow end (fmin 0.89 against 0.94 GHz at ss, 2.29 against
+2.41 GHz at ff), because the slowest band runs its control devices near threshold.
+The binding ends are still those of the standard corners: fmin is highest at ff and
+-40 °C, fmax lowest at ss and 125 °C, and the least overlap is at ss and 125 °C
+(6.9% against 17.5% at -40 °C). The slow-hot and fast-cold corners therefore stand
+(ring bench, schematic).
 
 ### 4.3 Ring drift with the band held
 
-Band 2 is the band that gives 5.0 GHz at tt, 25 °C and 0.70 V (at vctrl 0.334 V).
-The table below gives its span over the tuning window when temperature and supply
-move while the band is held (ring bench by hand at tt process, schematic).
+The band is chosen once, at start-up. The table below gives the span of the chosen
+band over the tuning window when temperature and supply move while it is held (ring
+bench by hand, schematic, commit 5e39ca8). The band at each process is the one that
+holds 5.0 GHz nearest the middle preset where the search runs.
 
-| Temperature | vdd | Band 2 at 0.20 V (GHz) | Band 2 at vdd - 0.25 V (GHz) |
-|---|---|---|---|
-| 25 °C | 0.700 V | 4.04 | 5.67 |
-| -40 °C | 0.665 V | 3.76 | 5.36 |
-| -40 °C | 0.735 V | 4.46 | 6.61 |
-| 125 °C | 0.665 V | 3.83 | 4.99 |
-| 125 °C | 0.735 V | 4.42 | 5.91 |
+| Process | Band | Chosen at | Span there (GHz) | Held at | Span there (GHz) |
+|---|---|---|---|---|---|
+| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | 125 °C, 0.665 V | 3.88 to 5.03 |
+| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | -40 °C, 0.665 V | 3.62 to 5.21 |
+| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | 25 °C, 0.665 V | 3.64 to 5.04 |
+| ss | 1 | -40 °C, 0.735 V | 3.94 to 5.94 | 125 °C, 0.665 V | 3.47 to 4.52 |
+| ff | 6 | -40 °C, 0.735 V | 3.88 to 5.89 | 125 °C, 0.665 V | 3.51 to 4.58 |
 
-At 125 °C and 0.665 V the held band no longer reaches 5.0 GHz, so a loop that
-locked at 25 °C and 0.70 V would run out of tuning range. This stands open in
-`signoff/pending` (ring_band_drift).
+At tt the held band keeps 5.0 GHz with under 1% to spare. A part that starts cold
+at high supply and then warms up with the supply at its low end loses 5.0 GHz at
+ss and at ff, so the loop runs out of tuning range while locked. Supply is the larger
+share: the band's top falls by about 10% for -5% of vdd, because the ring slows
+and the window top moves down with vdd. This stands open in `signoff/pending` (ring_band_drift).
 
 ### 4.4 Open items
 
@@ -197,7 +202,6 @@ tests are in `doc/design_review.rst`, the design failures and every attempt at a
 missed row in `doc/failures.rst`, and the rules that the control logic must keep in
 `doc/logic.rst`.
 
-The ring keeps its two sides complementary with cross-coupled inverters, not with
-the feed-forward pass devices of the original 0.18 um design. That departure is
-listed in `signoff/pending` (ring_feedforward) until the feed-forward version is
-drawn and compared.
+The ring's relative gain is 1.66 to 1.68 per volt at ss and -40 °C, above the
+plan's 1.5 per volt (ring bench by hand, schematic). It is listed in
+`signoff/pending` (ring_gain_cold).
