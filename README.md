@@ -45,9 +45,9 @@ The rows of the specification that this first loop can judge are given below,
 worst over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and
 ff (0.735 V, -40 °C, R and C -20%). Every figure comes from the schematic (the xschem
 cells with junction areas and estimated wire loads) in the CI run of `signoff run
-signoff/tildar.toml` at commit 5e39ca8. Only SIGNOFF
-PASS is signed off, and the run ends SIGNOFF OPEN because the model, offset, noise,
-logic and flow benches are not built.
+signoff/tildar.toml` at commit 5e39ca8. Only SIGNOFF PASS is signed off, and the
+run ends SIGNOFF OPEN because the model, offset, noise, logic and flow benches are
+not built.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
