@@ -96,12 +96,14 @@ specification row that is still missed are numbered under section 3.
        25 ps limit, and the input spur moved with the local gain.
      - A V-to-I stage (slvt NMOS and degenerated PMOS on vctrl into one PMOS
        diode) starves both the heads and the tails of the ring. Local gain now
-       varies at most 1.42x in a band at tt, 1.30x at ss and 1.60x at ff.
+       varies at most 1.42x in a band at tt, 1.30x at ss and 1.60x at ff
+       (ring_curves deck, second ring, schematic).
    * - tildar_vco
      - First ring: outp and outn had 61 to 71% duty, because only the pull-downs
        were starved, and the AC-coupled buffer passed it to clk_out (36 to 41%).
      - The same V-to-I stage starves pull-ups and pull-downs alike. Ring duty is
-       46 to 50% at every corner, clk_out 48.4 to 50.9%.
+       46 to 50% at every corner, clk_out 48.4 to 50.9% (ring and outbuf
+       benches, second ring, schematic; 48.7 to 51.2% with the final ring).
    * - tildar_vco
      - Overlap at ss fell to 2.9% with the new starving and a 2.8 fF unit.
      - Unit capacitor of 2.4 fF (6.6% at ss, Kvco/f 1.34 /V at tt).
