@@ -37,6 +37,7 @@ xddnb   dnb_in  dnb  vdd_rest 0 driver
 * -----------------------------------------------------------------------------
 * Static controls
 * -----------------------------------------------------------------------------
+vtrim5  trim5     0  dc 0
 vtrim4  trim4     0  dc 0
 vtrim3  trim3     0  dc 0
 vtrim2  trim2     0  dc 0
@@ -53,7 +54,7 @@ rflag   flag      0  1k
 * -----------------------------------------------------------------------------
 * Pump and vctrl instrument
 * -----------------------------------------------------------------------------
-xdut    up upb dn dnb trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid vctrl vdd_cp 0 tildar_cp
+xdut    up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid vctrl vdd_cp 0 tildar_cp
 
 * The source measures the output current. For the transient its resistor
 * is raised to 1 TOhm, so vctrl floats on the 115 fF loop capacitor.

@@ -5,7 +5,7 @@
 * The logic's controls arrive as CMOS levels at vdd on the control pins.
 
 .subckt tildar_core ref_in clk_out band3 band2 band1 band0
-+ trim4 trim3 trim2 trim1 trim0 track_en cp_en cal_en preset_sel1 preset_sel0
++ trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en cal_en preset_sel1 preset_sel0
 + vco_en bias_en fb16 fbq1 vdd_ana vdd_vco vdd_dig vdd_buf vss
 
 * -----------------------------------------------------------------------------
@@ -17,7 +17,7 @@ xpfd     ref2 fb up upb dn dnb vdd_dig vss tildar_pfd
 * -----------------------------------------------------------------------------
 * Pump, filter and bias
 * -----------------------------------------------------------------------------
-xcp   up upb dn dnb trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid
+xcp   up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid
 +     vctrl vdd_ana vss tildar_cp
 xlpf  vctrl cal_en preset_sel1 preset_sel0 vpre_lo vpre_mid vpre_hi ilpf
 +     vdd_ana vss tildar_lpf
@@ -57,6 +57,7 @@ cw_band3       band3       vss {4*cwire}
 cw_band2       band2       vss {4*cwire}
 cw_band1       band1       vss {4*cwire}
 cw_band0       band0       vss {4*cwire}
+cw_trim5       trim5       vss {4*cwire}
 cw_trim4       trim4       vss {4*cwire}
 cw_trim3       trim3       vss {4*cwire}
 cw_trim2       trim2       vss {4*cwire}

@@ -13,7 +13,7 @@ NETLISTS = ROOT / "build" / "netlist"
 PORTS = {
     "tildar_doubler": "ref_in ref2 vdd vss",
     "tildar_pfd":     "ref2 fb up upb dn dnb vdd vss",
-    "tildar_cp":      "up upb dn dnb trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vref vctrl vdd vss",
+    "tildar_cp":      "up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vref vctrl vdd vss",
     "tildar_lpf":     "vctrl cal_en preset_sel1 preset_sel0 vpre_lo vpre_mid vpre_hi ilpf vdd vss",
     "tildar_vco":     "vctrl band3 band2 band1 band0 vco_en outp outn vdd vss",
     "tildar_div4":    "clk keep_en q0 q1 vdd vss",

@@ -109,7 +109,7 @@ def deck(state, stop, save, ic):
     levels = {}
     for k, bit in zip((3, 2, 1, 0), bits(state["band"], BAND_BITS)):
         levels[f"band{k}"] = bit
-    for k, bit in zip((4, 3, 2, 1, 0), bits(state["trim"], 5)):
+    for k, bit in zip((5, 4, 3, 2, 1, 0), bits(state["trim"], 6)):
         levels[f"trim{k}"] = bit
     levels.update(track_en=state["track"], cal_en=state["cal"], bias_en=1,
                   preset_sel1=state["preset"] >> 1, preset_sel0=state["preset"] & 1)
@@ -130,7 +130,7 @@ def deck(state, stop, save, ic):
         "xload16 fb16 vdd_dig 0 load_inv",
         "xloadq1 fbq1 vdd_dig 0 load_inv",
         "* core",
-        "xcore ref_in clk_out band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0",
+        "xcore ref_in clk_out band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0",
         "+ track_en cp_en cal_en preset_sel1 preset_sel0 vco_en bias_en fb16 fbq1",
         "+ vdd_ana vdd_vco vdd_dig vdd_buf 0 tildar_core",
     ]

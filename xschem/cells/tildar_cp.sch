@@ -9,6 +9,7 @@ C {ipin.sym} -1600 -1040 0 0 {name=p1 lab=up}
 C {ipin.sym} -1600 -1020 0 0 {name=p2 lab=upb}
 C {ipin.sym} -1600 -1000 0 0 {name=p3 lab=dn}
 C {ipin.sym} -1600 -980 0 0 {name=p4 lab=dnb}
+C {ipin.sym} -1700 -960 0 0 {name=p17 lab=trim5}
 C {ipin.sym} -1600 -960 0 0 {name=p5 lab=trim4}
 C {ipin.sym} -1600 -940 0 0 {name=p6 lab=trim3}
 C {ipin.sym} -1600 -920 0 0 {name=p7 lab=trim2}
@@ -107,6 +108,21 @@ C {lab_pin.sym} -430 -600 0 0 {name=l65 lab=leg4_mid}
 C {lab_pin.sym} -470 -570 0 0 {name=l66 lab=icp}
 C {lab_pin.sym} -430 -540 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} -430 -570 0 0 {name=l68 lab=vss}
+C {nfet.sym} -150 -830 0 0 {name=Ntrim5 model=nmos_slvt nfin=16 comment="16 fins: scaled with its leg for an equal drop"}
+C {lab_pin.sym} -130 -860 0 0 {name=l219 lab=dac_sum}
+C {lab_pin.sym} -170 -830 0 0 {name=l220 lab=trim5}
+C {lab_pin.sym} -130 -800 0 0 {name=l221 lab=leg5}
+C {lab_pin.sym} -130 -830 0 0 {name=l222 lab=vss}
+C {nfet.sym} -150 -700 0 0 {name=Nleg5_upper model=nmos_slvt nfin=32 comment="32 fins: weight 32 of 1.56 uA"}
+C {lab_pin.sym} -130 -730 0 0 {name=l223 lab=leg5}
+C {lab_pin.sym} -170 -700 0 0 {name=l224 lab=icp}
+C {lab_pin.sym} -130 -670 0 0 {name=l225 lab=leg5_mid}
+C {lab_pin.sym} -130 -700 0 0 {name=l226 lab=vss}
+C {nfet.sym} -150 -570 0 0 {name=Nleg5_lower model=nmos_rvt nfin=32 comment="32 fins: matches Nref_lower density"}
+C {lab_pin.sym} -130 -600 0 0 {name=l227 lab=leg5_mid}
+C {lab_pin.sym} -170 -570 0 0 {name=l228 lab=icp}
+C {lab_pin.sym} -130 -540 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} -130 -570 0 0 {name=l230 lab=vss}
 C {nfet.sym} -300 -830 0 0 {name=Nenable model=nmos_slvt nfin=8 comment="8 fins: carries the whole DAC current at code 31"}
 C {lab_pin.sym} -280 -860 0 0 {name=l69 lab=vbp}
 C {lab_pin.sym} -320 -830 0 0 {name=l70 lab=cp_en}
