@@ -63,6 +63,7 @@ echo "win_hi = $&win_hi"
 let margin_lo = (lo_end - win_lo) * 1e3
 let margin_hi = (win_hi - hi_end) * 1e3
 let step = (hi_end - lo_end) * 1e3
+let mid_ratio = mid_end / vdd_end
 let i_icp = icp_end * 1e6
 let i_ilpf = ilpf_end * 1e6
 let startup = (t_start - 10n) * 1e9
@@ -70,6 +71,7 @@ let power = -idd_end * vdd_end * 1e6
 echo "margin_lo_mv = $&margin_lo"
 echo "margin_hi_mv = $&margin_hi"
 echo "step_mv = $&step"
+echo "mid_ratio = $&mid_ratio"
 echo "i_icp_ua = $&i_icp"
 echo "i_ilpf_ua = $&i_ilpf"
 echo "startup_ns = $&startup"

@@ -1,6 +1,6 @@
-* Tildar ring oscillator: 16 bands at both ends of the tuning window
+* Tildar ring oscillator: 16 bands at both ends of the tuning window, start-up
 * =============================================================================
-* ring.sp: ring frequency per band at the window ends
+* ring.sp: ring frequency per band, start time, duty and power
 * =============================================================================
 
 .options method=trap
@@ -17,16 +17,16 @@ vb2      band2     vss   0
 vb1      band1     vss   0
 vb0      band0     vss   0
 
-* The enable edge starts every run from the stopped state that vco_en low defines.
-ven      en_src    vss   pwl(0 0 50p 0 70p {vdd})
+* vco_en is held low for 0.4 ns before it rises, so every run begins from
+* the differential state that vco_en low forces.
+ven      en_src    vss   pwl(0 0 0.4n 0 0.42n {vdd})
 ren      en_src    vco_en 1k
 
-* The operating point of the ring with its loads fails to converge on this
-* kit at some corners, even from a good guess, so every run starts with uic
-* from the stopped state that vco_en low holds.
-.ic v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} v(xdut.p4)=0
-.ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}
-.ic v(xdut.vco_enb)={vdd}
+* Every run starts with uic from the latched state, both sides of every stage
+* equal and p1 offset by 10 mV. The operating point of the ring with its loads
+* fails to converge on this kit at some corners, even from a good guess.
+.ic v(xdut.p1)=0.01 v(xdut.p2)={vdd} v(xdut.p3)=0 v(xdut.p4)={vdd}
+.ic v(xdut.n1)=0    v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}
 
 * =============================================================================
 * Ring and its loads
@@ -56,34 +56,41 @@ set num_threads=1
 * =============================================================================
 * Window and levels
 * =============================================================================
-let vlevel = @vsup[dc]
-let vmid   = vlevel/2
-let vlo    = 0.2
-let vhi    = @vtune[dc]
-let period = 0.3n
-let rows   = 0
-let flo    = 0
-let fhi    = 0
-let fghz   = 0
-let span   = 0
-let kvco   = 0
-let tstop  = 0
-let tguess = 0
-let tstep  = 0
-let tend   = 0
-let tmax   = 0
-let run    = 0
+let vlevel  = @vsup[dc]
+let vmid    = vlevel/2
+let vlo     = 0.2
+let vhi     = @vtune[dc]
+let ten     = 0.42n
+let period  = 0.3n
+let rows    = 0
+let failed  = 0
+let flo     = 0
+let fhi     = 0
+let fghz    = 0
+let span    = 0
+let kvco    = 0
+let tstop   = 0
+let tguess  = 0
+let tstep   = 0
+let tend    = 0
+let tmax    = 0
+let run     = 0
+let start_en    = -1
+let start_latch = -1
 let vtuning = vlo
-let level0 = 0
-let level1 = 0
-let level2 = 0
-let level3 = 0
+let level0  = 0
+let level1  = 0
+let level2  = 0
+let level3  = 0
 save outp
 echo "band,vctrl,f_ghz" > ring.csv
 
 * =============================================================================
 * Bands, slow end of each band first
 * =============================================================================
+* Five periods are timed from 0.6 ns after the enable edge. A row is written
+* only from the measurements of its own run, because a failed meas would keep
+* the value of an earlier run, so a missing row fails the post-processor.
 let band = 0
 while band < 16
   let bit0 = band - 2*floor(band/2)
@@ -120,7 +127,7 @@ while band < 16
     else
       let tguess = 0.85*period
     end
-    let tstop = 10p*ceil((1n + 11.5*tguess)/10p)
+    let tstop = 10p*ceil((ten + 0.6n + 6.5*tguess)/10p)
     let tstep = 1p
     if tguess > 140p
       let tstep = 2p
@@ -129,82 +136,159 @@ while band < 16
     tran $&tstep $&tstop 0 $&tmax uic
 
     let tend = time[length(time) - 1]
+    let tfirst = -1
+    let tlast = -1
     if tend < 0.999*tstop
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
-      meas tran tfirst_$&run when v(outp)=$&vmid rise=1 td=1n > /dev/null
-      meas tran tlast_$&run  when v(outp)=$&vmid rise=11 td=1n > /dev/null
-      let span = tlast_$&run - tfirst_$&run
-      let fghz = 10/span/1e9
+      meas tran tfirst when v(outp)=$&vmid rise=1 td=1.02n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=6 td=1.02n > /dev/null
+    end
+    if tfirst > 0 and tlast > tfirst
+      let span = tlast - tfirst
+      let fghz = 5/span/1e9
       if side = 0
-        let period = span/10
+        let period = span/5
         let flo = fghz
       else
         let fhi = fghz
       end
       echo "$&band,$&vtuning,$&fghz" >> ring.csv
       let rows = rows + 1
+    else
+      echo "ERROR: band $&band at $&vtuning V gave no five periods"
+      let failed = failed + 1
     end
     destroy all
     let side = side + 1
   end
-
-* Kvco/f at band centre from the two ends
-  let kvco = (fhi - flo)/(vhi - vlo)/((fhi + flo)/2)
-  if band < 10
-    echo "flo_b0$&band = $&flo"
-    echo "fhi_b0$&band = $&fhi"
-    echo "kvco_b0$&band = $&kvco"
-  else
-    echo "flo_b$&band = $&flo"
-    echo "fhi_b$&band = $&fhi"
-    echo "kvco_b$&band = $&kvco"
-  end
   let band = band + 1
 end
 
-echo "ring.csv holds $&rows runs"
+echo "ring.csv holds $&rows runs, $&failed failed"
 
 * =============================================================================
-* Duty of outp and outn, band 2 at the window centre
+* Start-up, slowest band at the bottom of the window
 * =============================================================================
-* Four whole cycles after the start-up are averaged. The k-th fall is counted
-* from the first rise, so each fall belongs to the rise with the same number.
+* Start is the second rising edge of outp at vdd/2, timed from the enable
+* edge, and from t = 0 for the latched start with vco_en high throughout.
+* p1 - n1 just before the enable edge shows the state that vco_en low forces.
+alter vb0 dc = $&vlevel
+alter vb1 dc = $&vlevel
+alter vb2 dc = $&vlevel
+alter vb3 dc = $&vlevel
+alter vtune dc = $&vlo
+
+save outp xdut.p1 xdut.n1
+tran 2p 8n 0 1.94p uic
+let tend = time[length(time) - 1]
+let tstart_en = -1
+let forced = 0
+if tend < 0.999*8n
+  echo "ERROR: enable start run stopped at $&tend of 8n"
+else
+  meas tran tstart_en when v(outp)=$&vmid rise=2 td=$&ten > /dev/null
+  meas tran forced find v(xdut.p1,xdut.n1) at=0.4n > /dev/null
+end
+let start_en = tstart_en
+let forced_mv = forced*1e3
+echo "forced_p1_n1_mv = $&forced_mv"
+destroy all
+save outp
+
+alter @ven[pwl] = [ 0 $&vlevel 8n $&vlevel ]
+tran 2p 8n 0 1.94p uic
+let tend = time[length(time) - 1]
+let tstart_latch = -1
+if tend < 0.999*8n
+  echo "ERROR: latched start run stopped at $&tend of 8n"
+else
+  meas tran tstart_latch when v(outp)=$&vmid rise=2 > /dev/null
+end
+let start_latch = tstart_latch
+destroy all
+alter @ven[pwl] = [ 0 0 0.4n 0 $&ten $&vlevel ]
+
+if start_en > 0 and start_latch > 0
+  let start_en_ns = (start_en - ten)*1e9
+  let start_latch_ns = start_latch*1e9
+  let start_ns = start_en_ns
+  if start_latch_ns > start_ns
+    let start_ns = start_latch_ns
+  end
+  echo "start_en_ns = $&start_en_ns"
+  echo "start_latch_ns = $&start_latch_ns"
+  echo "start_ns = $&start_ns"
+else
+  echo "ERROR: a start run gave no second edge within 8 ns"
+end
+
+* =============================================================================
+* Duty and ring power, band 2 at the window centre
+* =============================================================================
+* Four whole cycles are averaged. The k-th fall is counted from the first
+* rise, so each fall belongs to the rise with the same number.
 alter vb0 dc = 0
 alter vb1 dc = $&vlevel
 alter vb2 dc = 0
 alter vb3 dc = 0
 let vtuning = (vlevel - 0.05)/2
 alter vtune dc = $&vtuning
-save outp outn
+save outp outn vsup_vco#branch
 tran 1p 5n 0 0.97p uic
 
 let tend = time[length(time) - 1]
+let measured = 0
 if tend < 0.999*5n
   echo "ERROR: duty run stopped at $&tend of 5n"
 else
+  let measured = 1
   let duty_high_p = 0
   let duty_high_n = 0
-  meas tran dp_r1 when v(outp)=$&vmid rise=1 td=1n > /dev/null
-  meas tran dp_r5 when v(outp)=$&vmid rise=5 td=1n > /dev/null
-  meas tran dn_r1 when v(outn)=$&vmid rise=1 td=1n > /dev/null
-  meas tran dn_r5 when v(outn)=$&vmid rise=5 td=1n > /dev/null
+  let dp_r1 = -1
+  let dp_r5 = -1
+  let dn_r1 = -1
+  let dn_r5 = -1
+  let isup = 1
+  meas tran dp_r1 when v(outp)=$&vmid rise=1 td=1.5n > /dev/null
+  meas tran dp_r5 when v(outp)=$&vmid rise=5 td=1.5n > /dev/null
+  meas tran dn_r1 when v(outn)=$&vmid rise=1 td=1.5n > /dev/null
+  meas tran dn_r5 when v(outn)=$&vmid rise=5 td=1.5n > /dev/null
+  if dp_r1 > 0 and dp_r5 > dp_r1 and dn_r1 > 0 and dn_r5 > dn_r1
+    meas tran isup avg vsup_vco#branch from=dp_r1 to=dp_r5 > /dev/null
+  else
+    let measured = 0
+  end
   let cycle = 1
   while cycle < 5
-    meas tran dp_rise_$&cycle when v(outp)=$&vmid rise=$&cycle td=1n > /dev/null
-    meas tran dp_fall_$&cycle when v(outp)=$&vmid fall=$&cycle td=dp_r1 > /dev/null
-    meas tran dn_rise_$&cycle when v(outn)=$&vmid rise=$&cycle td=1n > /dev/null
-    meas tran dn_fall_$&cycle when v(outn)=$&vmid fall=$&cycle td=dn_r1 > /dev/null
-    let duty_high_p = duty_high_p + dp_fall_$&cycle - dp_rise_$&cycle
-    let duty_high_n = duty_high_n + dn_fall_$&cycle - dn_rise_$&cycle
+    let dp_rise = -1
+    let dp_fall = -1
+    let dn_rise = -1
+    let dn_fall = -1
+    meas tran dp_rise when v(outp)=$&vmid rise=$&cycle td=1.5n > /dev/null
+    meas tran dp_fall when v(outp)=$&vmid fall=$&cycle td=dp_r1 > /dev/null
+    meas tran dn_rise when v(outn)=$&vmid rise=$&cycle td=1.5n > /dev/null
+    meas tran dn_fall when v(outn)=$&vmid fall=$&cycle td=dn_r1 > /dev/null
+    if dp_rise > 0 and dp_fall > dp_rise and dn_rise > 0 and dn_fall > dn_rise
+      let duty_high_p = duty_high_p + dp_fall - dp_rise
+      let duty_high_n = duty_high_n + dn_fall - dn_rise
+    else
+      let measured = 0
+    end
     let cycle = cycle + 1
   end
-  let duty_outp_pct = 100*duty_high_p/(dp_r5 - dp_r1)
-  let duty_outn_pct = 100*duty_high_n/(dn_r5 - dn_r1)
-  let duty_freq_ghz = 4/(dp_r5 - dp_r1)/1e9
-  echo "duty_freq_ghz = $&duty_freq_ghz"
-  echo "duty_outp_pct = $&duty_outp_pct"
-  echo "duty_outn_pct = $&duty_outn_pct"
+  if measured = 1 and isup < 0
+    let duty_outp_pct = 100*duty_high_p/(dp_r5 - dp_r1)
+    let duty_outn_pct = 100*duty_high_n/(dn_r5 - dn_r1)
+    let duty_freq_ghz = 4/(dp_r5 - dp_r1)/1e9
+    let power_mw = -isup*vlevel*1e3
+    echo "duty_freq_ghz = $&duty_freq_ghz"
+    echo "duty_outp_pct = $&duty_outp_pct"
+    echo "duty_outn_pct = $&duty_outn_pct"
+    echo "power_mw = $&power_mw"
+  else
+    echo "ERROR: duty run gave no four whole cycles"
+  end
 end
 .endc
 .end

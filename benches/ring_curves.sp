@@ -117,19 +117,29 @@ while band < 16
     tran $&tstep $&tstop 0 $&tmax uic
 
     let tend = time[length(time) - 1]
+    let tfirst = -1
+    let tlast = -1
+    let isup = 1
     if tend < 0.999*tstop
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
-      meas tran tfirst_$&run when v(outp)=$&vmid rise=1 td=1n > /dev/null
-      meas tran tlast_$&run  when v(outp)=$&vmid rise=11 td=1n > /dev/null
-      meas tran isup_$&run avg vsup_vco#branch from=tfirst_$&run to=tlast_$&run > /dev/null
-      let span = tlast_$&run - tfirst_$&run
+      meas tran tfirst when v(outp)=$&vmid rise=1 td=1n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=11 td=1n > /dev/null
+    end
+    if tfirst > 0 and tlast > tfirst
+      meas tran isup avg vsup_vco#branch from=tfirst to=tlast > /dev/null
+    end
+*   A row is written only from this run's own measurements.
+    if tfirst > 0 and tlast > tfirst and isup < 0
+      let span = tlast - tfirst
       let fghz = 10/span/1e9
-      let pmw = -isup_$&run*vlevel*1e3
+      let pmw = -isup*vlevel*1e3
       if point = 0
         let period = span/10
       end
       echo "$&band,$&vtuning,$&fghz,$&pmw" >> ring_curves.csv
+    else
+      echo "ERROR: band $&band at $&vtuning V gave no ten periods"
     end
     destroy all
     let run = run + 1
@@ -156,12 +166,14 @@ let qminus = 0
 
 alter @vstep[pwl] = [ 0 0 2n 0 2.1n 0.025 ]
 tran 1p 3n uic
+let qplus_run = 0
 meas tran qplus_run integ vstep#branch from=1.95n to=2.6n > /dev/null
 let qplus = qplus_run
 destroy all
 
 alter @vstep[pwl] = [ 0 0 2n 0 2.1n -0.025 ]
 tran 1p 3n uic
+let qminus_run = 0
 meas tran qminus_run integ vstep#branch from=1.95n to=2.6n > /dev/null
 let qminus = qminus_run
 destroy all

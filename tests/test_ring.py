@@ -69,3 +69,26 @@ def test_local_gain_sorts_points_first():
 def test_falling_curve_has_no_ratio():
     _, _, low, high, ratio, relative = ringplot.gain_table({3: [(0.2, 5.0), (0.3, 4.0), (0.4, 3.0)]})[0]
     assert ratio is None and low is None
+
+
+@pytest.mark.parametrize("name", ["ring_gains_rising.csv", "ring_gains_falling.csv"])
+def test_relative_gain_extremes_in_either_order(tmp_path, monkeypatch, capsys, name):
+    (tmp_path / "ring.csv").write_text((CASES / name).read_text())
+    figures = run_post(monkeypatch, capsys, tmp_path)
+    # top over bottom of 1.20 and 1.35 across a 0.25 V window
+    assert figures["kvco_min_per_v"] == pytest.approx(0.2 / 0.25 / 1.1, rel=1e-4)
+    assert figures["kvco_max_per_v"] == pytest.approx(0.35 / 0.25 / 1.175, rel=1e-4)
+
+
+def test_relative_gain_of_one_band():
+    assert ringpost.relative_gain((0.2, 4.0), (0.45, 5.0)) == pytest.approx(1.0 / 0.25 / 4.5)
+    assert ringpost.relative_gain((0.2, 5.0), (0.45, 4.0)) < 0
+
+
+@pytest.mark.parametrize("name", ["ring_stale.csv", "ring_extra.csv"])
+def test_failed_or_repeated_run_fails(tmp_path, monkeypatch, name):
+    # ring_stale.csv repeats band 5's bottom in place of its failed top run
+    (tmp_path / "ring.csv").write_text((CASES / name).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        ringpost.main()

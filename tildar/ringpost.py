@@ -1,5 +1,5 @@
 # =============================================================================
-# ringpost.py: ring range and band overlap from ring.csv
+# ringpost.py: ring range, band overlap and gain from ring.csv
 # =============================================================================
 import csv
 import math
@@ -34,8 +34,8 @@ def read_runs(path):
             if not all(math.isfinite(value) for value in values):
                 fail(f"{path} line {number} has a non-finite entry: {row}")
             runs.append(values)
-    if len(runs) < RUNS:
-        fail(f"{path} has {len(runs)} runs, {RUNS} are needed")
+    if len(runs) != RUNS:
+        fail(f"{path} has {len(runs)} runs, exactly {RUNS} are needed")
     return runs
 
 
@@ -48,10 +48,16 @@ def band_ends(runs):
     ends = []
     for band in range(BANDS):
         points = sorted(table[band])
-        if len(points) < 2 or points[0][0] == points[-1][0]:
-            fail(f"band {band} lacks one end of the tuning window")
-        ends.append((points[0][1], points[-1][1]))
+        if len(points) != 2 or points[0][0] == points[1][0]:
+            fail(f"band {band} needs one run at each end of the tuning window, got {points}")
+        ends.append((points[0], points[1]))
     return ends
+
+
+def relative_gain(low, high):
+    """Kvco/fout in 1/V between the window ends, at the band's mean frequency."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    return (f_high - f_low) / (v_high - v_low) / ((f_high + f_low) / 2)
 
 
 def main():
@@ -63,13 +69,16 @@ def main():
     frequencies = [frequency for _, _, frequency in runs]
 
     try:
-        overlap = band_overlap(ends)
+        overlap = band_overlap([(low[1], high[1]) for low, high in ends])
     except ValueError as error:
         fail(f"band overlap: {error}")
+    gains = [relative_gain(low, high) for low, high in ends]
 
     print(f"fmin_ghz = {min(frequencies):.4f}")
     print(f"fmax_ghz = {max(frequencies):.4f}")
     print(f"overlap_pct = {overlap:.3f}")
+    print(f"kvco_min_per_v = {min(gains):.4f}")
+    print(f"kvco_max_per_v = {max(gains):.4f}")
 
 
 if __name__ == "__main__":

@@ -104,10 +104,10 @@ C {lab_pin.sym} 320 30 0 0 {name=l63 lab=divtop}
 C {lab_pin.sym} 280 60 0 0 {name=l64 lab=en_b}
 C {lab_pin.sym} 320 90 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 320 60 0 0 {name=l66 lab=vdd}
-C {res.sym} 320 180 0 0 {name=R3 value=29.4k comment="30k less the Np8 on-resistance, tap at (vdd - 0.05)/2"}
+C {res.sym} 320 180 0 0 {name=R3 value=29.4k comment="30k less the Np8 on-resistance"}
 C {lab_pin.sym} 320 150 0 0 {name=l67 lab=divtop}
 C {lab_pin.sym} 320 210 0 0 {name=l68 lab=vpre_mid}
-C {res.sym} 320 300 0 0 {name=R4 value=26k comment="divider bottom, 13.9k at the tap"}
+C {res.sym} 320 300 0 0 {name=R4 value=23.6k comment="divider bottom, puts the tap at 0.44 vdd"}
 C {lab_pin.sym} 320 270 0 0 {name=l69 lab=vpre_mid}
 C {lab_pin.sym} 320 330 0 0 {name=l70 lab=vss}
 C {pfet.sym} 500 60 0 0 {name=Np9 model=pmos_slvt nfin=2 comment="2 fins: 5 uA step source, same as Np3"}

@@ -1,0 +1,78 @@
+# =============================================================================
+# test_drift.py: band hold margin and band choice of the drift bench
+# =============================================================================
+
+import math
+
+import pytest
+
+from tildar import driftbench
+
+COLD = (-40.0, 0.735)
+HOT = (125.0, 0.665)
+
+
+def test_margin_of_a_known_span():
+    assert driftbench.margin((4.5, 5.5), 5.0) == pytest.approx(10.0)
+    assert driftbench.margin((4.8, 5.6), 5.0) == pytest.approx(4.0)
+    assert driftbench.margin((4.4, 5.1), 5.0) == pytest.approx(2.0)
+    # a target outside the span gives a negative margin
+    assert driftbench.margin((2.6, 3.2), 2.5) == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_pair_in_either_order(swap):
+    wide, narrow = (4.6, 5.3), (4.9, 5.8)
+    if swap:
+        wide, narrow = narrow, wide
+    chosen = {(5.0, COLD): 1, (5.0, HOT): 2}
+    spans = {(HOT, 1): wide, (COLD, 2): narrow}
+    value, pair = driftbench.hold_margin(chosen, spans)
+    if swap:
+        assert value == pytest.approx(2.0) and pair == (5.0, COLD, HOT)
+    else:
+        assert value == pytest.approx(2.0) and pair == (5.0, HOT, COLD)
+
+
+def test_both_targets_count():
+    chosen = {(2.5, COLD): 7, (2.5, HOT): 6, (5.0, COLD): 1, (5.0, HOT): 1}
+    spans = {(HOT, 7): (2.2, 2.7), (COLD, 6): (2.3, 2.9), (HOT, 1): (4.7, 5.6), (COLD, 1): (4.6, 5.9)}
+    value, pair = driftbench.hold_margin(chosen, spans)
+    assert value == pytest.approx(6.0) and pair == (5.0, COLD, HOT)
+
+
+@pytest.mark.parametrize("span", [(5.5, 4.5), (0.0, 5.0), (math.nan, 5.0), ("x", 5.0)])
+def test_garbled_span_fails(span):
+    with pytest.raises(ValueError):
+        driftbench.hold_margin({(5.0, COLD): 1, (5.0, HOT): 1}, {(HOT, 1): span, (COLD, 1): (4.5, 5.5)})
+
+
+def test_missing_span_fails():
+    with pytest.raises(ValueError):
+        driftbench.hold_margin({(5.0, COLD): 1, (5.0, HOT): 2}, {(HOT, 1): (4.5, 5.5)})
+    with pytest.raises(ValueError):
+        driftbench.hold_margin({}, {})
+
+
+def bank(target):
+    visited = []
+
+    def search(band):
+        visited.append(band)
+        return 7.0 * 0.9 ** band
+
+    return driftbench.pick_band(search, target), visited
+
+
+def test_search_keeps_the_nearer_neighbour():
+    # 5.103 GHz in band 3 is nearer 5.0 than 4.593 GHz in band 4
+    band, visited = bank(5.0)
+    assert band == 3 and set(visited) == {8, 4, 2, 3}
+    # for 4.8 GHz band 4 is nearer, though the search ends on band 3
+    band, _ = bank(4.8)
+    assert band == 4
+
+
+def test_search_at_the_ends_of_the_bank():
+    assert bank(8.0)[0] == 0
+    assert bank(1.0)[0] == 15

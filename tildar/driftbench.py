@@ -1,0 +1,334 @@
+# =============================================================================
+# driftbench.py: band hold over temperature and supply
+# =============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+TEMPERATURES = (-40.0, 125.0)
+SUPPLIES = (0.665, 0.735)
+POINTS = tuple((temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES)
+TARGETS_GHZ = (2.5, 5.0)
+BAND_BITS = 4
+BANDS = 1 << BAND_BITS
+WINDOW_LOW = 0.20
+WINDOW_TOP_BELOW_VDD = 0.25
+PUSH_STEP = 0.05
+
+# Run lengths: the ring starts from the differential state that vco_en low
+# forces, settles, and then a fixed count of periods is timed.
+SETTLE = 0.5e-9
+PERIODS = 3
+BIAS_STOP = 40e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class MissingFigure(BenchError):
+    pass
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# -----------------------------------------------------------------------------
+# Margin of a held band
+# -----------------------------------------------------------------------------
+def margin(span, target):
+    """Room in % left for target inside a band's span (flo, fhi) at a point."""
+    low, high = (float(value) for value in span)
+    if not (low > 0 and high > low and target > 0):
+        raise ValueError(f"span {span} is not a rising pair of positive frequencies")
+    return 100.0 * min(high / target - 1.0, 1.0 - low / target)
+
+
+def hold_margin(chosen, spans):
+    """Least margin over every target and calibration and holding point pair.
+
+    chosen maps (target, calibration point) to a band; spans maps
+    (holding point, band) to (flo, fhi). Returns the margin in % and the
+    binding (target, calibration point, holding point).
+    """
+    if not chosen:
+        raise ValueError("no band was chosen")
+    points = sorted({point for _, point in chosen})
+    if len(points) < 2:
+        raise ValueError("band hold needs at least two points")
+    worst = None
+    for (target, calibration), band in sorted(chosen.items()):
+        for holding in points:
+            if holding == calibration:
+                continue
+            key = (holding, band)
+            if key not in spans:
+                raise ValueError(f"band {band} has no span at {holding}")
+            value = margin(spans[key], target)
+            if worst is None or value < worst[0]:
+                worst = (value, (target, calibration, holding))
+    return worst
+
+
+def pick_band(search, target):
+    """Band the logic keeps: binary search, then the neighbour on the other side.
+
+    search(band) gives the ring frequency of a band at the middle preset.
+    Higher band numbers are slower. Returns the kept band.
+    """
+    band = 0
+    for bit in reversed(range(BAND_BITS)):
+        trial = band | (1 << bit)
+        if search(trial) >= target:
+            band = trial
+    if search(band) >= target:
+        neighbour = band + 1
+    else:
+        neighbour = band - 1
+    if not 0 <= neighbour < BANDS:
+        return band
+    if abs(search(neighbour) - target) < abs(search(band) - target):
+        return neighbour
+    return band
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+RING = """
+xdut vctrl band3 band2 band1 band0 vco_en outp outn vdd_vco vss tildar_vco
+xdiv outp vss q0 q1 vdd vss tildar_div4
+Nq0_p q0_load q0 vdd vdd pmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+Nq0_n q0_load q0 vss vss nmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+Nq1_p q1_load q1 vdd vdd pmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+Nq1_n q1_load q1 vss vss nmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+xbuf outn clk_out vdd vss tildar_outbuf
+cclk clk_out vss 20f
+cw_vctrl   vctrl   vss {4*cwire}
+cw_outp    outp    vss {4*cwire}
+cw_outn    outn    vss {4*cwire}
+cw_q0      q0      vss {4*cwire}
+cw_q1      q1      vss {4*cwire}
+cw_clk_out clk_out vss {4*cwire}
+"""
+
+BIAS = """
+xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd vss tildar_bias
+vicp   icp  icp_d  0
+vilpf  ilpf ilpf_d 0
+Nl1  icp_d  icp_d  vss vss nmos_lvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+Nl2  ilpf_d ilpf_d vss vss nmos_lvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+"""
+
+
+def ring_deck(state, temp, vdd, band, vctrl, guess):
+    levels = [vdd * ((band >> bit) & 1) for bit in range(BAND_BITS)]
+    step = 1e-12 if guess < 140e-12 else 2e-12
+    stop = 10e-12 * -(-(SETTLE + (PERIODS + 1.5) * 1.4 * guess) // 10e-12)
+    lines = [
+        "* Tildar ring drift run",
+        f".include {state['header']}",
+        f".include {state['netlist']}",
+        ".options method=trap",
+        "vgnd vss 0 0",
+        f"vsup vdd vss {vdd}",
+        f"vsup_vco vdd_vco vss {vdd}",
+        f"vtune vctrl vss {vctrl:.5f}",
+    ]
+    lines += [f"vb{bit} band{bit} vss {level}" for bit, level in enumerate(levels)]
+    lines += [
+        f"ven vco_en vss {vdd}",
+        f".ic v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} v(xdut.p4)=0",
+        f".ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}",
+        RING,
+        ".control",
+        "set num_threads=1",
+        f"option temp={temp}",
+        "save outp",
+        f"tran {step:.3e} {stop:.4e} 0 {0.97 * step:.3e} uic",
+        "let tend = time[length(time) - 1]",
+        "echo \"reached = $&tend\"",
+        "let tfirst = -1",
+        "let tlast = -1",
+        f"meas tran tfirst when v(outp)={vdd / 2} rise=1 td={SETTLE:.3e}",
+        f"meas tran tlast when v(outp)={vdd / 2} rise={PERIODS + 1} td={SETTLE:.3e}",
+        "if tfirst > 0 and tlast > tfirst",
+        f"  let fghz = {PERIODS}/(tlast - tfirst)/1e9",
+        "  echo \"fghz = $&fghz\"",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def bias_deck(state, temp, vdd):
+    lines = [
+        "* Tildar bias at a drift point",
+        f".include {state['header']}",
+        f".include {state['netlist']}",
+        ".options method=trap",
+        "vgnd vss 0 0",
+        f"vsup vdd vss {vdd}",
+        f"ven bias_en vss pwl(0 0 1n 0 1.02n {vdd})",
+        BIAS,
+        ".control",
+        "set num_threads=1",
+        f"option temp={temp}",
+        f"tran 10p {BIAS_STOP:.3e}",
+        "let tend = time[length(time) - 1]",
+        "echo \"reached = $&tend\"",
+        "let last = length(time) - 1",
+        "let vmid = v(vpre_mid)[last]",
+        "echo \"vpre_mid = $&vmid\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", BIAS_STOP
+
+
+def simulate(state, name, text, stop, figure):
+    folder = Path(state["dir"]) / "drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    state["cpu"] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    state["runs"] += 1
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}")
+    reached = re.search(r"^reached = ([0-9.eE+-]+)", log, re.M)
+    if not reached or float(reached.group(1)) < stop * (1 - 1e-4):
+        raise BenchError(f"{name}: the run stopped before {stop:.3e} s")
+    value = re.search(rf"^{figure} = ([0-9.eE+-]+)", log, re.M)
+    if not value:
+        raise MissingFigure(f"{name}: no {figure} was measured")
+    return float(value.group(1))
+
+
+# -----------------------------------------------------------------------------
+# Runs, each made once
+# -----------------------------------------------------------------------------
+def point_name(point):
+    temp, vdd = point
+    return f"{'m' if temp < 0 else 'p'}{abs(temp):g}c_{vdd * 1000:.0f}mv"
+
+
+def period_guess(state, point, band):
+    """Period from the nearest band already run at the point, else a slow ring."""
+    known = [(abs(band - other), other, period) for (where, other), period in state["periods"].items()
+             if where == point]
+    if not known:
+        return 1.0 / 1.5e9
+    _, other, period = min(known)
+    return period * 1.08 ** (band - other)
+
+
+def frequency(state, point, band, vctrl):
+    key = (point, band, round(vctrl, 5))
+    if key not in state["frequencies"]:
+        guess = period_guess(state, point, band)
+        temp, vdd = point
+        name = f"ring_{point_name(point)}_b{band:02d}_{vctrl * 1000:.0f}mv"
+        for attempt in range(3):
+            text, stop = ring_deck(state, temp, vdd, band, vctrl, guess)
+            try:
+                value = simulate(state, name, text, stop, "fghz")
+                break
+            except MissingFigure:
+                # too short for the periods: run again twice as long
+                guess *= 2
+        else:
+            raise BenchError(f"{name}: no {PERIODS} periods within {stop:.3e} s")
+        state["frequencies"][key] = value
+        state["periods"][(point, band)] = 1e-9 / value
+    return state["frequencies"][key]
+
+
+def middle_preset(state, point):
+    if point not in state["presets"]:
+        temp, vdd = point
+        text, stop = bias_deck(state, temp, vdd)
+        state["presets"][point] = simulate(state, f"bias_{point_name(point)}", text, stop, "vpre_mid")
+    return state["presets"][point]
+
+
+def window(point):
+    return WINDOW_LOW, point[1] - WINDOW_TOP_BELOW_VDD
+
+
+def main():
+    missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                           "SIGNOFF_TEMP") if not os.environ.get(k)]
+    if missing:
+        sys.exit(f"driftbench: {', '.join(missing)} not set; run it through signoff")
+    state = {
+        "dir": os.environ["SIGNOFF_DIR"],
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "cpu": 0.0, "runs": 0,
+        "frequencies": {}, "periods": {}, "presets": {},
+    }
+    corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    try:
+        # band search at each point
+        chosen = {}
+        for point in POINTS:
+            middle = middle_preset(state, point)
+            for target in TARGETS_GHZ:
+                band = pick_band(lambda trial: frequency(state, point, trial, middle), target)
+                chosen[(target, point)] = band
+                note(f"{point_name(point)}: {target} GHz in band {band} "
+                     f"({frequency(state, point, band, middle):.3f} GHz at {middle:.4f} V)")
+
+        # span of every chosen band at every other point
+        spans = {}
+        for (target, calibration), band in chosen.items():
+            for holding in POINTS:
+                if holding != calibration and (holding, band) not in spans:
+                    low, high = window(holding)
+                    spans[(holding, band)] = (frequency(state, holding, band, low),
+                                              frequency(state, holding, band, high))
+        value, (target, calibration, holding) = hold_margin(chosen, spans)
+
+        # the search itself must see the temperature move
+        same = [(a, b) for a in POINTS for b in POINTS if a[1] == b[1] and a[0] < b[0]]
+        for cold, hot in same:
+            if abs(frequency(state, cold, 8, middle_preset(state, cold))
+                   / frequency(state, hot, 8, middle_preset(state, hot)) - 1) < 1e-3:
+                raise BenchError(f"band 8 runs alike at {cold} and {hot}; the temperature did not take")
+
+        # supply pushing of the 5 GHz band at the corner itself
+        middle = middle_preset(state, corner)
+        band = pick_band(lambda trial: frequency(state, corner, trial, middle), 5.0)
+        lowered = (corner[0], round(corner[1] * (1 - PUSH_STEP), 5))
+        pushing = 100.0 * abs(frequency(state, lowered, band, middle)
+                              / frequency(state, corner, band, middle) - 1)
+    except (BenchError, ValueError) as error:
+        sys.exit(f"driftbench: {error}")
+
+    for (target_ghz, point), kept in sorted(chosen.items()):
+        print(f"band_{target_ghz:g}ghz_{point_name(point)} = {kept}")
+    low, high = spans[(holding, chosen[(target, calibration)])]
+    print(f"binding pair: {target:g} GHz in band {chosen[(target, calibration)]}, chosen at "
+          f"{point_name(calibration)}, held at {point_name(holding)} "
+          f"({low:.3f} to {high:.3f} GHz)")
+    print(f"hold_margin_pct = {value:.3f}")
+    print(f"pushing_band = {band}")
+    print(f"pushing_pct = {pushing:.3f}")
+    print(f"runs = {state['runs']}")
+    print(f"cpu_s = {state['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
