@@ -16,6 +16,10 @@ ven  en_src 0  pulse({vdd} 0 10n 20p 20p 1 2)
 Nd1  bias_en en_src vdd_drv vdd_drv pmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
 Nd2  bias_en en_src vss     vss     nmos_rvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
 
+* The corner's passive scales, read back and printed with the figures
+rscale scale 0 {res_scale}
+cscale scale 0 {cap_scale}
+
 * ---------------------------------------------------------------- device
 xdut bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd vss tildar_bias
 
@@ -29,6 +33,10 @@ Nl2  ilpf_d ilpf_d vss vss nmos_lvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e
 
 .control
 set num_threads=1
+let res_scale = @rscale[resistance]
+let cap_scale = @cscale[capacitance]
+echo "res_scale = $&res_scale"
+echo "cap_scale = $&cap_scale"
 tran 5p 200n
 
 * ---------------------------------------------------------------- figures

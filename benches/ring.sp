@@ -28,6 +28,10 @@ ren      en_src    vco_en 1k
 .ic v(xdut.p1)=0.01 v(xdut.p2)={vdd} v(xdut.p3)=0 v(xdut.p4)={vdd}
 .ic v(xdut.n1)=0    v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}
 
+* The corner's passive scales, read back and printed with the figures
+rscale scale 0 {res_scale}
+cscale scale 0 {cap_scale}
+
 * =============================================================================
 * Ring and its loads
 * =============================================================================
@@ -52,6 +56,10 @@ cw_clk_out clk_out vss {4*cwire}
 
 .control
 set num_threads=1
+let res_scale = @rscale[resistance]
+let cap_scale = @cscale[capacitance]
+echo "res_scale = $&res_scale"
+echo "cap_scale = $&cap_scale"
 
 * =============================================================================
 * Window and levels
@@ -183,16 +191,20 @@ save outp xdut.p1 xdut.n1
 tran 2p 8n 0 1.94p uic
 let tend = time[length(time) - 1]
 let tstart_en = -1
-let forced = 0
+let forced_p1 = -1
+let forced_n1 = -1
 if tend < 0.999*8n
   echo "ERROR: enable start run stopped at $&tend of 8n"
 else
   meas tran tstart_en when v(outp)=$&vmid rise=2 td=$&ten > /dev/null
-  meas tran forced find v(xdut.p1,xdut.n1) at=0.4n > /dev/null
+  meas tran forced_p1 find v(xdut.p1) at=0.4n > /dev/null
+  meas tran forced_n1 find v(xdut.n1) at=0.4n > /dev/null
 end
 let start_en = tstart_en
-let forced_mv = forced*1e3
-echo "forced_p1_n1_mv = $&forced_mv"
+if forced_p1 >= 0 and forced_n1 >= 0
+  let forced_mv = (forced_p1 - forced_n1)*1e3
+  echo "forced_p1_n1_mv = $&forced_mv"
+end
 destroy all
 save outp
 
