@@ -1,6 +1,6 @@
 Tildar PFD bench
 * ============================================================================
-* pfd.sp: PFD gain, reset pulse, skew and speed
+* pfd.sp: PFD charge gain into the pump, reset pulse and speed
 * ============================================================================
 
 .options method=trap
@@ -11,6 +11,7 @@ Tildar PFD bench
 .param ref_edge    = 15p
 .param ref_width   = 60p
 .param fb_edge     = 20p
+.param vhold       = {(vdd - 0.05) / 2}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -20,91 +21,119 @@ Tildar PFD bench
 vsweep vdd_sweep 0 pwl(0 0 100p {vdd})
 vzero  vdd_zero  0 pwl(0 0 100p {vdd})
 vfast  vdd_fast  0 pwl(0 0 100p {vdd})
-vload  vdd_load  0 pwl(0 0 100p {vdd})
+vpump  vdd_pump  0 pwl(0 0 100p {vdd})
 vgnd   vss       0 0
+ven    bias_en   0 pwl(0 0 100p {vdd})
+vhigh  code_hi   0 pwl(0 0 100p {vdd})
 
 * ----------------------------------------------------------------------------
-* Pump switch stand-in, one 2-fin inverter gate
+* PFD into the pump at code 32, tracking off
 * ----------------------------------------------------------------------------
-.subckt switch_load in vdd vss
-Nload_p out in vdd vdd pmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
-Nload_n out in vss vss nmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
-.ends
-
-* ----------------------------------------------------------------------------
-* PFD with 200 Ohm source resistors and four switch loads
-* ----------------------------------------------------------------------------
-* Nets between blocks carry the top level's wire estimate of 4 cwire.
-.subckt pfd_case ref_src fb_src ref2 fb up dn vdd vload vss
+* vctrl is held at the middle of the window through 2 kOhm and 100 fF. A
+* zero-volt source outside each case reads the pump's output current, so its
+* integral over one ref2 period is the charge that the cycle delivers.
+.subckt pfd_case ref_src fb_src ref2 fb up dn vctrl_out vctrl vdd vpump hi bias_en vhold vss
 rref ref_src ref2 200
 rfb  fb_src  fb   200
 xdut ref2 fb up upb dn dnb vdd vss tildar_pfd
-xload_up  up  vload vss switch_load
-xload_upb upb vload vss switch_load
-xload_dn  dn  vload vss switch_load
-xload_dnb dnb vload vss switch_load
-cwire_ref2 ref2 vss {4*cwire}
-cwire_fb   fb   vss {4*cwire}
-cwire_up   up   vss {4*cwire}
-cwire_upb  upb  vss {4*cwire}
-cwire_dn   dn   vss {4*cwire}
-cwire_dnb  dnb  vss {4*cwire}
+xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vpump vss tildar_bias
+nlpf ilpf ilpf vss vss nmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+xcp up upb dn dnb hi vss vss vss vss vss vss hi icp vpre_mid vctrl_out vpump vss tildar_cp
+rhold vctrl vhold 2k
+chold vctrl vss 100f
+cwire_ref2  ref2      vss {4*cwire}
+cwire_fb    fb        vss {4*cwire}
+cwire_up    up        vss {4*cwire}
+cwire_upb   upb       vss {4*cwire}
+cwire_dn    dn        vss {4*cwire}
+cwire_dnb   dnb       vss {4*cwire}
+cwire_vctrl vctrl_out vss {4*cwire}
+cwire_icp   icp       vss {4*cwire}
 .ends
+
+vhold vctrl_hold 0 {vhold}
+
+* The pump's dummy node starts at the held vctrl. It still settles with the
+* replica amplifier's 2 ns time constant in the measured cycle, which moves
+* every case by the same charge, so charges are taken against zero phase.
+.ic v(xm20.xcp.dummy)={vhold} v(node_m20)={vhold}
+.ic v(xm5.xcp.dummy)={vhold} v(node_m5)={vhold}
+.ic v(xm2.xcp.dummy)={vhold} v(node_m2)={vhold}
+.ic v(xp0.xcp.dummy)={vhold} v(node_p0)={vhold}
+.ic v(xp2.xcp.dummy)={vhold} v(node_p2)={vhold}
+.ic v(xp5.xcp.dummy)={vhold} v(node_p5)={vhold}
+.ic v(xp20.xcp.dummy)={vhold} v(node_p20)={vhold}
+.ic v(xlead.xcp.dummy)={vhold} v(node_lead)={vhold}
+.ic v(xlag.xcp.dummy)={vhold} v(node_lag)={vhold}
+
+* ----------------------------------------------------------------------------
+* Static pump current, up alone and down alone
+* ----------------------------------------------------------------------------
+.subckt pump_static up upb dn dnb vpump hi bias_en vhold vss
+xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vpump vss tildar_bias
+nlpf ilpf ilpf vss vss nmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
+xcp up upb dn dnb hi vss vss vss vss vss vss hi icp vpre_mid vctrl_out vpump vss tildar_cp
+vq vctrl_out vhold 0
+.ends
+
+xstatic_up code_hi vss vss  code_hi vdd_pump code_hi bias_en vctrl_hold vss pump_static
+xstatic_dn vss code_hi code_hi vss  vdd_pump code_hi bias_en vctrl_hold vss pump_static
 
 * ----------------------------------------------------------------------------
 * Phase sweep at 1.25 GHz, fb later than ref2 by the phase in ps
 * ----------------------------------------------------------------------------
-vref_m20  ref_src_m20  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_m20   fb_src_m20   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-20p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xm20  ref_src_m20 fb_src_m20 ref2_m20 fb_m20 up_m20 dn_m20 vdd_sweep vdd_load vss pfd_case
+vref_m20 ref_src_m20 0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_m20  fb_src_m20  0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-20p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_m20 out_m20 node_m20 0
+xm20 ref_src_m20 fb_src_m20 ref2_m20 fb_m20 up_m20 dn_m20 out_m20 node_m20 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_m10  ref_src_m10  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_m10   fb_src_m10   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-10p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xm10  ref_src_m10 fb_src_m10 ref2_m10 fb_m10 up_m10 dn_m10 vdd_sweep vdd_load vss pfd_case
+vref_m5  ref_src_m5  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_m5   fb_src_m5   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-5p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_m5 out_m5 node_m5 0
+xm5  ref_src_m5 fb_src_m5 ref2_m5 fb_m5 up_m5 dn_m5 out_m5 node_m5 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_m5   ref_src_m5   0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_m5    fb_src_m5    0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-5p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xm5   ref_src_m5 fb_src_m5 ref2_m5 fb_m5 up_m5 dn_m5 vdd_sweep vdd_load vss pfd_case
+vref_m2  ref_src_m2  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_m2   fb_src_m2   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-2p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_m2 out_m2 node_m2 0
+xm2  ref_src_m2 fb_src_m2 ref2_m2 fb_m2 up_m2 dn_m2 out_m2 node_m2 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_m2   ref_src_m2   0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_m2    fb_src_m2    0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-2p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xm2   ref_src_m2 fb_src_m2 ref2_m2 fb_m2 up_m2 dn_m2 vdd_sweep vdd_load vss pfd_case
+vref_p0  ref_src_p0  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_p0   fb_src_p0   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(0p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_p0 out_p0 node_p0 0
+xp0  ref_src_p0 fb_src_p0 ref2_p0 fb_p0 up_p0 dn_p0 out_p0 node_p0 vdd_zero vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_p0   ref_src_p0   0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_p0    fb_src_p0    0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(0p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xp0   ref_src_p0 fb_src_p0 ref2_p0 fb_p0 up_p0 dn_p0 vdd_zero  vdd_load vss pfd_case
+vref_p2  ref_src_p2  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_p2   fb_src_p2   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(2p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_p2 out_p2 node_p2 0
+xp2  ref_src_p2 fb_src_p2 ref2_p2 fb_p2 up_p2 dn_p2 out_p2 node_p2 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_p2   ref_src_p2   0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_p2    fb_src_p2    0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(2p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xp2   ref_src_p2 fb_src_p2 ref2_p2 fb_p2 up_p2 dn_p2 vdd_sweep vdd_load vss pfd_case
+vref_p5  ref_src_p5  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_p5   fb_src_p5   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(5p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_p5 out_p5 node_p5 0
+xp5  ref_src_p5 fb_src_p5 ref2_p5 fb_p5 up_p5 dn_p5 out_p5 node_p5 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
-vref_p5   ref_src_p5   0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_p5    fb_src_p5    0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(5p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xp5   ref_src_p5 fb_src_p5 ref2_p5 fb_p5 up_p5 dn_p5 vdd_sweep vdd_load vss pfd_case
-
-vref_p10  ref_src_p10  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_p10   fb_src_p10   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(10p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xp10  ref_src_p10 fb_src_p10 ref2_p10 fb_p10 up_p10 dn_p10 vdd_sweep vdd_load vss pfd_case
-
-vref_p20  ref_src_p20  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
-vfb_p20   fb_src_p20   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(20p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
-xp20  ref_src_p20 fb_src_p20 ref2_p20 fb_p20 up_p20 dn_p20 vdd_sweep vdd_load vss pfd_case
+vref_p20 ref_src_p20 0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {period})
+vfb_p20  fb_src_p20  0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(20p)} {fb_edge} {fb_edge} {period/2-fb_edge} {period})
+vq_p20 out_p20 node_p20 0
+xp20 ref_src_p20 fb_src_p20 ref2_p20 fb_p20 up_p20 dn_p20 out_p20 node_p20 vdd_sweep vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
 * ----------------------------------------------------------------------------
 * 1.4 GHz with 50 ps of phase error, both signs
 * ----------------------------------------------------------------------------
 vref_lead ref_src_lead 0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {fast_period})
 vfb_lead  fb_src_lead  0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(50p)} {fb_edge} {fb_edge} {fast_period/2-fb_edge} {fast_period})
-xlead ref_src_lead fb_src_lead ref2_lead fb_lead up_lead dn_lead vdd_fast  vdd_load vss pfd_case
+vq_lead out_lead node_lead 0
+xlead ref_src_lead fb_src_lead ref2_lead fb_lead up_lead dn_lead out_lead node_lead vdd_fast vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
 vref_lag  ref_src_lag  0 pulse(0 {vdd} {start} {ref_edge} {ref_edge} {ref_width-ref_edge} {fast_period})
 vfb_lag   fb_src_lag   0 pulse(0 {vdd} {start+(ref_edge-fb_edge)/2+(-50p)} {fb_edge} {fb_edge} {fast_period/2-fb_edge} {fast_period})
-xlag  ref_src_lag fb_src_lag ref2_lag fb_lag up_lag dn_lag vdd_fast  vdd_load vss pfd_case
+vq_lag out_lag node_lag 0
+xlag  ref_src_lag fb_src_lag ref2_lag fb_lag up_lag dn_lag out_lag node_lag vdd_fast vdd_pump code_hi bias_en vctrl_hold vss pfd_case
 
 .control
 set num_threads=1
-let tstop = 6.2e-9
-tran 0.5p 6.2n
+let tstop = 4.8e-9
+tran 1p 4.8n uic
 
 * ----------------------------------------------------------------------------
 * Run check
@@ -118,48 +147,59 @@ let supply = v(vdd_zero)[last]
 let half = supply / 2
 
 * ----------------------------------------------------------------------------
-* Phase sweep, fifth cycle
+* Pump current
 * ----------------------------------------------------------------------------
-* Every pulse of the cycle lies between 3.45 ns and the next ref2 edge.
-foreach case m20 m10 m5 m2 p0 p2 p5 p10 p20
-  meas tran up_rise_$case when v(up_$case)=$&half rise=1 td=3.45n
-  meas tran up_fall_$case when v(up_$case)=$&half fall=1 td=3.45n
-  meas tran dn_rise_$case when v(dn_$case)=$&half rise=1 td=3.45n
-  meas tran dn_fall_$case when v(dn_$case)=$&half fall=1 td=3.45n
+meas tran i_up_static avg i(v.xstatic_up.vq) from=4.0n to=4.8n
+meas tran i_dn_static avg i(v.xstatic_dn.vq) from=4.0n to=4.8n
+let icp = (abs(i_up_static) + abs(i_dn_static)) / 2
+let icp_ua = icp * 1e6
+let static_mismatch_pct = (abs(i_up_static) - abs(i_dn_static)) / icp * 100
+
+* ----------------------------------------------------------------------------
+* Phase sweep, fourth cycle
+* ----------------------------------------------------------------------------
+* Every pulse of the cycle lies between 2.65 ns and the next ref2 edge. The
+* charge is taken over one whole period around the edges, so the switch
+* feedthrough of each edge cancels in it.
+foreach case m20 m5 m2 p0 p2 p5 p20
+  meas tran up_rise_$case when v(up_$case)=$&half rise=1 td=2.65n
+  meas tran up_fall_$case when v(up_$case)=$&half fall=1 td=2.65n
+  meas tran dn_rise_$case when v(dn_$case)=$&half rise=1 td=2.65n
+  meas tran dn_fall_$case when v(dn_$case)=$&half fall=1 td=2.65n
   let net_$case = ((up_fall_$case - up_rise_$case) - (dn_fall_$case - dn_rise_$case)) * 1e12
+  meas tran q_$case integ i(vq_$case) from=2.5n to=3.3n
+  let charge_$case = q_$case * 1e15
+end
+foreach case m20 m5 m2 p2 p5 p20
+  let charge_$case = charge_$case - charge_p0
 end
 
-let small_slope = (net_p2 - net_m2) / 4
-let large_slope = (net_p20 - net_m20) / 40
-let dz_slope_ratio = small_slope / large_slope
+* charge gain of each side against Icp times the phase step
+let dz_gain_pos = charge_p2 * 1e-15 / (icp * 2e-12)
+let dz_gain_neg = -charge_m2 * 1e-15 / (icp * 2e-12)
+let large_gain = (charge_p20 - charge_m20) * 1e-15 / (icp * 40e-12)
 let monotonic = 1
-if net_m10 le net_m20
+if charge_m5 le charge_m20
   let monotonic = 0
 end
-if net_m5 le net_m10
+if charge_m2 le charge_m5
   let monotonic = 0
 end
-if net_m2 le net_m5
+if charge_m2 ge 0
   let monotonic = 0
 end
-if net_p0 le net_m2
+if charge_p2 le 0
   let monotonic = 0
 end
-if net_p2 le net_p0
+if charge_p5 le charge_p2
   let monotonic = 0
 end
-if net_p5 le net_p2
-  let monotonic = 0
-end
-if net_p10 le net_p5
-  let monotonic = 0
-end
-if net_p20 le net_p10
+if charge_p20 le charge_p5
   let monotonic = 0
 end
 
 * ----------------------------------------------------------------------------
-* Reset pulse, pair alignment and power at zero phase
+* Reset pulse, reset order, pair alignment and power at zero phase
 * ----------------------------------------------------------------------------
 let up_width = (up_fall_p0 - up_rise_p0) * 1e12
 let dn_width = (dn_fall_p0 - dn_rise_p0) * 1e12
@@ -167,12 +207,23 @@ let reset_ps = up_width
 if dn_width lt up_width
   let reset_ps = dn_width
 end
+let reset_max_ps = up_width
+if dn_width gt up_width
+  let reset_max_ps = dn_width
+end
 let zero_offset_ps = up_width - dn_width
 
-meas tran upb_fall when v(xp0.upb)=$&half fall=1 td=3.45n
-meas tran upb_rise when v(xp0.upb)=$&half rise=1 td=3.45n
-meas tran dnb_fall when v(xp0.dnb)=$&half fall=1 td=3.45n
-meas tran dnb_rise when v(xp0.dnb)=$&half rise=1 td=3.45n
+meas tran srst_fall when v(xp0.xdut.s_rstb)=$&half fall=1 td=2.65n
+meas tran mrst_rise when v(xp0.xdut.m_rst)=$&half rise=1 td=2.65n
+meas tran srst_rise when v(xp0.xdut.s_rstb)=$&half rise=1 td=2.65n
+meas tran mrst_fall when v(xp0.xdut.m_rst)=$&half fall=1 td=2.65n
+let reset_order_ps = (mrst_rise - srst_fall) * 1e12
+let release_order_ps = (mrst_fall - srst_rise) * 1e12
+
+meas tran upb_fall when v(xp0.upb)=$&half fall=1 td=2.65n
+meas tran upb_rise when v(xp0.upb)=$&half rise=1 td=2.65n
+meas tran dnb_fall when v(xp0.dnb)=$&half fall=1 td=2.65n
+meas tran dnb_rise when v(xp0.dnb)=$&half rise=1 td=2.65n
 let pair_skew = vector(4)
 let pair_skew[0] = abs(upb_fall - up_rise_p0)
 let pair_skew[1] = abs(upb_rise - up_fall_p0)
@@ -180,14 +231,14 @@ let pair_skew[2] = abs(dnb_fall - dn_rise_p0)
 let pair_skew[3] = abs(dnb_rise - dn_fall_p0)
 let up_dn_skew_ps = vecmax(pair_skew) * 1e12
 
-meas tran power_avg avg i(vzero) from=3.45n to=5.05n
+meas tran power_avg avg i(vzero) from=2.65n to=4.25n
 let power_uw = -power_avg * supply * 1e6
 
 * ----------------------------------------------------------------------------
 * Clock to output, 20 ps of phase error
 * ----------------------------------------------------------------------------
-meas tran ref_edge_p20 when v(ref2_p20)=$&half rise=1 td=3.45n
-meas tran fb_edge_m20  when v(fb_m20)=$&half rise=1 td=3.45n
+meas tran ref_edge_p20 when v(ref2_p20)=$&half rise=1 td=2.65n
+meas tran fb_edge_m20  when v(fb_m20)=$&half rise=1 td=2.65n
 let clk_to_up_ps = (up_rise_p20 - ref_edge_p20) * 1e12
 let clk_to_dn_ps = (dn_rise_m20 - fb_edge_m20) * 1e12
 
@@ -197,7 +248,7 @@ let clk_to_dn_ps = (dn_rise_m20 - fb_edge_m20) * 1e12
 * A cycle passes when both outputs pulse within 150 ps of its window start and
 * the net width is 50 ps of the right sign, within 15 ps.
 let fmax_ok = 1
-let window = 3.1e-9
+let window = 2.386e-9
 foreach cycle 1 2 3 4
   meas tran lead_up_rise_$cycle when v(up_lead)=$&half rise=1 td=$&window
   meas tran lead_up_fall_$cycle when v(up_lead)=$&half fall=1 td=$&window
@@ -230,18 +281,25 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 echo "reset_ps = $&reset_ps"
+echo "reset_max_ps = $&reset_max_ps"
+echo "reset_order_ps = $&reset_order_ps"
+echo "release_order_ps = $&release_order_ps"
 echo "zero_offset_ps = $&zero_offset_ps"
-echo "dz_slope_ratio = $&dz_slope_ratio"
+echo "icp_ua = $&icp_ua"
+echo "static_mismatch_pct = $&static_mismatch_pct"
+echo "dz_gain_pos = $&dz_gain_pos"
+echo "dz_gain_neg = $&dz_gain_neg"
+echo "large_gain = $&large_gain"
 echo "monotonic = $&monotonic"
-echo "net_m20_ps = $&net_m20"
-echo "net_m10_ps = $&net_m10"
-echo "net_m5_ps = $&net_m5"
+echo "dq_m20_fc = $&charge_m20"
+echo "dq_m5_fc = $&charge_m5"
+echo "dq_m2_fc = $&charge_m2"
+echo "dq_p2_fc = $&charge_p2"
+echo "dq_p5_fc = $&charge_p5"
+echo "dq_p20_fc = $&charge_p20"
 echo "net_m2_ps = $&net_m2"
 echo "net_p0_ps = $&net_p0"
 echo "net_p2_ps = $&net_p2"
-echo "net_p5_ps = $&net_p5"
-echo "net_p10_ps = $&net_p10"
-echo "net_p20_ps = $&net_p20"
 echo "up_dn_skew_ps = $&up_dn_skew_ps"
 echo "clk_to_up_ps = $&clk_to_up_ps"
 echo "clk_to_dn_ps = $&clk_to_dn_ps"
