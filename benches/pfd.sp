@@ -29,7 +29,8 @@ vhigh  code_hi   0 pwl(0 0 100p {vdd})
 * ----------------------------------------------------------------------------
 * PFD into the pump at code 32, tracking off
 * ----------------------------------------------------------------------------
-* vctrl is held at the middle of the window through 2 kOhm and 100 fF. A
+* vctrl is held at the middle of the window through 2 kOhm and 100 fF, both
+* scaled like the filter's own parts. A
 * zero-volt source outside each case reads the pump's output current, so its
 * integral over one ref2 period is the charge that the cycle delivers.
 .subckt pfd_case ref_src fb_src ref2 fb up dn vctrl_out vctrl vdd vpump hi bias_en vhold vss
@@ -39,8 +40,8 @@ xdut ref2 fb up upb dn dnb vdd vss tildar_pfd
 xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vpump vss tildar_bias
 nlpf ilpf ilpf vss vss nmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'
 xcp up upb dn dnb hi vss vss vss vss vss vss hi icp vpre_mid vctrl_out vpump vss tildar_cp
-rhold vctrl vhold 2k
-chold vctrl vss 100f
+rhold vctrl vhold {2k*res_scale}
+chold vctrl vss {100f*cap_scale}
 cwire_ref2  ref2      vss {4*cwire}
 cwire_fb    fb        vss {4*cwire}
 cwire_up    up        vss {4*cwire}
@@ -133,7 +134,7 @@ xlag  ref_src_lag fb_src_lag ref2_lag fb_lag up_lag dn_lag out_lag node_lag vdd_
 .control
 set num_threads=1
 let tstop = 4.8e-9
-tran 1p 4.8n uic
+tran 0.5p 4.8n uic
 
 * ----------------------------------------------------------------------------
 * Run check

@@ -62,7 +62,15 @@ cw_vctrl vctrl 0 {4*cwire}
 vmeas   vforce  0      dc {vcentre} ac 0
 rmeas   vctrl   vforce 1m
 cloop   vctrl   0      1e-18
+
+* corner scale and the loop's R, read back in the control section
+rscale  scale   0      {cap_scale}
+rloop   loop_r  0      {5k*res_scale}
 .ic v(vctrl)={vcentre}
+
+* The replica loop's operating point fails at ss, -40 C and 0.665 V with small
+* codes unless dummy starts near vctrl.
+.nodeset v(xdut.dummy)={vcentre}
 
 .control
 set num_threads=1
@@ -74,6 +82,7 @@ let vtop   = supply - 0.25
 let vmid   = (supply - 0.05) / 2
 let vstep  = (vtop - vbot) / 20
 let window = vtop - vbot
+let c_loop = @rscale[resistance] * 115e-15
 
 * =============================================================================
 * Tracking off, codes 32 and 63
@@ -274,6 +283,8 @@ let x = vmeas#branch * 1e6
 set i_code32 = "$&x"
 let x = x / 32
 set code_step = "$&x"
+let x = x * 32e-6 * @rloop[resistance]
+set icp_r = "$&x"
 
 alter vtrim4 dc = $&supply
 alter vtrim3 dc = $&supply
@@ -347,7 +358,7 @@ alter vmeas ac = 0
 * 200 ps pulses, up alone and then down alone, with vctrl held by the source
 * again, so that only the dummy node can move.
 alter rmeas = 1e12
-alter cloop = 115e-15
+alter @cloop[capacitance] = $&c_loop
 alter vflag dc = 14
 tran 1p 8.5n
 if abs(v(flag)[0] - 14) > 0.01
@@ -359,7 +370,7 @@ if tend < 8.49e-9
 end
 meas tran v_first find v(vctrl) at=1.3n
 meas tran v_last  find v(vctrl) at=8.5n
-let x = 115e-15 * (v_last - v_first) / 9 * 1e15
+let x = c_loop * (v_last - v_first) / 9 * 1e15
 set charge = "$&x"
 
 alter rmeas = 1e-3
@@ -439,6 +450,7 @@ echo "i_code16_ua = $i_code16"
 echo "i_code32_ua = $i_code32"
 echo "i_code63_ua = $i_code63"
 echo "code_step_ua = $code_step"
+echo "icp_r_v = $icp_r"
 echo "i_off_na = $i_off"
 echo "i_idle_na = $i_idle"
 echo "power_uw = $power"

@@ -129,32 +129,32 @@ C {lab_pin.sym} 780 20 0 0 {name=l82 lab=cp_en}
 C {lab_pin.sym} 820 50 0 0 {name=l83 lab=dac_sum}
 C {lab_pin.sym} 820 20 0 0 {name=l84 lab=vss}
 T {trimmed current mirrors} -40 300 0 0 0.3 0.3 {}
-C {pfet.sym} 0 380 0 0 {name=Npdac_upper model=pmos_slvt nfin=48 comment="48 fins: about 1 uA per fin at code 63"}
+C {pfet.sym} 0 380 0 0 {name=Npdac_upper model=pmos_slvt nfin=64 comment="64 fins: under 1 uA per fin at code 63"}
 C {lab_pin.sym} 20 350 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} -20 380 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 20 410 0 0 {name=l87 lab=pdac_mid}
 C {lab_pin.sym} 20 380 0 0 {name=l88 lab=vdd}
-C {pfet.sym} 200 380 0 0 {name=Npdac_lower model=pmos_rvt nfin=48 comment="rvt above slvt forms a self-cascode"}
+C {pfet.sym} 200 380 0 0 {name=Npdac_lower model=pmos_rvt nfin=64 comment="rvt above slvt forms a self-cascode"}
 C {lab_pin.sym} 220 350 0 0 {name=l89 lab=pdac_mid}
 C {lab_pin.sym} 180 380 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 220 410 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 220 380 0 0 {name=l92 lab=vdd}
-C {pfet.sym} 400 380 0 0 {name=Ncopy_upper model=pmos_slvt nfin=24 comment="24 fins: half of Npdac into the sink side, to save current"}
+C {pfet.sym} 400 380 0 0 {name=Ncopy_upper model=pmos_slvt nfin=32 comment="32 fins: half of Npdac into the sink side, to save current"}
 C {lab_pin.sym} 420 350 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 380 380 0 0 {name=l94 lab=vbp}
 C {lab_pin.sym} 420 410 0 0 {name=l95 lab=copy_mid}
 C {lab_pin.sym} 420 380 0 0 {name=l96 lab=vdd}
-C {pfet.sym} 600 380 0 0 {name=Ncopy_lower model=pmos_rvt nfin=24 comment="same as Npdac_lower"}
+C {pfet.sym} 600 380 0 0 {name=Ncopy_lower model=pmos_rvt nfin=32 comment="same as Npdac_lower"}
 C {lab_pin.sym} 620 350 0 0 {name=l97 lab=copy_mid}
 C {lab_pin.sym} 580 380 0 0 {name=l98 lab=vbp}
 C {lab_pin.sym} 620 410 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 620 380 0 0 {name=l100 lab=vdd}
-C {nfet.sym} 800 380 0 0 {name=Nndac_upper model=nmos_slvt nfin=24 comment="24 fins: sink-side diode, same density as the sink"}
+C {nfet.sym} 800 380 0 0 {name=Nndac_upper model=nmos_slvt nfin=32 comment="32 fins: sink-side diode, same density as the sink"}
 C {lab_pin.sym} 820 350 0 0 {name=l101 lab=vbn}
 C {lab_pin.sym} 780 380 0 0 {name=l102 lab=vbn}
 C {lab_pin.sym} 820 410 0 0 {name=l103 lab=ndac_mid}
 C {lab_pin.sym} 820 380 0 0 {name=l104 lab=vss}
-C {nfet.sym} 1000 380 0 0 {name=Nndac_lower model=nmos_rvt nfin=24 comment="self-cascode like the sink"}
+C {nfet.sym} 1000 380 0 0 {name=Nndac_lower model=nmos_rvt nfin=32 comment="self-cascode like the sink"}
 C {lab_pin.sym} 1020 350 0 0 {name=l105 lab=ndac_mid}
 C {lab_pin.sym} 980 380 0 0 {name=l106 lab=vbn}
 C {lab_pin.sym} 1020 410 0 0 {name=l107 lab=vss}
@@ -180,58 +180,58 @@ C {lab_pin.sym} 180 540 0 0 {name=l122 lab=cp_en}
 C {lab_pin.sym} 220 570 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 220 540 0 0 {name=l124 lab=vss}
 T {steered source and sink} -40 820 0 0 0.3 0.3 {}
-C {pfet.sym} 0 900 0 0 {name=Nup_lower model=pmos_rvt nfin=72 comment="72 fins: 1.5 x Npdac, 1.24 uA per code at tt"}
+C {pfet.sym} 0 900 0 0 {name=Nup_lower model=pmos_rvt nfin=96 comment="96 fins: 1.5 x Npdac, 1.24 uA per code at tt"}
 C {lab_pin.sym} 20 870 0 0 {name=l125 lab=up_mid}
 C {lab_pin.sym} -20 900 0 0 {name=l126 lab=vbp}
 C {lab_pin.sym} 20 930 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 20 900 0 0 {name=l128 lab=vdd}
-C {pfet.sym} 200 900 0 0 {name=Nup_upper model=pmos_slvt nfin=72 comment="72 fins: keeps the knee low at code 63 and the hot fast crossing"}
+C {pfet.sym} 200 900 0 0 {name=Nup_upper model=pmos_slvt nfin=96 comment="96 fins: keeps the knee low at code 63 and the hot fast crossing"}
 C {lab_pin.sym} 220 870 0 0 {name=l129 lab=src_p}
 C {lab_pin.sym} 180 900 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 220 930 0 0 {name=l131 lab=up_mid}
 C {lab_pin.sym} 220 900 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 400 900 0 0 {name=Nup_out model=pmos_slvt nfin=40 comment="40 fins: small drop at the window top with 130 uA (code 63, ff, 125 C, 0.665 V)"}
+C {pfet.sym} 400 900 0 0 {name=Nup_out model=pmos_slvt nfin=48 comment="48 fins: small drop at the window top with 130 uA (code 63, ff, 125 C, 0.665 V)"}
 C {lab_pin.sym} 420 870 0 0 {name=l133 lab=vctrl}
 C {lab_pin.sym} 380 900 0 0 {name=l134 lab=upb}
 C {lab_pin.sym} 420 930 0 0 {name=l135 lab=src_p}
 C {lab_pin.sym} 420 900 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 600 900 0 0 {name=Nup_dummy model=pmos_slvt nfin=40 comment="mirrors Nup_out so injection matches"}
+C {pfet.sym} 600 900 0 0 {name=Nup_dummy model=pmos_slvt nfin=48 comment="mirrors Nup_out so injection matches"}
 C {lab_pin.sym} 620 870 0 0 {name=l137 lab=dummy}
 C {lab_pin.sym} 580 900 0 0 {name=l138 lab=up}
 C {lab_pin.sym} 620 930 0 0 {name=l139 lab=src_p}
 C {lab_pin.sym} 620 900 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 800 900 0 0 {name=Ndn_out model=nmos_slvt nfin=40 comment="40 fins: same drop as Nup_out at the window bottom"}
+C {nfet.sym} 800 900 0 0 {name=Ndn_out model=nmos_slvt nfin=48 comment="48 fins: same drop as Nup_out at the window bottom"}
 C {lab_pin.sym} 820 870 0 0 {name=l141 lab=vctrl}
 C {lab_pin.sym} 780 900 0 0 {name=l142 lab=dn}
 C {lab_pin.sym} 820 930 0 0 {name=l143 lab=src_n}
 C {lab_pin.sym} 820 900 0 0 {name=l144 lab=vss}
-C {nfet.sym} 1000 900 0 0 {name=Ndn_dummy model=nmos_slvt nfin=40 comment="mirrors Ndn_out"}
+C {nfet.sym} 1000 900 0 0 {name=Ndn_dummy model=nmos_slvt nfin=48 comment="mirrors Ndn_out"}
 C {lab_pin.sym} 1020 870 0 0 {name=l145 lab=dummy}
 C {lab_pin.sym} 980 900 0 0 {name=l146 lab=dnb}
 C {lab_pin.sym} 1020 930 0 0 {name=l147 lab=src_n}
 C {lab_pin.sym} 1020 900 0 0 {name=l148 lab=vss}
-C {nfet.sym} 1200 900 0 0 {name=Nsink_upper model=nmos_slvt nfin=72 comment="72 fins: 3 x Nndac, same current as the source"}
+C {nfet.sym} 1200 900 0 0 {name=Nsink_upper model=nmos_slvt nfin=96 comment="96 fins: 3 x Nndac, same current as the source"}
 C {lab_pin.sym} 1220 870 0 0 {name=l149 lab=src_n}
 C {lab_pin.sym} 1180 900 0 0 {name=l150 lab=vbn}
 C {lab_pin.sym} 1220 930 0 0 {name=l151 lab=sink_mid}
 C {lab_pin.sym} 1220 900 0 0 {name=l152 lab=vss}
-C {nfet.sym} 1400 900 0 0 {name=Nsink_lower model=nmos_rvt nfin=72 comment="rvt under slvt forms a self-cascode"}
+C {nfet.sym} 1400 900 0 0 {name=Nsink_lower model=nmos_rvt nfin=96 comment="rvt under slvt forms a self-cascode"}
 C {lab_pin.sym} 1420 870 0 0 {name=l153 lab=sink_mid}
 C {lab_pin.sym} 1380 900 0 0 {name=l154 lab=vbn}
 C {lab_pin.sym} 1420 930 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1420 900 0 0 {name=l156 lab=vss}
 T {replica amplifier holding dummy} -40 1180 0 0 0.3 0.3 {}
-C {pfet.sym} 0 1260 0 0 {name=Naux_lower model=pmos_rvt nfin=90 comment="90 fins: 1.25 x the source, so the hold device never starves"}
+C {pfet.sym} 0 1260 0 0 {name=Naux_lower model=pmos_rvt nfin=144 comment="144 fins: 1.5 x the source, so Nhold carries 0.5 to 2.5 Icp"}
 C {lab_pin.sym} 20 1230 0 0 {name=l157 lab=aux_mid}
 C {lab_pin.sym} -20 1260 0 0 {name=l158 lab=vbp}
 C {lab_pin.sym} 20 1290 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 20 1260 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 200 1260 0 0 {name=Naux_upper model=pmos_slvt nfin=90 comment="self-cascode like the source"}
+C {pfet.sym} 200 1260 0 0 {name=Naux_upper model=pmos_slvt nfin=144 comment="self-cascode like the source"}
 C {lab_pin.sym} 220 1230 0 0 {name=l161 lab=dummy}
 C {lab_pin.sym} 180 1260 0 0 {name=l162 lab=vbp}
 C {lab_pin.sym} 220 1290 0 0 {name=l163 lab=aux_mid}
 C {lab_pin.sym} 220 1260 0 0 {name=l164 lab=vdd}
-C {nfet.sym} 400 1260 0 0 {name=Nhold model=nmos_lvt nfin=48 comment="48 fins lvt: sinks 0.25 to 2.25 Icp; lvt keeps its gate above the first stage's floor"}
+C {nfet.sym} 400 1260 0 0 {name=Nhold model=nmos_lvt nfin=80 comment="80 fins lvt: sinks 0.5 to 2.5 Icp; lvt keeps its gate above the first stage's floor"}
 C {lab_pin.sym} 420 1230 0 0 {name=l165 lab=dummy}
 C {lab_pin.sym} 380 1260 0 0 {name=l166 lab=amp_o}
 C {lab_pin.sym} 420 1290 0 0 {name=l167 lab=vss}
@@ -266,88 +266,98 @@ C {lab_pin.sym} 20 1390 0 0 {name=l189 lab=amp_d}
 C {lab_pin.sym} -20 1420 0 0 {name=l190 lab=dummy}
 C {lab_pin.sym} 20 1450 0 0 {name=l191 lab=amp_s}
 C {lab_pin.sym} 20 1420 0 0 {name=l192 lab=vdd}
-C {nfet.sym} 200 1420 0 0 {name=Namp_load_d model=nmos_lvt nfin=2 comment="2 fins: mirror load, diode on the dummy side"}
+C {nfet.sym} 200 1420 0 0 {name=Namp_load_d model=nmos_slvt nfin=2 comment="2 fins: mirror load, diode on the dummy side"}
 C {lab_pin.sym} 220 1390 0 0 {name=l193 lab=amp_d}
 C {lab_pin.sym} 180 1420 0 0 {name=l194 lab=amp_d}
-C {lab_pin.sym} 220 1450 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 220 1450 0 0 {name=l195 lab=load_d_mid}
 C {lab_pin.sym} 220 1420 0 0 {name=l196 lab=vss}
-C {nfet.sym} 400 1420 0 0 {name=Namp_load model=nmos_lvt nfin=2 comment="matches Namp_load_d"}
-C {lab_pin.sym} 420 1390 0 0 {name=l197 lab=amp_o}
+C {nfet.sym} 400 1420 0 0 {name=Namp_load_d_lower model=nmos_slvt nfin=2 comment="stacked for twice the output resistance; slvt keeps the output floor low"}
+C {lab_pin.sym} 420 1390 0 0 {name=l197 lab=load_d_mid}
 C {lab_pin.sym} 380 1420 0 0 {name=l198 lab=amp_d}
 C {lab_pin.sym} 420 1450 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 420 1420 0 0 {name=l200 lab=vss}
-C {cap.sym} 600 1420 0 0 {name=Ccomp value=150f comment="Miller capacitor around Nhold"}
-C {lab_pin.sym} 600 1390 0 0 {name=l201 lab=amp_o}
-C {lab_pin.sym} 600 1450 0 0 {name=l202 lab=comp_z}
-C {res.sym} 800 1420 0 0 {name=Rcomp value=2k comment="moves the right-half-plane zero out"}
-C {lab_pin.sym} 800 1390 0 0 {name=l203 lab=comp_z}
-C {lab_pin.sym} 800 1450 0 0 {name=l204 lab=dummy}
-C {cap.sym} 1000 1420 0 0 {name=Cdummy value=400f comment="holds dummy through short one-sided pulses, not on vctrl"}
-C {lab_pin.sym} 1000 1390 0 0 {name=l205 lab=dummy}
-C {lab_pin.sym} 1000 1450 0 0 {name=l206 lab=vss}
+C {nfet.sym} 600 1420 0 0 {name=Namp_load model=nmos_slvt nfin=2 comment="matches Namp_load_d"}
+C {lab_pin.sym} 620 1390 0 0 {name=l201 lab=amp_o}
+C {lab_pin.sym} 580 1420 0 0 {name=l202 lab=amp_d}
+C {lab_pin.sym} 620 1450 0 0 {name=l203 lab=load_mid}
+C {lab_pin.sym} 620 1420 0 0 {name=l204 lab=vss}
+C {nfet.sym} 800 1420 0 0 {name=Namp_load_lower model=nmos_slvt nfin=2 comment="matches Namp_load_d_lower"}
+C {lab_pin.sym} 820 1390 0 0 {name=l205 lab=load_mid}
+C {lab_pin.sym} 780 1420 0 0 {name=l206 lab=amp_d}
+C {lab_pin.sym} 820 1450 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 820 1420 0 0 {name=l208 lab=vss}
+C {cap.sym} 1000 1420 0 0 {name=Ccomp value=150f comment="Miller capacitor around Nhold"}
+C {lab_pin.sym} 1000 1390 0 0 {name=l209 lab=amp_o}
+C {lab_pin.sym} 1000 1450 0 0 {name=l210 lab=comp_z}
+C {res.sym} 1200 1420 0 0 {name=Rcomp value=2k comment="moves the right-half-plane zero out"}
+C {lab_pin.sym} 1200 1390 0 0 {name=l211 lab=comp_z}
+C {lab_pin.sym} 1200 1450 0 0 {name=l212 lab=dummy}
+C {cap.sym} 1400 1420 0 0 {name=Cdummy value=400f comment="holds dummy through short one-sided pulses, not on vctrl"}
+C {lab_pin.sym} 1400 1390 0 0 {name=l213 lab=dummy}
+C {lab_pin.sym} 1400 1450 0 0 {name=l214 lab=vss}
 T {tracking: two offset pairs} -40 1700 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1780 0 0 {name=Ntrack_copy model=pmos_slvt nfin=5 comment="5 fins: 5 units into the tail diode"}
-C {lab_pin.sym} 20 1750 0 0 {name=l207 lab=track_sw}
-C {lab_pin.sym} -20 1780 0 0 {name=l208 lab=vbpa}
-C {lab_pin.sym} 20 1810 0 0 {name=l209 lab=vdd}
-C {lab_pin.sym} 20 1780 0 0 {name=l210 lab=vdd}
+C {lab_pin.sym} 20 1750 0 0 {name=l215 lab=track_sw}
+C {lab_pin.sym} -20 1780 0 0 {name=l216 lab=vbpa}
+C {lab_pin.sym} 20 1810 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 20 1780 0 0 {name=l218 lab=vdd}
 C {nfet.sym} 200 1780 0 0 {name=Ntrack_en model=nmos_slvt nfin=1 comment="1 fin: gates the tail bias, no drop in the tails"}
-C {lab_pin.sym} 220 1750 0 0 {name=l211 lab=track_sw}
-C {lab_pin.sym} 180 1780 0 0 {name=l212 lab=track_en}
-C {lab_pin.sym} 220 1810 0 0 {name=l213 lab=tbias}
-C {lab_pin.sym} 220 1780 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 220 1750 0 0 {name=l219 lab=track_sw}
+C {lab_pin.sym} 180 1780 0 0 {name=l220 lab=track_en}
+C {lab_pin.sym} 220 1810 0 0 {name=l221 lab=tbias}
+C {lab_pin.sym} 220 1780 0 0 {name=l222 lab=vss}
 C {nfet.sym} 400 1780 0 0 {name=Ntrack_diode model=nmos_slvt nfin=4 comment="4 fins: sets each tail to 5/4 of a unit"}
-C {lab_pin.sym} 420 1750 0 0 {name=l215 lab=tbias}
-C {lab_pin.sym} 380 1780 0 0 {name=l216 lab=tbias}
-C {lab_pin.sym} 420 1810 0 0 {name=l217 lab=vss}
-C {lab_pin.sym} 420 1780 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 420 1750 0 0 {name=l223 lab=tbias}
+C {lab_pin.sym} 380 1780 0 0 {name=l224 lab=tbias}
+C {lab_pin.sym} 420 1810 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 420 1780 0 0 {name=l226 lab=vss}
 C {nfet.sym} 600 1780 0 0 {name=Ntrack_tail_lo model=nmos_slvt nfin=1 comment="tail of the pair centred below vref"}
-C {lab_pin.sym} 620 1750 0 0 {name=l219 lab=pair_lo}
-C {lab_pin.sym} 580 1780 0 0 {name=l220 lab=tbias}
-C {lab_pin.sym} 620 1810 0 0 {name=l221 lab=vss}
-C {lab_pin.sym} 620 1780 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 620 1750 0 0 {name=l227 lab=pair_lo}
+C {lab_pin.sym} 580 1780 0 0 {name=l228 lab=tbias}
+C {lab_pin.sym} 620 1810 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 620 1780 0 0 {name=l230 lab=vss}
 C {nfet.sym} 800 1780 0 0 {name=Ntrack_tail_hi model=nmos_slvt nfin=1 comment="tail of the pair centred above vref"}
-C {lab_pin.sym} 820 1750 0 0 {name=l223 lab=pair_hi}
-C {lab_pin.sym} 780 1780 0 0 {name=l224 lab=tbias}
-C {lab_pin.sym} 820 1810 0 0 {name=l225 lab=vss}
-C {lab_pin.sym} 820 1780 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 820 1750 0 0 {name=l231 lab=pair_hi}
+C {lab_pin.sym} 780 1780 0 0 {name=l232 lab=tbias}
+C {lab_pin.sym} 820 1810 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 820 1780 0 0 {name=l234 lab=vss}
 C {nfet.sym} 1000 1780 0 0 {name=Ntrack_in_lo model=nmos_slvt nfin=8 comment="8 fins against 1: offsets this pair by n Vt ln 8 below vref"}
-C {lab_pin.sym} 1020 1750 0 0 {name=l227 lab=trk_a}
-C {lab_pin.sym} 980 1780 0 0 {name=l228 lab=vctrl}
-C {lab_pin.sym} 1020 1810 0 0 {name=l229 lab=pair_lo}
-C {lab_pin.sym} 1020 1780 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 1020 1750 0 0 {name=l235 lab=trk_a}
+C {lab_pin.sym} 980 1780 0 0 {name=l236 lab=vctrl}
+C {lab_pin.sym} 1020 1810 0 0 {name=l237 lab=pair_lo}
+C {lab_pin.sym} 1020 1780 0 0 {name=l238 lab=vss}
 C {nfet.sym} 1200 1780 0 0 {name=Ntrack_ref_lo model=nmos_slvt nfin=1 comment="1 fin: draws its share from icp"}
-C {lab_pin.sym} 1220 1750 0 0 {name=l231 lab=icp}
-C {lab_pin.sym} 1180 1780 0 0 {name=l232 lab=vref}
-C {lab_pin.sym} 1220 1810 0 0 {name=l233 lab=pair_lo}
-C {lab_pin.sym} 1220 1780 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 1220 1750 0 0 {name=l239 lab=icp}
+C {lab_pin.sym} 1180 1780 0 0 {name=l240 lab=vref}
+C {lab_pin.sym} 1220 1810 0 0 {name=l241 lab=pair_lo}
+C {lab_pin.sym} 1220 1780 0 0 {name=l242 lab=vss}
 C {nfet.sym} 1400 1780 0 0 {name=Ntrack_in_hi model=nmos_slvt nfin=1 comment="1 fin: the small side, so this pair sits above vref"}
-C {lab_pin.sym} 1420 1750 0 0 {name=l235 lab=trk_a}
-C {lab_pin.sym} 1380 1780 0 0 {name=l236 lab=vctrl}
-C {lab_pin.sym} 1420 1810 0 0 {name=l237 lab=pair_hi}
-C {lab_pin.sym} 1420 1780 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 1420 1750 0 0 {name=l243 lab=trk_a}
+C {lab_pin.sym} 1380 1780 0 0 {name=l244 lab=vctrl}
+C {lab_pin.sym} 1420 1810 0 0 {name=l245 lab=pair_hi}
+C {lab_pin.sym} 1420 1780 0 0 {name=l246 lab=vss}
 C {nfet.sym} 0 1940 0 0 {name=Ntrack_ref_hi model=nmos_slvt nfin=8 comment="8 fins: mirror image of the low pair"}
-C {lab_pin.sym} 20 1910 0 0 {name=l239 lab=icp}
-C {lab_pin.sym} -20 1940 0 0 {name=l240 lab=vref}
-C {lab_pin.sym} 20 1970 0 0 {name=l241 lab=pair_hi}
-C {lab_pin.sym} 20 1940 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 20 1910 0 0 {name=l247 lab=icp}
+C {lab_pin.sym} -20 1940 0 0 {name=l248 lab=vref}
+C {lab_pin.sym} 20 1970 0 0 {name=l249 lab=pair_hi}
+C {lab_pin.sym} 20 1940 0 0 {name=l250 lab=vss}
 C {pfet.sym} 200 1940 0 0 {name=Ntrack_pd_lower model=pmos_rvt nfin=1 comment="self-cascode so its drain sits at Nref's level"}
-C {lab_pin.sym} 220 1910 0 0 {name=l243 lab=trk_mid}
-C {lab_pin.sym} 180 1940 0 0 {name=l244 lab=trk_a}
-C {lab_pin.sym} 220 1970 0 0 {name=l245 lab=vdd}
-C {lab_pin.sym} 220 1940 0 0 {name=l246 lab=vdd}
+C {lab_pin.sym} 220 1910 0 0 {name=l251 lab=trk_mid}
+C {lab_pin.sym} 180 1940 0 0 {name=l252 lab=trk_a}
+C {lab_pin.sym} 220 1970 0 0 {name=l253 lab=vdd}
+C {lab_pin.sym} 220 1940 0 0 {name=l254 lab=vdd}
 C {pfet.sym} 400 1940 0 0 {name=Ntrack_pd_upper model=pmos_slvt nfin=1 comment="1 fin: diode for the vctrl side"}
-C {lab_pin.sym} 420 1910 0 0 {name=l247 lab=trk_a}
-C {lab_pin.sym} 380 1940 0 0 {name=l248 lab=trk_a}
-C {lab_pin.sym} 420 1970 0 0 {name=l249 lab=trk_mid}
-C {lab_pin.sym} 420 1940 0 0 {name=l250 lab=vdd}
+C {lab_pin.sym} 420 1910 0 0 {name=l255 lab=trk_a}
+C {lab_pin.sym} 380 1940 0 0 {name=l256 lab=trk_a}
+C {lab_pin.sym} 420 1970 0 0 {name=l257 lab=trk_mid}
+C {lab_pin.sym} 420 1940 0 0 {name=l258 lab=vdd}
 C {pfet.sym} 600 1940 0 0 {name=Ntrack_ps_lower model=pmos_rvt nfin=1 comment="returns the vctrl-side current into icp"}
-C {lab_pin.sym} 620 1910 0 0 {name=l251 lab=trks_mid}
-C {lab_pin.sym} 580 1940 0 0 {name=l252 lab=trk_a}
-C {lab_pin.sym} 620 1970 0 0 {name=l253 lab=vdd}
-C {lab_pin.sym} 620 1940 0 0 {name=l254 lab=vdd}
+C {lab_pin.sym} 620 1910 0 0 {name=l259 lab=trks_mid}
+C {lab_pin.sym} 580 1940 0 0 {name=l260 lab=trk_a}
+C {lab_pin.sym} 620 1970 0 0 {name=l261 lab=vdd}
+C {lab_pin.sym} 620 1940 0 0 {name=l262 lab=vdd}
 C {pfet.sym} 800 1940 0 0 {name=Ntrack_ps_upper model=pmos_slvt nfin=1 comment="matches Ntrack_pd_upper"}
-C {lab_pin.sym} 820 1910 0 0 {name=l255 lab=icp}
-C {lab_pin.sym} 780 1940 0 0 {name=l256 lab=trk_a}
-C {lab_pin.sym} 820 1970 0 0 {name=l257 lab=trks_mid}
-C {lab_pin.sym} 820 1940 0 0 {name=l258 lab=vdd}
+C {lab_pin.sym} 820 1910 0 0 {name=l263 lab=icp}
+C {lab_pin.sym} 780 1940 0 0 {name=l264 lab=trk_a}
+C {lab_pin.sym} 820 1970 0 0 {name=l265 lab=trks_mid}
+C {lab_pin.sym} 820 1940 0 0 {name=l266 lab=vdd}
