@@ -57,16 +57,16 @@ rflag   flag      0  1k
 xdut    up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid vctrl vdd_cp 0 tildar_cp
 cw_vctrl vctrl 0 {4*cwire}
 
-* The source measures the output current. For the transient its resistor
-* is raised to 1 TOhm, so vctrl floats on the 115 fF loop capacitor.
+* The source measures the output current. For the first transient its
+* resistor is raised to 1 TOhm, so vctrl floats on the loop's 115 fF.
 vmeas   vforce  0      dc {vcentre} ac 0
 rmeas   vctrl   vforce 1m
 cloop   vctrl   0      1e-18
+.ic v(vctrl)={vcentre}
 
 * corner scale and the loop's R, read back in the control section
 rscale  scale   0      {cap_scale}
 rloop   loop_r  0      {5k*res_scale}
-.ic v(vctrl)={vcentre}
 
 * The replica loop's operating point fails at ss, -40 C and 0.665 V with small
 * codes unless dummy starts near vctrl.

@@ -77,12 +77,12 @@ C {lab_pin.sym} 620 -170 0 0 {name=l45 lab=delay_upb}
 C {lab_pin.sym} 580 -140 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 620 -110 0 0 {name=l47 lab=slave_upb}
 C {lab_pin.sym} 620 -140 0 0 {name=l48 lab=vss}
-C {pfet.sym} 800 -140 0 0 {name=Np_up_drive model=pmos_slvt nfin=5 comment="5 fins: pump switch gate, NAND input, keeper and wire"}
+C {pfet.sym} 800 -140 0 0 {name=Np_up_drive model=pmos_slvt nfin=6 comment="6 fins: pump switch gate, NAND input, keeper and wire"}
 C {lab_pin.sym} 820 -170 0 0 {name=l49 lab=up}
 C {lab_pin.sym} 780 -140 0 0 {name=l50 lab=delay_upb}
 C {lab_pin.sym} 820 -110 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 820 -140 0 0 {name=l52 lab=vdd}
-C {nfet.sym} 1000 -140 0 0 {name=Nn_up_drive model=nmos_slvt nfin=5 comment="5 fins: pairs with Np_up_drive"}
+C {nfet.sym} 1000 -140 0 0 {name=Nn_up_drive model=nmos_slvt nfin=6 comment="6 fins: pairs with Np_up_drive"}
 C {lab_pin.sym} 1020 -170 0 0 {name=l53 lab=up}
 C {lab_pin.sym} 980 -140 0 0 {name=l54 lab=delay_upb}
 C {lab_pin.sym} 1020 -110 0 0 {name=l55 lab=vss}
@@ -97,12 +97,12 @@ C {lab_pin.sym} 1420 -170 0 0 {name=l61 lab=inner_up}
 C {lab_pin.sym} 1380 -140 0 0 {name=l62 lab=slave_upb}
 C {lab_pin.sym} 1420 -110 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 -140 0 0 {name=l64 lab=vss}
-C {pfet.sym} 0 20 0 0 {name=Np_upb_drive model=pmos_slvt nfin=5 comment="5 fins: same drive as the up driver"}
+C {pfet.sym} 0 20 0 0 {name=Np_upb_drive model=pmos_slvt nfin=6 comment="6 fins: same drive as the up driver"}
 C {lab_pin.sym} 20 -10 0 0 {name=l65 lab=upb}
 C {lab_pin.sym} -20 20 0 0 {name=l66 lab=inner_up}
 C {lab_pin.sym} 20 50 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 20 20 0 0 {name=l68 lab=vdd}
-C {nfet.sym} 200 20 0 0 {name=Nn_upb_drive model=nmos_slvt nfin=5 comment="5 fins: pairs with Np_upb_drive"}
+C {nfet.sym} 200 20 0 0 {name=Nn_upb_drive model=nmos_slvt nfin=6 comment="6 fins: pairs with Np_upb_drive"}
 C {lab_pin.sym} 220 -10 0 0 {name=l69 lab=upb}
 C {lab_pin.sym} 180 20 0 0 {name=l70 lab=inner_up}
 C {lab_pin.sym} 220 50 0 0 {name=l71 lab=vss}
@@ -168,12 +168,12 @@ C {lab_pin.sym} 620 510 0 0 {name=l117 lab=delay_dnb}
 C {lab_pin.sym} 580 540 0 0 {name=l118 lab=vdd}
 C {lab_pin.sym} 620 570 0 0 {name=l119 lab=slave_dnb}
 C {lab_pin.sym} 620 540 0 0 {name=l120 lab=vss}
-C {pfet.sym} 800 540 0 0 {name=Np_dn_drive model=pmos_slvt nfin=5 comment="5 fins: pump switch gate, NAND input, keeper and wire"}
+C {pfet.sym} 800 540 0 0 {name=Np_dn_drive model=pmos_slvt nfin=6 comment="6 fins: pump switch gate, NAND input, keeper and wire"}
 C {lab_pin.sym} 820 510 0 0 {name=l121 lab=dn}
 C {lab_pin.sym} 780 540 0 0 {name=l122 lab=delay_dnb}
 C {lab_pin.sym} 820 570 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 820 540 0 0 {name=l124 lab=vdd}
-C {nfet.sym} 1000 540 0 0 {name=Nn_dn_drive model=nmos_slvt nfin=5 comment="5 fins: pairs with Np_dn_drive"}
+C {nfet.sym} 1000 540 0 0 {name=Nn_dn_drive model=nmos_slvt nfin=6 comment="6 fins: pairs with Np_dn_drive"}
 C {lab_pin.sym} 1020 510 0 0 {name=l125 lab=dn}
 C {lab_pin.sym} 980 540 0 0 {name=l126 lab=delay_dnb}
 C {lab_pin.sym} 1020 570 0 0 {name=l127 lab=vss}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 1420 510 0 0 {name=l133 lab=inner_dn}
 C {lab_pin.sym} 1380 540 0 0 {name=l134 lab=slave_dnb}
 C {lab_pin.sym} 1420 570 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1420 540 0 0 {name=l136 lab=vss}
-C {pfet.sym} 0 700 0 0 {name=Np_dnb_drive model=pmos_slvt nfin=5 comment="5 fins: same drive as the dn driver"}
+C {pfet.sym} 0 700 0 0 {name=Np_dnb_drive model=pmos_slvt nfin=6 comment="6 fins: same drive as the dn driver"}
 C {lab_pin.sym} 20 670 0 0 {name=l137 lab=dnb}
 C {lab_pin.sym} -20 700 0 0 {name=l138 lab=inner_dn}
 C {lab_pin.sym} 20 730 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 20 700 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 200 700 0 0 {name=Nn_dnb_drive model=nmos_slvt nfin=5 comment="5 fins: pairs with Np_dnb_drive"}
+C {nfet.sym} 200 700 0 0 {name=Nn_dnb_drive model=nmos_slvt nfin=6 comment="6 fins: pairs with Np_dnb_drive"}
 C {lab_pin.sym} 220 670 0 0 {name=l141 lab=dnb}
 C {lab_pin.sym} 180 700 0 0 {name=l142 lab=inner_dn}
 C {lab_pin.sym} 220 730 0 0 {name=l143 lab=vss}
