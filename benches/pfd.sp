@@ -16,8 +16,8 @@ Tildar PFD bench
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* The supplies ramp up from zero because the operating point at -40 C does not
-* converge with the dynamic nodes already powered.
+* The supplies ramp up from zero in a uic run, because the operating point at
+* -40 C does not converge with the dynamic nodes already powered.
 vsweep vdd_sweep 0 pwl(0 0 100p {vdd})
 vzero  vdd_zero  0 pwl(0 0 100p {vdd})
 vfast  vdd_fast  0 pwl(0 0 100p {vdd})
@@ -30,9 +30,9 @@ vhigh  code_hi   0 pwl(0 0 100p {vdd})
 * PFD into the pump at code 32, tracking off
 * ----------------------------------------------------------------------------
 * vctrl is held at the middle of the window through 2 kOhm and 100 fF, both
-* scaled like the filter's own parts. A
-* zero-volt source outside each case reads the pump's output current, so its
-* integral over one ref2 period is the charge that the cycle delivers.
+* scaled like the filter's own parts. A zero-volt source outside each case
+* reads the pump's output current, so its integral over one ref2 period is
+* the charge that the cycle delivers.
 .subckt pfd_case ref_src fb_src ref2 fb up dn vctrl_out vctrl vdd vpump hi bias_en vhold vss
 rref ref_src ref2 200
 rfb  fb_src  fb   200
