@@ -1,8 +1,11 @@
 # =============================================================================
-# test_loopbench.py: loop bench figures on synthesised waveforms
+# test_loopbench.py: loop bench figures, windows and logic constants
 # =============================================================================
 
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,27 +13,51 @@ import pytest
 from tildar import loopbench as bench
 
 VDD = 0.7
-STEP = 1e-12
+STEP = 2e-12
+CLOSE = 5.6e-9
+CASES = Path(__file__).resolve().parent / "cases"
+TIMES = bench.timeline(CLOSE, 1.0, 1.0)
 
+
+# =============================================================================
+# Synthesised closed runs
+# =============================================================================
 
 def square(t, rises, width, edge=10e-12):
-    knots_t, knots_v = [0.0], [0.0]
-    for rise in rises:
-        knots_t += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
-        knots_v += [0.0, VDD, VDD, 0.0]
-    return np.interp(t, knots_t, knots_v)
+    rises = np.asarray(rises)
+    rises = rises[(rises > edge) & (rises < t[-1] - width - edge)]
+    knots_t = np.column_stack([rises - edge / 2, rises + edge / 2,
+                               rises + width - edge / 2, rises + width + edge / 2]).ravel()
+    knots_v = np.tile([0.0, VDD, VDD, 0.0], len(rises))
+    return np.interp(t, np.concatenate([[0.0], knots_t]), np.concatenate([[0.0], knots_v]))
 
 
-def synthesise(fb_lag=5e-12, duty_shift=2e-12, spur_ps=0.1, amps=1e-3):
-    stop = 2 * bench.T_CLOSE + bench.SETTLE + bench.SPUR_CYCLES * bench.T_IN
+def steady(lag):
+    return lambda t: np.full_like(t, lag)
+
+
+def synthesise(error=steady(5e-12), duty_shift=2e-12, tone=lambda t: 0.1e-12 + 0 * t,
+               currents=None, free_fb=None):
+    """A closed run with fb edges at ref2 + error(t), ref2 alternating by duty_shift.
+
+    tone(t) is the peak time deviation of the output at the input frequency,
+    currents maps each supply to a function of time, and free_fb = (first,
+    period) replaces the fb edges by a free-running clock.
+    """
+    stop = TIMES["stop"] + 2e-9
     t = np.arange(0.0, stop, STEP)
-    count = int(stop / bench.T_REF2) - 1
-    ref2 = np.array([(k + 1) * bench.T_REF2 + (duty_shift if k % 2 else -duty_shift)
-                     for k in range(count)])
-    fb = np.array([(k + 1) * bench.T_REF2 + fb_lag for k in range(count)])
+    nominal = np.arange(1, int(stop / bench.T_REF2)) * bench.T_REF2 + 0.4e-9
+    shift = np.where(np.arange(nominal.size) % 2, duty_shift, -duty_shift)
+    ref2 = nominal + shift
+    if free_fb is None:
+        fb = nominal + error(nominal)
+    else:
+        first, period = free_fb
+        fb = first + np.arange(-20, int(stop / period)) * period
+
     period = 1 / bench.F_OUT
     clock = np.arange(1, int(stop / period) - 1) * period
-    clock = clock + spur_ps * 1e-12 * np.sin(2 * math.pi * bench.F_IN * clock)
+    clock = clock + tone(clock) * np.sin(2 * math.pi * bench.F_IN * clock)
     data = {
         "time": t,
         bench.REF2: square(t, ref2, 60e-12),
@@ -38,45 +65,273 @@ def synthesise(fb_lag=5e-12, duty_shift=2e-12, spur_ps=0.1, amps=1e-3):
         bench.CLK: square(t, clock, period / 2),
         bench.VCTRL: np.full_like(t, 0.3),
     }
+    currents = currents or {"vdd_ana": lambda t: np.full_like(t, -1e-3)}
     for name in bench.SUPPLIES:
-        data[f"i(v{name})"] = np.full_like(t, -amps if name == "vdd_ana" else 0.0)
-    return data, stop
+        data[f"i(v{name})"] = currents.get(name, lambda t: np.zeros_like(t))(t)
+    return data
+
+
+def evaluate(data):
+    return bench.figures({"vdd": VDD}, data, TIMES)
+
+
+def with_step(lag=5e-12, decay=20e-9):
+    """Settled error, then the 30 ps step decaying with the given time constant."""
+    def error(t):
+        after = np.clip(t - TIMES["step_at"], 0, None)
+        return lag + np.where(t > TIMES["step_at"],
+                              bench.PHASE_STEP * np.exp(-after / decay), 0.0)
+    return error
 
 
 @pytest.fixture(scope="module")
 def locked():
-    data, stop = synthesise()
-    result, _, _ = bench.figures({"vdd": VDD, "t_step": bench.T_CLOSE}, data, stop)
-    return result
+    return evaluate(synthesise(error=with_step()))
 
 
 def test_phase_error_is_the_worst_lag(locked):
-    assert locked["phase_error_ps"] == pytest.approx(7.0, abs=0.05)
-    assert locked["static_offset_ps"] == pytest.approx(5.0, abs=0.05)
+    result, _ = locked
+    assert result["phase_error_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result["phase_error_signed_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result["static_offset_ps"] == pytest.approx(5.0, abs=0.05)
 
 
-def test_leading_feedback_reads_negative():
-    data, stop = synthesise(fb_lag=-5e-12)
-    result, _, _ = bench.figures({"vdd": VDD, "t_step": bench.T_CLOSE}, data, stop)
-    assert result["phase_error_ps"] == pytest.approx(-7.0, abs=0.05)
+def test_leading_feedback_prints_magnitude():
+    result, _ = evaluate(synthesise(error=steady(-5e-12)))
+    assert result["phase_error_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result["phase_error_signed_ps"] == pytest.approx(-7.0, abs=0.05)
+    assert result["static_offset_ps"] == pytest.approx(-5.0, abs=0.05)
 
 
 def test_input_spur_from_output_edges(locked):
+    result, _ = locked
     beta = 2 * math.pi * 0.1e-12 * bench.F_OUT
-    assert locked["spur_input_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
-    assert locked["spur_reference_dbc"] < locked["spur_input_dbc"] - 20
+    assert result["spur_input_dbc"] == pytest.approx(20 * math.log10(beta / 2), abs=0.3)
+    assert result["spur_reference_dbc"] < result["spur_input_dbc"] - 20
 
 
-def test_power_from_supply_current(locked):
-    assert locked["power_mw"] == pytest.approx(0.7, rel=1e-3)
+def test_step_lands_positive_and_decays(locked):
+    result, traces = locked
+    assert result["step_landed_ps"] == pytest.approx(30.0, abs=1.5)
+    assert abs(result["step_left_ps"]) < 1.0
+    step = traces["step"]
+    assert step[0, 1] > 0 and step[0, 1] < bench.T_REF2
+    assert step[0, 2] == pytest.approx(bench.PHASE_STEP, abs=3e-12)
 
 
 def test_settled_loop_settles_at_once(locked):
-    assert locked["settle_ns"] < 1.0
+    result, _ = locked
+    assert result["settle_ns"] == 0.0
 
 
 def test_missing_vector_fails():
-    data, stop = synthesise()
+    data = synthesise()
     del data[bench.FB]
     with pytest.raises(KeyError):
-        bench.figures({"vdd": VDD, "t_step": bench.T_CLOSE}, data, stop)
+        evaluate(data)
+
+
+def test_short_record_fails():
+    data = synthesise()
+    keep = data["time"] < TIMES["stop"] - 10e-9
+    with pytest.raises(bench.BenchError):
+        evaluate({name: values[keep] for name, values in data.items()})
+
+
+# =============================================================================
+# Windows: error, settling, power and spur
+# =============================================================================
+
+def decaying(start, tau, lag=5e-12):
+    def error(t):
+        return lag + start * np.exp(-np.clip(t - CLOSE, 0, None) / tau)
+    return error
+
+
+def test_error_window_skips_the_closing_transient():
+    result, _ = evaluate(synthesise(error=decaying(200e-12, 20e-9)))
+    assert result["phase_error_ps"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_settling_time_of_decaying_error():
+    # 200 ps * exp(-x / 20 ns) falls to the 3 ps band at x = 84.0 ns
+    result, _ = evaluate(synthesise(error=decaying(200e-12, 20e-9)))
+    expected = 20 * math.log(200 / 3)
+    assert result["settle_ns"] == pytest.approx(expected, abs=2 * bench.T_REF2 * 1e9)
+
+
+def test_unsettled_loop_reads_unsettled():
+    def ringing(t):
+        return 5e-12 + 10e-12 * np.sin(2 * math.pi * (t - CLOSE) / 40e-9)
+
+    result, _ = evaluate(synthesise(error=ringing))
+    assert math.isinf(result["settle_ns"])
+
+
+def test_power_of_all_supplies_over_the_error_window():
+    def segmented(window_amps):
+        def current(t):
+            amps = np.full_like(t, -20e-3)
+            amps[(t >= TIMES["error_start"]) & (t < TIMES["step_at"])] = -window_amps
+            return amps
+        return current
+
+    amps = {"vdd_ana": 1e-3, "vdd_vco": 2e-3, "vdd_dig": 3e-3, "vdd_buf": 4e-3}
+    result, _ = evaluate(synthesise(currents={name: segmented(value)
+                                              for name, value in amps.items()}))
+    assert result["power_mw"] == pytest.approx(10e-3 * VDD * 1e3, rel=2e-3)
+
+
+def test_spur_window_skips_settling_and_step():
+    def outside(t):
+        return np.where((t < TIMES["spur_start"]) | (t > TIMES["step_at"]), 2e-12, 0.0)
+
+    result, _ = evaluate(synthesise(tone=outside))
+    assert result["spur_input_dbc"] < -70
+
+
+# =============================================================================
+# A dead loop: fb runs free from the same start
+# =============================================================================
+
+@pytest.mark.parametrize("frequency_error", [0.03, -0.005, 1e-5, -1e-5])
+def test_free_running_feedback_fails_the_row(frequency_error):
+    first = CLOSE + bench.CLOSE_LEAD + bench.PHASE_START
+    period = bench.T_REF2 / (1 + frequency_error)
+    result, _ = evaluate(synthesise(free_fb=(first, period)))
+    assert result["phase_error_ps"] > 25
+
+
+# =============================================================================
+# Reference source
+# =============================================================================
+
+def test_reference_edges_period_duty_and_step():
+    step_at = 20.3e-9
+    edges = np.array(bench.reference_edges(0.25e-9, 40e-9, step_at, 30e-12))
+    rises, falls = edges[0::2], edges[1::2]
+    assert np.all(np.diff(edges) > bench.EDGE)
+    assert falls[0] - rises[0] == pytest.approx(bench.DUTY * bench.T_IN)
+    before = rises[rises < step_at]
+    after = rises[rises > step_at]
+    assert np.diff(before) == pytest.approx(np.full(before.size - 1, bench.T_IN))
+    assert after[0] - before[-1] == pytest.approx(bench.T_IN - 30e-12)
+
+
+def test_reference_source_times_increase():
+    text = bench.reference_source(VDD, 0.0, 10e-9)
+    body = text.split("pwl(")[1].rsplit(")", 1)[0]
+    numbers = [float(word) for word in body.split() if word != "+"]
+    times = np.array(numbers[0::2])
+    assert np.array(numbers[1::2]).max() == VDD
+    assert np.all(np.diff(times) > 0)
+
+
+# =============================================================================
+# Logic constants and rules
+# =============================================================================
+
+def test_package_constants():
+    logic = bench.read_package(bench.PACKAGE)
+    assert logic["BAND_BITS"] == 4 and logic["TRIM_BITS"] == 6
+    assert (logic["TRIM_MIN"], logic["TRIM_MAX"]) == (1, 63)
+    assert (logic["SEARCH_SETTLE"], logic["SEARCH_COUNT"]) == (8, 32)
+    assert (logic["NEIGHBOUR_SETTLE"], logic["NEIGHBOUR_COUNT"]) == (8, 32)
+    assert (logic["GAIN_SETTLE"], logic["GAIN_COUNT"]) == (8, 128)
+
+
+def test_trim_constant_from_the_design():
+    # 2 pi / 25 * 4 * 128 * (24 kOhm / 5 kOhm) / 0.625 = 988.26
+    logic = bench.read_package(bench.PACKAGE)
+    exact = 2 * math.pi / 25 * 4 * logic["GAIN_COUNT"] * (24e3 / 5e3) / 0.625
+    assert logic["TRIM_CONSTANT"] == round(exact)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("pkg_missing.sv", "no constant TRIM_CONSTANT"),
+    ("pkg_garbled.sv", "GAIN_COUNT"),
+    ("pkg_unknown.sv", "not a number"),
+    ("pkg_absent.sv", "cannot read"),
+])
+def test_bad_package_fails(case, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.read_package(CASES / case)
+
+
+@pytest.mark.parametrize("difference, code", [
+    (76, 13),     # 988 / 76 = 13.0
+    (152, 7),     # 6.5 rounds up
+    (153, 6),     # 6.46
+    (92, 11),     # 10.74
+    (10, 63),     # 98.8 clips
+    (2000, 1),    # 0.49 clips
+])
+def test_trim_rule(difference, code):
+    assert bench.trim_rule(988, difference, 1, 63) == code
+
+
+@pytest.mark.parametrize("difference", [0, -5])
+def test_trim_rule_without_slope_fails(difference):
+    with pytest.raises(bench.BenchError):
+        bench.trim_rule(988, difference, 1, 63)
+
+
+@pytest.mark.parametrize("frequency, cycles, count", [
+    (bench.F_OUT, 32, 128),
+    (bench.F_OUT * (1 - 1e-6), 32, 127),
+    (bench.F_OUT * 1.01, 32, 129),
+    (bench.F_OUT * 0.99, 128, 506),
+])
+def test_window_count(frequency, cycles, count):
+    assert bench.window_count(frequency, cycles) == count
+
+
+def test_search_and_neighbour(monkeypatch):
+    # band 0 fastest; 5.0 GHz lies between bands 6 and 7, nearer 7
+    middle = {band: bench.F_OUT * (1.30 - 0.05 * band) for band in range(16)}
+    middle[6], middle[7] = bench.F_OUT * 1.03, bench.F_OUT * 0.99
+    visited = []
+
+    def preset_run(state, band, preset):
+        visited.append((band, preset))
+        offset = {"middle": 0.0, "low": -0.06, "high": 0.06}[preset]
+        return middle[band] + offset * bench.F_OUT
+
+    monkeypatch.setattr(bench, "preset_run", preset_run)
+    state = {"logic": bench.read_package(bench.PACKAGE),
+             "presets": {"low": 0.25, "middle": 0.31, "high": 0.37}}
+    bench.calibrate(state)
+    assert [band for band, preset in visited if preset == "middle"] == [8, 4, 6, 7]
+    assert state["band"] == 7
+    # 512 * 0.12 = 61.44 of difference, floors 0.93 * 512 = 476.16 and 1.05 * 512 = 537.6
+    assert (state["count_low"], state["count_high"], state["difference"]) == (476, 537, 61)
+    assert state["trim"] == 16
+
+
+# =============================================================================
+# The package compiles
+# =============================================================================
+
+def test_package_compiles_in_icarus(tmp_path):
+    tool = shutil.which("iverilog")
+    if tool is None:
+        pytest.fail("iverilog is not installed")
+    image = tmp_path / "trim.vvp"
+    subprocess.run([tool, "-g2012", "-o", image, bench.PACKAGE, CASES / "trim_check.sv"],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", image], check=True, capture_output=True,
+                            text=True).stdout
+    printed = dict(line.split() for line in output.splitlines() if line[:1].isdigit())
+    logic = bench.read_package(bench.PACKAGE)
+    assert len(printed) == 6
+    for difference, code in printed.items():
+        assert int(code) == bench.trim_rule(logic["TRIM_CONSTANT"], int(difference),
+                                            logic["TRIM_MIN"], logic["TRIM_MAX"])
+
+
+def test_package_lints_in_verilator(tmp_path):
+    tool = shutil.which("verilator")
+    if tool is None:
+        pytest.fail("verilator is not installed")
+    subprocess.run([tool, "--lint-only", "--Mdir", tmp_path, bench.PACKAGE],
+                   check=True, capture_output=True, text=True)

@@ -232,6 +232,24 @@ def test_power_of_square_current():
     assert mean_power_mw(t, i, 0.7, 1.5e-9 + 1 * PS, 2e-9) == pytest.approx(0.0, abs=1e-9)
 
 
+def test_power_credits_returned_charge():
+    # 2 mA drawn for 3/4 of each 1 ns period, 2 mA returned for 1/4
+    period = 1e-9
+    corners = []
+    for cycle in range(4):
+        start = cycle * period
+        corners += [(start, -2e-3), (start + 0.75 * period - 1 * PS, -2e-3),
+                    (start + 0.75 * period, 2e-3), (start + period - 1 * PS, 2e-3)]
+    t, i = np.array(corners).T
+    assert mean_power_mw(t, i, 0.7, 0.0, 3e-9) == pytest.approx(0.7, rel=3e-3)
+
+
+@pytest.mark.parametrize("amps, mw", [(-1e-3, 0.7), (1e-3, -0.7)])
+def test_power_sign_follows_the_supply_current(amps, mw):
+    t = np.linspace(0, 10e-9, 101)
+    assert mean_power_mw(t, np.full_like(t, amps), 0.7, 1e-9, 9e-9) == pytest.approx(mw)
+
+
 @pytest.mark.parametrize("t0, t1", [(-1e-9, 2e-9), (1e-9, 11e-9), (3e-9, 2e-9)])
 def test_power_window_outside_raises(t0, t1):
     t = np.linspace(0, 10e-9, 101)

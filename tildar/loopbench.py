@@ -2,6 +2,8 @@
 # loopbench.py: transistor loop at 5 GHz from 625 MHz
 # =============================================================================
 
+import json
+import math
 import os
 import re
 import resource
@@ -16,46 +18,57 @@ from tildar import measure, waves
 # -----------------------------------------------------------------------------
 # Operating point of the run
 # -----------------------------------------------------------------------------
-F_IN = 625e6
-DUTY = 0.49
-MULTIPLY = 8
-F_OUT = MULTIPLY * F_IN
-T_IN = 1.0 / F_IN
-T_REF2 = T_IN / 2
-EDGE = 20e-12
+F_IN        = 625e6
+DUTY        = 0.49
+MULTIPLY    = 8
+F_OUT       = MULTIPLY * F_IN
+T_IN        = 1.0 / F_IN
+T_REF2      = T_IN / 2
+T_LOGIC     = 2 * T_IN
+EDGE        = 20e-12
 SOURCE_OHMS = 500.0
 
-PHASE_STEP = 30e-12
-T_CLOSE = 5.0e-9
-SETTLE = 60e-9
-SPUR_CYCLES = 64
-ERROR_CYCLES = 32
-PRE_RUN = 8.0e-9
-RAMP = 200e-12
-RING_START = 0.5e-9
-MEASURE_FROM = 3.5e-9
-PRESET_SETTLED = 5.0e-9
-MAX_STEP = 2e-12
+# -----------------------------------------------------------------------------
+# Timeline of the closed run
+# -----------------------------------------------------------------------------
+PHASE_START    = 30e-12
+PHASE_STEP     = 30e-12
+R_FILTER       = 5e3
+C1_FILTER      = 7.2e-12
+SETTLE_TAUS    = 5
+SPUR_CYCLES    = 64
+ERROR_CYCLES   = 32
+STEP_CYCLES    = 64
+SETTLE_BAND    = 3e-12
+CLOSE_NOMINAL  = 5.0e-9
+CLOSE_LEAD     = 0.4e-9
+ALIGN_TRIES    = 6
+ALIGN_TOLERANCE = 1e-12
 
-# Icp * R * (Kvco / fout) = 2 * pi / 25 puts fc at fref2 / 25, so with a unit of
-# 3.125 uA and R = 5 kOhm the trim code is 16.08 over the relative gain in 1/V
-TRIM_CONSTANT = 16.08
-TRIM_MIN, TRIM_MAX = 1, 31
-BAND_BITS = 4
-LOCK_TRIES = 8
-PHASE_TOLERANCE = 2e-12
-FREQUENCY_TOLERANCE = 1e-3
+# -----------------------------------------------------------------------------
+# Preset runs and the simulator
+# -----------------------------------------------------------------------------
+PRE_RUN        = 8.0e-9
+RAMP           = 200e-12
+RING_START     = 0.5e-9
+PRESET_SETTLED = 5.0e-9
+MAX_STEP       = 2e-12
+
+PRESETS = {"middle": 0, "low": 1, "high": 2}
+
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "tildar_pkg.sv"
+CONSTANTS = ("BAND_BITS", "TRIM_BITS", "TRIM_MIN", "TRIM_MAX", "FB_PER_CYCLE",
+             "SEARCH_SETTLE", "SEARCH_COUNT", "NEIGHBOUR_SETTLE", "NEIGHBOUR_COUNT",
+             "GAIN_SETTLE", "GAIN_COUNT", "TRIM_CONSTANT")
 
 # Names inside tildar_core, as the bench probes them
-REF2 = "v(xcore.ref2)"
-FB = "v(xcore.fb)"
-VCTRL = "v(xcore.vctrl)"
-RING = "v(xcore.ringp)"
-CLK = "v(clk_out)"
+REF2     = "v(xcore.ref2)"
+FB       = "v(xcore.fb)"
+VCTRL    = "v(xcore.vctrl)"
+RING     = "v(xcore.ringp)"
+CLK      = "v(clk_out)"
 SUPPLIES = ("vdd_ana", "vdd_vco", "vdd_dig", "vdd_buf")
-
-# node of C1's top plate inside tildar_lpf
-C1_NODE = "xcore.xlpf.node_c1"
+C1_NODE  = "xcore.xlpf.node_c1"
 
 
 class BenchError(RuntimeError):
@@ -66,9 +79,59 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-# -----------------------------------------------------------------------------
+# =============================================================================
+# Logic constants from the RTL package
+# =============================================================================
+
+def read_package(path, names=CONSTANTS):
+    """{name: value} of the package's integer localparams; every name must be there."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+
+    values = {}
+    for statement in re.findall(r"\blocalparam\b[^;]*;?", text):
+        found = re.fullmatch(r"localparam\s+int\s+unsigned\s+(\w+)\s*=\s*(\w+)\s*;",
+                             statement.strip())
+        if not found:
+            raise BenchError(f"{path}: cannot read {' '.join(statement.split())!r}")
+        name, value = found.groups()
+        if re.fullmatch(r"\d+", value):
+            values[name] = int(value)
+        elif value in values:
+            values[name] = values[value]
+        else:
+            raise BenchError(f"{path}: {name} = {value} is not a number or an earlier constant")
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no constant {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def window_count(frequency, cycles):
+    """fb edges that a window of the given logic cycles holds, ring at frequency."""
+    # The logic counts fb (ring / 4) over whole logic cycles (ref_in / 2). The
+    # count is taken from the ring's measured frequency as the whole number of
+    # fb periods that fit in the window, which is what the counter reads.
+    return int(math.floor(frequency / 4 * cycles * T_LOGIC * (1 + 1e-12)))
+
+
+def trim_rule(constant, difference, low, high):
+    """The logic's trim: constant / difference, rounded half up, clipped."""
+    if difference <= 0:
+        raise BenchError(f"the gain windows differ by {difference} counts")
+    return min(max((constant + difference // 2) // difference, low), high)
+
+
+# =============================================================================
 # Deck
-# -----------------------------------------------------------------------------
+# =============================================================================
+
 LOAD_INVERTER = """
 .subckt load_inv a vdd vss
 Nn y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-7 pdej=2.16e-7
@@ -79,6 +142,49 @@ Np y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-7 
 
 def bits(value, count):
     return [(value >> k) & 1 for k in reversed(range(count))]
+
+
+def reference_edges(first, stop, step_at=None, step=0.0):
+    """Rising and falling times of ref_in; edges after step_at come step earlier."""
+    edges = []
+    start = first % T_IN
+    if start < 2 * EDGE:
+        start += T_IN
+    while start < stop:
+        for edge in (start, start + DUTY * T_IN):
+            moved = edge - step if step_at is not None and edge > step_at else edge
+            edges.append(moved)
+        start += T_IN
+    return edges
+
+
+def reference_source(vdd, first, stop, step_at=None, step=0.0):
+    knots = [(0.0, 0.0)]
+    level = 0.0
+    for edge in reference_edges(first, stop, step_at, step):
+        knots.append((edge, level))
+        level = vdd - level
+        knots.append((edge + EDGE, level))
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in knots)
+    lines, row = [], []
+    for word in text.split():
+        row.append(word)
+        if len(row) == 12:
+            lines.append("+ " + " ".join(row))
+            row = []
+    if row:
+        lines.append("+ " + " ".join(row))
+    return "vref ref_src 0 pwl(\n" + "\n".join(lines) + "\n+ )"
+
+
+def step_source(name, vdd, rise=None, fall=None):
+    """A control that follows the supply ramp, rises at rise or falls at fall."""
+    if rise is not None:
+        return f"v{name} {name} 0 pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd})"
+    if fall is not None:
+        return (f"v{name} {name} 0 pwl(0 0 {RAMP:.3e} {vdd} {fall:.6e} {vdd}"
+                f" {fall + EDGE:.6e} 0)")
+    return f"v{name} {name} 0 pwl(0 0 {RAMP:.3e} {vdd})"
 
 
 def deck(state, stop, save, ic):
@@ -97,31 +203,32 @@ def deck(state, stop, save, ic):
         lines.append(f"v{name} {name} 0 {ramp}")
 
     # reference: real edges through a source resistance
-    width = DUTY * T_IN - EDGE
     lines += [
         "* reference",
-        f"vref ref_src 0 pulse(0 {{vdd}} {state['ref_delay']:.6e} {EDGE:.3e} {EDGE:.3e}"
-        f" {width:.6e} {T_IN:.6e})",
+        reference_source(vdd, state["ref_delay"], stop + T_IN,
+                         state.get("step_at"), PHASE_STEP),
         f"rref ref_src ref_in {SOURCE_OHMS}",
     ]
 
-    # static controls from the logic
+    # controls as the logic drives them
     levels = {}
-    for k, bit in zip((3, 2, 1, 0), bits(state["band"], BAND_BITS)):
+    for k, bit in zip(reversed(range(4)), bits(state["band"], 4)):
         levels[f"band{k}"] = bit
-    for k, bit in zip((5, 4, 3, 2, 1, 0), bits(state["trim"], 6)):
+    for k, bit in zip(reversed(range(6)), bits(state["trim"], 6)):
         levels[f"trim{k}"] = bit
-    levels.update(track_en=state["track"], cal_en=state["cal"], bias_en=1,
+    levels.update(track_en=state["track"], bias_en=1,
                   preset_sel1=state["preset"] >> 1, preset_sel0=state["preset"] & 1)
     lines.append("* controls")
     for name, bit in levels.items():
         lines.append(f"v{name} {name} 0 {ramp if bit else 0}")
-    lines.append(f"vvco_en vco_en 0 pwl(0 0 {RING_START:.3e} 0 {RING_START + EDGE:.3e} {vdd})")
-    if state["pump_at"] is None:
+    lines.append(step_source("vco_en", vdd, rise=RING_START))
+    close = state.get("close_at")
+    if close is None:
+        lines.append(step_source("cal_en", vdd))
         lines.append("vcp_en cp_en 0 0")
     else:
-        t = state["pump_at"]
-        lines.append(f"vcp_en cp_en 0 pwl(0 0 {t:.6e} 0 {t + EDGE:.6e} {vdd})")
+        lines.append(step_source("cal_en", vdd, fall=close))
+        lines.append(step_source("cp_en", vdd, rise=close))
 
     # loads: serializer clock input and the logic's two inputs
     lines += [
@@ -136,17 +243,18 @@ def deck(state, stop, save, ic):
     ]
     for node, volts in ic.items():
         lines.append(f".ic v({node})={volts:.5f}")
+    vectors = " ".join(v for v in save if v != "time")
     lines += [
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {' '.join(v for v in save if v != 'time')}",
+        f"save {vectors}",
         f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
         "let tstop = time[length(time)-1]",
         "echo \"reached = $&tstop\"",
-        f"wrdata waves.txt {' '.join(v for v in save if v != 'time')}",
+        f"wrdata waves.txt {vectors}",
         "quit",
         ".endc",
         ".end",
@@ -154,13 +262,14 @@ def deck(state, stop, save, ic):
     return "\n".join(lines) + "\n"
 
 
-# -----------------------------------------------------------------------------
+# =============================================================================
 # Runs
-# -----------------------------------------------------------------------------
-def run(state, name, stop, save, ic=None):
+# =============================================================================
+
+def run(state, name, stop, save, ic):
     folder = Path(state["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(state, stop, save, ic or {}))
+    (folder / "run.sp").write_text(deck(state, stop, save, ic))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
@@ -180,202 +289,292 @@ def run(state, name, stop, save, ic=None):
 
 
 def ring_frequency(data, start):
-    edges = measure.crossings(data["time"], data[RING], state_half(data), "rise")
+    ring = data[RING]
+    edges = measure.crossings(data["time"], ring, 0.5 * (ring.max() + ring.min()), "rise")
     edges = edges[edges > start]
     if len(edges) < 3:
         raise BenchError(f"the ring gave {len(edges)} edges after {start * 1e9:.1f} ns")
-    return (len(edges) - 1) / (edges[-1] - edges[0]), edges
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def state_half(data):
-    ring = data[RING]
-    return 0.5 * (ring.max() + ring.min())
-
-
-def preset_run(state, name, band, preset):
-    trial = dict(state, band=band, cal=1, preset=preset, pump_at=None)
+def preset_run(state, band, preset):
+    name = f"{preset}_{band:02d}"
+    trial = dict(state, band=band, preset=PRESETS[preset], close_at=None)
     start = state["presets"][preset]
-    ic = {VCTRL[2:-1]: start, C1_NODE: state["presets"][0]}
+    ic = {VCTRL[2:-1]: start, C1_NODE: state["presets"]["middle"]}
     data, _ = run(trial, name, PRE_RUN, ["time", RING, VCTRL], ic)
-    frequency, _ = ring_frequency(data, PRESET_SETTLED)
+    frequency = ring_frequency(data, PRESET_SETTLED)
     volts = float(np.mean(data[VCTRL][data["time"] > PRESET_SETTLED]))
     state["presets"][preset] = volts
-    note(f"{name}: band {band} preset {preset} at {volts:.4f} V gives {frequency / 1e9:.4f} GHz")
-    return frequency, volts
+    note(f"{name}: band {band} at the {preset} preset, {volts:.4f} V, "
+         f"{frequency / 1e9:.4f} GHz")
+    return frequency
 
 
-# -----------------------------------------------------------------------------
-# Calibration as the logic does it: band search, neighbour, gain, trim
-# -----------------------------------------------------------------------------
+# =============================================================================
+# Calibration with the logic's windows and rules
+# =============================================================================
+
 def calibrate(state):
-    fastest_low = state["fast_band_low"]
+    logic = state["logic"]
+    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
+    frequencies, counts = {}, {}
+
+    def count(band):
+        if band not in counts:
+            frequencies[band] = preset_run(state, band, "middle")
+            counts[band] = window_count(frequencies[band], logic["SEARCH_COUNT"])
+        return counts[band]
+
+    # binary search: band 0 is the fastest, so a bit stays set while the
+    # trial band still counts the target or more
     band = 0
-    counts = {}
-    for bit in reversed(range(BAND_BITS)):
+    for bit in reversed(range(logic["BAND_BITS"])):
         trial = band | (1 << bit)
-        frequency, _ = preset_run(state, f"search_{trial:02d}", trial, 0)
-        counts[trial] = frequency
-        # keep the bit where the trial band is still fast enough
-        if (frequency >= F_OUT) == fastest_low:
+        if count(trial) >= target:
             band = trial
-    if band not in counts:
-        counts[band], _ = preset_run(state, f"search_{band:02d}", band, 0)
-    neighbour = band + 1 if (counts[band] >= F_OUT) == fastest_low else band - 1
-    if 0 <= neighbour < 2 ** BAND_BITS:
-        if neighbour not in counts:
-            counts[neighbour], _ = preset_run(state, f"search_{neighbour:02d}", neighbour, 0)
-        if abs(counts[neighbour] - F_OUT) < abs(counts[band] - F_OUT):
+
+    # neighbour on the other side of the target; a tie keeps the searched band
+    neighbour = band + 1 if count(band) >= target else band - 1
+    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
+        if abs(count(neighbour) - target) < abs(count(band) - target):
             band = neighbour
 
-    f_low, v_low = preset_run(state, "gain_low", band, 1)
-    f_high, v_high = preset_run(state, "gain_high", band, 2)
-    if v_high <= v_low or f_high == f_low:
-        raise BenchError("the gain measurement gave no slope")
-    kvco = (f_high - f_low) / (v_high - v_low)
-    relative_gain = abs(kvco) / F_OUT
-    trim = int(np.clip(round(TRIM_CONSTANT / relative_gain), TRIM_MIN, TRIM_MAX))
-    v_lock = v_low + (F_OUT - f_low) / kvco
-    state.update(band=band, trim=trim, kvco=kvco, v_lock=v_lock,
-                 f_low=f_low, f_high=f_high, v_low=v_low, v_high=v_high)
+    # gain windows at the low and high presets
+    f_low = preset_run(state, band, "low")
+    f_high = preset_run(state, band, "high")
+    count_low = window_count(f_low, logic["GAIN_COUNT"])
+    count_high = window_count(f_high, logic["GAIN_COUNT"])
+    difference = count_high - count_low
+    trim = trim_rule(logic["TRIM_CONSTANT"], difference, logic["TRIM_MIN"], logic["TRIM_MAX"])
+
+    step = state["presets"]["high"] - state["presets"]["low"]
+    state.update(band=band, trim=trim, counts=counts, f_middle=frequencies[band],
+                 count_low=count_low, count_high=count_high, difference=difference,
+                 f_low=f_low, f_high=f_high,
+                 relative_gain=(f_high - f_low) / step / F_OUT if step > 0 else math.nan)
 
 
-# -----------------------------------------------------------------------------
-# Start point: lock voltage and phase error
-# -----------------------------------------------------------------------------
-def start_point(state):
-    save = ["time", RING, REF2, FB, VCTRL]
+# =============================================================================
+# Closing: reference phase for 30 ps at the first comparison
+# =============================================================================
+
+def first_comparison(data, vdd, close):
+    half = 0.5 * vdd
+    ref2 = measure.crossings(data["time"], data[REF2], half, "rise")
+    fb = measure.crossings(data["time"], data[FB], half, "rise")
+    after = ref2[ref2 > close]
+    if not len(after) or not len(fb):
+        raise BenchError("no ref2 or fb edge after closing")
+    return after[0], float(measure.phase_errors(after[:1], fb)[0])
+
+
+def align(state):
+    save = ["time", REF2, FB]
+    ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
+    held = dict(state, preset=PRESETS["middle"], close_at=None)
+    data, _ = run(held, "held", CLOSE_NOMINAL + 2e-9, save, ic)
+
+    # close shortly before the ref2 edge that leads the chosen fb edge by 30 ps
     half = 0.5 * state["vdd"]
-    tried = []
-    for attempt in range(LOCK_TRIES):
-        trial = dict(state, cal=0, preset=0, pump_at=None)
-        ic = {VCTRL[2:-1]: state["v_lock"], C1_NODE: state["v_lock"]}
-        data, _ = run(trial, f"start_{attempt}", T_CLOSE + 2e-9, save, ic)
-        frequency, _ = ring_frequency(data, MEASURE_FROM)
-        error = frequency / F_OUT - 1
+    fb = measure.crossings(data["time"], data[FB], half, "rise")
+    ref2 = measure.crossings(data["time"], data[REF2], half, "rise")
+    chosen = fb[fb > CLOSE_NOMINAL + CLOSE_LEAD][0]
+    nearest = ref2[np.argmin(np.abs(ref2 - (chosen - PHASE_START)))]
+    state["ref_delay"] = (state["ref_delay"] + chosen - PHASE_START - nearest) % T_IN
+    state["close_at"] = chosen - PHASE_START - CLOSE_LEAD
 
-        # phase of the first fb edge after the loop closes; the pump's switch
-        # feedthrough moves the ring with the reference's timing, so the
-        # reference is aligned by the same runs that find the lock voltage
-        ref2 = measure.crossings(data["time"], data[REF2], half, "rise")
-        fb = measure.crossings(data["time"], data[FB], half, "rise")
-        fb_next = fb[fb > T_CLOSE + 0.1e-9][0]
-        ref_near = ref2[np.argmin(np.abs(ref2 - fb_next))]
-        phase = fb_next - ref_near
-        note(f"start_{attempt}: vctrl {state['v_lock']:.4f} V gives {frequency / 1e9:.4f} GHz,"
-             f" fb {phase * 1e12:.1f} ps after ref2")
-        if abs(error) < FREQUENCY_TOLERANCE and abs(phase - PHASE_STEP) < PHASE_TOLERANCE:
-            break
-        state["ref_delay"] = (state["ref_delay"] + phase - PHASE_STEP) % T_IN
-        if abs(error) < FREQUENCY_TOLERANCE:
-            continue
-        tried.append((state["v_lock"], frequency))
-
-        # secant on the free-running ring once two points are known
-        if len(tried) >= 2 and tried[-1][0] != tried[-2][0]:
-            (v0, f0), (v1, f1) = tried[-2:]
-            slope = (f1 - f0) / (v1 - v0)
-        else:
-            slope = state["kvco"]
-        state["v_lock"] += (F_OUT - frequency) / slope
-    else:
-        raise BenchError(f"no start point within {LOCK_TRIES} runs: {error * 100:.2f}% off"
-                         f" frequency, fb {phase * 1e12:.1f} ps after ref2")
-    state["f_start"] = frequency
-    state["t_step"] = fb_next
+    # the pump switches move the ring a little with the reference's timing,
+    # so the phase is checked on the closing deck itself
+    for attempt in range(ALIGN_TRIES):
+        trial = dict(state, preset=PRESETS["middle"])
+        data, _ = run(trial, f"close_{attempt}", state["close_at"] + 1.5e-9, save, ic)
+        edge, phase = first_comparison(data, state["vdd"], state["close_at"])
+        note(f"close_{attempt}: fb {phase * 1e12:.2f} ps after ref2 at {edge * 1e9:.3f} ns")
+        if abs(phase - PHASE_START) < ALIGN_TOLERANCE:
+            state["phase_at_close"] = phase
+            return
+        state["ref_delay"] = (state["ref_delay"] + phase - PHASE_START) % T_IN
+    raise BenchError(f"no reference phase within {ALIGN_TRIES} runs gave"
+                     f" {PHASE_START * 1e12:.0f} ps at closing")
 
 
-# -----------------------------------------------------------------------------
-# Locked run and figures
-# -----------------------------------------------------------------------------
-def locked_run(state):
+# =============================================================================
+# Closed run and its figures
+# =============================================================================
+
+def timeline(close, res_scale, cap_scale):
+    """Times of the closed run, counted in input cycles from closing."""
+    settle = SETTLE_TAUS * R_FILTER * res_scale * C1_FILTER * cap_scale
+    settle_cycles = math.ceil(settle / T_IN)
+    spur_start = close + settle_cycles * T_IN
+    step_at = spur_start + SPUR_CYCLES * T_IN
+    return {
+        "close": close,
+        "settle_cycles": settle_cycles,
+        "spur_start": spur_start,
+        "error_start": step_at - ERROR_CYCLES * T_IN,
+        "step_at": step_at,
+        "stop": step_at + STEP_CYCLES * T_IN,
+    }
+
+
+def closed_run(state):
     save = ["time", REF2, FB, VCTRL, CLK] + [f"i(v{name})" for name in SUPPLIES]
-    stop = state["t_step"] + SETTLE + SPUR_CYCLES * T_IN
-    trial = dict(state, cal=0, preset=0, pump_at=T_CLOSE)
-    ic = {VCTRL[2:-1]: state["v_lock"], C1_NODE: state["v_lock"]}
-    data, cpu = run(trial, "locked", stop, save, ic)
-    return data, cpu, stop
+    times = timeline(state["close_at"], state["res_scale"], state["cap_scale"])
+    trial = dict(state, preset=PRESETS["middle"], step_at=times["step_at"])
+    ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
+    data, cpu = run(trial, "closed", times["stop"], save, ic)
+    return data, cpu, times
 
 
-def figures(state, data, stop):
+def settling(edges, errors, times, offset):
+    """Time from closing after which the paired error stays within the band.
+
+    Pairs of ref2 comparisons are averaged, because the input's duty error
+    alternates them. The loop counts as settled only if every pair in the
+    error window lies within the band; otherwise the result is inf.
+    """
+    pairs = len(errors) // 2
+    paired = errors[:2 * pairs].reshape(pairs, 2).mean(axis=1)
+    ends = edges[1:2 * pairs:2]
+    outside = np.abs(paired - offset) > SETTLE_BAND
+    if np.any(outside & (ends >= times["error_start"])):
+        return math.inf
+    if not np.any(outside):
+        return 0.0
+    return float(ends[np.nonzero(outside)[0][-1]] - times["close"])
+
+
+def figures(state, data, times):
     t = data["time"]
-    stop = min(stop, t[-1])
+    if t[-1] < times["stop"] * (1 - 1e-6):
+        raise BenchError(f"the data end at {t[-1]:.4e} s, before {times['stop']:.4e} s")
     half = 0.5 * state["vdd"]
     ref2 = measure.crossings(t, data[REF2], half, "rise")
     fb = measure.crossings(t, data[FB], half, "rise")
 
-    # phase error over the last 32 reference cycles
-    window = stop - ERROR_CYCLES * T_IN
-    ref_late = ref2[(ref2 > window) & (ref2 < stop - T_REF2)]
-    errors = measure.phase_errors(ref_late, fb)
-    phase_error = measure.worst_magnitude(errors)
+    # phase error over the last 32 reference cycles before the step
+    ref_error = ref2[(ref2 >= times["error_start"]) & (ref2 < times["step_at"])]
+    errors = measure.phase_errors(ref_error, fb)
     offset = float(np.mean(errors))
 
-    # settling to a tenth of the step about the final offset; pairs of ref2
-    # cycles are averaged because the input's duty error alternates them
-    ref_all = ref2[(ref2 > state["t_step"] - 1e-10) & (ref2 < stop - T_REF2)]
-    trace = measure.phase_errors(ref_all, fb)
-    pairs = len(trace) // 2
-    paired = trace[:2 * pairs].reshape(pairs, 2).mean(axis=1)
-    outside = np.nonzero(np.abs(paired - offset) > 0.1 * PHASE_STEP)[0]
-    settle = ref_all[2 * outside[-1] + 1] - state["t_step"] if len(outside) else 0.0
+    # closing transient and settling
+    ref_closed = ref2[(ref2 > times["close"]) & (ref2 < times["step_at"])]
+    trace = measure.phase_errors(ref_closed, fb)
+    settle = settling(ref_closed, trace, times, offset)
 
-    # spurs from the output's edges over the last 64 input cycles
+    # step response about the settled offset
+    ref_step = ref2[(ref2 > times["step_at"]) & (ref2 < times["stop"] - T_REF2)]
+    response = measure.phase_errors(ref_step, fb) - offset
+    landed = float(np.mean(response[:2]))
+    left = float(np.mean(response[-8:]))
+
+    # spurs from the output's edges over the 64 input cycles
     clk = measure.crossings(t, data[CLK], half, "rise")
-    clk = clk[clk > stop - SPUR_CYCLES * T_IN]
+    clk = clk[(clk >= times["spur_start"]) & (clk < times["step_at"])]
     spurs = measure.spur_dbc(clk, [F_IN, 2 * F_IN])
 
-    # power of every analog block over the error window
-    current = sum(data[f"i(v{name})"] for name in SUPPLIES)
-    power = measure.mean_power_mw(t, current, state["vdd"], window, stop)
-    return {
-        "phase_error_ps": phase_error * 1e12,
-        "static_offset_ps": offset * 1e12,
-        "settle_ns": settle * 1e9,
-        "spur_input_dbc": spurs[F_IN],
-        "spur_reference_dbc": spurs[2 * F_IN],
-        "power_mw": power,
-    }, trace, ref_all
+    # power of every supply over the error cycles
+    power = sum(measure.mean_power_mw(t, data[f"i(v{name})"], state["vdd"],
+                                      times["error_start"], times["step_at"])
+                for name in SUPPLIES)
+
+    result = {
+        "phase_error_ps":        abs(measure.worst_magnitude(errors)) * 1e12,
+        "phase_error_signed_ps": measure.worst_magnitude(errors) * 1e12,
+        "static_offset_ps":      offset * 1e12,
+        "settle_ns":             settle * 1e9,
+        "spur_input_dbc":        spurs[F_IN],
+        "spur_reference_dbc":    spurs[2 * F_IN],
+        "power_mw":              power,
+        "step_landed_ps":        landed * 1e12,
+        "step_left_ps":          left * 1e12,
+    }
+    traces = {
+        "closing": np.column_stack([ref_closed, trace]),
+        "step": np.column_stack([ref_step, ref_step - times["step_at"], response]),
+    }
+    return result, traces
 
 
-def main():
-    missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-               if not os.environ.get(k)]
+# =============================================================================
+# Main
+# =============================================================================
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+             "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")
+    missing = [name for name in names if not os.environ.get(name)]
     if missing:
         sys.exit(f"loopbench: {', '.join(missing)} not set; run it through signoff")
-    state = {
+    return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "root": str(Path.cwd()),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "fast_band_low": True,
-        "band": 0, "trim": 16, "track": 1, "cal": 1, "preset": 0,
-        "pump_at": None, "ref_delay": 0.2e-9, "cost": {"cpu": 0.0},
+        "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
+        "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
     }
+
+
+def report(state, result, times, points, cpu):
+    logic = state["logic"]
+    print(f"trim_constant = {logic['TRIM_CONSTANT']}")
+    for band, count in sorted(state["counts"].items()):
+        print(f"count_band_{band:02d} = {count}")
+    print(f"count_target = {logic['FB_PER_CYCLE'] * logic['SEARCH_COUNT']}")
+    print(f"band = {state['band']}")
+    print(f"count_gain_low = {state['count_low']}")
+    print(f"count_gain_high = {state['count_high']}")
+    print(f"count_difference = {state['difference']}")
+    print(f"trim = {state['trim']}")
+    for name in ("low", "middle", "high"):
+        print(f"preset_{name}_v = {state['presets'][name]:.4f}")
+    print(f"relative_gain_per_v = {state['relative_gain']:.4f}")
+    print(f"f_middle_ghz = {state['f_middle'] / 1e9:.4f}")
+    print(f"frequency_error_at_close_pct = {(state['f_middle'] / F_OUT - 1) * 100:.3f}")
+    print(f"phase_at_close_ps = {state['phase_at_close'] * 1e12:.2f}")
+    print(f"settle_cycles = {times['settle_cycles']}")
+    for name, value in result.items():
+        if math.isfinite(value):
+            print(f"{name} = {value:.4f}")
+    if not math.isfinite(result["settle_ns"]):
+        note(f"the paired error left the {SETTLE_BAND * 1e12:.0f} ps band inside the error window")
+        print("settled = 0")
+    else:
+        print("settled = 1")
+    print(f"time_points = {points}")
+    print(f"main_cpu_s = {cpu:.1f}")
+    print(f"us_per_step = {cpu / points * 1e6:.1f}")
+    print(f"cpu_s = {state['cost']['cpu']:.1f}")
+
+
+def main():
+    state = environment()
+    state.update(band=0, trim=1, track=1, preset=PRESETS["middle"], close_at=None,
+                 ref_delay=0.2e-9, cost={"cpu": 0.0})
     # first guesses of the presets, replaced by the measured ones
-    middle = (state["vdd"] - 0.05) / 2
-    state["presets"] = {0: middle, 1: middle - 0.06, 2: middle + 0.06}
+    middle = 0.44 * state["vdd"]
+    state["presets"] = {"middle": middle, "low": middle - 0.06, "high": middle + 0.06}
     try:
+        state["logic"] = read_package(PACKAGE)
         calibrate(state)
-        start_point(state)
-        data, cpu, stop = locked_run(state)
-        result, trace, ref_all = figures(state, data, stop)
-    except (BenchError, waves.WaveError, ValueError) as error:
+        align(state)
+        data, cpu, times = closed_run(state)
+        result, traces = figures(state, data, times)
+    except (BenchError, waves.WaveError, ValueError, IndexError) as error:
         sys.exit(f"loopbench: {error}")
 
-    np.savetxt(Path(state["dir"]) / "phase_error.txt",
-               np.column_stack([ref_all, trace]), header="time error")
-    steps = len(data["time"])
-    print(f"band = {state['band']}")
-    print(f"trim = {state['trim']}")
-    print(f"kvco_ghz_per_v = {state['kvco'] / 1e9:.4f}")
-    print(f"v_lock = {state['v_lock']:.4f}")
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    print(f"main_cpu_s = {cpu:.1f}")
-    print(f"time_points = {steps}")
-    print(f"us_per_step = {cpu / steps * 1e6:.1f}")
-    print(f"cpu_s = {state['cost']['cpu']:.1f}")
+    folder = Path(state["dir"])
+    (folder / "timeline.json").write_text(json.dumps(times, indent=1) + "\n")
+    np.savetxt(folder / "phase_error.txt", traces["closing"], header="time error")
+    np.savetxt(folder / "step_response.txt", traces["step"],
+               header=f"time time_from_step error_from_offset"
+                      f" (reference advanced {PHASE_STEP * 1e12:.0f} ps at"
+                      f" {times['step_at']:.6e} s, offset {result['static_offset_ps']:.3f} ps)")
+    report(state, result, times, len(data["time"]), cpu)
 
 
 if __name__ == "__main__":

@@ -180,7 +180,12 @@ def spur_dbc(edges, offsets):
 # =============================================================================
 
 def mean_power_mw(t, i, vdd, t0, t1):
-    """Mean of |i| * vdd over [t0, t1] in mW, by trapezoidal integration."""
+    """Power drawn from a supply over [t0, t1] in mW, -mean(i) * vdd.
+
+    i is the current of the supply's voltage source as ngspice gives it,
+    negative while the source delivers. The mean is signed, so charge that
+    flows back into the supply during part of a cycle is credited.
+    """
     t = np.asarray(t, dtype=float)
     i = np.asarray(i, dtype=float)
     if t.shape != i.shape:
@@ -194,8 +199,8 @@ def mean_power_mw(t, i, vdd, t0, t1):
 
     inside = (t > t0) & (t < t1)
     grid = np.concatenate([[t0], t[inside], [t1]])
-    current = np.abs(np.interp(grid, t, i))
-    return float(integrate.trapezoid(current, grid) / (t1 - t0) * vdd * 1e3)
+    current = np.interp(grid, t, i)
+    return float(-integrate.trapezoid(current, grid) / (t1 - t0) * vdd * 1e3)
 
 
 # =============================================================================

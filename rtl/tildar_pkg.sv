@@ -1,0 +1,72 @@
+// =============================================================================
+// tildar_pkg.sv: control logic widths, windows and trim rule
+// =============================================================================
+
+package tildar_pkg;
+
+  // ---------------------------------------------------------------------------
+  // Codes
+  // ---------------------------------------------------------------------------
+  localparam int unsigned BAND_BITS    = 4;
+  localparam int unsigned TRIM_BITS    = 6;
+  localparam int unsigned TRIM_MIN     = 1;
+  localparam int unsigned TRIM_MAX     = 63;
+
+  // fb edges per logic cycle at lock: ref_in / 2 against ring / 4 at 8 x ref_in
+  localparam int unsigned FB_PER_CYCLE = 4;
+
+  // ---------------------------------------------------------------------------
+  // Windows in logic cycles
+  // ---------------------------------------------------------------------------
+  localparam int unsigned BIAS_START_CYCLES  = 16;
+  localparam int unsigned RING_START_CYCLES  = 16;
+  localparam int unsigned SEARCH_STEPS       = BAND_BITS;
+  localparam int unsigned SEARCH_SETTLE      = 8;
+  localparam int unsigned SEARCH_COUNT       = 32;
+  localparam int unsigned NEIGHBOUR_SETTLE   = 8;
+  localparam int unsigned NEIGHBOUR_COUNT    = 32;
+  localparam int unsigned GAIN_SETTLE        = 8;
+  localparam int unsigned GAIN_COUNT         = 128;
+  localparam int unsigned LOCK_WINDOW        = 32;
+  localparam int unsigned LOCK_WINDOWS       = 2;
+  localparam int unsigned LOCK_TOLERANCE     = 2;
+  localparam int unsigned LOCK_DRIFT         = 8;
+
+  // ---------------------------------------------------------------------------
+  // Trim constant
+  // ---------------------------------------------------------------------------
+  // The loop crosses over at fc = Icp*R*Kvco / (2*pi*N) with N = 4. For
+  // fc = fref2/25 = fout/100 this needs Icp*R*(Kvco/fout) = 2*pi/25.
+  //
+  // The gain windows count fb at the low and high presets, so their
+  // difference is D = 4*GAIN_COUNT*(Kvco/fout)*dV, where dV is the preset
+  // step. The bias makes dV as its step current Is in the 24 kOhm string of
+  // tildar_bias (R5 + R6). The pump's output unit is 2/8 of the bias current
+  // at port icp (a 1/8 DAC leg mirrored 2:1 to the output), and that current
+  // is 5/2 of Is (5 against 2 fins on pbias), so Icp = code*0.625*Is. The
+  // tracking pair is balanced when vctrl sits at the middle preset, where
+  // the loop closes, so its factor there is 1.
+  //
+  // Putting these into the crossover condition with R = 5 kOhm gives
+  //   code = (2*pi/25)*4*GAIN_COUNT*(24k/5k) / (0.625*1) / D = 988.3 / D
+  // in which Is and the resistor scale cancel. The logic rounds the quotient
+  // and clips it to TRIM_MIN..TRIM_MAX. The constant must be worked again
+  // whenever a mirror ratio, the preset string, R or GAIN_COUNT changes.
+  localparam int unsigned TRIM_CONSTANT = 988;
+
+  // ---------------------------------------------------------------------------
+  // Trim rule
+  // ---------------------------------------------------------------------------
+  function automatic logic [TRIM_BITS-1:0] trim_code(input int unsigned difference);
+    int unsigned quotient;
+    if (difference == 0)
+      return TRIM_MAX[TRIM_BITS-1:0];
+    quotient = (TRIM_CONSTANT + difference / 2) / difference;
+    if (quotient < TRIM_MIN)
+      quotient = TRIM_MIN;
+    if (quotient > TRIM_MAX)
+      quotient = TRIM_MAX;
+    return quotient[TRIM_BITS-1:0];
+  endfunction
+
+endpackage
