@@ -64,6 +64,7 @@ def synthesise(error=steady(5e-12), duty_shift=2e-12, tone=lambda t: 0.1e-12 + 0
         bench.FB: square(t, fb, bench.T_REF2 / 2),
         bench.CLK: square(t, clock, period / 2),
         bench.VCTRL: np.full_like(t, 0.3),
+        bench.C1: np.full_like(t, 0.3),
     }
     currents = currents or {"vdd_ana": lambda t: np.full_like(t, -1e-3)}
     for name in bench.SUPPLIES:

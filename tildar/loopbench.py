@@ -69,6 +69,7 @@ RING     = "v(xcore.ringp)"
 CLK      = "v(clk_out)"
 SUPPLIES = ("vdd_ana", "vdd_vco", "vdd_dig", "vdd_buf")
 C1_NODE  = "xcore.xlpf.node_c1"
+C1       = f"v({C1_NODE})"
 
 
 class BenchError(RuntimeError):
@@ -420,7 +421,7 @@ def timeline(close, res_scale, cap_scale):
 
 
 def closed_run(state):
-    save = ["time", REF2, FB, VCTRL, CLK] + [f"i(v{name})" for name in SUPPLIES]
+    save = ["time", REF2, FB, VCTRL, C1, CLK] + [f"i(v{name})" for name in SUPPLIES]
     times = timeline(state["close_at"], state["res_scale"], state["cap_scale"])
     trial = dict(state, preset=PRESETS["middle"], step_at=times["step_at"])
     ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
@@ -481,6 +482,8 @@ def figures(state, data, times):
                 for name in SUPPLIES)
 
     result = {
+        "vctrl_at_close_v":      float(np.interp(times["close"], t, data[VCTRL])),
+        "c1_at_close_v":         float(np.interp(times["close"], t, data[C1])),
         "phase_error_ps":        abs(measure.worst_magnitude(errors)) * 1e12,
         "phase_error_signed_ps": measure.worst_magnitude(errors) * 1e12,
         "static_offset_ps":      offset * 1e12,
