@@ -41,18 +41,18 @@ package tildar_pkg;
   // The gain windows count fb at the low and high presets, so their
   // difference is D = 4*GAIN_COUNT*(Kvco/fout)*dV, where dV is the preset
   // step. The bias makes dV as its step current Is in the 24 kOhm string of
-  // tildar_bias (R5 + R6). The pump's output unit is 2/8 of the bias current
-  // at port icp (a 1/8 DAC leg mirrored 2:1 to the output), and that current
-  // is 5/2 of Is (5 against 2 fins on pbias), so Icp = code*0.625*Is. The
-  // tracking pair is balanced when vctrl sits at the middle preset, where
-  // the loop closes, so its factor there is 1.
+  // tildar_bias (R5 + R6). The pump's output unit is 3/32 of the bias
+  // current at port icp (a 1/16 DAC leg mirrored 3:2 to the output), and that
+  // current is 5/2 of Is (5 against 2 fins on pbias), so Icp = code*0.234*Is.
+  // The tracking pairs are balanced when vctrl sits at the middle preset,
+  // where the loop closes, so their factor there is 1.
   //
   // Putting these into the crossover condition with R = 5 kOhm gives
-  //   code = (2*pi/25)*4*GAIN_COUNT*(24k/5k) / (0.625*1) / D = 988.3 / D
+  //   code = (2*pi/25)*4*GAIN_COUNT*(24k/5k) / (0.234375*1) / D = 2635.3 / D
   // in which Is and the resistor scale cancel. The logic rounds the quotient
   // and clips it to TRIM_MIN..TRIM_MAX. The constant must be worked again
   // whenever a mirror ratio, the preset string, R or GAIN_COUNT changes.
-  localparam int unsigned TRIM_CONSTANT = 988;
+  localparam int unsigned TRIM_CONSTANT = 2635;
 
   // ---------------------------------------------------------------------------
   // Trim rule

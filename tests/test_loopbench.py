@@ -242,9 +242,9 @@ def test_package_constants():
 
 
 def test_trim_constant_from_the_design():
-    # 2 pi / 25 * 4 * 128 * (24 kOhm / 5 kOhm) / 0.625 = 988.26
+    # 2 pi / 25 * 4 * 128 * (24 kOhm / 5 kOhm) / 0.234375 = 2635.3
     logic = bench.read_package(bench.PACKAGE)
-    exact = 2 * math.pi / 25 * 4 * logic["GAIN_COUNT"] * (24e3 / 5e3) / 0.625
+    exact = 2 * math.pi / 25 * 4 * logic["GAIN_COUNT"] * (24e3 / 5e3) / 0.234375
     assert logic["TRIM_CONSTANT"] == round(exact)
 
 
@@ -306,7 +306,8 @@ def test_search_and_neighbour(monkeypatch):
     assert state["band"] == 7
     # 512 * 0.12 = 61.44 of difference, floors 0.93 * 512 = 476.16 and 1.05 * 512 = 537.6
     assert (state["count_low"], state["count_high"], state["difference"]) == (476, 537, 61)
-    assert state["trim"] == 16
+    # 2635 / 61 = 43.2
+    assert state["trim"] == 43
 
 
 # =============================================================================
