@@ -1,6 +1,6 @@
 Tildar divider bench: both tildar_div4 instances at the ends of their ranges
 * =============================================================================
-* divider.sp: divide ratio, Gray sequence, delay and power
+* divider.sp: divide ratio, output periods, Gray sequence, delay and power
 * =============================================================================
 
 .param fa=1.5e9 fb=0.3e9
@@ -89,6 +89,25 @@ end
 let ratio_first_lo = lo_clka / max(lo_fb, 1)
 set ratio_first_lo = "$&ratio_first_lo"
 
+* every first_lo output period must hold exactly 4 input rises, which a count
+* over the window alone misses (a 3 and 5 alternation passes it)
+let high_in = v(clka) gt half
+let rises_in = high_in[1,n-1] gt high_in[0,n-2]
+let errors_first_lo = 0
+let k = 1
+while k lt 16
+  let next = k + 1
+  let edge_from = 0
+  let edge_to = 0
+  meas tran edge_from when v(fb)=$&half rise=$&k td=$&ta
+  meas tran edge_to when v(fb)=$&half rise=$&next td=$&ta
+  let inside = rises_in and (t gt edge_from) and (t le edge_to)
+  let count = mean(inside)*length(inside)
+  let errors_first_lo = errors_first_lo + (count ne 4) + (edge_to le edge_from)
+  let k = k + 1
+end
+set errors_first_lo = "$&errors_first_lo"
+
 * second: 16 input cycles from 6.7 ns
 let ta = 2/0.3e9 + 0.25/0.3e9
 let win = (t gt ta) and (t lt ta + 16/0.3e9)
@@ -99,6 +118,25 @@ foreach node clkb q0b q1b
 end
 let ratio_second_lo = lo_clkb / max(lo_q0b, 1)
 set ratio_second_lo = "$&ratio_second_lo"
+
+* every second_lo output period must hold exactly 4 input rises, which a count
+* over the window alone misses (a 3 and 5 alternation passes it)
+let high_in = v(clkb) gt half
+let rises_in = high_in[1,n-1] gt high_in[0,n-2]
+let errors_second_lo = 0
+let k = 1
+while k lt 4
+  let next = k + 1
+  let edge_from = 0
+  let edge_to = 0
+  meas tran edge_from when v(q0b)=$&half rise=$&k td=$&ta
+  meas tran edge_to when v(q0b)=$&half rise=$&next td=$&ta
+  let inside = rises_in and (t gt edge_from) and (t le edge_to)
+  let count = mean(inside)*length(inside)
+  let errors_second_lo = errors_second_lo + (count ne 4) + (edge_to le edge_from)
+  let k = k + 1
+end
+set errors_second_lo = "$&errors_second_lo"
 
 * Gray index of q1 q0 (00 01 11 10 is 0 1 2 3) may only step by +1 mod 4
 let high0 = v(q0b) gt half
@@ -134,6 +172,25 @@ end
 let ratio_first_hi = hi_clka / max(hi_fb, 1)
 set ratio_first_hi = "$&ratio_first_hi"
 
+* every first_hi output period must hold exactly 4 input rises, which a count
+* over the window alone misses (a 3 and 5 alternation passes it)
+let high_in = v(clka) gt half
+let rises_in = high_in[1,n-1] gt high_in[0,n-2]
+let errors_first_hi = 0
+let k = 1
+while k lt 16
+  let next = k + 1
+  let edge_from = 0
+  let edge_to = 0
+  meas tran edge_from when v(fb)=$&half rise=$&k td=$&ta
+  meas tran edge_to when v(fb)=$&half rise=$&next td=$&ta
+  let inside = rises_in and (t gt edge_from) and (t le edge_to)
+  let count = mean(inside)*length(inside)
+  let errors_first_hi = errors_first_hi + (count ne 4) + (edge_to le edge_from)
+  let k = k + 1
+end
+set errors_first_hi = "$&errors_first_hi"
+
 * second: 32 input cycles from 2 ns
 let ta = 2n + 0.25/2.5e9
 let win = (t gt ta) and (t lt ta + 32/2.5e9)
@@ -144,6 +201,25 @@ foreach node clkb q0b q1b
 end
 let ratio_second_hi = hi_clkb / max(hi_q0b, 1)
 set ratio_second_hi = "$&ratio_second_hi"
+
+* every second_hi output period must hold exactly 4 input rises, which a count
+* over the window alone misses (a 3 and 5 alternation passes it)
+let high_in = v(clkb) gt half
+let rises_in = high_in[1,n-1] gt high_in[0,n-2]
+let errors_second_hi = 0
+let k = 1
+while k lt 7
+  let next = k + 1
+  let edge_from = 0
+  let edge_to = 0
+  meas tran edge_from when v(q0b)=$&half rise=$&k td=$&ta
+  meas tran edge_to when v(q0b)=$&half rise=$&next td=$&ta
+  let inside = rises_in and (t gt edge_from) and (t le edge_to)
+  let count = mean(inside)*length(inside)
+  let errors_second_hi = errors_second_hi + (count ne 4) + (edge_to le edge_from)
+  let k = k + 1
+end
+set errors_second_hi = "$&errors_second_hi"
 
 let high0 = v(q0b) gt half
 let high1 = v(q1b) gt half
@@ -184,16 +260,25 @@ let power_uw = -1e6*mid_current*v(vdd)[n-1]
 * ==============================================================================
 if $complete eq 1
   let gray_ok = ($gray_bad_lo eq 0) and ($gray_bad_hi eq 0)
+  let periods_ok = ($errors_first_lo eq 0) and ($errors_second_lo eq 0) and ($errors_first_hi eq 0) and ($errors_second_hi eq 0)
   echo "ratio_first_lo = $ratio_first_lo"
   echo "ratio_first_hi = $ratio_first_hi"
   echo "ratio_second_lo = $ratio_second_lo"
   echo "ratio_second_hi = $ratio_second_hi"
   echo "gray_ok = $&gray_ok"
+  echo "period_errors_first_lo = $errors_first_lo"
+  echo "period_errors_second_lo = $errors_second_lo"
+  echo "period_errors_first_hi = $errors_first_hi"
+  echo "period_errors_second_hi = $errors_second_hi"
+  echo "periods_ok = $&periods_ok"
   echo "delay_ps = $&delay_ps"
   echo "delay_fall_ps = $&delay_fall_ps"
   echo "power_uw = $&power_uw"
 else
   echo "divider bench: a transient stopped short of its stop time"
 end
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end
