@@ -1,40 +1,91 @@
 Tildar output buffer bench: tildar_outbuf into the 20 fF serializer clock
 * =============================================================================
-* outbuf.sp: duty, swing, power, input capacitance, coupling corner
+* outbuf.sp: swing, duty, power and coupling of the output buffer
 * =============================================================================
 
-.param fin=5e9 ring_on=0
+.param ring_on=0 swing_low=0.45 shift=0.1
 .options method=trap
+
+* ------------------------------------------------------------------------------
+* Stand-in clock behind 1 kOhm
+* ------------------------------------------------------------------------------
+* A trapezoid from lo to hi whose duty is taken at the midpoint. It starts on a
+* rising edge at its own mean, so a coupling capacitor holds its steady charge
+* from t = 0 and no run waits for the pseudo-resistor. A repeated pwl stalled
+* the 50 ns ring run on its breakpoints, so the wave is a pulse with a negative
+* delay.
+.subckt bench_clock out lo=0 hi=0.7 duty=0.5 freq=5e9 edge=25p
+Vsrc  src  0  pulse({lo} {hi} {-duty*edge} {edge} {edge} {duty/freq-edge} {1/freq})
+Rsrc  src  out  1k
+.ends
+
+* ------------------------------------------------------------------------------
+* DC-coupled reference, the buffer's three stages without the coupling
+* ------------------------------------------------------------------------------
+.subckt bench_direct in out vdd vss
+Np1 first  in     vdd vdd pmos_lvt l=20n nfin=1  asej='1*7.29e-16'  adej='1*7.29e-16'  psej='1*1.08e-7'  pdej='1*1.08e-7'
+Nn1 first  in     vss vss nmos_lvt l=20n nfin=1  asej='1*7.29e-16'  adej='1*7.29e-16'  psej='1*1.08e-7'  pdej='1*1.08e-7'
+Np2 second first  vdd vdd pmos_lvt l=20n nfin=5  asej='5*7.29e-16'  adej='5*7.29e-16'  psej='5*1.08e-7'  pdej='5*1.08e-7'
+Nn2 second first  vss vss nmos_lvt l=20n nfin=5  asej='5*7.29e-16'  adej='5*7.29e-16'  psej='5*1.08e-7'  pdej='5*1.08e-7'
+Np3 out    second vdd vdd pmos_lvt l=20n nfin=18 asej='18*7.29e-16' adej='18*7.29e-16' psej='18*1.08e-7' pdej='18*1.08e-7'
+Nn3 out    second vss vss nmos_lvt l=20n nfin=16 asej='16*7.29e-16' adej='16*7.29e-16' psej='16*1.08e-7' pdej='16*1.08e-7'
+Cw_first  first  vss {cwire}
+Cw_second second vss {cwire}
+.ends
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-Vdd     vdd      0  {vdd}
-Vbuf    vdd_buf  0  {vdd}
+Vdd           vdd       0  {vdd}
+Vfull_supply  vdd_full  0  {vdd}
+Vlow_supply   vdd_low   0  {vdd}
 Vring_supply  vdd_ring  0  pwl(0 0 20p {vdd})
+Vdirect       vdd_direct 0 pwl(0 0 20p {vdd})
 
 * ------------------------------------------------------------------------------
-* Ring stand-in
+* Stand-in inputs
 * ------------------------------------------------------------------------------
-* The 5 and 2.5 GHz figures use a stand-in for outn, because the ring's band
-* and vctrl for an exact frequency move with every corner. It is a 0.5 V swing
-* about vdd/2 with 25 ps edges behind 1 kOhm. The wave starts halfway up a
-* rising edge, so the coupling capacitor holds its steady charge from t = 0.
-Vring   ring  0  pwl(0                {vdd/2}
-+                    12.5p            {vdd/2+0.25}
-+                    {0.5/fin-12.5p}  {vdd/2+0.25}
-+                    {0.5/fin+12.5p}  {vdd/2-0.25}
-+                    {1/fin-12.5p}    {vdd/2-0.25}
-+                    {1/fin}          {vdd/2}) r=0
-Rring   ring  in  1k
+* full and low hold the swing rows at exactly 5 GHz, since the ring's band and
+* vctrl for a given frequency move with every corner. skew (45% duty, full
+* swing) and shift (low swing, 0.1 V above mid-rail) each also drive the
+* DC-coupled reference, which shows what the coupling does.
+xsrc_full    in_full    bench_clock  lo=0                   hi={vdd}
+xsrc_low     in_low     bench_clock  lo={(vdd-swing_low)/2} hi={(vdd+swing_low)/2}
+xsrc_low25   in_low25   bench_clock  lo={(vdd-swing_low)/2} hi={(vdd+swing_low)/2} freq=2.5e9
+xsrc_skew    in_skew    bench_clock  lo=0                   hi={vdd}  duty=0.45
+xsrc_shift   in_shift   bench_clock  lo={(vdd-swing_low)/2+shift} hi={(vdd+swing_low)/2+shift}
 
 * ------------------------------------------------------------------------------
-* Buffer into the serializer clock input
+* Buffers into the serializer clock input
 * ------------------------------------------------------------------------------
-xdut    in  clk_out  vdd_buf  0  tildar_outbuf
-Cload   clk_out  0  20f
-Cw_in   in       0  {4*cwire}
-Cw_out  clk_out  0  {4*cwire}
+xfull     in_full   clk_full    vdd_full  0  tildar_outbuf
+xlow      in_low    clk_low     vdd_low   0  tildar_outbuf
+xlow25    in_low25  clk_low25   vdd       0  tildar_outbuf
+xskew     in_skew   clk_skew    vdd       0  tildar_outbuf
+xshift    in_shift  clk_shift   vdd       0  tildar_outbuf
+xdskew    in_skew   dc_skew     vdd_direct 0  bench_direct
+xdshift   in_shift  dc_shift    vdd_direct 0  bench_direct
+
+Cl_full    clk_full    0  20f
+Cl_low     clk_low     0  20f
+Cl_low25   clk_low25   0  20f
+Cl_skew    clk_skew    0  20f
+Cl_shift   clk_shift   0  20f
+Cl_dskew   dc_skew     0  20f
+Cl_dshift  dc_shift    0  20f
+
+Cw_in_full   in_full    0  {4*cwire}
+Cw_in_low    in_low     0  {4*cwire}
+Cw_in_low25  in_low25   0  {4*cwire}
+Cw_in_skew   in_skew    0  {4*cwire}
+Cw_in_shift  in_shift   0  {4*cwire}
+Cw_full      clk_full   0  {4*cwire}
+Cw_low       clk_low    0  {4*cwire}
+Cw_low25     clk_low25  0  {4*cwire}
+Cw_skew      clk_skew   0  {4*cwire}
+Cw_shift     clk_shift  0  {4*cwire}
+Cw_dskew     dc_skew    0  {4*cwire}
+Cw_dshift    dc_shift   0  {4*cwire}
 
 * ------------------------------------------------------------------------------
 * Real ring, band 0010 at the window centre
@@ -79,7 +130,6 @@ meas ac cin_5g find cin at=5e9
 let cin_ff = 1e15*cin_5g
 set cin_ff = "$&cin_ff"
 
-* corner of the high-pass from in to the gate of the self-biased inverter
 let gain = mag(v(xac.bias))
 meas ac gain_pass find gain at=5e9
 let gain_corner = gain_pass/sqrt(2)
@@ -88,57 +138,81 @@ let coupling_mhz = corner/1e6
 set coupling_mhz = "$&coupling_mhz"
 
 * ==============================================================================
-* 5 GHz
+* Stand-in clocks, 5 and 2.5 GHz
 * ==============================================================================
 tran 0.5p 12n 0 0.5p
 let n = length(time)
 if time[n-1] lt 11.9n
   set complete = 0
 end
-let half = 0.5*v(vdd)[n-1]
-meas tran high_5g when v(clk_out)=$&half rise=1 td=8n
-meas tran low_5g when v(clk_out)=$&half fall=1 td=high_5g
-meas tran end_5g when v(clk_out)=$&half rise=16 td=8n
-meas tran end_low_5g when v(clk_out)=$&half fall=16 td=high_5g
-let duty_5g_pct = 100*15*(end_low_5g - end_5g + low_5g - high_5g)/(2*(end_5g - high_5g))
-set duty_5g_pct = "$&duty_5g_pct"
-meas tran min_5g min v(clk_out) from=8n to=12n
-meas tran max_5g max v(clk_out) from=8n to=12n
-let swing_5g_v = max_5g - min_5g
-set swing_5g_v = "$&swing_5g_v"
-set min_5g_v = "$&min_5g"
-set max_5g_v = "$&max_5g"
-meas tran current_5g avg i(vbuf) from=8n to=12n
-let power_uw = -1e6*current_5g*v(vdd)[n-1]
-set power_uw = "$&power_uw"
+let vsup = v(vdd)[n-1]
+let half = 0.5*vsup
 
-* ==============================================================================
-* 2.5 GHz
-* ==============================================================================
-alterparam fin=2.5e9
-reset
-tran 0.5p 16n 0 0.5p
-let n = length(time)
-if time[n-1] lt 15.9n
-  set complete = 0
+* duty over 16 periods from 8 ns, swing over the same window
+foreach node clk_full clk_low clk_low25 clk_skew clk_shift dc_skew dc_shift in_skew
+  meas tran rise_first_$node when v($node)=$&half rise=1 td=8n
+  meas tran fall_first_$node when v($node)=$&half fall=1 td=rise_first_$node
+  meas tran rise_last_$node when v($node)=$&half rise=9 td=8n
+  meas tran fall_last_$node when v($node)=$&half fall=1 td=rise_last_$node
+  let period_$node = (rise_last_$node - rise_first_$node)/8
+  let duty_$node = 100*(fall_first_$node - rise_first_$node + fall_last_$node - rise_last_$node)/(2*period_$node)
+  meas tran min_$node min v($node) from=8n to=12n
+  meas tran max_$node max v($node) from=8n to=12n
 end
-let half = 0.5*v(vdd)[n-1]
-meas tran high_2g5 when v(clk_out)=$&half rise=1 td=8n
-meas tran low_2g5 when v(clk_out)=$&half fall=1 td=high_2g5
-meas tran end_2g5 when v(clk_out)=$&half rise=16 td=8n
-meas tran end_low_2g5 when v(clk_out)=$&half fall=16 td=high_2g5
-let duty_2g5_pct = 100*15*(end_low_2g5 - end_2g5 + low_2g5 - high_2g5)/(2*(end_2g5 - high_2g5))
-set duty_2g5_pct = "$&duty_2g5_pct"
-meas tran min_2g5 min v(clk_out) from=8n to=16n
-meas tran max_2g5 max v(clk_out) from=8n to=16n
-let swing_2g5_v = max_2g5 - min_2g5
-set swing_2g5_v = "$&swing_2g5_v"
+
+let duty_full_pct = duty_clk_full
+let duty_low_pct = duty_clk_low
+let duty_low_2g5_pct = duty_clk_low25
+let duty_skew_pct = duty_clk_skew
+let duty_skew_direct_pct = duty_dc_skew
+let duty_skew_input_pct = duty_in_skew
+let duty_shift_pct = duty_clk_shift
+let duty_shift_direct_pct = duty_dc_shift
+
+* distance of each rail from its supply, in % of vdd
+let low_full = abs(min_clk_full)
+let low_low = abs(min_clk_low)
+let low_standin = (low_full gt low_low)*low_full + (low_full le low_low)*low_low
+let high_full = abs(vsup - max_clk_full)
+let high_low = abs(vsup - max_clk_low)
+let high_standin = (high_full gt high_low)*high_full + (high_full le high_low)*high_low
+let low_standin_pct = 100*low_standin/vsup
+let high_standin_pct = 100*high_standin/vsup
+
+meas tran current_full avg i(vfull_supply) from=8n to=12n
+meas tran current_low avg i(vlow_supply) from=8n to=12n
+* worst stand-in duty, farthest from 50%
+let duty_standin_pct = duty_full_pct
+foreach node duty_low_pct duty_low_2g5_pct duty_shift_pct
+  let further = abs($node - 50) gt abs(duty_standin_pct - 50)
+  let duty_standin_pct = further*$node + (1 - further)*duty_standin_pct
+end
+
+let power_full_uw = -1e6*current_full*vsup
+let power_low_uw = -1e6*current_low*vsup
+let power_uw = (power_full_uw gt power_low_uw)*power_full_uw + (power_full_uw le power_low_uw)*power_low_uw
+
+set duty_full_pct = "$&duty_full_pct"
+set duty_standin_pct = "$&duty_standin_pct"
+set duty_low_pct = "$&duty_low_pct"
+set duty_low_2g5_pct = "$&duty_low_2g5_pct"
+set duty_skew_pct = "$&duty_skew_pct"
+set duty_skew_direct_pct = "$&duty_skew_direct_pct"
+set duty_skew_input_pct = "$&duty_skew_input_pct"
+set duty_shift_pct = "$&duty_shift_pct"
+set duty_shift_direct_pct = "$&duty_shift_direct_pct"
+set low_standin_pct = "$&low_standin_pct"
+set high_standin_pct = "$&high_standin_pct"
+set power_full_uw = "$&power_full_uw"
+set power_low_uw = "$&power_low_uw"
+set power_uw = "$&power_uw"
 
 * ==============================================================================
 * Real ring
 * ==============================================================================
-* The coupling capacitor starts from the stopped ring level and needs about
-* two large-signal RC (R1 times C1) to settle, so 45 ns pass before measuring.
+* The ring starts from its stopped level, so the coupling capacitor starts
+* 0.3 V off its running charge and needs 45 ns (over ten times R times C1 at
+* the slowest crossing) to settle before measuring.
 alterparam ring_on=1
 reset
 tran 1p 50n 0 1p
@@ -146,7 +220,8 @@ let n = length(time)
 if time[n-1] lt 49.9n
   set complete = 0
 end
-let half = 0.5*v(vdd)[n-1]
+let vsup = v(vdd)[n-1]
+let half = 0.5*vsup
 meas tran ring_first when v(ring_clk)=$&half rise=1 td=45n
 meas tran ring_last when v(ring_clk)=$&half rise=11 td=45n
 meas tran ring_fall when v(ring_clk)=$&half fall=1 td=ring_first
@@ -157,28 +232,57 @@ let duty_ring_pct = 100*(ring_fall - ring_first + ring_fall_last - ring_last)/(2
 meas tran outn_first when v(outn)=$&half rise=1 td=45n
 meas tran outn_fall when v(outn)=$&half fall=1 td=outn_first
 let outn_duty_pct = 100*(outn_fall - outn_first)/ring_period
+meas tran ring_min min v(ring_clk) from=45n to=50n
+meas tran ring_max max v(ring_clk) from=45n to=50n
+meas tran outn_min min v(outn) from=45n to=50n
+meas tran outn_max max v(outn) from=45n to=50n
+let outn_swing_v = outn_max - outn_min
+let low_ring_pct = 100*abs(ring_min)/vsup
+let high_ring_pct = 100*abs(vsup - ring_max)/vsup
+let swing_low_pct = (low_ring_pct gt $low_standin_pct)*low_ring_pct + (low_ring_pct le $low_standin_pct)*$low_standin_pct
+let swing_high_pct = (high_ring_pct gt $high_standin_pct)*high_ring_pct + (high_ring_pct le $high_standin_pct)*$high_standin_pct
 set ring_ghz = "$&ring_ghz"
 set duty_ring_pct = "$&duty_ring_pct"
 set outn_duty_pct = "$&outn_duty_pct"
+set outn_swing_v = "$&outn_swing_v"
+set low_ring_pct = "$&low_ring_pct"
+set high_ring_pct = "$&high_ring_pct"
+set swing_low_pct = "$&swing_low_pct"
+set swing_high_pct = "$&swing_high_pct"
 
 * ==============================================================================
 * Figures
 * ==============================================================================
 if $complete eq 1
-  echo "duty_5g_pct = $duty_5g_pct"
-  echo "duty_2g5_pct = $duty_2g5_pct"
-  echo "swing_5g_v = $swing_5g_v"
-  echo "min_5g_v = $min_5g_v"
-  echo "max_5g_v = $max_5g_v"
-  echo "swing_2g5_v = $swing_2g5_v"
+  echo "duty_standin_pct = $duty_standin_pct"
+  echo "duty_full_pct = $duty_full_pct"
+  echo "duty_low_pct = $duty_low_pct"
+  echo "duty_low_2g5_pct = $duty_low_2g5_pct"
+  echo "duty_skew_input_pct = $duty_skew_input_pct"
+  echo "duty_skew_pct = $duty_skew_pct"
+  echo "duty_skew_direct_pct = $duty_skew_direct_pct"
+  echo "duty_shift_pct = $duty_shift_pct"
+  echo "duty_shift_direct_pct = $duty_shift_direct_pct"
+  echo "low_standin_pct = $low_standin_pct"
+  echo "high_standin_pct = $high_standin_pct"
+  echo "power_full_uw = $power_full_uw"
+  echo "power_low_uw = $power_low_uw"
   echo "power_uw = $power_uw"
   echo "cin_ff = $cin_ff"
   echo "coupling_mhz = $coupling_mhz"
   echo "ring_ghz = $ring_ghz"
   echo "duty_ring_pct = $duty_ring_pct"
   echo "outn_duty_pct = $outn_duty_pct"
+  echo "outn_swing_v = $outn_swing_v"
+  echo "low_ring_pct = $low_ring_pct"
+  echo "high_ring_pct = $high_ring_pct"
+  echo "swing_low_pct = $swing_low_pct"
+  echo "swing_high_pct = $swing_high_pct"
 else
   echo "outbuf bench: a transient stopped short of its stop time"
 end
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end
