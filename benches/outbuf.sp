@@ -11,7 +11,7 @@ Tildar output buffer bench: tildar_outbuf into the 20 fF serializer clock
 * ------------------------------------------------------------------------------
 * A trapezoid from lo to hi whose duty is taken at the midpoint. It starts on a
 * rising edge at its own mean, so a coupling capacitor holds its steady charge
-* from t = 0 and no run waits for the pseudo-resistor. A repeated pwl stalled
+* from t = 0 and no run waits for the bias resistor. A repeated pwl stalled
 * the 50 ns ring run on its breakpoints, so the wave is a pulse with a negative
 * delay.
 .subckt bench_clock out lo=0 hi=0.7 duty=0.5 freq=5e9 edge=25p

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------
-tildar_outbuf.sch: AC-coupled self-biased clock output buffer
+tildar_outbuf.sch: AC-coupled replica-biased clock output buffer
 --------------------------------------------} -600 -560 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -460 0 0 {name=p1 lab=in}
 C {opin.sym} -600 -440 0 0 {name=p2 lab=out}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 80 -10 0 0 {name=l17 lab=second}
 C {lab_pin.sym} 40 20 0 0 {name=l18 lab=first}
 C {lab_pin.sym} 80 50 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 80 20 0 0 {name=l20 lab=vss}
-C {pfet.sym} 260 -100 0 0 {name=Np3 model=pmos_lvt nfin=18 comment="18 fins: rail to rail into 20 fF at ss, two over Nn3 centre the duty"}
+C {pfet.sym} 260 -100 0 0 {name=Np3 model=pmos_lvt nfin=17 comment="17 fins: one over Nn3 splits the duty spread between ss (low) and ff (high)"}
 C {lab_pin.sym} 280 -130 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 240 -100 0 0 {name=l22 lab=second}
 C {lab_pin.sym} 280 -70 0 0 {name=l23 lab=vdd}
