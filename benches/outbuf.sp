@@ -6,14 +6,17 @@ Tildar output buffer bench: tildar_outbuf into the 20 fF serializer clock
 .param ring_on=0 swing_low=0.45 shift=0.1
 .options method=trap
 
+* C1 and C2 of the cell scale with the corner; naming the scales here lets a
+* crossing set them
+.csparam capscale = {cap_scale}
+.csparam resscale = {res_scale}
+
 * ------------------------------------------------------------------------------
 * Stand-in clock behind 1 kOhm
 * ------------------------------------------------------------------------------
-* A trapezoid from lo to hi whose duty is taken at the midpoint. It starts on a
-* rising edge at its own mean, so a coupling capacitor holds its steady charge
-* from t = 0 and no run waits for the bias resistor. A repeated pwl stalled
-* the 50 ns ring run on its breakpoints, so the wave is a pulse with a negative
-* delay.
+* A trapezoid from lo to hi whose duty is taken at the midpoint, starting on a
+* rising edge at its own mean. A repeated pwl stalled the ring run on its
+* breakpoints, so the wave is a pulse with a negative delay.
 .subckt bench_clock out lo=0 hi=0.7 duty=0.5 freq=5e9 edge=25p
 Vsrc  src  0  pulse({lo} {hi} {-duty*edge} {edge} {edge} {duty/freq-edge} {1/freq})
 Rsrc  src  out  1k
@@ -27,7 +30,7 @@ Np1 first  in     vdd vdd pmos_lvt l=20n nfin=1  asej='1*7.29e-16'  adej='1*7.29
 Nn1 first  in     vss vss nmos_lvt l=20n nfin=1  asej='1*7.29e-16'  adej='1*7.29e-16'  psej='1*1.08e-7'  pdej='1*1.08e-7'
 Np2 second first  vdd vdd pmos_lvt l=20n nfin=5  asej='5*7.29e-16'  adej='5*7.29e-16'  psej='5*1.08e-7'  pdej='5*1.08e-7'
 Nn2 second first  vss vss nmos_lvt l=20n nfin=5  asej='5*7.29e-16'  adej='5*7.29e-16'  psej='5*1.08e-7'  pdej='5*1.08e-7'
-Np3 out    second vdd vdd pmos_lvt l=20n nfin=18 asej='18*7.29e-16' adej='18*7.29e-16' psej='18*1.08e-7' pdej='18*1.08e-7'
+Np3 out    second vdd vdd pmos_lvt l=20n nfin=17 asej='17*7.29e-16' adej='17*7.29e-16' psej='17*1.08e-7' pdej='17*1.08e-7'
 Nn3 out    second vss vss nmos_lvt l=20n nfin=16 asej='16*7.29e-16' adej='16*7.29e-16' psej='16*1.08e-7' pdej='16*1.08e-7'
 Cw_first  first  vss {cwire}
 Cw_second second vss {cwire}
@@ -37,8 +40,9 @@ Cw_second second vss {cwire}
 * Supplies
 * ------------------------------------------------------------------------------
 Vdd           vdd       0  {vdd}
-Vfull_supply  vdd_full  0  {vdd}
-Vlow_supply   vdd_low   0  {vdd}
+Vfull_supply  vdd_full  0  pwl(0 0 20p {vdd})
+Vlow_supply   vdd_low   0  pwl(0 0 20p {vdd})
+Vstandin      vdd_standin 0 pwl(0 0 20p {vdd})
 Vring_supply  vdd_ring  0  pwl(0 0 20p {vdd})
 Vdirect       vdd_direct 0 pwl(0 0 20p {vdd})
 
@@ -48,7 +52,10 @@ Vdirect       vdd_direct 0 pwl(0 0 20p {vdd})
 * full and low hold the swing rows at exactly 5 GHz, since the ring's band and
 * vctrl for a given frequency move with every corner. skew (45% duty, full
 * swing) and shift (low swing, 0.1 V above mid-rail) each also drive the
-* DC-coupled reference, which shows what the coupling does.
+* DC-coupled reference, which shows what the coupling does. Every stand-in
+* buffer powers up from a 20 ps ramp, because the operating point of all of
+* them together fails at ss and -40 C, and settles for 20 ns (six times R
+* times C1 at the slowest crossing) before it is measured.
 xsrc_full    in_full    bench_clock  lo=0                   hi={vdd}
 xsrc_low     in_low     bench_clock  lo={(vdd-swing_low)/2} hi={(vdd+swing_low)/2}
 xsrc_low25   in_low25   bench_clock  lo={(vdd-swing_low)/2} hi={(vdd+swing_low)/2} freq=2.5e9
@@ -60,9 +67,9 @@ xsrc_shift   in_shift   bench_clock  lo={(vdd-swing_low)/2+shift} hi={(vdd+swing
 * ------------------------------------------------------------------------------
 xfull     in_full   clk_full    vdd_full  0  tildar_outbuf
 xlow      in_low    clk_low     vdd_low   0  tildar_outbuf
-xlow25    in_low25  clk_low25   vdd       0  tildar_outbuf
-xskew     in_skew   clk_skew    vdd       0  tildar_outbuf
-xshift    in_shift  clk_shift   vdd       0  tildar_outbuf
+xlow25    in_low25  clk_low25   vdd_standin 0  tildar_outbuf
+xskew     in_skew   clk_skew    vdd_standin 0  tildar_outbuf
+xshift    in_shift  clk_shift   vdd_standin 0  tildar_outbuf
 xdskew    in_skew   dc_skew     vdd_direct 0  bench_direct
 xdshift   in_shift  dc_shift    vdd_direct 0  bench_direct
 
@@ -140,24 +147,24 @@ set coupling_mhz = "$&coupling_mhz"
 * ==============================================================================
 * Stand-in clocks, 5 and 2.5 GHz
 * ==============================================================================
-tran 0.5p 12n 0 0.5p
+tran 0.5p 24n 0 0.5p
 let n = length(time)
-if time[n-1] lt 11.9n
+if time[n-1] lt 23.9n
   set complete = 0
 end
 let vsup = v(vdd)[n-1]
 let half = 0.5*vsup
 
-* duty over 16 periods from 8 ns, swing over the same window
+* duty over 8 periods from 20 ns, swing over the same window
 foreach node clk_full clk_low clk_low25 clk_skew clk_shift dc_skew dc_shift in_skew
-  meas tran rise_first_$node when v($node)=$&half rise=1 td=8n
+  meas tran rise_first_$node when v($node)=$&half rise=1 td=20n
   meas tran fall_first_$node when v($node)=$&half fall=1 td=rise_first_$node
-  meas tran rise_last_$node when v($node)=$&half rise=9 td=8n
+  meas tran rise_last_$node when v($node)=$&half rise=9 td=20n
   meas tran fall_last_$node when v($node)=$&half fall=1 td=rise_last_$node
   let period_$node = (rise_last_$node - rise_first_$node)/8
   let duty_$node = 100*(fall_first_$node - rise_first_$node + fall_last_$node - rise_last_$node)/(2*period_$node)
-  meas tran min_$node min v($node) from=8n to=12n
-  meas tran max_$node max v($node) from=8n to=12n
+  meas tran min_$node min v($node) from=20n to=24n
+  meas tran max_$node max v($node) from=20n to=24n
 end
 
 let duty_full_pct = duty_clk_full
@@ -179,8 +186,8 @@ let high_standin = (high_full gt high_low)*high_full + (high_full le high_low)*h
 let low_standin_pct = 100*low_standin/vsup
 let high_standin_pct = 100*high_standin/vsup
 
-meas tran current_full avg i(vfull_supply) from=8n to=12n
-meas tran current_low avg i(vlow_supply) from=8n to=12n
+meas tran current_full avg i(vfull_supply) from=20n to=24n
+meas tran current_low avg i(vlow_supply) from=20n to=24n
 * worst stand-in duty, farthest from 50%
 let duty_standin_pct = duty_full_pct
 foreach node duty_low_pct duty_low_2g5_pct duty_shift_pct
@@ -211,31 +218,30 @@ set power_uw = "$&power_uw"
 * Real ring
 * ==============================================================================
 * The ring starts from its stopped level, so the coupling capacitor starts
-* 0.3 V off its running charge and needs 45 ns (over ten times R times C1 at
-* the slowest crossing) to settle before measuring.
+* 0.3 V off its running charge and settles before 25 ns.
 alterparam ring_on=1
 reset
-tran 1p 50n 0 1p
+tran 1p 30n 0 1p
 let n = length(time)
-if time[n-1] lt 49.9n
+if time[n-1] lt 29.9n
   set complete = 0
 end
 let vsup = v(vdd)[n-1]
 let half = 0.5*vsup
-meas tran ring_first when v(ring_clk)=$&half rise=1 td=45n
-meas tran ring_last when v(ring_clk)=$&half rise=11 td=45n
+meas tran ring_first when v(ring_clk)=$&half rise=1 td=25n
+meas tran ring_last when v(ring_clk)=$&half rise=11 td=25n
 meas tran ring_fall when v(ring_clk)=$&half fall=1 td=ring_first
 meas tran ring_fall_last when v(ring_clk)=$&half fall=1 td=ring_last
 let ring_period = (ring_last - ring_first)/10
 let ring_ghz = 1e-9/ring_period
 let duty_ring_pct = 100*(ring_fall - ring_first + ring_fall_last - ring_last)/(2*ring_period)
-meas tran outn_first when v(outn)=$&half rise=1 td=45n
+meas tran outn_first when v(outn)=$&half rise=1 td=25n
 meas tran outn_fall when v(outn)=$&half fall=1 td=outn_first
 let outn_duty_pct = 100*(outn_fall - outn_first)/ring_period
-meas tran ring_min min v(ring_clk) from=45n to=50n
-meas tran ring_max max v(ring_clk) from=45n to=50n
-meas tran outn_min min v(outn) from=45n to=50n
-meas tran outn_max max v(outn) from=45n to=50n
+meas tran ring_min min v(ring_clk) from=25n to=30n
+meas tran ring_max max v(ring_clk) from=25n to=30n
+meas tran outn_min min v(outn) from=25n to=30n
+meas tran outn_max max v(outn) from=25n to=30n
 let outn_swing_v = outn_max - outn_min
 let low_ring_pct = 100*abs(ring_min)/vsup
 let high_ring_pct = 100*abs(vsup - ring_max)/vsup
