@@ -84,6 +84,9 @@ echo "i_icp_ua = $&i_icp"
 echo "i_ilpf_ua = $&i_ilpf"
 echo "startup_ns = $&startup"
 echo "power_uw = $&power"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 
 .end

@@ -128,5 +128,8 @@ echo "slow_pulse_rise_ps = $&slow_pulse_rise_ps"
 echo "slow_pulse_fall_ps = $&slow_pulse_fall_ps"
 echo "slow_skew_ps = $&slow_skew_ps"
 echo "slow_power_uw = $&slow_power_uw"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end

@@ -5,6 +5,7 @@ Tildar filter bench
 
 .options method=trap
 .csparam capscale = {cap_scale}
+.csparam resscale = {res_scale}
 
 * ---------------------------------------------------------------- supplies
 vdut   vdd      0  {vdd}
@@ -120,6 +121,9 @@ echo "zero_mhz = $&zero"
 echo "pole_mhz = $&pole"
 echo "r_eff_kohm = $&r_kohm"
 echo "c_vctrl_ff = $&c_vctrl"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 
 .end

@@ -306,5 +306,8 @@ echo "clk_to_up_ps = $&clk_to_up_ps"
 echo "clk_to_dn_ps = $&clk_to_dn_ps"
 echo "fmax_ok = $&fmax_ok"
 echo "power_uw = $&power_uw"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end

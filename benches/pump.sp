@@ -457,5 +457,8 @@ echo "power_uw = $power"
 echo "preset_step_mv = $preset_step"
 echo "c_out_ff = $c_out"
 echo "charge_fc = $charge"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end

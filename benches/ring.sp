@@ -302,5 +302,8 @@ else
     echo "ERROR: duty run gave no four whole cycles"
   end
 end
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end

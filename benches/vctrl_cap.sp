@@ -73,5 +73,8 @@ let ff = cs2 * 1e15
 echo "c2_drawn_ff = $&ff"
 let ff = c_total * 1e15
 echo "c_vctrl_ff = $&ff"
+
+* CPU time of this run, read by tildar.cputime
+shell python3 $ROOT/tildar/cputime.py --ngspice
 .endc
 .end

@@ -162,3 +162,65 @@ hand or by the shortest run that shows it.
        the logic description).
      - Logic bench case with the divider's stage delay modelled (not built yet,
        pending).
+
+3. Review of the changed plan
+=============================
+
+The plan was changed after the first transistor loop (ring start, supply pushing
+and band hold, the loop bench's start, the trim rule, the logic's lock and retry
+rules) and read again against the first loop's figures. The cases below were
+worked by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - Closing from the middle preset leaves up to half a band step of
+       frequency error, about 255 ps of peak phase, which decays with the slow
+       pole near the zero (about 49 ns at ss). After the old 60 ns the error in
+       the last 32 cycles is still about 26 ps at ss.
+     - Serious
+     - The loop bench settles for 5·R·C1 at its corner, counted in reference
+       cycles, before the error window.
+     - Loop bench (``loop``) at tt, ss and ff, closed from the middle preset:
+       113, 162 and 72 input cycles of settling.
+   * - A2
+     - Model agreement judged on the closing transient needs the model's
+       middle-preset frequency within 0.19%, because the closing carries 32 ps
+       of peak error per 1% of frequency.
+     - Serious
+     - Agreement is judged on a separate 30 ps reference step, applied once
+       the loop has settled.
+     - The loop bench applies the step after its error window and saves the
+       response. The comparison (step_error_pct) comes with the model
+       (pending).
+   * - A3
+     - A 5-bit trim cannot span the spread of (Kvco/fout)·ΔV, about x2.1 over
+       the corners and more at the crossings, and code 16 rounds by 3.1%.
+     - Serious
+     - A 6-bit trim whose unit keeps the code between 16 and 63.
+     - Pump bench at the corners and crossings at code 63. The code that each
+       case needs (23.7 to 33.5) is an estimate from the pump's measured unit
+       and earlier ring gains. The model's bandwidth rows are pending.
+   * - A4
+     - With the middle preset at the window centre a band chosen at 0.735 V
+       keeps only about +9.8% of reach at 0.665 V, against a target up to 7.5%
+       above the middle-preset frequency, before any drift.
+     - Serious
+     - The middle preset moves to 0.44·vdd, the ring's supply pushing is to be
+       brought near zero, and the drift bench measures what is left.
+     - Bias bench row preset_middle_ratio. Drift bench (``drift``) row
+       band_hold at every corner, which stays unmet (section 4, L2).
+   * - A5
+     - A start test from the state with both sides equal measures round-off in
+       a noiseless run.
+     - Moderate
+     - vco_en low forces a differential state, and the latched start is run
+       with one stage offset by 10 mV.
+     - Ring bench start_ns (row ring_start) at every corner.
