@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot test ring loop doubler pfd pump filter bias divider outbuf behavioural clean
+.PHONY: all setup netlist lock lock-plot test ring drift loop doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
 
 all: netlist
 
@@ -27,7 +27,7 @@ all: netlist
 setup: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	@for tool in ngspice xschem signoff; do \
+	@for tool in ngspice xschem signoff iverilog verilator; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	dpkg -s $(APT) >/dev/null 2>&1 || \
 	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); }
@@ -56,7 +56,7 @@ test: setup netlist
 	signoff run $(CONFIG)
 
 # one bench at one corner
-ring doubler pfd pump filter bias divider outbuf: setup netlist
+ring drift doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop: lock

@@ -133,11 +133,117 @@ specification row that is still missed are numbered under section 3.
    * - tildar_outbuf
      - clk_out reached only 0.62 V with 47% duty at ss and 5 GHz.
      - Drive stages of 1, 5 and 18/16 fins.
+   * - tildar_vco
+     - The ring latched in common mode with vco_en high through the supply
+       ramp (tt, band 1, vctrl 0.45 V), and from the state with both sides
+       equal and p1 10 mV off it did not start with 6-fin cross-coupling.
+       With 10 fins the third edge came at 6.13 ns at ss (runs by hand, band
+       15, vctrl 0.2 V).
+     - Cross-coupled inverters of 12 fins, half the main inverter: 3.49 ns at
+       ss and 0.88 ns at ff in the same runs. The ring bench starts every band
+       from the latched state (start_ns 0.71 to 1.88 ns at every corner and
+       crossing).
+   * - tildar_vco
+     - Feed-forward pass gates enabled by vco_en slowed the ring (5.63 against
+       6.07 GHz without them, tt, band 1, vctrl 0.45 V, 6-fin cross-coupling).
+       Gated by the main input they cost more (4.72 GHz at 6 fins).
+     - Gates driven by the complement of the source node. With 1 fin the cost
+       is 0.7% (5.625 against 5.662 GHz, final ring). They still do not add
+       speed.
+   * - tildar_vco
+     - The ring's frequency falls 6.5 to 6.8% for a 5% supply step at fixed
+       vctrl (drift bench, tt, ss and ff). An ideal tail current with the head
+       at vdd pushes only 0.1%, so the cause is the starving current: the
+       V-to-I stage and the head and tail mirrors have about 150 mV across
+       them, and the constant-gm bias itself moves 4.7% for 5% of vdd.
+     - Open. The options tried are listed in section 3 (ring_pushing).
+   * - tildar_bias
+     - The middle preset sat at the window centre, which leaves a band chosen
+       at 0.735 V too little reach at 0.665 V.
+     - R4 of 23.6 kOhm puts the tap at 0.44·vdd (0.439 to 0.444 over the
+       corners, bias bench).
+   * - tildar_pfd
+     - The first PFD was a precharge type with no designed reset delay.
+     - Pass-transistor master-slave flip-flops. The NAND clears the slaves and,
+       one inverter later, the masters.
+   * - tildar_pfd
+     - Reset of 50.4 and 51.3 ps at ss with a 2-fin NAND stack and 5-fin
+       drivers (pfd deck by hand, ss), then 50.007 ps once the pump switches
+       grew to 48 fins (pfd bench, ss).
+     - 3-fin NAND stack and 6-fin output drivers: 48.9 and 49.0 ps at ss,
+       26.4 and 27.4 ps at ff.
+   * - tildar_pfd
+     - Above about 10 ps of ref2 lead at ss, up clears about 5 ps early,
+       because ref2's 60 ps pulse has ended and the slave pull-up no longer
+       fights the pass path. The charge gain over ±20 ps is 0.76 to 0.81 at ss
+       against about 0.89 elsewhere (pfd bench).
+     - Not changed. The gain at ±2 ps, which sets the dead zone, is 0.93 to
+       0.98.
+   * - tildar_cp
+     - The cell gave 3.22 uA per code (code 32 = 103 uA at tt), because the
+       1.56 uA DAC unit was doubled by the 2:1 output mirror.
+     - DAC unit of 0.78 uA with a 3:2 output mirror: 1.24 uA per code.
+   * - tildar_cp
+     - The dummy node sat 438 and 485 mV off vctrl with up alone and down
+       alone (pump bench on the first cell, tt).
+     - A replica amplifier drives a hold device on dummy, fed by an auxiliary
+       source of 1.5·Icp (2.7 and 1.0 mV).
+   * - tildar_cp
+     - At code 63 and ff, 125 °C, 0.665 V the mismatch was 6.95% and the dummy
+       66 mV off, with 24-fin switches and a 16-fin slvt hold device, which sat
+       at the amplifier's output floor. An rvt hold device failed with down
+       alone (95 mV). At ss with R and C x0.8 the mismatch was 6.37%.
+     - 48-fin switches, 96-fin outputs, an 80-fin lvt hold device and stacked
+       slvt amplifier loads: 3.11% and 4.51% (pump bench at the crossings).
+   * - tildar_cp
+     - The first tracking doublet (4:1 pairs, 2-unit tails) gave x1.66 with
+       65% of the rise in the middle half of the window.
+     - 8:1 pairs with 5/4-unit tails: x1.39 with 55% at tt. At ff the pairs
+       work in weak inversion and the curve is still S-shaped (70%).
+   * - tildar_outbuf
+     - Two back-to-back diode-connected slvt devices as the feedback resistor
+       parked the gate at 0.61 V against a 0.337 V trip after the ring
+       started at tt, so clk_out swung 0 to 0.36 V, and the operating point
+       failed at ss and -40 °C (outbuf runs by hand).
+     - A replica inverter sets the bias through five transmission gates in
+       series.
+   * - tildar_outbuf
+     - Equal 1-fin rvt transmission gates rectified the gate swing, and the
+       bias sat 42 mV above the replica (duty 47.3% with a low-swing input,
+       tt).
+     - 1-fin lvt NMOS with 2-fin rvt PMOS (offset -21 to +8 mV).
+   * - tildar_outbuf
+     - The replica bias is a pure level shift, so the ring's duty error passed
+       to clk_out: 53.12% at ff against 53%.
+     - Output PMOS of 17 fins instead of 18 (52.70% at ff, 47.73% at ss with
+       the 0.45 V stand-in).
    * - Benches
      - At -40 °C ngspice's operating point failed on chains of stacked devices
        that were already powered (doubler and PFD benches). rshunt helped once
        and then failed on a variant.
      - Benches ramp every supply from 0 to vdd and start from that power-up.
+
+   * - Benches
+     - signoff refused a crossing of R and C on decks that never name
+       res_scale or cap_scale (pfd, pump, filter, ring, bias).
+     - Each deck reads back the scale it uses, or names it in a .csparam line.
+   * - Benches
+     - In this ngspice build both rusage and the analysis time report wall
+       time (4.02 s reported against 2.01 s of user and system time with a
+       busy core), so the CPU report gave wall time.
+     - Each deck ends by printing its CPU time from /proc through
+       tildar.cputime, which fails on a run without it.
+   * - PFD bench
+     - The zero-phase charge read -0.32 to -0.44 fC because the dummy node
+       was still settling from power-up (about 2 ns).
+     - The dummy node starts at the held vctrl, and charges are taken against
+       zero phase.
+   * - Output buffer bench
+     - A repeated PWL stand-in stopped a 50 ns run with "timestep too small",
+       and with every stand-in powered at DC the operating point failed at ss
+       and -40 °C.
+     - A pulse source with negative delay, and stand-ins that power up from a
+       20 ps ramp and settle for 20 ns.
 
 2. Loop
 =======

@@ -290,12 +290,12 @@ C {res.sym} 80 920 0 0 {name=Rb value=2k comment="near 1/gm of the second stage"
 C {lab_pin.sym} 80 890 0 0 {name=l211 lab=b_z}
 C {lab_pin.sym} 80 950 0 0 {name=l212 lab=b_o1}
 T {filter and switches} 350 -360 0 0 0.3 0.3 {}
-C {nfet.sym} 350 -260 0 0 {name=Nn70 model=nmos_lvt nfin=2 comment="2 fins: small drain load on vctrl"}
+C {nfet.sym} 350 -260 0 0 {name=Nn70 model=nmos_lvt nfin=16 comment="16 fins: holds vctrl within 3 mV of the preset while the idle pump switches"}
 C {lab_pin.sym} 370 -290 0 0 {name=l213 lab=drive}
 C {lab_pin.sym} 330 -260 0 0 {name=l214 lab=cal}
 C {lab_pin.sym} 370 -230 0 0 {name=l215 lab=vctrl}
 C {lab_pin.sym} 370 -260 0 0 {name=l216 lab=vss}
-C {pfet.sym} 350 -140 0 0 {name=Np70 model=pmos_lvt nfin=2 comment="2 fins: small drain load on vctrl"}
+C {pfet.sym} 350 -140 0 0 {name=Np70 model=pmos_lvt nfin=16 comment="16 fins: holds vctrl within 3 mV of the preset while the idle pump switches"}
 C {lab_pin.sym} 370 -170 0 0 {name=l217 lab=drive}
 C {lab_pin.sym} 330 -140 0 0 {name=l218 lab=cal_b}
 C {lab_pin.sym} 370 -110 0 0 {name=l219 lab=vctrl}
