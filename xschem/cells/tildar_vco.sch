@@ -558,53 +558,50 @@ C {lab_pin.sym} 1940 250 0 0 {name=l400 lab=vss}
 T {------------------------------------------------------------
 vctrl to current converter and ring supplies
 ------------------------------------------------------------} -600 440 0 0 0.3 0.3 {}
-C {nfet.sym} -600 640 0 0 {name=Ntune_n model=nmos_slvt nfin=4 comment="4 fins slvt: tuning share, Kvco/f 1.2 /V at tt and under 1.5 /V at ss"}
+C {nfet.sym} -600 640 0 0 {name=Ntune_n model=nmos_slvt nfin=5 comment="5 fins slvt: n half of the tuning pair, Kvco/f near 1.3 /V, under 1.5 /V at ff"}
 C {lab_pin.sym} -580 610 0 0 {name=l401 lab=vbp}
 C {lab_pin.sym} -620 640 0 0 {name=l402 lab=vctrl}
 C {lab_pin.sym} -580 670 0 0 {name=l403 lab=vss}
 C {lab_pin.sym} -580 640 0 0 {name=l404 lab=vss}
-T {supply compensation: takes more of the reference as vdd rises} -520 470 0 0 0.2 0.2 {}
-C {pfet.sym} -400 640 0 0 {name=Ncomp_bot model=pmos_rvt nfin=26 comment="26 fins rvt: supply compensation, near threshold between vdd and vbn, sized so the ring current stays flat for a 5% vdd step"}
-C {lab_pin.sym} -380 610 0 0 {name=l479 lab=vbp}
-C {lab_pin.sym} -420 640 0 0 {name=l480 lab=vbn}
-C {lab_pin.sym} -380 670 0 0 {name=l481 lab=vcomp_mid}
-C {lab_pin.sym} -380 640 0 0 {name=l482 lab=vdd}
-C {pfet.sym} -400 760 0 0 {name=Ncomp_top model=pmos_rvt nfin=26 comment="26 fins rvt: upper half of the compensation stack, which limits its pull on vbp at power-up"}
-C {lab_pin.sym} -380 730 0 0 {name=l483 lab=vcomp_mid}
-C {lab_pin.sym} -420 760 0 0 {name=l484 lab=vbn}
-C {lab_pin.sym} -380 790 0 0 {name=l485 lab=vdd}
-C {lab_pin.sym} -380 760 0 0 {name=l486 lab=vdd}
-C {nfet.sym} -200 640 0 0 {name=Nfix_top model=nmos_slvt nfin=6 comment="6 fins slvt: fixed share of the reference, the low Vt makes its gate drive from vco_en follow vdd less"}
+C {pfet.sym} -400 640 0 0 {name=Ntune_p model=pmos_slvt nfin=5 comment="5 fins slvt: p half, its gain falls as the n half rises, so the sum stays flat"}
+C {lab_pin.sym} -380 610 0 0 {name=l405 lab=vbp}
+C {lab_pin.sym} -420 640 0 0 {name=l406 lab=vctrl}
+C {lab_pin.sym} -380 670 0 0 {name=l407 lab=vsp}
+C {lab_pin.sym} -380 640 0 0 {name=l408 lab=vdd}
+C {res.sym} -400 510 0 0 {name=Rtune_p value=2k comment="2k: softens the p half where it is strongest, at the low end of the window"}
+C {lab_pin.sym} -400 480 0 0 {name=l409 lab=vdd}
+C {lab_pin.sym} -400 540 0 0 {name=l410 lab=vsp}
+C {nfet.sym} -200 640 0 0 {name=Nfix_top model=nmos_lvt nfin=8 comment="8 fins: fixed share of the reference, stacked against flicker"}
 C {lab_pin.sym} -180 610 0 0 {name=l411 lab=vbp}
 C {lab_pin.sym} -220 640 0 0 {name=l412 lab=vco_en}
 C {lab_pin.sym} -180 670 0 0 {name=l413 lab=vfix_mid}
 C {lab_pin.sym} -180 640 0 0 {name=l414 lab=vss}
-C {nfet.sym} -200 760 0 0 {name=Nfix_bot model=nmos_slvt nfin=6 comment="6 fins slvt: lower half of the fixed stack, also off while vco_en is low"}
+C {nfet.sym} -200 760 0 0 {name=Nfix_bot model=nmos_lvt nfin=8 comment="8 fins: lower half of the fixed stack, also off while vco_en is low"}
 C {lab_pin.sym} -180 730 0 0 {name=l415 lab=vfix_mid}
 C {lab_pin.sym} -220 760 0 0 {name=l416 lab=vco_en}
 C {lab_pin.sym} -180 790 0 0 {name=l417 lab=vss}
 C {lab_pin.sym} -180 760 0 0 {name=l418 lab=vss}
-C {pfet.sym} 0 640 0 0 {name=Nref_p model=pmos_lvt nfin=64 comment="64 fins: low current density, so the head stays saturated with 0.15 V across it"}
+C {pfet.sym} 0 640 0 0 {name=Nref_p model=pmos_lvt nfin=32 comment="32 fins: holds vbp near 0.35 V, so Ntune_n stays saturated at the top of the window"}
 C {lab_pin.sym} 20 610 0 0 {name=l419 lab=vbp}
 C {lab_pin.sym} -20 640 0 0 {name=l420 lab=vbp}
 C {lab_pin.sym} 20 670 0 0 {name=l421 lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l422 lab=vdd}
-C {pfet.sym} 200 640 0 0 {name=Nhead model=pmos_lvt nfin=189 comment="189 fins: head source, 3 times the reference at the same low density, sets the top of band 0 at ss"}
+C {pfet.sym} 200 640 0 0 {name=Nhead model=pmos_lvt nfin=84 comment="84 fins: head source, 2.6 times the reference, sets the top of band 0 at ss"}
 C {lab_pin.sym} 220 610 0 0 {name=l423 lab=vhead}
 C {lab_pin.sym} 180 640 0 0 {name=l424 lab=vbp}
 C {lab_pin.sym} 220 670 0 0 {name=l425 lab=vdd}
 C {lab_pin.sym} 220 640 0 0 {name=l426 lab=vdd}
-C {pfet.sym} 400 640 0 0 {name=Nmir_p model=pmos_lvt nfin=64 comment="64 fins: copies the reference into the tail bias, whose vbn also drives the compensation"}
+C {pfet.sym} 400 640 0 0 {name=Nmir_p model=pmos_lvt nfin=32 comment="32 fins: copies the reference into the tail bias"}
 C {lab_pin.sym} 420 610 0 0 {name=l427 lab=vbn}
 C {lab_pin.sym} 380 640 0 0 {name=l428 lab=vbp}
 C {lab_pin.sym} 420 670 0 0 {name=l429 lab=vdd}
 C {lab_pin.sym} 420 640 0 0 {name=l430 lab=vdd}
-C {nfet.sym} 600 760 0 0 {name=Nref_n model=nmos_lvt nfin=64 comment="64 fins: tail bias diode, same density as the tail source"}
+C {nfet.sym} 600 760 0 0 {name=Nref_n model=nmos_lvt nfin=32 comment="32 fins: tail bias diode, same density as the tail source"}
 C {lab_pin.sym} 620 730 0 0 {name=l431 lab=vbn}
 C {lab_pin.sym} 580 760 0 0 {name=l432 lab=vbn}
 C {lab_pin.sym} 620 790 0 0 {name=l433 lab=vss}
 C {lab_pin.sym} 620 760 0 0 {name=l434 lab=vss}
-C {nfet.sym} 800 760 0 0 {name=Ntail model=nmos_lvt nfin=189 comment="189 fins: tail source, same current as the head, so both edges are starved alike"}
+C {nfet.sym} 800 760 0 0 {name=Ntail model=nmos_lvt nfin=84 comment="84 fins: tail source, same current as the head, so both edges are starved alike"}
 C {lab_pin.sym} 820 730 0 0 {name=l435 lab=vtail}
 C {lab_pin.sym} 780 760 0 0 {name=l436 lab=vbn}
 C {lab_pin.sym} 820 790 0 0 {name=l437 lab=vss}
