@@ -329,6 +329,6 @@ C {lab_pin.sym} 800 -50 0 0 {name=l240 lab=node_c1}
 C {cap.sym} 950 -230 0 0 {name=C1 value=7.2p comment="zero at 4.4 MHz with 5k"}
 C {lab_pin.sym} 950 -260 0 0 {name=l241 lab=node_c1}
 C {lab_pin.sym} 950 -200 0 0 {name=l242 lab=vss}
-C {cap.sym} 950 -80 0 0 {name=C2 value=108f comment="115 fF less the 7.3 fF of vctrl parasitics at tt"}
+C {cap.sym} 950 -80 0 0 {name=C2 value=106f comment="115 fF less the 9.0 fF of vctrl parasitics at tt"}
 C {lab_pin.sym} 950 -110 0 0 {name=l243 lab=vctrl}
 C {lab_pin.sym} 950 -50 0 0 {name=l244 lab=vss}
