@@ -150,7 +150,8 @@ hand or by the shortest run that shows it.
        ring or a band re-search when vctrl reaches a window end is needed
        (``signoff/pending``, ring_band_drift).
      - Ring bench run by hand with the band held, across -40 to 125 °C and
-       0.665 to 0.735 V at tt, ss and ff (README, section 4.3).
+       0.665 to 0.735 V at tt, ss and ff. The drift bench now holds it as row
+       band_hold (section 4, L2).
    * - S3
      - The second divider's stage code and the fb16 Gray counter together are
        not a Gray code. At the stage wrap the counter's bit changes later than
@@ -224,3 +225,151 @@ worked by hand.
      - vco_en low forces a differential state, and the latched start is run
        with one stage offset by 10 mV.
      - Ring bench start_ns (row ring_start) at every corner.
+
+4. Findings on the first transistor loop
+========================================
+
+The first loop's netlists were read and run in short cases after it landed. Each
+finding is listed below with its fix and the run or test that holds it. Figures
+are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With vco_en high through the supply ramp (tt, band 1, vctrl 0.45 V) the
+       ring sat still with each side equal, because the eight inverters form an
+       even loop and the quarter-strength cross-coupling could not break it.
+     - Serious
+     - Cross-coupled inverters of 12 fins, half the main inverter. vco_en low
+       forces p1 high and n1 low.
+     - Ring bench start_ns (row ring_start). Every band run starts from the
+       latched state with p1 10 mV above n1, and one run starts from vco_en
+       rising: 1.19, 1.88 and 0.71 ns at tt, ss and ff.
+   * - L2
+     - The ring moved -6.6% for -35 mV of vdd at fixed vctrl (ss, 125 °C, band
+       1), so a band chosen cold at high supply lost 5.0 GHz hot at low supply.
+     - Serious
+     - Open. The middle preset moved to 0.44·vdd. Nine ways to take the
+       supply out of the ring's starving current were run. The one that met
+       pushing at tt, ss and ff (1.8, 1.5 and 0.8%) raised Kvco/f to 2.13 /V
+       and cut the overlap to 1.3% at the temperature crossings and made band
+       hold worse, so it was reverted (``doc/failures.rst``, section 3).
+     - Drift bench rows band_hold and ring_pushing. Pushing of 6.8, 6.5 and 6.6% and band
+       hold of -13.7, -12.5 and -11.6% at tt, ss and ff, both listed in
+       ``signoff/pending``.
+   * - L3
+     - The loop bench started at the lock voltage with 0.007% of frequency
+       error, so a free-running ring read 18 to 24 ps and passed.
+     - Serious
+     - The bench closes where the logic leaves it: its band and trim, vctrl
+       and C1 at the middle preset, 30 ps at closing, 5·R·C1 of settling, 64
+       input cycles, then a 30 ps reference step.
+     - Loop bench rows lock_typical and lock_corners. pytest case with fb
+       running free from the same start, which fails the row. A run by hand
+       with cp_en held low read 402 ps at tt.
+   * - L4
+     - The bench's trim divided 16.08 by an exact relative gain, not a
+       register constant by a count difference, so ss and ff ran about 0.81
+       and 1.16 times the product's bandwidth.
+     - Serious
+     - The trim constant, windows and trim width live in
+       ``rtl/tildar_pkg.sv``. The bench reads them and applies the integer rule
+       to whole counts of the logic's windows.
+     - pytest cases of the package reader and the trim rule, the package
+       compiled in Icarus and linted in Verilator, and the loop bench at every
+       corner.
+   * - L5
+     - phase_error_ps was printed with its sign, so a good -12 ps failed.
+     - Moderate
+     - The magnitude is printed, and the signed value as
+       phase_error_signed_ps.
+     - pytest case with a negative error.
+   * - L6
+     - An error window over the whole run, power from vdd_ana alone and a spur
+       window over the settling all passed the tests.
+     - Moderate
+     - Synthesised cases: a decaying error, unequal currents on the four
+       supplies, a tone only during settling.
+     - pytest. Each of the three changes, applied to a copy, fails a case.
+   * - L7
+     - Budgets printed but not held: PFD dead zone, vctrl parasitics, output
+       swing, ring Kvco/fout and the bias.
+     - Moderate
+     - Project rows pfd_dead_zone_up and pfd_dead_zone_dn, vctrl_parasitic,
+       outbuf_swing_low and outbuf_swing_high, ring_gain_low and ring_gain_high, bias_pump_current,
+       preset_step and preset_middle_ratio.
+     - PFD, vctrl_cap, output buffer, ring and bias benches at every corner.
+       Kvco/fout at ss, -40 °C and 0.665 V is 1.54 /V (ring bench crossing),
+       listed as ring_gain_cold.
+   * - L8
+     - The PFD was a precharge type with no designed reset delay.
+     - Moderate
+     - Pass-transistor master-slave flip-flops. The NAND clears the slaves
+       first and, one inverter later, the masters.
+     - PFD bench with the real pump as load: reset 26.4 to 49.0 ps, slave
+       reset 4.2 to 7.1 ps ahead of master reset (row pfd_reset_order), charge
+       gain at ±2 ps 0.92 to 1.03 (dead-zone rows), at every corner and
+       crossing.
+   * - L9
+     - The feed-forward pass devices slowed the ring by 7.9% and added to the
+       latch.
+     - Moderate
+     - The pass gates are driven by ring nodes instead of vco_en (the gate of
+       the device into p1 is p3), which cuts their cost to 0.7% (5.625 against
+       5.662 GHz at tt, band 1, vctrl 0.45 V). They still do not add speed.
+     - Ring runs by hand with and without the pass devices. Open
+       (ring_feedforward in ``signoff/pending``).
+   * - L10
+     - The bias current moves +74% at ff, 125 °C, 0.665 V and -37% at ss,
+       -40 °C, 0.665 V, and the pump was not run there at its highest code.
+     - Moderate
+     - Pump switches of 48 fins, outputs of 96 fins and a lvt hold device,
+       sized at code 63 at the crossings.
+     - Bias bench at the crossings (7.9 and 21.2 µA at icp) and pump bench at
+       code 63 there: mismatch at most 4.5% and flatness at most 3.4%.
+   * - L11
+     - The pump's dummy node was not held during one-sided pulses, and the
+       tracking gave its x1.30 mostly between 0.275 and 0.40 V.
+     - Moderate
+     - A replica amplifier holds the dummy node through an 80-fin hold device
+       fed by a 1.5·Icp auxiliary source. Two tracking pairs with 8:1 fins,
+       offset either side of the middle preset, straighten the tracking.
+     - Pump bench row pump_dummy_hold (2.5 to 13.3 mV at the corners). The
+       tracking departs from a straight line by 2.3% at tt but 5.6% at ff,
+       where the pairs' linear range shrinks in the cold, so it is only partly
+       fixed (pump_tracking in ``signoff/pending``).
+   * - L12
+     - The output buffer needed a 10 MOhm resistor that the process cannot
+       make, and its AC coupling did nothing on the ring's full-swing output.
+     - Moderate
+     - A replica inverter sets the first stage's bias through five
+       transmission gates in series, behind a 40 fF coupling capacitor. The
+       coupling re-centres a low or shifted swing (0.45 V input: 49.6% duty
+       against 37.5% DC-coupled, tt) and does little on the ring's full-swing
+       output (0.3 points at tt).
+     - Output buffer bench rows outbuf_duty,
+       outbuf_duty_standin, outbuf_swing_low and outbuf_swing_high,
+       outbuf_power and outbuf_coupling at every corner, and once at each
+       crossing.
+   * - L13
+     - In ring.sp a failed meas kept the last run's value, power used the
+       magnitude of the current, settle_ns could not exceed the error window,
+       the divider's ratio was a count that a /3 and /5 alternation passes,
+       and the CPU report gave wall time.
+     - Moderate
+     - Every ring measurement is preset and checked, and ringpost needs one
+       run at each window end of every band. Power is the negated mean
+       current. An unsettled loop prints settle_ns as infinite with settled 0.
+       The divider bench checks that every output period holds
+       exactly four input rises. Every deck prints its CPU time from /proc.
+     - pytest cases for each: ring_stale.csv and ring_extra.csv, the power and
+       settling cases of the loop bench, the divider row divider_periods (a /3 and /5
+       alternation gave 15 errors in a run by hand), and
+       ``tests/test_cputime.py``.

@@ -292,6 +292,27 @@ outside the project, and last with every block on transistors.
        relative tolerance of 1e-6 and failed a complete run.
      - Tolerance of 1e-4 of the stop time.
 
+   * - Loop bench, transistors
+     - The bench started at the lock voltage with 0.007% of frequency error,
+       so a free-running ring read 18 to 24 ps and passed the row.
+     - The bench closes from the middle preset with the logic's band and trim,
+       and settles for 5·R·C1 before its error window. A run by hand with
+       cp_en held low read 402 ps at tt.
+   * - Loop bench, transistors
+     - With the pump's unit at 1.24 uA the bench, still trimming by 16.08
+       over the relative gain with codes to 31, read 37.2 ps at ff.
+     - The trim constant is worked from the pump's and the bias's ratios in
+       ``rtl/tildar_pkg.sv`` (2635), and the bench applies the logic's rule:
+       11.0 ps at ff (loop bench, integration run).
+   * - Loop bench, transistors
+     - In the calibration runs vctrl sat 22 mV below the middle preset at tt
+       (0.286 against 0.309 V), while the buffer's output was right. The PFD
+       keeps switching the idle pump's 48-fin output devices, whose floating
+       sources dump charge onto vctrl, and the 2-fin switch from the preset
+       buffer could not hold it. The gain step read 10% short.
+     - A 16-fin switch holds vctrl within 2.6 mV (8 fins: 4.9 mV), in a
+       calibration run by hand at tt, band 2. It adds 1.7 fF to vctrl.
+
 3. Rows missed on the way
 =========================
 
@@ -328,3 +349,67 @@ attempts at a row can be counted.
      - 1
      - Output buffer bench driven by the first ring: 36 to 41%.
      - Ring duty (section 1). 48.4 to 50.9% with the second ring. Met.
+   * - lock_corners
+     - 2
+     - Loop bench at ff with the 1.24 uA pump unit and the old trim rule:
+       37.2 ps.
+     - Trim constant from the RTL package with the logic's rule. 11.0 ps at
+       ff, 9.1 ps at tt and 10.5 ps at ss (loop bench, closed from the middle
+       preset, integration runs). Met.
+   * - outbuf_duty
+     - 2
+     - Output buffer bench at ff with the replica-biased buffer: 53.12%.
+     - Output PMOS of 17 fins: 52.70%. Met.
+   * - band_hold
+     - 1
+     - Ring bench by hand with the band held, first ring: a band chosen at
+       -40 °C and 0.735 V tops out at 4.52 GHz (ss) and 4.58 GHz (ff) at
+       125 °C and 0.665 V.
+     - Supply pushing of about 10% of the band's top for -5% of vdd.
+   * - band_hold
+     - 2
+     - Drift bench with the middle preset at 0.44·vdd and the ring that
+       starts from the latched state: -13.7% at tt, -12.5% at ss, -11.6% at
+       ff. The 5.0 GHz band chosen at -40 °C and 0.735 V binds.
+     - Pushing of 6.5 to 6.8% for 5% of supply, and the bank's step of about
+       17% near 5.0 GHz.
+   * - band_hold
+     - 3
+     - Drift bench with the supply-compensated ring reference (ring_pushing
+       attempt 9): -15.0% at tt, -16.8% at ss, -20.8% at ff. A 2.5 GHz band
+       chosen at 125 °C and 0.665 V runs 2.87 to 4.05 GHz at -40 °C and
+       0.735 V (tt).
+     - The compensation follows temperature, so the held band moves with it.
+       Reverted. Band hold needs both a supply-independent ring current and a
+       band step near 5.0 GHz well under 17%, which a binary bank of equal
+       unit capacitors cannot give over a 5:1 range.
+   * - ring_pushing
+     - 1 to 5
+     - Scratch transients at tt, band 1, vctrl 0.45 V, -5% of supply: first
+       ring -6.1%, 12-fin cross-coupling -5.5%, Nfix gated from a fixed
+       0.7 V -5.5%, Nhead of 144 and 40 fins -5.1% and -4.5%.
+     - The ring itself pushes only 0.1% from an ideal tail current. The
+       starving current moves with vdd.
+   * - ring_pushing
+     - 6 to 8
+     - Same runs with an ideal reference: cascoded tail -3.8%, stacked tails
+       -2.4% and -4.3%, heads and tails at a quarter of the current density
+       -2.5%. The head has only 0.13 to 0.17 V across it.
+     - The fixed share of the V-to-I reference (Nfix on vco_en) carries 175 of
+       180 uA at the middle preset and moves ±7% for ±5% of vdd.
+   * - ring_pushing
+     - 9
+     - Scratch transients at the middle preset, ±5% of supply, tt, ss and ff:
+       tuning from the PMOS half alone (-3.2/-4.8/-1.9%), and a near-threshold
+       rvt stack gated by vbn that cancels the supply term (-1.9/-1.6/-0.8%
+       for -5%, but -3.6% for +5% at ff). The drift bench read 1.8, 1.5 and
+       0.8%.
+     - The compensated ring raised Kvco/f to 2.13 /V at ff and 125 °C and cut
+       the overlap to 1.3% at ss and -40 °C (ring bench crossings), so it was
+       reverted. A ring current that ignores vdd needs a reference that does
+       (a cascoded constant-gm cell or a regulated ring supply). Open.
+   * - ring_span_typical_high
+     - 1
+     - Ring bench at tt: fmax 7.56 GHz against the plan's 7.7 GHz.
+     - More gain would raise it, but Kvco/f at ss and -40 °C is already
+       1.54 /V and fmin at ff has 3% of margin under 2.5 GHz. Open.

@@ -4,7 +4,9 @@ Tildar control logic (tildar_ctrl)
 
 The control logic is not built yet. This page holds the rules that its RTL and
 its self-checking bench must keep, beyond those of the architecture's sections 3
-and 6. Both rules stand in ``signoff/pending`` until the logic lands.
+and 6. Both rules stand in ``signoff/pending`` until the logic lands. The code
+widths, the window lengths and the trim rule are held once in the package
+``rtl/tildar_pkg.sv``, which the transistor loop bench reads too.
 
 1. Clocking
 ===========
