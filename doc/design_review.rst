@@ -261,7 +261,7 @@ are from the schematic.
        pushing at tt, ss and ff (1.8, 1.5 and 0.8%) raised Kvco/f to 2.13 /V
        and cut the overlap to 1.3% at the temperature crossings and made band
        hold worse, so it was reverted (``doc/failures.rst``, section 3).
-     - Drift bench rows band_hold and ring_pushing. Pushing of 6.8, 6.5 and 6.6% and band
+     - Drift bench rows band_hold and ring_pushing. Pushing of 6.9, 6.5 and 6.6% and band
        hold of -13.7, -12.5 and -11.6% at tt, ss and ff, both listed in
        ``signoff/pending``.
    * - L3

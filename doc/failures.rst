@@ -2,8 +2,8 @@
 Tildar design failures
 =======================
 
-Each failure met while the first loop was built is noted with its cause and its
-fix. Figures name the bench and corner of the run that showed them. Attempts at a
+Each failure met while the loop was built and repaired is noted with its cause
+and its fix. Figures name the bench and corner of the run that showed them. Attempts at a
 specification row that is still missed are numbered under section 3.
 
 1. Blocks
@@ -303,7 +303,7 @@ outside the project, and last with every block on transistors.
        over the relative gain with codes to 31, read 37.2 ps at ff.
      - The trim constant is worked from the pump's and the bias's ratios in
        ``rtl/tildar_pkg.sv`` (2635), and the bench applies the logic's rule:
-       11.0 ps at ff (loop bench, integration run).
+       11.2 ps at ff (loop bench, CI run at commit d39a0d7).
    * - Loop bench, transistors
      - In the calibration runs vctrl sat 22 mV below the middle preset at tt
        (0.286 against 0.309 V), while the buffer's output was right. The PFD
@@ -353,9 +353,9 @@ attempts at a row can be counted.
      - 2
      - Loop bench at ff with the 1.24 uA pump unit and the old trim rule:
        37.2 ps.
-     - Trim constant from the RTL package with the logic's rule. 11.0 ps at
-       ff, 9.1 ps at tt and 10.5 ps at ss (loop bench, closed from the middle
-       preset, integration runs). Met.
+     - Trim constant from the RTL package with the logic's rule. 9.4 ps at
+       tt, 9.5 ps at ss and 11.2 ps at ff (loop bench, closed from the middle
+       preset, CI run at commit d39a0d7). Met.
    * - outbuf_duty
      - 2
      - Output buffer bench at ff with the replica-biased buffer: 53.12%.

@@ -26,40 +26,42 @@ predictive models, with ideal resistors and capacitors and estimated wire loads.
 
 Each analog block is one xschem leaf cell in `xschem/cells`, joined by the
 hand-written `spice/tildar_core.spice`. The control logic (`tildar_ctrl`) is not
-built yet, so the loop bench drives band, trim, track_en and the presets itself.
+built yet. Its code widths, window lengths and trim rule are held in the package
+`rtl/tildar_pkg.sv`, and the loop bench applies them to calibrate as the logic will.
 
 | Cell | Function |
 |---|---|
 | tildar_doubler | XOR of the reference and a ten-stage slvt delay chain |
-| tildar_pfd | Pass-transistor PFD with NAND reset |
-| tildar_cp | Current-steering pump, replica amplifier on the dummy node, tracking pair, 5-bit trim |
-| tildar_lpf | R, C1, C2, the R-C1 park switch, the preset mux and two followers |
-| tildar_vco | Four pseudo-differential stages with 1-fin feed-forward pass gates and quarter-strength cross-coupled inverters, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
+| tildar_pfd | Pass-transistor master-slave flip-flops, NAND reset that clears the slaves one inverter before the masters |
+| tildar_cp | Current-steering pump with 48-fin switches, replica amplifier holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
+| tildar_lpf | R, C1, C2 (106 fF drawn), the R-C1 park switch, the preset mux and two followers |
+| tildar_vco | Four pseudo-differential stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
-| tildar_outbuf | AC-coupled self-biased inverter and drive stages into 20 fF |
-| tildar_bias | Constant-gm cell with start-up, vdd-divider middle preset, I·R preset step |
+| tildar_outbuf | 40 fF AC coupling, first inverter biased from a replica through five transmission gates, drive stages into 20 fF |
+| tildar_bias | Constant-gm cell with start-up, middle preset at 0.44·vdd from a vdd divider, I·R preset step |
 
 ## 2. Results
 
-The rows of the specification that this first loop can judge are given below,
-worst over the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and
-ff (0.735 V, -40 °C, R and C -20%). Every figure comes from the schematic (the xschem
-cells with junction areas and estimated wire loads) in the CI run of `signoff run
-signoff/tildar.toml` at commit 5e39ca8. Only SIGNOFF PASS is signed off, and the
-run ends SIGNOFF OPEN because the model, offset, noise, logic and flow benches are
-not built.
+The rows of the specification are given below, worst over the corners tt (0.70 V,
+25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
+Every figure comes from the schematic (the xschem cells with junction areas and
+estimated wire loads) in the CI run of `signoff run signoff/tildar.toml` at commit
+d39a0d7. Only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because band
+hold is unmet and the model, offset, noise, logic and flow benches are not built.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output range, low end (range_low) | 2.50 GHz or less | 2.29 GHz | ff | ring | schematic |
-| Output range, high end (range_high) | 5.00 GHz or more | 5.48 GHz | ss | ring | schematic |
-| Band overlap (band_overlap) | 5% or more | 6.9% | ss | ring | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.8 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 16.8 ps | ss | loop | schematic |
-| Input spur (spur_input) | -35 dBc or less | -39.9 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -55.6 dBc | ss | loop | schematic |
-| Power at 5 GHz (power) | 12 mW or less | 0.80 mW | tt | loop | schematic |
-| Power, stretch (power_stretch) | 8 mW or less | 0.80 mW | tt | loop | schematic |
+| Output range, low end (range_low) | 2.50 GHz or less | 2.42 GHz | ff | ring | schematic |
+| Output range, high end (range_high) | 5.00 GHz or more | 5.30 GHz | ss | ring | schematic |
+| Band overlap (band_overlap) | 5% or more | 5.6% | ss | ring | schematic |
+| Ring start (ring_start) | 5 ns or less | 1.88 ns | ss | ring | schematic |
+| Band hold over temperature and supply (band_hold) | 0% or more | -13.7% (unmet) | tt | drift | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.4 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.2 ps | ff | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -39.0 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -66.8 dBc | ff | loop | schematic |
+| Power at 5 GHz (power) | 12 mW or less | 0.90 mW | tt | loop | schematic |
+| Power, stretch (power_stretch) | 8 mW or less | 0.90 mW | tt | loop | schematic |
 | Lock time, bandwidth, phase margin | | not built | | model | |
 | Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
 | Model agreement | 20% or less | not built | | loop | |
@@ -70,33 +72,50 @@ same run. Their worst figures are given below (schematic, same CI run).
 
 | Block budget | Limit | Worst | Corner |
 |---|---|---|---|
-| Low preset above the window bottom (R1) | 0 mV or more | 34.8 mV | ss |
-| High preset below the window top (R1) | 0 mV or more | 27.8 mV | ss |
+| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.12 to 1.30 /V | ss, ff |
+| Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 6.9% (unmet) | tt |
+| Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.48 to 7.56 GHz (top unmet) | tt |
+| Band overlap at typical | 10% or more | 15.9% | tt |
+| Ring power | 2 mW or less | 0.90 mW | ff |
+| Middle preset over vdd | 0.42 to 0.46 | 0.439 to 0.444 | ff, ss |
+| Low preset above the window bottom (R1) | 0 mV or more | 20.9 mV | ss |
+| High preset below the window top (R1) | 0 mV or more | 41.6 mV | ss |
+| Preset step | 80 to 160 mV | 106 to 153 mV | ff, ss |
+| Pump unit current from the bias (icp) | 7.5 to 17.5 µA | 12.9 to 14.0 µA | tt, ff |
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
-| vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.06 ns | ss |
-| Pump up against down current over the window | 5% or less | 3.0% | ss |
-| Pump current over the window, tracking off | 10% or less | 2.4% | ss |
-| Doubler pulse after a rising and a falling edge | 40 to 80 ps | 41.9 to 76.8 ps | ff, ss |
+| vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.2 ns | ss |
+| vctrl parasitic capacitance | 20 fF or less | 9.1 fF | ff |
+| Pump up against down current over the window | 5% or less | 2.7% | ss |
+| Pump current over the window, tracking off | 10% or less | 2.3% | ss |
+| Pump dummy node held against vctrl | 25 mV or less | 13.3 mV | ss |
+| Doubler pulse after a rising and a falling edge | 40 to 80 ps | 42.0 to 76.8 ps | ff, ss |
 | Doubler rise-to-fall delay skew | ±2 ps | 0.89 ps | ff |
-| PFD reset pulse | 25 to 50 ps | 27.3 to 48.9 ps | ff, ss |
+| PFD reset pulse | 25 to 50 ps | 26.4 to 49.0 ps | ff, ss |
+| PFD slave reset ahead of master reset | 0 ps or more | 4.1 ps | ff |
+| PFD charge gain at ±2 ps (dead zone) | 0.8 to 1.2 | 0.92 | ff |
 | PFD at 1.4 GHz | pass | pass | all |
-| Both dividers at both ends of their input ranges (R9) | divide by 4 | 4 | all |
+| Both dividers at both ends of their input ranges (R9) | divide by 4, every period | 4, pass | all |
 | Second divider's stage code 00, 01, 11, 10 | pass | pass | all |
-| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 48.7% | ss |
+| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 52.1% | ff |
+| clk_out duty, 5 GHz stand-ins at full and 0.45 V swing | 47 to 53% | 47.7% | ss |
+| clk_out low and high within 5% of the rails | 5% or less | 1.1% | ff |
+| Output buffer power | 500 µW or less | 80 µW | ff |
+| Output buffer coupling corner | 250 MHz or less | 152 MHz | ff |
 
 The bias presets by corner are listed below (bias bench, schematic, same CI run).
 The window is 0.20 V to vdd - 0.25 V.
 
-| Corner | Low preset (V) | Middle preset (V) | High preset (V) | Window top (V) | Step (mV) |
-|---|---|---|---|---|---|
-| tt | 0.262 | 0.324 | 0.385 | 0.450 | 122.7 |
-| ss | 0.235 | 0.310 | 0.387 | 0.415 | 152.4 |
-| ff | 0.285 | 0.339 | 0.391 | 0.485 | 106.2 |
+| Corner | Low preset (V) | Middle preset (V) | High preset (V) | Window top (V) | Step (mV) | icp (µA) |
+|---|---|---|---|---|---|---|
+| tt | 0.247 | 0.309 | 0.370 | 0.450 | 122.7 | 12.9 |
+| ss | 0.221 | 0.295 | 0.373 | 0.415 | 152.5 | 13.5 |
+| ff | 0.269 | 0.323 | 0.376 | 0.485 | 106.4 | 14.0 |
 
 The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
-schematic), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
-schematic). Local ring gain varies at most 1.35 times across the window in any band
-at tt (ring_curves deck, schematic).
+schematic, run by hand at commit 5de1d9c), and the lock transient at tt in
+`doc/plots/lock_tt.png` (loop bench, schematic, the CI run above). The lock plot
+shows the closing from the middle preset, the settled error, vctrl and the response
+to the 30 ps reference advance.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -112,96 +131,134 @@ environment in `build/venv`, the xschem netlists):
 | `make lock` | Main job: the transistor loop at one corner (`CORNER=tt` by default), printing its figures |
 | `make test` | pytest, then the whole sign-off run `signoff run signoff/tildar.toml` |
 
-`make ring`, `make divider`, `make filter`, `make bias`, `make pump`, `make doubler`,
-`make pfd` and `make outbuf` run one bench at `CORNER`. `make behavioural` runs the
-behavioural loop, and `make lock-plot` draws the lock transient of the last tt loop run.
+`make ring`, `make drift`, `make divider`, `make filter`, `make bias`, `make pump`,
+`make vctrl_cap`, `make doubler`, `make pfd` and `make outbuf` run one bench at
+`CORNER`. `make behavioural` runs the behavioural loop, and `make lock-plot` draws
+the lock transient of the last tt loop run.
 
-The project needs these tools on the machine: ngspice 45, xschem, Python 3 with
-numpy, scipy, matplotlib and pytest (installed by the set-up), and `signoff`, the
-sign-off command, which judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row, bench, cell
-and fault that is not met or not built yet, with its reason, and CI prints it.
+The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog
+and Verilator (the package's compile and lint cases), Python 3 with numpy, scipy,
+matplotlib and pytest (installed by the set-up), and `signoff`, the sign-off
+command, which judges every row of the specification. Only a run whose last line
+reads SIGNOFF PASS is signed off. `signoff/pending` lists every row, bench, cell and
+fault that is not met or not built yet, with its reason, and CI prints it.
 
 ## 4. Notes on the runs
 
 ### 4.1 Loop bench
 
-The loop bench (`tildar/loopbench.py`, bench `loop`) calibrates the way the logic
-will. It searches the band by binary search at the middle preset, counts the
-neighbouring band, measures the ring gain between the low and high presets, and
-sets the trim to 16.08 divided by the relative gain, rounded. It then finds the
-lock voltage on the free-running ring, aligns the reference so that ref2 leads fb
-by 30 ps at loop closing, and runs the closed loop for 60 ns of settling and 64
-input cycles with tracking on. The reference is a 625 MHz pulse source with 49%
-duty and 20 ps edges through 500 Ohm. Every run starts from a 200 ps supply ramp,
-because ngspice's operating point of the core does not converge at every corner.
-The start point comes from transistor runs of the same deck, not from block fits,
-since the model is not built yet.
+The loop bench (`tildar/loopbench.py`, bench `loop`) closes the loop where the
+logic will leave it. Band search and gain measurement run with the loop open, the
+R-C1 branch parked at the middle preset and a buffered preset on vctrl. Each count
+is the whole number of fb edges that a window of the package's logic cycles holds
+at the ring frequency of a short transistor run. The band is found by binary
+search at the middle preset (count target 4 × 32), the neighbouring band on the
+other side is counted too, and the band whose count is nearer the target is kept.
+The count difference D between the low and high presets over 128 logic cycles sets
+the trim as round(2635 / D), clipped to 1 to 63, the rule of `rtl/tildar_pkg.sv`.
+The loop then closes as cal_en falls and cp_en rises, with vctrl and C1 at the
+middle preset and the reference placed so that ref2 leads fb by 30 ps at the first
+comparison. It settles for 5·R·C1 at the corner, counted in input cycles (113, 162
+and 72 at tt, ss and ff), then runs 64 input cycles, over whose last 32 the phase
+error, spurs and power are taken, and last a 30 ps advance of the reference, whose
+response is saved for the model comparison. The reference has 49% duty and 20 ps
+edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
+ngspice's operating point of the core does not converge at every corner.
 
-The table below gives each corner's run (loop bench, schematic, CI run at commit 5e39ca8).
+The table below gives each corner's run (loop bench, schematic, CI run at commit
+d39a0d7). The step figure is the mean of the first two errors after the 30 ps
+advance, less the offset.
 
-| Corner | Band | Trim | vctrl at lock (V) | Phase error (ps) | Static offset (ps) | Settling to 3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 11 | 0.343 | 10.8 | 1.9 | 37.6 | -40.2 | -77.1 | 0.80 |
-| ss | 0 | 13 | 0.320 | 16.8 | 5.7 | 110 | -41.8 | -55.6 | 0.61 |
-| ff | 6 | 10 | 0.349 | 11.8 | 2.8 | 34.4 | -39.9 | -68.9 | 1.10 |
+| Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 83 | 32 | 0.306 | -2.9% | 9.4 | +0.4 | 115 | -40.6 | -76.5 | 0.90 | 28.1 |
+| ss | 0 | 86 | 31 | 0.293 | -4.7% | 9.5 (-9.5) | -1.0 | 204 | -44.1 | -68.9 | 0.71 | 28.2 |
+| ff | 6 | 82 | 32 | 0.321 | -0.3% | 11.2 | +2.0 | 44 | -39.0 | -66.8 | 1.21 | 27.8 |
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
-also the input spur. At ss the slow tail of the type-II response had not settled
-to 3 ps within the run, though the error stayed inside ±25 ps. Power at tt splits
-into 0.54 mW for the ring, 0.14 mW for pump, filter and bias, 0.07 mW for the output
-buffer and 0.04 mW for doubler, PFD and dividers (loop bench, tt, last 32 input
-cycles). No figure of this bench is random jitter: the run is noiseless.
+also the input spur. A run by hand at tt with cp_en held low, from the same start,
+read 402 ps, and a pytest case with fb running free from the same start fails the
+row. No figure of this bench is random jitter: the run is noiseless.
 
-At tt the loop bench took 152 CPU seconds, of which the locked run took 103 s for
-85,220 time points, 1.21 ms a step (loop bench, tt, R7). The last CI run took
-177 s of wall time on 8 cores, with the Python environment already in place.
+The closed run is one run at every corner: 198,411, 238,153 and 165,015 time
+points at tt, ss and ff, at 7.1 to 8.0 ms a step with every core busy, 22 to 28
+minutes of CPU (CI run above). The whole bench took 26, 33 and 29 minutes of CPU
+at tt, ss and ff, so at ss it passed the 30 minutes above which the
+specification's two-run form serves. The one-run form was kept, and the case is
+listed in `signoff/pending` (loop_run_length). The CI run took 1986 s of wall time on 8
+cores, with the Python environment built in the run.
 
-### 4.2 Ring temperature crossings (R5)
+### 4.2 Ring start, supply pushing and band hold
 
-The ring bench was run once outside CI at ss and -40 °C and at ff and 125 °C. At
-both process corners 125 °C is the slower temperature at the fast end of the range
-(fmax 5.48 against 5.77 GHz at ss, 9.88 against 10.77 GHz at ff), and -40 °C is the
-slower one at the slow end (fmin 0.89 against 0.94 GHz at ss, 2.29 against
-2.41 GHz at ff), because the slowest band runs its control devices near threshold.
-The binding ends are still those of the standard corners: fmin is highest at ff and
--40 °C, fmax lowest at ss and 125 °C, and the least overlap is at ss and 125 °C
-(6.9% against 17.5% at -40 °C). The slow-hot and fast-cold corners therefore stand
-(ring bench, schematic).
+Every band of the ring bench starts from the latched state with both sides of
+every stage equal and p1 10 mV above n1, and one run starts from vco_en rising.
+The half-strength cross-coupled inverters break the latch within 0.71 to 1.88 ns at
+every corner and crossing (ring bench, schematic). With vco_en low the enable
+devices force p1 high and n1 low.
 
-### 4.3 Ring drift with the band held
+At fixed vctrl and band the ring still moves 6.5 to 6.9% for a 5% supply step
+(drift bench, schematic, CI run), against the plan's 2.5%. The ring itself pushes
+only 0.1% when fed from an ideal tail current. The starving current follows vdd,
+because the fixed share of the V-to-I reference is gated from vdd and the head and
+tail devices have only 0.13 to 0.17 V across them. A supply compensation that met
+the plan at tt, ss and ff (1.8, 1.5 and 0.8%) raised Kvco/f to 2.13 /V at ff and
+125 °C and cut the band overlap to 1.3% at ss and -40 °C, so it was taken out. Each
+attempt is listed in `doc/failures.rst`, section 3.
 
-The band is chosen once, at start-up. The table below gives the span of the chosen
-band over the tuning window when temperature and supply move while it is held (ring
-bench by hand, schematic, commit 5e39ca8). The band at each process is the one that
-holds 5.0 GHz nearest the middle preset where the search runs.
+The drift bench chooses the band for 2.5 and 5.0 GHz at each corner of
+temperature (-40 and 125 °C) and supply (0.665 and 0.735 V) as the logic would, and
+finds the room left at the other three. It reads -13.7%, -12.5% and -11.6% at
+tt, ss and ff, and the binding case is always the 5.0 GHz band chosen at -40 °C
+and 0.735 V and held at 125 °C and 0.665 V (band 3 at tt spans 3.36 to 4.31 GHz
+there). Two causes add up. The
+pushing takes about 6.5%, and the binary bank of equal unit capacitors gives a band
+step of about 17% near 5.0 GHz, so the target can sit 8.5% above the
+middle-preset frequency, while the window top at 0.665 V is only about 11% above the
+middle preset chosen at 0.735 V and temperature moves the band by about 5%. Band
+hold therefore needs a ring current that ignores vdd (a cascoded constant-gm
+reference or the regulated ring supply of the original design's ring, "Low-Power
+Supply-Regulation Techniques for Ring Oscillators in Phase-Locked Loops Using a
+Split-Tuned Architecture") and a bank whose steps are smaller near 5.0 GHz. Both
+rows stand open in `signoff/pending`.
 
-| Process | Band | Chosen at | Span there (GHz) | Held at | Span there (GHz) |
-|---|---|---|---|---|---|
-| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | 125 °C, 0.665 V | 3.88 to 5.03 |
-| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | -40 °C, 0.665 V | 3.62 to 5.21 |
-| tt | 2 | 25 °C, 0.700 V | 3.98 to 5.63 | 25 °C, 0.665 V | 3.64 to 5.04 |
-| ss | 1 | -40 °C, 0.735 V | 3.94 to 5.94 | 125 °C, 0.665 V | 3.47 to 4.52 |
-| ff | 6 | -40 °C, 0.735 V | 3.88 to 5.89 | 125 °C, 0.665 V | 3.51 to 4.58 |
+### 4.3 Crossings
 
-At tt the held band keeps 5.0 GHz with under 1% to spare. A part that starts cold
-at high supply and then warms up with the supply at its low end loses 5.0 GHz at
-ss and at ff, so the loop runs out of tuning range while locked. Supply is the larger
-share: the band's top falls by about 10% for -5% of vdd, because the ring slows
-and the window top moves down with vdd. This stands open in `signoff/pending` (ring_band_drift).
+Each block's shortest bench was run once outside CI at the crossings that the
+ranges allow. The ring and bias figures come from commit 6f37bba, the PFD and pump
+figures from commit d604a38, and the doubler, divider, filter and output buffer
+figures from commit dcb1f50 (schematic). No block stopped working at a crossing.
+
+| Bench | ss, -40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, R and C x0.8 | ff, R and C x1.2 |
+|---|---|---|---|---|
+| ring: fmin to fmax (GHz), overlap, start | 0.96 to 5.97, 13.9%, 1.82 ns | 2.05 to 7.96, 12.4%, 0.84 ns | 1.28 to 5.37, 14.2%, 1.38 ns | 1.82 to 10.6, 15.4%, 0.96 ns |
+| ring: Kvco/f (/V) | 1.49 to 1.54 | 1.09 to 1.14 | 1.20 to 1.24 | 1.10 to 1.17 |
+| bias: icp (µA), presets (V) | 7.93, 0.248 / 0.294 / 0.340 | 21.2, 0.217 / 0.295 / 0.376 | 20.0, 0.225 / 0.298 / 0.378 | 9.06, 0.270 / 0.323 / 0.373 |
+| pump at code 63: mismatch, flatness | 0.75%, 0.42% | 3.11%, 2.80% | 4.51%, 3.42% | 1.19%, 0.63% |
+| PFD: reset (ps), gain at ±2 ps | 40.6 to 41.0, 0.97 to 1.03 | 33.3 to 35.3, 0.96 | 48.8 to 49.1, 0.93 to 0.95 | 26.5 to 27.4, 0.95 to 1.03 |
+| doubler: pulses (ps), skew (ps) | 65.4 / 65.3, 1.19 | 52.7 / 52.7, 0.81 | as ss | as ff |
+| divider: ratios, periods | 4, pass | 4, pass | as ss | as ff |
+| filter: settling (ns) | 5.83 | 2.55 | 3.63 | 3.97 |
+| output buffer: duty, swing | 50.5%, within 0.95% | 51.8%, within 0.82% | 50.3%, within 0.62% | 52.5%, within 1.10% |
+
+The doubler and divider hold no resistor or capacitor, so their R and C crossings
+equal the ss and ff corners. Kvco/f at ss and -40 °C (1.54 /V) misses the plan's
+1.5 /V and is listed as ring_gain_cold. At ff, 125 °C and 0.665 V the low preset is
+17 mV above the window bottom, and the bias current at icp (21.2 µA) lies outside
+the 7.5 to 17.5 µA that the bias row holds at the corners. The pump runs at its
+highest code there within its rows.
 
 ### 4.4 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
-`signoff/pending` with its reason. The model, offset, noise, logic and flow benches
-are not built, so the lock-time, bandwidth, phase-margin, jitter, model-agreement,
-static-phase-error and logic rows stand there. The four faults, the doubled
-wire-load report and the datasheet are not built either. The design review and its
-tests are in `doc/design_review.rst`, the design failures and every attempt at a
-missed row in `doc/failures.rst`, and the rules that the control logic must keep in
-`doc/logic.rst`.
-
-The ring's relative gain is 1.66 to 1.68 per volt at ss and -40 °C, above the
-plan's 1.5 per volt (ring bench by hand, schematic). It is listed in
-`signoff/pending` (ring_gain_cold).
+`signoff/pending` with its reason. Supply pushing and band hold are open (section
+4.2). The feed-forward pass gates cost 0.7% of speed instead of adding it
+(5.625 against 5.662 GHz, tt, band 1, vctrl 0.45 V, runs by hand), the pump's
+tracking departs from a straight line by 5.6% at ff (2.3% at tt, pump bench), and
+the typical span reaches 7.56 GHz against the plan's 7.7 GHz. The model, offset,
+noise, logic and flow benches are not built, so the lock-time, bandwidth,
+phase-margin, jitter, model-agreement, static-phase-error and logic rows stand
+there. The four faults, the doubled wire-load report and the datasheet are not
+built either. The design review and its tests are in `doc/design_review.rst`, the
+design failures and every attempt at a missed row in `doc/failures.rst`, and the
+rules that the control logic must keep in `doc/logic.rst`.
