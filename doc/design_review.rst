@@ -342,7 +342,8 @@ are from the schematic.
        fed by a 1.5·Icp auxiliary source. Two tracking pairs with 8:1 fins,
        offset either side of the middle preset, straighten the tracking.
      - Pump bench row pump_dummy_hold (2.5 to 13.3 mV at the corners). The
-       tracking departs from a straight line by 2.3% at tt but 5.6% at ff,
+       tracking departs from a straight line by 1.4% at tt but 4.8% at ff
+       (pump bench, CI run at commit 43047aa),
        where the pairs' linear range shrinks in the cold, so it is only partly
        fixed (pump_tracking in ``signoff/pending``).
    * - L12

@@ -199,11 +199,12 @@ devices force p1 high and n1 low.
 
 At fixed vctrl and band the ring still moves 6.5 to 6.9% for a 5% supply step
 (drift bench, schematic, CI run), against the plan's 2.5%. The ring itself pushes
-only 0.1% when fed from an ideal tail current. The starving current follows vdd,
+only 0.1% when fed from an ideal tail current (runs by hand at tt, schematic). The starving current follows vdd,
 because the fixed share of the V-to-I reference is gated from vdd and the head and
 tail devices have only 0.13 to 0.17 V across them. A supply compensation that met
-the plan at tt, ss and ff (1.8, 1.5 and 0.8%) raised Kvco/f to 2.13 /V at ff and
-125 °C and cut the band overlap to 1.3% at ss and -40 °C, so it was taken out. Each
+the plan at tt, ss and ff (1.8, 1.5 and 0.8%, drift bench, schematic, commit
+da30a2e) raised Kvco/f to 2.13 /V at ff and 125 °C and cut the band overlap to 1.3%
+at ss and -40 °C (ring bench crossings, same commit), so it was taken out. Each
 attempt is listed in `doc/failures.rst`, section 3.
 
 The drift bench chooses the band for 2.5 and 5.0 GHz at each corner of
@@ -253,8 +254,9 @@ highest code there within its rows.
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. Supply pushing and band hold are open (section
 4.2). The feed-forward pass gates cost 0.7% of speed instead of adding it
-(5.625 against 5.662 GHz, tt, band 1, vctrl 0.45 V, runs by hand), the pump's
-tracking departs from a straight line by 5.6% at ff (2.3% at tt, pump bench), and
+(5.625 against 5.662 GHz, tt, band 1, vctrl 0.45 V, runs by hand, schematic), the
+pump's tracking departs from a straight line by 4.8% at ff (1.4% at tt, pump
+bench, schematic, CI run at commit 43047aa), and
 the typical span reaches 7.56 GHz against the plan's 7.7 GHz. The model, offset,
 noise, logic and flow benches are not built, so the lock-time, bandwidth,
 phase-margin, jitter, model-agreement, static-phase-error and logic rows stand
