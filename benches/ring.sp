@@ -96,7 +96,9 @@ echo "band,vctrl,f_ghz" > ring.csv
 * =============================================================================
 * Bands, slow end of each band first
 * =============================================================================
-* Five periods are timed from 0.6 ns after the enable edge. A row is written
+* Five periods are timed from 1.5 ns after the enable edge, once the regulated
+* head has settled (within 0.3% of its final frequency, runs by hand at tt and
+* ss, bands 0, 2 and 15). A row is written
 * only from the measurements of its own run, because a failed meas would keep
 * the value of an earlier run, so a missing row fails the post-processor.
 let band = 0
@@ -135,7 +137,7 @@ while band < 16
     else
       let tguess = 0.85*period
     end
-    let tstop = 10p*ceil((ten + 0.6n + 6.5*tguess)/10p)
+    let tstop = 10p*ceil((ten + 1.5n + 6.5*tguess)/10p)
     let tstep = 1p
     if tguess > 140p
       let tstep = 2p
@@ -149,8 +151,8 @@ while band < 16
     if tend < 0.999*tstop
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
-      meas tran tfirst when v(outp)=$&vmid rise=1 td=1.02n > /dev/null
-      meas tran tlast  when v(outp)=$&vmid rise=6 td=1.02n > /dev/null
+      meas tran tfirst when v(outp)=$&vmid rise=1 td=1.92n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=6 td=1.92n > /dev/null
     end
     if tfirst > 0 and tlast > tfirst
       let span = tlast - tfirst

@@ -106,7 +106,7 @@ while band < 16
     else
       let tguess = period
     end
-    let tstop = 10p*ceil((1n + 11.5*tguess)/10p)
+    let tstop = 10p*ceil((1.6n + 11.5*tguess)/10p)
     let tstep = 1p
     if tguess > 140p
       let tstep = 2p
@@ -123,8 +123,8 @@ while band < 16
     if tend < 0.999*tstop
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
-      meas tran tfirst when v(outp)=$&vmid rise=1 td=1n > /dev/null
-      meas tran tlast  when v(outp)=$&vmid rise=11 td=1n > /dev/null
+      meas tran tfirst when v(outp)=$&vmid rise=1 td=1.57n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=11 td=1.57n > /dev/null
     end
     if tfirst > 0 and tlast > tfirst
       meas tran isup avg vsup_vco#branch from=tfirst to=tlast > /dev/null

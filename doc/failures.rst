@@ -156,7 +156,48 @@ specification row that is still missed are numbered under section 3.
        at vdd pushes only 0.1%, so the cause is the starving current: the
        V-to-I stage and the head and tail mirrors have about 150 mV across
        them, and the constant-gm bias itself moves 4.7% for 5% of vdd.
-     - Open. The options tried are listed in section 3 (ring_pushing).
+     - The ring now runs from a regulated head (ring_pushing attempt 10): the
+       head current is a copy of a replica current set by vctrl and a
+       resistor, and an amplifier holds the replica's drain at the head
+       voltage, so the copy does not depend on vdd. Pushing is 0.4 to 0.8%.
+   * - tildar_vco
+     - With an ideal current into the head, the ring still moved 4% for 5% of
+       supply (runs by hand, tt, band 2): the first output inverters at vdd
+       loaded the ring nodes with a Miller capacitance that follows vdd.
+     - The first output inverters run from the ring head. The ring nodes see
+       no device at vdd except the 1-fin hold device, which is off.
+   * - tildar_vco
+     - A 5-transistor replica amplifier with an NMOS pair stayed in a low state
+       from power-up (head at 0.08 V, tt), because its input pair is off below
+       about 0.3 V of common mode.
+     - A start-up detector (stacked rvt PMOS and a 2-fin NMOS on the head)
+       pulls the head gates down until the head passes about 0.25 V, below the
+       lowest head in use (0.33 V at ff and 125 °C).
+   * - tildar_vco
+     - With that amplifier the head gates could swing only from 0.28 to
+       0.45 V. At ss the head could not follow the top of the window (Kvco/f
+       0.28 /V) and pushing was 5.2% (runs by hand, lvt ring).
+     - A symmetric amplifier, whose output swings near both rails, and ring
+       devices of slvt, so that the head sits at 0.33 to 0.45 V and leaves
+       70 mV or more across the head at 0.632 V.
+   * - tildar_vco
+     - The second output inverter at vdd could not read the head-level swing
+       of the first (0 to 0.33 V at ff and 125 °C); outp gave no edges.
+     - 20 fF couples each first stage into a vdd inverter biased at its own
+       threshold by a replica inverter through two transmission gates, as in
+       the output buffer, then an 8-fin inverter.
+   * - tildar_vco
+     - With 1 pF on the head and 0.1 pF on the head gates the ring was 5.6%
+       fast 1.1 ns after start at tt, band 2, and 1.7% slow 1.5 ns after start
+       at ss, band 0 (runs by hand).
+     - 0.3 pF on the head, 0.05 pF on the gates and a 2-fin amplifier tail:
+       within 0.3% of the final frequency 1.5 ns after start at tt and ss,
+       bands 0, 2 and 15. The ring and drift benches time their periods from
+       1.5 ns after the start.
+   * - tildar_vco
+     - With 10 kOhm of degeneration on the tuning device, bands 0 and 1
+       overlapped by 4.9% at ss (ring bench).
+     - 9 kOhm raises Kvco/f by about 5%.
    * - tildar_bias
      - The middle preset sat at the window centre, which leaves a band chosen
        at 0.735 V too little reach at 0.665 V.
@@ -383,6 +424,13 @@ attempts at a row can be counted.
        Reverted. Band hold needs both a supply-independent ring current and a
        band step near 5.0 GHz well under 17%, which a binary bank of equal
        unit capacitors cannot give over a 5:1 range.
+   * - band_hold
+     - 4
+     - Drift bench with the regulated head: 9.12% at tt, 6.74% at ss, 4.44% at
+       ff (runs before CI, same netlist as CI).
+     - Met. The regulated head takes out the pushing (0.5 to 0.7%) and the
+       temperature drift (the ring at fixed vctrl moves 1 to 3% from -40 to
+       125 °C), which leaves room for the bank's step.
    * - ring_pushing
      - 1 to 5
      - Scratch transients at tt, band 1, vctrl 0.45 V, -5% of supply: first
@@ -407,9 +455,21 @@ attempts at a row can be counted.
      - The compensated ring raised Kvco/f to 2.13 /V at ff and 125 °C and cut
        the overlap to 1.3% at ss and -40 °C (ring bench crossings), so it was
        reverted. A ring current that ignores vdd needs a reference that does
-       (a cascoded constant-gm cell or a regulated ring supply). Open.
+       (a cascoded constant-gm cell or a regulated ring supply).
+   * - ring_pushing
+     - 10
+     - Drift bench with the regulated head: 0.37% at tt, 0.84% at ss and
+       0.38% at ff (runs before CI, same netlist as CI).
+     - Met. The head is a copy of a replica whose current is vrep over a
+       resistor plus a tuning share from vctrl, both referred to vss, and an
+       amplifier holds the replica's drain at the head voltage.
    * - ring_span_typical_high
      - 1
      - Ring bench at tt: fmax 7.56 GHz against the plan's 7.7 GHz.
      - More gain would raise it, but Kvco/f at ss and -40 °C is already
        1.54 /V and fmin at ff has 3% of margin under 2.5 GHz. Open.
+   * - ring_span_typical_high
+     - 2
+     - Ring bench at tt with the regulated head: 1.60 to 8.24 GHz (runs before
+       CI, same netlist as CI).
+     - Met. The slvt stages give more speed at the head's 0.33 to 0.45 V.

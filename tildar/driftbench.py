@@ -20,8 +20,9 @@ WINDOW_TOP_BELOW_VDD = 0.25
 PUSH_STEP = 0.05
 
 # Run lengths: the ring starts from the differential state that vco_en low
-# forces, settles, and then a fixed count of periods is timed.
-SETTLE = 0.5e-9
+# forces, its regulated head settles, and then a fixed count of periods is
+# timed. The head is within 0.3% of its final frequency by 1.5 ns.
+SETTLE = 1.5e-9
 PERIODS = 3
 BIAS_STOP = 40e-9
 
@@ -186,6 +187,8 @@ def bias_deck(state, temp, vdd):
         "let last = length(time) - 1",
         "let vmid = v(vpre_mid)[last]",
         "echo \"vpre_mid = $&vmid\"",
+        "let icp = i(vicp)[last]*1e6",
+        "echo \"icp_ua = $&icp\"",
         ".endc",
         ".end",
     ]
@@ -258,8 +261,14 @@ def frequency(state, point, band, vctrl):
 def middle_preset(state, point):
     if point not in state["presets"]:
         temp, vdd = point
+        name = f"bias_{point_name(point)}"
         text, stop = bias_deck(state, temp, vdd)
-        state["presets"][point] = simulate(state, f"bias_{point_name(point)}", text, stop, "vpre_mid")
+        state["presets"][point] = simulate(state, name, text, stop, "vpre_mid")
+        log = (Path(state["dir"]) / "drift" / f"{name}.log").read_text()
+        icp = re.search(r"^icp_ua = ([0-9.eE+-]+)", log, re.M)
+        if not icp:
+            raise MissingFigure(f"{name}: no icp_ua was measured")
+        state["bias_currents"][point] = float(icp.group(1))
     return state["presets"][point]
 
 
@@ -277,7 +286,7 @@ def main():
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "cpu": 0.0, "runs": 0,
-        "frequencies": {}, "periods": {}, "presets": {},
+        "frequencies": {}, "periods": {}, "presets": {}, "bias_currents": {},
     }
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     try:
@@ -301,12 +310,17 @@ def main():
                                               frequency(state, holding, band, high))
         value, (target, calibration, holding) = hold_margin(chosen, spans)
 
-        # the search itself must see the temperature move
+        # the runs must see the temperature move. The ring is nearly flat over
+        # temperature by design, so the bias cell's current, which rises by
+        # about 70% from -40 to 125 C, is the witness.
         same = [(a, b) for a in POINTS for b in POINTS if a[1] == b[1] and a[0] < b[0]]
         for cold, hot in same:
-            if abs(frequency(state, cold, 8, middle_preset(state, cold))
-                   / frequency(state, hot, 8, middle_preset(state, hot)) - 1) < 1e-3:
-                raise BenchError(f"band 8 runs alike at {cold} and {hot}; the temperature did not take")
+            middle_preset(state, cold)
+            middle_preset(state, hot)
+            ratio = state["bias_currents"][hot] / state["bias_currents"][cold]
+            if not ratio > 1.2:
+                raise BenchError(f"the bias current at {hot} is {ratio:.3f} times that at {cold}; "
+                                 "the temperature did not take")
 
         # supply pushing of the 5 GHz band at the corner itself
         middle = middle_preset(state, corner)

@@ -35,7 +35,7 @@ built yet. Its code widths, window lengths and trim rule are held in the package
 | tildar_pfd | Pass-transistor master-slave flip-flops, NAND reset that clears the slaves one inverter before the masters |
 | tildar_cp | Current-steering pump with 48-fin switches, replica amplifier holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
 | tildar_lpf | R, C1, C2 (106 fF drawn), the R-C1 park switch, the preset mux and two followers |
-| tildar_vco | Four pseudo-differential stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, heads and tails starved by a V-to-I stage on vctrl, 4-bit capacitor bank |
+| tildar_vco | Four pseudo-differential slvt stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, 4-bit capacitor bank; a regulated head: the head copies a replica current set by vctrl and a resistor, and a replica amplifier holds the copy against vdd; output stages on the head, AC-coupled into vdd inverters |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
 | tildar_outbuf | 40 fF AC coupling, first inverter biased from a replica through five transmission gates, drive stages into 20 fF |
 | tildar_bias | Constant-gm cell with start-up, middle preset at 0.44·vdd from a vdd divider, I·R preset step |
