@@ -146,9 +146,8 @@ hand or by the shortest run that shows it.
        window top) or at ff (band 6, 4.58 GHz). At tt band 2 keeps 5.0 GHz
        with under 1% to spare. The drift is mostly from the supply: the
        band's top falls about 10% for -5% of vdd, as the ring slows and the
-       window top moves down. A supply-regulated
-       ring or a band re-search when vctrl reaches a window end is needed
-       (``signoff/pending``, ring_band_drift).
+       window top moves down. Fixed later by the ring's regulated head (L2):
+       band hold is met at every corner.
      - Ring bench run by hand with the band held, across -40 to 125 °C and
        0.665 to 0.735 V at tt, ss and ff. The drift bench now holds it as row
        band_hold (section 4, L2).
@@ -217,7 +216,7 @@ worked by hand.
      - The middle preset moves to 0.44·vdd, the ring's supply pushing is to be
        brought near zero, and the drift bench measures what is left.
      - Bias bench row preset_middle_ratio. Drift bench (``drift``) row
-       band_hold at every corner, which stays unmet (section 4, L2).
+       band_hold at every corner, met with the regulated head (section 4, L2).
    * - A5
      - A start test from the state with both sides equal measures round-off in
        a noiseless run.
@@ -251,19 +250,23 @@ are from the schematic.
        forces p1 high and n1 low.
      - Ring bench start_ns (row ring_start). Every band run starts from the
        latched state with p1 10 mV above n1, and one run starts from vco_en
-       rising: 1.19, 1.88 and 0.71 ns at tt, ss and ff.
+       rising: 1.70, 2.45 and 1.09 ns at tt, ss and ff with the regulated
+       head (CI run).
    * - L2
      - The ring moved -6.6% for -35 mV of vdd at fixed vctrl (ss, 125 °C, band
        1), so a band chosen cold at high supply lost 5.0 GHz hot at low supply.
      - Serious
-     - Open. The middle preset moved to 0.44·vdd. Nine ways to take the
-       supply out of the ring's starving current were run. The one that met
-       pushing at tt, ss and ff (1.8, 1.5 and 0.8%) raised Kvco/f to 2.13 /V
-       and cut the overlap to 1.3% at the temperature crossings and made band
-       hold worse, so it was reverted (``doc/failures.rst``, section 3).
-     - Drift bench rows band_hold and ring_pushing. Pushing of 6.9, 6.5 and 6.6% and band
-       hold of -13.7, -12.5 and -11.6% at tt, ss and ff, both listed in
-       ``signoff/pending``.
+     - The middle preset moved to 0.44·vdd, and the ring runs from a
+       regulated head: the head copies a replica whose current is vrep over a
+       resistor plus a degenerated tuning share from vctrl, all referred to
+       vss, and an amplifier holds the replica's drain at the head voltage.
+       The stages are slvt and the output stages run from the head. Nine
+       earlier attempts are in ``doc/failures.rst``, section 3.
+     - Drift bench rows band_hold and ring_pushing: pushing of 0.49, 0.73 and
+       0.47% and band hold of 9.12, 6.74 and 4.44% at tt, ss and ff (CI run).
+       Ring bench crossings: Kvco/f 1.30 to 1.39 /V at ss and -40 °C. At the
+       passive crossings Kvco/f reaches 1.66 /V (ff, R and C x1.2) and the
+       overlap falls to 4.4% (ss, R and C x0.8), listed as ring_crossing_rc.
    * - L3
      - The loop bench started at the lock voltage with 0.007% of frequency
        error, so a free-running ring read 18 to 24 ps and passed.
@@ -322,8 +325,10 @@ are from the schematic.
        latch.
      - Moderate
      - The pass gates are driven by ring nodes instead of vco_en (the gate of
-       the device into p1 is p3), which cuts their cost to 0.7% (5.625 against
-       5.662 GHz at tt, band 1, vctrl 0.45 V). They still do not add speed.
+       the device into p1 is p3), which cut their cost to 0.7% (5.625 against
+       5.662 GHz at tt, band 1, vctrl 0.45 V). On the regulated-head ring they
+       cost 2.1% (7.075 against 7.226 GHz, same case). They still do not add
+       speed.
      - Ring runs by hand with and without the pass devices. Open
        (ring_feedforward in ``signoff/pending``).
    * - L10

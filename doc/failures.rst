@@ -195,6 +195,14 @@ specification row that is still missed are numbered under section 3.
        bands 0, 2 and 15. The ring and drift benches time their periods from
        1.5 ns after the start.
    * - tildar_vco
+     - With the output stages AC-coupled, clk_out came out at 46.7% duty at ss
+       (outbuf bench, ring-driven row), because each side's coupled waveform is
+       asymmetric and is cut at its own mean.
+     - 1-fin cross-coupled inverters between the two first vdd stages, so the
+       edges follow the difference of the two sides: 47.7% at ss, 49.1% at tt
+       and 50.5% at ff (outbuf bench, runs before CI). 2 fins latched the pair
+       and made it worse (40.8% on outn at ss, runs by hand).
+   * - tildar_vco
      - With 10 kOhm of degeneration on the tuning device, bands 0 and 1
        overlapped by 4.9% at ss (ring bench).
      - 9 kOhm raises Kvco/f by about 5%.
@@ -429,8 +437,9 @@ attempts at a row can be counted.
      - Drift bench with the regulated head: 9.12% at tt, 6.74% at ss, 4.44% at
        ff (runs before CI, same netlist as CI).
      - Met. The regulated head takes out the pushing (0.5 to 0.7%) and the
-       temperature drift (the ring at fixed vctrl moves 1 to 3% from -40 to
-       125 °C), which leaves room for the bank's step.
+       temperature drift (the ring at fixed vctrl moves 0.4 to 2.4% from -40
+       to 125 °C, runs by hand at tt, bands 0 and 15), which leaves room for
+       the bank's step.
    * - ring_pushing
      - 1 to 5
      - Scratch transients at tt, band 1, vctrl 0.45 V, -5% of supply: first

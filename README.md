@@ -262,15 +262,15 @@ highest code there within its rows.
 ### 4.4 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
-`signoff/pending` with its reason. Supply pushing and band hold are open (section
-4.2). The feed-forward pass gates cost 0.7% of speed instead of adding it
-(5.625 against 5.662 GHz, tt, band 1, vctrl 0.45 V, runs by hand, schematic), the
-pump's tracking departs from a straight line by 4.8% at ff (1.4% at tt, pump
-bench, schematic, CI run at commit 43047aa), and
-the typical span reaches 7.56 GHz against the plan's 7.7 GHz. The model, offset,
-noise, logic and flow benches are not built, so the lock-time, bandwidth,
-phase-margin, jitter, model-agreement, static-phase-error and logic rows stand
-there. The four faults, the doubled wire-load report and the datasheet are not
-built either. The design review and its tests are in `doc/design_review.rst`, the
-design failures and every attempt at a missed row in `doc/failures.rst`, and the
-rules that the control logic must keep in `doc/logic.rst`.
+`signoff/pending` with its reason. The ring misses two plan budgets at the passive
+crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead of
+adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
+schematic), the pump's tracking departs from a straight line by 4.8% at ff (1.4%
+at tt, pump bench, schematic, CI run at commit 43047aa), and the loop bench's
+closed run takes about 30 minutes of CPU a corner. The model, offset, noise, logic
+and flow benches are not built, so the lock-time, bandwidth, phase-margin, jitter,
+model-agreement, static-phase-error and logic rows stand there. The four faults,
+the doubled wire-load report and the datasheet are not built either. The design
+review and its tests are in `doc/design_review.rst`, the design failures and every
+attempt at a missed row in `doc/failures.rst`, and the rules that the control
+logic must keep in `doc/logic.rst`.
