@@ -76,3 +76,32 @@ def test_search_keeps_the_nearer_neighbour():
 def test_search_at_the_ends_of_the_bank():
     assert bank(8.0)[0] == 0
     assert bank(1.0)[0] == 15
+
+
+# The bias current is the witness that a run saw its temperature.
+BIAS_UA = {(-40.0, 0.665): 9.71, (125.0, 0.665): 16.64, (-40.0, 0.735): 10.80, (125.0, 0.735): 18.26}
+
+
+def test_temperature_that_took_passes():
+    driftbench.check_temperature(BIAS_UA)
+
+
+@pytest.mark.parametrize("supply", [0.665, 0.735])
+def test_temperature_that_did_not_take_fails(supply):
+    # the hot run at one supply carries the cold run's current
+    currents = dict(BIAS_UA)
+    currents[(125.0, supply)] = currents[(-40.0, supply)]
+    with pytest.raises(driftbench.BenchError):
+        driftbench.check_temperature(currents)
+
+
+def test_temperature_swapped_fails():
+    # hot and cold swapped: the hot run carries less current
+    currents = {(-40.0, 0.7): 16.64, (125.0, 0.7): 9.71}
+    with pytest.raises(driftbench.BenchError):
+        driftbench.check_temperature(currents)
+
+
+def test_temperature_without_a_pair_fails():
+    with pytest.raises(driftbench.BenchError):
+        driftbench.check_temperature({(-40.0, 0.665): 9.71, (125.0, 0.735): 18.26})

@@ -76,6 +76,24 @@ def hold_margin(chosen, spans):
     return worst
 
 
+def check_temperature(currents):
+    """Fail unless the runs saw the temperature move.
+
+    The ring is nearly flat over temperature by design, so the bias cell's
+    current, which rises by about 70% from -40 to 125 C, is the witness:
+    currents maps (temperature, vdd) to that current, and at each supply the
+    hot point must carry more than 1.2 times the cold point's current.
+    """
+    pairs = [(a, b) for a in currents for b in currents if a[1] == b[1] and a[0] < b[0]]
+    if not pairs:
+        raise BenchError("no cold and hot pair of bias runs at one supply")
+    for cold, hot in pairs:
+        ratio = currents[hot] / currents[cold]
+        if not ratio > 1.2:
+            raise BenchError(f"the bias current at {hot} is {ratio:.3f} times that at {cold}; "
+                             "the temperature did not take")
+
+
 def pick_band(search, target):
     """Band the logic keeps: binary search, then the neighbour on the other side.
 
@@ -310,17 +328,9 @@ def main():
                                               frequency(state, holding, band, high))
         value, (target, calibration, holding) = hold_margin(chosen, spans)
 
-        # the runs must see the temperature move. The ring is nearly flat over
-        # temperature by design, so the bias cell's current, which rises by
-        # about 70% from -40 to 125 C, is the witness.
-        same = [(a, b) for a in POINTS for b in POINTS if a[1] == b[1] and a[0] < b[0]]
-        for cold, hot in same:
-            middle_preset(state, cold)
-            middle_preset(state, hot)
-            ratio = state["bias_currents"][hot] / state["bias_currents"][cold]
-            if not ratio > 1.2:
-                raise BenchError(f"the bias current at {hot} is {ratio:.3f} times that at {cold}; "
-                                 "the temperature did not take")
+        for point in POINTS:
+            middle_preset(state, point)
+        check_temperature(state["bias_currents"])
 
         # supply pushing of the 5 GHz band at the corner itself
         middle = middle_preset(state, corner)
