@@ -250,8 +250,8 @@ are from the schematic.
        forces p1 high and n1 low.
      - Ring bench start_ns (row ring_start). Every band run starts from the
        latched state with p1 10 mV above n1, and one run starts from vco_en
-       rising: 1.70, 2.45 and 1.09 ns at tt, ss and ff with the regulated
-       head (CI run).
+       rising: 1.71, 2.47 and 0.82 ns at tt, ss and ff with the regulated
+       head (CI run at commit 481846c).
    * - L2
      - The ring moved -6.6% for -35 mV of vdd at fixed vctrl (ss, 125 °C, band
        1), so a band chosen cold at high supply lost 5.0 GHz hot at low supply.
@@ -262,8 +262,9 @@ are from the schematic.
        vss, and an amplifier holds the replica's drain at the head voltage.
        The stages are slvt and the output stages run from the head. Nine
        earlier attempts are in ``doc/failures.rst``, section 3.
-     - Drift bench rows band_hold and ring_pushing: pushing of 0.49, 0.73 and
-       0.47% and band hold of 9.12, 6.74 and 4.44% at tt, ss and ff (CI run).
+     - Drift bench rows band_hold and ring_pushing: pushing of 0.48, 0.69 and
+       0.46% and band hold of 9.27, 6.60 and 4.52% at tt, ss and ff (CI run
+       at commit 481846c).
        Ring bench crossings: Kvco/f 1.30 to 1.39 /V at ss and -40 °C. At the
        passive crossings Kvco/f reaches 1.66 /V (ff, R and C x1.2) and the
        overlap falls to 4.4% (ss, R and C x0.8), listed as ring_crossing_rc.

@@ -200,7 +200,7 @@ specification row that is still missed are numbered under section 3.
        asymmetric and is cut at its own mean.
      - 1-fin cross-coupled inverters between the two first vdd stages, so the
        edges follow the difference of the two sides: 47.7% at ss, 49.1% at tt
-       and 50.5% at ff (outbuf bench, runs before CI). 2 fins latched the pair
+       and 50.5% at ff (outbuf bench, CI run at commit 481846c). 2 fins latched the pair
        and made it worse (40.8% on outn at ss, runs by hand).
    * - tildar_vco
      - With 10 kOhm of degeneration on the tuning device, bands 0 and 1
@@ -434,8 +434,8 @@ attempts at a row can be counted.
        unit capacitors cannot give over a 5:1 range.
    * - band_hold
      - 4
-     - Drift bench with the regulated head: 9.12% at tt, 6.74% at ss, 4.44% at
-       ff (runs before CI, same netlist as CI).
+     - Drift bench with the regulated head: 9.27% at tt, 6.60% at ss, 4.52% at
+       ff (CI run at commit 481846c).
      - Met. The regulated head takes out the pushing (0.5 to 0.7%) and the
        temperature drift (the ring at fixed vctrl moves 0.4 to 2.4% from -40
        to 125 °C, runs by hand at tt, bands 0 and 15), which leaves room for
@@ -467,8 +467,8 @@ attempts at a row can be counted.
        (a cascoded constant-gm cell or a regulated ring supply).
    * - ring_pushing
      - 10
-     - Drift bench with the regulated head: 0.37% at tt, 0.84% at ss and
-       0.38% at ff (runs before CI, same netlist as CI).
+     - Drift bench with the regulated head: 0.48% at tt, 0.69% at ss and
+       0.46% at ff (CI run at commit 481846c).
      - Met. The head is a copy of a replica whose current is vrep over a
        resistor plus a tuning share from vctrl, both referred to vss, and an
        amplifier holds the replica's drain at the head voltage.
@@ -479,6 +479,6 @@ attempts at a row can be counted.
        1.54 /V and fmin at ff has 3% of margin under 2.5 GHz. Open.
    * - ring_span_typical_high
      - 2
-     - Ring bench at tt with the regulated head: 1.60 to 8.24 GHz (runs before
-       CI, same netlist as CI).
+     - Ring bench at tt with the regulated head: 1.60 to 8.24 GHz (CI run at
+       commit 481846c).
      - Met. The slvt stages give more speed at the head's 0.33 to 0.45 V.

@@ -46,22 +46,22 @@ The rows of the specification are given below, worst over the corners tt (0.70 V
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the schematic (the xschem cells with junction areas and
 estimated wire loads) in the CI run of `signoff run signoff/tildar.toml` at commit
-d39a0d7. Only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because band
-hold is unmet and the model, offset, noise, logic and flow benches are not built.
+481846c. Only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the
+model, offset, noise, logic and flow benches are not built.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output range, low end (range_low) | 2.50 GHz or less | 2.42 GHz | ff | ring | schematic |
-| Output range, high end (range_high) | 5.00 GHz or more | 5.30 GHz | ss | ring | schematic |
-| Band overlap (band_overlap) | 5% or more | 5.6% | ss | ring | schematic |
-| Ring start (ring_start) | 5 ns or less | 1.88 ns | ss | ring | schematic |
-| Band hold over temperature and supply (band_hold) | 0% or more | -13.7% (unmet) | tt | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.4 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.2 ps | ff | loop | schematic |
-| Input spur (spur_input) | -35 dBc or less | -39.0 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -66.8 dBc | ff | loop | schematic |
-| Power at 5 GHz (power) | 12 mW or less | 0.90 mW | tt | loop | schematic |
-| Power, stretch (power_stretch) | 8 mW or less | 0.90 mW | tt | loop | schematic |
+| Output range, low end (range_low) | 2.50 GHz or less | 2.37 GHz | ff | ring | schematic |
+| Output range, high end (range_high) | 5.00 GHz or more | 6.41 GHz | ss | ring | schematic |
+| Band overlap (band_overlap) | 5% or more | 6.4% | ss | ring | schematic |
+| Ring start (ring_start) | 5 ns or less | 2.47 ns | ss | ring | schematic |
+| Band hold over temperature and supply (band_hold) | 0% or more | 4.5% | ff | drift | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.8 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.8 ps | ff | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -39.8 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -73.9 dBc | ff | loop | schematic |
+| Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
+| Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
 | Lock time, bandwidth, phase margin | | not built | | model | |
 | Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
 | Model agreement | 20% or less | not built | | loop | |
@@ -72,11 +72,11 @@ same run. Their worst figures are given below (schematic, same CI run).
 
 | Block budget | Limit | Worst | Corner |
 |---|---|---|---|
-| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.12 to 1.30 /V | ss, ff |
-| Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 6.9% (unmet) | tt |
-| Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.48 to 7.56 GHz (top unmet) | tt |
-| Band overlap at typical | 10% or more | 15.9% | tt |
-| Ring power | 2 mW or less | 0.90 mW | ff |
+| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.14 to 1.38 /V | ss, ff |
+| Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 0.69% | ss |
+| Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.60 to 8.24 GHz | tt |
+| Band overlap at typical | 10% or more | 17.4% | tt |
+| Ring power | 2 mW or less | 0.51 mW | ff |
 | Middle preset over vdd | 0.42 to 0.46 | 0.439 to 0.444 | ff, ss |
 | Low preset above the window bottom (R1) | 0 mV or more | 20.9 mV | ss |
 | High preset below the window top (R1) | 0 mV or more | 41.6 mV | ss |
@@ -84,7 +84,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Pump unit current from the bias (icp) | 7.5 to 17.5 µA | 12.9 to 14.0 µA | tt, ff |
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
 | vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.2 ns | ss |
-| vctrl parasitic capacitance | 20 fF or less | 9.1 fF | ff |
+| vctrl parasitic capacitance | 20 fF or less | 8.7 fF | ff |
 | Pump up against down current over the window | 5% or less | 2.7% | ss |
 | Pump current over the window, tracking off | 10% or less | 2.3% | ss |
 | Pump dummy node held against vctrl | 25 mV or less | 13.3 mV | ss |
@@ -96,7 +96,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 | PFD at 1.4 GHz | pass | pass | all |
 | Both dividers at both ends of their input ranges (R9) | divide by 4, every period | 4, pass | all |
 | Second divider's stage code 00, 01, 11, 10 | pass | pass | all |
-| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 52.1% | ff |
+| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 47.7% | ss |
 | clk_out duty, 5 GHz stand-ins at full and 0.45 V swing | 47 to 53% | 47.7% | ss |
 | clk_out low and high within 5% of the rails | 5% or less | 1.1% | ff |
 | Output buffer power | 500 µW or less | 80 µW | ff |
@@ -112,8 +112,9 @@ The window is 0.20 V to vdd - 0.25 V.
 | ff | 0.269 | 0.323 | 0.376 | 0.485 | 106.4 | 14.0 |
 
 The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
-schematic, run by hand at commit 5de1d9c), and the lock transient at tt in
-`doc/plots/lock_tt.png` (loop bench, schematic, the CI run above). The lock plot
+schematic, run by hand on the netlist of commit ba29673, whose ring core the later
+commits keep), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
+schematic, the CI run above). The lock plot
 shows the closing from the middle preset, the settled error, vctrl and the response
 to the 30 ps reference advance.
 
@@ -166,14 +167,14 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-d39a0d7). The step figure is the mean of the first two errors after the 30 ps
+481846c). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 83 | 32 | 0.306 | -2.9% | 9.4 | +0.4 | 115 | -40.6 | -76.5 | 0.90 | 28.1 |
-| ss | 0 | 86 | 31 | 0.293 | -4.7% | 9.5 (-9.5) | -1.0 | 204 | -44.1 | -68.9 | 0.71 | 28.2 |
-| ff | 6 | 82 | 32 | 0.321 | -0.3% | 11.2 | +2.0 | 44 | -39.0 | -66.8 | 1.21 | 27.8 |
+| tt | 2 | 89 | 30 | 0.305 | +2.3% | 9.8 | +1.1 | 102 | -42.9 | -83.1 | 0.64 | 28.3 |
+| ss | 1 | 92 | 29 | 0.293 | -7.9% | 9.1 (-9.1) | -1.0 | 211 | -48.1 | -79.1 | 0.60 | 28.8 |
+| ff | 5 | 83 | 32 | 0.321 | +3.3% | 11.8 | +2.8 | 81 | -39.8 | -73.9 | 0.81 | 28.0 |
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
@@ -181,12 +182,13 @@ also the input spur. A run by hand at tt with cp_en held low, from the same star
 read 402 ps, and a pytest case with fb running free from the same start fails the
 row. No figure of this bench is random jitter: the run is noiseless.
 
-The closed run is one run at every corner: 198,411, 238,153 and 165,015 time
-points at tt, ss and ff, at 7.1 to 8.0 ms a step with every core busy, 22 to 28
-minutes of CPU (CI run above). The whole bench took 26, 33 and 29 minutes of CPU
-at tt, ss and ff, so at ss it passed the 30 minutes above which the
-specification's two-run form serves. The one-run form was kept, and the case is
-listed in `signoff/pending` (loop_run_length). The CI run took 1986 s of wall time on 8
+The closed run is one run at every corner: 198,279, 238,307 and 165,289 time
+points at tt, ss and ff, at 6.2 to 6.6 ms a step with every core busy, 18 to 25
+minutes of CPU (CI run above). The whole bench took 25, 28 and 22 minutes of CPU
+at tt, ss and ff in that run. In the CI run before it, at the same commit, the ss
+bench took 2086 s, over the 30 minutes above which the specification's two-run
+form serves. The one-run form was kept, and the case is listed in
+`signoff/pending` (loop_run_length). The CI run took 1760 s of wall time on 8
 cores, with the Python environment built in the run.
 
 ### 4.2 Ring start, supply pushing and band hold
@@ -194,8 +196,8 @@ cores, with the Python environment built in the run.
 Every band of the ring bench starts from the latched state with both sides of
 every stage equal and p1 10 mV above n1, and one run starts from vco_en rising.
 The half-strength cross-coupled inverters break the latch, and the ring reaches
-full swing within 1.09 to 2.45 ns at every corner and temperature crossing (ring
-bench, schematic, CI run and the crossing runs of section 4.3). With vco_en low
+full swing within 0.82 to 2.47 ns at every corner (ring bench, schematic, CI run),
+and within 2.43 ns at the crossings of section 4.3. With vco_en low
 the enable devices force p1 high and n1 low and the head is off.
 
 The ring runs from a regulated head, as the original design's ring runs from a
@@ -212,30 +214,31 @@ inverters run from the head, so no ring node sees a device at vdd, and they are
 coupled by 20 fF into vdd inverters biased at their own threshold. A start-up
 detector pulls the head gates down until the head passes about 0.25 V.
 
-At fixed vctrl and band the ring now moves 0.49, 0.73 and 0.47% for a 5% supply
+At fixed vctrl and band the ring now moves 0.48, 0.69 and 0.46% for a 5% supply
 step at tt, ss and ff (drift bench, schematic, CI run), against 6.5 to 6.9% for
 the former ring, whose fixed share of the V-to-I reference was gated from vdd.
 Because the current is set by a resistor and the ring's own voltage, the ring at
 fixed vctrl moves only 0.4 to 2.4% from -40 to 125 °C (runs by hand at tt, bands
-0 and 15, schematic). Kvco/f lies between 1.14 and 1.37 /V at the corners (ring
+0 and 15, schematic). Kvco/f lies between 1.14 and 1.38 /V at the corners (ring
 bench, CI run). Each attempt at the pushing row is listed in `doc/failures.rst`,
 section 3.
 
 The drift bench chooses the band for 2.5 and 5.0 GHz at each corner of
 temperature (-40 and 125 °C) and supply (0.665 and 0.735 V) as the logic would, and
-finds the room left at the other three. It reads 9.12%, 6.74% and 4.44% at tt, ss
+finds the room left at the other three. It reads 9.27%, 6.60% and 4.52% at tt, ss
 and ff (drift bench, schematic, CI run). At tt and ff the binding case is a 2.5 GHz
 band chosen at -40 °C and 0.665 V and held at 125 °C and 0.735 V (band 9 spans
 2.27 to 3.20 GHz there at tt, band 15 2.39 to 3.35 GHz at ff); at ss it is the 5.0 GHz band chosen at -40 °C and
-0.665 V and held at 125 °C and 0.665 V (band 1 spans 4.14 to 5.34 GHz).
+0.665 V and held at 125 °C and 0.665 V (band 1 spans 4.12 to 5.33 GHz).
 
 ### 4.3 Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the
 ranges allow. The ring figures come from commit ba29673 (`signoff sim` with `--at`),
-the bias figures from commit 6f37bba, the PFD and pump
-figures from commit d604a38, and the doubler, divider, filter and output buffer
-figures from commit dcb1f50 (schematic). No block stopped working at a crossing.
+the output buffer figures, driven by that ring, from commit b5d3f7b, the bias
+figures from commit 6f37bba, the PFD and pump figures from commit d604a38, and the
+doubler, divider and filter figures from commit dcb1f50 (schematic). No block
+stopped working at a crossing.
 
 | Bench | ss, -40 °C, 0.665 V | ff, 125 °C, 0.665 V | ss, R and C x0.8 | ff, R and C x1.2 |
 |---|---|---|---|---|
@@ -247,14 +250,15 @@ figures from commit dcb1f50 (schematic). No block stopped working at a crossing.
 | doubler: pulses (ps), skew (ps) | 65.4 / 65.3, 1.19 | 52.7 / 52.7, 0.81 | as ss | as ff |
 | divider: ratios, periods | 4, pass | 4, pass | as ss | as ff |
 | filter: settling (ns) | 5.83 | 2.55 | 3.63 | 3.97 |
-| output buffer: duty, swing | 50.5%, within 0.95% | 51.8%, within 0.82% | 50.3%, within 0.62% | 52.5%, within 1.10% |
+| output buffer: duty, swing | 48.1%, within 0.93% | 49.6%, within 0.82% | 46.8% (unmet), within 1.60% | 50.3%, within 1.10% |
 
 The doubler and divider hold no resistor or capacitor, so their R and C crossings
 equal the ss and ff corners. The ring's current is vrep over a resistor, so its
 frequency and its tuning share follow R. At ff with R and C x1.2 Kvco/f (1.66 /V)
 misses the plan's 1.5 /V, and at ss with R and C x0.8 bands 0 and 1 overlap by
 4.4% against the 5% of band_overlap. Both are listed in `signoff/pending`
-(ring_crossing_rc). At ff, 125 °C and 0.665 V the low preset is
+(ring_crossing_rc). At ss with R and C x0.8 the ring-driven clk_out duty is 46.8%
+against 47 to 53% (outbuf_duty_crossing). At ff, 125 °C and 0.665 V the low preset is
 17 mV above the window bottom, and the bias current at icp (21.2 µA) lies outside
 the 7.5 to 17.5 µA that the bias row holds at the corners. The pump runs at its
 highest code there within its rows.
