@@ -4,7 +4,7 @@
 
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
-APT     := make python3 python3-venv python3-pip
+APT     := make g++ python3 python3-venv python3-pip
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS   := tildar_doubler tildar_pfd tildar_cp tildar_lpf tildar_vco \
@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot test ring drift loop doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
+.PHONY: all setup netlist lock lock-plot cold-plot test ring drift loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
 
 all: netlist
 
@@ -27,7 +27,7 @@ all: netlist
 setup: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
-	@for tool in ngspice xschem signoff iverilog verilator; do \
+	@for tool in ngspice xschem signoff iverilog verilator openvaf yosys; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	dpkg -s $(APT) >/dev/null 2>&1 || \
 	  { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT); }
@@ -56,14 +56,21 @@ test: setup netlist
 	signoff run $(CONFIG)
 
 # one bench at one corner
-ring drift doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
+ring drift model doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop: lock
 
+# the logic bench has no corner
+logic: setup netlist
+	signoff sim $(CONFIG) logic
+
 # plots for the README, from the last tt runs
 lock-plot:
 	$(PYTHON) -m tildar.loopplot build/signoff/tildar.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+cold-plot:
+	$(PYTHON) -m tildar.coldplot build/signoff/tildar.sim.model/spec/model/tt doc/plots/coldstart_tt.png
 
 behavioural: setup
 	@mkdir -p build

@@ -36,7 +36,9 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - The loop is open during calibration. R-C1 is parked at the middle preset,
        and a buffer drives vctrl alone. Settle time is set in nanoseconds.
      - Filter bench (``filter``) measures vctrl settling to 1% after each preset
-       step at every corner. The model's parking switch comes with the model.
+       step at every corner. The model parks R-C1 through the park resistance
+       and drives vctrl through the buffer's output resistance, both fitted at
+       each corner (model bench).
    * - R3
      - A one-sided binary search can leave the target 11% from the chosen band's
        middle-preset frequency, beyond the reach of the slow corner.
@@ -44,15 +46,21 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - The neighbouring band on the other side is counted too, and the band
        whose count is nearer the target is kept.
      - The loop bench calibrates this way before each transistor run. The logic
-       bench and the model's cold starts are not built yet (pending).
+       bench's cases lock_625 and lock_312 check band and trim against the
+       rules, and the model bench's cold starts at 312.5 and 625 MHz run at
+       every corner (rows lock_time_low and lock_time_high).
    * - R4
      - At 0.6 /V a 128-cycle window gives only 11.5 fb16 counts of gain, so the
        trim is off by up to 17% and the bandwidth reaches 0.053 of fref2.
      - Serious
      - The count is kept in units of fb through the second divider's Gray
        state, the window gives at least 40 counts, and the division is rounded.
-     - Logic bench at gains of 0.6 and 1.5 /V and the model's bandwidth rows
-       (not built yet, pending).
+     - GAIN_COUNT is 160 logic cycles, which gives 40.7 counts at 0.6 /V and
+       the least preset step (106 mV, ff). Logic bench cases gain_low and
+       gain_high (0.6 and 1.5 /V) check the trim and the trimmed bandwidth,
+       and the model bench's bandwidth rows run at every corner. At 0.6 /V and
+       106 mV the rule asks for code 81, beyond 63 (trim_span_low_gain in
+       ``signoff/pending``).
    * - R5
      - The planned span ignored the band capacitors' spread and the fast card,
        so range_low fails at ff.
@@ -66,9 +74,10 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - Serious
      - Agreement is the larger of the fitted-bandwidth difference and the peak
        difference of the normalised phase-error responses.
-     - pytest case of the bandwidth fit on two synthesised responses of known
-       bandwidth ratio. The loop bench's step_error_pct comes with the model
-       (pending).
+     - pytest cases of the bandwidth fit on two synthesised responses of known
+       bandwidth ratio, in both orders (tests/test_stepfit.py and
+       tests/test_loopbench.py). The loop bench prints step_error_pct at every
+       corner (row model_agreement).
    * - R7
      - The CI time did not close (about 65 minutes against 30).
      - Serious
@@ -83,8 +92,9 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - Moderate
      - search_fail means beyond the ring's reach. The failing case runs at about
        150 MHz.
-     - Logic bench out-of-range case and a model sweep of the reference (not
-       built yet, pending).
+     - Logic bench case range_150 (search_fail, no lock) and case range_700,
+       which locks at the typical corner (band 1). A model sweep of the
+       reference is not run yet.
    * - R9
      - The second divider runs at 0.3 to 1.25 GHz, below the divider budget, and
        its dynamic nodes must hold for up to 1.6 ns.
@@ -99,9 +109,10 @@ is not built yet says so, and that part stands in ``signoff/pending``.
      - Moderate
      - C2 of 115 fF includes the parasitics (drawn 95 fF) and the loop delay is
        held to 50 ps.
-     - The model's phase-margin rows with the fitted parasitic and delays (not
-       built yet, pending). The filter, pump and ring benches print their share
-       of the vctrl capacitance.
+     - The model bench's phase-margin rows at every corner, with C2 fitted from
+       the filter, pump and ring at the corner (115 fF at tt) and the divider
+       and PFD delays from their runs. The vctrl_cap bench holds the
+       parasitic under 20 fF.
    * - R11
      - The input spur has about 3 dB of margin at ff with a 49% duty input.
      - Moderate
@@ -134,8 +145,8 @@ hand or by the shortest run that shows it.
        accumulates across windows. Lock is asserted only while that sum stays
        still, and is cleared when it drifts by 8 (section 3 of the logic
        description).
-     - Logic bench cases with a ring held 4% slow and with a dead pump (not built
-       yet, pending).
+     - Logic bench cases slow_ring (ring held 4% slow from closing) and
+       dead_pump: the loop closes and lock is never asserted.
    * - S2
      - The band is chosen once at start-up. A ring that drifts with temperature
        or supply at fixed vctrl can use up the reach left between the lock point
@@ -160,8 +171,10 @@ hand or by the shortest run that shows it.
      - Two Gray counters are clocked on opposite edges of fb16, and the sampled
        stage code selects the one that is not near its transition (section 2 of
        the logic description).
-     - Logic bench case with the divider's stage delay modelled (not built yet,
-       pending).
+     - Logic bench cases stage_half and stage_late (0.5 and 0.9 fb periods of
+       stage-to-counter delay in the model's divider), and a pytest case of the
+       logic around an ideal loop in Icarus that checks the count on every
+       logic cycle (tests/cases/logic/loop_tb.sv).
 
 3. Review of the changed plan
 =============================
@@ -197,9 +210,9 @@ worked by hand.
      - Serious
      - Agreement is judged on a separate 30 ps reference step, applied once
        the loop has settled.
-     - The loop bench applies the step after its error window and saves the
-       response. The comparison (step_error_pct) comes with the model
-       (pending).
+     - The loop bench applies the step after its error window, runs the
+       model on the same step at its band, trim and settled vctrl, and prints
+       step_error_pct (row model_agreement).
    * - A3
      - A 5-bit trim cannot span the spread of (Kvco/fout)·ΔV, about x2.1 over
        the corners and more at the crossings, and code 16 rounds by 3.1%.
@@ -207,7 +220,8 @@ worked by hand.
      - A 6-bit trim whose unit keeps the code between 16 and 63.
      - Pump bench at the corners and crossings at code 63. The code that each
        case needs (23.7 to 33.5) is an estimate from the pump's measured unit
-       and earlier ring gains. The model's bandwidth rows are pending.
+       and earlier ring gains. The model's bandwidth rows at every corner and
+       the logic bench's gain cases.
    * - A4
      - With the middle preset at the window centre a band chosen at 0.735 V
        keeps only about +9.8% of reach at 0.665 V, against a target up to 7.5%
@@ -380,3 +394,34 @@ are from the schematic.
        settling cases of the loop bench, the divider row divider_periods (a /3 and /5
        alternation gave 15 errors in a run by hand), and
        ``tests/test_cputime.py``.
+
+5. Tests of the logic's rules
+=============================
+
+Each rule of the control logic (``doc/logic.rst``) is tested by a case of the
+logic bench (bench ``logic``, row logic_bench) or by the Icarus reset test (row
+logic_reset), as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Rule
+     - Test
+   * - Clocking at ref_in/2 and reset release in each domain
+     - Icarus reset test: no unknown output in reset, after release and on
+       every register read
+   * - Two Gray counters on opposite fb16 edges (section 2)
+     - Cases stage_half and stage_late, and the ideal-loop pytest case
+   * - Lock on the running count difference (section 3)
+     - Cases slow_ring and dead_pump (lock never asserted), lock_625 and
+       lock_312 (lock held)
+   * - Recalibration after loss of lock and the reference watchdog
+     - Case reference_loss (lock cleared within the watchdog's time)
+   * - Band search, neighbour check and search_fail
+     - Cases lock_625, lock_312, range_150 and range_700
+   * - Gain count and trim rule
+     - Cases gain_low and gain_high, and the pytest case of the trim divider
+       against the package's trim_code for every difference up to 2047
+   * - vco_en retry and ring_fail
+     - Case ring_dead (three tries, then ring_fail)

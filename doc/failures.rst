@@ -482,3 +482,56 @@ attempts at a row can be counted.
      - Ring bench at tt with the regulated head: 1.60 to 8.24 GHz (CI run at
        commit 481846c).
      - Met. The slvt stages give more speed at the head's 0.33 to 0.45 V.
+   * - model_agreement
+     - 1
+     - Loop bench at tt (``signoff sim``, band 2, trim 29): step_error_pct
+       22.6%, the model's fitted bandwidth 48.3 MHz against 39.4 MHz for the
+       transistors, peak difference 13.7%.
+     - The model's pump gave its DC current for a pulse of any length. In the
+       transistor loop the charge per picosecond of error falls from 0.96 of
+       the DC current near lock to about 0.7 at 20 to 37 ps, on the up side.
+   * - model_agreement
+     - 2
+     - The model's step run by hand against the transistor response of the CI
+       run at commit 481846c (tt, band 2, trim 30): 10.6%, bandwidths 45.2
+       against 40.9 MHz, peak difference 8.0%.
+     - The model's pump current now follows the age of each pulse, fitted from
+       a run of the PFD into the pump at seven phase errors (0, ±10, ±20,
+       ±35 ps) at the corner, and the open-loop gain takes the charge gain near
+       lock.
+
+4. Model and logic
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Model
+     - An adc_bridge places its event on an analog time point, so the ring's
+       edges moved with the step size and the PFD pulse widths were quantised.
+     - The oscillator bounds its step to place a time point 1 ps past each
+       rising crossing. Against a run held to 0.2 ps steps the phase errors
+       differ by 0.19 ps at most (step run at tt).
+   * - Model
+     - The dac_bridge sets no breakpoint at the end of its ramp, which moved the
+       settled offset by 0.4 ps.
+     - A 3 ps RC between the bridge and the pump source.
+   * - Model
+     - The pump source had no compliance, so vctrl ran to 2.08 V with the ring
+       held slow and to -0.51 V after the reference stopped (logic bench cases).
+     - Each pump branch fades to zero within 0.1 V of its rail.
+   * - Logic
+     - Verilator runs an asynchronous reset only on a falling edge of rst_n,
+       and a d_cosim input that starts low gives none, so the logic never saw
+       its reset in the model.
+     - The d_cosim wrapper holds rst_n high until the first ref_in edge, so
+       the model's low rst_n gives a falling edge. The logic is unchanged.
+   * - Logic
+     - The second divider toggles fb16 first, so (fb16, fbq1) steps through 00,
+       10, 11, 01 and not 00, 01, 11, 10 as first assumed.
+     - The counter selection decodes the order that the divider bench and the
+       model show.

@@ -2,45 +2,547 @@
 Tildar control logic (tildar_ctrl)
 ==================================
 
-The control logic is not built yet. This page holds the rules that its RTL and
-its self-checking bench must keep, beyond those of the architecture's sections 3
-and 6. Both rules stand in ``signoff/pending`` until the logic lands. The code
-widths, the window lengths and the trim rule are held once in the package
-``rtl/tildar_pkg.sv``, which the transistor loop bench reads too.
+The control logic calibrates the ring with the loop open, closes the loop and
+judges lock. It runs at half the reference from its own divide-by-2 flip-flop,
+counts the ring through the second divider, and holds a register block on its own
+clock. The code widths, window lengths and the trim rule are held once in the
+package ``rtl/tildar_pkg.sv``, which the transistor loop bench reads too. The RTL
+is ``rtl/tildar_ctrl.sv`` with its submodules ``rtl/tildar_ctrl_*.sv``.
 
 1. Clocking
 ===========
 
-The logic runs at half the reference, which equals the band counter's clock fb16
-once the loop is locked. It reads fb16 and the second divider's two stage outputs
-through synchronisers.
+The logic has three clock domains. The logic clock is ref_in divided by 2, which
+equals fb16 once the loop is locked. The fb16 domain holds the feedback counters
+and the reference watchdog. The register port runs on pclk.
+
+The reset rst_n is asserted asynchronously in every domain, and its release is
+synchronised by two flip-flops in each. The pclk flip-flops are reset by rst_n
+itself and move only after the synchronised release, so a register port whose
+clock never runs still holds its reset values. The fb16 domain leaves reset on
+the ring's first two fb16 rises, before the band search starts.
+
+The ports of tildar_ctrl are listed below. All levels are at vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - ref_in
+     - input
+     - Reference, 312.5 to 625 MHz
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - fb16
+     - input
+     - Clock of the fb16-domain counters
+   * - stage[1:0]
+     - input
+     - Stage code of the second divider, stage[1] = fb16, stage[0] = fbq1
+   * - pclk, psel, penable, pwrite, paddr[3:0], pwdata[15:0], prdata[15:0]
+     - register port
+     - APB-style access to the registers of section 7
+   * - band[3:0], trim[5:0]
+     - output
+     - Ring band (0 fastest) and pump trim code
+   * - track_en, cp_en, cal_en, preset_sel[1:0], vco_en, bias_en
+     - output
+     - Block controls (preset_sel 0 middle, 1 low, 2 high)
+   * - lock, search_fail, ring_fail
+     - output
+     - Status flags
+
+In the IP the net fb16 feeds both the fb16 port and stage[1]. Every output is
+taken from a flip-flop of the logic domain, except lock, which is the logic's
+lock flag gated by the watchdog of section 6.
 
 2. Feedback counting
 ====================
 
-The second divider's stage outputs step through 00, 01, 11 and 10, and the fb16
-counter advances at the wrap from 10 to 00. The two changes do not happen
-together, because the counter's bit follows its own clock and flip-flop delay, so
-a read between them can be 4 counts low. The joined count is therefore not a Gray
-code.
+The second divider toggles fb16 first, so its stage code (fb16, fbq1) steps
+through 00, 10, 11 and 01 on successive fb edges. A 10-bit Gray counter advances
+on each rising edge of fb16 (code 00 to 10), and a second register copies it on
+each falling edge (code 11 to 01). Because the falling-edge register is a copy,
+the two agree whatever state the divider powers up in. Each counter bit changes
+after its own clock and flip-flop delay, so a read of the joined count between the
+code change and the counter's advance would be 4 counts low, and the joined count
+is therefore not a Gray code.
 
-Two Gray counters are kept in the fb16 domain, one clocked on the rising edge of
-fb16 and one on the falling edge. The sampled stage code tells which of the two is
-half a period away from its own transition, and only that counter is taken. The
-self-checking bench models the divider's stage-to-counter delay, so that a
+The stage code and both counters are sampled on the same logic clock edge through
+two-flop synchronisers. With fbq1 high (codes 11 and 01) the rising-edge counter
+is taken, and with fbq1 low (codes 00 and 10) the falling-edge copy. Each is then
+half an fb16 period away from its own edge. The count in fb units is four times
+the chosen counter plus the position of the code, counted from 11. It is 12 bits
+wide and wraps at 4096, above any window that the range can give.
+
+The rule holds while the delay from a stage-code change to the counter's edge is
+shorter than one fb period of the fastest band that a window counts. The model
+places that delay between its divider and the counters' clock, so that a
 zero-delay RTL cannot hide the fault.
 
 3. Lock and loss of lock
 ========================
 
 A count error of 8 in one 32-cycle window is 6.25% of frequency, which a loop
-stuck at the end of its tuning window can stay under. The logic therefore lets
-the difference between the fb count and four times the logic-cycle count run on
-across windows. Lock is asserted only while that running difference stays within
-2 counts over two windows, and is cleared when it has drifted by 8 counts since
-lock was asserted. A dead pump or PFD leaves the ring free-running within about
-5% of the target after the band search, so the running difference grows by
-several counts a window and lock is never asserted.
+stuck at the end of its tuning window can stay under. The logic therefore counts
+fb over windows of 32 logic cycles after the loop closes, and lets the difference
+between each window's count and 128 run on across windows. Lock is asserted when
+the running difference has stayed within 2 counts of its value at the start of
+two successive windows. Lock is cleared once the running difference has drifted
+by 8 counts or more since lock was asserted, so a lasting frequency error of any
+size clears it. A window end outside the 2 counts starts the two windows again.
 
-The bench includes a ring held 4% slow at the end of its window, and a dead pump,
-and in both lock must stay low.
+If lock is not asserted within 16 windows of closing, or is lost, the logic
+recalibrates from the band search with the loop open. With the hold bit of the
+CONTROL register set, the loop stays closed and lock is judged again instead.
+
+A dead pump or PFD leaves the ring free-running at its band's middle-preset
+frequency, and a ring held at the end of its window runs at that end. Either way
+the running difference grows by the frequency error times 128 counts a window, so
+lock is never asserted while that error exceeds 0.8%. A band whose middle-preset
+frequency lies within 0.8% of the target would let a dead pump assert lock for a
+few windows until the drift of 8 counts clears it. In the model at the typical
+corner the nearest band lies 1.7% from the 5.0 GHz target.
+
+4. Sequencer
+============
+
+The states of the sequencer are listed below with their windows in logic cycles.
+The state code is readable in the STATUS register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 20 58
+
+   * - Code
+     - State
+     - Window
+     - Action
+   * - 0
+     - BIAS_START
+     - 16
+     - bias_en and cal_en rise, preset_sel at middle
+   * - 1
+     - RING_START
+     - up to 16
+     - vco_en rises, and the state ends at the first change of either fb16
+       counter seen through the synchronisers
+   * - 2
+     - RING_RETRY
+     - 16
+     - vco_en low after a start with no fb16 edge. After the third try ring_fail
+       rises and the state is RING_FAILED
+   * - 3
+     - SEARCH
+     - 4 × (8 + 32)
+     - Binary search over the 4 band bits at the middle preset
+   * - 4
+     - BASE
+     - 8 + 32
+     - Counts band 0, only when the search kept no bit
+   * - 5
+     - NEIGHBOUR
+     - 8 + 32
+     - Counts the band on the other side of the target
+   * - 6
+     - GAIN_LOW
+     - 8 + 160
+     - Counts the chosen band at the low preset
+   * - 7
+     - GAIN_HIGH
+     - 8 + 160
+     - Counts the chosen band at the high preset
+   * - 8
+     - TRIM
+     - 19, at least 8
+     - preset_sel back at middle, trim division and reach check, then cal_en
+       falls and cp_en rises on the same edge
+   * - 9
+     - ACQUIRE
+     - 32 a window
+     - Loop closed, lock judged
+   * - 10
+     - LOCKED
+     - 32 a window
+     - lock asserted, drift judged
+   * - 11
+     - SEARCH_FAILED
+     - none
+     - search_fail asserted, loop open at the middle preset, until reset
+   * - 12
+     - RING_FAILED
+     - none
+     - ring_fail asserted, vco_en low, until reset
+
+Every settle time is 8 logic cycles (25.6 to 51.2 ns over the range), against the
+10 ns within which the filter bench requires vctrl to settle after a preset
+step.
+
+5. Band search, trim and search_fail
+====================================
+
+Band 0 is the fastest. Starting from band 0, each step sets the next band bit,
+counts 32 cycles, and keeps the bit when the count reaches the target of 128.
+The search ends on a band that counts the target or more, so the next slower band
+is counted too, and the band whose count is nearer 128 is kept. A tie keeps the
+searched band. When the search keeps no bit, band 0 is counted first, and the
+neighbour is band 1 only if band 0 reaches the target.
+
+The gain windows count the chosen band for 160 cycles at the low and high
+presets. Their difference D is proportional to (Kvco/fout)·ΔV, and gives 40.7
+counts at the lowest gain of the plan (0.6 /V) with the least preset step of the
+corners (106 mV at ff). The trim code is round(C/D), clipped to 1..63, where C is
+the CONSTANT register (reset value 3294, worked in the package). A serial divider
+forms (C + D/2)/D, one quotient bit a cycle, and gives the package's trim_code
+for every D from 0 to 2047.
+
+search_fail is raised only when the target lies beyond the reach of the chosen
+band. The reach is judged by extrapolating the gain windows from their middle,
+(c_low + c_high)/2, by 9/8 of the preset step upward and 7/8 downward. These are
+the distances from the middle preset to the tuning window's ends at the typical
+corner (1.15 and 0.89 steps). At ss they are 0.79 and 0.62 steps and at ff 1.52
+and 1.16, so near the ends of the reach a target can be passed on at ss and fail
+to lock, or be flagged at ff although it could lock. A gain difference of zero
+or less also raises search_fail. A reference just outside 312.5 to 625 MHz that
+the ring can still reach locks without a flag.
+
+6. Reference watchdog
+=====================
+
+The logic clock stops with the reference. A heartbeat flip-flop toggles on every
+logic cycle and is synchronised into the fb16 domain, where a counter clears on
+each change and otherwise counts fb16 rises. After 16 fb16 cycles without a
+change the watchdog clears the lock output and sets the ref_lost bit of STATUS.
+The ring keeps running on its band while the pump pulls vctrl down, so fb16 goes
+on. When the reference returns, the running difference shows the lost cycles and
+the logic recalibrates.
+
+7. Registers
+============
+
+The registers are 16 bits wide at word addresses of paddr. A write takes effect
+at the rising edge of pclk with psel, penable and pwrite high. prdata is driven
+while psel is high and pwrite low, and is 0 otherwise. Addresses 7 to 15 read 0.
+The registers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 8 10 10 36
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Reset
+     - Access
+     - Description
+   * - 0
+     - CONTROL
+     - track
+     - 0
+     - 1
+     - RW
+     - Tracking branch of the pump on (track_en)
+   * - 0
+     - CONTROL
+     - hold
+     - 1
+     - 0
+     - RW
+     - After loss of lock, judge lock again with the loop closed instead of
+       recalibrating
+   * - 1
+     - OVERRIDE
+     - band
+     - 3:0
+     - 0
+     - RW
+     - Band used while band_enable is set
+   * - 1
+     - OVERRIDE
+     - trim
+     - 9:4
+     - 0
+     - RW
+     - Trim code used while trim_enable is set
+   * - 1
+     - OVERRIDE
+     - band_enable
+     - 14
+     - 0
+     - RW
+     - Band from the register, and the calibration skips the search
+   * - 1
+     - OVERRIDE
+     - trim_enable
+     - 15
+     - 0
+     - RW
+     - Trim from the register
+   * - 2
+     - CONSTANT
+     - constant
+     - 15:0
+     - 3294
+     - RW
+     - Trim constant C of section 5
+   * - 3
+     - STATUS
+     - lock
+     - 0
+     - 0
+     - RO
+     - Lock output
+   * - 3
+     - STATUS
+     - search_fail
+     - 1
+     - 0
+     - RO
+     - Target beyond the ring's reach
+   * - 3
+     - STATUS
+     - ring_fail
+     - 2
+     - 0
+     - RO
+     - No fb16 edge after three tries
+   * - 3
+     - STATUS
+     - ref_lost
+     - 3
+     - 0
+     - RO
+     - Watchdog has seen no logic heartbeat
+   * - 3
+     - STATUS
+     - busy
+     - 4
+     - 0
+     - RO
+     - An OVERRIDE or CONSTANT word is on its way to the logic clock
+   * - 3
+     - STATUS
+     - state
+     - 11:8
+     - 0
+     - RO
+     - Sequencer state of section 4
+   * - 4
+     - RESULT
+     - band, trim
+     - 3:0, 9:4
+     - 0
+     - RO
+     - Band and trim at the outputs
+   * - 5
+     - GAIN
+     - difference
+     - 15:0
+     - 0
+     - RO
+     - Gain count difference D, signed
+   * - 6
+     - DRIFT
+     - difference
+     - 15:0
+     - 0
+     - RO
+     - Running count difference of section 3, signed, wrapping
+
+The track and hold bits are quasi-static and cross into the logic clock through
+two-flop synchronisers. OVERRIDE and CONSTANT are sent together as one word
+through a request and acknowledge handshake, so the band and trim change on one
+logic clock edge and never bit by bit. A write while a transfer is under way is
+sent when it is acknowledged. The four flags cross into pclk through
+synchronisers, and the other status fields through a second handshake that
+refreshes a snapshot every few cycles of the slower clock.
+
+8. Lock-time budget
+===================
+
+The lock time as built is shown below in logic cycles, with the time at a
+312.5 MHz reference (6.4 ns a cycle). At 625 MHz every time halves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Step
+     - Logic cycles
+     - Time
+   * - Reset release through its synchroniser
+     - 2
+     - 0.01 µs
+   * - Bias start
+     - 16
+     - 0.10 µs
+   * - Ring start, first fb16 edge seen
+     - 4
+     - 0.03 µs
+   * - Band search, 4 × (8 + 32)
+     - 160
+     - 1.02 µs
+   * - Neighbour check, 8 + 32
+     - 40
+     - 0.26 µs
+   * - Gain, 2 × (8 + 160)
+     - 336
+     - 2.15 µs
+   * - Trim division and closing
+     - 20
+     - 0.13 µs
+   * - Lock, 2 windows of 32
+     - 64
+     - 0.41 µs
+   * - Total
+     - 642
+     - 4.11 µs
+
+When the search keeps no bit, band 0 is counted first and the total is 682
+cycles (4.36 µs). The model at the typical corner gives a lock time (reset release
+to lock held with every PFD phase error within ±25 ps) of 4.10 µs at 312.5 MHz and
+2.05 µs at 625 MHz, against the specification's 5 µs.
+
+9. Verification
+===============
+
+The logic bench (``tildar/logicbench.py``, bench logic) builds the logic into
+ngspice's d_cosim with Verilator, fits the model at the typical corner and runs
+the cases below through it, two at a time. It prints ``case_NAME`` as 1 or 0,
+``failures`` and ``reset_unknowns``. The expected band and trim come from the
+model's fitted ring, through the search rule and the trim rule applied to the
+window counts, with one count of slack on each count. The rules are tested by
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Rule
+     - Case
+     - Pass condition
+   * - Search, neighbour, trim, lock time
+     - lock_625, lock_312
+     - lock held, lock time under 5 µs, band and trim as the rules give
+   * - search_fail beyond reach
+     - range_150
+     - search_fail, lock never asserted
+   * - Reference just outside the range
+     - range_700
+     - a real lock or search_fail, printed as range_700_lock and
+       range_700_search_fail
+   * - Lock on the running difference
+     - slow_ring, dead_pump
+     - the loop closes and lock is never asserted
+   * - Reference watchdog
+     - reference_loss
+     - lock held until the reference stops, cleared within 20 fb16 cycles of
+       the band's slowest frequency
+   * - Gain count and trim
+     - gain_low, gain_high
+     - trim within one code of the rule for the gain of 0.6 and 1.5 /V, and
+       the trimmed bandwidth within 1/40 to 1/20 of ref2 (loopcalc)
+   * - Two Gray counters
+     - stage_half, stage_late
+     - with 0.5 and 0.9 fb periods of stage delay, lock and the right band
+   * - Ring start retries
+     - ring_dead
+     - exactly three rises of vco_en, ring_fail after the last, no lock
+   * - Reset to known outputs
+     - Icarus reset test
+     - no X or Z on any output in reset, after release and on every read
+
+The Icarus testbench ``benches/logic_reset.sv`` holds reset with the clocks
+running and the other inputs low, releases it, and counts X or Z bits of every
+output in reset, 4 and 20 reference cycles after release, and while each of the
+16 addresses is read. pytest also runs the logic around an ideal loop in Icarus
+(``tests/cases/logic/loop_tb.sv``), where the fb count is checked on every logic
+cycle against the true number of fb edges, with stage delays up to 0.95 fb
+periods. A read of the falling-edge counter alone fails that check.
+
+The results of the logic bench at the typical corner are listed below, with the
+CPU time of each model run on an idle machine. The model fit took 118 s more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 48 20
+
+   * - Case
+     - Pass
+     - Result
+     - CPU
+   * - lock_625
+     - 1
+     - band 2, trim 30, lock at 2.05 µs
+     - 26 s
+   * - lock_312
+     - 1
+     - band 10, trim 30, lock at 4.10 µs
+     - 30 s
+   * - range_150
+     - 1
+     - search_fail at 7.17 µs
+     - 64 s
+   * - range_700
+     - 1
+     - lock (band 1) at 1.84 µs
+     - 27 s
+   * - slow_ring
+     - 1
+     - no lock
+     - 27 s
+   * - dead_pump
+     - 1
+     - no lock
+     - 30 s
+   * - reference_loss
+     - 1
+     - lock cleared 74 ns after the reference stopped, bound 79 ns
+     - 27 s
+   * - gain_low
+     - 1
+     - D 47.9, trim 63 (clipped), fc/fref2 = 1/26.5
+     - 21 s
+   * - gain_high
+     - 1
+     - D 119.8, trim 27, fc/fref2 = 1/24.8
+     - 22 s
+   * - stage_half
+     - 1
+     - band 2, trim 31, lock at 2.06 µs
+     - 27 s
+   * - stage_late
+     - 1
+     - band 2, trim 31, lock at 2.06 µs
+     - 27 s
+   * - ring_dead
+     - 1
+     - ring_fail after 3 tries
+     - 7 s
+
+At 0.6 /V the rule asks for code 69, and the trim clips at 63. The measured ring
+gains (1.12 to 1.30 /V at the corners) keep the code below 63.
+
+10. Build notes
+===============
+
+``tildar/cosim.py`` builds ``rtl/tildar_ctrl_cosim.sv`` with ``ngspice vlnggen``
+in a folder that the caller names. The wrapper has one input vector din[28:0] and
+one output vector dout[35:0]. d_cosim lists a vector from its most significant
+bit, so index k of the instance's input list is din[28 - k] and index k of its
+output list is dout[35 - k]. The installed Verilator shim tests output bits with
+a 32-bit shift, so dout[35:32] (prdata[15:12]) reads as dout[3:0] (band) through
+d_cosim. The model reads no prdata.
+
+Verilator is two-state and runs an asynchronous reset only on a falling edge of
+rst_n, which a din that starts low never gives. The wrapper therefore holds
+rst_n high until the first rising edge of ref_in.
+
+The RTL is lint clean under ``verilator --lint-only -Wall`` and synthesises under
+yosys (``read_slang``, ``synth -top tildar_ctrl``) with no warning. One lint
+waiver stands in the wrapper, for the initial value of its start flag.

@@ -26,11 +26,39 @@ package tildar_pkg;
   localparam int unsigned NEIGHBOUR_SETTLE   = 8;
   localparam int unsigned NEIGHBOUR_COUNT    = 32;
   localparam int unsigned GAIN_SETTLE        = 8;
-  localparam int unsigned GAIN_COUNT         = 128;
+  localparam int unsigned GAIN_COUNT         = 160;
+  localparam int unsigned CLOSE_SETTLE       = 8;
   localparam int unsigned LOCK_WINDOW        = 32;
   localparam int unsigned LOCK_WINDOWS       = 2;
   localparam int unsigned LOCK_TOLERANCE     = 2;
   localparam int unsigned LOCK_DRIFT         = 8;
+  localparam int unsigned ACQUIRE_WINDOWS    = 16;
+
+  // ---------------------------------------------------------------------------
+  // Ring start retries
+  // ---------------------------------------------------------------------------
+  localparam int unsigned RING_START_TRIES   = 3;
+  localparam int unsigned RING_RETRY_CYCLES  = 16;
+
+  // ---------------------------------------------------------------------------
+  // fb16 domain
+  // ---------------------------------------------------------------------------
+  // Gray counters of fb16 edges. With the 2-bit stage code the count of fb
+  // wraps at 4096, above any window that the range can give.
+  localparam int unsigned COUNTER_BITS       = 10;
+
+  // fb16 cycles without a logic heartbeat before lock is cleared
+  localparam int unsigned WATCHDOG_CYCLES    = 16;
+
+  // ---------------------------------------------------------------------------
+  // Reach of a band, in eighths of the preset step
+  // ---------------------------------------------------------------------------
+  // The tuning window ends lie 1.15 and 0.89 preset steps above and below the
+  // middle preset at the typical corner, but 0.79 and 0.62 at ss and 1.52 and
+  // 1.16 at ff, because the step follows the bias current and the window the
+  // supply. A target near the end of a band's reach can be misjudged there.
+  localparam int unsigned REACH_HIGH_EIGHTHS = 9;
+  localparam int unsigned REACH_LOW_EIGHTHS  = 7;
 
   // ---------------------------------------------------------------------------
   // Trim constant
@@ -48,11 +76,11 @@ package tildar_pkg;
   // where the loop closes, so their factor there is 1.
   //
   // Putting these into the crossover condition with R = 5 kOhm gives
-  //   code = (2*pi/25)*4*GAIN_COUNT*(24k/5k) / (0.234375*1) / D = 2635.3 / D
+  //   code = (2*pi/25)*4*GAIN_COUNT*(24k/5k) / (0.234375*1) / D = 3294.2 / D
   // in which Is and the resistor scale cancel. The logic rounds the quotient
   // and clips it to TRIM_MIN..TRIM_MAX. The constant must be worked again
   // whenever a mirror ratio, the preset string, R or GAIN_COUNT changes.
-  localparam int unsigned TRIM_CONSTANT = 2635;
+  localparam int unsigned TRIM_CONSTANT = 3294;
 
   // ---------------------------------------------------------------------------
   // Trim rule

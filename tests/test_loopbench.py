@@ -238,11 +238,11 @@ def test_package_constants():
     assert (logic["TRIM_MIN"], logic["TRIM_MAX"]) == (1, 63)
     assert (logic["SEARCH_SETTLE"], logic["SEARCH_COUNT"]) == (8, 32)
     assert (logic["NEIGHBOUR_SETTLE"], logic["NEIGHBOUR_COUNT"]) == (8, 32)
-    assert (logic["GAIN_SETTLE"], logic["GAIN_COUNT"]) == (8, 128)
+    assert (logic["GAIN_SETTLE"], logic["GAIN_COUNT"]) == (8, 160)
 
 
 def test_trim_constant_from_the_design():
-    # 2 pi / 25 * 4 * 128 * (24 kOhm / 5 kOhm) / 0.234375 = 2635.3
+    # 2 pi / 25 * 4 * 160 * (24 kOhm / 5 kOhm) / 0.234375 = 3294.2
     logic = bench.read_package(bench.PACKAGE)
     exact = 2 * math.pi / 25 * 4 * logic["GAIN_COUNT"] * (24e3 / 5e3) / 0.234375
     assert logic["TRIM_CONSTANT"] == round(exact)
@@ -304,9 +304,9 @@ def test_search_and_neighbour(monkeypatch):
     bench.calibrate(state)
     assert [band for band, preset in visited if preset == "middle"] == [8, 4, 6, 7]
     assert state["band"] == 7
-    # 512 * 0.12 = 61.44 of difference, floors 0.93 * 512 = 476.16 and 1.05 * 512 = 537.6
-    assert (state["count_low"], state["count_high"], state["difference"]) == (476, 537, 61)
-    # 2635 / 61 = 43.2
+    # 640 * 0.12 = 76.8 of difference, floors 0.93 * 640 = 595.2 and 1.05 * 640 = 672
+    assert (state["count_low"], state["count_high"], state["difference"]) == (595, 672, 77)
+    # 3294 / 77 = 42.8
     assert state["trim"] == 43
 
 
@@ -337,3 +337,50 @@ def test_package_lints_in_verilator(tmp_path):
         pytest.fail("verilator is not installed")
     subprocess.run([tool, "--lint-only", "--Mdir", tmp_path, bench.PACKAGE],
                    check=True, capture_output=True, text=True)
+
+
+# =============================================================================
+# Model on the same phase step
+# =============================================================================
+
+def linear_step(times, icp, kvco=5e9):
+    return bench.stepfit.loopcalc.error_step_response(times, icp, kvco, 5e3, 7.2e-12, 115e-15)
+
+
+def fake_fit(params):
+    import threading
+    fitting = {"state": {"dir": "unused"}, "params": params}
+    fitting["thread"] = threading.Thread(target=lambda: None)
+    fitting["thread"].start()
+    return fitting
+
+
+POINT = {"r": 5e3, "c1": 7.2e-12, "c2": 115e-15, "delay": 0.0, "sampling": 0.0}
+
+
+@pytest.mark.parametrize("model_icp, low, high", [
+    (50e-6, 0.0, 1.0),       # the same loop
+    (100e-6, 80.0, 100.0),   # twice the gain: fc rises by about 90%
+    (25e-6, 40.0, 60.0),     # half the gain: fc falls by about 49%
+])
+def test_model_agreement(monkeypatch, tmp_path, model_icp, low, high):
+    # ref2 comparisons every 0.8 ns for 100 ns after a 30 ps advance
+    times = np.arange(1, 128) * 0.8e-9
+    transistor = bench.PHASE_STEP * linear_step(times, 50e-6)
+    modelled = bench.PHASE_STEP * linear_step(times, model_icp)
+    monkeypatch.setattr(bench.model, "step_response", lambda *args, **kw: {
+        "time": times.tolist(), "error": modelled.tolist(), "vctrl": 0.3, "offset": 0.0})
+    monkeypatch.setattr(bench.model, "loop_point", lambda *args, **kw: POINT)
+    state = {"band": 2, "trim": 30, "dir": str(tmp_path)}
+    traces = {"step": np.column_stack([times, times, transistor])}
+    figures = bench.model_agreement(state, fake_fit({}), {"vctrl_settled_v": 0.3}, traces)
+    assert low <= figures["step_error_pct"] <= high
+
+
+def test_model_agreement_fit_failure():
+    import threading
+    fitting = {"state": {"dir": "unused"}, "error": RuntimeError("ring_b00: ngspice exited 1")}
+    fitting["thread"] = threading.Thread(target=lambda: None)
+    fitting["thread"].start()
+    with pytest.raises(bench.BenchError, match="model fit"):
+        bench.model_agreement({}, fitting, {}, {})

@@ -9,11 +9,12 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
-from tildar import measure, waves
+from tildar import measure, model, stepfit, waves
 
 # -----------------------------------------------------------------------------
 # Operating point of the run
@@ -271,16 +272,19 @@ def run(state, name, stop, save, ic):
     folder = Path(state["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck(state, stop, save, ic))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # the model fits run beside these runs, so each run's CPU is read from
+    # its own process rather than from the children's total
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     state["cost"]["cpu"] += cpu
     text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder}/run.log")
+    if process.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {process.returncode}; see {folder}/run.log")
     reached = re.search(r"^reached = ([0-9.eE+-]+)", text, re.M)
     if not reached or float(reached.group(1)) < stop * (1 - 1e-4):
         raise BenchError(f"{name}: the run stopped before {stop:.3e} s; see {folder}/run.log")
@@ -481,8 +485,10 @@ def figures(state, data, times):
                                       times["error_start"], times["step_at"])
                 for name in SUPPLIES)
 
+    settled = (t >= times["error_start"]) & (t < times["step_at"])
     result = {
         "vctrl_at_close_v":      float(np.interp(times["close"], t, data[VCTRL])),
+        "vctrl_settled_v":       float(np.mean(data[VCTRL][settled])),
         "c1_at_close_v":         float(np.interp(times["close"], t, data[C1])),
         "phase_error_ps":        abs(measure.worst_magnitude(errors)) * 1e12,
         "phase_error_signed_ps": measure.worst_magnitude(errors) * 1e12,
@@ -499,6 +505,58 @@ def figures(state, data, times):
         "step": np.column_stack([ref_step, ref_step - times["step_at"], response]),
     }
     return result, traces
+
+
+# =============================================================================
+# Model on the same phase step
+# =============================================================================
+
+def start_model_fit(state):
+    """Fit the model at the corner in a thread while the transistor runs go on."""
+    keys = ("header", "netlist", "root", "vdd", "res_scale", "cap_scale")
+    fitting = {"state": {key: state[key] for key in keys}}
+    fitting["state"]["dir"] = str(Path(state["dir"]) / "model")
+
+    def work():
+        try:
+            fitting["params"] = model.fit(fitting["state"])
+        except Exception as error:
+            fitting["error"] = error
+
+    fitting["thread"] = threading.Thread(target=work, daemon=True)
+    fitting["thread"].start()
+    return fitting
+
+
+def model_agreement(state, fitting, result, traces):
+    fitting["thread"].join()
+    if "error" in fitting:
+        raise BenchError(f"model fit: {fitting['error']}")
+    params = fitting["params"]
+    vctrl = result["vctrl_settled_v"]
+    folder = Path(fitting["state"]["dir"]) / "step"
+    response = model.step_response(params, state["band"], state["trim"], vctrl, F_IN,
+                                   PHASE_STEP, folder, duty=DUTY)
+
+    # both responses are fitted with the loop shape of this corner
+    point = model.loop_point(params, state["band"], state["trim"], vctrl, F_IN)
+    shape = {"r": point["r"], "c1": point["c1"], "c2": point["c2"],
+             "delay": point["delay"] + point["sampling"]}
+    transistor = (traces["step"][:, 1], traces["step"][:, 2])
+    compared = stepfit.compare(transistor, (response["time"], response["error"]),
+                               PHASE_STEP, shape=shape)
+    np.savetxt(Path(state["dir"]) / "model_step_response.txt",
+               np.column_stack([response["time"], response["error"]]),
+               header="time_from_step error_from_offset (model)")
+    return {
+        "model_vctrl_v":          response["vctrl"],
+        "model_offset_ps":        response["offset"] * 1e12,
+        "fc_transistor_mhz":      compared["fc_transistor"] / 1e6,
+        "fc_model_mhz":           compared["fc_model"] / 1e6,
+        "step_bandwidth_pct":     compared["bandwidth_pct"],
+        "step_peak_pct":          compared["peak_pct"],
+        "step_error_pct":         compared["step_error_pct"],
+    }
 
 
 # =============================================================================
@@ -522,7 +580,7 @@ def environment():
     }
 
 
-def report(state, result, times, points, cpu):
+def report(state, result, times, points, cpu, agreement):
     logic = state["logic"]
     print(f"trim_constant = {logic['TRIM_CONSTANT']}")
     for band, count in sorted(state["counts"].items()):
@@ -548,10 +606,16 @@ def report(state, result, times, points, cpu):
         print("settled = 0")
     else:
         print("settled = 1")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.4f}")
     print(f"time_points = {points}")
     print(f"main_cpu_s = {cpu:.1f}")
     print(f"us_per_step = {cpu / points * 1e6:.1f}")
-    print(f"cpu_s = {state['cost']['cpu']:.1f}")
+    print(f"transistor_cpu_s = {state['cost']['cpu']:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = usage.ru_utime + usage.ru_stime
+    print(f"model_cpu_s = {total - state['cost']['cpu']:.1f}")
+    print(f"cpu_s = {total:.1f}")
 
 
 def main():
@@ -561,13 +625,15 @@ def main():
     # first guesses of the presets, replaced by the measured ones
     middle = 0.44 * state["vdd"]
     state["presets"] = {"middle": middle, "low": middle - 0.06, "high": middle + 0.06}
+    fitting = start_model_fit(state)
     try:
         state["logic"] = read_package(PACKAGE)
         calibrate(state)
         align(state)
         data, cpu, times = closed_run(state)
         result, traces = figures(state, data, times)
-    except (BenchError, waves.WaveError, ValueError, IndexError) as error:
+        agreement = model_agreement(state, fitting, result, traces)
+    except (BenchError, model.ModelError, waves.WaveError, ValueError, IndexError) as error:
         sys.exit(f"loopbench: {error}")
 
     folder = Path(state["dir"])
@@ -577,7 +643,7 @@ def main():
                header=f"time time_from_step error_from_offset"
                       f" (reference advanced {PHASE_STEP * 1e12:.0f} ps at"
                       f" {times['step_at']:.6e} s, offset {result['static_offset_ps']:.3f} ps)")
-    report(state, result, times, len(data["time"]), cpu)
+    report(state, result, times, len(data["time"]), cpu, agreement)
 
 
 if __name__ == "__main__":

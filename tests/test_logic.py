@@ -1,0 +1,373 @@
+# =============================================================================
+# test_logic.py: control logic, its builds and its bench rules
+# =============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tildar import cosim, logicbench, loopbench
+
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+LOGIC = loopbench.read_package(loopbench.PACKAGE, logicbench.COUNTED)
+SOURCES = [str(path) for path in cosim.sources()]
+CORE = SOURCES[:-1]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def patched(tmp_path, old, new, name="tildar_ctrl.sv"):
+    """A copy of the RTL with one change."""
+    folder = tmp_path / "rtl"
+    shutil.copytree(cosim.RTL, folder)
+    text = (folder / name).read_text()
+    assert text.count(old) == 1
+    (folder / name).write_text(text.replace(old, new))
+    return folder
+
+
+# =============================================================================
+# Lint and synthesis
+# =============================================================================
+
+def test_verilator_lint_is_clean(tmp_path):
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--Mdir", str(tmp_path),
+                             "--top-module", cosim.TOP] + SOURCES,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "%Warning" not in output and "%Error" not in output, output
+
+
+def test_verilator_lint_catches_a_slip(tmp_path):
+    rtl = patched(tmp_path, "assign lock = lock_q && !ref_lost;",
+                  "assign lock = lock_q && !ref_lost;\n  logic spare;")
+    result = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--Mdir", str(tmp_path),
+                             "--top-module", cosim.TOP] + [str(p) for p in cosim.sources(rtl)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "spare" in result.stdout + result.stderr
+
+
+def test_yosys_synthesis_is_clean():
+    script = (f"read_slang {' '.join(CORE)} --top tildar_ctrl; "
+              "synth -top tildar_ctrl; check -assert")
+    result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"warning", output, re.I), output
+
+
+# =============================================================================
+# d_cosim build
+# =============================================================================
+
+def test_cosim_build(tmp_path):
+    library = cosim.build(tmp_path / "logic")
+    assert library.name == cosim.LIBRARY and library.stat().st_size > 0
+
+
+def test_cosim_build_of_broken_source_fails(tmp_path):
+    rtl = patched(tmp_path, "assign lock = lock_q && !ref_lost;", "assign lock = lock_q &&;")
+    with pytest.raises(cosim.CosimError, match="vlnggen gave no"):
+        cosim.build(tmp_path / "logic", rtl=rtl)
+
+
+def test_cosim_build_without_source_fails(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(cosim.RTL, folder)
+    (folder / "tildar_ctrl_trim.sv").unlink()
+    with pytest.raises(cosim.CosimError, match="no source"):
+        cosim.build(tmp_path / "logic", rtl=folder)
+
+
+def test_cosim_instance_lists_most_significant_bit_first():
+    line = cosim.instance("alogic", [f"i{k}" for k in range(29)],
+                          [f"o{k}" for k in range(36)], "logic")
+    inputs, outputs = re.findall(r"\[([^]]*)\]", line)
+    assert inputs.split()[0] == "i28" and inputs.split()[-1] == "i0"
+    assert outputs.split()[0] == "o35" and outputs.split()[-1] == "o0"
+
+
+@pytest.mark.parametrize("din, dout", [(28, 36), (29, 35), (0, 0)])
+def test_cosim_instance_of_wrong_width_fails(din, dout):
+    with pytest.raises(cosim.CosimError):
+        cosim.instance("alogic", ["x"] * din, ["y"] * dout, "logic")
+
+
+# =============================================================================
+# Reset test in Icarus
+# =============================================================================
+
+def test_reset_leaves_no_unknown(tmp_path):
+    assert logicbench.reset_test(tmp_path) == 0
+
+
+def test_reset_test_catches_a_flop_without_reset(tmp_path):
+    rtl = patched(tmp_path, "      trim_q       <= TRIM_BITS'(TRIM_MAX);\n      band", "      band")
+    assert logicbench.reset_test(tmp_path / "run", rtl=rtl) > 0
+
+
+def test_reset_test_that_cannot_compile_fails(tmp_path):
+    bench = tmp_path / "broken.sv"
+    bench.write_text("module broken; initial $display(\"reset_unknowns = 0\") endmodule\n")
+    with pytest.raises(logicbench.LogicBenchError, match="iverilog failed"):
+        logicbench.reset_test(tmp_path / "run", bench=bench)
+
+
+@pytest.mark.parametrize("output, count", [
+    ("unknown: trim\nreset_unknowns = 12\n", 12),
+    ("reset_unknowns = 0\n", 0),
+])
+def test_reset_count_is_read(output, count):
+    assert logicbench.reset_unknowns(output) == count
+
+
+@pytest.mark.parametrize("output", [
+    "", "reset_unknowns = \n", "reset_unknowns = x3\n",
+    "reset_unknowns = 1\nreset_unknowns = 0\n",
+])
+def test_reset_count_missing_or_garbled_fails(output):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.reset_unknowns(output)
+
+
+# =============================================================================
+# Trim divider against the package
+# =============================================================================
+
+def test_trim_divider_matches_the_rules(tmp_path):
+    image = tmp_path / "trim.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image), SOURCES[0],
+                    str(cosim.RTL / "tildar_ctrl_trim.sv"), str(CASES / "trim_tb.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run([tool("vvp"), "-n", str(image), "+constant=988"], check=True,
+                            capture_output=True, text=True).stdout
+    assert re.search(r"^checked = 2048$", output, re.M)
+    assert re.search(r"^mismatches = 0$", output, re.M)
+    codes = re.findall(r"^code (\d+) (\d+) (\d+)$", output, re.M)
+    assert len(codes) == 57
+    for constant, difference, code in codes:
+        assert int(code) == loopbench.trim_rule(int(constant), int(difference), 1, 63)
+
+
+# =============================================================================
+# The logic around an ideal loop in Icarus
+# =============================================================================
+
+TB_TOP, TB_RATIO, TB_STEP = 7.2e9, 0.912, 0.144
+TB_BANDS = [TB_TOP * TB_RATIO ** band for band in range(16)]
+
+
+@pytest.fixture(scope="module")
+def loop_image(tmp_path_factory):
+    image = tmp_path_factory.mktemp("loop") / "loop.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image)] + CORE
+                   + [str(CASES / "loop_tb.sv")], check=True, capture_output=True, text=True)
+    return image
+
+
+def loop(image, **plusargs):
+    arguments = [f"+{key}={value}" for key, value in plusargs.items()]
+    output = subprocess.run([tool("vvp"), "-n", str(image)] + arguments, check=True,
+                            capture_output=True, text=True).stdout
+    figures = dict(re.findall(r"^(\w+) = (-?\d+)$", output, re.M))
+    assert "reg_constant" in figures, output
+    return {key: int(value) for key, value in figures.items()}
+
+
+def tb_difference(f_ref, band):
+    middle = TB_BANDS[band]
+    return (logicbench.window_count(middle * (1 + TB_STEP / 2), f_ref, LOGIC["GAIN_COUNT"])
+            - logicbench.window_count(middle * (1 - TB_STEP / 2), f_ref, LOGIC["GAIN_COUNT"]))
+
+
+@pytest.mark.parametrize("f_ref, stage_delay", [
+    (625e6, 30), (312.5e6, 30), (625e6, 400), (625e6, 760), (700e6, 30),
+])
+def test_loop_locks_on_the_rule(loop_image, f_ref, stage_delay):
+    run = loop(loop_image, f_ref=f_ref, stage_delay=stage_delay)
+    assert run["count_errors"] == 0 and run["count_checks"] > 500
+    assert run["band"] in logicbench.expected_bands(TB_BANDS, f_ref, LOGIC)
+    assert run["trim"] in logicbench.allowed_trims(tb_difference(f_ref, run["band"]), LOGIC)
+    assert run["lock"] == 1 and run["lock_rises"] == 1 and run["search_fail"] == 0
+    assert 0 < run["lock_time_ps"] < 5e6
+    # status and result registers through their handshake
+    assert run["reg_status"] & 0xF == 1 and run["reg_status"] >> 8 == run["state"]
+    assert run["reg_result"] == run["band"] | run["trim"] << 4
+    assert run["reg_gain"] == run["gain_difference"]
+
+
+def test_loop_out_of_reach_flags_search_fail(loop_image):
+    run = loop(loop_image, f_ref=150e6)
+    assert run["search_fail"] == 1 and run["lock_rises"] == 0 and run["closings"] == 0
+
+
+@pytest.mark.parametrize("plusargs", [
+    {"slow": 0.96}, {"f_ref": 600e6, "dead_pump": 1},
+])
+def test_loop_that_cannot_hold_never_locks(loop_image, plusargs):
+    run = loop(loop_image, **plusargs)
+    assert run["lock_rises"] == 0 and run["closings"] >= 1
+
+
+def test_loop_with_recalibration_held_stays_closed(loop_image):
+    run = loop(loop_image, slow=0.96, hold=1)
+    assert run["lock_rises"] == 0 and run["closings"] == 1 and run["state"] == 9
+
+
+def test_dead_ring_fails_after_three_tries(loop_image):
+    run = loop(loop_image, ring_dead=1)
+    assert run["vco_rises"] == LOGIC["RING_START_TRIES"] and run["ring_fail"] == 1
+    assert run["lock_rises"] == 0
+
+
+def test_reference_loss_clears_lock(loop_image):
+    run = loop(loop_image, ref_stop=4e6, stop=5e6)
+    assert run["lock_rises"] == 1
+    # fb16 at 312.5 MHz: the watchdog and its synchronisers
+    bound = (LOGIC["WATCHDOG_CYCLES"] + logicbench.WATCHDOG_SLACK) * 3200
+    assert 0 < run["lock_fall_ps"] - 4e6 <= bound
+    assert run["reg_status"] & 0x9 == 0x8
+
+
+def test_override_is_applied_as_one_word(loop_image):
+    word = 1 << 15 | 1 << 14 | 20 << 4 | 5
+    run = loop(loop_image, override=word)
+    assert (run["band"], run["trim"], run["lock"]) == (5, 20, 1)
+
+
+# =============================================================================
+# Bench rules
+# =============================================================================
+
+def test_expected_band_picks_the_nearer_neighbour():
+    # 5.0 GHz from 625 MHz lies between bands 4 and 5, nearer 4 and then nearer 5
+    frequencies = [8e9 * 0.9 ** band for band in range(16)]
+    frequencies[4], frequencies[5] = 5.1e9, 4.72e9
+    assert logicbench.expected_bands(frequencies, 625e6, LOGIC) == {4}
+    frequencies[4], frequencies[5] = 5.5e9, 4.95e9
+    assert logicbench.expected_bands(frequencies, 625e6, LOGIC) == {5}
+
+
+def test_expected_band_near_a_tie_allows_both():
+    frequencies = [8e9 * 0.9 ** band for band in range(16)]
+    frequencies[4] = 5.0e9 * (1 + 6.0 / 128)
+    frequencies[5] = 5.0e9 * (1 - 6.2 / 128)
+    assert logicbench.expected_bands(frequencies, 625e6, LOGIC) == {4, 5}
+
+
+@pytest.mark.parametrize("f_ref, band", [(150e6, 15), (2e9, 0)])
+def test_expected_band_at_the_ends(f_ref, band):
+    frequencies = [8e9 * 0.9 ** code for code in range(16)]
+    assert logicbench.expected_bands(frequencies, f_ref, LOGIC) == {band}
+
+
+@pytest.mark.parametrize("frequencies", [[5e9] * 15, [5e9] * 15 + [math.nan], [5e9] * 15 + [-1.0]])
+def test_expected_band_of_garbled_ring_fails(frequencies):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.expected_bands(frequencies, 625e6, LOGIC)
+
+
+def test_allowed_trims():
+    # 3294 / 109.1 = 30.2, and differences of 107 to 112 give 31 to 29
+    assert logicbench.allowed_trims(109.1, LOGIC) == {29, 30, 31}
+    # a factor of 2 in the difference halves the code
+    assert logicbench.allowed_trims(218.2, LOGIC) == {15}
+    assert logicbench.allowed_trims(20.0, LOGIC) == {63}
+
+
+@pytest.mark.parametrize("difference", [0.0, -40.0, math.nan])
+def test_allowed_trims_without_gain_fails(difference):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.allowed_trims(difference, LOGIC)
+
+
+# =============================================================================
+# Judging synthesised runs
+# =============================================================================
+
+PARAMS = {
+    "ring": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.50,
+             "period_a": [1 / 8e9, -0.35 / 8e9, 0.0], "period_b": [1 / 8e9 * 0.03, 0.0, 0.0]},
+    "presets": {"low": 0.25, "middle": 0.31, "high": 0.37},
+    "filter": {"r": 5e3, "c1": 7.2e-12, "c2": 115e-15},
+    "pump": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.5,
+             "up_on": [50e-6, 0, 0], "dn_on": [50e-6, 0, 0],
+             "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0]},
+}
+
+
+def run_of(lock=((0.0, 0),), vco=((0.0, 0), (80e-9, 1)), ring_fail=((0.0, 0),),
+           cp_en=((0.0, 0),), final=None, lock_time=None):
+    base = {"band": 3, "trim": 30, "vctrl": 0.31, "lock": lock[-1][1], "search_fail": 0,
+            "ring_fail": ring_fail[-1][1]}
+    base.update(final or {})
+    return {"events": {"lock": list(lock), "vco_en": list(vco), "ring_fail": list(ring_fail),
+                       "cp_en": list(cp_en)},
+            "final": base, "lock_time": lock_time}
+
+
+def test_dead_ring_judged_on_exactly_three_tries():
+    tries = [(0.0, 0)]
+    for k in range(3):
+        tries += [(80e-9 + k * 100e-9, 1), (130e-9 + k * 100e-9, 0)]
+    case = {"f_ref": 625e6}
+    good = run_of(vco=tries, ring_fail=((0.0, 0), (340e-9, 1)))
+    assert logicbench.judge("ring_dead", case, good, PARAMS, LOGIC)[0]
+    short = run_of(vco=tries[:5], ring_fail=((0.0, 0), (340e-9, 1)))
+    assert not logicbench.judge("ring_dead", case, short, PARAMS, LOGIC)[0]
+    early = run_of(vco=tries, ring_fail=((0.0, 0), (200e-9, 1)))
+    assert not logicbench.judge("ring_dead", case, early, PARAMS, LOGIC)[0]
+
+
+@pytest.mark.parametrize("delay, passed", [(40e-9, True), (400e-9, False)])
+def test_reference_loss_judged_on_the_watchdog_time(delay, passed):
+    case = {"f_ref": 625e6, "ref_stop": 2.2e-6}
+    run = run_of(lock=((0.0, 0), (2.0e-6, 1), (2.2e-6 + delay, 0)))
+    assert logicbench.judge("reference_loss", case, run, PARAMS, LOGIC)[0] is passed
+
+
+def test_reference_loss_that_drops_lock_early_fails():
+    case = {"f_ref": 625e6, "ref_stop": 2.2e-6}
+    run = run_of(lock=((0.0, 0), (2.0e-6, 1), (2.1e-6, 0), (2.15e-6, 1), (2.23e-6, 0)))
+    assert not logicbench.judge("reference_loss", case, run, PARAMS, LOGIC)[0]
+
+
+@pytest.mark.parametrize("name", ["slow_ring", "dead_pump"])
+def test_a_lock_that_cannot_hold_fails_its_case(name):
+    closed = ((0.0, 0), (1.9e-6, 1))
+    case = {"f_ref": 625e6}
+    assert logicbench.judge(name, case, run_of(cp_en=closed), PARAMS, LOGIC)[0]
+    flicker = run_of(cp_en=closed, lock=((0.0, 0), (2.1e-6, 1), (2.3e-6, 0)))
+    assert not logicbench.judge(name, case, flicker, PARAMS, LOGIC)[0]
+
+
+@pytest.mark.parametrize("final, lock_time, passed, outcome", [
+    ({"lock": 1}, 1.8e-6, True, "lock"),
+    ({"lock": 1}, None, False, "lock"),
+    ({"lock": 0, "search_fail": 1}, None, True, "search_fail"),
+    ({"lock": 0, "search_fail": 0}, None, False, None),
+])
+def test_edge_reference_judged_either_way(final, lock_time, passed, outcome):
+    lock = ((0.0, 0), (1.7e-6, 1)) if final["lock"] else ((0.0, 0),)
+    run = run_of(lock=lock, final=final, lock_time=lock_time)
+    ok, figures = logicbench.judge("range_700", {"f_ref": 700e6}, run, PARAMS, LOGIC)
+    assert ok is passed
+    if outcome:
+        assert figures[outcome] == 1
+
+
+def test_a_run_that_fails_is_recorded(tmp_path):
+    chosen = {"broken": {"f_ref": 625e6, "unknown_key": 1}}
+    results, errors = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so", tmp_path)
+    assert results == {} and "unknown case keys" in errors["broken"]

@@ -1,0 +1,277 @@
+# =============================================================================
+# test_model.py: readings of the behavioural model
+# =============================================================================
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tildar import loopcalc, model
+
+CASES = Path(__file__).resolve().parent / "cases" / "model"
+
+
+# =============================================================================
+# Lock time
+# =============================================================================
+
+def errors(times, values):
+    return np.column_stack([times, values])
+
+
+TIMES = np.arange(1, 2001) * 1e-9
+
+
+def test_lock_time_known():
+    values = np.where(TIMES < 800e-9, 40e-12, 5e-12)
+    lock = [(0.0, 0), (600e-9, 1)]
+    found = model.lock_time(20e-9, lock, errors(TIMES, values), TIMES[-1])
+    assert found == pytest.approx(799e-9 - 20e-9)
+
+
+def test_lock_time_later_of_the_two_in_both_orders():
+    values = np.where(TIMES < 500e-9, 40e-12, 5e-12)
+    early_lock = [(0.0, 0), (300e-9, 1)]
+    late_lock = [(0.0, 0), (900e-9, 1)]
+    assert model.lock_time(0.0, early_lock, errors(TIMES, values), 2e-6) == pytest.approx(499e-9)
+    assert model.lock_time(0.0, late_lock, errors(TIMES, values), 2e-6) == pytest.approx(900e-9)
+
+
+def test_lock_time_sign_of_error_does_not_matter():
+    values = np.where(TIMES < 700e-9, -30e-12, 24e-12)
+    found = model.lock_time(0.0, [(0.0, 0), (100e-9, 1)], errors(TIMES, values), 2e-6)
+    assert found == pytest.approx(699e-9)
+
+
+def test_lock_time_none_without_lock_or_tail():
+    values = np.full(TIMES.size, 1e-12)
+    assert model.lock_time(0.0, [(0.0, 0)], errors(TIMES, values), 2e-6) is None
+    assert model.lock_time(0.0, [(0.0, 0), (1e-6, 1), (1.5e-6, 0)],
+                           errors(TIMES, values), 2e-6) is None
+    assert model.lock_time(0.0, [(0.0, 0), (1.995e-6, 1)], errors(TIMES, values), 2e-6) is None
+    assert model.lock_time(0.0, [(0.0, 0), (1e-6, 1)], errors([], []), 2e-6) is None
+
+
+# =============================================================================
+# Open-loop margin
+# =============================================================================
+
+LOOP = dict(icp=40e-6, kvco_hz_per_v=6.9e9, r=5e3, c1=7.2e-12, c2=115e-15)
+FREQ = np.geomspace(1e5, 5e9, 1401)
+
+
+def sweep(delay):
+    gain = loopcalc.open_loop(FREQ, **LOOP, fref2=1.25e9, delay=delay)
+    return np.abs(gain), np.degrees(np.unwrap(np.angle(gain)))
+
+
+@pytest.mark.parametrize("delay", [0.0, 50e-12])
+def test_margin_known(delay):
+    magnitude, phase = sweep(delay)
+    crossing, margin = model.margin_from_ac(FREQ, magnitude, phase)
+    assert crossing == pytest.approx(loopcalc.crossover(**LOOP), rel=1e-3)
+    assert margin == pytest.approx(loopcalc.phase_margin(**LOOP, fref2=1.25e9, delay=delay),
+                                   abs=0.05)
+
+
+def test_margin_phase_turns_do_not_matter():
+    magnitude, phase = sweep(0.0)
+    plain = model.margin_from_ac(FREQ, magnitude, phase)
+    for turns in (-1, 1, 2):
+        assert model.margin_from_ac(FREQ, magnitude, phase + 360 * turns) == pytest.approx(plain)
+
+
+def test_margin_sees_more_delay():
+    short = model.margin_from_ac(FREQ, *sweep(0.0))[1]
+    long = model.margin_from_ac(FREQ, *sweep(200e-12))[1]
+    assert short - long == pytest.approx(360 * 200e-12 * loopcalc.crossover(**LOOP), rel=0.01)
+
+
+def test_margin_garbled_fails():
+    magnitude, phase = sweep(0.0)
+    with pytest.raises(model.ModelError):
+        model.margin_from_ac(FREQ, magnitude * 1e-6, phase)
+    with pytest.raises(model.ModelError):
+        model.margin_from_ac(FREQ[:2], magnitude[:2], phase[:2])
+    bad = magnitude.copy()
+    bad[5] = np.nan
+    with pytest.raises(model.ModelError):
+        model.margin_from_ac(FREQ, bad, phase)
+    with pytest.raises(model.ModelError):
+        model.margin_from_ac(FREQ[::-1], magnitude, phase)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_open_loop_deck_matches_loopcalc(tmp_path):
+    point = {"icp": LOOP["icp"], "kvco": LOOP["kvco_hz_per_v"], "r": LOOP["r"],
+             "c1": LOOP["c1"], "c2": LOOP["c2"], "sampling": 0.4e-9, "delay": 50e-12}
+    (tmp_path / "ol.sp").write_text(model.open_loop_deck(point))
+    subprocess.run(["ngspice", "-b", "ol.sp"], cwd=tmp_path, check=True, capture_output=True)
+    from tildar import waves
+    data = waves.read_wrdata(tmp_path / "openloop.txt")
+    crossing, margin = model.margin_from_ac(data["frequency"], data["magnitude"], data["phase"])
+    assert crossing == pytest.approx(loopcalc.crossover(**LOOP), rel=2e-3)
+    assert margin == pytest.approx(loopcalc.phase_margin(**LOOP, fref2=1.25e9, delay=50e-12),
+                                   abs=0.1)
+
+
+# =============================================================================
+# Events
+# =============================================================================
+
+def test_vcd_and_bus():
+    events = model.read_vcd(CASES / "events.vcd")
+    assert events["lock"] == [(0.0, 0), (pytest.approx(9e-9), 1)]
+    band = model.bus(events, "band", 2)
+    assert band == [(0.0, 0), (pytest.approx(2e-9), 3), (pytest.approx(5e-9), 2)]
+    assert model.value_at(band, 4e-9) == 3
+    assert model.changes([(0, 0), (1, 0), (2, 1), (3, 1)]) == [(0, 0), (2, 1)]
+
+
+def test_vcd_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_vcd(CASES / "garbled.vcd")
+    with pytest.raises(model.ModelError):
+        model.read_vcd(tmp_path / "absent.vcd")
+    (tmp_path / "empty.vcd").write_text("")
+    with pytest.raises(model.ModelError):
+        model.read_vcd(tmp_path / "empty.vcd")
+    with pytest.raises(model.ModelError):
+        model.bus({}, "band", 4)
+
+
+# =============================================================================
+# Fits
+# =============================================================================
+
+def test_quadratic_known():
+    x = np.array([-0.06, 0.0, 0.06])
+    coefficients = model.quadratic(x, 1e-10 - 2e-10 * x + 3e-10 * x ** 2)
+    assert coefficients == pytest.approx([1e-10, -2e-10, 3e-10], rel=1e-6)
+    with pytest.raises(model.ModelError):
+        model.quadratic(x[:2], x[:2])
+
+
+def params_for(gain_per_v):
+    """Bands 0 and 15 at 7 and 2 GHz, slope gain_per_v about 0.3 V."""
+    period_a = [1 / 7e9, -gain_per_v / 7e9, 0.0]
+    per_code = (1 / 2e9 - 1 / 7e9) / 15
+    period_b = [per_code, -gain_per_v * per_code, 0.0]
+    ring = {"v_middle": 0.3, "v_low": 0.15, "v_high": 0.5,
+            "period_a": period_a, "period_b": period_b}
+    pump = {"v_middle": 0.3, "v_low": 0.15, "v_high": 0.5,
+            "up_off": [40e-6, 0, 0], "dn_off": [44e-6, 0, 0],
+            "up_on": [40e-6, 80e-6, 0], "dn_on": [44e-6, 88e-6, 0]}
+    return {"ring": ring, "pump": pump}
+
+
+def test_ring_and_pump_readings():
+    params = params_for(1.2)
+    assert model.ring_frequency(params, 0, 0.3) == pytest.approx(7e9)
+    assert model.ring_frequency(params, 15, 0.3) == pytest.approx(2e9)
+    assert model.kvco(params, 0, 0.3) / 7e9 == pytest.approx(1.2, rel=1e-3)
+    assert model.kvco(params, 0, 0.3) > 0
+    assert model.pump_current(params, 16, 0.3) == pytest.approx(21e-6)
+    assert model.pump_current(params, 32, 0.35) == pytest.approx(42e-6 * 1.1)
+    assert model.pump_current(params, 32, 0.35, track=False) == pytest.approx(42e-6)
+
+
+def test_ring_run_reading(tmp_path):
+    vdd = 0.7
+    t = np.arange(0, 4e-9, 0.5e-12)
+    frequency = 5e9
+    start = model.RING_ENABLE + 0.3e-9
+    phase = np.clip(t - start, 0, None) * frequency
+    outp = np.where(t > start, 0.35 - 0.35 * np.cos(2 * np.pi * phase), 0.0)
+    # fb toggles 24 ps after every second rising crossing of outp
+    rises = start + (np.arange(0, 20) + 0.25) / frequency
+    fb_level = np.zeros_like(t)
+    for k, when in enumerate(rises):
+        fb_level[t > when + 24e-12] = 0.7 * ((k + 1) % 2)
+    rows = np.column_stack([t, outp, fb_level])
+    path = tmp_path / "ring.txt"
+    np.savetxt(path, rows, header="time v(outp) v(q0)", comments="")
+    found = model.read_ring(path, vdd)
+    assert found["frequency"] == pytest.approx(frequency, rel=1e-4)
+    assert found["divider_delay"] == pytest.approx(24e-12, abs=1e-12)
+    assert found["start"] == pytest.approx(start + 0.25 / frequency - 0.41e-9, abs=2e-12)
+
+
+def test_ring_run_missing_or_short_fails(tmp_path):
+    with pytest.raises(Exception):
+        model.read_ring(tmp_path / "absent.txt", 0.7)
+    t = np.arange(0, 1e-9, 1e-12)
+    np.savetxt(tmp_path / "flat.txt", np.column_stack([t, 0 * t, 0 * t]),
+               header="time v(outp) v(q0)", comments="")
+    with pytest.raises(model.ModelError):
+        model.read_ring(tmp_path / "flat.txt", 0.7)
+
+
+def test_coldplot_missing_run_fails(tmp_path):
+    from tildar import coldplot
+    with pytest.raises(ValueError):
+        coldplot.load(tmp_path, "high")
+    (tmp_path / "cold_high").mkdir()
+    (tmp_path / "cold_high" / "result.json").write_text('{"events": {}}')
+    with pytest.raises(ValueError):
+        coldplot.load(tmp_path, "high")
+
+
+# =============================================================================
+# Pump charge against the age of a pulse
+# =============================================================================
+
+ERRORS = (-35e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 35e-12)
+
+
+def charges(up_slopes, dn_slopes, current=40e-6, offset=-0.3e-15):
+    """Cycle charge of a pump whose current is slope x current per 10 ps band."""
+    def grown(error, slopes):
+        edges = (0, 10e-12, 20e-12, 35e-12)
+        total = 0.0
+        for k, slope in enumerate(slopes):
+            span = min(max(abs(error) - edges[k], 0), edges[k + 1] - edges[k])
+            total += slope * current * span
+        return total
+    return [offset + (grown(e, up_slopes) if e > 0 else -grown(e, dn_slopes)) for e in ERRORS]
+
+
+def test_charge_shape_known():
+    ages, up, dn = model.charge_shape(ERRORS, charges((0.96, 0.8, 0.5), (0.9, 0.7, 0.6)),
+                                      40e-6, 35e-12)
+    assert ages == pytest.approx([40e-12, 50e-12, 62.5e-12])
+    assert up == pytest.approx([0.96, 0.8, 0.5])
+    assert dn == pytest.approx([0.9, 0.7, 0.6])
+
+
+def test_charge_shape_sides_not_swapped():
+    # a pump that loses charge only on its up pulses
+    ages, up, dn = model.charge_shape(ERRORS, charges((1.0, 0.5, 0.5), (1.0, 1.0, 1.0)),
+                                      40e-6, 35e-12)
+    assert up[-1] == pytest.approx(0.5) and dn[-1] == pytest.approx(1.0)
+    ages, up, dn = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 0.5, 0.5)),
+                                      40e-6, 35e-12)
+    assert up[-1] == pytest.approx(1.0) and dn[-1] == pytest.approx(0.5)
+
+
+def test_charge_shape_scales_with_current():
+    # twice the DC current for the same charges halves the shape
+    _, up, _ = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 1.0, 1.0)),
+                                  80e-6, 35e-12)
+    assert up == pytest.approx([0.5, 0.5, 0.5])
+
+
+@pytest.mark.parametrize("errors, values", [
+    (ERRORS[:3] + ERRORS[4:], charges((1, 1, 1), (1, 1, 1))[:3]
+     + charges((1, 1, 1), (1, 1, 1))[4:]),                             # no zero-phase case
+    (tuple(reversed(ERRORS)), charges((1, 1, 1), (1, 1, 1))),          # unordered errors
+    (ERRORS, [0.0] * len(ERRORS)),                                     # no charge at all
+    (ERRORS, charges((1, 1, 1), (1, 1, 1))[:-1] + [float("nan")]),     # garbled reading
+])
+def test_charge_shape_garbled_fails(errors, values):
+    with pytest.raises(model.ModelError):
+        model.charge_shape(errors, values, 40e-6, 35e-12)

@@ -1,0 +1,1483 @@
+# =============================================================================
+# model.py: behavioural Tildar loop with the logic in d_cosim
+# =============================================================================
+"""Behavioural loop of Tildar in ngspice, fitted to block runs at a corner.
+
+fit(state) runs the block decks in state["dir"] and returns the parameters
+as a JSON-able dict. state holds dir, header, netlist, root, vdd, res_scale
+and cap_scale, as tildar.loopbench.environment() gives them.
+
+run_case(params, case, folder) runs one cold start with the logic and returns
+
+    events        {signal: [(time_s, value), ...]} for lock, search_fail,
+                  ring_fail, band, trim, cp_en, cal_en and vco_en, every
+                  change from time 0 (the first entry is the value at 0)
+    reset_release time at which rst_n rises (s)
+    lock_time     reset release to the moment after which lock stays
+                  asserted and every PFD phase error lies within +-25 ps
+                  (s), None if the run never gets there
+    final         {"band", "trim", "vctrl", "lock", "search_fail",
+                  "ring_fail"} at the end of the run
+    phase_errors  [(time_s, error_s), ...] at each ref2 rise after cp_en
+                  first rises, fb minus ref2 (positive when fb lags)
+    vctrl         [(time_s, volts), ...] every VCTRL_STEP
+    cpu_s         CPU time of the run
+
+Case keys, all optional:
+
+    f_ref             reference frequency (625e6)
+    duty              reference duty (0.49)
+    stop              run length (8e-6 s)
+    ref_stop          the reference stops and stays low from this time (None)
+    slow_after_close  factor: from the first rise of cp_en the ring runs at
+                      or below factor * 8 * f_ref (None)
+    dead_pump         no pump current ever (False)
+    relative_gain     Kvco/f in 1/V replacing the fitted slope of every band
+                      about the middle preset (None)
+    stage_delay       fb16 stage output to the counter's clock (from the fit)
+    ring_dead         the ring never starts (False)
+    track             False holds the pump's tracking branch off whatever
+                      track_en does (True)
+    osc_file          compiled oscillator (.osdi), else params["osc_file"],
+                      else compiled in folder
+    cosim             Verilator library of tildar_ctrl_cosim, else built in
+                      folder by tildar.cosim.build
+"""
+
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tildar import measure, waves
+
+ROOT = Path(__file__).resolve().parent.parent
+OSC_SOURCE = ROOT / "model" / "tildar_osc.va"
+
+# -----------------------------------------------------------------------------
+# Loop constants
+# -----------------------------------------------------------------------------
+MULTIPLY      = 8
+DIVIDE        = 4
+CODE_FULL     = 32
+LOCK_WINDOW   = 25e-12
+RESET_RELEASE = 20e-9
+REF_START     = 1.0e-9
+VCTRL_STEP    = 0.5e-9
+MAX_STEP      = 100e-12
+FINE_STEP     = 0.05e-12
+RING_AIM      = 1e-12
+SWING         = 1.0
+XSPICE_MIN    = 1e-12
+PUMP_HEADROOM = 0.1
+
+# -----------------------------------------------------------------------------
+# Fit runs
+# -----------------------------------------------------------------------------
+WINDOW_LOW           = 0.20
+WINDOW_TOP_BELOW_VDD = 0.25
+FIT_BANDS            = (0, 15)
+CHECK_BAND           = 7
+RING_ENABLE          = 0.42e-9
+RING_SETTLE          = 1.5e-9
+RING_PERIODS         = 5
+PUMP_POINTS          = 12
+PARALLEL             = 2
+
+# din and dout of tildar_ctrl_cosim, most significant bit first, as d_cosim
+# lists a Verilator vector (position k holds bit width-1-k)
+DIN = (["fb16"] + ["zero"] * 16 + ["zero"] * 4 + ["zero"] * 4
+       + ["fbq1", "fb16_clock", "rst_n", "ref_in"])
+DOUT = ([f"prdata{k}" for k in reversed(range(16))]
+        + ["ring_fail", "search_fail", "lock", "bias_en", "vco_en",
+           "preset_sel1", "preset_sel0", "cal_en", "cp_en", "track_en"]
+        + [f"trim{k}" for k in reversed(range(6))]
+        + [f"band{k}" for k in reversed(range(4))])
+
+RECORDED = ("lock", "search_fail", "ring_fail", "cp_en", "cal_en", "vco_en")
+BUSES = {"band": 4, "trim": 6}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# =============================================================================
+# ngspice runs
+# =============================================================================
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _check_log(name, folder, code, stop=None):
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise ModelError(f"{name}: ngspice exited {code}; see {folder / name}.log")
+    if stop is not None:
+        reached = re.search(r"^reached = ([0-9.eE+-]+)", log, re.M)
+        if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
+            raise ModelError(f"{name}: the run stopped before {stop:.4e} s; "
+                             f"see {folder / name}.log")
+    return log
+
+
+def simulate(jobs, folder, cost=None):
+    """Run decks [(name, text, stop)] in folder, PARALLEL at a time; return logs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pending = list(jobs)
+    running = []
+    logs = {}
+    before = _cpu()
+    try:
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name, text, stop = pending.pop(0)
+                (folder / f"{name}.sp").write_text(text)
+                log = open(folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT)
+                running.append((name, stop, process, log))
+            name, stop, process, log = running.pop(0)
+            code = process.wait()
+            log.close()
+            logs[name] = _check_log(name, folder, code, stop)
+    finally:
+        for _, _, process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
+        if cost is not None:
+            cost["cpu"] = cost.get("cpu", 0.0) + _cpu() - before
+    return logs
+
+
+def figure(log, name, source="run"):
+    found = re.findall(rf"^{re.escape(name)} = ([-+0-9.eE]+)\s*$", log, re.M)
+    if not found:
+        raise ModelError(f"{source}: no {name} in the log")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise ModelError(f"{source}: {name} is {value}")
+    return value
+
+
+def compile_oscillator(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "tildar_osc.osdi"
+    result = subprocess.run(["openvaf", str(OSC_SOURCE), "-o", str(target)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise ModelError(f"openvaf failed on {OSC_SOURCE}:\n{result.stdout}{result.stderr}")
+    return str(target.resolve())
+
+
+# =============================================================================
+# Fit decks
+# =============================================================================
+
+DEVICE = "l=20n nfin={n} asej='{n}*7.29e-16' adej='{n}*7.29e-16' psej='{n}*1.08e-7' pdej='{n}*1.08e-7'"
+
+
+def _inverter(name, a, y, vdd, fins=2):
+    return (f"N{name}p {y} {a} {vdd} {vdd} pmos_rvt {DEVICE.format(n=fins)}\n"
+            f"N{name}n {y} {a} 0 0 nmos_rvt {DEVICE.format(n=fins)}")
+
+
+def _head(state, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {state['header']}",
+        f".include {state['netlist']}",
+        ".options method=trap",
+    ])
+
+
+def network_deck(state, vlow, vhigh):
+    """Filter admittance, presets, preset drive, park and pump currents."""
+    vdd = state["vdd"]
+    step = (vhigh - vlow) / (PUMP_POINTS - 1)
+    diode = DEVICE.format(n=2)
+    return f"""{_head(state, "Tildar model fit: filter, presets and pump")}
+
+* ---------------------------------------------------------------- loop mode
+* Pump idle at code 32 with tracking on, filter with cal_en low, ring enabled
+* in band 8: the admittance at vctrl gives R, C1 and everything on vctrl.
+vsup_a vdd_a 0 {vdd}
+xbias_a vdd_a icp_a ilpf_a lo_a mid_a hi_a vdd_a 0 tildar_bias
+xcp_a 0 vdd_a 0 vdd_a vdd_a 0 0 0 0 0 vdd_a vdd_a icp_a mid_a vctrl_a vdd_a 0 tildar_cp
+xlpf_a vctrl_a 0 0 0 lo_a mid_a hi_a ilpf_a vdd_a 0 tildar_lpf
+xvco_a vctrl_a vdd_a 0 0 0 vdd_a ringp_a ringn_a vdd_a 0 tildar_vco
+cw_a vctrl_a 0 {{4*cwire}}
+ea drive_a 0 mid_a 0 1
+va vctrl_a drive_a dc 0 ac 1
+
+* ---------------------------------------------------------------- calibration mode
+* cal_en high: the preset buffer drives vctrl and C1 is parked.
+vsup_b vdd_b 0 {vdd}
+xbias_b vdd_b icp_b ilpf_b lo_b mid_b hi_b vdd_b 0 tildar_bias
+Nicp_b icp_b icp_b 0 0 nmos_lvt {diode}
+xlpf_b vctrl_b vdd_b sel1_b sel0_b lo_b mid_b hi_b ilpf_b vdd_b 0 tildar_lpf
+cw_b vctrl_b 0 {{4*cwire}}
+vsel1 sel1_b 0 0
+vsel0 sel0_b 0 0
+ib 0 vctrl_b dc 0 ac 0
+ipark 0 xlpf_b.node_c1 dc 0 ac 0
+
+* ---------------------------------------------------------------- pump
+vsup_c vdd_c 0 {vdd}
+xbias_c vdd_c icp_c ilpf_c lo_c mid_c hi_c vdd_c 0 tildar_bias
+Nlpf_c ilpf_c ilpf_c 0 0 nmos_slvt {DEVICE.format(n=2)}
+xcp_c up_c upb_c dn_c dnb_c t5 t4 t3 t2 t1 t0 trk_c vdd_c icp_c mid_c vctrl_c vdd_c 0 tildar_cp
+cw_c vctrl_c 0 {{4*cwire}}
+vup up_c 0 0
+vupb upb_c 0 {vdd}
+vdn dn_c 0 0
+vdnb dnb_c 0 {vdd}
+vt5 t5 0 {vdd}
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vtrk trk_c 0 0
+vmeas vctrl_c 0 {0.5 * (vlow + vhigh):.4f}
+.nodeset v(xcp_c.dummy)={0.5 * (vlow + vhigh):.4f}
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- operating points
+op
+let x = v(mid_b)
+echo "preset_middle_v = $&x"
+let x = v(lo_b)
+echo "preset_low_source_v = $&x"
+let x = v(hi_b)
+echo "preset_high_source_v = $&x"
+let x = v(vctrl_b)
+echo "drive_middle_v = $&x"
+let x = v(xlpf_b.node_c1)
+echo "park_v = $&x"
+let x = v(mid_a)
+echo "loop_middle_v = $&x"
+alter vsel0 dc = {vdd}
+op
+let x = v(vctrl_b)
+echo "drive_low_v = $&x"
+alter vsel0 dc = 0
+alter vsel1 dc = {vdd}
+op
+let x = v(vctrl_b)
+echo "drive_high_v = $&x"
+alter vsel1 dc = 0
+
+* ---------------------------------------------------------------- admittances
+ac lin 1 10k 10k
+let w = 2 * pi * 10e3
+let y = -i(va)
+let x = imag(y) / w
+echo "c_low_f = $&x"
+ac lin 1 2e9 2e9
+let w = 2 * pi * 2e9
+let y = -i(va)
+let x = real(y)
+echo "g_high = $&x"
+let x = imag(y) / w
+echo "c_high_f = $&x"
+alter ib ac = 1
+ac lin 1 1e6 1e6
+let x = real(v(vctrl_b))
+echo "r_drive = $&x"
+alter ib ac = 0
+alter ipark ac = 1
+ac lin 1 10k 10k
+let x = real(v(xlpf_b.node_c1))
+echo "r_park = $&x"
+alter ipark ac = 0
+
+* ---------------------------------------------------------------- pump currents, code 32
+alter vup dc = {vdd}
+alter vupb dc = 0
+dc vmeas {vlow:.4f} {vhigh + 0.1 * step:.4f} {step:.5f}
+wrdata pump_up_off.txt i(vmeas)
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+dc vmeas {vlow:.4f} {vhigh + 0.1 * step:.4f} {step:.5f}
+wrdata pump_dn_off.txt i(vmeas)
+alter vtrk dc = {vdd}
+dc vmeas {vlow:.4f} {vhigh + 0.1 * step:.4f} {step:.5f}
+wrdata pump_dn_on.txt i(vmeas)
+alter vdn dc = 0
+alter vdnb dc = {vdd}
+alter vup dc = {vdd}
+alter vupb dc = 0
+dc vmeas {vlow:.4f} {vhigh + 0.1 * step:.4f} {step:.5f}
+wrdata pump_up_on.txt i(vmeas)
+
+* ---------------------------------------------------------------- code check, 63 and 16
+alter vtrk dc = 0
+alter vmeas dc = {0.5 * (vlow + vhigh):.4f}
+alter vt4 dc = {vdd}
+alter vt3 dc = {vdd}
+alter vt2 dc = {vdd}
+alter vt1 dc = {vdd}
+alter vt0 dc = {vdd}
+op
+let x = i(vmeas)
+echo "pump_up_63 = $&x"
+alter vt5 dc = 0
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+op
+let x = i(vmeas)
+echo "pump_up_16 = $&x"
+alter vt5 dc = {vdd}
+alter vt4 dc = 0
+op
+let x = i(vmeas)
+echo "pump_up_32 = $&x"
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def ring_deck(state, band, vctrl, guess):
+    vdd = state["vdd"]
+    levels = [vdd * ((band >> bit) & 1) for bit in range(4)]
+    step = 1e-12 if guess < 140e-12 else 2e-12
+    stop = 10e-12 * math.ceil((RING_ENABLE + RING_SETTLE + (RING_PERIODS + 1.5) * 1.3 * guess)
+                              / 10e-12)
+    lines = [
+        _head(state, f"Tildar model fit: ring in band {band} at {vctrl:.4f} V"),
+        "vgnd vss 0 0",
+        f"vsup vdd vss {vdd}",
+        f"vsup_vco vdd_vco vss {vdd}",
+        f"vtune vctrl vss {vctrl:.5f}",
+    ]
+    lines += [f"vb{bit} band{bit} vss {level}" for bit, level in enumerate(levels)]
+    lines += [
+        f"ven en_src vss pwl(0 0 0.4n 0 {RING_ENABLE:.3e} {vdd})",
+        "ren en_src vco_en 1k",
+        f".ic v(xdut.p1)=0.01 v(xdut.p2)={vdd} v(xdut.p3)=0 v(xdut.p4)={vdd}",
+        f".ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}",
+        "xdut vctrl band3 band2 band1 band0 vco_en outp outn vdd_vco vss tildar_vco",
+        "xdiv outp vss q0 q1 vdd vss tildar_div4",
+        "xdiv16 q0 vdd q16 q16b vdd vss tildar_div4",
+        _inverter("l16", "q16", "q16_load", "vdd"),
+        _inverter("l16b", "q16b", "q16b_load", "vdd"),
+        _inverter("lq1", "q1", "q1_load", "vdd"),
+        _inverter("lpfd", "q0", "q0_load", "vdd"),
+        "xbuf outn clk_out vdd vss tildar_outbuf",
+        "cclk clk_out vss 20f",
+        "cw_vctrl vctrl vss {4*cwire}",
+        "cw_outp outp vss {4*cwire}",
+        "cw_outn outn vss {4*cwire}",
+        "cw_q0 q0 vss {4*cwire}",
+        "cw_q1 q1 vss {4*cwire}",
+        "cw_q16 q16 vss {4*cwire}",
+        "cw_q16b q16b vss {4*cwire}",
+        "cw_clk_out clk_out vss {4*cwire}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save outp q0",
+        f"tran {step:.3e} {stop:.4e} 0 {0.97 * step:.3e} uic",
+        "let tend = time[length(time) - 1]",
+        "echo \"reached = $&tend\"",
+        f"wrdata ring_b{band:02d}_{vctrl * 1e4:.0f}.txt v(outp) v(q0)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def blocks_deck(state, f_ref=625e6, duty=0.49):
+    """Doubler, PFD into the pump, and the second divider, in one transient."""
+    vdd = state["vdd"]
+    period = 1 / f_ref
+    fb_period = period / 2
+    stop = 10e-12 * math.ceil((4 * period + 0.3e-9) / 10e-12)
+    edge = 20e-12
+    start = 0.3e-9
+    hold = (vdd - 0.05) / 2
+    return f"""{_head(state, "Tildar model fit: doubler, PFD and second divider")}
+
+vsup vdd 0 pwl(0 0 100p {vdd})
+vpump vdd_pump 0 pwl(0 0 100p {vdd})
+vhigh high 0 pwl(0 0 100p {vdd})
+
+* ---------------------------------------------------------------- doubler into the PFD
+vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {duty * period - edge:.6e} {period:.6e})
+rref ref_src ref_in 500
+xdbl ref_in ref2d vdd 0 tildar_doubler
+xpfdd ref2d fbd upd upbd dnd dnbd vdd 0 tildar_pfd
+rfbd fbd 0 1k
+{_inverter("lu", "upd", "upd_l", "vdd")}
+{_inverter("lub", "upbd", "upbd_l", "vdd")}
+{_inverter("ld", "dnd", "dnd_l", "vdd")}
+{_inverter("ldb", "dnbd", "dnbd_l", "vdd")}
+cw_ref_in ref_in 0 {{4*cwire}}
+cw_ref2d ref2d 0 {{4*cwire}}
+
+* ---------------------------------------------------------------- PFD at zero phase into the pump
+vr2 r2_src 0 pulse(0 {vdd} {start} 15p 15p 45p {fb_period:.6e})
+vfb fb_src 0 pulse(0 {vdd} {start} 15p 15p {fb_period / 2 - 15e-12:.6e} {fb_period:.6e})
+rr2 r2_src ref2 200
+rfb fb_src fb 200
+xpfd ref2 fb up upb dn dnb vdd 0 tildar_pfd
+xbias high icp ilpf lo mid hi vdd_pump 0 tildar_bias
+Nlpf ilpf ilpf 0 0 nmos_slvt {DEVICE.format(n=2)}
+xcp up upb dn dnb high 0 0 0 0 0 0 high icp mid vctrl_p vdd_pump 0 tildar_cp
+rhold vctrl_p vhold {{2k*res_scale}}
+chold vctrl_p 0 {{100f*cap_scale}}
+vhold vhold 0 {hold:.4f}
+.ic v(xcp.dummy)={hold:.4f} v(vctrl_p)={hold:.4f}
+cw_ref2 ref2 0 {{4*cwire}}
+cw_fb fb 0 {{4*cwire}}
+cw_up up 0 {{4*cwire}}
+cw_upb upb 0 {{4*cwire}}
+cw_dn dn 0 {{4*cwire}}
+cw_dnb dnb 0 {{4*cwire}}
+
+* ---------------------------------------------------------------- second divider on fb
+vclk clk_src 0 pulse({vdd} 0 {start} {edge} {edge} {fb_period / 2 - edge:.6e} {fb_period:.6e})
+{_inverter("c1", "clk_src", "clk_mid", "vdd")}
+{_inverter("c2", "clk_mid", "fbc", "vdd")}
+xdiv16 fbc vdd fb16 fbq1 vdd 0 tildar_div4
+{_inverter("l16", "fb16", "fb16_l", "vdd")}
+{_inverter("lq1", "fbq1", "fbq1_l", "vdd")}
+cw_fbc fbc 0 {{4*cwire}}
+cw_fb16 fb16 0 {{4*cwire}}
+cw_fbq1 fbq1 0 {{4*cwire}}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ref_in ref2d ref2 fb up dn fbc fb16 fbq1
+tran 1p {stop:.4e} 0 1p uic
+let tend = time[length(time) - 1]
+echo "reached = $&tend"
+wrdata blocks.txt v(ref_in) v(ref2d) v(ref2) v(fb) v(up) v(dn) v(fbc) v(fb16) v(fbq1)
+.endc
+.end
+""", stop
+
+
+CHARGE_ERRORS = (-35e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 35e-12)
+CHARGE_PERIOD = 0.8e-9
+CHARGE_CYCLE  = 3
+
+
+def _charge_name(error):
+    return f"{'m' if error < 0 else 'p'}{abs(error) * 1e12:.0f}"
+
+
+def charge_deck(state, vhold):
+    """PFD into the pump at code 32, tracking off, one case per phase error."""
+    vdd = state["vdd"]
+    start = 0.3e-9
+    stop = start + (CHARGE_CYCLE + 1.5) * CHARGE_PERIOD
+    lines = [
+        _head(state, "Tildar model fit: pump charge against phase error"),
+        f"vsup vdd 0 pwl(0 0 100p {vdd})",
+        f"vpump vdd_pump 0 pwl(0 0 100p {vdd})",
+        f"vhigh high 0 pwl(0 0 100p {vdd})",
+        f"vhold vhold 0 {vhold:.4f}",
+        ".subckt charge_case r2_src fb_src out vctrl vdd vpump high vhold",
+        "rr2 r2_src ref2 200",
+        "rfb fb_src fb 200",
+        "xpfd ref2 fb up upb dn dnb vdd 0 tildar_pfd",
+        "xbias high icp ilpf lo mid hi vpump 0 tildar_bias",
+        f"Nlpf ilpf ilpf 0 0 nmos_slvt {DEVICE.format(n=2)}",
+        "xcp up upb dn dnb high 0 0 0 0 0 0 high icp mid out vpump 0 tildar_cp",
+        "rhold vctrl vhold {2k*res_scale}",
+        "chold vctrl 0 {100f*cap_scale}",
+    ]
+    lines += [f"cw_{node} {node} 0 {{4*cwire}}" for node in ("ref2", "fb", "up", "upb", "dn", "dnb", "out")]
+    lines.append(".ends charge_case")
+    measures = []
+    for error in CHARGE_ERRORS:
+        name = _charge_name(error)
+        lines += [
+            f"vr2_{name} r2_{name} 0 pulse(0 {vdd} {start:.4e} 15p 15p 45p {CHARGE_PERIOD:.4e})",
+            f"vfb_{name} fb_{name} 0 pulse(0 {vdd} {start + error:.4e} 15p 15p"
+            f" {CHARGE_PERIOD / 2 - 15e-12:.4e} {CHARGE_PERIOD:.4e})",
+            f"vq_{name} out_{name} node_{name} 0",
+            f"x{name} r2_{name} fb_{name} out_{name} node_{name} vdd vdd_pump high vhold charge_case",
+            f".ic v(x{name}.xcp.dummy)={vhold:.4f} v(node_{name})={vhold:.4f}",
+        ]
+        begin = start + (CHARGE_CYCLE - 0.5) * CHARGE_PERIOD
+        measures.append(f"meas tran q_{name} integ i(vq_{name}) from={begin:.4e}"
+                        f" to={begin + CHARGE_PERIOD:.4e}")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 1p {stop:.4e} 0 1p uic",
+        "let tend = time[length(time) - 1]",
+        "echo \"reached = $&tend\"",
+        *measures,
+    ]
+    for error in CHARGE_ERRORS:
+        name = _charge_name(error)
+        lines.append(f"echo \"charge_{name} = $&q_{name}\"")
+    lines += ["echo \"done = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stop
+
+
+def charge_shape(errors, charges, current, reset):
+    """Relative pump current against the age of a pump pulse.
+
+    The net charge of a cycle grows with the phase error at the rate at which
+    the longer pulse still carries current, so the slope between two errors
+    gives the current, as a share of the DC current, at the age the longer
+    pulse has then reached (the reset pulse plus the error). Returns
+    (ages, up_shape, down_shape), each as knots of a piecewise-linear curve.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 5 or not np.all(np.diff(errors) > 0):
+        raise ModelError("the charge fit needs five or more rising phase errors")
+    if not (np.all(np.isfinite(charges)) and current > 0 and reset > 0):
+        raise ModelError("the charge fit holds non-finite values or no current")
+    zero = int(np.argmin(np.abs(errors)))
+    if abs(errors[zero]) > 1e-15:
+        raise ModelError("the charge fit needs a case at zero phase error")
+
+    def side(sign):
+        picked = errors * sign >= 0
+        x = np.abs(errors[picked])
+        q = (charges[picked] - charges[zero]) * sign
+        order = np.argsort(x)
+        x, q = x[order], q[order]
+        slopes = np.diff(q) / np.diff(x) / current
+        if np.any(slopes <= 0):
+            raise ModelError(f"the pump charge does not grow with the phase error: {slopes}")
+        ages = reset + 0.5 * (x[1:] + x[:-1])
+        return ages, slopes
+
+    up_ages, up = side(1)
+    dn_ages, dn = side(-1)
+    ages = np.union1d(up_ages, dn_ages)
+    return (ages.tolist(), np.interp(ages, up_ages, up).tolist(),
+            np.interp(ages, dn_ages, dn).tolist())
+
+
+# =============================================================================
+# Fit readings
+# =============================================================================
+
+def _edges(data, name, level, edge="rise"):
+    return measure.crossings(data["time"], data[name], level, edge)
+
+
+def _delays(causes, effects):
+    """Each effect less the latest cause before it."""
+    causes = np.sort(np.asarray(causes, dtype=float))
+    result = []
+    for when in effects:
+        before = causes[causes < when]
+        if len(before):
+            result.append(when - before[-1])
+    if not result:
+        raise ModelError("no edge follows its cause")
+    return np.array(result)
+
+
+def read_ring(path, vdd):
+    """Start delay, frequency and ring-to-fb delay of one ring run."""
+    data = waves.read_wrdata(path)
+    waves.require(data, ["v(outp)", "v(q0)"])
+    half = 0.5 * vdd
+    rises = _edges(data, "v(outp)", half)
+    enable = 0.5 * (0.4e-9 + RING_ENABLE)
+    settled = rises[rises > RING_ENABLE + RING_SETTLE]
+    if len(settled) < RING_PERIODS + 1:
+        raise ModelError(f"{path}: {len(settled)} ring periods after settling")
+    frequency = RING_PERIODS / (settled[RING_PERIODS] - settled[0])
+    fb = _edges(data, "v(q0)", half)
+    fb = fb[fb > settled[0]]
+    delay = float(np.mean(_delays(rises, fb)))
+    if not 0 < delay < 0.5 / frequency + 100e-12:
+        raise ModelError(f"{path}: ring-to-fb delay of {delay * 1e12:.1f} ps")
+    return {"start": float(rises[rises > enable][0] - enable),
+            "frequency": float(frequency), "divider_delay": delay}
+
+
+def read_blocks(path, vdd, f_ref):
+    """Doubler, PFD and second-divider timing from the blocks run."""
+    data = waves.read_wrdata(path)
+    waves.require(data, ["v(ref_in)", "v(ref2d)", "v(ref2)", "v(fb)", "v(up)", "v(dn)",
+                         "v(fbc)", "v(fb16)", "v(fbq1)"])
+    half = 0.5 * vdd
+    late = data["time"][-1] - 2.0 / f_ref
+
+    # doubler: ref_in edge to ref2 rise, and the pulse width
+    ref_in = _edges(data, "v(ref_in)", half, "both")
+    rise = _edges(data, "v(ref2d)", half)
+    fall = _edges(data, "v(ref2d)", half, "fall")
+    rise = rise[rise > late]
+    width = _delays(rise, fall[fall > rise[0]])
+    doubler_delay = _delays(ref_in, rise)
+
+    # PFD at zero phase: clock to output and the two pulse widths
+    ref2 = _edges(data, "v(ref2)", half)
+    fb = _edges(data, "v(fb)", half)
+    up_rise = _edges(data, "v(up)", half)
+    dn_rise = _edges(data, "v(dn)", half)
+    up_rise, dn_rise = up_rise[up_rise > late], dn_rise[dn_rise > late]
+    up_fall = _edges(data, "v(up)", half, "fall")
+    dn_fall = _edges(data, "v(dn)", half, "fall")
+
+    # second divider: fb rise to each stage output edge
+    clock = _edges(data, "v(fbc)", half)
+    stage = {}
+    for name in ("fb16", "fbq1"):
+        for edge in ("rise", "fall"):
+            found = _edges(data, f"v({name})", half, edge)
+            stage[f"{name}_{edge}"] = float(np.mean(_delays(clock, found[found > clock[1]])))
+
+    # stage code order, sampled after every fb rise
+    code = []
+    for when in clock[1:]:
+        after = when + 0.25 / f_ref
+        if after < data["time"][-1]:
+            bits = [int(np.interp(after, data["time"], data[f"v({name})"]) > half)
+                    for name in ("fb16", "fbq1")]
+            code.append(2 * bits[0] + bits[1])
+    # (fb16, fbq1) steps 00 10 11 01: fb16 toggles first
+    order = {0: 2, 2: 3, 3: 1, 1: 0}
+    gray = len(code) >= 4 and all(order[a] == b for a, b in zip(code, code[1:]))
+
+    return {
+        "doubler_delay": float(np.mean(doubler_delay)),
+        "doubler_width": float(np.mean(width)),
+        "pfd_up_delay": float(np.mean(_delays(ref2, up_rise))),
+        "pfd_dn_delay": float(np.mean(_delays(fb, dn_rise))),
+        "pfd_up_width": float(np.mean(_delays(up_rise, up_fall))),
+        "pfd_dn_width": float(np.mean(_delays(dn_rise, dn_fall))),
+        "stage": stage,
+        "gray_ok": bool(gray),
+    }
+
+
+def quadratic(x, y):
+    """Coefficients (c0, c1, c2) of c0 + c1 x + c2 x^2 through or fitted to the points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3 or x.size != y.size or not np.all(np.isfinite(y)):
+        raise ModelError(f"a quadratic needs 3 finite points, got {x.size}")
+    c2, c1, c0 = np.polyfit(x, y, 2)
+    return [float(c0), float(c1), float(c2)]
+
+
+def polynomial(coefficients, x):
+    c0, c1, c2 = coefficients
+    return c0 + x * (c1 + x * c2)
+
+
+def read_pump(folder, name, vmiddle):
+    try:
+        table = np.loadtxt(Path(folder) / f"{name}.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{name}: cannot read the sweep ({error})") from None
+    if table.shape[0] < PUMP_POINTS or table.shape[1] < 2:
+        raise ModelError(f"{name}: {table.shape[0]} sweep points")
+    current = np.abs(table[:, 1])
+    if not np.all(current > 1e-7):
+        raise ModelError(f"{name}: the pump gives no current")
+    return quadratic(table[:, 0] - vmiddle, current)
+
+
+def period(params, band, vctrl):
+    """Ring period of the fitted model at a band and vctrl."""
+    ring = params["ring"]
+    x = min(max(vctrl, ring["v_low"]), ring["v_high"]) - ring["v_middle"]
+    return polynomial(ring["period_a"], x) + band * polynomial(ring["period_b"], x)
+
+
+def ring_frequency(params, band, vctrl):
+    return 1.0 / period(params, band, vctrl)
+
+
+def kvco(params, band, vctrl, dv=1e-3):
+    """Slope of the fitted ring frequency in Hz/V."""
+    return (ring_frequency(params, band, vctrl + dv)
+            - ring_frequency(params, band, vctrl - dv)) / (2 * dv)
+
+
+def pump_current(params, trim, vctrl, track=True):
+    """Mean of the up and down currents at a code and vctrl, in A."""
+    pump = params["pump"]
+    x = min(max(vctrl, pump["v_low"]), pump["v_high"]) - pump["v_middle"]
+    kind = "on" if track else "off"
+    both = polynomial(pump[f"up_{kind}"], x) + polynomial(pump[f"dn_{kind}"], x)
+    return 0.5 * both * trim / CODE_FULL
+
+
+def charge_gain(params):
+    """Charge per unit of phase error near lock, as a share of the DC current."""
+    pump = params["pump"]
+    return 0.5 * (pump["shape_up"][0] + pump["shape_dn"][0])
+
+
+# =============================================================================
+# Fit
+# =============================================================================
+
+def fit(state):
+    folder = Path(state["dir"]) / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    cost = state.setdefault("cost", {"cpu": 0.0})
+    vdd = state["vdd"]
+    sweep_low, sweep_high = WINDOW_LOW - 0.05, vdd - WINDOW_TOP_BELOW_VDD + 0.05
+
+    # network first: the ring runs need the presets
+    logs = simulate([("network", network_deck(state, sweep_low, sweep_high), None)],
+                    folder, cost)
+    log = logs["network"]
+    if not re.search(r"^done = 1", log, re.M):
+        raise ModelError("network: the fit deck did not finish")
+    read = {name: figure(log, name, "network") for name in (
+        "preset_middle_v", "drive_middle_v", "drive_low_v", "drive_high_v", "park_v",
+        "c_low_f", "g_high", "c_high_f", "r_drive", "r_park",
+        "pump_up_63", "pump_up_16", "pump_up_32")}
+    vmiddle = read["drive_middle_v"]
+    presets = {"low": read["drive_low_v"], "middle": vmiddle, "high": read["drive_high_v"]}
+    if not presets["low"] < presets["middle"] < presets["high"]:
+        raise ModelError(f"presets out of order: {presets}")
+
+    # filter from the loop-mode admittance, as the filter bench reads it
+    omega = 2 * math.pi * 2e9
+    r = 1.0 / read["g_high"]
+    c_total = read["c_low_f"]
+    c2 = read["c_high_f"]
+    c1 = c_total - c2
+    c2 = c2 - 1.0 / (omega ** 2 * r ** 2 * c1)
+    c1 = c_total - c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise ModelError(f"filter fit gave R {r}, C1 {c1}, C2 {c2}")
+
+    # ring runs: two bands at the three presets, one more band to check
+    jobs, names = [], {}
+    for band in FIT_BANDS:
+        for preset, volts in presets.items():
+            guess = 130e-12 if band == 0 else 700e-12
+            text, stop = ring_deck(state, band, volts, guess)
+            name = f"ring_b{band:02d}_{preset}"
+            jobs.append((name, text, stop))
+            names[name] = (band, preset, volts)
+    text, stop = ring_deck(state, CHECK_BAND, vmiddle, 400e-12)
+    jobs.append(("ring_check", text, stop))
+    text, stop = blocks_deck(state)
+    jobs.append(("blocks", text, stop))
+    text, stop = charge_deck(state, vmiddle)
+    jobs.append(("charge", text, stop))
+    logs = simulate(jobs, folder, cost)
+
+    rings = {}
+    for name, (band, preset, volts) in names.items():
+        rings[(band, preset)] = read_ring(folder / f"ring_b{band:02d}_{volts * 1e4:.0f}.txt", vdd)
+    check = read_ring(folder / f"ring_b{CHECK_BAND:02d}_{vmiddle * 1e4:.0f}.txt", vdd)
+    blocks = read_blocks(folder / "blocks.txt", vdd, 625e6)
+    if not blocks["gray_ok"]:
+        raise ModelError("the second divider's stage outputs do not step 00 10 11 01")
+
+    # period linear in band code, quadratic in vctrl through the presets
+    x = [presets[name] - vmiddle for name in ("low", "middle", "high")]
+    fast, slow = FIT_BANDS
+    period_fast = [1 / rings[(fast, name)]["frequency"] for name in ("low", "middle", "high")]
+    period_slow = [1 / rings[(slow, name)]["frequency"] for name in ("low", "middle", "high")]
+    per_code = [(b - a) / (slow - fast) for a, b in zip(period_fast, period_slow)]
+    base = [a - fast * s for a, s in zip(period_fast, per_code)]
+    ring = {
+        "v_middle": vmiddle,
+        "v_low": WINDOW_LOW - 0.05,
+        "v_high": vdd - WINDOW_TOP_BELOW_VDD + 0.05,
+        "period_a": quadratic(x, base),
+        "period_b": quadratic(x, per_code),
+        "start": float(max(run["start"] for run in rings.values())),
+        "divider_delay": float(np.mean([run["divider_delay"] for run in rings.values()])),
+        "fits": {f"{band}_{preset}": run["frequency"] for (band, preset), run in rings.items()},
+    }
+    params = {"ring": ring}
+    predicted = 1 / (polynomial(ring["period_a"], 0) + CHECK_BAND * polynomial(ring["period_b"], 0))
+    ring["check_band"] = CHECK_BAND
+    ring["check_frequency"] = check["frequency"]
+    ring["check_error_pct"] = 100 * (predicted / check["frequency"] - 1)
+
+    # pump at code 32, scaled by code
+    pump = {"v_middle": vmiddle, "v_low": sweep_low, "v_high": sweep_high}
+    for direction in ("up", "dn"):
+        for kind in ("off", "on"):
+            pump[f"{direction}_{kind}"] = read_pump(folder, f"pump_{direction}_{kind}", vmiddle)
+    pump["check_63_pct"] = 100 * (read["pump_up_63"] / (63 / 32 * read["pump_up_32"]) - 1)
+
+    # charge of a pump pulse against its age, from the PFD into the pump
+    charges = [figure(logs["charge"], f"charge_{_charge_name(error)}", "charge")
+               for error in CHARGE_ERRORS]
+    current = 0.5 * (pump["up_off"][0] + pump["dn_off"][0])
+    reset = 0.5 * (blocks["pfd_up_width"] + blocks["pfd_dn_width"])
+    ages, up_shape, dn_shape = charge_shape(CHARGE_ERRORS, charges, current, reset)
+    pump["charges"] = dict(zip((_charge_name(error) for error in CHARGE_ERRORS), charges))
+    pump["shape_ages"] = ages
+    pump["shape_up"] = up_shape
+    pump["shape_dn"] = dn_shape
+    pump["check_16_pct"] = 100 * (read["pump_up_16"] / (16 / 32 * read["pump_up_32"]) - 1)
+
+    params.update({
+        "vdd": vdd,
+        "res_scale": state["res_scale"],
+        "cap_scale": state["cap_scale"],
+        "pump": pump,
+        "filter": {"r": r, "c1": c1, "c2": c2, "r_drive": read["r_drive"],
+                   "r_park": read["r_park"], "park": read["park_v"]},
+        "presets": presets,
+        "timing": {key: value for key, value in blocks.items() if key != "stage"},
+        "stage": blocks["stage"],
+        "stage_delay": blocks["stage"]["fb16_rise"],
+    })
+    params["timing"]["divider_delay"] = ring["divider_delay"]
+    params["osc_file"] = compile_oscillator(folder)
+    return params
+
+
+# =============================================================================
+# Model deck
+# =============================================================================
+
+def _delay(value):
+    """An XSPICE delay, never below the code models' 1 ps floor."""
+    return max(float(value), XSPICE_MIN)
+
+
+def _timing(params, stage_delay=None, aim=RING_AIM):
+    timing = params["timing"]
+    one = XSPICE_MIN
+    up, dn = timing["pfd_up_delay"], timing["pfd_dn_delay"]
+    later = max(up, dn)
+    stage = params["stage"]
+    return {
+        "doubler":      _delay(timing["doubler_delay"]),
+        "pulse":        _delay(timing["doubler_width"]),
+        "up_clock":     _delay(up - one),
+        "dn_clock":     _delay(dn - one),
+        "up_reset":     _delay(timing["pfd_up_width"] - one - (later - up) - one),
+        "dn_reset":     _delay(timing["pfd_dn_width"] - one - (later - dn) - one),
+        "divider":      _delay(timing["divider_delay"] - 2 * one - aim),
+        "fb16_rise":    _delay(stage["fb16_rise"] - one),
+        "fb16_fall":    _delay(stage["fb16_fall"] - one),
+        "fbq1_rise":    _delay(stage["fbq1_rise"] - one),
+        "fbq1_fall":    _delay(stage["fbq1_fall"] - one),
+        "stage":        _delay(params["stage_delay"] if stage_delay is None else stage_delay),
+    }
+
+
+def _oscillator_model(params, f_nominal, case, step_mode=False, aim=RING_AIM):
+    ring = params["ring"]
+    a0, a1, a2 = ring["period_a"]
+    b0, b1, b2 = ring["period_b"]
+    gain = case.get("relative_gain") or 0.0
+    if gain:
+        # hold each band's frequency at the middle preset
+        a1 = a2 = b1 = b2 = 0.0
+    slow = case.get("slow_after_close")
+    f_cap = slow * f_nominal if slow else 0.0
+    start = 1e-12 if step_mode else ring["start"]
+    return "\n".join([
+        f".model osc tildar_osc f_nominal={f_nominal:.9e} v_middle={ring['v_middle']:.6f}",
+        f"+ v_low={ring['v_low']:.4f} v_high={ring['v_high']:.4f}",
+        f"+ period_a0={a0:.6e} period_a1={a1:.6e} period_a2={a2:.6e}",
+        f"+ period_b0={b0:.6e} period_b1={b1:.6e} period_b2={b2:.6e}",
+        f"+ relative_gain={gain:.6g} f_cap={f_cap:.6e}",
+        f"+ start_tau={start / math.log(2):.4e} dead={1 if case.get('ring_dead') else 0}",
+        f"+ swing={SWING} fine_step={FINE_STEP:.3e} aim={aim:.3e} phase0=0.75",
+    ])
+
+
+def _pump_source(params, case):
+    pump = params["pump"]
+    on = 0 if case.get("dead_pump") else 1
+    track = "v(track_a)" if case.get("track", True) else "0"
+    x = (f"(min(max(v(vctrl), {pump['v_low']:.4f}), {pump['v_high']:.4f})"
+         f" - {pump['v_middle']:.6f})")
+
+    def branch(direction):
+        off = pump[f"{direction}_off"]
+        tracked = pump[f"{direction}_on"]
+        return (f"((1 - {track})*({off[0]:.6e} + x*({off[1]:.6e} + x*{off[2]:.6e}))"
+                f" + {track}*({tracked[0]:.6e} + x*({tracked[1]:.6e} + x*{tracked[2]:.6e})))"
+                ).replace("x", x)
+
+    # The output devices leave saturation within about 0.1 V of either rail,
+    # so each branch fades to zero there and vctrl stays inside the supply.
+    vdd = params["vdd"]
+    headroom = PUMP_HEADROOM
+    up_room = f"min(max(({vdd:.4f} - v(vctrl)) / {headroom}, 0), 1)"
+    dn_room = f"min(max(v(vctrl) / {headroom}, 0), 1)"
+    # A pulse's current falls as the pulse ages, as the PFD-into-pump run
+    # shows, so each branch follows the fitted shape of its own pulse's age.
+    def shape(direction):
+        values = pump[f"shape_{direction}"]
+        ages = [0.0] + list(pump["shape_ages"]) + [1e-9]
+        values = [values[0]] + list(values) + [values[-1]]
+        knots = ", ".join(f"{age * 1e12:.3f}, {value:.5f}" for age, value in zip(ages, values))
+        return f"pwl(v(age_{direction}), {knots})"
+
+    code = "(32*v(trim5_a) + 16*v(trim4_a) + 8*v(trim3_a) + 4*v(trim2_a) + 2*v(trim1_a) + v(trim0_a))"
+    return (f"bage_up 0 age_up I = v(up_a) - (1 - v(up_a)) * v(age_up)\n"
+            f"cage_up age_up 0 1p\n"
+            f"bage_dn 0 age_dn I = v(dn_a) - (1 - v(dn_a)) * v(age_dn)\n"
+            f"cage_dn age_dn 0 1p\n"
+            f"bpump 0 vctrl I = {on} * v(cp_a) * {code} / {CODE_FULL}\n"
+            f"+ * (v(up_a) * {up_room} * {shape('up')} * {branch('up')}\n"
+            f"+    - v(dn_a) * {dn_room} * {shape('dn')} * {branch('dn')})")
+
+
+def model_deck(params, case, osc_file, cosim=None, step=None):
+    """The behavioural loop; with cosim the logic drives it, else step holds the controls."""
+    f_ref = case.get("f_ref", 625e6)
+    duty = case.get("duty", 0.49)
+    f_nominal = MULTIPLY * f_ref
+    period = 1 / f_ref
+    stop = step["stop"] if step else case.get("stop", 8e-6)
+    filt = params["filter"]
+    presets = params["presets"]
+    # a run on a fixed fine step needs no aim past the ring's crossings
+    aim = 0.0 if step and step.get("max_step") else RING_AIM
+    delays = _timing(params, case.get("stage_delay"), aim)
+    threshold = 0.5 * SWING
+
+    lines = [
+        "* Tildar behavioural loop",
+        "",
+        "* ---------------------------------------------------------------- reference",
+    ]
+    if step:
+        lines.append(step["reference"])
+    else:
+        first = REF_START
+        lines.append(f"vref ref_a 0 pulse(0 1 {first:.6e} 1f 1f {duty * period - 1e-15:.6e} {period:.9e})")
+    ref_stop = case.get("ref_stop")
+    if ref_stop:
+        lines.append(f"vrun run_a 0 pwl(0 1 {ref_stop:.6e} 1 {ref_stop + 1e-15:.6e} 0)")
+    else:
+        lines.append("vrun run_a 0 1")
+    lines += [
+        "aref [ref_a run_a] [ref_raw run] adc_ideal",
+        "aref_gate [ref_raw run] ref_in and_fast",
+        "",
+        "* ---------------------------------------------------------------- doubler",
+        "adouble_delay ref_in ref_delayed pulse_delay",
+        "adouble [ref_in ref_delayed] ref2 xor_doubler",
+        "",
+        "* ---------------------------------------------------------------- PFD",
+        "aone one pullup",
+        "aup one ref2 NULL pfd_reset up upb dff_up",
+        "adn one fb NULL pfd_reset dn dnb dff_dn",
+        "areset [up dn] pfd_reset and_fast",
+        "",
+        "* ---------------------------------------------------------------- pump",
+        "* dac_bridge sets no breakpoint at the end of its ramp, so a coarse step",
+        "* would cut the corner and miscount the charge. A 3 ps RC keeps the",
+        "* charge of each pulse and lets the step control follow the edges.",
+        "apump [up dn] [up_r dn_r] dac_pump",
+        "rup up_r up_a 1k",
+        "cup up_a 0 3f",
+        "rdn dn_r dn_a 1k",
+        "cdn dn_a 0 3f",
+        _pump_source(params, case),
+        "",
+        "* ---------------------------------------------------------------- filter",
+        "* cal_en high parks R-C1 and lets the preset buffer drive vctrl",
+        f"c2 vctrl 0 {filt['c2']:.6e}",
+        f"c1 c1 0 {filt['c1']:.6e}",
+        f"bloop vctrl c1 I = (v(vctrl) - v(c1)) * (1 - v(cal_a)) / {filt['r']:.6e}",
+        f"bpark c1 0 I = (v(c1) - {filt['park']:.6f}) * v(cal_a) / {filt['r_park']:.6e}",
+        f"bdrive vctrl 0 I = (v(vctrl) - ({presets['middle']:.6f}"
+        f" + v(sel0_a) * {presets['low'] - presets['middle']:.6f}"
+        f" + v(sel1_a) * {presets['high'] - presets['middle']:.6f}))"
+        f" * v(cal_a) / {filt['r_drive']:.6e}",
+        "",
+        "* ---------------------------------------------------------------- ring",
+        "Nosc vctrl band3_a band2_a band1_a band0_a vco_a slow_a ring osc",
+        _oscillator_model(params, f_nominal, case, step_mode=bool(step), aim=aim),
+        "aring [ring] [ring_d] adc_ring",
+        "",
+        "* ---------------------------------------------------------------- dividers",
+        "* Twisted rings. As in the transistor divider, fb16 toggles first, so",
+        "* (fb16, fbq1) steps 00 10 11 01.",
+        "adiv_a fb_half_b ring_d NULL NULL fb fb_b dff_divider",
+        "adiv_b fb ring_d NULL NULL fb_half fb_half_b dff_divider",
+        "adiv_c fb16 fb NULL NULL fbq1 fbq1_b dff_fbq1",
+        "adiv_d fbq1_b fb NULL NULL fb16 fb16_b dff_fb16",
+        "astage fb16 fb16_clock stage_delay",
+        "",
+        "* ---------------------------------------------------------------- ring slowed after closing",
+        "aslow one cp_en NULL NULL slow slow_b dff_fast",
+    ]
+
+    controls = (["band3", "band2", "band1", "band0", "trim5", "trim4", "trim3", "trim2",
+                 "trim1", "trim0", "track_en", "cp_en", "cal_en", "preset_sel1",
+                 "preset_sel0", "vco_en", "slow"])
+    analog = {"track_en": "track_a", "cp_en": "cp_a", "cal_en": "cal_a",
+              "preset_sel1": "sel1_a", "preset_sel0": "sel0_a", "vco_en": "vco_a",
+              "slow": "slow_a"}
+    if step:
+        lines += ["", "* ---------------------------------------------------------------- held controls"]
+        levels = dict(step["controls"])
+        for name in controls:
+            if name == "slow":
+                continue
+            node = analog.get(name, f"{name}_a")
+            lines.append(f"vhold_{name} {node} 0 {levels[name]}")
+        lines.append("acp_en cp_en pullup")
+        lines.append("aslow_dac [slow] [slow_a] dac_control")
+    else:
+        lines += [
+            "",
+            "* ---------------------------------------------------------------- logic",
+            f"vrst rst_a 0 pwl(0 0 {RESET_RELEASE:.6e} 0 {RESET_RELEASE + 1e-15:.6e} 1)",
+            "arst [rst_a] [rst_n] adc_ideal",
+            "azero zero pulldown",
+            "* d_cosim lists each Verilator vector most significant bit first: the",
+            "* first node is din[28] and dout[35], the last din[0] and dout[0]",
+            f"alogic [{' '.join(DIN)}]",
+            f"+ [{' '.join(DOUT)}] logic",
+            f".model logic d_cosim simulation=\"{cosim}\"",
+            f"acontrols [{' '.join(controls)}]",
+            f"+ [{' '.join(analog.get(name, name + '_a') for name in controls)}] dac_control",
+        ]
+
+    lines += [
+        "",
+        "* ---------------------------------------------------------------- code models",
+        "* Every XSPICE delay is set, because they default to 1 ns.",
+        f".model adc_ideal adc_bridge(in_low=0.5 in_high=0.5 rise_delay={XSPICE_MIN} fall_delay={XSPICE_MIN})",
+        f".model adc_ring adc_bridge(in_low={threshold} in_high={threshold} rise_delay={XSPICE_MIN}"
+        f" fall_delay={XSPICE_MIN})",
+        ".model dac_pump dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=0 t_rise=1p t_fall=1p)",
+        ".model dac_control dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=0 t_rise=10p t_fall=10p)",
+        ".model pullup d_pullup(load=0)",
+        ".model pulldown d_pulldown(load=0)",
+        f".model and_fast d_and(rise_delay={XSPICE_MIN} fall_delay={XSPICE_MIN} input_load=0)",
+        f".model pulse_delay d_buffer(rise_delay={delays['pulse']:.4e} fall_delay={delays['pulse']:.4e}"
+        " input_load=0)",
+        f".model xor_doubler d_xor(rise_delay={delays['doubler']:.4e} fall_delay={delays['doubler']:.4e}"
+        " input_load=0)",
+        f".model stage_delay d_buffer(rise_delay={delays['stage']:.4e} fall_delay={delays['stage']:.4e}"
+        " input_load=0)",
+    ]
+    for name, clock, reset in (("dff_up", delays["up_clock"], delays["up_reset"]),
+                               ("dff_dn", delays["dn_clock"], delays["dn_reset"])):
+        lines.append(f".model {name} d_dff(clk_delay={clock:.4e} set_delay={XSPICE_MIN}"
+                     f" reset_delay={reset:.4e} ic=0 rise_delay={XSPICE_MIN} fall_delay={XSPICE_MIN})")
+    lines.append(f".model dff_divider d_dff(clk_delay={delays['divider']:.4e} set_delay={XSPICE_MIN}"
+                 f" reset_delay={XSPICE_MIN} ic=0 rise_delay={XSPICE_MIN} fall_delay={XSPICE_MIN})")
+    for name in ("fb16", "fbq1"):
+        lines.append(f".model dff_{name} d_dff(clk_delay={XSPICE_MIN} set_delay={XSPICE_MIN}"
+                     f" reset_delay={XSPICE_MIN} ic=0 rise_delay={delays[name + '_rise']:.4e}"
+                     f" fall_delay={delays[name + '_fall']:.4e})")
+    lines.append(f".model dff_fast d_dff(clk_delay={XSPICE_MIN} set_delay={XSPICE_MIN}"
+                 f" reset_delay={XSPICE_MIN} ic=0 rise_delay={XSPICE_MIN} fall_delay={XSPICE_MIN})")
+
+    start = step["vctrl"] if step else 0.0
+    lines += [
+        "",
+        f".ic v(vctrl)={start:.6f} v(c1)={start:.6f}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"pre_osdi {osc_file}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vctrl",
+        f"tran {VCTRL_STEP:.3e} {stop:.6e} 0 {(step or {}).get('max_step') or MAX_STEP:.3e} uic",
+        "let tend = time[length(time) - 1]",
+        "echo \"reached = $&tend\"",
+        "eprvcd ref2 fb " + ("" if step else
+                             "rst_n lock search_fail ring_fail cp_en cal_en vco_en "
+                             "band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0")
+        + " > events.vcd",
+        "linearize vctrl",
+        "wrdata vctrl.txt v(vctrl)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+# =============================================================================
+# Results
+# =============================================================================
+
+def read_vcd(path):
+    """{signal: [(time_s, value)]} from an ngspice eprvcd file, values 0, 1 or None."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: cannot read ({error})") from None
+    scale = re.search(r"\$timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*\$end", text)
+    if not scale:
+        raise ModelError(f"{path}: no timescale")
+    unit = int(scale.group(1)) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
+                                  "fs": 1e-15}[scale.group(2)]
+    names = dict(re.findall(r"\$var\s+\w+\s+\d+\s+(\S+)\s+(\S+)\s+\$end", text))
+    if not names:
+        raise ModelError(f"{path}: no signals")
+    body = text.split("$enddefinitions", 1)
+    if len(body) != 2:
+        raise ModelError(f"{path}: no end of definitions")
+    events = {name: [] for name in names.values()}
+    now = 0.0
+    for line in body[1].split("\n")[1:]:
+        line = line.strip()
+        if not line or line.startswith("$"):
+            continue
+        if line[0] == "#":
+            now = int(line[1:]) * unit
+        elif line[0] in "01xXzZuU" and line[1:] in names:
+            value = int(line[0]) if line[0] in "01" else None
+            events[names[line[1:]]].append((now, value))
+        else:
+            raise ModelError(f"{path}: cannot read {line!r}")
+    return events
+
+
+def changes(events):
+    """Drop repeats, keeping the first entry of each value."""
+    kept = []
+    for when, value in events:
+        if not kept or kept[-1][1] != value:
+            kept.append((when, value))
+    return kept
+
+
+def bus(events, name, width):
+    """Changes of a bus from its bit events name{k}; a bit not yet known reads None."""
+    bits = [None] * width
+    merged = sorted((when, bit, value) for bit in range(width)
+                    for when, value in events.get(f"{name}{bit}", []))
+    if not merged:
+        raise ModelError(f"no events of {name}")
+    result = []
+    for index, (when, bit, value) in enumerate(merged):
+        bits[bit] = value
+        if index + 1 < len(merged) and merged[index + 1][0] == when:
+            continue
+        word = None if None in bits else sum(b << k for k, b in enumerate(bits))
+        if not result or result[-1][1] != word:
+            result.append((when, word))
+    return result
+
+
+def rises(events):
+    return np.array([when for when, value in events if value == 1])
+
+
+def value_at(events, when):
+    value = None
+    for moment, level in events:
+        if moment > when:
+            break
+        value = level
+    return value
+
+
+def lock_time(release, lock_events, errors, stop, window=LOCK_WINDOW, tail=16):
+    """Reset release to the moment after which lock stays set and errors stay in window.
+
+    lock_events are the (time, value) changes of lock, errors the (time,
+    error) PFD phase errors. At least tail error samples must follow that
+    moment before stop, or the run proves nothing and the result is None.
+    """
+    if not lock_events or lock_events[-1][1] != 1:
+        return None
+    asserted = lock_events[-1][0]
+    errors = np.asarray(errors, dtype=float).reshape(-1, 2)
+    outside = errors[np.abs(errors[:, 1]) > window, 0]
+    moment = max([asserted] + list(outside))
+    if np.count_nonzero(errors[:, 0] > moment) < tail or moment > stop:
+        return None
+    return float(moment - release)
+
+
+def phase_errors(events, start):
+    ref2, fb = rises(events["ref2"]), rises(events["fb"])
+    ref2 = ref2[ref2 > start]
+    if len(ref2) == 0 or len(fb) == 0:
+        return np.zeros((0, 2))
+    return np.column_stack([ref2, measure.phase_errors(ref2, fb)])
+
+
+# =============================================================================
+# Cases
+# =============================================================================
+
+def _libraries(params, case, folder):
+    osc = case.get("osc_file") or params.get("osc_file")
+    if not osc or not Path(osc).exists():
+        osc = compile_oscillator(folder)
+    return osc
+
+
+def _cosim(case, folder):
+    library = case.get("cosim")
+    if library:
+        if not Path(library).exists():
+            raise ModelError(f"no logic library {library}")
+        return str(library)
+    try:
+        from tildar import cosim
+    except ImportError as error:
+        raise ModelError(f"tildar.cosim is not there to build the logic ({error})") from None
+    return str(cosim.build(Path(folder) / "logic"))
+
+
+def run_case(params, case, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    known = {"f_ref", "duty", "stop", "ref_stop", "slow_after_close", "dead_pump",
+             "relative_gain", "stage_delay", "ring_dead", "track", "osc_file", "cosim"}
+    unknown = set(case) - known
+    if unknown:
+        raise ModelError(f"unknown case keys {sorted(unknown)}")
+    osc = _libraries(params, case, folder)
+    library = _cosim(case, folder)
+    text, stop = model_deck(params, case, osc, cosim=library)
+    cost = {}
+    simulate([("model", text, stop)], folder, cost)
+
+    events = read_vcd(folder / "events.vcd")
+    recorded = {name: changes(events[name]) for name in RECORDED}
+    recorded["band"] = bus(events, "band", 4)
+    recorded["trim"] = bus(events, "trim", 6)
+    release = next((when for when, value in events["rst_n"] if value == 1), None)
+    if release is None:
+        raise ModelError("rst_n never rose")
+
+    closing = rises(recorded["cp_en"])
+    errors = phase_errors(events, closing[0]) if len(closing) else np.zeros((0, 2))
+    vctrl = waves.read_wrdata(folder / "vctrl.txt")
+    waves.require(vctrl, ["v(vctrl)"])
+    trace = np.column_stack([vctrl["time"], vctrl["v(vctrl)"]])
+
+    final = {name: recorded[name][-1][1] for name in ("band", "trim", "lock", "search_fail",
+                                                      "ring_fail")}
+    final["vctrl"] = float(trace[-1, 1])
+    result = {
+        "events": recorded,
+        "reset_release": release,
+        "lock_time": lock_time(release, recorded["lock"], errors, stop),
+        "final": final,
+        "phase_errors": errors.tolist(),
+        "vctrl": trace.tolist(),
+        "stop": stop,
+        "cpu_s": cost["cpu"],
+    }
+    (folder / "result.json").write_text(json.dumps(result) + "\n")
+    return result
+
+
+# =============================================================================
+# Phase-step response from lock
+# =============================================================================
+
+STEP_SETTLE_TAUS = 8
+STEP_CYCLES      = 64
+OFFSET_CYCLES    = 32
+
+
+def _controls(band, trim, vdd_level=1):
+    levels = {f"band{k}": (band >> k) & 1 for k in range(4)}
+    levels.update({f"trim{k}": (trim >> k) & 1 for k in range(6)})
+    levels.update(track_en=1, cp_en=1, cal_en=0, preset_sel1=0, preset_sel0=0, vco_en=1)
+    return levels
+
+
+def step_reference(first, period, duty, count, step_at, step):
+    """PWL of ref_a with 1 fs edges; edges after step_at come step earlier."""
+    knots = [(0.0, 0.0)]
+    level = 0.0
+    for k in range(count):
+        for edge in (first + k * period, first + (k + duty) * period):
+            if edge > step_at:
+                edge -= step
+            knots.append((edge, level))
+            level = 1.0 - level
+            knots.append((edge + 1e-15, level))
+    rows = [" ".join(f"{t:.9e} {v:g}" for t, v in knots[i:i + 6])
+            for i in range(0, len(knots), 6)]
+    return "vref ref_a 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
+def step_response(params, band, trim, vctrl, f_ref, step, folder, duty=0.49, max_step=None):
+    """Phase error after a reference phase step, from a loop started in lock.
+
+    The model starts closed at the given band, trim and vctrl (C1 at vctrl
+    too), settles for 8 R C1, and the reference is then advanced by step.
+    Returns {"time": [s from the step], "error": [s, less the settled
+    offset], "offset": s, "step_at": s, "vctrl": settled V, "cpu_s": s}, one
+    entry per ref2 rise after the step, error positive when fb lags ref2.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / f_ref
+    f_nominal = MULTIPLY * f_ref
+    timing = params["timing"]
+
+    # first ref2 rise on the first fb rise, at ring cycle 1
+    fb_first = 0.25 / f_nominal + timing["divider_delay"]
+    first = fb_first - 2 * XSPICE_MIN - timing["doubler_delay"]
+    while first < 0.2e-9:
+        first += period
+    filt = params["filter"]
+    settle = math.ceil(STEP_SETTLE_TAUS * filt["r"] * filt["c1"] / period)
+    step_at = first + (settle + 0.5 * (1 + duty)) * period
+    count = settle + STEP_CYCLES + 2
+    stop = first + (settle + STEP_CYCLES + 1) * period
+
+    held = {"reference": step_reference(first, period, duty, count, step_at, step),
+            "controls": _controls(band, trim), "vctrl": vctrl, "stop": stop,
+            "max_step": max_step}
+    osc = _libraries(params, {}, folder)
+    text, stop = model_deck(params, {"f_ref": f_ref, "duty": duty}, osc, step=held)
+    cost = {}
+    simulate([("step", text, stop)], folder, cost)
+
+    events = read_vcd(folder / "events.vcd")
+    errors = phase_errors(events, 0.0)
+    before = errors[(errors[:, 0] < step_at)][-2 * OFFSET_CYCLES:]
+    after = errors[errors[:, 0] > step_at]
+    if len(before) < 2 * OFFSET_CYCLES or len(after) < STEP_CYCLES:
+        raise ModelError(f"step run: {len(before)} settled and {len(after)} stepped comparisons")
+    offset = float(np.mean(before[:, 1]))
+    trace = waves.read_wrdata(folder / "vctrl.txt")
+    result = {
+        "time": (after[:, 0] - step_at).tolist(),
+        "error": (after[:, 1] - offset).tolist(),
+        "offset": offset,
+        "step_at": step_at,
+        "settled_spread": float(np.ptp(before[:, 1])),
+        "vctrl": float(np.interp(step_at, trace["time"], trace["v(vctrl)"])),
+        "cpu_s": cost["cpu"],
+    }
+    (folder / "step.json").write_text(json.dumps(result) + "\n")
+    return result
+
+
+# =============================================================================
+# Open-loop gain in .ac
+# =============================================================================
+
+def loop_point(params, band, trim, vctrl, f_ref, track=True):
+    """Linear loop at an operating point: Icp, Kvco, filter and loop delay."""
+    timing = params["timing"]
+    filt = params["filter"]
+    fref2 = 2 * f_ref
+    delay = (timing["divider_delay"] + 0.5 * (timing["pfd_up_delay"] + timing["pfd_dn_delay"])
+             + XSPICE_MIN)
+    return {
+        "icp": pump_current(params, trim, vctrl, track) * charge_gain(params),
+        "kvco": kvco(params, band, vctrl),
+        "frequency": ring_frequency(params, band, vctrl),
+        "r": filt["r"], "c1": filt["c1"], "c2": filt["c2"],
+        "fref2": fref2,
+        "delay": delay,
+        "sampling": 0.5 / fref2,
+    }
+
+
+def open_loop_deck(point):
+    return f"""* Tildar open-loop gain at an operating point
+* The PFD samples once per ref2 period, taken as half a period of delay on
+* top of the divider and PFD delays, in a matched lossless line.
+vpe pe 0 dc 0 ac 1
+tdelay pe 0 delayed 0 z0=50 td={point['sampling'] + point['delay']:.6e}
+rterm delayed 0 50
+gpump 0 vctrl delayed 0 {point['icp'] / (2 * math.pi):.6e}
+r1 vctrl c1 {point['r']:.6e}
+c1 c1 0 {point['c1']:.6e}
+c2 vctrl 0 {point['c2']:.6e}
+rleak vctrl 0 1e13
+gvco 0 theta vctrl 0 {2 * math.pi * point['kvco']:.6e}
+ctheta theta 0 1
+rtheta theta 0 1e18
+efb fb 0 theta 0 {1 / DIVIDE}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 200 1e5 5e9
+let magnitude = mag(v(fb))
+let phase = cph(v(fb)) * 180 / pi
+wrdata openloop.txt magnitude phase
+echo "done = 1"
+.endc
+.end
+"""
+
+
+def margin_from_ac(frequency, magnitude, phase_deg):
+    """Unity-gain frequency and phase margin from an open-loop sweep.
+
+    phase_deg is continuous over the sweep; it is shifted by whole turns so
+    that the lowest frequency lies between -270 and -90 degrees, as a type
+    II loop's does. The crossing is the first fall of |G| through 1,
+    interpolated in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    phase = np.asarray(phase_deg, dtype=float)
+    if not (frequency.shape == magnitude.shape == phase.shape) or frequency.size < 3:
+        raise ModelError("the sweep needs three or more points of equal length")
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.isfinite(phase))
+            and np.all(np.diff(frequency) > 0) and frequency[0] > 0):
+        raise ModelError("the sweep holds non-finite values or unordered frequencies")
+    phase = phase - 360 * math.floor((phase[0] + 270) / 360)
+    above = magnitude >= 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not above[0] or len(falls) == 0:
+        raise ModelError("|G| does not fall through 1 within the sweep")
+    k = falls[0]
+    x0, x1 = math.log(frequency[k]), math.log(frequency[k + 1])
+    y0, y1 = math.log(magnitude[k]), math.log(magnitude[k + 1])
+    share = (0 - y0) / (y1 - y0)
+    crossing = math.exp(x0 + share * (x1 - x0))
+    phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+    return crossing, 180.0 + phase_at
+
+
+def open_loop(params, band, trim, vctrl, f_ref, folder, track=True, cost=None):
+    folder = Path(folder)
+    point = loop_point(params, band, trim, vctrl, f_ref, track)
+    logs = simulate([("openloop", open_loop_deck(point), None)], folder, cost)
+    if not re.search(r"^done = 1", logs["openloop"], re.M):
+        raise ModelError("openloop: the .ac run did not finish")
+    data = waves.read_wrdata(folder / "openloop.txt")
+    waves.require(data, ["magnitude", "phase"])
+    scale = next(iter(data))
+    crossing, margin = margin_from_ac(data[scale], data["magnitude"], data["phase"])
+    point.update(crossing=crossing, margin=margin, ratio=crossing / point["fref2"])
+    return point

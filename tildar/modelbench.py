@@ -1,0 +1,121 @@
+# =============================================================================
+# modelbench.py: model fit, cold starts and open-loop margins
+# =============================================================================
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+from tildar import model, waves
+from tildar.loopbench import environment
+
+# -----------------------------------------------------------------------------
+# Cold starts
+# -----------------------------------------------------------------------------
+CASES = {
+    "low":  {"f_ref": 312.5e6, "duty": 0.49, "stop": 7e-6},
+    "high": {"f_ref": 625e6,   "duty": 0.49, "stop": 6e-6},
+}
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def finish(name, run):
+    """The cold start's end point; fail unless it locked without a flag."""
+    final = run["final"]
+    for flag in ("search_fail", "ring_fail"):
+        if final[flag]:
+            raise model.ModelError(f"{name}: the cold start raised {flag}")
+    if final["band"] is None or final["trim"] is None:
+        raise model.ModelError(f"{name}: band or trim unknown at the end of the run")
+    if run["lock_time"] is None:
+        raise model.ModelError(f"{name}: no lock within {run['stop'] * 1e6:.1f} us")
+    return final
+
+
+def report_fit(params):
+    ring = params["ring"]
+    filt = params["filter"]
+    timing = params["timing"]
+    pump = params["pump"]
+    lines = [
+        f"fit_r_kohm = {filt['r'] / 1e3:.4f}",
+        f"fit_c1_pf = {filt['c1'] * 1e12:.4f}",
+        f"fit_c2_ff = {filt['c2'] * 1e15:.3f}",
+        f"fit_drive_ohm = {filt['r_drive']:.1f}",
+        f"fit_park_kohm = {filt['r_park'] / 1e3:.3f}",
+    ]
+    for name in ("low", "middle", "high"):
+        lines.append(f"fit_preset_{name}_v = {params['presets'][name]:.4f}")
+    for key, value in sorted(ring["fits"].items()):
+        lines.append(f"fit_ring_b{key}_ghz = {value / 1e9:.4f}")
+    lines += [
+        f"fit_check_band = {ring['check_band']}",
+        f"fit_check_ghz = {ring['check_frequency'] / 1e9:.4f}",
+        f"fit_check_error_pct = {ring['check_error_pct']:.3f}",
+        f"fit_ring_start_ns = {ring['start'] * 1e9:.3f}",
+        f"fit_pump_up_ua = {pump['up_off'][0] * 1e6:.3f}",
+        f"fit_pump_dn_ua = {pump['dn_off'][0] * 1e6:.3f}",
+        f"fit_pump_code63_error_pct = {pump['check_63_pct']:.3f}",
+        f"fit_pump_code16_error_pct = {pump['check_16_pct']:.3f}",
+        f"fit_doubler_delay_ps = {timing['doubler_delay'] * 1e12:.2f}",
+        f"fit_doubler_width_ps = {timing['doubler_width'] * 1e12:.2f}",
+        f"fit_pfd_up_delay_ps = {timing['pfd_up_delay'] * 1e12:.2f}",
+        f"fit_pfd_dn_delay_ps = {timing['pfd_dn_delay'] * 1e12:.2f}",
+        f"fit_pfd_up_width_ps = {timing['pfd_up_width'] * 1e12:.2f}",
+        f"fit_pfd_dn_width_ps = {timing['pfd_dn_width'] * 1e12:.2f}",
+        f"fit_divider_delay_ps = {timing['divider_delay'] * 1e12:.2f}",
+        f"fit_stage_delay_ps = {params['stage_delay'] * 1e12:.2f}",
+    ]
+    print("\n".join(lines))
+
+
+def main():
+    state = environment()
+    folder = Path(state["dir"])
+    cost = {"cpu": 0.0}
+    state["cost"] = cost
+    try:
+        params = model.fit(state)
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        report_fit(params)
+        library = None
+        figures = {}
+        for name, case in CASES.items():
+            run_folder = folder / f"cold_{name}"
+            if library is None:
+                case = dict(case)
+            else:
+                case = dict(case, cosim=library)
+            run = model.run_case(params, case, run_folder)
+            cost["cpu"] += run["cpu_s"]
+            library = library or str(next((run_folder / "logic").glob("*.so")))
+            final = finish(name, run)
+            point = model.open_loop(params, final["band"], final["trim"], final["vctrl"],
+                                    case["f_ref"], run_folder, cost=cost)
+            figures[name] = (run, final, point)
+
+        for name, (run, final, point) in figures.items():
+            gain = point["kvco"] / point["frequency"]
+            print(f"band_{name} = {final['band']}")
+            print(f"trim_{name} = {final['trim']}")
+            print(f"vctrl_{name}_v = {final['vctrl']:.4f}")
+            print(f"ring_gain_{name}_per_v = {gain:.4f}")
+            print(f"icp_{name}_ua = {point['icp'] * 1e6:.3f}")
+            print(f"crossover_{name}_mhz = {point['crossing'] / 1e6:.3f}")
+            print(f"lock_time_{name}_us = {run['lock_time'] * 1e6:.4f}")
+            print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
+            print(f"phase_margin_{name}_deg = {point['margin']:.3f}")
+            print(f"cold_cpu_{name}_s = {run['cpu_s']:.1f}")
+    except (model.ModelError, waves.WaveError, ValueError, KeyError, OSError,
+            StopIteration) as error:
+        sys.exit(f"modelbench: {error}")
+    print(f"cpu_s = {cost['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    main()
