@@ -499,6 +499,20 @@ attempts at a row can be counted.
        a run of the PFD into the pump at seven phase errors (0, ±10, ±20,
        ±35 ps) at the corner, and the open-loop gain takes the charge gain near
        lock.
+   * - model_agreement
+     - 3
+     - CI run at commit 43c0b99: 11.4% at tt, 26.9% at ss and 22.6% at ff. The
+       model's settled offset read 14.7 ps at ss, and its cold start at ss and
+       312.5 MHz held a 33 ps error, so lock_time_low gave no figure.
+     - The up and down shapes differed below the reset width, which put
+       charge into every cycle at zero error. The up slopes at ss also dip and
+       rise again with the error (0.78, 0.44 and 0.79 over 0 to 35 ps, the same
+       with six settling cycles as with three), which one curve of current
+       against pulse age cannot follow. Both pulses now share the charge gain up
+       to the reset width, and a slope is never taken to rise with age. The
+       model's step runs by hand against the transistor responses of that CI
+       run then read 11.2%, 18.9% and 20.4% at tt, ss and ff, and the cold
+       starts at ss lock in 4.10 and 2.18 µs.
 
 4. Model and logic
 ==================

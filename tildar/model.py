@@ -574,7 +574,12 @@ def charge_shape(errors, charges, current, reset):
         if np.any(slopes <= 0):
             raise ModelError(f"the pump charge does not grow with the phase error: {slopes}")
         ages = reset + 0.5 * (x[1:] + x[:-1])
-        return ages, slopes
+
+        # At ss the up slope dips between 10 and 20 ps of error and rises
+        # again beyond (the same with six settling cycles as with three), which
+        # one curve of current against age cannot follow, so the running
+        # minimum is kept and a pulse's current never rises as it ages.
+        return ages, np.minimum.accumulate(slopes)
 
     up_ages, up = side(1)
     dn_ages, dn = side(-1)
@@ -840,6 +845,7 @@ def fit(state):
     reset = 0.5 * (blocks["pfd_up_width"] + blocks["pfd_dn_width"])
     ages, up_shape, dn_shape = charge_shape(CHARGE_ERRORS, charges, current, reset)
     pump["charges"] = dict(zip((_charge_name(error) for error in CHARGE_ERRORS), charges))
+    pump["shape_reset"] = reset
     pump["shape_ages"] = ages
     pump["shape_up"] = up_shape
     pump["shape_dn"] = dn_shape
@@ -938,9 +944,13 @@ def _pump_source(params, case):
     # A pulse's current falls as the pulse ages, as the PFD-into-pump run
     # shows, so each branch follows the fitted shape of its own pulse's age.
     def shape(direction):
+        # Both pulses share one value up to the reset width, so that the
+        # shape adds no charge at zero phase error, where the pump bench
+        # holds up and down within their mismatch row.
         values = pump[f"shape_{direction}"]
-        ages = [0.0] + list(pump["shape_ages"]) + [1e-9]
-        values = [values[0]] + list(values) + [values[-1]]
+        common = charge_gain(params)
+        ages = [0.0, pump["shape_reset"]] + list(pump["shape_ages"]) + [1e-9]
+        values = [common, common] + list(values) + [values[-1]]
         knots = ", ".join(f"{age * 1e12:.3f}, {value:.5f}" for age, value in zip(ages, values))
         return f"pwl(v(age_{direction}), {knots})"
 
