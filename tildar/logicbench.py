@@ -4,6 +4,7 @@
 
 import math
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -387,6 +388,10 @@ def main():
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"fit_cpu_s = {state['cost']['cpu']:.1f}")
+
+    # the case workers have been joined, so their simulators count here
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     if broken:
         sys.exit(f"logicbench: no result from {', '.join(broken)}")
 

@@ -13,21 +13,29 @@ predictive models, with ideal resistors and capacitors and estimated wire loads.
 
 ```
             +---------+ ref2 +-----+ up/dn +----------+ vctrl +------------------+ ringp +---------+
- ref_in --->| doubler |----->| PFD |------>| pump     |------>| 4-stage ring     |------>| TSPC /4 |--+--> fb
-            +---------+      +-----+       | + track  |   |   | + 4-bit bank     |       +---------+  |
-                                ^ fb       +----------+   |   +------------------+                  v
-                                |              ^ trim  +-------+      | ringn          +---------+
-                                |              |       | R C1  |      v                | TSPC /4 |--> fb16, fbq1
-                                |              |       | C2    |  +---------+          +---------+    (logic)
-                                |              |       +-------+  | out buf |--> clk_out (20 fF)
-                                |              |                  +---------+
+ ref_in -+->| doubler |----->| PFD |------>| pump     |------>| 4-stage ring     |------>| TSPC /4 |--+--> fb
+         |  +---------+      +-----+       | + track  |   |   | + 4-bit bank     |       +---------+  |
+         |                      ^ fb       +----------+   |   +------------------+                  v
+         |                      |              ^ trim  +-------+   ^ band | ringn          +---------+
+         |                      |              |       | R C1  |   |      v                | TSPC /4 |--+
+         |                      |              |       | C2    |   |  +---------+          +---------+  |
+         |                      |              |       +-------+   |  | out buf |--> clk_out (20 fF)   | fb16, fbq1
+         |                      |              |         ^ cal_en, |  +---------+                      |
+         |                      |              |         | preset  |                                   |
+         |  +-----------------------------------------------------------------------------------+      |
+         +->| tildar_ctrl at ref_in/2: sequencer, band search, gain count, trim, lock, registers |<-----+
+            +-----------------------------------------------------------------------------------+
+                 ^ pclk, APB                  | lock        | vco_en, bias_en, cp_en, track_en
               constant-gm bias with start-up: pump current, filter buffers, presets
 ```
 
 Each analog block is one xschem leaf cell in `xschem/cells`, joined by the
-hand-written `spice/tildar_core.spice`. The control logic (`tildar_ctrl`) is not
-built yet. Its code widths, window lengths and trim rule are held in the package
-`rtl/tildar_pkg.sv`, and the loop bench applies them to calibrate as the logic will.
+hand-written `spice/tildar_core.spice`. The control logic (`tildar_ctrl`) is
+synthesisable SystemVerilog in `rtl/`, described with its registers in
+`doc/logic.rst`. Its code widths, window lengths and trim rule are held once in the
+package `rtl/tildar_pkg.sv`, which the transistor loop bench also reads to calibrate
+as the logic does. The behavioural model of the loop is `model/tildar_osc.va` with
+`tildar/model.py`.
 
 | Cell | Function |
 |---|---|
@@ -39,6 +47,7 @@ built yet. Its code widths, window lengths and trim rule are held in the package
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
 | tildar_outbuf | 40 fF AC coupling, first inverter biased from a replica through five transmission gates, drive stages into 20 fF |
 | tildar_bias | Constant-gm cell with start-up, middle preset at 0.44·vdd from a vdd divider, I·R preset step |
+| tildar_ctrl | Logic at ref_in/2: sequencer with ring-start retries, binary band search with neighbour check, gain count in fb units, trim by division, lock on the running count difference, fb16-domain watchdog, APB registers |
 
 ## 2. Results
 
@@ -46,8 +55,10 @@ The rows of the specification are given below, worst over the corners tt (0.70 V
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the schematic (the xschem cells with junction areas and
 estimated wire loads) in the CI run of `signoff run signoff/tildar.toml` at commit
-481846c. Only SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the
-model, offset, noise, logic and flow benches are not built.
+481846c, and the loop, model and logic rows from the CI run at commit 1601f1c, whose
+circuits are the same. Only SIGNOFF PASS is signed off. Neither run ends in it,
+because the offset, noise and flow benches are not built and model agreement is
+unmet at ff.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -56,16 +67,20 @@ model, offset, noise, logic and flow benches are not built.
 | Band overlap (band_overlap) | 5% or more | 6.4% | ss | ring | schematic |
 | Ring start (ring_start) | 5 ns or less | 2.47 ns | ss | ring | schematic |
 | Band hold over temperature and supply (band_hold) | 0% or more | 4.5% | ff | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.8 ps | tt | loop | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.0 ps | tt | loop | schematic |
 | Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.8 ps | ff | loop | schematic |
 | Input spur (spur_input) | -35 dBc or less | -39.8 dBc | ff | loop | schematic |
 | Reference spur (spur_reference) | -35 dBc or less | -73.9 dBc | ff | loop | schematic |
 | Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
-| Lock time, bandwidth, phase margin | | not built | | model | |
+| Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.10 µs | ss, 2.5 GHz | model | model |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0319 to 0.0421 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 62.1° | ff, 2.5 GHz | model | model |
 | Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
-| Model agreement | 20% or less | not built | | loop | |
+| Model agreement (model_agreement) | 20% or less | 20.4% (unmet) | ff | loop | model and schematic |
 | Static phase error under mismatch | 25 ps or less | not built | | offset | |
+| Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
 
 The block budgets of the architecture are held as the project's own rows in the
 same run. Their worst figures are given below (schematic, same CI run).
@@ -133,15 +148,18 @@ environment in `build/venv`, the xschem netlists):
 | `make test` | pytest, then the whole sign-off run `signoff run signoff/tildar.toml` |
 
 `make ring`, `make drift`, `make divider`, `make filter`, `make bias`, `make pump`,
-`make vctrl_cap`, `make doubler`, `make pfd` and `make outbuf` run one bench at
-`CORNER`. `make behavioural` runs the behavioural loop, and `make lock-plot` draws
-the lock transient of the last tt loop run.
+`make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf` and `make model` run one
+bench at `CORNER`, and `make logic` runs the logic bench, which has no corner.
+`make behavioural` runs the first fixed-band behavioural loop, `make lock-plot`
+draws the lock transient of the last tt loop run, and `make cold-plot` the cold
+start of the last tt model run.
 
-The project needs these tools on the machine: ngspice 45, xschem, Icarus Verilog
-and Verilator (the package's compile and lint cases), Python 3 with numpy, scipy,
-matplotlib and pytest (installed by the set-up), and `signoff`, the sign-off
-command, which judges every row of the specification. Only a run whose last line
-reads SIGNOFF PASS is signed off. `signoff/pending` lists every row, bench, cell and
+The project needs these tools on the machine: ngspice 45 with its d_cosim and
+vlnggen, OpenVAF, xschem, Icarus Verilog (the reset test), Verilator (the logic in
+the model, and lint), Yosys (a synthesis check in pytest), and `signoff`, the
+sign-off command, which judges every row of the specification. The set-up installs
+g++, make and Python 3 with numpy, scipy, matplotlib and pytest. Only a run whose
+last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row, bench, cell and
 fault that is not met or not built yet, with its reason, and CI prints it.
 
 ## 4. Notes on the runs
@@ -155,8 +173,8 @@ is the whole number of fb edges that a window of the package's logic cycles hold
 at the ring frequency of a short transistor run. The band is found by binary
 search at the middle preset (count target 4 × 32), the neighbouring band on the
 other side is counted too, and the band whose count is nearer the target is kept.
-The count difference D between the low and high presets over 128 logic cycles sets
-the trim as round(2635 / D), clipped to 1 to 63, the rule of `rtl/tildar_pkg.sv`.
+The count difference D between the low and high presets over 160 logic cycles sets
+the trim as round(3294 / D), clipped to 1 to 63, the rule of `rtl/tildar_pkg.sv`.
 The loop then closes as cal_en falls and cp_en rises, with vctrl and C1 at the
 middle preset and the reference placed so that ref2 leads fb by 30 ps at the first
 comparison. It settles for 5·R·C1 at the corner, counted in input cycles (113, 162
@@ -167,14 +185,14 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-481846c). The step figure is the mean of the first two errors after the 30 ps
+1601f1c). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 89 | 30 | 0.305 | +2.3% | 9.8 | +1.1 | 102 | -42.9 | -83.1 | 0.64 | 28.3 |
-| ss | 1 | 92 | 29 | 0.293 | -7.9% | 9.1 (-9.1) | -1.0 | 211 | -48.1 | -79.1 | 0.60 | 28.8 |
-| ff | 5 | 83 | 32 | 0.321 | +3.3% | 11.8 | +2.8 | 81 | -39.8 | -73.9 | 0.81 | 28.0 |
+| tt | 2 | 112 | 29 | 0.305 | +2.3% | 10.0 | +1.4 | 104 | -43.1 | -84.7 | 0.64 | 28.3 |
+| ss | 1 | 115 | 29 | 0.293 | -7.9% | 9.1 (-9.1) | -1.0 | 211 | -48.1 | -79.1 | 0.60 | 28.8 |
+| ff | 5 | 104 | 32 | 0.321 | +3.3% | 11.8 | +2.8 | 81 | -39.8 | -73.9 | 0.81 | 28.0 |
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
@@ -263,7 +281,96 @@ against 47 to 53% (outbuf_duty_crossing). At ff, 125 °C and 0.665 V the low pre
 the 7.5 to 17.5 µA that the bias row holds at the corners. The pump runs at its
 highest code there within its rows.
 
-### 4.4 Open items
+### 4.4 Control logic
+
+The control logic runs at ref_in/2 from its own divide-by-2. After reset it starts
+the bias, raises vco_en and waits for an fb16 edge, with two retries before it raises
+ring_fail. It then searches the band at the middle preset, counts the neighbour on
+the other side of the target, counts fb at the low and high presets over 160 logic
+cycles each, and sets the trim as round(3294 / D), clipped to 1 to 63. The loop
+closes as cal_en falls and cp_en rises, and lock is judged on the difference between
+the fb count and four times the logic-cycle count, run on across windows of 32.
+The fb count comes from two Gray counters on opposite fb16 edges, extended by the
+second divider's stage code. A watchdog in the fb16 domain clears lock when the
+reference stops. The states, registers and rules are in `doc/logic.rst`.
+
+The logic bench (bench `logic`) builds the RTL into ngspice's d_cosim with
+Verilator, fits the model at the typical corner, and runs twelve cases around it.
+The Icarus reset test counts unknown outputs in reset, after release and on every
+register read. The results are listed below (logic bench, model at tt, CI run at
+commit 1601f1c).
+
+| Case | What it checks | Result |
+|---|---|---|
+| lock_625, lock_312 | search, neighbour, trim, lock time | band 2 and 10, trim 30, lock at 2.05 and 4.10 µs |
+| range_150 | reference below the ring's reach | search_fail, no lock |
+| range_700 | reference just above the range | locks (band 1) |
+| slow_ring, dead_pump | lock on the running count difference | the loop closes, lock never asserted |
+| reference_loss | fb16-domain watchdog | lock cleared 74 ns after the reference stops |
+| gain_low, gain_high | gain count and trim at 0.6 and 1.5 /V | D 47.9 and 119.8, trim 63 and 27 as the rule gives, fc/fref2 0.036 and 0.039 |
+| stage_half, stage_late | two Gray counters, 0.5 and 0.9 fb periods of stage delay | band 2, lock at 2.06 µs |
+| ring_dead | vco_en retries | three tries, then ring_fail |
+| Icarus reset test | unknown outputs | 0 |
+
+Every case passed (failures 0). The bench took over 10 minutes of CPU in that run,
+of which 204 s for the model fit, against the 3 minutes of the plan's table
+(logic_bench_cost in `signoff/pending`).
+
+The 700 MHz reference locks at the typical corner (band 1), so a reference just
+above the range that the ring still reaches locks without a flag. The RTL is lint
+clean under Verilator with -Wall and synthesises in Yosys, both run by pytest.
+
+### 4.5 Behavioural model
+
+The model (`tildar/model.py`) is a behavioural loop in ngspice whose every parameter
+is fitted at its corner by short block runs through the corner's models and
+netlists:
+
+| Part | Model | Fitted from |
+|---|---|---|
+| Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, start delay | bands 0 and 15 at the three presets, band 7 as a check |
+| Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | one transient of the doubler, the PFD into the pump and the second divider |
+| Pump | B-source of the DC current against code and vctrl, tracking on and off, scaled by the age of each pulse | pump sweeps at code 32, 16 and 63, and the PFD into the pump at seven phase errors |
+| Filter | R, C1 and C2 with the vctrl parasitic, park switch, preset buffer resistance and the three presets | small-signal runs of the filter, pump and ring on vctrl |
+| Logic | tildar_ctrl through d_cosim | the RTL |
+
+The pump's charge per picosecond of phase error falls as an up pulse grows (at tt
+from 0.97 of the DC current near lock to 0.58 at 28 ps of error, model bench fit),
+which slows the response to a large step. The model therefore scales each branch
+by the age of its pulse. Without it the model's step response was 22.6% faster
+than the transistors' (`doc/failures.rst`, section 3).
+
+The model bench (bench `model`) cold-starts the loop with the logic from reset at
+312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
+.ac at the operating point that each cold start reaches, with the PFD's half-period
+sampling delay and the fitted loop delay. Its results are listed below (model bench,
+CI run at commit 1601f1c).
+
+| Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10, 30, 0.319 | 4.10 | 0.0411 | 67.2° | 2, 30, 0.296 | 2.05 | 0.0384 | 67.3° |
+| ss | 6, 28, 0.336 | 4.10 | 0.0409 | 67.8° | 1, 31, 0.370 | 2.18 | 0.0421 | 62.7° |
+| ff | 15, 28, 0.244 | 3.84 | 0.0319 | 62.1° | 5, 32, 0.304 | 2.05 | 0.0355 | 68.3° |
+
+The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
+or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
+tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
+The bench took 432 to 451 s of CPU a corner.
+
+The loop bench runs the model on its own 30 ps reference step at its band, trim and
+settled vctrl and compares the two responses (row model_agreement). It read 11.2%,
+19.2% and 20.4% at tt, ss and ff (loop bench, CI run at commit 1601f1c). The fitted bandwidths are 39.4 and 43.9 MHz at tt, 50.2 and 40.6 MHz at ss and
+35.7 and 43.0 MHz at ff (transistors, model). The row stays open at ff after three attempts
+(`doc/failures.rst`, section 3). The pump's charge against phase error at ss dips
+and rises again with the error, which one curve of current against pulse age
+cannot follow.
+
+The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
+CI run at commit 1601f1c, drawn by `tildar/coldplot.py`).
+
+![Cold start at tt](doc/plots/coldstart_tt.png)
+
+### 4.6 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
@@ -271,10 +378,14 @@ crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead 
 adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
 schematic), the pump's tracking departs from a straight line by 4.8% at ff (1.4%
 at tt, pump bench, schematic, CI run at commit 43047aa), and the loop bench's
-closed run takes about 30 minutes of CPU a corner. The model, offset, noise, logic
-and flow benches are not built, so the lock-time, bandwidth, phase-margin, jitter,
-model-agreement, static-phase-error and logic rows stand there. The four faults,
-the doubled wire-load report and the datasheet are not built either. The design
+closed run takes about 30 minutes of CPU a corner. The model's step response
+agrees with the transistors' within 20% at tt and ss but not at ff
+(model_agreement, section 4.5). At the plan's lowest ring gain the trim rule would
+ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
+than the plan's 3 minutes (logic_bench_cost). The offset, noise and flow benches
+are not built, so the jitter, static-phase-error and routed-logic rows stand
+there. The four faults, the doubled wire-load report and the datasheet are not
+built either. The design
 review and its tests are in `doc/design_review.rst`, the design failures and every
 attempt at a missed row in `doc/failures.rst`, and the rules that the control
 logic must keep in `doc/logic.rst`.
