@@ -512,14 +512,19 @@ def figures(state, data, times):
 # =============================================================================
 
 def start_model_fit(state):
-    """Fit the model at the corner in a thread while the transistor runs go on."""
+    """Fit the model at the corner in a thread while the closed run goes on.
+
+    The fit runs one deck at a time and starts with the closed run, so that it
+    never competes with the preset and closing runs, which every corner's
+    loop bench makes at the start of a CI run when the machine is busiest.
+    """
     keys = ("header", "netlist", "root", "vdd", "res_scale", "cap_scale")
     fitting = {"state": {key: state[key] for key in keys}}
     fitting["state"]["dir"] = str(Path(state["dir"]) / "model")
 
     def work():
         try:
-            fitting["params"] = model.fit(fitting["state"])
+            fitting["params"] = model.fit(fitting["state"], parallel=1)
         except Exception as error:
             fitting["error"] = error
 
@@ -625,11 +630,11 @@ def main():
     # first guesses of the presets, replaced by the measured ones
     middle = 0.44 * state["vdd"]
     state["presets"] = {"middle": middle, "low": middle - 0.06, "high": middle + 0.06}
-    fitting = start_model_fit(state)
     try:
         state["logic"] = read_package(PACKAGE)
         calibrate(state)
         align(state)
+        fitting = start_model_fit(state)
         data, cpu, times = closed_run(state)
         result, traces = figures(state, data, times)
         agreement = model_agreement(state, fitting, result, traces)

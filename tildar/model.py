@@ -133,8 +133,8 @@ def _check_log(name, folder, code, stop=None):
     return log
 
 
-def simulate(jobs, folder, cost=None):
-    """Run decks [(name, text, stop)] in folder, PARALLEL at a time; return logs."""
+def simulate(jobs, folder, cost=None, parallel=PARALLEL):
+    """Run decks [(name, text, stop)] in folder, parallel at a time; return logs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pending = list(jobs)
@@ -143,7 +143,7 @@ def simulate(jobs, folder, cost=None):
     before = _cpu()
     try:
         while pending or running:
-            while pending and len(running) < PARALLEL:
+            while pending and len(running) < parallel:
                 name, text, stop = pending.pop(0)
                 (folder / f"{name}.sp").write_text(text)
                 log = open(folder / f"{name}.log", "w")
@@ -750,7 +750,7 @@ def charge_gain(params):
 # Fit
 # =============================================================================
 
-def fit(state):
+def fit(state, parallel=PARALLEL):
     folder = Path(state["dir"]) / "fit"
     folder.mkdir(parents=True, exist_ok=True)
     cost = state.setdefault("cost", {"cpu": 0.0})
@@ -798,7 +798,7 @@ def fit(state):
     jobs.append(("blocks", text, stop))
     text, stop = charge_deck(state, vmiddle)
     jobs.append(("charge", text, stop))
-    logs = simulate(jobs, folder, cost)
+    logs = simulate(jobs, folder, cost, parallel)
 
     rings = {}
     for name, (band, preset, volts) in names.items():
