@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot cold-plot test ring drift loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
+.PHONY: all setup netlist lock lock-plot cold-plot wireload-report test ring drift loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
 
 all: netlist
 
@@ -71,6 +71,18 @@ lock-plot:
 
 cold-plot:
 	$(PYTHON) -m tildar.coldplot build/signoff/tildar.sim.model/spec/model/tt doc/plots/coldstart_tt.png
+
+# ring, model and loop at every corner with single and doubled wire loads;
+# signoff sim exits 1 when a row misses, so the report itself fails on a
+# missing figure instead
+WIRE_RUN := build/wireload
+JOBS     ?= 2
+wireload-report: setup netlist
+	-signoff sim $(CONFIG) ring model loop --corner tt,ss,ff \
+	  --at cwire=1.5e-16,3e-16 -j $(JOBS) --out $(WIRE_RUN) > $(WIRE_RUN).log 2>&1
+	$(PYTHON) -m tildar.wirereport $(WIRE_RUN)/spec/values.csv doc/wireload.rst \
+	  --commit $$(git rev-parse --short HEAD) \
+	  --command "make wireload-report"
 
 behavioural: setup
 	@mkdir -p build

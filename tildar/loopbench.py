@@ -54,6 +54,10 @@ RAMP           = 200e-12
 RING_START     = 0.5e-9
 PRESET_SETTLED = 5.0e-9
 MAX_STEP       = 2e-12
+# 50 steps a 5 GHz cycle. At tt the closed run read 9.5 against 10.0 ps of
+# phase error, -43.7 against -43.1 dBc of input spur and 39.6 against
+# 39.4 MHz of step bandwidth at 4 and 2 ps, with half the time points.
+CLOSED_STEP    = 4e-12
 
 PRESETS = {"middle": 0, "low": 1, "high": 2}
 
@@ -189,7 +193,7 @@ def step_source(name, vdd, rise=None, fall=None):
     return f"v{name} {name} 0 pwl(0 0 {RAMP:.3e} {vdd})"
 
 
-def deck(state, stop, save, ic):
+def deck(state, stop, save, ic, max_step=MAX_STEP):
     vdd = state["vdd"]
     lines = [
         "* Tildar transistor loop",
@@ -253,7 +257,7 @@ def deck(state, stop, save, ic):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {vectors}",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic",
+        f"tran 1p {stop:.6e} 0 {max_step:.3e} uic",
         "let tstop = time[length(time)-1]",
         "echo \"reached = $&tstop\"",
         f"wrdata waves.txt {vectors}",
@@ -268,10 +272,10 @@ def deck(state, stop, save, ic):
 # Runs
 # =============================================================================
 
-def run(state, name, stop, save, ic):
+def run(state, name, stop, save, ic, max_step=MAX_STEP):
     folder = Path(state["dir"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(state, stop, save, ic))
+    (folder / "run.sp").write_text(deck(state, stop, save, ic, max_step))
 
     # the model fits run beside these runs, so each run's CPU is read from
     # its own process rather than from the children's total
@@ -429,7 +433,7 @@ def closed_run(state):
     times = timeline(state["close_at"], state["res_scale"], state["cap_scale"])
     trial = dict(state, preset=PRESETS["middle"], step_at=times["step_at"])
     ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
-    data, cpu = run(trial, "closed", times["stop"], save, ic)
+    data, cpu = run(trial, "closed", times["stop"], save, ic, CLOSED_STEP)
     return data, cpu, times
 
 
