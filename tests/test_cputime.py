@@ -31,6 +31,14 @@ def test_deck_and_command_cpu(tmp_path):
     assert rows[("loop", "tt")] == ("command", 431.5)
 
 
+def test_total_adds_every_run(tmp_path, capsys):
+    make_run(tmp_path, "ring", "tt", "run.log", "cpu_s = 12.50\n")
+    make_run(tmp_path, "loop", "ss", "command.log", "cpu_s = 431.5\n")
+    main([str(tmp_path)])
+    last = capsys.readouterr().out.strip().splitlines()[-1].split()
+    assert last[0] == "total" and float(last[-1]) == pytest.approx(444.0)
+
+
 def test_deck_log_without_cpu_fails(tmp_path):
     make_run(tmp_path, "outbuf", "tt", "run.log", "duty_ring_pct = 49.9\nTotal elapsed time (seconds) = 80.1\n")
     assert table(tmp_path)[0][3] is None

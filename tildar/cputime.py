@@ -97,6 +97,8 @@ def main(argv=None):
             print(f"{bench:<10} {corner:<14} {kind:<8} {'none':>9}")
         else:
             print(f"{bench:<10} {corner:<14} {kind:<8} {seconds:9.1f}")
+    total = sum(seconds for *_, seconds in rows if seconds is not None)
+    print(f"{'total':<10} {'':<14} {'':<8} {total:9.1f}")
     if missing:
         sys.exit(f"{missing} runs left no CPU time")
 
