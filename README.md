@@ -384,8 +384,28 @@ agrees with the transistors' within 20% at tt and ss but not at ff
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The offset, noise and flow benches
 are not built, so the jitter, static-phase-error and routed-logic rows stand
-there. The four faults, the doubled wire-load report and the datasheet are not
+there. The layout fault, the doubled wire-load report and the datasheet are not
 built either. The design
 review and its tests are in `doc/design_review.rst`, the design failures and every
 attempt at a missed row in `doc/failures.rst`, and the rules that the control
 logic must keep in `doc/logic.rst`.
+
+### 4.7 Planted faults
+
+Three of the four faults are built. Each is a patch under `tests/faults/`, which
+the sign-off run applies to a copy of the project before it reruns the named row
+at every corner where the row is judged. The layout fault waits for the logic's
+flow. The faults and the figures that catch them are listed below (runs by hand
+with `signoff sim` on a patched copy at commit d3c8998).
+
+| Patch | Slip | Row and bench | Figure at tt, ss, ff | CPU |
+|---|---|---|---|---|
+| pump_reference_half | pump reference diode at 8 fins instead of 16, so Icp nearly doubles at every trim code | bandwidth_high, model | 0.0718, 0.0762, 0.0669 of fref2 (limit 0.05) | 382, 365, 413 s |
+| pump_copy_full | sink-side copy of the DAC current at 64 fins instead of 32 | pump_mismatch, pump | 67.5%, 68.6%, 67.5% (limit 5%) | 13, 13, 16 s |
+| gain_difference_swapped | gain difference taken as low count less high count, so every calibration raises search_fail | logic_bench, logic | 8 failed cases (limit 0), no corner | 865 s |
+
+The model fault also fails bandwidth_low (0.0792, 0.0773 and 0.0554 of fref2) and
+phase_margin_high at tt and ss. A swapped sign of the band search error also fails
+the logic bench (9 failed cases) but took 1074 s of CPU, with 293 and 172 s in its
+range_150 and lock_312 cases against 106 and 58 s under the gain slip, so the gain
+slip is planted instead.
