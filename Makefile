@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot cold-plot test ring drift loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
+.PHONY: all setup netlist lock lock-plot cold-plot noise-plot test ring drift noise loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
 
 all: netlist
 
@@ -56,7 +56,7 @@ test: setup netlist
 	signoff run $(CONFIG)
 
 # one bench at one corner
-ring drift model doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
+ring drift noise model doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop: lock
@@ -71,6 +71,10 @@ lock-plot:
 
 cold-plot:
 	$(PYTHON) -m tildar.coldplot build/signoff/tildar.sim.model/spec/model/tt doc/plots/coldstart_tt.png
+
+# the noise budget is judged at ss, so its plot comes from the last ss run
+noise-plot:
+	$(PYTHON) -m tildar.noiseplot build/signoff/tildar.sim.noise/spec/noise/ss doc/plots/phase_noise_ss.png
 
 behavioural: setup
 	@mkdir -p build
