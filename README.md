@@ -370,7 +370,100 @@ CI run at commit 1601f1c, drawn by `tildar/coldplot.py`).
 
 ![Cold start at tt](doc/plots/coldstart_tt.png)
 
-### 4.6 Open items
+### 4.6 Noise budget
+
+Random jitter is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The noise bench (`tildar/noisebench.py`, bench
+`noise`, ss only) builds it from simulated sensitivities and device noise, and
+`tildar/budget.py` combines the sources through the loop's transfer functions. No
+transient noise source is used, and no noiseless transient stands in for jitter.
+
+The bench first fits the model at the corner (`tildar/model.py`) and calibrates as
+the logic does: band search at the fitted middle preset, then trim = TRIM_CONSTANT
+divided by the gain count difference, from `rtl/tildar_pkg.sv`. vctrl is then set
+on the ring itself (with its divider and output buffer as loads) by secant steps
+to 5.0 GHz, and Kvco is read from the last two ring runs. Pump current, R, C1, C2
+and the loop delay come from the fit, with N = 4 from ref2 to the output and the
+PFD's sampling taken as half a ref2 period of delay.
+
+The ring's impulse sensitivity comes from one transient with 32 charge kicks, 6
+each into p2, n2, p4, n4 and vhead, and two kicks of twice the charge into p2. A
+stage node's kick is 2% of its charge swing (C·V from an .ac of the held node), and
+vhead's moves it by 2 mV. Stages 1 to 3 share one curve, pooled from p2 and n2,
+because they are the same cell with the same loads (stage 1 adds only its enable
+stacks, which are held on). Stage 4 also drives the output stages and has its own
+curve. The shift of each kick is fitted by least squares to the rising edges of
+all eight ring nodes, leaving out the 5 periods after each kick, in which the
+regulated head recovers. Device noise comes from .noise at 12 states over one
+cycle, each with every node held at its transient value, so that each probe reads
+the short-circuit current of its own devices. For vhead the head and its replica
+loop solve their own bias and vhead is shorted for AC. Each density is split into
+white and flicker parts (S = W + F/f) and combined with the sensitivity over the
+cycle, the white part as the mean of h²·W and the flicker part as the square of
+the mean of h·√F.
+
+The pump is run at its trim code with tracking on and vctrl held at the lock
+value, with both switches on and with both off. Its noise reaches vctrl only while
+a switch conducts, so the white part is weighted by the on-time share (0.061,
+from the fitted reset pulse) and the flicker part by its square. The filter's
+noise comes from .noise of `tildar_lpf` in loop mode and reads 4kT/R within 1%.
+The doubler, PFD and first divider are estimated through their edge slopes: every
+node of the block that switches between the input edge and the output edge is
+frozen at its own crossing, and its noise charge over the 20 to 80% transition is
+divided by the current that moves it. Nodes beside the signal path count too, so
+this part errs high.
+
+The estimate at ss is listed below (noise bench, `signoff sim
+signoff/tildar.toml noise --corner ss` at commit b8f3ded, 505 s of CPU).
+L(f) of the output is integrated from 10 kHz to 100 MHz at 5.0 GHz over both
+sidebands.
+
+| Figure | Value |
+|---|---|
+| Band, trim, vctrl | 1, 31, 0.358 V |
+| Ring frequency, Kvco | 4.997 GHz, 5.94 GHz/V |
+| Pump current, tracking on and off | 38.8 µA, 36.6 µA |
+| R, C1, C2 (fit) | 6.19 kΩ, 8.64 pF, 136 fF |
+| Loop bandwidth, tracking on and off | 53.9 MHz, 51.0 MHz |
+| Stage node Γ, rms and DC (p2, p4) | 1.07 and 0.58, 1.07 and 0.51 |
+| vhead sensitivity | 0.068 rad/fC, flat over the cycle |
+| Free-running ring at 1 MHz | -69.9 dBc/Hz, flicker corner 1.8 MHz |
+| Random jitter, tracking on (estimate) | 1.74 ps rms |
+| Random jitter, tracking off (estimate) | 1.79 ps rms |
+
+Each source's share of the jitter variance is given below (same run).
+
+| Source | Share |
+|---|---|
+| Ring, thermal | 72.1% |
+| Ring, flicker | 5.1% |
+| Pump | 6.1% |
+| Filter resistor | 4.2% |
+| Doubler, PFD and divider | 12.5% |
+
+The ring's thermal noise dominates, and 72% of it comes from the regulated head:
+the head's channel noise and its replica loop's noise land on vhead, to which the
+ring's phase is sensitive over the whole cycle. Without the vhead term the estimate
+would be 1.15 ps. The loop's 54 MHz bandwidth removes most of the ring's flicker
+noise. The stage-node curves are sampled at 12 phases, and the two kicks of twice
+the charge differ from the pooled curve by up to 24% of its peak, which includes
+the curve's interpolation error. The stage nodes carry 28% of the ring's white
+noise, so this error moves the total by about 10%.
+
+The same bench at tt gives 2.60 ps rms (estimate, `signoff sim
+signoff/tildar.toml noise --corner tt` at commit b8f3ded, 472 s of CPU, recorded
+and not judged), with ring thermal noise at 90.6% of the variance. The figure
+rises from ss to tt because the head's noise on vhead rises. vhead's sensitivity
+is 0.096 rad/fC at tt against 0.068 at ss, and its white term is 3.3 times as
+large, while the loop bandwidth is 49.5 MHz. Without the vhead term the estimate
+would be 1.06 ps at tt and 1.15 ps at ss.
+
+The output phase noise by source is shown in `doc/plots/phase_noise_ss.png` (noise
+bench at ss, same run, drawn by `tildar/noiseplot.py` with `make noise-plot`).
+
+![Output phase noise at ss](doc/plots/phase_noise_ss.png)
+
+### 4.7 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
