@@ -14,13 +14,12 @@ import re
 import resource
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
 from tildar import budget, loopcalc, measure, model
-from tildar.loopbench import (F_OUT, PACKAGE, T_LOGIC, read_package, trim_rule,
+from tildar.loopbench import (F_OUT, PACKAGE, read_package, trim_rule,
                               window_count)
 
 # -----------------------------------------------------------------------------
