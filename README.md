@@ -200,14 +200,32 @@ also the input spur. A run by hand at tt with cp_en held low, from the same star
 read 402 ps, and a pytest case with fb running free from the same start fails the
 row. No figure of this bench is random jitter: the run is noiseless.
 
-The closed run is one run at every corner: 198,279, 238,307 and 165,289 time
-points at tt, ss and ff, at 6.2 to 6.6 ms a step with every core busy, 18 to 25
-minutes of CPU (CI run above). The whole bench took 25, 28 and 22 minutes of CPU
-at tt, ss and ff in that run. In the CI run before it, at the same commit, the ss
-bench took 2086 s, over the 30 minutes above which the specification's two-run
-form serves. The one-run form was kept, and the case is listed in
-`signoff/pending` (loop_run_length). The CI run took 1760 s of wall time on 8
-cores, with the Python environment built in the run.
+The closed run is one run at every corner, at a 4 ps largest step (50 steps a
+5 GHz cycle); the preset and closing runs keep 2 ps, so that the counts and trim
+are those of the finer step. The 4 ps step was chosen from two loop bench runs at
+tt on the same band and trim (runs by hand at commit 8657063 and at d3c8998 with
+2 ps). The table below compares them.
+
+| Closed run at tt | 2 ps | 4 ps |
+|---|---|---|
+| Time points | 198,277 | 100,618 |
+| CPU of the closed run (s) | 1345 | 778 |
+| Phase error (ps) | 10.04 | 9.53 |
+| Static offset (ps) | +1.41 | +1.00 |
+| Settling to ±3 ps (ns) | 103.6 | 103.6 |
+| Input spur (dBc) | -43.1 | -43.7 |
+| Reference spur (dBc) | -84.7 | -72.6 |
+| Power (mW) | 0.640 | 0.642 |
+| Step landed (ps) | 28.31 | 28.26 |
+| Step bandwidth, transistors (MHz) | 39.44 | 39.61 |
+| step_error_pct | 11.24 | 10.78 |
+
+The reference spur at 4 ps is the numerical floor of the coarser step, 38 dB
+under its limit. At ss the 4 ps run (by hand, commit 8657063) read 8.96 ps of
+phase error, -0.93 ps of offset, 211 ns of settling, -48.0 dBc of input spur,
+0.602 mW and a step error of 19.1%, against 9.1 ps, -1.0 ps, 211 ns, -48.1 dBc,
+0.60 mW and 19.2% at 2 ps in the CI run at commit 1601f1c. The whole bench then
+took 1184 s of CPU at tt and 1338 s at ss, against 1772 s at tt at 2 ps.
 
 ### 4.2 Ring start, supply pushing and band hold
 
