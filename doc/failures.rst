@@ -549,3 +549,49 @@ attempts at a row can be counted.
        10, 11, 01 and not 00, 01, 11, 10 as first assumed.
      - The counter selection decodes the order that the divider bench and the
        model show.
+
+5. Noise budget
+===============
+
+The failures met while building the noise bench are listed below, each seen in a
+run of that bench at ss by hand before commit b8f3ded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Kicks
+     - Kicks of 20 aC (0.1% of a 21 fC swing) lay under the 28 fs numerical
+       edge noise, so Γ read 6.4 rms and the check of twice the charge 106%.
+     - Each kick is 2% of the held node's C·V, taken from an .ac of the node.
+   * - Kicks
+     - With a guard of 1.5 periods the stage-node kicks still drifted by about
+       -80 fs a cycle, because part of the charge lands on vhead and the
+       regulated head recovers over about 5 periods.
+     - Guards of 5 periods and a spacing of 7, with 32 kicks in place of 42 to
+       hold the run's CPU.
+   * - Kicks
+     - A kick on p4's moving edge added a crossing, and the edge fit failed.
+     - Edges from 2 ps before each kick to the end of its guard are left out,
+       and a gap is allowed only across a kick.
+   * - Run check
+     - The end time printed with 6 digits could not show that a 44.19 ns run
+       reached its stop time to the picosecond.
+     - The end time is printed with 10 digits and the check requires them.
+   * - State run
+     - The run that saves every node on a 0.25 ps grid wrote 131 MB.
+     - A 1 ps grid, merged into the last timing run.
+   * - Timing run
+     - With 1.5 ns of settling the ring read 0.26% fast (200.06 against
+       200.59 ps).
+     - 2.5 ns of settling.
+   * - Kick run
+     - At a 0.5 ps largest step the kick run took 396 s of CPU.
+     - A 1 ps largest step, 200 steps a period.
+   * - PFD path
+     - With fb in phase with ref2, the nodes of both sides fell into both the
+       up and the dn windows.
+     - fb 100 ps after ref2 in the path run.
