@@ -84,7 +84,7 @@ JOBS     ?= 2
 wireload-report: setup netlist
 	-signoff sim $(CONFIG) ring model loop --corner tt,ss,ff \
 	  --at cwire=1.5e-16,3e-16 -j $(JOBS) --out $(WIRE_RUN) > $(WIRE_RUN).log 2>&1
-	$(PYTHON) -m tildar.wirereport $(WIRE_RUN)/spec/values.csv doc/wireload.rst \
+	$(PYTHON) -m tildar.wirereport doc/wireload.rst $(WIRE_RUN)/spec/values.csv \
 	  --commit $$(git rev-parse --short HEAD) \
 	  --command "make wireload-report"
 

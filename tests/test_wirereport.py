@@ -11,13 +11,20 @@ CASES = Path(__file__).parent / "cases" / "wirereport"
 
 
 def values(name="values.csv"):
-    return wirereport.read_values(CASES / name)
+    return wirereport.read_values([CASES / name])
 
 
 def test_reads_both_loads():
     read = values()
     assert wirereport.pick(read, "range_high", "ss", 1.5e-16) == pytest.approx(6.00)
     assert wirereport.pick(read, "range_high", "ss", 3e-16) == pytest.approx(5.60)
+
+
+def test_later_file_replaces_figure():
+    read = wirereport.read_values([CASES / "values.csv", CASES / "values_swapped.csv"])
+    assert wirereport.pick(read, "range_high", "ss", 1.5e-16) == pytest.approx(8.00)
+    read = wirereport.read_values([CASES / "values_swapped.csv", CASES / "values.csv"])
+    assert wirereport.pick(read, "range_high", "ss", 1.5e-16) == pytest.approx(6.00)
 
 
 def test_doubled_status_against_limit():

@@ -363,7 +363,7 @@ echo "done = 1"
 def ring_deck(state, band, vctrl, guess):
     vdd = state["vdd"]
     levels = [vdd * ((band >> bit) & 1) for bit in range(4)]
-    step = 1e-12 if guess < 140e-12 else 2e-12
+    step = 1e-12 if guess < 250e-12 else 2e-12
     stop = 10e-12 * math.ceil((RING_ENABLE + RING_SETTLE + (RING_PERIODS + 1.5) * 1.3 * guess)
                               / 10e-12)
     lines = [
@@ -787,7 +787,8 @@ def fit(state, parallel=PARALLEL):
     jobs, names = [], {}
     for band in FIT_BANDS:
         for preset, volts in presets.items():
-            guess = 130e-12 if band == 0 else 700e-12
+            # band 0 at the low preset runs near 200 ps at ss
+            guess = 200e-12 if band == 0 else 700e-12
             text, stop = ring_deck(state, band, volts, guess)
             name = f"ring_b{band:02d}_{preset}"
             jobs.append((name, text, stop))

@@ -44,8 +44,16 @@ class ReportError(RuntimeError):
 # Reading
 # =============================================================================
 
-def read_values(path):
-    """{(row, corner, cwire): value} from a signoff values.csv."""
+def read_values(paths):
+    """{(row, corner, cwire): value} from signoff values.csv files; a later
+    file's figure replaces an earlier file's."""
+    values = {}
+    for path in paths:
+        values.update(read_one(path))
+    return values
+
+
+def read_one(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
@@ -212,8 +220,8 @@ def report(values, commit, command):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="doubled wire-load report")
-    parser.add_argument("values")
     parser.add_argument("output")
+    parser.add_argument("values", nargs="+")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--command", required=True)
     args = parser.parse_args(argv)
