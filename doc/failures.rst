@@ -595,3 +595,24 @@ run of that bench at ss by hand before commit b8f3ded.
      - With fb in phase with ref2, the nodes of both sides fell into both the
        up and the dn windows.
      - fb 100 ps after ref2 in the path run.
+
+6. Doubled wire loads
+=====================
+
+The failures met in the doubled wire-load runs (``make wireload-report``) are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Model fit
+     - At ss with doubled loads the fit's band 0 run at the low preset held
+       only 5 ring periods after settling, so the model bench stopped. Its run
+       length assumed a period of 130 ps, and band 0 at the low preset runs
+       near 200 ps at ss.
+     - Band 0 is run for a 200 ps period, still at a 1 ps step (commit
+       b29b06c).
