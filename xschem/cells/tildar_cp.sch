@@ -256,32 +256,32 @@ C {lab_pin.sym} 1220 1230 0 0 {name=l181 lab=amp_s}
 C {lab_pin.sym} 1180 1260 0 0 {name=l182 lab=vbpa}
 C {lab_pin.sym} 1220 1290 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 1220 1260 0 0 {name=l184 lab=vdd}
-C {pfet.sym} 1400 1260 0 0 {name=Namp_in model=pmos_slvt nfin=4 comment="4 fins: weak inversion for gm, small load on vctrl"}
+C {pfet.sym} 1400 1260 0 0 {name=Namp_in model=pmos_slvt nfin=10 comment="10 fins, top of a stack of three: dummy sits off vctrl by the amplifier offset, which costs about 0.8 ps of static phase error a mV (more where the bias gives less pump current) through the charge on src_p and src_n. Thirty fins of area give 3.9 mV sigma for the pair; a stack keeps Vsg, and with it the headroom that Nhold needs at ss, near the 4-fin pair"}
 C {lab_pin.sym} 1420 1230 0 0 {name=l185 lab=amp_o}
 C {lab_pin.sym} 1380 1260 0 0 {name=l186 lab=vctrl}
-C {lab_pin.sym} 1420 1290 0 0 {name=l187 lab=amp_s}
+C {lab_pin.sym} 1420 1290 0 0 {name=l187 lab=in_upper}
 C {lab_pin.sym} 1420 1260 0 0 {name=l188 lab=vdd}
-C {pfet.sym} 0 1420 0 0 {name=Namp_fb model=pmos_slvt nfin=4 comment="matches Namp_in"}
+C {pfet.sym} 0 1420 0 0 {name=Namp_fb model=pmos_slvt nfin=10 comment="matches Namp_in"}
 C {lab_pin.sym} 20 1390 0 0 {name=l189 lab=amp_d}
 C {lab_pin.sym} -20 1420 0 0 {name=l190 lab=dummy}
-C {lab_pin.sym} 20 1450 0 0 {name=l191 lab=amp_s}
+C {lab_pin.sym} 20 1450 0 0 {name=l191 lab=fb_upper}
 C {lab_pin.sym} 20 1420 0 0 {name=l192 lab=vdd}
-C {nfet.sym} 200 1420 0 0 {name=Namp_load_d model=nmos_slvt nfin=2 comment="2 fins: mirror load, diode on the dummy side"}
+C {nfet.sym} 200 1420 0 0 {name=Namp_load_d model=nmos_slvt nfin=16 comment="16 fins: mirror load, diode on the dummy side; as wide as the pair so its offset adds no more than the pair"}
 C {lab_pin.sym} 220 1390 0 0 {name=l193 lab=amp_d}
 C {lab_pin.sym} 180 1420 0 0 {name=l194 lab=amp_d}
 C {lab_pin.sym} 220 1450 0 0 {name=l195 lab=load_d_mid}
 C {lab_pin.sym} 220 1420 0 0 {name=l196 lab=vss}
-C {nfet.sym} 400 1420 0 0 {name=Namp_load_d_lower model=nmos_slvt nfin=2 comment="stacked for twice the output resistance; slvt keeps the output floor low"}
+C {nfet.sym} 400 1420 0 0 {name=Namp_load_d_lower model=nmos_slvt nfin=16 comment="stacked for twice the output resistance; slvt keeps the output floor low"}
 C {lab_pin.sym} 420 1390 0 0 {name=l197 lab=load_d_mid}
 C {lab_pin.sym} 380 1420 0 0 {name=l198 lab=amp_d}
 C {lab_pin.sym} 420 1450 0 0 {name=l199 lab=vss}
 C {lab_pin.sym} 420 1420 0 0 {name=l200 lab=vss}
-C {nfet.sym} 600 1420 0 0 {name=Namp_load model=nmos_slvt nfin=2 comment="matches Namp_load_d"}
+C {nfet.sym} 600 1420 0 0 {name=Namp_load model=nmos_slvt nfin=16 comment="matches Namp_load_d"}
 C {lab_pin.sym} 620 1390 0 0 {name=l201 lab=amp_o}
 C {lab_pin.sym} 580 1420 0 0 {name=l202 lab=amp_d}
 C {lab_pin.sym} 620 1450 0 0 {name=l203 lab=load_mid}
 C {lab_pin.sym} 620 1420 0 0 {name=l204 lab=vss}
-C {nfet.sym} 800 1420 0 0 {name=Namp_load_lower model=nmos_slvt nfin=2 comment="matches Namp_load_d_lower"}
+C {nfet.sym} 800 1420 0 0 {name=Namp_load_lower model=nmos_slvt nfin=16 comment="matches Namp_load_d_lower"}
 C {lab_pin.sym} 820 1390 0 0 {name=l205 lab=load_mid}
 C {lab_pin.sym} 780 1420 0 0 {name=l206 lab=amp_d}
 C {lab_pin.sym} 820 1450 0 0 {name=l207 lab=vss}
@@ -295,6 +295,26 @@ C {lab_pin.sym} 1200 1450 0 0 {name=l212 lab=dummy}
 C {cap.sym} 1400 1420 0 0 {name=Cdummy value=400f comment="holds dummy through short one-sided pulses, not on vctrl"}
 C {lab_pin.sym} 1400 1390 0 0 {name=l213 lab=dummy}
 C {lab_pin.sym} 1400 1450 0 0 {name=l214 lab=vss}
+C {pfet.sym} 0 1580 0 0 {name=Namp_in_middle model=pmos_slvt nfin=10 comment="middle of the Namp_in stack"}
+C {lab_pin.sym} 20 1550 0 0 {name=l300 lab=in_upper}
+C {lab_pin.sym} -20 1580 0 0 {name=l301 lab=vctrl}
+C {lab_pin.sym} 20 1610 0 0 {name=l302 lab=in_lower}
+C {lab_pin.sym} 20 1580 0 0 {name=l303 lab=vdd}
+C {pfet.sym} 200 1580 0 0 {name=Namp_in_lower model=pmos_slvt nfin=10 comment="bottom of the Namp_in stack"}
+C {lab_pin.sym} 220 1550 0 0 {name=l304 lab=in_lower}
+C {lab_pin.sym} 180 1580 0 0 {name=l305 lab=vctrl}
+C {lab_pin.sym} 220 1610 0 0 {name=l306 lab=amp_s}
+C {lab_pin.sym} 220 1580 0 0 {name=l307 lab=vdd}
+C {pfet.sym} 400 1580 0 0 {name=Namp_fb_middle model=pmos_slvt nfin=10 comment="matches Namp_in_middle"}
+C {lab_pin.sym} 420 1550 0 0 {name=l308 lab=fb_upper}
+C {lab_pin.sym} 380 1580 0 0 {name=l309 lab=dummy}
+C {lab_pin.sym} 420 1610 0 0 {name=l310 lab=fb_lower}
+C {lab_pin.sym} 420 1580 0 0 {name=l311 lab=vdd}
+C {pfet.sym} 600 1580 0 0 {name=Namp_fb_lower model=pmos_slvt nfin=10 comment="matches Namp_in_lower"}
+C {lab_pin.sym} 620 1550 0 0 {name=l312 lab=fb_lower}
+C {lab_pin.sym} 580 1580 0 0 {name=l313 lab=dummy}
+C {lab_pin.sym} 620 1610 0 0 {name=l314 lab=amp_s}
+C {lab_pin.sym} 620 1580 0 0 {name=l315 lab=vdd}
 T {tracking: two offset pairs} -40 1700 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1780 0 0 {name=Ntrack_copy model=pmos_slvt nfin=5 comment="5 fins: 5 units into the tail diode"}
 C {lab_pin.sym} 20 1750 0 0 {name=l215 lab=track_sw}

@@ -1,0 +1,5 @@
+** Pump of the test netlist
+.subckt tildar_cp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vref vctrl vdd vss
+Nout vctrl dn vss vss nmos_slvt l=20n nfin=48
+Rcomp a b '2k *res_scale'
+.ends

@@ -1,0 +1,3 @@
+* A continuation that follows no element
+.include netlist_blocks.spice
++ nfin=2

@@ -1,0 +1,1008 @@
+# =============================================================================
+# offsetbench.py: static phase error under threshold mismatch
+# =============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tildar import measure, model, waves
+from tildar.loopbench import (EDGE, F_OUT, PACKAGE, SOURCE_OHMS, T_IN, T_REF2, BenchError,
+                              environment, read_package, reference_source, trim_rule,
+                              window_count)
+
+# -----------------------------------------------------------------------------
+# Mismatch
+# -----------------------------------------------------------------------------
+SEEDS          = tuple(range(1, 31))
+SIGMA_VT       = 15e-3
+MISMATCH_CELLS = ("tildar_doubler", "tildar_pfd", "tildar_cp", "tildar_lpf", "tildar_bias")
+NEEDED_CELLS   = MISMATCH_CELLS + ("tildar_div4",)
+INSTANCES      = {"tildar_doubler": "xdoubler", "tildar_pfd": "xpfd", "tildar_cp": "xcp",
+                  "tildar_lpf": "xlpf", "tildar_bias": "xbias"}
+
+# -----------------------------------------------------------------------------
+# Threshold check
+# -----------------------------------------------------------------------------
+CHECK_SHIFT     = 30e-3
+CHECK_FINS      = 2
+CHECK_VGS       = 0.3
+CHECK_VDS       = 0.05
+CHECK_TOLERANCE = 0.02
+
+# -----------------------------------------------------------------------------
+# Ring gain and the oscillator stand-in
+# -----------------------------------------------------------------------------
+RING_GUESS_BASE = 130e-12
+RING_GUESS_BAND = 40e-12
+RING_SHARPNESS  = 10.0
+RING_PHASE0     = 0.75
+DIVIDE          = 4
+PROBE_HZ        = 1e9
+
+# -----------------------------------------------------------------------------
+# Runs, counted in input cycles (pairs of ref2 rises)
+# -----------------------------------------------------------------------------
+OPEN_LAGS        = (-30.0, 30.0)
+OPEN_SETTLE      = 1
+OPEN_MEASURE     = 1
+CLOSED_SETTLE    = 1
+CLOSED_MEASURE   = 1
+SAMPLE_BEFORE    = 0.15 * T_IN
+LAG_RAMP         = 0.12 * T_IN
+START_TOLERANCE  = 5e-12
+CLOSED_PASSES    = 2
+MAX_STEP         = 10e-12
+CHARGE_TOLERANCE = 1e-17
+ALIGN_RUN        = 2.5e-9
+ALIGN_TRIES      = 4
+ALIGN_TOLERANCE  = 1e-12
+PARALLEL         = 2
+RUN_LIMIT        = 1800.0
+POLL             = 0.2
+
+REF2  = "v(ref2)"
+FB    = "v(fb)"
+VCTRL = "v(vctrl)"
+C1    = "v(xlpf.node_c1)"
+SAVED = (REF2, FB, VCTRL, C1)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# =============================================================================
+# Simulator
+# =============================================================================
+
+def spice(folder, name, text, stop=None, limit=None):
+    """Run one deck in folder; return its log and the CPU of its process."""
+    limit = RUN_LIMIT if limit is None else limit
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        began = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - began > limit:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise BenchError(f"{name}: no end within {limit:.0f} s; see {folder / name}.log")
+            time.sleep(POLL)
+    code = os.waitstatus_to_exitcode(status)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"{name}: ngspice exited {code}; see {folder / name}.log")
+    if stop is not None:
+        reached = re.search(r"^reached = ([0-9.eE+-]+)", text, re.M)
+        if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
+            raise BenchError(f"{name}: the run stopped before {stop:.4e} s;"
+                             f" see {folder / name}.log")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def figure(log, name, source):
+    try:
+        return model.figure(log, name, source)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
+
+
+# =============================================================================
+# Threshold check of delvtrand
+# =============================================================================
+
+def check_deck(state):
+    device = model.DEVICE.format(n=CHECK_FINS)
+    lines = [
+        "* Tildar offset bench: threshold shift of delvtrand",
+        f".include {state['header']}",
+        "vg g 0 0",
+        "eg gp 0 g 0 -1",
+    ]
+    for kind, sign in (("n", 1), ("p", -1)):
+        gate = "g" if kind == "n" else "gp"
+        for index, shift in enumerate((0.0, CHECK_SHIFT, -CHECK_SHIFT)):
+            extra = f" delvtrand={shift:.4f}" if shift else ""
+            lines.append(f"vd{kind}{index} d{kind}{index} 0 {sign * CHECK_VDS}")
+            lines.append(f"N{kind}{index} d{kind}{index} {gate} 0 0 {kind}mos_rvt {device}{extra}")
+    currents = " ".join(f"i(vd{kind}{index})" for kind in "np" for index in range(3))
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vg 0 {state['vdd']:.4f} 1m",
+        f"wrdata check.txt {currents}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def gate_shift(vgs, nominal, shifted, at=CHECK_VGS):
+    """Change of gate voltage at the nominal device's current at vgs = at."""
+    vgs = np.asarray(vgs, dtype=float)
+    nominal = np.abs(np.asarray(nominal, dtype=float))
+    shifted = np.abs(np.asarray(shifted, dtype=float))
+    if not (vgs.size == nominal.size == shifted.size) or vgs.size < 3:
+        raise BenchError("the check sweep needs three or more points of equal length")
+    if np.any(nominal <= 0) or np.any(shifted <= 0):
+        raise BenchError("the check sweep holds a zero current")
+    if np.any(np.diff(np.log(nominal)) <= 0) or np.any(np.diff(np.log(shifted)) <= 0):
+        raise BenchError("the check current does not rise with the gate voltage")
+    level = np.log(np.interp(at, vgs, nominal))
+    if not np.log(shifted[0]) < level < np.log(shifted[-1]):
+        raise BenchError("the shifted device never reaches the nominal current")
+    return float(np.interp(level, np.log(shifted), vgs) - at)
+
+
+def check_delvtrand(state, folder):
+    """Gate shift of each kind for +- CHECK_SHIFT; fail unless it is the shift."""
+    _, cpu = spice(folder, "check", check_deck(state))
+    data = waves.read_wrdata(Path(folder) / "check.txt")
+    names = [f"i(vd{kind}{index})" for kind in "np" for index in range(3)]
+    waves.require(data, names)
+    vgs = data[next(iter(data))]
+    shifts = {}
+    for kind in "np":
+        nominal = data[f"i(vd{kind}0)"]
+        up = gate_shift(vgs, nominal, data[f"i(vd{kind}1)"])
+        down = gate_shift(vgs, nominal, data[f"i(vd{kind}2)"])
+        for value in (up, down):
+            if abs(abs(value) - CHECK_SHIFT) > CHECK_TOLERANCE * CHECK_SHIFT:
+                raise BenchError(f"delvtrand of {CHECK_SHIFT * 1e3:.0f} mV moves the {kind}mos"
+                                 f" threshold by {value * 1e3:.2f} mV")
+        if up * down >= 0:
+            raise BenchError(f"delvtrand of both signs moves the {kind}mos threshold"
+                             f" the same way ({up * 1e3:.2f} and {down * 1e3:.2f} mV)")
+        shifts[kind] = up
+    return shifts, cpu
+
+
+# =============================================================================
+# Netlist with mismatch and the ring model
+# =============================================================================
+
+def expand(path, seen=()):
+    """Logical lines of a netlist, includes read in place, continuations joined."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    lines = []
+    last = None
+    for raw in text.splitlines():
+        stripped = raw.strip()
+
+        # ngspice drops comments before it joins continuations
+        if stripped.startswith("+"):
+            if last is None:
+                raise BenchError(f"{path}: a continuation follows no element")
+            lines[last] += " " + stripped[1:].strip()
+            continue
+
+        found = re.fullmatch(r"\.inc(?:lude)?\s+(\"[^\"]+\"|'[^']+'|\S+)", stripped, re.I)
+        if found:
+            target = Path(found.group(1).strip("\"'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            lines += expand(target, seen + (path,))
+            last = None
+        else:
+            lines.append(raw)
+            if stripped and not stripped.startswith("*"):
+                last = len(lines) - 1
+    return lines
+
+
+def device_sigma(line, sigma=SIGMA_VT):
+    """Threshold sigma of one device line, sigma / sqrt(nfin)."""
+    words = line.split()
+    fins = re.search(r"\bnfin\s*=\s*(\d+)(?=\s|$)", line, re.I)
+    if not words or not fins or int(fins.group(1)) < 1:
+        raise BenchError(f"no whole nfin on {words[0] if words else 'an empty line'}")
+    return sigma / math.sqrt(int(fins.group(1)))
+
+
+def devices(lines, cells=MISMATCH_CELLS, needed=NEEDED_CELLS):
+    """Every device of cells as (cell, name, nfin, line index), in netlist order."""
+    found = set()
+    listed = []
+    cell = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            if cell is not None or len(words) < 2:
+                raise BenchError(f"cannot read {line.strip()!r} inside {cell}")
+            cell = words[1]
+            found.add(cell)
+        elif head == ".ends":
+            if cell is None:
+                raise BenchError("an .ends closes no subcircuit")
+            cell = None
+
+        elif cell in cells and head[:1] in ("m", "n", "x"):
+            if head[0] != "n":
+                raise BenchError(f"{cell}: {words[0]} is not a BSIM-CMG device,"
+                                 " so it cannot take its own offset")
+            try:
+                sigma = device_sigma(line)
+            except BenchError as error:
+                raise BenchError(f"{cell}: {error}") from None
+            if re.search(r"\bdelvtrand\s*=", line, re.I):
+                raise BenchError(f"{cell}: {words[0]} already has a delvtrand")
+            fins = round((SIGMA_VT / sigma) ** 2)
+            listed.append((cell, words[0], fins, index))
+
+    if cell is not None:
+        raise BenchError(f"subcircuit {cell} is never closed")
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise BenchError(f"the netlist holds no {', '.join(missing)}")
+    return listed
+
+
+def draw(listed, seed, sigma=SIGMA_VT):
+    """Offsets in volts for the listed devices, from numpy's generator seeded with seed."""
+    rng = np.random.default_rng(seed)
+    return [float(rng.normal(0.0, sigma / math.sqrt(fins))) for _, _, fins, _ in listed]
+
+
+def mismatch(lines, seed, sigma=SIGMA_VT, cells=MISMATCH_CELLS, needed=NEEDED_CELLS):
+    """Lines with delvtrand on every device of cells, and the drawn table.
+
+    A seed of None gives every device a delvtrand of zero, so that each
+    can be altered later. Returns (lines, [(cell, device, nfin, volts)]).
+    """
+    listed = devices(lines, cells, needed)
+    volts = [0.0] * len(listed) if seed is None else draw(listed, seed, sigma)
+    kept = list(lines)
+    for (cell, name, fins, index), value in zip(listed, volts):
+        kept[index] = f"{kept[index]} delvtrand={value:.6e}"
+    drawn = [] if seed is None else [(cell, name, fins, value) for (cell, name, fins, _), value
+                                     in zip(listed, volts)]
+    return kept, drawn
+
+
+def alters(listed, volts):
+    """ngspice alter lines that set delvtrand on every listed device."""
+    rows = []
+    for (cell, name, _, _), value in zip(listed, volts):
+        rows.append(f"alter @n.{INSTANCES[cell]}.{name.lower()}[delvtrand] = {value:.6e}")
+    return rows
+
+
+def ring_model(point):
+    """Ring and first divider as an integrator of phase, with the divider's output stage.
+
+    close at 0 V holds the ring at F_OUT, at 1 V it follows vctrl. lag in
+    volts delays fb by that many picoseconds.
+    """
+    quarter = (f"({F_OUT:.6e}*(time - 1e-12*v(lag, vss)) + v(phase, vss))/{DIVIDE}"
+               f" + {RING_PHASE0}")
+    return "\n".join([
+        ".subckt tildar_ring_model vctrl fb close lag vdd vss",
+        f"cin vctrl vss {point['c_ring']:.4e}",
+        f"vrun run vss pwl(0 0 {EDGE:.3e} 1)",
+        f"bphase vss phase I = v(run, vss)*v(close, vss)*{point['kvco']:.6e}"
+        f"*(v(vctrl, vss) - {point['v_lock']:.6f})",
+        "cphase phase vss 1",
+        "rphase phase vss 1e15",
+        f"bcore out0 vss V = v(vdd, vss)*(0.5 + 0.5*tanh({RING_SHARPNESS}*sin(2*pi*({quarter}))))",
+        f"Np10 q0b out0 vdd vdd pmos_slvt {model.DEVICE.format(n=3)}",
+        f"Nn9 q0b out0 vss vss nmos_slvt {model.DEVICE.format(n=3)}",
+        f"Np11 fb q0b vdd vdd pmos_slvt {model.DEVICE.format(n=5)}",
+        f"Nn10 fb q0b vss vss nmos_slvt {model.DEVICE.format(n=5)}",
+        "cw_q0b q0b vss {cwire}",
+        ".ends tildar_ring_model",
+    ]) + "\n"
+
+
+def clock_input(lines, cell="tildar_div4"):
+    """The divider's clock inverter, its fanout gates kept with drain and source on the bulk.
+
+    The second divider serves the loop only as the load on fb, so it is
+    replaced by the devices that the clock reaches through one inverter.
+    """
+    ports, body, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+        elif head == ".ends" and inside:
+            break
+        elif inside and head and head[0] in "nc":
+            body.append(words)
+    if ports is None or len(ports) != 6:
+        raise BenchError(f"{cell} is missing or has not the ports clk keep_en q0 q1 vdd vss")
+    clock, vdd, vss = ports[0], ports[4], ports[5]
+
+    first = [words for words in body if words[0][0] in "Nn" and words[2] == clock]
+    inner = {words[1] for words in first}
+    if not first or inner & {clock, vdd, vss}:
+        raise BenchError(f"{cell}: no clock inverter on {clock}")
+    fanout = [words for words in body if words[0][0] in "Nn" and words[2] in inner]
+    wires = [words for words in body if words[0][0] in "Cc" and words[1] in inner]
+
+    rows = [f".subckt {cell}_clock {clock} {vdd} {vss}"]
+    rows += [" ".join(words) for words in first + wires]
+    rows += [" ".join([words[0], words[4], words[2], words[4]] + words[4:]) for words in fanout]
+    rows.append(f".ends {cell}_clock")
+    return "\n".join(rows) + "\n"
+
+
+def write_netlist(folder, lines, point):
+    """Cells with a zero delvtrand on every mismatch device, the ring model and fb's load."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kept, _ = mismatch(lines, None)
+    text = ("* Tildar cells, every delvtrand zero until altered\n" + "\n".join(kept) + "\n\n"
+            + ring_model(point) + "\n" + clock_input(kept))
+    path = folder / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def write_table(path, listed, seeds, draws):
+    with open(path, "w") as table:
+        table.write("# cell device nfin " + " ".join(f"seed_{seed}" for seed in seeds) + "\n")
+        for index, (cell, name, fins, _) in enumerate(listed):
+            values = " ".join(f"{volts[index]:.6e}" for volts in draws)
+            table.write(f"{cell} {name} {fins} {values}\n")
+
+
+# =============================================================================
+# Ring gain at the corner
+# =============================================================================
+
+def preset_deck(state):
+    """The filter in calibration driving each preset onto vctrl."""
+    vdd = state["vdd"]
+    return "\n".join([
+        "* Tildar offset bench: presets",
+        f".include {state['header']}",
+        f".include {state['netlist']}",
+        f"vsup vdd 0 {vdd}",
+        "xbias vdd icp ilpf lo mid hi vdd 0 tildar_bias",
+        f"Nicp icp icp 0 0 nmos_lvt {model.DEVICE.format(n=2)}",
+        "xlpf vctrl vdd sel1 sel0 lo mid hi ilpf vdd 0 tildar_lpf",
+        "cw vctrl 0 {4*cwire}",
+        "vsel1 sel1 0 0",
+        "vsel0 sel0 0 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let x = v(vctrl)",
+        "echo \"drive_middle_v = $&x\"",
+        f"alter vsel0 dc = {vdd}",
+        "op",
+        "let x = v(vctrl)",
+        "echo \"drive_low_v = $&x\"",
+        "alter vsel0 dc = 0",
+        f"alter vsel1 dc = {vdd}",
+        "op",
+        "let x = v(vctrl)",
+        "echo \"drive_high_v = $&x\"",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def presets(state, folder):
+    """Low, middle and high presets as the filter drives them in calibration."""
+    log, cpu = spice(folder, "presets", preset_deck(state))
+    volts = {name: figure(log, f"drive_{name}_v", "presets") for name in ("low", "middle", "high")}
+    if not volts["low"] < volts["middle"] < volts["high"]:
+        raise BenchError(f"presets out of order: {volts}")
+    return volts, cpu
+
+
+def ring_frequency(state, folder, band, vctrl):
+    guess = RING_GUESS_BASE + band * RING_GUESS_BAND
+    text, stop = model.ring_deck(state, band, vctrl, guess)
+    name = f"ring_b{band:02d}_{vctrl * 1e4:.0f}"
+    _, cpu = spice(folder, name, text, stop)
+    try:
+        ring = model.read_ring(Path(folder) / f"{name}.txt", state["vdd"])
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
+    note(f"{name}: band {band} at {vctrl:.4f} V, {ring['frequency'] / 1e9:.4f} GHz")
+    return ring["frequency"], cpu
+
+
+def search_band(count, logic):
+    """The logic's band search and neighbour step, count(band) giving the fb count."""
+    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
+    band = 0
+    for bit in reversed(range(logic["BAND_BITS"])):
+        trial = band | (1 << bit)
+        if count(trial) >= target:
+            band = trial
+    neighbour = band + 1 if count(band) >= target else band - 1
+    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
+        if abs(count(neighbour) - target) < abs(count(band) - target):
+            band = neighbour
+    return band
+
+
+def lock_point(points, target=F_OUT):
+    """Kvco and the lock voltage from (vctrl, frequency) points.
+
+    The secant of the pair that brackets target is used, or of the end pair
+    nearer to it. Returns (kvco in Hz/V, lock voltage).
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError("the ring gain needs two or more points")
+    volts = np.array([v for v, _ in points])
+    hertz = np.array([f for _, f in points])
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise BenchError(f"the ring frequency does not rise with vctrl: {points}")
+    pair = int(np.clip(np.searchsorted(hertz, target) - 1, 0, len(points) - 2))
+    kvco = (hertz[pair + 1] - hertz[pair]) / (volts[pair + 1] - volts[pair])
+    return float(kvco), float(volts[pair] + (target - hertz[pair]) / kvco)
+
+
+def ring_input_deck(state, band, vctrl):
+    vdd = state["vdd"]
+    lines = [
+        "* Tildar offset bench: ring tuning input",
+        f".include {state['header']}",
+        f".include {state['netlist']}",
+        f"vsup vdd 0 {vdd}",
+        f"vtune vctrl 0 dc {vctrl:.5f} ac 1",
+        f"ven vco_en 0 {vdd}",
+    ]
+    lines += [f"vb{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
+    lines += [
+        "xvco vctrl band3 band2 band1 band0 vco_en outp outn vdd 0 tildar_vco",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"ac lin 1 {PROBE_HZ:.3e} {PROBE_HZ:.3e}",
+        f"let c = abs(imag(i(vtune))) / (2 * pi * {PROBE_HZ:.3e})",
+        "echo \"c_ring = $&c\"",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_gain(state, folder):
+    """Band, trim, Kvco, lock voltage and tuning-input load of the ring at the corner."""
+    logic = state["logic"]
+    volts, cpu = presets(state, folder)
+    cost = [cpu]
+    frequencies = {}
+
+    def frequency(band, preset):
+        if (band, preset) not in frequencies:
+            hertz, seconds = ring_frequency(state, folder, band, volts[preset])
+            frequencies[(band, preset)] = hertz
+            cost.append(seconds)
+        return frequencies[(band, preset)]
+
+    band = search_band(lambda trial: window_count(frequency(trial, "middle"),
+                                                  logic["SEARCH_COUNT"]), logic)
+    for preset in ("low", "high"):
+        frequency(band, preset)
+    count_low = window_count(frequencies[(band, "low")], logic["GAIN_COUNT"])
+    count_high = window_count(frequencies[(band, "high")], logic["GAIN_COUNT"])
+    trim = trim_rule(logic["TRIM_CONSTANT"], count_high - count_low,
+                     logic["TRIM_MIN"], logic["TRIM_MAX"])
+
+    kvco, v_lock = lock_point([(volts[name], frequencies[(band, name)])
+                               for name in ("low", "middle", "high")])
+    top = state["vdd"] - model.WINDOW_TOP_BELOW_VDD
+    if not model.WINDOW_LOW <= v_lock <= top:
+        raise BenchError(f"band {band} reaches {F_OUT / 1e9:.2f} GHz at {v_lock:.4f} V,"
+                         f" outside the tuning window {model.WINDOW_LOW:.2f} to {top:.3f} V")
+
+    log, seconds = spice(folder, "ring_input", ring_input_deck(state, band, v_lock))
+    cost.append(seconds)
+    c_ring = figure(log, "c_ring", "ring_input")
+    return {
+        "band": band, "trim": trim, "kvco": kvco, "v_lock": v_lock, "c_ring": c_ring,
+        "presets": volts, "count_low": count_low, "count_high": count_high,
+        "f_middle": frequencies[(band, "middle")], "cpu": sum(cost),
+    }
+
+
+# =============================================================================
+# Runs from lock
+# =============================================================================
+
+WIRED = ("ref_in", "ref2", "fb", "up", "upb", "dn", "dnb", "vctrl", "icp", "ilpf",
+         "vpre_lo", "vpre_mid", "vpre_hi")
+
+
+def samples(first, count):
+    """Quiet instants that open each input cycle, before its rising reference edge.
+
+    The reference rises first at first modulo T_IN, as reference_edges
+    places it, and the cycles start from the first rise with a quiet
+    instant after time zero.
+    """
+    rise = first % T_IN
+    if rise < 2 * EDGE:
+        rise += T_IN
+    if rise < SAMPLE_BEFORE + EDGE:
+        rise += T_IN
+    return rise + np.arange(count + 1) * T_IN - SAMPLE_BEFORE
+
+
+def open_lag(first, lags=OPEN_LAGS):
+    """PWL of fb's lag for the open run, stepped in the quiet time of its second segment."""
+    segment = OPEN_SETTLE + OPEN_MEASURE
+    at = samples(first, segment)[-1]
+    return (f"pwl(0 {lags[0]:.4f} {at:.6e} {lags[0]:.4f}"
+            f" {at + LAG_RAMP:.6e} {lags[1]:.4f})")
+
+
+def round_stop(stop):
+    """Stop time on a 10 ps grid, which the six digits of the end-time echo hold exactly."""
+    return math.ceil(stop / 10e-12) * 10e-12
+
+
+def open_stop(first):
+    return round_stop(samples(first, 2 * (OPEN_SETTLE + OPEN_MEASURE))[-1] + EDGE)
+
+
+def closed_stop(first):
+    return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE)[-1] + EDGE)
+
+
+def batch_deck(state, netlist, first, stop, runs, closed):
+    """One deck for several runs, each its own delvtrand and start lag.
+
+    runs holds (tag, alter lines, lag in ps). In the open deck lag is the
+    starting value of the step of OPEN_LAGS and is ignored.
+    """
+    vdd = state["vdd"]
+    point = state["point"]
+    lines = [
+        "* Tildar static phase error",
+        f".include {state['header']}",
+        f".include {netlist}",
+        "* supplies",
+        f"vdd_ana vdd_ana 0 {vdd}",
+        f"vdd_dig vdd_dig 0 {vdd}",
+        "* reference",
+        reference_source(vdd, first, stop + T_IN),
+        f"rref ref_src ref_in {SOURCE_OHMS}",
+    ]
+
+    levels = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
+    levels.update(track_en=1, cp_en=1, cal_en=0, preset_sel1=0, preset_sel0=0, bias_en=1)
+    lines.append("* controls")
+    lines += [f"v{control} {control} 0 {vdd * level}" for control, level in levels.items()]
+    lines += [
+        "* ring stand-in: closed or held at F_OUT, and fb's lag in ps",
+        f"vclose close 0 {1 if closed else 0}",
+        "vlag lag 0 dc 0" if closed else f"vlag lag 0 {open_lag(first)}",
+    ]
+
+    # blocks joined as in tildar_core, with the ring and first divider
+    # behavioural and the second divider reduced to its clock input
+    lines += [
+        "* blocks",
+        "xdoubler ref_in ref2 vdd_dig 0 tildar_doubler",
+        "xpfd ref2 fb up upb dn dnb vdd_dig 0 tildar_pfd",
+        "xcp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid",
+        "+ vctrl vdd_ana 0 tildar_cp",
+        "xlpf vctrl cal_en preset_sel1 preset_sel0 vpre_lo vpre_mid vpre_hi ilpf vdd_ana 0 tildar_lpf",
+        "xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd_ana 0 tildar_bias",
+        "xring vctrl fb close lag vdd_dig 0 tildar_ring_model",
+        "xdiv16 fb vdd_dig 0 tildar_div4_clock",
+    ]
+    lines += [f"cw_{net} {net} 0 {{4*cwire}}" for net in WIRED]
+
+    vectors = " ".join(SAVED)
+    lines += [
+        f".ic {VCTRL}={point['v_lock']:.6f} {C1}={point['v_lock']:.6f}",
+        # The operating point leaves the PFD's flip-flops half way, and the
+        # first edge then gives a pulse of 15 mV on vctrl, so they start reset.
+        f".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+        # The default charge tolerance of 10 fC lets the step stay at its
+        # limit through edges that move a few fF, which misplaces them by
+        # a picosecond or more, so it is set to 0.01 fC.
+        f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {vectors}",
+    ]
+
+    # A run that fails leaves no plot, so wrdata and the echo fail too
+    # instead of repeating the last run's data.
+    for tag, altered, lag in runs:
+        lines.append(f"* run {tag}")
+        lines.append("destroy all")
+        lines += altered
+        if closed:
+            lines.append(f"alter vlag dc = {lag:.4f}")
+        lines += [
+            f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+            "let tstop = time[length(time)-1]",
+            f"echo \"reached {tag} = $&tstop\"",
+            f"wrdata {tag}.txt {vectors}",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def reached(log, tags, stop):
+    """Fail unless every tagged run of a batch log reached stop."""
+    for tag in tags:
+        found = re.findall(rf"^reached {re.escape(tag)} = ([0-9.eE+-]+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"run {tag}: no single end time in the log")
+        if float(found[0]) < stop * (1 - 1e-6):
+            raise BenchError(f"run {tag} stopped at {float(found[0]):.6e} s, before {stop:.6e} s")
+
+
+def read_run(path, vdd):
+    data = waves.read_wrdata(path)
+    waves.require(data, SAVED)
+    half = 0.5 * vdd
+    ref2 = measure.crossings(data["time"], data[REF2], half, "rise")
+    fb = measure.crossings(data["time"], data[FB], half, "rise")
+    if len(ref2) < 1 or len(fb) < 1:
+        raise BenchError(f"{path}: {len(ref2)} ref2 and {len(fb)} fb rises")
+    return data, ref2, fb
+
+
+def pair_phases(ref2, fb, bounds):
+    """Mean fb-less-ref2 time in each input cycle between consecutive bounds.
+
+    Each cycle must hold exactly two ref2 rises, one after each reference
+    edge, so that the duty error of the input cancels in the mean.
+    """
+    ref2 = np.asarray(ref2, dtype=float)
+    fb = np.asarray(fb, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise BenchError("the cycle bounds must rise and hold two or more times")
+    if fb.size == 0:
+        raise BenchError("no fb rise")
+    phases = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = ref2[(ref2 >= start) & (ref2 < stop)]
+        if inside.size != 2:
+            raise BenchError(f"{inside.size} ref2 rises between {start * 1e9:.3f}"
+                             f" and {stop * 1e9:.3f} ns, 2 expected")
+        errors = measure.phase_errors(inside, fb)
+        if np.any(np.abs(errors) > 0.25 * T_REF2):
+            raise BenchError(f"fb is {np.max(np.abs(errors)) * 1e12:.0f} ps from ref2,"
+                             " so the loop is not near lock")
+        phases.append(float(np.mean(errors)))
+    return np.array(phases)
+
+
+def pair_charges(times, vctrl, node_c1, bounds, c1, c2):
+    """Charge taken by C1 and C2 over each input cycle between consecutive bounds."""
+    times = np.asarray(times, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if bounds[0] < times[0] or bounds[-1] > times[-1]:
+        raise BenchError("the cycle bounds leave the record")
+    first = np.interp(bounds, times, node_c1)
+    second = np.interp(bounds, times, vctrl)
+    return c1 * np.diff(first) + c2 * np.diff(second)
+
+
+def zero_charge(phase_a, charge_a, phase_b, charge_b):
+    """Phase at which the cycle charge is zero, on the line through two points."""
+    if abs(phase_b - phase_a) < 1e-12:
+        raise BenchError("the two open phases are the same")
+    slope = (charge_b - charge_a) / (phase_b - phase_a)
+    if slope <= 0:
+        raise BenchError("the pump charge does not rise as fb lags further")
+    return phase_a - charge_a / slope
+
+
+def open_estimate(state, data, ref2, fb, first):
+    """Lock phase of one open run, from the charge of its two measured segments."""
+    segment = OPEN_SETTLE + OPEN_MEASURE
+    bounds = samples(first, 2 * segment)
+    phases = pair_phases(ref2, fb, bounds)
+    c1, c2 = state["caps"]
+    charges = pair_charges(data["time"], data[VCTRL], data[C1], bounds, c1, c2)
+    measured_a = slice(OPEN_SETTLE, segment)
+    measured_b = slice(segment + OPEN_SETTLE, 2 * segment)
+    phase_a, charge_a = float(np.mean(phases[measured_a])), float(np.mean(charges[measured_a]))
+    phase_b, charge_b = float(np.mean(phases[measured_b])), float(np.mean(charges[measured_b]))
+    lock = zero_charge(phase_a, charge_a, phase_b, charge_b)
+    return {"lock": lock, "phase_a": phase_a, "phase_b": phase_b,
+            "gain": (charge_b - charge_a) / (phase_b - phase_a)}
+
+
+def closed_error(state, data, ref2, fb, first, gain):
+    """Lock phase from the measured cycles of a closed run.
+
+    Each cycle's phase is moved by the charge that the pump still gave in
+    it, over the pump's gain from the open run, which removes what is left
+    of the start error. Returns the mean corrected phase, the mean measured
+    phase and the change of the corrected phase over the measured cycles.
+    """
+    bounds = samples(first, CLOSED_SETTLE + CLOSED_MEASURE)
+    phases = pair_phases(ref2, fb, bounds)[CLOSED_SETTLE:]
+    c1, c2 = state["caps"]
+    charges = pair_charges(data["time"], data[VCTRL], data[C1], bounds, c1, c2)[CLOSED_SETTLE:]
+    if gain <= 0:
+        raise BenchError("the pump gain must be positive")
+    corrected = phases - charges / gain
+    return float(np.mean(corrected)), float(np.mean(phases)), float(corrected[-1] - corrected[0])
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def filter_caps(lines, cap_scale, cell="tildar_lpf", names=("C1", "C2")):
+    """C1 and C2 of the filter cell at the corner's cap_scale."""
+    values = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            inside = words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and words[0] in names:
+            found = re.fullmatch(r"'?\s*([0-9.]+(?:e[-+]?\d+)?)([fpnu]?)\s*\*\s*cap_scale\s*'?",
+                                 " ".join(words[3:]), re.I)
+            if len(words) < 4 or not found:
+                raise BenchError(f"{cell}: cannot read the value of {words[0]}")
+            values[words[0]] = float(found.group(1)) * SUFFIX.get(found.group(2).lower(), 1.0)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{cell} holds no {', '.join(missing)}")
+    return tuple(values[name] * cap_scale for name in names)
+
+
+def align(state, folder, netlist):
+    """Reference timing that puts the first ref2 rise on an fb rise, nominal devices."""
+    low = 2 * EDGE
+    first = low
+    cost = 0.0
+    for attempt in range(ALIGN_TRIES):
+        tag = f"align_{attempt}"
+        text = batch_deck(state, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True)
+        log, cpu = spice(folder, tag, text)
+        cost += cpu
+        reached(log, [tag], ALIGN_RUN)
+        _, ref2, fb = read_run(Path(folder) / f"{tag}.txt", state["vdd"])
+        phase = float(measure.phase_errors(ref2[:1], fb)[0])
+        note(f"{tag}: fb {phase * 1e12:.2f} ps after ref2 at {ref2[0] * 1e9:.3f} ns")
+        if abs(phase) < ALIGN_TOLERANCE:
+            return first, cost
+        first = (first + phase - low) % T_IN + low
+    raise BenchError(f"no reference timing within {ALIGN_TRIES} runs put ref2 on fb")
+
+
+# =============================================================================
+# Seeds
+# =============================================================================
+
+def run_batches(state, folder, name, runs, closed):
+    """Runs split over PARALLEL decks, one ngspice process each; returns their CPU."""
+    first = state["first"]
+    stop = closed_stop(first) if closed else open_stop(first)
+    groups = [runs[index::PARALLEL] for index in range(PARALLEL)]
+    groups = [group for group in groups if group]
+    failures, cost = [], []
+
+    def work(index, group):
+        deck = f"{name}_{index}"
+        try:
+            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed)
+            log, cpu = spice(folder, deck, text)
+            cost.append(cpu)
+            reached(log, [tag for tag, _, _ in group], stop)
+        except BenchError as error:
+            failures.append(f"{deck}: {error}")
+
+    workers = [threading.Thread(target=work, args=(index, group))
+               for index, group in enumerate(groups)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    if failures:
+        raise BenchError("; ".join(failures))
+    return sum(cost)
+
+
+def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
+    """Open runs for every seed and the nominal, then closed runs from each lock phase.
+
+    keep, a set of indices into listed, limits the mismatch to those devices.
+    """
+    folder = Path(folder)
+    draws = {}
+    for seed in seeds:
+        volts = draw(listed, seed)
+        draws[seed] = [value if keep is None or index in keep else 0.0
+                       for index, value in enumerate(volts)]
+    draws[None] = [0.0] * len(listed)
+    order = [None] + list(seeds)
+    tags = {seed: "nominal" if seed is None else f"seed_{seed:02d}" for seed in order}
+
+    runs = [(f"open_{tags[seed]}", alters(listed, draws[seed]), 0.0) for seed in order]
+    cost = run_batches(state, folder, "open", runs, closed=False)
+    estimates = {}
+    for seed in order:
+        data, ref2, fb = read_run(folder / f"open_{tags[seed]}.txt", state["vdd"])
+        estimates[seed] = open_estimate(state, data, ref2, fb, state["first"])
+
+    # A seed whose closed run lands more than START_TOLERANCE from its start
+    # is run again from its corrected phase, because the correction holds
+    # only near lock.
+    starts = {seed: estimates[seed]["lock"] for seed in order}
+    results = {}
+    pending = list(order)
+    for attempt in range(CLOSED_PASSES):
+        runs = []
+        for seed in pending:
+            estimate = estimates[seed]
+            lag = OPEN_LAGS[0] + (starts[seed] - estimate["phase_a"]) * 1e12
+            runs.append((f"closed{attempt}_{tags[seed]}", alters(listed, draws[seed]), lag))
+        cost += run_batches(state, folder, f"closed{attempt}", runs, closed=True)
+
+        missed = []
+        for seed in pending:
+            data, ref2, fb = read_run(folder / f"closed{attempt}_{tags[seed]}.txt", state["vdd"])
+            estimate = estimates[seed]
+            error, measured, change = closed_error(state, data, ref2, fb, state["first"],
+                                                   estimate["gain"])
+            start = measured - starts[seed]
+            note(f"{tags[seed]}: {error * 1e12:+.3f} ps, measured {measured * 1e12:+.3f} ps,"
+                 f" started at {starts[seed] * 1e12:+.3f} ps, change {change * 1e12:+.3f} ps,"
+                 f" gain {estimate['gain'] * 1e6:.1f} uA")
+            results[seed] = {"seed": seed, "error": error, "measured": measured,
+                             "change": change, "start": start, "lock": starts[seed],
+                             "gain": estimate["gain"], "passes": attempt + 1}
+            if abs(start) > START_TOLERANCE:
+                missed.append(seed)
+                starts[seed] = error
+        pending = missed
+        if not pending:
+            break
+    if pending:
+        raise BenchError(", ".join(f"{tags[seed]} lands {results[seed]['start'] * 1e12:+.2f} ps"
+                                   for seed in pending)
+                         + f" from its start after {CLOSED_PASSES} closed runs, more than"
+                         f" {START_TOLERANCE * 1e12:.0f} ps, so it did not start at lock")
+    results = [results[seed] for seed in order]
+
+    write_table(folder / "delvtrand.txt", listed, seeds, [draws[seed] for seed in seeds])
+    return results, cost
+
+
+def statistics(errors):
+    """worst (largest magnitude, unsigned), its index, mean and sample sigma."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise BenchError("the statistics need two or more finite errors")
+    index = int(np.argmax(np.abs(errors)))
+    return {"worst": float(abs(errors[index])), "index": index,
+            "mean": float(np.mean(errors)), "sigma": float(np.std(errors, ddof=1))}
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def report(state, shifts, nominal, results, cost):
+    point = state["point"]
+    stats = statistics([result["error"] for result in results])
+    print(f"vt_shift_nmos_mv = {shifts['n'] * 1e3:.3f}")
+    print(f"vt_shift_pmos_mv = {shifts['p'] * 1e3:.3f}")
+    print(f"delvtrand_check_mv = {CHECK_SHIFT * 1e3:.1f}")
+    for name in ("low", "middle", "high"):
+        print(f"preset_{name}_v = {point['presets'][name]:.4f}")
+    print(f"band = {point['band']}")
+    print(f"f_middle_ghz = {point['f_middle'] / 1e9:.4f}")
+    print(f"count_gain_low = {point['count_low']}")
+    print(f"count_gain_high = {point['count_high']}")
+    print(f"trim = {point['trim']}")
+    print(f"kvco_ghz_per_v = {point['kvco'] / 1e9:.4f}")
+    print(f"v_lock_v = {point['v_lock']:.4f}")
+    print(f"c_ring_ff = {point['c_ring'] * 1e15:.3f}")
+    print(f"pump_gain_ua = {nominal['gain'] * 1e6:.2f}")
+    print(f"nominal_ps = {nominal['error'] * 1e12:.3f}")
+    print(f"sigma_vt_mv = {SIGMA_VT * 1e3:.0f}")
+    print(f"seeds = {len(results)}")
+    print(f"worst_ps = {stats['worst'] * 1e12:.3f}")
+    print(f"worst_seed = {results[stats['index']]['seed']}")
+    print(f"mean_ps = {stats['mean'] * 1e12:.3f}")
+    print(f"sigma_ps = {stats['sigma'] * 1e12:.3f}")
+    print(f"start_error_worst_ps = {max(abs(result['start']) for result in results) * 1e12:.3f}")
+    print(f"change_worst_ps = {max(abs(result['change']) for result in results) * 1e12:.3f}")
+    print(f"closed_reruns = {sum(result['passes'] > 1 for result in results)}")
+    print(f"cpu_s = {cost:.1f}")
+
+
+def write_offsets(folder, results):
+    with open(Path(folder) / "offsets.txt", "w") as table:
+        table.write(f"# sigma {SIGMA_VT * 1e3:.0f} mV/sqrt(nfin); closed error is the mean over"
+                    f" {CLOSED_MEASURE} input cycles\n")
+        table.write("# seed closed_ps open_lock_ps change_ps gain_ua\n")
+        for result in results:
+            table.write(f"{result['seed']} {result['error'] * 1e12:.4f}"
+                        f" {result['lock'] * 1e12:.4f} {result['change'] * 1e12:.4f}"
+                        f" {result['gain'] * 1e6:.3f}\n")
+
+
+def main():
+    state = environment()
+    folder = Path(state["dir"])
+    try:
+        state["logic"] = read_package(PACKAGE)
+        shifts, cost = check_delvtrand(state, folder / "check")
+        note(f"delvtrand {CHECK_SHIFT * 1e3:.0f} mV: nmos {shifts['n'] * 1e3:+.3f} mV,"
+             f" pmos {shifts['p'] * 1e3:+.3f} mV of gate voltage at constant current")
+
+        # netlist read and checked before the ring runs
+        lines = expand(state["netlist"])
+        listed = devices(lines)
+        clock_input(lines)
+        state["caps"] = filter_caps(lines, state["cap_scale"])
+
+        state["point"] = ring_gain(state, folder / "gain")
+        cost += state["point"]["cpu"]
+        state["netlist_cells"] = write_netlist(folder / "runs", lines, state["point"])
+        state["first"], seconds = align(state, folder / "align", state["netlist_cells"])
+        cost += seconds
+
+        results, seconds = run_seeds(state, folder / "runs", listed)
+        cost += seconds
+    except (BenchError, model.ModelError, waves.WaveError, ValueError) as error:
+        sys.exit(f"offsetbench: {error}")
+    nominal, seeds = results[0], results[1:]
+    write_offsets(folder, seeds)
+    report(state, shifts, nominal, seeds, cost)
+
+
+if __name__ == "__main__":
+    main()
