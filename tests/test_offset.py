@@ -130,6 +130,15 @@ def test_reached_fails_on_a_short_or_missing_run(case):
         bench.reached(log, ["open_nominal", "open_seed_01"], 1.114e-8)
 
 
+def test_unfinished_names_only_the_runs_that_stopped_short():
+    tags = ["open_nominal", "open_seed_01"]
+    assert bench.unfinished((CASES / "batch_good.log").read_text(), tags, 1.114e-8) == []
+    assert bench.unfinished((CASES / "batch_short.log").read_text(), tags, 1.114e-8) \
+        == ["open_seed_01"]
+    assert bench.unfinished((CASES / "batch_missing.log").read_text(), tags, 1.114e-8) \
+        == ["open_seed_01"]
+
+
 def test_reached_fails_on_a_tag_not_in_the_log_or_a_later_stop():
     log = (CASES / "batch_good.log").read_text()
     with pytest.raises(BenchError):
@@ -188,6 +197,18 @@ def test_gate_shift_known_answer():
         == pytest.approx(0.03, abs=1e-6)
     assert bench.gate_shift(vgs, subthreshold(vgs, 0.25), subthreshold(vgs, 0.22)) \
         == pytest.approx(-0.03, abs=1e-6)
+
+
+def test_gate_shift_reads_past_a_leakage_floor_below_the_floor_voltage():
+    vgs = np.linspace(0.0, 0.7, 71)
+    floor = np.where(vgs < 0.05, 1e-9 * (1 + 0.1 * np.cos(200 * vgs)), 0.0)
+    nominal = subthreshold(vgs, 0.25) + floor
+    shifted = subthreshold(vgs, 0.28) + floor
+    assert bench.gate_shift(vgs, nominal, shifted) == pytest.approx(0.03, abs=1e-4)
+    bumped = shifted.copy()
+    bumped[40] = bumped[42]
+    with pytest.raises(BenchError):
+        bench.gate_shift(vgs, nominal, bumped)
 
 
 def test_gate_shift_takes_magnitudes_of_pmos_currents():

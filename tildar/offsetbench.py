@@ -34,6 +34,7 @@ INSTANCES      = {"tildar_doubler": "xdoubler", "tildar_pfd": "xpfd", "tildar_cp
 CHECK_SHIFT     = 30e-3
 CHECK_FINS      = 2
 CHECK_VGS       = 0.3
+CHECK_FLOOR     = 0.1
 CHECK_VDS       = 0.05
 CHECK_TOLERANCE = 0.02
 
@@ -160,6 +161,12 @@ def gate_shift(vgs, nominal, shifted, at=CHECK_VGS):
     shifted = np.abs(np.asarray(shifted, dtype=float))
     if not (vgs.size == nominal.size == shifted.size) or vgs.size < 3:
         raise BenchError("the check sweep needs three or more points of equal length")
+    # Below CHECK_FLOOR the cold corner's currents sit on the leakage floor,
+    # which need not rise with the gate, so only the sweep above it is read.
+    inside = vgs >= CHECK_FLOOR
+    vgs, nominal, shifted = vgs[inside], nominal[inside], shifted[inside]
+    if vgs.size < 3 or not vgs[0] <= at <= vgs[-1]:
+        raise BenchError(f"the check sweep does not span {CHECK_FLOOR} V to {at} V")
     if np.any(nominal <= 0) or np.any(shifted <= 0):
         raise BenchError("the check sweep holds a zero current")
     if np.any(np.diff(np.log(nominal)) <= 0) or np.any(np.diff(np.log(shifted)) <= 0):
@@ -671,14 +678,21 @@ def batch_deck(state, netlist, first, stop, runs, closed):
     return "\n".join(lines) + "\n"
 
 
-def reached(log, tags, stop):
-    """Fail unless every tagged run of a batch log reached stop."""
+def unfinished(log, tags, stop):
+    """Tags of a batch log whose run has no single end time at or after stop."""
+    missed = []
     for tag in tags:
         found = re.findall(rf"^reached {re.escape(tag)} = ([0-9.eE+-]+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"run {tag}: no single end time in the log")
-        if float(found[0]) < stop * (1 - 1e-6):
-            raise BenchError(f"run {tag} stopped at {float(found[0]):.6e} s, before {stop:.6e} s")
+        if len(found) != 1 or float(found[0]) < stop * (1 - 1e-6):
+            missed.append(tag)
+    return missed
+
+
+def reached(log, tags, stop):
+    """Fail unless every tagged run of a batch log reached stop."""
+    missed = unfinished(log, tags, stop)
+    if missed:
+        raise BenchError(f"run {', '.join(missed)} did not reach {stop:.6e} s")
 
 
 def read_run(path, vdd):
@@ -825,24 +839,31 @@ def align(state, folder, netlist):
 # =============================================================================
 
 def run_batches(state, folder, name, runs, closed):
-    """Runs split over PARALLEL decks, one ngspice process each; returns their CPU."""
+    """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
+
+    A run that fails inside a batch is run once more in a deck of its own,
+    because a batch starts each operating point from the last run's solution.
+    """
     first = state["first"]
     stop = closed_stop(first) if closed else open_stop(first)
     groups = [runs[index::PARALLEL] for index in range(PARALLEL)]
     groups = [group for group in groups if group]
-    failures, cost = [], []
+    failures, cost, missed = [], [], []
 
-    def work(index, group):
-        deck = f"{name}_{index}"
+    def work(deck, group):
         try:
             text = batch_deck(state, state["netlist_cells"], first, stop, group, closed)
             log, cpu = spice(folder, deck, text)
             cost.append(cpu)
-            reached(log, [tag for tag, _, _ in group], stop)
+            return unfinished(log, [tag for tag, _, _ in group], stop)
         except BenchError as error:
             failures.append(f"{deck}: {error}")
+            return []
 
-    workers = [threading.Thread(target=work, args=(index, group))
+    def batch(index, group):
+        missed.extend(work(f"{name}_{index}", group))
+
+    workers = [threading.Thread(target=batch, args=(index, group))
                for index, group in enumerate(groups)]
     for worker in workers:
         worker.start()
@@ -850,6 +871,15 @@ def run_batches(state, folder, name, runs, closed):
         worker.join()
     if failures:
         raise BenchError("; ".join(failures))
+
+    for run in runs:
+        if run[0] in missed:
+            note(f"{run[0]}: no end in its batch, run alone")
+            state["reruns"] = state.get("reruns", 0) + 1
+            again = work(f"{name}_{run[0]}", [run])
+            if failures or again:
+                raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
+                                 f" {stop:.6e} s, in its batch or alone")
     return sum(cost)
 
 
@@ -960,6 +990,7 @@ def report(state, shifts, nominal, results, cost):
     print(f"start_error_worst_ps = {max(abs(result['start']) for result in results) * 1e12:.3f}")
     print(f"change_worst_ps = {max(abs(result['change']) for result in results) * 1e12:.3f}")
     print(f"closed_reruns = {sum(result['passes'] > 1 for result in results)}")
+    print(f"runs_alone = {state.get('reruns', 0)}")
     print(f"cpu_s = {cost:.1f}")
 
 
