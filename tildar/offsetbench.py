@@ -62,6 +62,7 @@ START_TOLERANCE  = 5e-12
 CLOSED_PASSES    = 2
 MAX_STEP         = 10e-12
 CHARGE_TOLERANCE = 1e-17
+SHUNT_OHMS       = 1e12
 ALIGN_RUN        = 2.5e-9
 ALIGN_TRIES      = 4
 ALIGN_TOLERANCE  = 1e-12
@@ -598,7 +599,7 @@ def closed_stop(first):
     return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE)[-1] + EDGE)
 
 
-def batch_deck(state, netlist, first, stop, runs, closed):
+def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
     """One deck for several runs, each its own delvtrand and start lag.
 
     runs holds (tag, alter lines, lag in ps). In the open deck lag is the
@@ -653,6 +654,13 @@ def batch_deck(state, netlist, first, stop, runs, closed):
         # limit through edges that move a few fF, which misplaces them by
         # a picosecond or more, so it is set to 0.01 fC.
         f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}",
+    ]
+    if shunt:
+        # 1 TOhm on every node lets an operating point converge that fails
+        # without it; it takes under 1 pA, a small fraction of a femtosecond
+        # of pump current a cycle.
+        lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
+    lines += [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -842,7 +850,8 @@ def run_batches(state, folder, name, runs, closed):
     """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
 
     A run that fails inside a batch is run once more in a deck of its own,
-    because a batch starts each operating point from the last run's solution.
+    with a shunt on every node, because some draws leave the operating point
+    without a solution otherwise.
     """
     first = state["first"]
     stop = closed_stop(first) if closed else open_stop(first)
@@ -850,9 +859,9 @@ def run_batches(state, folder, name, runs, closed):
     groups = [group for group in groups if group]
     failures, cost, missed = [], [], []
 
-    def work(deck, group):
+    def work(deck, group, shunt=False):
         try:
-            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed)
+            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt)
             log, cpu = spice(folder, deck, text)
             cost.append(cpu)
             return unfinished(log, [tag for tag, _, _ in group], stop)
@@ -874,9 +883,9 @@ def run_batches(state, folder, name, runs, closed):
 
     for run in runs:
         if run[0] in missed:
-            note(f"{run[0]}: no end in its batch, run alone")
+            note(f"{run[0]}: no end in its batch, run alone with rshunt")
             state["reruns"] = state.get("reruns", 0) + 1
-            again = work(f"{name}_{run[0]}", [run])
+            again = work(f"{name}_{run[0]}", [run], shunt=True)
             if failures or again:
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
                                  f" {stop:.6e} s, in its batch or alone")
