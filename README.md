@@ -370,7 +370,96 @@ CI run at commit 1601f1c, drawn by `tildar/coldplot.py`).
 
 ![Cold start at tt](doc/plots/coldstart_tt.png)
 
-### 4.6 Open items
+### 4.6 Static phase error under mismatch
+
+The offset bench (bench `offset`, `tildar/offsetbench.py`) closes the doubler, PFD,
+pump, filter and bias on transistors with a behavioural stand-in for the ring and
+first divider. The stand-in integrates phase with the ring's gain at the corner and
+drives the first divider's output inverters, and fb is loaded by the second
+divider's clock input. The gain comes from the corner's own ring runs in the band
+and at the trim that the logic would choose for 5 GHz from 625 MHz. Every device of
+the five transistor cells gets a `delvtrand` drawn with σ = 15 mV/√nfin, from 30
+fixed seeds (numpy's generator seeded 1 to 30, in netlist order). A check run shows
+that 30 mV of `delvtrand` moves the gate voltage at constant current by 30.000 mV
+for both device kinds. The figure is the largest magnitude over the seeds,
+untrimmed.
+
+Each seed takes two runs. Half of the seeds share one ngspice process, and their
+draws are set by `alter` before each run.
+
+1. The open run holds the stand-in at 5 GHz, with fb 30 ps early for two input
+   cycles and 30 ps late for two. The charge that C1 and C2 take in the second
+   cycle of each half, against its measured phase, gives the pump gain and the
+   phase of zero charge.
+2. The closed run starts at that phase, with vctrl and C1 at the lock voltage. The
+   phase error of its second input cycle (the ref2 rises after both reference
+   edges, so that the 49% duty cancels) is moved by the charge that the pump still
+   delivers in that cycle over the pump gain. A seed that lands more than 5 ps from
+   its start is run again from the corrected phase.
+
+The open run alone misses by up to 5 ps, because the replica amplifier follows the
+I·R1 step of vctrl in 2 to 3 ns. The closed run with its charge correction agrees
+with runs of the first form of the bench, which settled each seed from the nominal
+lock through 40 input cycles, as listed below (tt, cells of commit d3c8998; the
+240 ns runs were made by hand on that bench's decks).
+
+| Seed | First form, 64 ns (ps) | First form, 240 ns (ps) | This bench, two measured cycles (ps) |
+|---|---|---|---|
+| 3 | 4.56 | | 4.59 |
+| 7 | -14.56 | -14.27 | -14.31 |
+| 12 | 19.02 | | 18.50 |
+| 26 | 48.85 | 46.93 | 46.51 |
+
+The first form cost 49 to 54 s of CPU a seed. This bench, with one measured cycle,
+costs 390 to 550 s a corner for all 30 seeds, with the machine shared.
+
+The contributors were found by drawing the mismatch of one device group at a time
+for the three seeds furthest from zero, on the cells of commit d3c8998 at tt. The
+results are listed below. The nominal error is 0.65 ps, and the pump gain is 57 µA
+(charge per second of phase error) unless given.
+
+| Group | Devices | Seed 26 (ps) | Seed 20 (ps) | Seed 7 (ps) |
+|---|---|---|---|---|
+| Every device | 219 | 46.5 | 31.8 | -14.3 |
+| Pump replica amplifier and its bias | 11 | 27.2 | 15.4 | -17.0 |
+| Bias cell | 17 | 4.3 (gain 33 µA) | 5.0 (gain 31 µA) | -0.5 (gain 80 µA) |
+| Pump mirrors, source and sink | 12 | -1.9 | -2.4 | -0.6 |
+| Pump trim DAC | 25 | 0.6 | 1.1 | 0.7 |
+| Pump tracking pairs | 13 | 0.8 | 0.5 | 0.5 |
+| Pump switches | 4 | 0.6 | 0.7 | 0.6 |
+| PFD up path, dn path, reset | 16, 16, 10 | 0.4 to 0.7 | 1.0 to 1.4 | 0.4 to 1.0 |
+| Doubler | 38 | 0.7 | 0.8 | 0.5 |
+| Filter | 57 | 0.7 | 0.7 | 0.6 |
+
+The replica amplifier's offset holds the dummy node off vctrl, and src_p and src_n
+then move by that offset at every switch, which gives about 0.8 ps a mV at the
+nominal pump current. The bias cell's 2-fin mirrors set the pump current within
+about ±40%, and the offset's effect grows as the current falls (seed 26: 27 ps at
+the nominal current, 46.5 ps with the bias mismatch). The input pair of the
+amplifier is now three stacked 10-fin devices a side, and its loads are 16-fin
+stacks. Wider single devices gave the same area but lowered Vsg, and Nhold then
+lost its gate drive at ss (pump_dummy_hold 68.6 mV with a 64-fin pair). Wider
+mirrors in the bias cell reduced the error too (12.0 ps at tt), but they moved the
+bias current and the preset step to 177 mV at ss, against 160 mV, and were taken
+out. The attempts are listed in `doc/failures.rst`.
+
+The figures at the three corners are listed below (offset bench, schematic).
+
+| Corner | Worst (ps) | Seed | Mean (ps) | Sigma (ps) | Nominal (ps) | CPU (s) | Commit |
+|---|---|---|---|---|---|---|---|
+| tt | 13.7 | 29 | 0.6 | 6.2 | -1.0 | 487 | 76df111 |
+| ss | 13.5 | 22 | -3.5 | 4.9 | -4.4 | 393 | db6dc47 |
+| ff | 22.4 | 15 | 4.0 | 7.7 | 1.7 | 551 | 4fe1627 |
+
+The specification's limit is ±25 ps. The cells are the same in the three commits,
+which differ only in how the bench handles a failed run. At tt one seed's operating
+point did not converge in its batch, and that run was repeated alone with 1 TΩ from
+every node to ground. The margin is smallest at ff, where the pump and bias mirrors
+work deepest in weak inversion. After the change the pump bench's rows hold at every
+corner (pump_dummy_hold 5.3, 18.0 and 3.4 mV at tt, ss and ff), and so does
+vctrl_parasitic (9.1 to 9.2 fF), on the netlist of commit 76df111.
+
+### 4.7 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
