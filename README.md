@@ -457,7 +457,9 @@ point did not converge in its batch, and that run was repeated alone with 1 TΩ 
 every node to ground. The margin is smallest at ff, where the pump and bias mirrors
 work deepest in weak inversion. After the change the pump bench's rows hold at every
 corner (pump_dummy_hold 5.3, 18.0 and 3.4 mV at tt, ss and ff), and so does
-vctrl_parasitic (9.1 to 9.2 fF), on the netlist of commit 76df111.
+vctrl_parasitic (9.1 to 9.2 fF), on the netlist of commit 76df111. The PFD bench,
+which loads the PFD with the pump, holds its rows at the three corners too (dead-zone
+gain 0.92 to 0.98).
 
 ### 4.7 Open items
 
