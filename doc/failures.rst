@@ -513,6 +513,30 @@ attempts at a row can be counted.
        model's step runs by hand against the transistor responses of that CI
        run then read 11.2%, 18.9% and 20.4% at tt, ss and ff, and the cold
        starts at ss lock in 4.10 and 2.18 µs.
+   * - static_phase_error
+     - 1
+     - Offset bench at tt, cells of commit d3c8998, 30 seeds: worst 48.9 ps
+       (seed 26), mean +4.5 ps, sigma 14.1 ps.
+     - The pump's replica amplifier offset holds the dummy node off vctrl,
+       about 0.8 ps a mV at the nominal current, and the bias cell's 2-fin
+       mirrors move the pump current by about ±40%, which scales the error.
+       The amplifier's input pair was made 32 fins with 16-fin loads and the
+       bias pmos mirrors four times wider.
+   * - static_phase_error
+     - 2
+     - Offset bench at tt with that change: 12.0 ps. The bias bench then read
+       a preset step of 176.8 mV at ss against 160 mV.
+     - The wider bias mirrors moved the bias current, so they were taken out
+       and the amplifier's pair made 64 fins with 32-fin loads.
+   * - static_phase_error
+     - 3
+     - Offset bench at tt: 12.9 ps, but the pump bench read 68.6 mV of dummy
+       hold at ss (49.7 mV with the 32-fin pair) against 25 mV.
+     - A wider single-device pair lowers Vsg, and Nhold loses its gate drive
+       at ss. Each side of the pair is now a stack of three 10-fin devices,
+       which keeps the old pair's Vsg, with 16-fin loads (commit db6dc47). Met
+       at every corner: 13.7, 13.5 and 22.4 ps at tt, ss and ff (offset bench,
+       commits 76df111, db6dc47 and 4fe1627, the same cells).
 
 4. Model and logic
 ==================
@@ -616,3 +640,44 @@ listed below.
        near 200 ps at ss.
      - Band 0 is run for a 200 ps period, still at a 1 ps step (commit
        b29b06c).
+
+7. Mismatch bench
+=================
+
+The failures met while building the offset bench are listed below, each seen in
+a run of that bench by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Settling
+     - The first form of the bench had not settled at 64 ns, because the R1·C1
+       tail was still moving (seed 26 was 1.9 ps off a 240 ns run).
+     - Each seed starts at its own lock point from an open run, and the closed
+       run is corrected by the charge the pump still delivers.
+   * - Open run
+     - The open run alone missed by up to 5 ps, because the replica amplifier
+       takes 2 to 3 ns to follow the I·R1 step on vctrl.
+     - The closed run's charge correction.
+   * - Step
+     - Largest steps of 25 and 50 ps stopped with "timestep too small" at
+       ref_in.
+     - 10 ps.
+   * - Run check
+     - The end time is printed with six digits, so an exact comparison with
+       the stop time failed.
+     - Stop times on a 10 ps grid.
+   * - Threshold check
+     - At ff the delvtrand check read a leakage floor below 0.1 V at -40 °C,
+       where the current does not rise with the gate.
+     - The sweep is read above 0.1 V.
+   * - Seed 5 at tt
+     - No operating point with the new amplifier, in its batch or alone.
+     - Rerun alone with 1 TΩ from every node to ground (under 1 pA).
+   * - Netlist reader
+     - The fin-count pattern accepted nfin=2.5.
+     - Only whole fin counts are read.
