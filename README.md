@@ -574,11 +574,14 @@ gain 0.92 to 0.98).
 
 ### 4.8 Planted faults
 
-Three of the four faults are built. Each is a patch under `tests/faults/`, which
-the sign-off run applies to a copy of the project before it reruns the named row
-at every corner where the row is judged. The layout fault waits for the logic's
-flow. The faults and the figures that catch them are listed below (runs by hand
-with `signoff sim` on a patched copy at commit d3c8998).
+Three of the four faults are built, each as a patch under `tests/faults/`. Only
+pump_copy_full is a [[fault]] of the sign-off run, which applies it to a copy of
+the project and reruns the pump bench at every corner. The other two would add
+about 33 CPU minutes and 9 minutes of wall time after the rest of a CI run that is
+already over its CPU budget, so they are run by hand until the benches cost less,
+and both stand in `signoff/pending`. The layout fault waits for the logic's flow.
+The faults and the figures that catch them are listed below (runs by hand with
+`signoff sim` on a patched copy at commit d3c8998).
 
 | Patch | Slip | Row and bench | Figure at tt, ss, ff | CPU |
 |---|---|---|---|---|
