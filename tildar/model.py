@@ -127,7 +127,8 @@ def _check_log(name, folder, code, stop=None):
         raise ModelError(f"{name}: ngspice exited {code}; see {folder / name}.log")
     if stop is not None:
         reached = re.search(r"^reached = ([0-9.eE+-]+)", log, re.M)
-        if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
+        # ngspice prints the end time with six significant digits
+        if not reached or float(reached.group(1)) < stop * (1 - 1e-5):
             raise ModelError(f"{name}: the run stopped before {stop:.4e} s; "
                              f"see {folder / name}.log")
     return log

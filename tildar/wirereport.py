@@ -208,8 +208,9 @@ def report(values, commit, command):
         f"of its schematic speed, and {speed_06:.2f} times faster at 0.6. Covering the range for",
         f"any fraction from 0.6 to 0.8 needs a span (top of the slowest corner over bottom of the",
         f"fastest) of {span_need:.2f}, and the bands give {span_have:.2f} now. "
-        + ("The span suffices, so a faster ring core with the same bank serves: three stages in"
-           " place of four (4/3 of the speed) or smaller stage loads."
+        + ("The span suffices, so a faster ring core with the same ratio of band capacitance to"
+           " stage capacitance serves, for example three stages in place of four (about 4/3 of"
+           " the speed) with the bank scaled to the smaller stage load."
            if span_have >= span_need else
            "The span falls short, so a faster core alone does not serve and the bank needs a"
            " fifth bit, or wider steps, as well."),
