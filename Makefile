@@ -78,13 +78,14 @@ noise-plot:
 
 # ring, model and loop at every corner with single and doubled wire loads;
 # signoff sim exits 1 when a row misses, so the report itself fails on a
-# missing figure instead
+# missing figure instead, and a run made again can be added after the first
+# folder (WIRE_MORE)
 WIRE_RUN := build/wireload
 JOBS     ?= 2
 wireload-report: setup netlist
 	-signoff sim $(CONFIG) ring model loop --corner tt,ss,ff \
 	  --at cwire=1.5e-16,3e-16 -j $(JOBS) --out $(WIRE_RUN) > $(WIRE_RUN).log 2>&1
-	$(PYTHON) -m tildar.wirereport doc/wireload.rst $(WIRE_RUN)/spec/values.csv \
+	$(PYTHON) -m tildar.wirereport doc/wireload.rst $(WIRE_RUN) $(WIRE_MORE) \
 	  --commit $$(git rev-parse --short HEAD) \
 	  --command "make wireload-report"
 

@@ -1,11 +1,10 @@
 # =============================================================================
 # wirereport.py: rows at single and doubled wire loads
 # =============================================================================
-"""Writes doc/wireload.rst from the values.csv of one signoff sim run that
+"""Writes doc/wireload.rst from the run folders of signoff sim runs that
 swept cwire over the ring, model and loop benches at every corner."""
 
 import argparse
-import csv
 import math
 import sys
 from pathlib import Path
@@ -17,18 +16,18 @@ NOMINAL = 1.5e-16
 DOUBLED = 3e-16
 CORNERS = ("tt", "ss", "ff")
 
-# name, label, unit, min, max
+# name, bench, printed figure, label, unit, min, max
 ROWS = (
-    ("range_low",          "Output range, low end",          "GHz",  None,  2.5),
-    ("range_high",         "Output range, high end",         "GHz",  5.0,   None),
-    ("band_overlap",       "Band overlap",                   "%",    5.0,   None),
-    ("bandwidth_low",      "fc/fref2 at 2.5 GHz",            "",     0.025, 0.05),
-    ("bandwidth_high",     "fc/fref2 at 5.0 GHz",            "",     0.025, 0.05),
-    ("phase_margin_low",   "Phase margin at 2.5 GHz",        "deg",  55.0,  None),
-    ("phase_margin_high",  "Phase margin at 5.0 GHz",        "deg",  55.0,  None),
-    ("spur_input",         "Input spur",                     "dBc",  None,  -35.0),
-    ("spur_reference",     "Reference spur",                 "dBc",  None,  -35.0),
-    ("power",              "Power at 5 GHz",                 "mW",   None,  12.0),
+    ("range_low",         "ring",  "fmin_ghz",               "Output range, low end",   "GHz", None,  2.5),
+    ("range_high",        "ring",  "fmax_ghz",               "Output range, high end",  "GHz", 5.0,   None),
+    ("band_overlap",      "ring",  "overlap_pct",            "Band overlap",            "%",   5.0,   None),
+    ("bandwidth_low",     "model", "bandwidth_low_ratio",    "fc/fref2 at 2.5 GHz",     "",    0.025, 0.05),
+    ("bandwidth_high",    "model", "bandwidth_high_ratio",   "fc/fref2 at 5.0 GHz",     "",    0.025, 0.05),
+    ("phase_margin_low",  "model", "phase_margin_low_deg",   "Phase margin at 2.5 GHz", "deg", 55.0,  None),
+    ("phase_margin_high", "model", "phase_margin_high_deg",  "Phase margin at 5.0 GHz", "deg", 55.0,  None),
+    ("spur_input",        "loop",  "spur_input_dbc",         "Input spur",              "dBc", None,  -35.0),
+    ("spur_reference",    "loop",  "spur_reference_dbc",     "Reference spur",          "dBc", None,  -35.0),
+    ("power",             "loop",  "power_mw",               "Power at 5 GHz",          "mW",  None,  12.0),
 )
 
 # fractions of the schematic ring frequency that an extracted ring may keep
@@ -44,37 +43,42 @@ class ReportError(RuntimeError):
 # Reading
 # =============================================================================
 
-def read_values(paths):
-    """{(row, corner, cwire): value} from signoff values.csv files; a later
-    file's figure replaces an earlier file's."""
+def read_runs(folders):
+    """{(row, corner, cwire): value} from the run folders of signoff sim
+    (each holding spec/BENCH/CORNER_cwire_VALUE/*.log); a later folder's
+    figure replaces an earlier folder's."""
     values = {}
-    for path in paths:
-        values.update(read_one(path))
+    for folder in folders:
+        spec = Path(folder) / "spec"
+        if not spec.is_dir():
+            raise ReportError(f"{spec} is missing")
+        for name, bench, printed, *_ in ROWS:
+            for point in sorted((spec / bench).glob("*_cwire_*")):
+                corner, _, load = point.name.partition("_cwire_")
+                try:
+                    cwire = float(load)
+                except ValueError:
+                    raise ReportError(f"{point} does not name its wire load") from None
+                value = printed_figure(point, printed)
+                if value is not None:
+                    values[(name, corner, cwire)] = value
     return values
 
 
-def read_one(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ReportError(f"{path} has no row, where and value columns")
-        for number, entry in enumerate(reader, start=2):
-            words = (entry.get("where") or "").split()
-            try:
-                corner = words[0]
-                settings = dict(word.split("=", 1) for word in words[1:])
-                cwire = float(settings["cwire"])
-                value = float(entry["value"])
-            except (IndexError, KeyError, ValueError, TypeError):
-                raise ReportError(f"{path} line {number} cannot be read: {entry}") from None
-            if not math.isfinite(value):
-                raise ReportError(f"{path} line {number} has no finite value: {entry}")
-            values[(entry["row"], corner, cwire)] = value
-    return values
+def printed_figure(point, printed):
+    """The last 'printed = number' of the run's logs, or None when no log has it."""
+    found = None
+    for log in sorted(point.glob("*.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip() == printed:
+                try:
+                    found = float(words[1])
+                except ValueError:
+                    raise ReportError(f"{log}: {line.strip()!r} is not a number") from None
+                if not math.isfinite(found):
+                    raise ReportError(f"{log}: {printed} is not finite")
+    return found
 
 
 def pick(values, row, corner, cwire):
@@ -102,7 +106,7 @@ def limit_text(low, high, unit):
 def row_table(values):
     """Lines of (label, limit, corner, nominal, doubled, status) for every row and corner."""
     lines = []
-    for name, label, unit, low, high in ROWS:
+    for name, _, _, label, unit, low, high in ROWS:
         for corner in CORNERS:
             nominal = pick(values, name, corner, NOMINAL)
             doubled = pick(values, name, corner, DOUBLED)
@@ -222,12 +226,12 @@ def report(values, commit, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="doubled wire-load report")
     parser.add_argument("output")
-    parser.add_argument("values", nargs="+")
+    parser.add_argument("runs", nargs="+")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--command", required=True)
     args = parser.parse_args(argv)
     try:
-        text = report(read_values(args.values), args.commit, args.command)
+        text = report(read_runs(args.runs), args.commit, args.command)
     except ReportError as error:
         sys.exit(f"wirereport: {error}")
     Path(args.output).write_text(text)
