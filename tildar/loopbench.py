@@ -134,6 +134,26 @@ def trim_rule(constant, difference, low, high):
     return min(max((constant + difference // 2) // difference, low), high)
 
 
+def search_band(count, logic):
+    """The logic's band search and neighbour step, count(band) giving the fb count."""
+    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
+
+    # binary search: band 0 is the fastest, so a bit stays set while the
+    # trial band still counts the target or more
+    band = 0
+    for bit in reversed(range(logic["BAND_BITS"])):
+        trial = band | (1 << bit)
+        if count(trial) >= target:
+            band = trial
+
+    # neighbour on the other side of the target; a tie keeps the searched band
+    neighbour = band + 1 if count(band) >= target else band - 1
+    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
+        if abs(count(neighbour) - target) < abs(count(band) - target):
+            band = neighbour
+    return band
+
+
 # =============================================================================
 # Deck
 # =============================================================================
@@ -326,7 +346,6 @@ def preset_run(state, band, preset):
 
 def calibrate(state):
     logic = state["logic"]
-    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
     frequencies, counts = {}, {}
 
     def count(band):
@@ -335,19 +354,7 @@ def calibrate(state):
             counts[band] = window_count(frequencies[band], logic["SEARCH_COUNT"])
         return counts[band]
 
-    # binary search: band 0 is the fastest, so a bit stays set while the
-    # trial band still counts the target or more
-    band = 0
-    for bit in reversed(range(logic["BAND_BITS"])):
-        trial = band | (1 << bit)
-        if count(trial) >= target:
-            band = trial
-
-    # neighbour on the other side of the target; a tie keeps the searched band
-    neighbour = band + 1 if count(band) >= target else band - 1
-    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
-        if abs(count(neighbour) - target) < abs(count(band) - target):
-            band = neighbour
+    band = search_band(count, logic)
 
     # gain windows at the low and high presets
     f_low = preset_run(state, band, "low")
@@ -577,7 +584,7 @@ def environment():
              "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        sys.exit(f"loopbench: {', '.join(missing)} not set; run it through signoff")
+        sys.exit(f"{Path(sys.argv[0]).stem}: {', '.join(missing)} not set; run it through signoff")
     return {
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],

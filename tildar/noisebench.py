@@ -19,8 +19,9 @@ from pathlib import Path
 import numpy as np
 
 from tildar import budget, loopcalc, measure, model
-from tildar.loopbench import (F_OUT, PACKAGE, read_package, trim_rule,
+from tildar.loopbench import (F_OUT, PACKAGE, read_package, search_band, trim_rule,
                               window_count)
+from tildar.loopbench import environment as loop_environment
 
 # -----------------------------------------------------------------------------
 # Operating point
@@ -562,22 +563,12 @@ def calibrate(state, params):
     """Band and trim by the logic's rules, from the fitted ring at the presets."""
     logic = read_package(PACKAGE)
     presets = params["presets"]
-    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
 
     def count(band, volts, cycles):
         return window_count(model.ring_frequency(params, band, volts), cycles)
 
-    band = 0
-    for bit in reversed(range(logic["BAND_BITS"])):
-        trial = band | (1 << bit)
-        if count(trial, presets["middle"], logic["SEARCH_COUNT"]) >= target:
-            band = trial
-    searched = count(band, presets["middle"], logic["SEARCH_COUNT"])
-    neighbour = band + 1 if searched >= target else band - 1
-    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
-        other = count(neighbour, presets["middle"], logic["SEARCH_COUNT"])
-        if abs(other - target) < abs(searched - target):
-            band = neighbour
+    band = search_band(lambda trial: count(trial, presets["middle"], logic["SEARCH_COUNT"]),
+                       logic)
 
     difference = (count(band, presets["high"], logic["GAIN_COUNT"])
                   - count(band, presets["low"], logic["GAIN_COUNT"]))
@@ -601,22 +592,11 @@ def calibrate(state, params):
 # =============================================================================
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP", "SIGNOFF_RES_SCALE", "SIGNOFF_CAP_SCALE")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"noisebench: {', '.join(missing)} not set; run it through signoff")
-    return {
-        "dir": os.environ["SIGNOFF_DIR"],
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "root": str(Path.cwd()),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "res_scale": float(os.environ["SIGNOFF_RES_SCALE"]),
-        "cap_scale": float(os.environ["SIGNOFF_CAP_SCALE"]),
-        "runs": 0,
-    }
+    state = loop_environment()
+    if not os.environ.get("SIGNOFF_TEMP"):
+        sys.exit("noisebench: SIGNOFF_TEMP not set; run it through signoff")
+    state.update(temp=float(os.environ["SIGNOFF_TEMP"]), runs=0)
+    return state
 
 
 def operating_point(state, params):

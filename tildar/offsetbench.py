@@ -15,7 +15,7 @@ import numpy as np
 
 from tildar import measure, model, waves
 from tildar.loopbench import (EDGE, F_OUT, PACKAGE, SOURCE_OHMS, T_IN, T_REF2, BenchError,
-                              environment, read_package, reference_source, trim_rule,
+                              environment, read_package, reference_source, search_band, trim_rule,
                               window_count)
 
 # -----------------------------------------------------------------------------
@@ -455,21 +455,6 @@ def ring_frequency(state, folder, band, vctrl):
         raise BenchError(str(error)) from None
     note(f"{name}: band {band} at {vctrl:.4f} V, {ring['frequency'] / 1e9:.4f} GHz")
     return ring["frequency"], cpu
-
-
-def search_band(count, logic):
-    """The logic's band search and neighbour step, count(band) giving the fb count."""
-    target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
-    band = 0
-    for bit in reversed(range(logic["BAND_BITS"])):
-        trial = band | (1 << bit)
-        if count(trial) >= target:
-            band = trial
-    neighbour = band + 1 if count(band) >= target else band - 1
-    if 0 <= neighbour < 2 ** logic["BAND_BITS"]:
-        if abs(count(neighbour) - target) < abs(count(band) - target):
-            band = neighbour
-    return band
 
 
 def lock_point(points, target=F_OUT):

@@ -41,7 +41,7 @@ as the logic does. The behavioural model of the loop is `model/tildar_osc.va` wi
 |---|---|
 | tildar_doubler | XOR of the reference and a ten-stage slvt delay chain |
 | tildar_pfd | Pass-transistor master-slave flip-flops, NAND reset that clears the slaves one inverter before the masters |
-| tildar_cp | Current-steering pump with 48-fin switches, replica amplifier holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
+| tildar_cp | Current-steering pump with 48-fin switches, replica amplifier (input pair of stacked devices) holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
 | tildar_lpf | R, C1, C2 (106 fF drawn), the R-C1 park switch, the preset mux and two followers |
 | tildar_vco | Four pseudo-differential slvt stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, 4-bit capacitor bank; a regulated head: the head copies a replica current set by vctrl and a resistor, and a replica amplifier holds the copy against vdd; output stages on the head, AC-coupled into vdd inverters |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
@@ -148,11 +148,14 @@ environment in `build/venv`, the xschem netlists):
 | `make test` | pytest, then the whole sign-off run `signoff run signoff/tildar.toml` |
 
 `make ring`, `make drift`, `make divider`, `make filter`, `make bias`, `make pump`,
-`make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf` and `make model` run one
-bench at `CORNER`, and `make logic` runs the logic bench, which has no corner.
-`make behavioural` runs the first fixed-band behavioural loop, `make lock-plot`
-draws the lock transient of the last tt loop run, and `make cold-plot` the cold
-start of the last tt model run.
+`make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf`, `make model` and
+`make noise` run one bench at `CORNER`, and `make logic` runs the logic bench,
+which has no corner. `make behavioural` runs the first fixed-band behavioural loop,
+`make lock-plot` draws the lock transient of the last tt loop run, `make cold-plot`
+the cold start of the last tt model run, and `make noise-plot` the phase noise by
+source of the last ss noise run. `make wireload-report` runs the ring, model and
+loop benches at every corner with single and doubled wire loads (`JOBS` at a time,
+about 3.5 CPU hours) and writes `doc/wireload.rst`.
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and
 vlnggen, OpenVAF, xschem, Icarus Verilog (the reset test), Verilator (the logic in
@@ -601,16 +604,15 @@ Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
 crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead of
 adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
-schematic), the pump's tracking departs from a straight line by 4.8% at ff (1.4%
-at tt, pump bench, schematic, CI run at commit 43047aa), and the loop bench's
-closed run takes about 30 minutes of CPU a corner. The model's step response
-agrees with the transistors' within 20% at tt and ss but not at ff
+schematic), and the pump's tracking departs from a straight line by 4.8% at ff
+(1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model's step
+response agrees with the transistors' within 20% at tt and ss but not at ff
 (model_agreement, section 4.5). At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
-than the plan's 3 minutes (logic_bench_cost). The offset, noise and flow benches
-are not built, so the jitter, static-phase-error and routed-logic rows stand
-there. The layout fault, the doubled wire-load report and the datasheet are not
-built either. The design
-review and its tests are in `doc/design_review.rst`, the design failures and every
-attempt at a missed row in `doc/failures.rst`, and the rules that the control
-logic must keep in `doc/logic.rst`.
+than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
+160 CPU minutes (ci_cpu_time), so the model and logic faults are run by hand and
+not yet by the sign-off run (section 4.8). The flow bench is not built, so the
+routed-logic rows stand open, and the layout fault and the datasheet are not built
+either. The design review and its tests are in `doc/design_review.rst`, the design
+failures and every attempt at a missed row in `doc/failures.rst`, and the rules that
+the control logic must keep in `doc/logic.rst`.
