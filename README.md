@@ -53,12 +53,12 @@ as the logic does. The behavioural model of the loop is `model/tildar_osc.va` wi
 
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
-Every figure comes from the schematic (the xschem cells with junction areas and
-estimated wire loads) in the CI run of `signoff run signoff/tildar.toml` at commit
-481846c, and the loop, model and logic rows from the CI run at commit 1601f1c, whose
-circuits are the same. Only SIGNOFF PASS is signed off. Neither run ends in it,
-because the offset, noise and flow benches are not built and model agreement is
-unmet at ff.
+Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
+at commit aecfa52 (`signoff run signoff/tildar.toml`, 1949 s of wall time and 215
+minutes of CPU on 8 cores), from the schematic (the xschem cells with junction areas
+and estimated wire loads), the model, or an estimate as the last column says. Only
+SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is not
+built and model agreement is unmet at ff.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -67,20 +67,23 @@ unmet at ff.
 | Band overlap (band_overlap) | 5% or more | 6.4% | ss | ring | schematic |
 | Ring start (ring_start) | 5 ns or less | 2.47 ns | ss | ring | schematic |
 | Band hold over temperature and supply (band_hold) | 0% or more | 4.5% | ff | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 10.0 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.8 ps | ff | loop | schematic |
-| Input spur (spur_input) | -35 dBc or less | -39.8 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -73.9 dBc | ff | loop | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 8.8 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.9 ps | ss | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -38.4 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -55.4 dBc | ff | loop | schematic |
 | Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
 | Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.10 µs | ss, 2.5 GHz | model | model |
-| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0319 to 0.0421 | ff 2.5 GHz, ss 5.0 GHz | model | model |
-| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 62.1° | ff, 2.5 GHz | model | model |
-| Random jitter | 5 ps rms or less | not built | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 20.4% (unmet) | ff | loop | model and schematic |
-| Static phase error under mismatch | 25 ps or less | not built | | offset | |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0321 to 0.0426 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 62.2° | ss, 5.0 GHz | model | model |
+| Random jitter (jitter) | 5 ps rms or less | 1.74 ps rms | ss | noise | estimate |
+| Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.74 ps rms | ss | noise | estimate |
+| Model agreement (model_agreement) | 20% or less | 20.5% (unmet) | ff | loop | model and schematic |
+| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.4 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
+| Detailed-route violations of the logic (logic_routing) | 0 | not built | | flow | |
+| Setup and hold slack at the slow and fast corners (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | 0 ns or more | not built | | flow | |
 
 The block budgets of the architecture are held as the project's own rows in the
 same run. Their worst figures are given below (schematic, same CI run).
@@ -99,10 +102,10 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Pump unit current from the bias (icp) | 7.5 to 17.5 µA | 12.9 to 14.0 µA | tt, ff |
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
 | vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.2 ns | ss |
-| vctrl parasitic capacitance | 20 fF or less | 8.7 fF | ff |
+| vctrl parasitic capacitance | 20 fF or less | 9.2 fF | ff |
 | Pump up against down current over the window | 5% or less | 2.7% | ss |
 | Pump current over the window, tracking off | 10% or less | 2.3% | ss |
-| Pump dummy node held against vctrl | 25 mV or less | 13.3 mV | ss |
+| Pump dummy node held against vctrl | 25 mV or less | 18.0 mV | ss |
 | Doubler pulse after a rising and a falling edge | 40 to 80 ps | 42.0 to 76.8 ps | ff, ss |
 | Doubler rise-to-fall delay skew | ±2 ps | 0.89 ps | ff |
 | PFD reset pulse | 25 to 50 ps | 26.4 to 49.0 ps | ff, ss |
@@ -188,14 +191,19 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-1601f1c). The step figure is the mean of the first two errors after the 30 ps
+aecfa52). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 112 | 29 | 0.305 | +2.3% | 10.0 | +1.4 | 104 | -43.1 | -84.7 | 0.64 | 28.3 |
-| ss | 1 | 115 | 29 | 0.293 | -7.9% | 9.1 (-9.1) | -1.0 | 211 | -48.1 | -79.1 | 0.60 | 28.8 |
-| ff | 5 | 104 | 32 | 0.321 | +3.3% | 11.8 | +2.8 | 81 | -39.8 | -73.9 | 0.81 | 28.0 |
+| tt | 2 | 112 | 29 | 0.305 | +2.3% | 8.8 (-8.8) | -0.2 | 91 | -42.7 | -79.8 | 0.64 | 28.1 |
+| ss | 1 | 115 | 29 | 0.293 | -8.0% | 11.9 (-11.9) | -3.9 | 214 | -48.0 | -73.1 | 0.60 | 28.7 |
+| ff | 5 | 104 | 32 | 0.321 | +3.3% | 11.3 | +2.4 | 80 | -38.4 | -55.4 | 0.81 | 28.2 |
+
+The closed runs held 100,618, 120,930 and 83,894 time points at tt, ss and ff, at
+7.9 to 8.6 ms a step, and the whole bench took 1252, 1407 and 1183 s of CPU (same
+CI run), under the 30 minutes a corner above which the specification's two-run
+form would serve.
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
@@ -319,7 +327,7 @@ The logic bench (bench `logic`) builds the RTL into ngspice's d_cosim with
 Verilator, fits the model at the typical corner, and runs twelve cases around it.
 The Icarus reset test counts unknown outputs in reset, after release and on every
 register read. The results are listed below (logic bench, model at tt, CI run at
-commit 1601f1c).
+commit aecfa52).
 
 | Case | What it checks | Result |
 |---|---|---|
@@ -328,13 +336,13 @@ commit 1601f1c).
 | range_700 | reference just above the range | locks (band 1) |
 | slow_ring, dead_pump | lock on the running count difference | the loop closes, lock never asserted |
 | reference_loss | fb16-domain watchdog | lock cleared 74 ns after the reference stops |
-| gain_low, gain_high | gain count and trim at 0.6 and 1.5 /V | D 47.9 and 119.8, trim 63 and 27 as the rule gives, fc/fref2 0.036 and 0.039 |
+| gain_low, gain_high | gain count and trim at 0.6 and 1.5 /V | D 47.9 and 119.8, trim 63 and 27 as the rule gives, fc/fref2 0.037 and 0.039 |
 | stage_half, stage_late | two Gray counters, 0.5 and 0.9 fb periods of stage delay | band 2, lock at 2.06 µs |
 | ring_dead | vco_en retries | three tries, then ring_fail |
 | Icarus reset test | unknown outputs | 0 |
 
-Every case passed (failures 0). The bench took over 10 minutes of CPU in that run,
-of which 204 s for the model fit, against the 3 minutes of the plan's table
+Every case passed (failures 0). The bench took 827 s of CPU in that run, of which
+190 s for the model fit, against the 3 minutes of the plan's table
 (logic_bench_cost in `signoff/pending`).
 
 The 700 MHz reference locks at the typical corner (band 1), so a reference just
@@ -365,29 +373,30 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 1601f1c).
+CI run at commit aecfa52).
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10, 30, 0.319 | 4.10 | 0.0411 | 67.2° | 2, 30, 0.296 | 2.05 | 0.0384 | 67.3° |
-| ss | 6, 28, 0.336 | 4.10 | 0.0409 | 67.8° | 1, 31, 0.370 | 2.18 | 0.0421 | 62.7° |
-| ff | 15, 28, 0.244 | 3.84 | 0.0319 | 62.1° | 5, 32, 0.304 | 2.05 | 0.0355 | 68.3° |
+| tt | 10, 30, 0.319 | 4.10 | 0.0415 | 67.2° | 2, 30, 0.296 | 2.05 | 0.0388 | 67.1° |
+| ss | 6, 28, 0.336 | 4.10 | 0.0414 | 67.7° | 1, 31, 0.370 | 2.18 | 0.0426 | 62.2° |
+| ff | 15, 28, 0.244 | 3.84 | 0.0321 | 62.3° | 5, 32, 0.304 | 2.05 | 0.0358 | 68.2° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
 or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
 tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
-The bench took 432 to 451 s of CPU a corner.
+The bench took 415 to 431 s of CPU a corner.
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
-settled vctrl and compares the two responses (row model_agreement). It read 11.2%,
-19.2% and 20.4% at tt, ss and ff (loop bench, CI run at commit 1601f1c). The fitted bandwidths are 39.4 and 43.9 MHz at tt, 50.2 and 40.6 MHz at ss and
-35.7 and 43.0 MHz at ff (transistors, model). The row stays open at ff after three attempts
+settled vctrl and compares the two responses (row model_agreement). It read 8.5%,
+19.7% and 20.5% at tt, ss and ff (loop bench, CI run at commit aecfa52). The fitted
+bandwidths are 40.8 and 44.3 MHz at tt, 51.3 and 41.2 MHz at ss and 36.1 and 43.5 MHz
+at ff (transistors, model). The row stays open at ff after three attempts
 (`doc/failures.rst`, section 3). The pump's charge against phase error at ss dips
 and rises again with the error, which one curve of current against pulse age
 cannot follow.
 
 The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
-CI run at commit 1601f1c, drawn by `tildar/coldplot.py`).
+CI run at commit aecfa52, drawn by `tildar/coldplot.py`).
 
 ![Cold start at tt](doc/plots/coldstart_tt.png)
 
@@ -557,16 +566,21 @@ mirrors in the bias cell reduced the error too (12.0 ps at tt), but they moved t
 bias current and the preset step to 177 mV at ss, against 160 mV, and were taken
 out. The attempts are listed in `doc/failures.rst`.
 
-The figures at the three corners are listed below (offset bench, schematic).
+The figures at the three corners are listed below (offset bench, schematic, CI run
+at commit aecfa52).
 
-| Corner | Worst (ps) | Seed | Mean (ps) | Sigma (ps) | Nominal (ps) | CPU (s) | Commit |
-|---|---|---|---|---|---|---|---|
-| tt | 13.7 | 29 | 0.6 | 6.2 | -1.0 | 487 | 76df111 |
-| ss | 13.5 | 22 | -3.5 | 4.9 | -4.4 | 393 | db6dc47 |
-| ff | 22.4 | 15 | 4.0 | 7.7 | 1.7 | 551 | 4fe1627 |
+| Corner | Worst (ps) | Seed | Mean (ps) | Sigma (ps) | Nominal (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 14.3 | 29 | 0.8 | 6.4 | -0.9 | 473 |
+| ss | 13.6 | 22 | -3.5 | 4.9 | -4.3 | 429 |
+| ff | 22.4 | 15 | 4.0 | 7.7 | 1.7 | 518 |
 
-The specification's limit is ±25 ps. The cells are the same in the three commits,
-which differ only in how the bench handles a failed run. At tt one seed's operating
+Runs by hand on the same cells read 13.7, 13.5 and 22.4 ps (commits 76df111,
+db6dc47 and 4fe1627, which differ only in how the bench handles a failed run). Since
+commit b29b06c the ring runs that give the gain take a 1 ps step up to a 250 ps
+period, so at tt (band 2) and ss (band 1) they no longer run at 2 ps, which moved
+the worst seed at tt by 0.6 ps; ff (band 5) is unchanged.
+The specification's limit is ±25 ps. At tt one seed's operating
 point did not converge in its batch, and that run was repeated alone with 1 TΩ from
 every node to ground. The margin is smallest at ff, where the pump and bias mirrors
 work deepest in weak inversion. After the change the pump bench's rows hold at every
