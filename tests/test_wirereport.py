@@ -108,3 +108,8 @@ def test_point_without_load_fails(tmp_path):
 def test_absent_folder_fails(tmp_path):
     with pytest.raises(wirereport.ReportError):
         wirereport.read_runs([tmp_path / "absent"])
+
+
+def test_speed_text_both_sides_of_one():
+    assert "must run 1.39 times faster" in wirereport.speed_text(5.0 / 3.6, 0.6)
+    assert "with 20% to spare" in wirereport.speed_text(1 / 1.2, 0.8)

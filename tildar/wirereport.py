@@ -141,6 +141,14 @@ def needed_span(fast, slow):
     return (RANGE[1] / slow) / (RANGE[0] / fast)
 
 
+def speed_text(speed, fraction):
+    if speed <= 1:
+        return (f"At {fraction:g} of its schematic speed the slowest corner's top band still"
+                f" reaches 5.0 GHz with {(1 / speed - 1) * 100:.0f}% to spare.")
+    return (f"At {fraction:g} of its schematic speed the slowest corner's top band must run"
+            f" {speed:.2f} times faster to reach 5.0 GHz.")
+
+
 def have_span(values):
     highest = min(pick(values, "range_high", corner, NOMINAL) for corner in CORNERS)
     lowest = max(pick(values, "range_low", corner, NOMINAL) for corner in CORNERS)
@@ -208,8 +216,8 @@ def report(values, commit, command):
                        extracted_table(values), (10, 10, 16, 16, 16))
     text += [
         "",
-        f"The slowest corner's top band must run {speed_08:.2f} times faster to reach 5.0 GHz at 0.8",
-        f"of its schematic speed, and {speed_06:.2f} times faster at 0.6. Covering the range for",
+        speed_text(speed_08, EXTRACTED[0]) + " " + speed_text(speed_06, EXTRACTED[1]),
+        "Covering the range for",
         f"any fraction from 0.6 to 0.8 needs a span (top of the slowest corner over bottom of the",
         f"fastest) of {span_need:.2f}, and the bands give {span_have:.2f} now. "
         + ("The span suffices, so a faster ring core with the same ratio of band capacitance to"

@@ -238,6 +238,15 @@ phase error, -0.93 ps of offset, 211 ns of settling, -48.0 dBc of input spur,
 0.60 mW and 19.2% at 2 ps in the CI run at commit 1601f1c. The whole bench then
 took 1184 s of CPU at tt and 1338 s at ss, against 1772 s at tt at 2 ps.
 
+At ff the step matters more. A loop bench run at 2 ps on the cells of the CI run
+(by hand, commit 25df526, whose loop is that of aecfa52) read 10.4 ps of phase
+error, +1.3 ps of offset, -39.7 dBc of input spur, -71.8 dBc of reference spur, a
+transistor step bandwidth of 36.26 MHz and a step error of 19.9%, against 11.3 ps,
++2.4 ps, -38.4 dBc, -55.4 dBc, 36.06 MHz and 20.5% at 4 ps in the CI run. At ff the
+4 ps step therefore reads the lock and spur rows about 1 ps and 1.3 dB worse, and
+model agreement 0.6 points worse, which is enough to leave that row unmet at ff
+(section 4.5).
+
 ### 4.2 Ring start, supply pushing and band hold
 
 Every band of the ring bench starts from the latched state with both sides of
@@ -611,6 +620,29 @@ phase_margin_high at tt and ss. A swapped sign of the band search error also fai
 the logic bench (9 failed cases) but took 1074 s of CPU, with 293 and 172 s in its
 range_150 and lock_312 cases against 106 and 58 s under the gain slip, so the gain
 slip is planted instead.
+
+### 4.9 Doubled wire loads
+
+On ASAP7 no analog block of Tildar is drawn, so the layout step is a study in which
+every wire load doubles (cwire 0.30 fF, 1.2 fF between blocks). `make
+wireload-report` runs the ring, model and loop benches at every corner at 0.15 and
+0.30 fF and writes `doc/wireload.rst`, which gives every figure beside its figure at
+0.15 fF with its run (schematic for range, overlap, spurs and power, model for
+bandwidth and phase margin, runs at commit 8657063, whose pump predates the replica
+amplifier of section 4.7). Every row is met at every corner with doubled loads. The
+top of the range falls by 4.5 to 4.8% (6.11 GHz at ss). At ss the 5.0 GHz lock moves
+to band 0 near the bottom of the window, where the tracked pump current is lower, so
+fc/fref2 falls from 0.042 to 0.031 (model), still above 1/40. The first run at ss
+showed that the model fit's band 0 run was too short for a 200 ps period, which was
+mended (`doc/failures.rst`, section 6) and the model and loop runs at ss made again.
+
+The report also scales the measured bands by 0.8 and 0.6, the range of an extracted
+ring against its schematic. At 0.8 the range holds at every corner, with 3% to spare
+at the top at ss. At 0.6 the top is lost at tt and ss (3.85 GHz at ss), and the ring
+core would need to run 1.30 times faster. The bands span 2.71 from the slowest
+corner's top to the fastest corner's bottom, against the 2.67 that any fraction from
+0.6 to 0.8 needs, so a faster core with the same bank ratio would serve, for example
+three stages in place of four.
 
 ### 4.10 Open items
 
