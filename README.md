@@ -630,7 +630,7 @@ wireload-report` runs the ring, model and loop benches at every corner at 0.15 a
 0.15 fF with its run (schematic for range, overlap, spurs and power, model for
 bandwidth and phase margin, runs at commit 8657063, whose pump predates the replica
 amplifier of section 4.7). Every row is met at every corner with doubled loads. The
-top of the range falls by 4.5 to 4.8% (6.11 GHz at ss). At ss the 5.0 GHz lock moves
+top of the range falls by 4.2 to 4.7% (6.11 GHz at ss). At ss the 5.0 GHz lock moves
 to band 0 near the bottom of the window, where the tracked pump current is lower, so
 fc/fref2 falls from 0.042 to 0.031 (model), still above 1/40. The first run at ss
 showed that the model fit's band 0 run was too short for a 200 ps period, which was
