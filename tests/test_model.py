@@ -105,8 +105,8 @@ def test_margin_garbled_fails():
         model.margin_from_ac(FREQ[::-1], magnitude, phase)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_open_loop_deck_matches_loopcalc(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     point = {"icp": LOOP["icp"], "kvco": LOOP["kvco_hz_per_v"], "r": LOOP["r"],
              "c1": LOOP["c1"], "c2": LOOP["c2"], "sampling": 0.4e-9, "delay": 50e-12}
     (tmp_path / "ol.sp").write_text(model.open_loop_deck(point))

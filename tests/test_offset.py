@@ -486,7 +486,7 @@ def test_open_deck_holds_the_ring_and_steps_the_lag_between_cycles():
 
 def test_a_run_that_stops_short_fails(tmp_path):
     if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not installed")
+        pytest.fail("ngspice is not installed")
     deck = "\n".join([
         "* short run", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p",
         ".control", "set num_threads=1", "tran 1p 1n",
@@ -497,13 +497,3 @@ def test_a_run_that_stops_short_fails(tmp_path):
         bench.spice(tmp_path, "short", deck, 2e-9)
     with pytest.raises(BenchError):
         bench.spice(tmp_path, "silent", deck.replace("echo", "* echo"), 1e-9)
-
-
-def test_a_run_past_its_limit_fails(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not installed")
-    deck = "\n".join([
-        "* long run", "v1 a 0 sin(0 1 1g)", "r1 a b 1k", "c1 b 0 1p",
-        ".control", "set num_threads=1", "tran 1f 1u 0 1f", ".endc", ".end"]) + "\n"
-    with pytest.raises(BenchError, match="no end"):
-        bench.spice(tmp_path, "long", deck, 1e-6, limit=0.5)

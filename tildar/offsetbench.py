@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import threading
-import time
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +66,6 @@ ALIGN_RUN        = 2.5e-9
 ALIGN_TRIES      = 4
 ALIGN_TOLERANCE  = 1e-12
 PARALLEL         = 2
-RUN_LIMIT        = 1800.0
-POLL             = 0.2
 
 REF2  = "v(ref2)"
 FB    = "v(fb)"
@@ -85,25 +82,15 @@ def note(text):
 # Simulator
 # =============================================================================
 
-def spice(folder, name, text, stop=None, limit=None):
+def spice(folder, name, text, stop=None):
     """Run one deck in folder; return its log and the CPU of its process."""
-    limit = RUN_LIMIT if limit is None else limit
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
-        began = time.monotonic()
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - began > limit:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise BenchError(f"{name}: no end within {limit:.0f} s; see {folder / name}.log")
-            time.sleep(POLL)
+        _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0:
