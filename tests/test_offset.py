@@ -497,3 +497,14 @@ def test_a_run_that_stops_short_fails(tmp_path):
         bench.spice(tmp_path, "short", deck, 2e-9)
     with pytest.raises(BenchError):
         bench.spice(tmp_path, "silent", deck.replace("echo", "* echo"), 1e-9)
+
+
+def test_device_groups_pick_their_devices():
+    from tildar import offsetgroups
+    listed = [("tildar_cp", "Namp_in_upper", 10, 0), ("tildar_cp", "Nup_out", 48, 0),
+              ("tildar_pfd", "Nnand_a", 2, 0), ("tildar_bias", "Nmirror", 2, 0)]
+    assert offsetgroups.members(listed, "pump_amp") == {0}
+    assert offsetgroups.members(listed, "pump_switches") == {1}
+    assert offsetgroups.members(listed, "pfd_reset") == {2}
+    assert offsetgroups.members(listed, "bias") == {3}
+    assert offsetgroups.members(listed, "doubler") == set()
