@@ -96,7 +96,7 @@ echo "band,vctrl,f_ghz" > ring.csv
 * =============================================================================
 * Bands, slow end of each band first
 * =============================================================================
-* Five periods are timed from 1.5 ns after the enable edge, once the regulated
+* Three periods are timed from 1.5 ns after the enable edge, once the regulated
 * head has settled (within 0.3% of its final frequency, runs by hand at tt and
 * ss, bands 0, 2 and 15). A row is written
 * only from the measurements of its own run, because a failed meas would keep
@@ -127,20 +127,25 @@ while band < 16
     let run = 2*band + side
 
 *   The stop time follows the last period seen, with room for the next band
-*   to run 35% slower. The step is 1 ps, or 2 ps below 7 GHz, and the stop
-*   time is rounded to 10 ps, because longer steps and a stop time off the
-*   step grid have aborted runs on this kit. The largest step is held 3%
-*   under the print step. Equal to it, some runs reached the stop time short
-*   by 1e-24 s and aborted on the last step.
+*   to run 35% slower. The step is a whole picosecond near 1/70 of the
+*   period, 1 to 4 ps, and the stop time is rounded to 12 ps, on the grid of
+*   every step, because a stop time off the step grid has aborted runs on
+*   this kit. Against 1 ps, a 2 ps step reads 0.04% low at 5.4 GHz and a
+*   4 ps step 0.04% low at 2.8 GHz (bands 2 and 9 at tt, runs by hand).
+*   The largest step is held 3% under the print step. Equal to it, some runs
+*   reached the stop time short by 1e-24 s and aborted on the last step.
     if side = 0
       let tguess = 1.35*period
     else
       let tguess = 0.85*period
     end
-    let tstop = 10p*ceil((ten + 1.5n + 6.5*tguess)/10p)
-    let tstep = 1p
-    if tguess > 140p
-      let tstep = 2p
+    let tstop = 12p*ceil((ten + 1.5n + 4.5*tguess)/12p)
+    let tstep = 1p*floor(tguess/70p)
+    if tstep < 1p
+      let tstep = 1p
+    end
+    if tstep > 4p
+      let tstep = 4p
     end
     let tmax = 0.97*tstep
     tran $&tstep $&tstop 0 $&tmax uic
@@ -152,13 +157,13 @@ while band < 16
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
       meas tran tfirst when v(outp)=$&vmid rise=1 td=1.92n > /dev/null
-      meas tran tlast  when v(outp)=$&vmid rise=6 td=1.92n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=4 td=1.92n > /dev/null
     end
     if tfirst > 0 and tlast > tfirst
       let span = tlast - tfirst
-      let fghz = 5/span/1e9
+      let fghz = 3/span/1e9
       if side = 0
-        let period = span/5
+        let period = span/3
         let flo = fghz
       else
         let fhi = fghz
@@ -166,7 +171,7 @@ while band < 16
       echo "$&band,$&vtuning,$&fghz" >> ring.csv
       let rows = rows + 1
     else
-      echo "ERROR: band $&band at $&vtuning V gave no five periods"
+      echo "ERROR: band $&band at $&vtuning V gave no three periods"
       let failed = failed + 1
     end
     destroy all

@@ -105,3 +105,9 @@ def test_temperature_swapped_fails():
 def test_temperature_without_a_pair_fails():
     with pytest.raises(driftbench.BenchError):
         driftbench.check_temperature({(-40.0, 0.665): 9.71, (125.0, 0.735): 18.26})
+
+
+@pytest.mark.parametrize("period, step", [(100e-12, 1e-12), (150e-12, 2e-12), (200e-12, 2e-12),
+                                          (230e-12, 3e-12), (357e-12, 4e-12), (700e-12, 4e-12)])
+def test_step_follows_the_period(period, step):
+    assert driftbench.time_step(period) == pytest.approx(step)

@@ -7,6 +7,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 TEMPERATURES = (-40.0, 125.0)
@@ -25,6 +27,12 @@ PUSH_STEP = 0.05
 SETTLE = 1.5e-9
 PERIODS = 3
 BIAS_STOP = 40e-9
+
+# Time step: a whole picosecond near 1/70 of the period, 1 to 4 ps, as in the
+# ring bench, with the stop time on a 12 ps grid that every step divides
+POINTS_PER_PERIOD = 70
+GRID = 12e-12
+WORKERS = 2
 
 
 class BenchError(RuntimeError):
@@ -145,10 +153,14 @@ Nl2  ilpf_d ilpf_d vss vss nmos_lvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e
 """
 
 
-def ring_deck(state, temp, vdd, band, vctrl, guess):
+def time_step(period):
+    steps = int(period / (POINTS_PER_PERIOD * 1e-12))
+    return 1e-12 * min(4, max(1, steps))
+
+
+def ring_deck(state, temp, vdd, band, vctrl, guess, step):
     levels = [vdd * ((band >> bit) & 1) for bit in range(BAND_BITS)]
-    step = 1e-12 if guess < 140e-12 else 2e-12
-    stop = 10e-12 * -(-(SETTLE + (PERIODS + 1.5) * 1.4 * guess) // 10e-12)
+    stop = GRID * -(-(SETTLE + (PERIODS + 1.5) * 1.4 * guess) // GRID)
     lines = [
         "* Tildar ring drift run",
         f".include {state['header']}",
@@ -218,12 +230,10 @@ def simulate(state, name, text, stop, figure):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    state["cpu"] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    state["runs"] += 1
+    with state["lock"]:
+        state["runs"] += 1
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
@@ -246,23 +256,27 @@ def point_name(point):
 
 
 def period_guess(state, point, band):
-    """Period from the nearest band already run at the point, else a slow ring."""
-    known = [(abs(band - other), other, period) for (where, other), period in state["periods"].items()
-             if where == point]
+    """Period from the nearest band already run at the point, else the same band
+    elsewhere, else a slow ring."""
+    with state["lock"]:
+        periods = list(state["periods"].items())
+    known = [(abs(band - other), other, period) for (where, other), period in periods if where == point]
     if not known:
-        return 1.0 / 1.5e9
+        elsewhere = [period for (where, other), period in periods if other == band]
+        return max(elsewhere) if elsewhere else 1.0 / 1.5e9
     _, other, period = min(known)
     return period * 1.08 ** (band - other)
 
 
-def frequency(state, point, band, vctrl):
+def frequency(state, point, band, vctrl, step=None):
     key = (point, band, round(vctrl, 5))
     if key not in state["frequencies"]:
         guess = period_guess(state, point, band)
+        step = step or time_step(guess)
         temp, vdd = point
         name = f"ring_{point_name(point)}_b{band:02d}_{vctrl * 1000:.0f}mv"
         for attempt in range(3):
-            text, stop = ring_deck(state, temp, vdd, band, vctrl, guess)
+            text, stop = ring_deck(state, temp, vdd, band, vctrl, guess, step)
             try:
                 value = simulate(state, name, text, stop, "fghz")
                 break
@@ -271,8 +285,10 @@ def frequency(state, point, band, vctrl):
                 guess *= 2
         else:
             raise BenchError(f"{name}: no {PERIODS} periods within {stop:.3e} s")
-        state["frequencies"][key] = value
-        state["periods"][(point, band)] = 1e-9 / value
+        with state["lock"]:
+            state["frequencies"][key] = value
+            state["steps"][key] = step
+            state["periods"][(point, band)] = 1e-9 / value
     return state["frequencies"][key]
 
 
@@ -303,43 +319,54 @@ def main():
         "dir": os.environ["SIGNOFF_DIR"],
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
-        "cpu": 0.0, "runs": 0,
-        "frequencies": {}, "periods": {}, "presets": {}, "bias_currents": {},
+        "cpu": 0.0, "runs": 0, "lock": threading.Lock(),
+        "frequencies": {}, "periods": {}, "steps": {}, "presets": {}, "bias_currents": {},
     }
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+
+    def search(point, targets):
+        middle = middle_preset(state, point)
+        kept = {}
+        for target in targets:
+            band = pick_band(lambda trial: frequency(state, point, trial, middle), target)
+            kept[(target, point)] = band
+            note(f"{point_name(point)}: {target} GHz in band {band} "
+                 f"({frequency(state, point, band, middle):.3f} GHz at {middle:.4f} V)")
+        return kept
+
+    def span(pair):
+        holding, band = pair
+        low, high = window(holding)
+        return (frequency(state, holding, band, low), frequency(state, holding, band, high))
+
+    # Each point's search is sequential, the points run side by side
     try:
-        # band search at each point
-        chosen = {}
-        for point in POINTS:
-            middle = middle_preset(state, point)
-            for target in TARGETS_GHZ:
-                band = pick_band(lambda trial: frequency(state, point, trial, middle), target)
-                chosen[(target, point)] = band
-                note(f"{point_name(point)}: {target} GHz in band {band} "
-                     f"({frequency(state, point, band, middle):.3f} GHz at {middle:.4f} V)")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            # band search at each point, and the 5 GHz band at the corner itself
+            tasks = [(point, TARGETS_GHZ) for point in POINTS] + [(corner, (5.0,))]
+            found = list(pool.map(lambda task: search(*task), tasks))
+            chosen = {}
+            for kept in found[:-1]:
+                chosen.update(kept)
+            band = found[-1][(5.0, corner)]
 
-        # span of every chosen band at every other point
-        spans = {}
-        for (target, calibration), band in chosen.items():
-            for holding in POINTS:
-                if holding != calibration and (holding, band) not in spans:
-                    low, high = window(holding)
-                    spans[(holding, band)] = (frequency(state, holding, band, low),
-                                              frequency(state, holding, band, high))
-        value, (target, calibration, holding) = hold_margin(chosen, spans)
+            # span of every chosen band at every other point
+            pairs = sorted({(holding, kept) for (_, calibration), kept in chosen.items()
+                            for holding in POINTS if holding != calibration})
+            spans = dict(zip(pairs, pool.map(span, pairs)))
+            value, (target, calibration, holding) = hold_margin(chosen, spans)
+            check_temperature(state["bias_currents"])
 
-        for point in POINTS:
-            middle_preset(state, point)
-        check_temperature(state["bias_currents"])
-
-        # supply pushing of the 5 GHz band at the corner itself
-        middle = middle_preset(state, corner)
-        band = pick_band(lambda trial: frequency(state, corner, trial, middle), 5.0)
-        lowered = (corner[0], round(corner[1] * (1 - PUSH_STEP), 5))
-        pushing = 100.0 * abs(frequency(state, lowered, band, middle)
-                              / frequency(state, corner, band, middle) - 1)
+            # supply pushing of the 5 GHz band, at the step of the corner's run
+            middle = middle_preset(state, corner)
+            lowered = (corner[0], round(corner[1] * (1 - PUSH_STEP), 5))
+            step = state["steps"][(corner, band, round(middle, 5))]
+            pushing = 100.0 * abs(frequency(state, lowered, band, middle, step)
+                                  / frequency(state, corner, band, middle) - 1)
     except (BenchError, ValueError) as error:
         sys.exit(f"driftbench: {error}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    state["cpu"] = usage.ru_utime + usage.ru_stime
 
     for (target_ghz, point), kept in sorted(chosen.items()):
         print(f"band_{target_ghz:g}ghz_{point_name(point)} = {kept}")
