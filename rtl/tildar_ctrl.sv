@@ -101,14 +101,33 @@ module tildar_ctrl
   logic [1:0]              position;
   logic [COUNT_BITS-1:0]   fb_count;
 
+  localparam int unsigned BEAT_BITS = $clog2(HEARTBEAT_CYCLES);
+
+  logic [BEAT_BITS-1:0] beat_count;
+  logic                 lost_sync;
+  logic                 acknowledge;
+
   always_ff @(posedge clk or negedge rst_logic_n)
-    if (!rst_logic_n)
-      heartbeat <= 1'b0;
-    else
-      heartbeat <= !heartbeat;
+    if (!rst_logic_n) begin
+      beat_count <= '0;
+      heartbeat  <= 1'b0;
+    end else begin
+      beat_count <= beat_count + 1'b1;
+      if (beat_count == BEAT_BITS'(HEARTBEAT_CYCLES - 1))
+        heartbeat <= !heartbeat;
+    end
 
   tildar_ctrl_count u_count (
-    .fb16, .rst_n, .heartbeat, .rise_gray, .fall_gray, .ref_lost);
+    .fb16, .rst_n, .heartbeat, .acknowledge, .rise_gray, .fall_gray, .ref_lost);
+
+  // ref_lost is acknowledged once seen and held until it reads low again
+  tildar_ctrl_sync u_lost_sync (.clk, .rst_n(rst_logic_n), .d(ref_lost), .q(lost_sync));
+
+  always_ff @(posedge clk or negedge rst_logic_n)
+    if (!rst_logic_n)
+      acknowledge <= 1'b0;
+    else
+      acknowledge <= lost_sync;
 
   tildar_ctrl_sync #(.WIDTH(2 * COUNTER_BITS + 2)) u_count_sync (
     .clk, .rst_n(rst_logic_n),
@@ -126,11 +145,25 @@ module tildar_ctrl
     assign chosen_binary[k] = ^(chosen_gray >> k);
   end
 
+  // Each cycle's advance of the count, against the cycle before it, shows a
+  // logic cycle stretched by a missing reference
+  logic [COUNT_BITS-1:0] advance;
+  logic [COUNT_BITS-1:0] advance_q;
+  logic                  stretched;
+
+  assign advance   = {chosen_binary, position} - fb_count;
+  assign stretched = advance_q >= COUNT_BITS'(STRETCH_FLOOR)
+                  && {1'b0, advance} > {1'b0, advance_q} + (COUNT_BITS + 1)'(advance_q >> 2)
+                                     + (COUNT_BITS + 1)'(STRETCH_SLACK);
+
   always_ff @(posedge clk or negedge rst_logic_n)
-    if (!rst_logic_n)
-      fb_count <= '0;
-    else
-      fb_count <= {chosen_binary, position};
+    if (!rst_logic_n) begin
+      fb_count  <= '0;
+      advance_q <= '0;
+    end else begin
+      fb_count  <= {chosen_binary, position};
+      advance_q <= advance;
+    end
 
   // =============================================================================
   // Registers
@@ -148,11 +181,13 @@ module tildar_ctrl
   logic signed [COUNT_BITS-1:0] gain_difference;
   logic [15:0]          running_q;
   logic                 lock_q;
+  logic                 recal_request;
 
   tildar_ctrl_regs u_regs (
     .pclk, .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
     .clk, .rst_logic_n, .track, .hold,
     .band_override, .band_value, .trim_override, .trim_value, .trim_constant,
+    .recalibrate(recal_request),
     .lock, .search_fail, .ring_fail, .ref_lost,
     .state(state_q), .band, .trim,
     .gain_difference(16'(gain_difference)), .lock_difference(running_q));
@@ -188,6 +223,19 @@ module tildar_ctrl
   logic [1:0]             preset_d;
   logic                   search_fail_d, ring_fail_d;
   logic                   recalibrate;
+  logic [1:0]             misses_q,    misses_d;
+  logic [BAND_BITS-1:0]   miss_band_q, miss_band_d;
+  logic [5:0]             held_q,      held_d;
+  logic                   miss;
+  logic                   outage;
+  logic [1:0]             close_preset;
+  logic [TRIM_BITS-1:0]   trim_next;
+  logic                   trim_update;
+  logic [2:0]             rest_q,      rest_d;
+  logic [1:0]             rising_q,    rising_d;
+  logic                   trim_held_q, trim_held_d;
+  logic [TRIM_BITS-1:0]   trim_fixed_q, trim_fixed_d;
+  logic                   middle_known_q, middle_known_d;
 
   // window count and its error against the target
   logic [COUNT_BITS-1:0]        window;
@@ -224,8 +272,34 @@ module tildar_ctrl
                          - $signed(REACH_BITS'({high_q, 3'b000}));
   assign reach_high      = $signed(REACH_BITS'(2 * REACH_HIGH_EIGHTHS)) * gain_span;
   assign reach_low       = $signed(REACH_BITS'(2 * REACH_LOW_EIGHTHS)) * gain_span;
-  assign out_of_reach    = gain_difference <= 0 || target_offset > reach_high
-                        || -target_offset > reach_low;
+  assign out_of_reach    = gain_difference < $signed(COUNT_BITS'(MIN_DIFFERENCE))
+                        || target_offset > reach_high || -target_offset > reach_low;
+
+  // middle count of the chosen band from its search window
+  logic signed [ERROR_BITS-1:0] middle_error_q, middle_error_d;
+  logic                         middle_near;
+
+  assign middle_near = !middle_known_q
+                    || magnitude(middle_error_q) < ERROR_BITS'(CLOSE_MARGIN);
+
+  // The loop closes at the middle preset when the chosen band's count there
+  // lies well off the target, else from the preset on the far side of it,
+  // judged against the middle of the two gain counts at the end of GAIN_HIGH
+  assign close_preset = !middle_near ? PRESET_MIDDLE
+                      : 2 * (COUNT_BITS + 1)'(GAIN_TARGET) > (COUNT_BITS + 1)'(low_q)
+                                                           + (COUNT_BITS + 1)'(window)
+                      ? PRESET_LOW : PRESET_HIGH;
+
+  // an outage seen while calibrating or closed; a stretch counts only where a
+  // count is being taken, because the ring starts in the search's first cycles
+  // SEARCH to LOCKED are numbered in order
+  logic calibrating_or_closed;
+  logic closed;
+
+  assign calibrating_or_closed = state_q >= SEARCH && state_q <= LOCKED;
+  assign closed                = state_q == ACQUIRE || state_q == LOCKED;
+  assign outage = calibrating_or_closed
+               && ((lost_sync && !acknowledge) || (stretched && rest_q == 0));
 
   tildar_ctrl_trim u_trim (
     .clk, .rst_n(rst_logic_n), .start(trim_start), .constant(trim_constant),
@@ -263,6 +337,16 @@ module tildar_ctrl
     search_fail_d = search_fail;
     ring_fail_d   = ring_fail;
     recalibrate   = 1'b0;
+    misses_d      = misses_q;
+    miss_band_d   = miss_band_q;
+    held_d        = held_q;
+    miss          = 1'b0;
+    rest_d        = rest_q == 0 ? rest_q : rest_q - 1'b1;
+    rising_d      = rising_q;
+    trim_held_d   = trim_held_q;
+    trim_fixed_d  = trim_fixed_q;
+    middle_known_d = middle_known_q;
+    middle_error_d = middle_error_q;
 
     case (state_q)
       // -----------------------------------------------------------------------
@@ -328,9 +412,11 @@ module tildar_ctrl
                 // a kept band counts the target or more: try the slower one
                 band_d = search_error >= 0 ? band_q : kept_q;
                 if (band_d == '1) begin
-                  state_d  = GAIN_LOW;
-                  preset_d = PRESET_LOW;
-                  timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+                  state_d        = GAIN_LOW;
+                  preset_d       = PRESET_LOW;
+                  timer_d        = TIMER_BITS'(GAIN_SETTLE - 1);
+                  middle_known_d = 1'b1;
+                  middle_error_d = search_error >= 0 ? search_error : kept_error;
                 end else begin
                   state_d = NEIGHBOUR;
                   kept_d  = band_d;
@@ -353,16 +439,22 @@ module tildar_ctrl
                 band_d  = BAND_BITS'(1);
                 timer_d = TIMER_BITS'(NEIGHBOUR_SETTLE - 1);
               end else begin
-                state_d  = GAIN_LOW;
-                preset_d = PRESET_LOW;
-                timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+                state_d        = GAIN_LOW;
+                preset_d       = PRESET_LOW;
+                timer_d        = TIMER_BITS'(GAIN_SETTLE - 1);
+                middle_known_d = 1'b1;
+                middle_error_d = search_error;
               end
             end
 
             NEIGHBOUR: begin
               // a tie keeps the searched band
-              if (magnitude(search_error) >= magnitude(kept_error))
-                band_d = kept_q;
+              middle_known_d = 1'b1;
+              middle_error_d = search_error;
+              if (magnitude(search_error) >= magnitude(kept_error)) begin
+                band_d         = kept_q;
+                middle_error_d = kept_error;
+              end
               state_d  = GAIN_LOW;
               preset_d = PRESET_LOW;
               timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
@@ -381,7 +473,7 @@ module tildar_ctrl
             default: begin
               high_d       = window;
               state_d      = TRIM;
-              preset_d     = PRESET_MIDDLE;
+              preset_d     = close_preset;
               timer_d      = TIMER_BITS'(CLOSE_SETTLE - 1);
               trim_ready_d = 1'b0;
               trim_go_d    = 1'b1;
@@ -403,12 +495,14 @@ module tildar_ctrl
           if (reach_fail_q) begin
             state_d       = SEARCH_FAILED;
             search_fail_d = 1'b1;
+            preset_d      = PRESET_MIDDLE;
           end else begin
             state_d   = ACQUIRE;
             cal_en_d  = 1'b0;
             cp_en_d   = 1'b1;
             start_d   = fb_count;
             timer_d   = TIMER_BITS'(LOCK_WINDOW - 1);
+            running_d = '0;
             settle_d  = '0;
             good_d    = '0;
             windows_d = '0;
@@ -433,19 +527,25 @@ module tildar_ctrl
               settle_d = '0;
               good_d   = '0;
             end else if (good_q == 2'(LOCK_WINDOWS - 1)) begin
-              state_d = LOCKED;
-              lock_d  = 1'b1;
-              drift_d = '0;
+              state_d  = LOCKED;
+              rising_d = 2'(LOCK_DELAY);
+              drift_d  = '0;
+              held_d   = '0;
             end else begin
               good_d = good_q + 1'b1;
             end
             if (state_d == ACQUIRE && windows_d == 5'(ACQUIRE_WINDOWS)) begin
               windows_d = '0;
               if (!hold)
-                recalibrate = 1'b1;
+                miss = 1'b1;
             end
           end else begin
             drift_d = drift_q + 16'(lock_error);
+            if (held_q != 6'(HOLD_WINDOWS)) begin
+              held_d = held_q + 1'b1;
+              if (held_d == 6'(HOLD_WINDOWS))
+                misses_d = '0;
+            end
             if (drift_d >= $signed(16'(LOCK_DRIFT)) || drift_d <= -$signed(16'(LOCK_DRIFT))) begin
               lock_d = 1'b0;
               if (hold) begin
@@ -454,25 +554,84 @@ module tildar_ctrl
                 good_d    = '0;
                 windows_d = '0;
               end else begin
-                recalibrate = 1'b1;
+                miss = 1'b1;
               end
             end
           end
+        end
+
+      SEARCH_FAILED:
+        if (recal_request) begin
+          search_fail_d = 1'b0;
+          misses_d      = '0;
+          recalibrate   = 1'b1;
+        end
+
+      RING_FAILED:
+        if (recal_request) begin
+          state_d      = RING_START;
+          ring_fail_d  = 1'b0;
+          tries_d      = '0;
+          misses_d     = '0;
+          vco_en_d     = 1'b1;
+          timer_d      = TIMER_BITS'(RING_START_CYCLES - 1);
+          start_gray_d = {rise_sync, fall_sync};
         end
 
       default: ;
     endcase
 
     // -------------------------------------------------------------------------
+    // Misses in one band, outages and the recalibration bit
+    // -------------------------------------------------------------------------
+    if (miss) begin
+      misses_d    = misses_q != 0 && miss_band_q == band_q ? misses_q + 1'b1 : 2'd1;
+      miss_band_d = band_q;
+      if (misses_d == 2'(MISS_LIMIT)) begin
+        state_d       = SEARCH_FAILED;
+        search_fail_d = 1'b1;
+        lock_d        = 1'b0;
+        cal_en_d      = 1'b1;
+        cp_en_d       = 1'b0;
+        preset_d      = PRESET_MIDDLE;
+      end else begin
+        recalibrate = 1'b1;
+      end
+    end
+
+    // lock rises once the count's synchronisers hold nothing older than
+    // the windows that passed
+    if (state_q == LOCKED && rising_q != 0) begin
+      rising_d = rising_q - 1'b1;
+      if (rising_d == 0)
+        lock_d = 1'b1;
+    end
+
+    // every outage recalibrates, with the hold bit too, because vctrl may
+    // have run to a rail
+    if (outage) begin
+      lock_d      = 1'b0;
+      rising_d    = '0;
+      recalibrate = 1'b1;
+    end else if (recal_request && calibrating_or_closed) begin
+      misses_d    = '0;
+      recalibrate = 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
     // Calibration from the band search, or from the gain with a band override
     // -------------------------------------------------------------------------
     if (recalibrate) begin
-      lock_d      = 1'b0;
-      cal_en_d    = 1'b1;
-      cp_en_d     = 1'b0;
-      measuring_d = 1'b0;
-      kept_d      = '0;
-      accepted_d  = 1'b0;
+      lock_d         = 1'b0;
+      rising_d       = '0;
+      cal_en_d       = 1'b1;
+      cp_en_d        = 1'b0;
+      measuring_d    = 1'b0;
+      kept_d         = '0;
+      accepted_d     = 1'b0;
+      trim_held_d    = trim_override;
+      trim_fixed_d   = trim_value;
+      middle_known_d = 1'b0;
       if (band_override) begin
         state_d  = GAIN_LOW;
         band_d   = band_value;
@@ -485,7 +644,14 @@ module tildar_ctrl
         preset_d = PRESET_MIDDLE;
         timer_d  = TIMER_BITS'(SEARCH_SETTLE - 1);
       end
+      // vctrl may start from a rail after a closed loop or an outage
+      if (closed || outage)
+        timer_d = TIMER_BITS'(RECAL_SETTLE - 1);
     end
+
+    // the stretch test rests while the ring's frequency is being moved
+    if (recalibrate || band_d != band_q || preset_d != preset_sel || cal_en_d != cal_en)
+      rest_d = 3'(STRETCH_REST);
   end
 
   always_ff @(posedge clk or negedge rst_logic_n)
@@ -519,6 +685,15 @@ module tildar_ctrl
       preset_sel   <= PRESET_MIDDLE;
       search_fail  <= 1'b0;
       ring_fail    <= 1'b0;
+      misses_q     <= '0;
+      miss_band_q  <= '0;
+      held_q       <= '0;
+      rest_q       <= 3'(STRETCH_REST);
+      rising_q     <= '0;
+      trim_held_q  <= 1'b0;
+      trim_fixed_q <= '0;
+      middle_known_q <= 1'b0;
+      middle_error_q <= '0;
       trim_q       <= TRIM_BITS'(TRIM_MAX);
       band         <= '0;
       trim         <= TRIM_BITS'(TRIM_MAX);
@@ -553,11 +728,26 @@ module tildar_ctrl
       preset_sel   <= preset_d;
       search_fail  <= search_fail_d;
       ring_fail    <= ring_fail_d;
-      trim_q       <= trim_done ? trim_result : trim_q;
-      band         <= band_override ? band_value : band_d;
-      trim         <= trim_override ? trim_value : trim_done ? trim_result : trim_q;
+      misses_q     <= misses_d;
+      miss_band_q  <= miss_band_d;
+      held_q       <= held_d;
+      rest_q       <= rest_d;
+      rising_q     <= rising_d;
+      trim_held_q  <= trim_held_d;
+      trim_fixed_q <= trim_fixed_d;
+      middle_known_q <= middle_known_d;
+      middle_error_q <= middle_error_d;
+      trim_q       <= trim_next;
+      band         <= band_d;
+      trim         <= trim_next;
       track_en     <= track;
     end
+
+  // an override reaches band and trim only through a calibration
+  assign trim_update = trim_done && state_q == TRIM;
+  assign trim_next   = !trim_update ? trim_q
+                     : trim_held_q  ? trim_fixed_q
+                     :                trim_result;
 
   assign lock = lock_q && !ref_lost;
 

@@ -8,6 +8,7 @@ module tildar_ctrl_count
   input  logic                    fb16,
   input  logic                    rst_n,
   input  logic                    heartbeat,
+  input  logic                    acknowledge,
   output logic [COUNTER_BITS-1:0] rise_gray,
   output logic [COUNTER_BITS-1:0] fall_gray,
   output logic                    ref_lost
@@ -49,7 +50,13 @@ module tildar_ctrl_count
   // ---------------------------------------------------------------------------
   // Watchdog
   // ---------------------------------------------------------------------------
+  // ref_lost is set after WATCHDOG_CYCLES fb16 cycles without a heartbeat
+  // change and cleared only once the logic has acknowledged it, so an outage
+  // can never end unseen by the sequencer.
+  logic seen;
+
   tildar_ctrl_sync u_beat (.clk(fb16), .rst_n(rst_fb_n), .d(heartbeat), .q(beat));
+  tildar_ctrl_sync u_seen (.clk(fb16), .rst_n(rst_fb_n), .d(acknowledge), .q(seen));
 
   always_ff @(posedge fb16 or negedge rst_fb_n)
     if (!rst_fb_n) begin
@@ -58,13 +65,18 @@ module tildar_ctrl_count
       ref_lost  <= 1'b0;
     end else begin
       beat_last <= beat;
-      if (beat != beat_last) begin
-        quiet    <= '0;
-        ref_lost <= 1'b0;
-      end else if (quiet == WATCHDOG_BITS'(WATCHDOG_CYCLES)) begin
-        ref_lost <= 1'b1;
+      if (ref_lost) begin
+        quiet <= '0;
+        if (seen)
+          ref_lost <= 1'b0;
+      end else if (beat != beat_last) begin
+        quiet <= '0;
+      end else if (quiet == WATCHDOG_BITS'(WATCHDOG_CYCLES - 1)) begin
+        // a new outage waits for the last acknowledge to fall
+        if (!seen)
+          ref_lost <= 1'b1;
       end else begin
-        quiet    <= quiet + 1'b1;
+        quiet <= quiet + 1'b1;
       end
     end
 

@@ -25,6 +25,7 @@ module tildar_ctrl_regs
   output logic                 trim_override,
   output logic [TRIM_BITS-1:0] trim_value,
   output logic [15:0]          trim_constant,
+  output logic                 recalibrate,
 
   // status
   input  logic                 lock,
@@ -64,6 +65,9 @@ module tildar_ctrl_regs
   logic [15:0]              constant_word;
   logic                     dirty;
   logic [11:0]              override_sent;
+  logic                     recal_word;
+  logic                     recal_sent;
+  logic                     recal_taken;
   logic [15:0]              constant_sent;
   logic                     request;
   logic                     acknowledge_p;
@@ -85,7 +89,7 @@ module tildar_ctrl_regs
   tildar_ctrl_sync u_reset_p (.clk(pclk), .rst_n, .d(1'b1), .q(rst_p_n));
 
   assign write = psel && penable && pwrite;
-  assign busy  = request != acknowledge_p;
+  assign busy  = dirty || request != acknowledge_p;
 
   // Every pclk flop is reset by rst_n itself and moves only once the
   // synchronised release has come, so a register port whose clock is stopped
@@ -101,18 +105,29 @@ module tildar_ctrl_regs
       dirty         <= 1'b0;
       override_sent <= '0;
       constant_sent <= CONSTANT_RESET;
+      recal_word    <= 1'b0;
+      recal_sent    <= 1'b0;
       request       <= 1'b0;
     end else if (rst_p_n) begin
-      if (dirty && !busy) begin
+      if (dirty && request == acknowledge_p) begin
         override_sent <= {override_word[15:14], override_word[9:0]};
         constant_sent <= constant_word;
+        recal_sent    <= recal_word;
         request       <= !request;
         dirty         <= 1'b0;
       end
 
+      // RECAL is a command: each write of 1 toggles the word sent to the
+      // logic, which recalibrates once for each change it takes in
       if (write)
         case (paddr)
-          ADDR_CONTROL:  control <= pwdata[1:0];
+          ADDR_CONTROL: begin
+            control <= pwdata[1:0];
+            if (pwdata[2]) begin
+              recal_word <= !recal_word;
+              dirty      <= 1'b1;
+            end
+          end
           ADDR_OVERRIDE: begin
             override_word <= {pwdata[15:14], 4'b0, pwdata[9:0]};
             dirty         <= 1'b1;
@@ -180,13 +195,20 @@ module tildar_ctrl_regs
       trim_override <= 1'b0;
       trim_value    <= '0;
       trim_constant <= CONSTANT_RESET;
-    end else if (request_l != acknowledge) begin
-      acknowledge   <= request_l;
-      band_override <= override_sent[10];
-      band_value    <= override_sent[BAND_BITS-1:0];
-      trim_override <= override_sent[11];
-      trim_value    <= override_sent[4 +: TRIM_BITS];
-      trim_constant <= constant_sent;
+      recal_taken   <= 1'b0;
+      recalibrate   <= 1'b0;
+    end else begin
+      recalibrate <= 1'b0;
+      if (request_l != acknowledge) begin
+        acknowledge   <= request_l;
+        band_override <= override_sent[10];
+        band_value    <= override_sent[BAND_BITS-1:0];
+        trim_override <= override_sent[11];
+        trim_value    <= override_sent[4 +: TRIM_BITS];
+        trim_constant <= constant_sent;
+        recal_taken   <= recal_sent;
+        recalibrate   <= recal_sent != recal_taken;
+      end
     end
 
   tildar_ctrl_sync u_status_acknowledge (.clk, .rst_n(rst_logic_n), .d(status_acknowledge),

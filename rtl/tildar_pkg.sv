@@ -47,8 +47,44 @@ package tildar_pkg;
   // wraps at 4096, above any window that the range can give.
   localparam int unsigned COUNTER_BITS       = 10;
 
-  // fb16 cycles without a logic heartbeat before lock is cleared
-  localparam int unsigned WATCHDOG_CYCLES    = 16;
+  // The heartbeat toggles every HEARTBEAT_CYCLES logic cycles, which a
+  // ring faster than the reference samples without aliasing. Up to 15 fb16
+  // cycles (562 MHz) pass between changes at a 312.5 MHz reference.
+  localparam int unsigned HEARTBEAT_CYCLES   = 4;
+  localparam int unsigned WATCHDOG_CYCLES    = 24;
+
+  // A logic cycle whose fb count advance exceeds the previous advance by a
+  // quarter of it plus STRETCH_SLACK, the previous being STRETCH_FLOOR or
+  // more, was stretched by a missing reference. The test rests for
+  // STRETCH_REST cycles after a band, preset or cal_en change.
+  localparam int unsigned STRETCH_FLOOR      = 2;
+  localparam int unsigned STRETCH_SLACK      = 2;
+  localparam int unsigned STRETCH_REST       = 4;
+
+  // Lock rises this many cycles after the lock test passes, the latency of
+  // the count's synchronisers, so that a stretch still in them is seen first
+  localparam int unsigned LOCK_DELAY         = 3;
+
+  // First settle of a recalibration from a closed loop or an outage, with
+  // vctrl anywhere up to a rail
+  localparam int unsigned RECAL_SETTLE       = 32;
+
+  // ---------------------------------------------------------------------------
+  // Closing and repeated misses
+  // ---------------------------------------------------------------------------
+  // A chosen band whose search count lies CLOSE_MARGIN or more from the
+  // target closes at the middle preset. Otherwise the loop closes from the
+  // preset on the far side of the target, half a preset span or more from it,
+  // which is D/10 counts a lock window. Either way a dead pump or PFD leaves
+  // a count error above LOCK_TOLERANCE in every window. Below MIN_DIFFERENCE
+  // that error would come within the lock test's reach.
+  localparam int unsigned CLOSE_MARGIN       = 4;
+  localparam int unsigned MIN_DIFFERENCE     = 28;
+
+  // Acquisition time-outs or drift losses in one band before search_fail,
+  // and lock windows that clear the count
+  localparam int unsigned MISS_LIMIT         = 3;
+  localparam int unsigned HOLD_WINDOWS       = 32;
 
   // ---------------------------------------------------------------------------
   // Reach of a band, in eighths of the preset step

@@ -15,7 +15,7 @@ from tildar import cosim, loopbench, loopcalc, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
-PARALLEL = 2
+PARALLEL = 3
 
 # fb periods of the stage-delay cases, at the case's reference
 STAGE_HALF = 0.5
@@ -357,7 +357,7 @@ def main():
 
     try:
         library = cosim.build(folder / "logic")
-        params = model.fit(state)
+        params = model.fit(state, parallel=PARALLEL)
     except (cosim.CosimError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")

@@ -62,7 +62,7 @@ CLOSED_STEP    = 4e-12
 PRESETS = {"middle": 0, "low": 1, "high": 2}
 
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "tildar_pkg.sv"
-CONSTANTS = ("BAND_BITS", "TRIM_BITS", "TRIM_MIN", "TRIM_MAX", "FB_PER_CYCLE",
+CONSTANTS = ("BAND_BITS", "TRIM_BITS", "TRIM_MIN", "TRIM_MAX", "FB_PER_CYCLE", "CLOSE_MARGIN",
              "SEARCH_SETTLE", "SEARCH_COUNT", "NEIGHBOUR_SETTLE", "NEIGHBOUR_COUNT",
              "GAIN_SETTLE", "GAIN_COUNT", "TRIM_CONSTANT")
 
@@ -364,11 +364,28 @@ def calibrate(state):
     difference = count_high - count_low
     trim = trim_rule(logic["TRIM_CONSTANT"], difference, logic["TRIM_MIN"], logic["TRIM_MAX"])
 
+    close_preset = closing_preset(counts[band], count_low, count_high, logic)
+
     step = state["presets"]["high"] - state["presets"]["low"]
     state.update(band=band, trim=trim, counts=counts, f_middle=frequencies[band],
+                 close_preset=close_preset,
                  count_low=count_low, count_high=count_high, difference=difference,
                  f_low=f_low, f_high=f_high,
                  relative_gain=(f_high - f_low) / step / F_OUT if step > 0 else math.nan)
+
+
+def closing_preset(count_middle, count_low, count_high, logic):
+    """Preset that the logic closes the loop from.
+
+    The middle preset when the band's search count lies CLOSE_MARGIN or more
+    from the target, else the preset on the far side of the target, so that
+    a dead pump or PFD leaves a count error in every lock window.
+    """
+    search_target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
+    if abs(count_middle - search_target) >= logic["CLOSE_MARGIN"]:
+        return "middle"
+    gain_target = logic["FB_PER_CYCLE"] * logic["GAIN_COUNT"]
+    return "low" if 2 * gain_target > count_low + count_high else "high"
 
 
 # =============================================================================
@@ -387,8 +404,9 @@ def first_comparison(data, vdd, close):
 
 def align(state):
     save = ["time", REF2, FB]
-    ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
-    held = dict(state, preset=PRESETS["middle"], close_at=None)
+    preset = state["close_preset"]
+    ic = {VCTRL[2:-1]: state["presets"][preset], C1_NODE: state["presets"][preset]}
+    held = dict(state, preset=PRESETS[preset], close_at=None)
     data, _ = run(held, "held", CLOSE_NOMINAL + 2e-9, save, ic)
 
     # close shortly before the ref2 edge that leads the chosen fb edge by 30 ps
@@ -403,7 +421,7 @@ def align(state):
     # the pump switches move the ring a little with the reference's timing,
     # so the phase is checked on the closing deck itself
     for attempt in range(ALIGN_TRIES):
-        trial = dict(state, preset=PRESETS["middle"])
+        trial = dict(state, preset=PRESETS[preset])
         data, _ = run(trial, f"close_{attempt}", state["close_at"] + 1.5e-9, save, ic)
         edge, phase = first_comparison(data, state["vdd"], state["close_at"])
         note(f"close_{attempt}: fb {phase * 1e12:.2f} ps after ref2 at {edge * 1e9:.3f} ns")
@@ -438,8 +456,9 @@ def timeline(close, res_scale, cap_scale):
 def closed_run(state):
     save = ["time", REF2, FB, VCTRL, C1, CLK] + [f"i(v{name})" for name in SUPPLIES]
     times = timeline(state["close_at"], state["res_scale"], state["cap_scale"])
-    trial = dict(state, preset=PRESETS["middle"], step_at=times["step_at"])
-    ic = {VCTRL[2:-1]: state["presets"]["middle"], C1_NODE: state["presets"]["middle"]}
+    preset = state["close_preset"]
+    trial = dict(state, preset=PRESETS[preset], step_at=times["step_at"])
+    ic = {VCTRL[2:-1]: state["presets"][preset], C1_NODE: state["presets"][preset]}
     data, cpu = run(trial, "closed", times["stop"], save, ic, CLOSED_STEP)
     return data, cpu, times
 
@@ -609,9 +628,11 @@ def report(state, result, times, points, cpu, agreement):
     print(f"trim = {state['trim']}")
     for name in ("low", "middle", "high"):
         print(f"preset_{name}_v = {state['presets'][name]:.4f}")
+    print(f"close_preset_v = {state['presets'][state['close_preset']]:.4f}")
     print(f"relative_gain_per_v = {state['relative_gain']:.4f}")
     print(f"f_middle_ghz = {state['f_middle'] / 1e9:.4f}")
-    print(f"frequency_error_at_close_pct = {(state['f_middle'] / F_OUT - 1) * 100:.3f}")
+    f_close = state["f_low"] if state["close_preset"] == "low" else state["f_high"]
+    print(f"frequency_error_at_close_pct = {(f_close / F_OUT - 1) * 100:.3f}")
     print(f"phase_at_close_ps = {state['phase_at_close'] * 1e12:.2f}")
     print(f"settle_cycles = {times['settle_cycles']}")
     for name, value in result.items():

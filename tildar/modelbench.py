@@ -8,8 +8,13 @@ import os
 import sys
 from pathlib import Path
 
-from tildar import model, waves
+from concurrent.futures import ProcessPoolExecutor
+
+from tildar import cosim, model, waves
 from tildar.loopbench import environment
+
+# fit decks run three at a time, the two cold starts side by side
+PARALLEL = 3
 
 # -----------------------------------------------------------------------------
 # Cold starts
@@ -74,30 +79,38 @@ def report_fit(params):
     print("\n".join(lines))
 
 
+def cold_start(name, params, case, folder):
+    """One cold start and its open loop, in a worker process so that its CPU
+    time is its own."""
+    cost = {"cpu": 0.0}
+    run = model.run_case(params, case, folder)
+    final = finish(name, run)
+    point = model.open_loop(params, final["band"], final["trim"], final["vctrl"],
+                            case["f_ref"], folder, cost=cost)
+    return run, final, point, run["cpu_s"] + cost["cpu"]
+
+
 def main():
     state = environment()
     folder = Path(state["dir"])
     cost = {"cpu": 0.0}
     state["cost"] = cost
     try:
-        params = model.fit(state)
+        library = str(cosim.build(folder / "logic"))
+        params = model.fit(state, parallel=PARALLEL)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         report_fit(params)
-        library = None
+
+        # both cold starts side by side
         figures = {}
-        for name, case in CASES.items():
-            run_folder = folder / f"cold_{name}"
-            if library is None:
-                case = dict(case)
-            else:
-                case = dict(case, cosim=library)
-            run = model.run_case(params, case, run_folder)
-            cost["cpu"] += run["cpu_s"]
-            library = library or str(next((run_folder / "logic").glob("*.so")))
-            final = finish(name, run)
-            point = model.open_loop(params, final["band"], final["trim"], final["vctrl"],
-                                    case["f_ref"], run_folder, cost=cost)
-            figures[name] = (run, final, point)
+        with ProcessPoolExecutor(max_workers=len(CASES)) as pool:
+            futures = {name: pool.submit(cold_start, name, params, dict(case, cosim=library),
+                                         folder / f"cold_{name}")
+                       for name, case in CASES.items()}
+            for name, future in futures.items():
+                run, final, point, cpu = future.result()
+                cost["cpu"] += cpu
+                figures[name] = (run, final, point)
 
         for name, (run, final, point) in figures.items():
             gain = point["kvco"] / point["frequency"]
@@ -111,8 +124,8 @@ def main():
             print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
             print(f"phase_margin_{name}_deg = {point['margin']:.3f}")
             print(f"cold_cpu_{name}_s = {run['cpu_s']:.1f}")
-    except (model.ModelError, waves.WaveError, ValueError, KeyError, OSError,
-            StopIteration) as error:
+    except (model.ModelError, cosim.CosimError, waves.WaveError, ValueError, KeyError,
+            OSError) as error:
         sys.exit(f"modelbench: {error}")
     print(f"cpu_s = {cost['cpu']:.1f}")
 

@@ -12,9 +12,12 @@ module loop_tb;
   // ---------------------------------------------------------------------------
   localparam real BAND_TOP   = 7.2e9;
   localparam real BAND_RATIO = 0.912;
-  localparam real GAIN_STEP  = 0.144;   // 1.2 /V times 0.12 V
-  localparam real REACH_UP   = 1.15;
-  localparam real REACH_DOWN = 0.89;
+
+  // preset span as a fraction of frequency (1.2 /V times 0.12 V), and the
+  // window ends in spans from the middle preset, typical unless given
+  real gain_step;
+  real reach_up;
+  real reach_down;
 
   real    f_ref;
   real    stage_delay;
@@ -24,7 +27,13 @@ module loop_tb;
   int     dead_pump;
   int     ring_dead;
   int     override_word;
+  int     override_state;
+  int     recal_after_lock;
   int     hold_bit;
+  real    slow_after_lock;
+  int     gap_state;
+  real    gap_delay;
+  real    gap;
 
   logic        ref_in = 1'b0;
   logic        rst_n;
@@ -52,26 +61,42 @@ module loop_tb;
   // Ring frequency
   // ---------------------------------------------------------------------------
   real f_ring;
+  real f_preset;
+  real f_held = 0.0;
   real target;
+  logic ref_running = 1'b1;
+  logic slowed = 1'b0;
+
+  always @* begin
+    case (preset_sel)
+      2'd1:    f_preset = middle_frequency(band) * (1.0 - gain_step / 2);
+      2'd2:    f_preset = middle_frequency(band) * (1.0 + gain_step / 2);
+      default: f_preset = middle_frequency(band);
+    endcase
+  end
+
+  // the filter holds the preset that drove it when the loop closed
+  always @(negedge cal_en) f_held = f_preset;
 
   always @* begin
     target = 8.0 * f_ref;
     if (!vco_en || ring_dead != 0)
       f_ring = 0.0;
     else if (cal_en)
-      case (preset_sel)
-        2'd1:    f_ring = middle_frequency(band) * (1.0 - GAIN_STEP / 2);
-        2'd2:    f_ring = middle_frequency(band) * (1.0 + GAIN_STEP / 2);
-        default: f_ring = middle_frequency(band);
-      endcase
+      f_ring = f_preset;
     else if (!cp_en || dead_pump != 0)
-      f_ring = middle_frequency(band);
+      f_ring = f_held;
+    else if (!ref_running)
+      // the pump pulls vctrl down while the reference is missing
+      f_ring = middle_frequency(band) * (1.0 - reach_down * gain_step);
+    else if (slowed)
+      f_ring = slow_after_lock * target;
     else if (slow > 0.0)
       f_ring = slow * target;
-    else if (target > middle_frequency(band) * (1.0 + REACH_UP * GAIN_STEP))
-      f_ring = middle_frequency(band) * (1.0 + REACH_UP * GAIN_STEP);
-    else if (target < middle_frequency(band) * (1.0 - REACH_DOWN * GAIN_STEP))
-      f_ring = middle_frequency(band) * (1.0 - REACH_DOWN * GAIN_STEP);
+    else if (target > middle_frequency(band) * (1.0 + reach_up * gain_step))
+      f_ring = middle_frequency(band) * (1.0 + reach_up * gain_step);
+    else if (target < middle_frequency(band) * (1.0 - reach_down * gain_step))
+      f_ring = middle_frequency(band) * (1.0 - reach_down * gain_step);
     else
       f_ring = target;
   end
@@ -84,6 +109,23 @@ module loop_tb;
     while (ref_stop <= 0.0 || $realtime < ref_stop)
       #(0.5e12 / f_ref) ref_in = !ref_in;
     ref_in = 1'b0;
+  end
+
+  // an outage of gap ps, gap_delay ps after the logic enters gap_state
+  real gap_start = -1.0;
+  real gap_end = -1.0;
+
+  initial begin
+    wait (gap_state >= 0);
+    wait (dut.state_q == gap_state);
+    #(gap_delay);
+    ref_running = 1'b0;
+    gap_start = $realtime;
+    force ref_in = 1'b0;
+    #(gap);
+    release ref_in;
+    ref_running = 1'b1;
+    gap_end = $realtime;
   end
 
   always #(5000) pclk = !pclk;
@@ -171,6 +213,42 @@ module loop_tb;
 
   always @(posedge vco_en) vco_rises++;
   always @(posedge cp_en) closings++;
+
+  // a ring that slows after the first lock, until the loop is opened again
+  logic slow_done = 1'b0;
+
+  always @(posedge lock)
+    if (slow_after_lock > 0.0 && !slow_done) begin
+      slowed    = 1'b1;
+      slow_done = 1'b1;
+    end
+  always @(posedge cal_en) slowed = 1'b0;
+
+  // Lock from the start of an outage until the loop closes again: a rise, or
+  // a logic cycle with lock high once the count's synchronisers (three
+  // cycles, and one more for the sequencer) have seen the outage
+  int  gap_locks = 0;
+  int  closings_at_gap = -1;
+
+  always @(negedge ref_running)
+    closings_at_gap = closings;
+
+  always @(posedge lock)
+    if (closings_at_gap >= 0 && closings == closings_at_gap)
+      gap_locks++;
+
+  always @(posedge dut.clk)
+    if (closings_at_gap >= 0 && closings == closings_at_gap && lock && gap_end >= 0.0
+        && $realtime > gap_end + 4.0 * 2.0e12 / f_ref)
+      gap_locks++;
+
+  // ref_lost may fall only once the logic has acknowledged it
+  int  handshake_errors = 0;
+
+  always @(negedge dut.ref_lost)
+    if (rst_n && !dut.u_count.seen)
+      handshake_errors++;
+
   always @(posedge lock) begin
     lock_rises++;
     lock_time = $realtime - release_time;
@@ -184,6 +262,8 @@ module loop_tb;
   // Run
   // ---------------------------------------------------------------------------
   logic [15:0] word;
+  int          first_band = -1;
+  int          first_trim = -1;
 
   initial begin
     if (!$value$plusargs("f_ref=%f", f_ref)) f_ref = 625e6;
@@ -194,17 +274,36 @@ module loop_tb;
     if (!$value$plusargs("dead_pump=%d", dead_pump)) dead_pump = 0;
     if (!$value$plusargs("ring_dead=%d", ring_dead)) ring_dead = 0;
     if (!$value$plusargs("override=%d", override_word)) override_word = -1;
+    if (!$value$plusargs("override_state=%d", override_state)) override_state = -1;
+    if (!$value$plusargs("recal_after_lock=%d", recal_after_lock)) recal_after_lock = 0;
     if (!$value$plusargs("hold=%d", hold_bit)) hold_bit = 0;
+    if (!$value$plusargs("slow_after_lock=%f", slow_after_lock)) slow_after_lock = 0.0;
+    if (!$value$plusargs("gap_state=%d", gap_state)) gap_state = -1;
+    if (!$value$plusargs("gap_delay=%f", gap_delay)) gap_delay = 0.0;
+    if (!$value$plusargs("gap=%f", gap)) gap = 0.0;
+    if (!$value$plusargs("gain_step=%f", gain_step)) gain_step = 0.144;
+    if (!$value$plusargs("reach_up=%f", reach_up)) reach_up = 1.15;
+    if (!$value$plusargs("reach_down=%f", reach_down)) reach_down = 0.89;
 
     rst_n = 1'b0;
     #(20000.0);
     rst_n = 1'b1;
     release_time = $realtime;
 
-    if (override_word >= 0)
+    if (override_word >= 0 && override_state < 0)
       apb_write(4'h1, 16'(override_word));
     if (hold_bit != 0)
       apb_write(4'h0, 16'h0003);
+    if (override_word >= 0 && override_state >= 0) begin
+      wait (dut.state_q == override_state);
+      apb_write(4'h1, 16'(override_word));
+    end
+    if (recal_after_lock != 0) begin
+      wait (lock_rises > 0);
+      first_band = band;
+      first_trim = trim;
+      apb_write(4'h0, 16'h0005);
+    end
 
     #(stop - $realtime);
 
@@ -222,6 +321,10 @@ module loop_tb;
     $display("state = %0d", dut.state_q);
     $display("count_checks = %0d", count_checks);
     $display("count_errors = %0d", count_errors);
+    $display("gap_locks = %0d", gap_locks);
+    $display("handshake_errors = %0d", handshake_errors);
+    $display("first_band = %0d", first_band);
+    $display("first_trim = %0d", first_trim);
     $display("gain_difference = %0d", dut.gain_difference);
     apb_read(4'h3, word);
     $display("reg_status = %0d", word);
