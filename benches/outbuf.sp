@@ -3,7 +3,7 @@ Tildar output buffer bench: tildar_outbuf into the 20 fF serializer clock
 * outbuf.sp: swing, duty, power and coupling of the output buffer
 * =============================================================================
 
-.param ring_on=0 swing_low=0.45 shift=0.1
+.param swing_low=0.45 shift=0.1
 .options method=trap
 
 * C1 and C2 of the cell scale with the corner; naming the scales here lets a
@@ -97,15 +97,15 @@ Cw_dshift    dc_shift   0  {4*cwire}
 * ------------------------------------------------------------------------------
 * Real ring, band 0010 at the window centre
 * ------------------------------------------------------------------------------
-* The ring powers up stopped (vco_en low) and runs only in the last run. Its
-* supply starts at zero because its stopped state does not converge at DC at
-* every corner, which would void the ac run.
+* The ring supply starts at zero because its stopped state does not converge
+* at DC at every corner, which would void the ac run. vco_en rises at 200 ps,
+* after the supply ramp.
 Vtune     vctrl        0  {(vdd-0.05)/2}
 Vband3    band3        0  0
 Vband2    band2        0  0
 Vband1    band1        0  {vdd}
 Vband0    band0        0  0
-Venable   enable_src   0  pwl(0 0 200p 0 220p {ring_on*vdd})
+Venable   enable_src   0  pwl(0 0 200p 0 220p {vdd})
 Renable   enable_src   vco_en  1k
 
 xring     vctrl band3 band2 band1 band0 vco_en outp outn vdd_ring 0 tildar_vco
@@ -145,16 +145,24 @@ let coupling_mhz = corner/1e6
 set coupling_mhz = "$&coupling_mhz"
 
 * ==============================================================================
-* Stand-in clocks, 5 and 2.5 GHz
+* Stand-in clocks and the running ring
 * ==============================================================================
-tran 0.5p 24n 0 0.5p
+* One transient serves the stand-ins and the ring, which share no supply.
+* Against the former 0.5 ps stand-in run and 1 ps ring run, a 2 ps step moves
+* every duty by 0.006% or less and power by 0.12 uW or less at tt, ss and ff.
+* The rails read up to 0.07% of vdd nearer the supplies, because the peaks
+* fall between points (runs by hand, CI figures of the former deck at ss, ff).
+tran 2p 30n 0 2p
 let n = length(time)
-if time[n-1] lt 23.9n
+if time[n-1] lt 29.9n
   set complete = 0
 end
 let vsup = v(vdd)[n-1]
 let half = 0.5*vsup
 
+* ------------------------------------------------------------------------------
+* Stand-in clocks, 5 and 2.5 GHz
+* ------------------------------------------------------------------------------
 * duty over 8 periods from 20 ns, swing over the same window
 foreach node clk_full clk_low clk_low25 clk_skew clk_shift dc_skew dc_shift in_skew
   meas tran rise_first_$node when v($node)=$&half rise=1 td=20n
@@ -214,20 +222,11 @@ set power_full_uw = "$&power_full_uw"
 set power_low_uw = "$&power_low_uw"
 set power_uw = "$&power_uw"
 
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * Real ring
-* ==============================================================================
+* ------------------------------------------------------------------------------
 * The ring starts from its stopped level, so the coupling capacitor starts
 * 0.3 V off its running charge and settles before 25 ns.
-alterparam ring_on=1
-reset
-tran 1p 30n 0 1p
-let n = length(time)
-if time[n-1] lt 29.9n
-  set complete = 0
-end
-let vsup = v(vdd)[n-1]
-let half = 0.5*vsup
 meas tran ring_first when v(ring_clk)=$&half rise=1 td=25n
 meas tran ring_last when v(ring_clk)=$&half rise=11 td=25n
 meas tran ring_fall when v(ring_clk)=$&half fall=1 td=ring_first
