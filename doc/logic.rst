@@ -90,23 +90,40 @@ zero-delay RTL cannot hide the fault.
 A count error of 8 in one 32-cycle window is 6.25% of frequency, which a loop
 stuck at the end of its tuning window can stay under. The logic therefore counts
 fb over windows of 32 logic cycles after the loop closes, and lets the difference
-between each window's count and 128 run on across windows. Lock is asserted when
-the running difference has stayed within 2 counts of its value at the start of
-two successive windows. Lock is cleared once the running difference has drifted
-by 8 counts or more since lock was asserted, so a lasting frequency error of any
-size clears it. A window end outside the 2 counts starts the two windows again.
+between each window's count and 128 run on across windows. The lock test passes
+when the running difference has stayed within 2 counts of its value at the start
+of two successive windows, and lock is asserted 3 logic cycles later, once the
+count's synchronisers hold nothing older than the windows that passed. Lock is
+cleared once the running difference has drifted by 8 counts or more since lock
+was asserted, so a lasting frequency error of any size clears it. A window end
+outside the 2 counts starts the two windows again. A loop that runs m counts a
+window off its target never passes the test for m of 1.5 or more.
+
+The loop closes from a preset that keeps a dead loop off the target. When the
+chosen band's own 32-cycle search count lies 4 or more from 128, the loop closes
+at the middle preset. Otherwise it closes from the preset on the far side of the
+target, judged against the middle of the two gain counts, LOW when the target
+lies above it and HIGH when below. That preset lies half the preset span or more
+from the target, D/10 counts a lock window, where D is the gain difference of
+section 5. A dead pump or PFD leaves vctrl and C1 where the loop closed, so the
+ring runs 4 or more counts a window off the target in the first case and D/10 in
+the second, and lock is never asserted. D below 28 raises search_fail, so that
+D/10 stays above the lock tolerance. A live loop pulls in from the far preset, by
+up to about 0.7 of the preset span.
 
 If lock is not asserted within 16 windows of closing, or is lost, the logic
 recalibrates from the band search with the loop open. With the hold bit of the
 CONTROL register set, the loop stays closed and lock is judged again instead.
-
-A dead pump or PFD leaves the ring free-running at its band's middle-preset
-frequency, and a ring held at the end of its window runs at that end. Either way
-the running difference grows by the frequency error times 128 counts a window, so
-lock is never asserted while that error exceeds 0.8%. A band whose middle-preset
-frequency lies within 0.8% of the target would let a dead pump assert lock for a
-few windows until the drift of 8 counts clears it. In the model at the typical
-corner the nearest band lies 1.7% from the 5.0 GHz target.
+Such an acquisition time-out or drift loss is a miss. Three misses in a row in
+the same band raise search_fail and leave the loop open in SEARCH_FAILED, so a
+target that the reach check of section 5 passes but the ring cannot reach at a
+corner ends there instead of recalibrating for ever. The count restarts at a miss
+in another band, and clears after 32 windows of lock, on a RECAL write and at
+reset. A ring pinned at the end of its window just short of the target runs
+fewer than 1.5 counts a window off, so lock can be asserted for a few windows
+after each of those closings before the drift clears it. This only happens for a
+target beyond the window at that corner that the reach check passes, outside the
+specification's range (section 5).
 
 4. Sequencer
 ============
@@ -159,8 +176,8 @@ The state code is readable in the STATUS register.
    * - 8
      - TRIM
      - 19, at least 8
-     - preset_sel back at middle, trim division and reach check, then cal_en
-       falls and cp_en rises on the same edge
+     - preset_sel at the closing preset of section 3, trim division and reach
+       check, then cal_en falls and cp_en rises on the same edge
    * - 9
      - ACQUIRE
      - 32 a window
@@ -172,15 +189,18 @@ The state code is readable in the STATUS register.
    * - 11
      - SEARCH_FAILED
      - none
-     - search_fail asserted, loop open at the middle preset, until reset
+     - search_fail asserted, loop open at the middle preset, until reset or a
+       RECAL write, which clears search_fail and recalibrates
    * - 12
      - RING_FAILED
      - none
-     - ring_fail asserted, vco_en low, until reset
+     - ring_fail asserted, vco_en low, until reset or a RECAL write, which
+       clears ring_fail and starts the ring again with three fresh tries
 
 Every settle time is 8 logic cycles (25.6 to 51.2 ns over the range), against the
 10 ns within which the filter bench requires vctrl to settle after a preset
-step.
+step. The first settle of a recalibration from a closed loop or after an outage
+is 32 cycles, because vctrl may then start from a rail.
 
 5. Band search, trim and search_fail
 ====================================
@@ -200,26 +220,49 @@ the CONSTANT register (reset value 3294, worked in the package). A serial divide
 forms (C + D/2)/D, one quotient bit a cycle, and gives the package's trim_code
 for every D from 0 to 2047.
 
-search_fail is raised only when the target lies beyond the reach of the chosen
-band. The reach is judged by extrapolating the gain windows from their middle,
-(c_low + c_high)/2, by 9/8 of the preset step upward and 7/8 downward. These are
+search_fail is raised when the target lies beyond the reach of the chosen band.
+The reach is judged by extrapolating the gain windows from their middle,
+(c_low + c_high)/2, by 9/8 of the preset span upward and 7/8 downward. These are
 the distances from the middle preset to the tuning window's ends at the typical
-corner (1.15 and 0.89 steps). At ss they are 0.79 and 0.62 steps and at ff 1.52
-and 1.16, so near the ends of the reach a target can be passed on at ss and fail
-to lock, or be flagged at ff although it could lock. A gain difference of zero
-or less also raises search_fail. A reference just outside 312.5 to 625 MHz that
-the ring can still reach locks without a flag.
+corner (1.15 and 0.89 spans). At ss they are 0.79 and 0.62 spans and at ff 1.52
+and 1.16. Targets of the specification's range lie within 0.51 span above and
+0.72 span below their band's middle at every corner (model fits of the CI run at
+commit aecfa52, bands chosen by the nearer middle), inside the window at each.
+Near the ends of the reach a target outside that range can be passed on at ss
+and fail to lock, which the miss rule of section 3 ends with search_fail, or be
+flagged at ff although it could lock. A gain difference below 28 also raises
+search_fail. A reference just outside 312.5 to 625 MHz that the ring can still
+reach locks without a flag.
 
-6. Reference watchdog
-=====================
+6. Reference outages
+====================
 
-The logic clock stops with the reference. A heartbeat flip-flop toggles on every
-logic cycle and is synchronised into the fb16 domain, where a counter clears on
-each change and otherwise counts fb16 rises. After 16 fb16 cycles without a
-change the watchdog clears the lock output and sets the ref_lost bit of STATUS.
-The ring keeps running on its band while the pump pulls vctrl down, so fb16 goes
-on. When the reference returns, the running difference shows the lost cycles and
-the logic recalibrates.
+The logic clock stops with the reference, and two detectors see an outage.
+
+In the logic domain, each cycle's advance of the fb count is compared with the
+previous cycle's. An advance that exceeds the previous one by a quarter of it
+plus 2, the previous being 2 or more, shows a cycle stretched by a missing
+reference. At lock the advance is 4 and a missing reference period adds 2, so a
+stretch of 2 periods or more is seen; in the search and gain windows, with
+advances up to 15, it takes 2 to 3 periods. The test rests for 4 cycles after any change of band, preset or cal_en,
+because the ring's frequency then moves by design.
+
+In the fb16 domain a heartbeat from the logic domain, toggled every 4 logic
+cycles, is synchronised and watched. After 24 fb16 cycles without a change the
+watchdog sets ref_lost. At most 15 fb16 cycles pass between changes (fb16 at
+562 MHz, reference at 312.5 MHz), and a ring faster than the reference samples
+the heartbeat without aliasing. ref_lost stays set until the logic acknowledges
+it through a four-phase handshake, so an outage cannot end before the sequencer
+has seen it, and a second outage is flagged as soon as the acknowledge of the
+first has fallen. The lock output is the logic's lock flag gated by ref_lost, so
+lock falls within the watchdog time while the logic clock is stopped.
+
+An outage seen in any state from SEARCH to LOCKED clears the lock flag and
+starts a recalibration, with the hold bit set too, because vctrl may have run to
+a rail while the pump saw no reference. Outages shorter than 24 fb16 cycles span
+far fewer than the 4096 fb edges at which the count wraps, and are seen by the
+stretch test; longer ones are seen through ref_lost, whatever the count shows
+after a wrap.
 
 7. Registers
 ============
@@ -255,20 +298,27 @@ The registers are listed below.
      - RW
      - After loss of lock, judge lock again with the loop closed instead of
        recalibrating
+   * - 0
+     - CONTROL
+     - recal
+     - 2
+     - 0
+     - W1
+     - Writing 1 starts a recalibration, which takes in OVERRIDE; reads 0
    * - 1
      - OVERRIDE
      - band
      - 3:0
      - 0
      - RW
-     - Band used while band_enable is set
+     - Band taken in by the next calibration while band_enable is set
    * - 1
      - OVERRIDE
      - trim
      - 9:4
      - 0
      - RW
-     - Trim code used while trim_enable is set
+     - Trim code taken in by the next calibration while trim_enable is set
    * - 1
      - OVERRIDE
      - band_enable
@@ -324,7 +374,8 @@ The registers are listed below.
      - 4
      - 0
      - RO
-     - An OVERRIDE or CONSTANT word is on its way to the logic clock
+     - A write of CONTROL.recal, OVERRIDE or CONSTANT is on its way to the
+       logic clock
    * - 3
      - STATUS
      - state
@@ -352,13 +403,18 @@ The registers are listed below.
      - 15:0
      - 0
      - RO
-     - Running count difference of section 3, signed, wrapping
+     - Running count difference of section 3, signed, wrapping, cleared at
+       each closing
 
 The track and hold bits are quasi-static and cross into the logic clock through
-two-flop synchronisers. OVERRIDE and CONSTANT are sent together as one word
-through a request and acknowledge handshake, so the band and trim change on one
-logic clock edge and never bit by bit. A write while a transfer is under way is
-sent when it is acknowledged. The four flags cross into pclk through
+two-flop synchronisers. OVERRIDE, CONSTANT and a toggle for each RECAL write are
+sent together as one word through a request and acknowledge handshake, so a
+RECAL never overtakes an OVERRIDE written before it. A write while a transfer is
+under way is sent when it is acknowledged. An override is never applied at once.
+Band and trim override are both taken in when a calibration starts, the band for
+its gain windows and the trim for its closing, so one calibration never mixes
+two writes. A RECAL written during the start-up states is absorbed by the
+start-up's own calibration. The four flags cross into pclk through
 synchronisers, and the other status fields through a second handshake that
 refreshes a snapshot every few cycles of the slower clock.
 
@@ -528,7 +584,64 @@ CPU time of each model run on an idle machine. The model fit took 118 s more.
 At 0.6 /V the rule asks for code 69, and the trim clips at 63. The measured ring
 gains (1.12 to 1.30 /V at the corners) keep the code below 63.
 
-10. Build notes
+10. Clocks for the constraints
+=============================
+
+The routed logic must be timed with the clocks below. The periods are those of
+the fastest case that the IP meets: ref_in at 625 MHz, and fb16 from the fastest
+band at its high preset at ff (band 0, about 9.4 GHz, model fit of the CI run at
+commit aecfa52).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Clock
+     - Period
+     - Declaration
+   * - ref_in
+     - 1.6 ns
+     - Primary clock at the ref_in port. Only the divide-by-2 flip-flop uses it.
+   * - clk
+     - 3.2 ns
+     - Generated clock, divided by 2 from ref_in at the Q pin of that
+       flip-flop, which clocks the sequencer, the registers' logic side and
+       every logic-domain synchroniser.
+   * - fb16
+     - 1.7 ns
+     - Primary clock at the fb16 port. The rising-edge Gray counter and the
+       falling-edge copy use both edges, so the path from the counter into the
+       copy is a half-cycle path of 0.85 ns.
+   * - pclk
+     - 10 ns
+     - Primary clock of the register port, asynchronous to the others.
+
+clk, fb16 and pclk are asynchronous to each other and are declared as separate
+clock groups. Every crossing between them passes through two-flop synchronisers
+of ``tildar_ctrl_sync``: the Gray counts and the stage code into clk, the
+heartbeat and the acknowledge into fb16, ref_lost into clk, the register
+handshakes and the status flags both ways. The multi-bit crossings are the Gray
+counters, which change one bit at a time, and the handshaken words, which are
+held still until acknowledged, so they need no timing beyond the synchronisers'
+own. The reset rst_n is asynchronous and its release is synchronised in each
+domain.
+
+The {rise, fall, stage} bus into clk needs a bound on skew as well. The logic
+takes the counter that last moved at least one fb period earlier, chosen by the
+stage code sampled on the same edge. The selection holds while the arrival of
+any bit of the bus at its synchroniser differs from that of the stage code by
+less than one fb period of the fastest band (425 ps at 9.4 GHz) less the second
+divider's delay from a stage change to fb16 (about 35 ps in the model fits),
+which leaves 390 ps. The constraints should state it as a maximum skew, or as a
+maximum delay on those paths with the clock insertion of fb16 included.
+
+The lock output is the logic's lock flag gated by ref_lost from the fb16 domain,
+so it is taken from two domains through one AND gate. It is a status level read
+through synchronisers in the user's domain, and is declared as an asynchronous
+output (a false path from both clocks to the port, with a maximum delay of one
+clk period so that the gate is placed near the port).
+
+11. Build notes
 ===============
 
 ``tildar/cosim.py`` builds ``rtl/tildar_ctrl_cosim.sv`` with ``ngspice vlnggen``

@@ -246,6 +246,108 @@ def test_override_is_applied_as_one_word(loop_image):
     assert (run["band"], run["trim"], run["lock"]) == (5, 20, 1)
 
 
+# -----------------------------------------------------------------------------
+# Lock that a dead loop cannot raise, outages, overrides and reach
+# -----------------------------------------------------------------------------
+MUTATIONS = CASES / "mutations"
+MISS_LIMIT = loopbench.read_package(loopbench.PACKAGE, ("MISS_LIMIT",))["MISS_LIMIT"]
+TB_REACH = {"tt": (1.15, 0.89), "ss": (0.79, 0.62)}
+
+
+def tb_reference(band, spans=0.0):
+    """Reference that puts the target spans preset spans above a band's middle."""
+    return TB_BANDS[band] * (1 + spans * TB_STEP) / 8
+
+
+@pytest.mark.parametrize("band", [3, 4, 5, 7])
+def test_dead_loop_at_a_band_middle_never_locks(loop_image, band):
+    # the dead pump stands for a dead PFD too: either leaves C1 where it closed
+    run = loop(loop_image, f_ref=tb_reference(band), dead_pump=1, stop=8e6)
+    assert run["lock_rises"] == 0 and run["closings"] >= 1
+
+
+def test_ring_that_slows_after_lock_loses_lock_and_recalibrates(loop_image):
+    # 1% slow is 1.3 counts a window, under the per-window test
+    run = loop(loop_image, slow_after_lock=0.99, stop=8e6)
+    assert run["lock_falls"] >= 1 and run["closings"] >= 2
+    assert run["lock"] == 1 and run["search_fail"] == 0
+
+
+@pytest.mark.parametrize("state", [7, 10])
+@pytest.mark.parametrize("gap", [5e3, 1e6, 2e6])
+def test_outage_recalibrates_before_lock(loop_image, state, gap):
+    clean = loop(loop_image, stop=8e6)
+    run = loop(loop_image, gap_state=state, gap_delay=100e3, gap=gap, stop=12e6)
+    assert run["gap_locks"] == 0 and run["handshake_errors"] == 0
+    assert run["closings"] == (1 if state == 7 else 2)
+    assert (run["band"], run["trim"], run["lock"]) == (clean["band"], clean["trim"], 1)
+
+
+def test_override_waits_for_the_recalibration_bit(loop_image):
+    clean = loop(loop_image, stop=8e6)
+    word = 1 << 14 | 5
+    run = loop(loop_image, override=word, override_state=7, recal_after_lock=1, stop=10e6)
+    # the write in GAIN_HIGH leaves the calibration under way alone
+    assert (run["first_band"], run["first_trim"]) == (clean["band"], clean["trim"])
+    assert run["band"] == 5 and run["closings"] == 2 and run["lock"] == 1
+    assert run["trim"] in logicbench.allowed_trims(tb_difference(625e6, 5), LOGIC)
+
+
+@pytest.mark.parametrize("corner, spans, inside", [
+    ("tt", 1.10, True), ("tt", 1.16, False), ("ss", 0.75, True), ("ss", 1.05, False),
+])
+def test_target_against_the_reach(loop_image, corner, spans, inside):
+    # the reach check allows 1.125 spans; the window ends at tt 1.15, at ss 0.79
+    up, down = TB_REACH[corner]
+    run = loop(loop_image, f_ref=tb_reference(0, spans), reach_up=up, reach_down=down,
+               stop=25e6)
+    if inside:
+        assert run["lock"] == 1 and run["search_fail"] == 0 and run["band"] == 0
+    else:
+        assert run["search_fail"] == 1 and run["lock_rises"] == 0
+
+
+def test_pinned_ring_ends_in_search_fail(loop_image):
+    # 0.85 spans passes the reach check, but the ss window ends at 0.79, so
+    # the ring pins about 0.9% short, locks briefly and drifts away
+    up, down = TB_REACH["ss"]
+    run = loop(loop_image, f_ref=tb_reference(0, 0.85), reach_up=up, reach_down=down,
+               stop=25e6)
+    assert run["search_fail"] == 1 and run["lock"] == 0
+    assert run["closings"] == MISS_LIMIT
+
+
+def mutated_image(tmp_path, name):
+    """The ring testbench on a copy of the RTL with one deliberate bug."""
+    root = tmp_path / "copy"
+    shutil.copytree(cosim.RTL, root / "rtl")
+    subprocess.run(["patch", "-p1", "-d", str(root), "-i", str(MUTATIONS / f"{name}.patch")],
+                   check=True, capture_output=True, text=True)
+    image = tmp_path / "loop.vvp"
+    sources = [str(root / "rtl" / Path(path).name) for path in CORE]
+    subprocess.run([tool("iverilog"), "-g2012", "-o", str(image)] + sources
+                   + [str(CASES / "loop_tb.sv")], check=True, capture_output=True, text=True)
+    return image
+
+
+def test_testbench_sees_the_drift_test_removed(tmp_path):
+    run = loop(mutated_image(tmp_path, "drift_test_removed"), slow_after_lock=0.99, stop=8e6)
+    assert not (run["lock_falls"] >= 1 and run["closings"] >= 2)
+
+
+def test_testbench_sees_ref_lost_released_unseen(tmp_path):
+    run = loop(mutated_image(tmp_path, "ref_lost_unseen"), gap_state=10, gap_delay=100e3,
+               gap=1e6, stop=12e6)
+    assert run["handshake_errors"] > 0 or run["gap_locks"] > 0
+
+
+def test_testbench_sees_the_override_taken_at_once(loop_image, tmp_path):
+    clean = loop(loop_image, stop=8e6)
+    run = loop(mutated_image(tmp_path, "override_at_once"), override=1 << 14 | 5,
+               override_state=7, recal_after_lock=1, stop=10e6)
+    assert (run["first_band"], run["first_trim"]) != (clean["band"], clean["trim"])
+
+
 # =============================================================================
 # Bench rules
 # =============================================================================
