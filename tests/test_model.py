@@ -275,3 +275,56 @@ def test_charge_shape_scales_with_current():
 def test_charge_shape_garbled_fails(errors, values):
     with pytest.raises(model.ModelError):
         model.charge_shape(errors, values, 40e-6, 35e-12)
+
+
+# -----------------------------------------------------------------------------
+# Fit shared by the benches of one corner
+# -----------------------------------------------------------------------------
+def fit_inputs(folder, cell_text="* cell a\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cell.spice").write_text(cell_text)
+    (folder / "header.spice").write_text("* tt\n.param vdd=0.7\n")
+    (folder / "cells.spice").write_text(f'* cells\n.include "{folder / "cell.spice"}"\n')
+    return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
+            "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
+
+
+def test_fit_key_follows_an_included_cell(tmp_path):
+    first = model.fit_key(fit_inputs(tmp_path / "a"))
+    assert model.fit_key(fit_inputs(tmp_path / "b")) == first
+    assert model.fit_key(fit_inputs(tmp_path / "c", "* cell b\n")) != first
+    assert model.fit_key(dict(fit_inputs(tmp_path / "d"), cap_scale=1.2)) != first
+
+
+def test_fit_key_of_a_missing_cell_fails(tmp_path):
+    state = fit_inputs(tmp_path)
+    (tmp_path / "cell.spice").unlink()
+    with pytest.raises(OSError):
+        model.fit_key(state)
+
+
+def test_shared_fit_is_made_once(tmp_path, monkeypatch):
+    calls = []
+
+    def counted(state, parallel):
+        calls.append(state["dir"])
+        return {"ring": {"fits": {"0_low": 1.0}}, "presets": (0.2, 0.3)}
+
+    monkeypatch.setattr(model, "fit", counted)
+    store = tmp_path / "store"
+    first = model.shared_fit(fit_inputs(tmp_path / "a"), store=store)
+    again = model.shared_fit(fit_inputs(tmp_path / "b"), store=store)
+    other = model.shared_fit(fit_inputs(tmp_path / "c", "* cell b\n"), store=store)
+    assert len(calls) == 2 and first == again == other
+    assert first["presets"] == [0.2, 0.3]
+
+
+def test_shared_fit_that_fails_leaves_no_parameters(tmp_path, monkeypatch):
+    def broken(state, parallel):
+        raise model.ModelError("network: the fit deck did not finish")
+
+    monkeypatch.setattr(model, "fit", broken)
+    store = tmp_path / "store"
+    with pytest.raises(model.ModelError):
+        model.shared_fit(fit_inputs(tmp_path / "a"), store=store)
+    assert not list(store.glob("*/params.json"))

@@ -544,9 +544,10 @@ def figures(state, data, times):
 def start_model_fit(state):
     """Fit the model at the corner in a thread while the closed run goes on.
 
-    The fit runs one deck at a time and starts with the closed run, so that it
-    never competes with the preset and closing runs, which every corner's
-    loop bench makes at the start of a CI run when the machine is busiest.
+    The corner's fit is shared with the other benches of the run, so it is
+    usually read from the model bench's. Made here, it runs one deck at a time
+    and starts with the closed run, so that it never competes with the preset
+    and closing runs.
     """
     keys = ("header", "netlist", "root", "vdd", "res_scale", "cap_scale")
     fitting = {"state": {key: state[key] for key in keys}}
@@ -554,7 +555,7 @@ def start_model_fit(state):
 
     def work():
         try:
-            fitting["params"] = model.fit(fitting["state"], parallel=1)
+            fitting["params"] = model.shared_fit(fitting["state"], parallel=1)
         except Exception as error:
             fitting["error"] = error
 
