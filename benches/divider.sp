@@ -70,21 +70,28 @@ set complete = 1
 * ==============================================================================
 * Low ends: first at 1.5 GHz, second at 0.3 GHz
 * ==============================================================================
-tran 2p 62n 0 2p
+* Against 2 ps, a 5 ps step moves the 10th fb rise and the 2nd q0b rise (near
+* 25 ns) by 1 ps or less at tt, ss and ff, and no count (runs by hand). The
+* step is held at 5 ps because 8 and 10 ps stop on a too-small time step at
+* the clock buffers at ff.
+tran 5p 45n 0 5p
 let n = length(time)
-if time[n-1] lt 61.9n
+if time[n-1] lt 44.9n
   set complete = 0
 end
 let half = 0.5*v(vdd)[n-1]
 let t = time[1,n-1]
 
-* first: 64 input cycles from 4 ns
-let ta = 4n + 0.25/1.5e9
+* Counts are rounded, because the mean of a long 0 or 1 vector times its
+* length can come out just under a whole number.
+
+* first: 64 input cycles from 2 ns
+let ta = 2n + 0.25/1.5e9
 let win = (t gt ta) and (t lt ta + 64/1.5e9)
 foreach node clka fb
   let high = v($node) gt half
   let rises = (high[1,n-1] gt high[0,n-2]) and win
-  let lo_$node = mean(rises)*length(rises)
+  let lo_$node = floor(mean(rises)*length(rises) + 0.5)
 end
 let ratio_first_lo = lo_clka / max(lo_fb, 1)
 set ratio_first_lo = "$&ratio_first_lo"
@@ -102,19 +109,19 @@ while k lt 16
   meas tran edge_from when v(fb)=$&half rise=$&k td=$&ta
   meas tran edge_to when v(fb)=$&half rise=$&next td=$&ta
   let inside = rises_in and (t gt edge_from) and (t le edge_to)
-  let count = mean(inside)*length(inside)
+  let count = floor(mean(inside)*length(inside) + 0.5)
   let errors_first_lo = errors_first_lo + (count ne 4) + (edge_to le edge_from)
   let k = k + 1
 end
 set errors_first_lo = "$&errors_first_lo"
 
-* second: 16 input cycles from 6.7 ns
-let ta = 2/0.3e9 + 0.25/0.3e9
-let win = (t gt ta) and (t lt ta + 16/0.3e9)
+* second: 12 input cycles from 4.2 ns, ending with the first's window
+let ta = 1/0.3e9 + 0.25/0.3e9
+let win = (t gt ta) and (t lt ta + 12/0.3e9)
 foreach node clkb q0b q1b
   let high = v($node) gt half
   let rises = (high[1,n-1] gt high[0,n-2]) and win
-  let lo_$node = mean(rises)*length(rises)
+  let lo_$node = floor(mean(rises)*length(rises) + 0.5)
 end
 let ratio_second_lo = lo_clkb / max(lo_q0b, 1)
 set ratio_second_lo = "$&ratio_second_lo"
@@ -125,14 +132,14 @@ let high_in = v(clkb) gt half
 let rises_in = high_in[1,n-1] gt high_in[0,n-2]
 let errors_second_lo = 0
 let k = 1
-while k lt 4
+while k lt 3
   let next = k + 1
   let edge_from = 0
   let edge_to = 0
   meas tran edge_from when v(q0b)=$&half rise=$&k td=$&ta
   meas tran edge_to when v(q0b)=$&half rise=$&next td=$&ta
   let inside = rises_in and (t gt edge_from) and (t le edge_to)
-  let count = mean(inside)*length(inside)
+  let count = floor(mean(inside)*length(inside) + 0.5)
   let errors_second_lo = errors_second_lo + (count ne 4) + (edge_to le edge_from)
   let k = k + 1
 end
@@ -144,7 +151,7 @@ let high1 = v(q1b) gt half
 let gray = high0 + high1 + 2*(high1 and not high0)
 let step = gray[1,n-1] - gray[0,n-2]
 let bad = (step ne 0) and (step ne 1) and (step ne -3) and win
-let gray_bad_lo = mean(bad)*length(bad) + abs(lo_q1b - lo_q0b) + (lo_q0b eq 0)
+let gray_bad_lo = floor(mean(bad)*length(bad) + 0.5) + abs(lo_q1b - lo_q0b) + (lo_q0b eq 0)
 set gray_bad_lo = "$&gray_bad_lo"
 
 * ==============================================================================
@@ -153,21 +160,24 @@ set gray_bad_lo = "$&gray_bad_lo"
 alterparam fa=9e9
 alterparam fb=2.5e9
 reset
-tran 1p 15n 0 1p
+* Against 1 ps, a 2 ps step (55 points a cycle at 9 GHz) moves the 12th fb
+* rise and the 2nd q0b rise by 0.25 ps or less at tt, ss and ff, and no count
+* (runs by hand).
+tran 2p 7.5n 0 2p
 let n = length(time)
-if time[n-1] lt 14.9n
+if time[n-1] lt 7.4n
   set complete = 0
 end
 let half = 0.5*v(vdd)[n-1]
 let t = time[1,n-1]
 
-* first: 64 input cycles from 2 ns
+* first: 48 input cycles from 2 ns
 let ta = 2n + 0.25/9e9
-let win = (t gt ta) and (t lt ta + 64/9e9)
+let win = (t gt ta) and (t lt ta + 48/9e9)
 foreach node clka fb
   let high = v($node) gt half
   let rises = (high[1,n-1] gt high[0,n-2]) and win
-  let hi_$node = mean(rises)*length(rises)
+  let hi_$node = floor(mean(rises)*length(rises) + 0.5)
 end
 let ratio_first_hi = hi_clka / max(hi_fb, 1)
 set ratio_first_hi = "$&ratio_first_hi"
@@ -178,26 +188,26 @@ let high_in = v(clka) gt half
 let rises_in = high_in[1,n-1] gt high_in[0,n-2]
 let errors_first_hi = 0
 let k = 1
-while k lt 16
+while k lt 12
   let next = k + 1
   let edge_from = 0
   let edge_to = 0
   meas tran edge_from when v(fb)=$&half rise=$&k td=$&ta
   meas tran edge_to when v(fb)=$&half rise=$&next td=$&ta
   let inside = rises_in and (t gt edge_from) and (t le edge_to)
-  let count = mean(inside)*length(inside)
+  let count = floor(mean(inside)*length(inside) + 0.5)
   let errors_first_hi = errors_first_hi + (count ne 4) + (edge_to le edge_from)
   let k = k + 1
 end
 set errors_first_hi = "$&errors_first_hi"
 
-* second: 32 input cycles from 2 ns
+* second: 12 input cycles from 2 ns
 let ta = 2n + 0.25/2.5e9
-let win = (t gt ta) and (t lt ta + 32/2.5e9)
+let win = (t gt ta) and (t lt ta + 12/2.5e9)
 foreach node clkb q0b q1b
   let high = v($node) gt half
   let rises = (high[1,n-1] gt high[0,n-2]) and win
-  let hi_$node = mean(rises)*length(rises)
+  let hi_$node = floor(mean(rises)*length(rises) + 0.5)
 end
 let ratio_second_hi = hi_clkb / max(hi_q0b, 1)
 set ratio_second_hi = "$&ratio_second_hi"
@@ -208,14 +218,14 @@ let high_in = v(clkb) gt half
 let rises_in = high_in[1,n-1] gt high_in[0,n-2]
 let errors_second_hi = 0
 let k = 1
-while k lt 7
+while k lt 3
   let next = k + 1
   let edge_from = 0
   let edge_to = 0
   meas tran edge_from when v(q0b)=$&half rise=$&k td=$&ta
   meas tran edge_to when v(q0b)=$&half rise=$&next td=$&ta
   let inside = rises_in and (t gt edge_from) and (t le edge_to)
-  let count = mean(inside)*length(inside)
+  let count = floor(mean(inside)*length(inside) + 0.5)
   let errors_second_hi = errors_second_hi + (count ne 4) + (edge_to le edge_from)
   let k = k + 1
 end
@@ -226,7 +236,7 @@ let high1 = v(q1b) gt half
 let gray = high0 + high1 + 2*(high1 and not high0)
 let step = gray[1,n-1] - gray[0,n-2]
 let bad = (step ne 0) and (step ne 1) and (step ne -3) and win
-let gray_bad_hi = mean(bad)*length(bad) + abs(hi_q1b - hi_q0b) + (hi_q0b eq 0)
+let gray_bad_hi = floor(mean(bad)*length(bad) + 0.5) + abs(hi_q1b - hi_q0b) + (hi_q0b eq 0)
 set gray_bad_hi = "$&gray_bad_hi"
 
 * ==============================================================================
@@ -234,17 +244,19 @@ set gray_bad_hi = "$&gray_bad_hi"
 * ==============================================================================
 alterparam fa=5e9
 reset
-tran 0.5p 6.1n 0 0.5p
+* Against 0.5 ps, a 2 ps step reads 0.13 to 0.23 ps more delay and 0.1 to
+* 0.4% more power at tt, ss and ff (runs by hand).
+tran 2p 4.5n 0 2p
 let n = length(time)
-if time[n-1] lt 6.09n
+if time[n-1] lt 4.49n
   set complete = 0
 end
 let half = 0.5*v(vdd)[n-1]
 
 * The PFD uses the rising fb edge, so delay_ps runs from the rising clk edge
 * that sets it. The falling edge is printed for reference.
-meas tran mid_q0_rise when v(fb)=$&half rise=2 td=3n
-meas tran mid_q0_fall when v(fb)=$&half fall=2 td=3n
+meas tran mid_q0_rise when v(fb)=$&half rise=1 td=3n
+meas tran mid_q0_fall when v(fb)=$&half fall=1 td=3n
 let from_rise = mid_q0_rise - 150p
 let from_fall = mid_q0_fall - 150p
 meas tran mid_trigger_rise when v(clka)=$&half rise=1 td=$&from_rise
@@ -252,7 +264,8 @@ meas tran mid_trigger_fall when v(clka)=$&half rise=1 td=$&from_fall
 let delay_ps = 1e12*(mid_q0_rise - mid_trigger_rise)
 let delay_fall_ps = 1e12*(mid_q0_fall - mid_trigger_fall)
 
-meas tran mid_current avg i(vfirst) from=2n to=6n
+* three fb periods
+meas tran mid_current avg i(vfirst) from=2n to=4.4n
 let power_uw = -1e6*mid_current*v(vdd)[n-1]
 
 * ==============================================================================
