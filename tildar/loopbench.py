@@ -27,6 +27,9 @@ T_IN        = 1.0 / F_IN
 T_REF2      = T_IN / 2
 T_LOGIC     = 2 * T_IN
 EDGE        = 20e-12
+
+# Controls come from the logic's output flip-flops, a few kOhm each
+CONTROL_OHMS = 2e3
 SOURCE_OHMS = 500.0
 
 # -----------------------------------------------------------------------------
@@ -204,13 +207,19 @@ def reference_source(vdd, first, stop, step_at=None, step=0.0):
 
 
 def step_source(name, vdd, rise=None, fall=None):
-    """A control that follows the supply ramp, rises at rise or falls at fall."""
+    """A control that follows the supply ramp, rises at rise or falls at fall,
+    through the output resistance of the logic's driver."""
     if rise is not None:
-        return f"v{name} {name} 0 pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd})"
-    if fall is not None:
-        return (f"v{name} {name} 0 pwl(0 0 {RAMP:.3e} {vdd} {fall:.6e} {vdd}"
-                f" {fall + EDGE:.6e} 0)")
-    return f"v{name} {name} 0 pwl(0 0 {RAMP:.3e} {vdd})"
+        wave = f"pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd})"
+    elif fall is not None:
+        wave = f"pwl(0 0 {RAMP:.3e} {vdd} {fall:.6e} {vdd} {fall + EDGE:.6e} 0)"
+    else:
+        wave = f"pwl(0 0 {RAMP:.3e} {vdd})"
+    return control(name, wave)
+
+
+def control(name, wave):
+    return f"v{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} {CONTROL_OHMS:g}"
 
 
 def deck(state, stop, save, ic, max_step=MAX_STEP):
@@ -246,12 +255,12 @@ def deck(state, stop, save, ic, max_step=MAX_STEP):
                   preset_sel1=state["preset"] >> 1, preset_sel0=state["preset"] & 1)
     lines.append("* controls")
     for name, bit in levels.items():
-        lines.append(f"v{name} {name} 0 {ramp if bit else 0}")
+        lines.append(control(name, ramp if bit else "0"))
     lines.append(step_source("vco_en", vdd, rise=RING_START))
     close = state.get("close_at")
     if close is None:
         lines.append(step_source("cal_en", vdd))
-        lines.append("vcp_en cp_en 0 0")
+        lines.append(control("cp_en", "0"))
     else:
         lines.append(step_source("cal_en", vdd, fall=close))
         lines.append(step_source("cp_en", vdd, rise=close))
