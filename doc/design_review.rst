@@ -425,3 +425,80 @@ logic_reset), as listed below.
        against the package's trim_code for every difference up to 2047
    * - vco_en retry and ring_fail
      - Case ring_dead (three tries, then ring_fail)
+
+6. Third review: the lock flag and the control logic
+====================================================
+
+The control logic was reviewed with runs of the Icarus ring testbench and of the
+model with the logic in d_cosim. The findings are listed below with the failing
+case, the fix in the RTL as built (``doc/logic.rst``, sections 3 to 7), and the
+tests. The pytest cases named here run the logic around the ideal loop of
+``tests/cases/logic/loop_tb.sv``, and the three deliberate mutations under
+``tests/cases/logic/mutations/`` are applied to a copy of the RTL, where the
+named case must fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Ref
+     - Failing case
+     - Fix
+     - Test
+   * - G1
+     - At closing vctrl and C1 sat at the middle preset, so a dead pump or PFD
+       left the ring at the band's middle frequency. Where that lay within about
+       1.2% of 8·f_ref, lock was asserted and stayed high (model at tt, 560.5 to
+       380.9 MHz, lock at 2.31 to 3.39 µs).
+     - The loop closes at the middle preset only when the chosen band's search
+       count lies 4 or more from 128, else from the preset on the far side of
+       the target, D/10 counts a window away. D below 28 raises search_fail.
+     - pytest test_dead_loop_at_a_band_middle_never_locks (bands 3, 4, 5 and 7
+       of the ideal ring), and the logic bench's dead-loop cases of section 9
+       of the logic document
+   * - G2
+     - ref_lost released itself three fb16 edges after the reference returned,
+       with lock_q still 1, and an outage in GAIN_HIGH corrupted D (trim 2
+       instead of 36 at 1 µs, SEARCH_FAILED at 2 µs).
+     - A stretched logic cycle or ref_lost is an outage, and every outage
+       recalibrates. ref_lost is released only by the logic's acknowledge, and
+       the heartbeat toggles every 4 cycles so that the watchdog cannot alias.
+       Lock rises 3 cycles after its test passes, behind the synchronisers.
+     - pytest test_outage_recalibrates_before_lock (5 ns, 1 µs and 2 µs, in
+       GAIN_HIGH and while locked: no lock before the next closing, the same
+       band and trim as a clean run, the handshake kept); mutation
+       ref_lost_unseen must fail test_testbench_sees_ref_lost_released_unseen
+   * - G3
+     - band_override took effect at once, so a write in the gain windows gave
+       search_fail or trim 63 where the band's rule gives 39, with lock.
+     - Band and trim overrides are taken in when a calibration starts, never
+       at once. CONTROL.recal (bit 2) starts one and leaves SEARCH_FAILED and
+       RING_FAILED. It travels in the handshaken word, behind any earlier
+       OVERRIDE write.
+     - pytest test_override_waits_for_the_recalibration_bit (override written in
+       GAIN_HIGH, then RECAL after lock); mutation override_at_once must fail it
+   * - G4
+     - The reach check uses the typical window fractions. At ss a target 1.0
+       span above the fastest band passed, the ring pinned and the logic
+       recalibrated into the same band for ever.
+     - Three misses (acquisition time-outs or drift losses) in a row in one
+       band raise search_fail. A ring pinned less than 1.5 counts a window
+       short can still assert lock for a few windows before each miss; this
+       stays open in ``signoff/pending`` (reach_pinned_lock).
+     - pytest test_target_against_the_reach (just inside and outside at tt and
+       ss) and test_pinned_ring_ends_in_search_fail
+   * - G5
+     - The benches could not fail on the rules they named: the drift test
+       replaced by a constant passed every case, slow_ring failed the
+       per-window test too, gain_low sat at the clip, range_700 accepted either
+       outcome, and no case lost lock after locking.
+     - The ring testbench and the logic bench were given cases that only the
+       named rule can fail (section 9 of the logic document).
+     - Mutation drift_test_removed must fail
+       test_ring_that_slows_after_lock_loses_lock_and_recalibrates (1% slow
+       after lock, 1.3 counts a window)
+
+The smaller findings were mended as well. STATUS.busy covers a written word not
+yet sent. The heartbeat toggles every 4 logic cycles instead of every cycle, so
+the watchdog no longer aliases near 4·f_ref/n. SEARCH_FAILED and RING_FAILED are
+left by a RECAL write. The DRIFT register is cleared at each closing.

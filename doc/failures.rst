@@ -681,3 +681,75 @@ a run of that bench by hand.
    * - Netlist reader
      - The fin-count pattern accepted nfin=2.5.
      - Only whole fin counts are read.
+
+8. Lock flag and control logic
+==============================
+
+The control logic's lock flag, outage handling and register writes failed the
+cases of the third review (``doc/design_review.rst``, section 6). The failures
+and their fixes are listed below. The draft rules were reviewed against the
+cases before they were coded, and the figures of the drafts come from that
+review's prototype runs of the Icarus ring testbench, unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Closing preset
+     - A dead pump or PFD locked wherever the band's middle-preset frequency lay
+       within about 1.2% of the target, because the loop closed at the middle
+       preset and the count test cannot tell a free-running ring there from a
+       locked one.
+     - Closing at the middle preset only when the search count lies 4 or more
+       off the target, else from the far preset. A draft closed from the far
+       preset always; the transistor loop at ss then pulled in from 16.5%
+       below the target and settled in 244 against 214 ns (loop bench by hand
+       on a working copy with that rule), and the review found the pull-in
+       up to 1.6 spans long.
+   * - Watchdog
+     - ref_lost released itself when the heartbeat returned, before the logic
+       had seen the outage, and the heartbeat toggled every cycle, which the
+       fb16 samples alias at some band and reference pairs.
+     - Acknowledged release and a heartbeat every 4 cycles. A draft with a
+       heartbeat every 8 cycles and a 64-cycle watchdog let lock fall only
+       0.37 to 0.46 µs after the reference stopped, so 4 and 24 were taken.
+   * - Stretch test
+     - A draft (advance above twice the previous plus 2) missed stretches
+       of up to 3 reference periods at lock and fired falsely when a
+       recalibration moved from a pinned slow band to band 8 (2.2 times the
+       advance).
+     - Advance above the previous plus a quarter plus 2, resting 4 cycles after
+       a band, preset or cal_en change.
+   * - Lock rise
+     - A lock window ending on the first two logic edges after an outage used
+       counts from before it, because the count reaches the sequencer through
+       three registers, so lock could glitch high.
+     - Lock rises 3 cycles after its test passes.
+   * - Overrides
+     - An override drove the band at once, and taking the trim at closing could
+       mix two writes in one calibration.
+     - Both are taken in when a calibration starts.
+
+9. Bench costs
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Divider bench edge counts
+     - Edges were counted as mean(v)·length(v), which can come out at
+       4 − 4.4e-16. At a 10 ps step every period check failed (15 and 2
+       errors) although every period held 4 rises.
+     - Counts are rounded to the nearest whole number.
+   * - Divider bench step at ff
+     - With a 10 ps largest step the low-end run stopped at ff with "timestep
+       too small" at the clock buffer, at 0.72 and 15 ns. 8 ps also failed
+       and 7 ps passed.
+     - A 5 ps step, with the stop-time check reporting a short run.
