@@ -308,12 +308,14 @@ PARAMS = {
 
 
 def run_of(lock=((0.0, 0),), vco=((0.0, 0), (80e-9, 1)), ring_fail=((0.0, 0),),
-           cp_en=((0.0, 0),), final=None, lock_time=None):
+           cp_en=((0.0, 0),), final=None, lock_time=None, preset_sel=((0.0, 0),),
+           cal_en=((0.0, 1),), band=((0.0, 0),)):
     base = {"band": 3, "trim": 30, "vctrl": 0.31, "lock": lock[-1][1], "search_fail": 0,
             "ring_fail": ring_fail[-1][1]}
     base.update(final or {})
     return {"events": {"lock": list(lock), "vco_en": list(vco), "ring_fail": list(ring_fail),
-                       "cp_en": list(cp_en)},
+                       "cp_en": list(cp_en), "preset_sel": list(preset_sel),
+                       "cal_en": list(cal_en), "band": list(band)},
             "final": base, "lock_time": lock_time}
 
 
@@ -343,31 +345,227 @@ def test_reference_loss_that_drops_lock_early_fails():
     assert not logicbench.judge("reference_loss", case, run, PARAMS, LOGIC)[0]
 
 
-@pytest.mark.parametrize("name", ["slow_ring", "dead_pump"])
-def test_a_lock_that_cannot_hold_fails_its_case(name):
+@pytest.mark.parametrize("name", ["dead_pump", "dead_pump_band4", "dead_pfd"])
+def test_a_lock_of_a_dead_loop_fails_its_case(name):
+    closed = ((0.0, 0), (1.9e-6, 1))
+    far = ((0.0, 0), (1.8e-6, 2))
+    case = {"f_ref": 625e6}
+    passed, figures = logicbench.judge(name, case, run_of(cp_en=closed, preset_sel=far),
+                                       PARAMS, LOGIC)
+    assert passed and figures["closing_preset"] == 2 and figures["closings"] == 1
+    flicker = run_of(cp_en=closed, preset_sel=far, lock=((0.0, 0), (2.1e-6, 1), (2.3e-6, 0)))
+    assert not logicbench.judge(name, case, flicker, PARAMS, LOGIC)[0]
+    never_closed = run_of(preset_sel=far)
+    assert not logicbench.judge(name, case, never_closed, PARAMS, LOGIC)[0]
+
+
+def test_a_dead_loop_at_a_band_reference_must_close_from_a_far_preset():
     closed = ((0.0, 0), (1.9e-6, 1))
     case = {"f_ref": 625e6}
-    assert logicbench.judge(name, case, run_of(cp_en=closed), PARAMS, LOGIC)[0]
-    flicker = run_of(cp_en=closed, lock=((0.0, 0), (2.1e-6, 1), (2.3e-6, 0)))
-    assert not logicbench.judge(name, case, flicker, PARAMS, LOGIC)[0]
+    # the low preset set for GAIN_LOW and left before the closing
+    middle = run_of(cp_en=closed, preset_sel=((0.0, 0), (1.0e-6, 1), (1.5e-6, 0)))
+    assert logicbench.closing_preset(middle) == 0
+    assert logicbench.judge("dead_pump", case, middle, PARAMS, LOGIC)[0]
+    assert not logicbench.judge("dead_pump_band4", case, middle, PARAMS, LOGIC)[0]
+    low = run_of(cp_en=closed, preset_sel=((0.0, 0), (1.5e-6, 1)))
+    assert logicbench.closing_preset(low) == 1
+    assert logicbench.judge("dead_pfd", case, low, PARAMS, LOGIC)[0]
+    assert logicbench.closing_preset(run_of()) is None
 
 
-@pytest.mark.parametrize("final, lock_time, passed, outcome", [
-    ({"lock": 1}, 1.8e-6, True, "lock"),
-    ({"lock": 1}, None, False, "lock"),
-    ({"lock": 0, "search_fail": 1}, None, True, "search_fail"),
-    ({"lock": 0, "search_fail": 0}, None, False, None),
+SLOW_LOCK = ((0.0, 0), (2.0e-6, 1), (2.7e-6, 0), (4.6e-6, 1))
+SLOW_CLOSED = ((0.0, 0), (1.8e-6, 1), (2.7e-6, 0), (4.4e-6, 1))
+SLOW_CAL = ((0.0, 1), (1.8e-6, 0), (2.7e-6, 1), (4.4e-6, 0))
+
+
+def test_slow_ring_judged_on_a_loss_and_a_second_lock():
+    run = run_of(lock=SLOW_LOCK, cp_en=SLOW_CLOSED, cal_en=SLOW_CAL)
+    passed, figures = logicbench.judge("slow_ring", {"f_ref": 625e6}, run, PARAMS, LOGIC)
+    assert passed and figures["closings"] == 2
+    assert figures["held_us"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("lock, cp_en, cal_en", [
+    # the running sum never clears lock
+    (((0.0, 0), (2.0e-6, 1)), SLOW_CLOSED[:2], SLOW_CAL[:2]),
+    # lock falls and the loop never opens
+    (SLOW_LOCK[:3], SLOW_CLOSED[:2], SLOW_CAL[:2]),
+    # a second closing that never locks
+    (SLOW_LOCK[:3], SLOW_CLOSED, SLOW_CAL),
+    # never locked at all
+    (((0.0, 0),), SLOW_CLOSED[:2], SLOW_CAL[:2]),
 ])
-def test_edge_reference_judged_either_way(final, lock_time, passed, outcome):
+def test_slow_ring_without_the_loss_or_the_relock_fails(lock, cp_en, cal_en):
+    run = run_of(lock=lock, cp_en=cp_en, cal_en=cal_en)
+    assert not logicbench.judge("slow_ring", {"f_ref": 625e6}, run, PARAMS, LOGIC)[0]
+
+
+# GAIN_HIGH from 1.0 us, an outage of 1 us from 1.3 us, then a fresh search
+# and a closing at 3.8 us; PARAMS give band 15 at 625 MHz, D 20.5, trim 63
+GAP = [1.3e-6, 1.0e-6]
+GAP_PRESET = ((0.0, 0), (0.8e-6, 1), (1.0e-6, 2), (2.35e-6, 0), (3.5e-6, 1), (3.6e-6, 2))
+GAP_BAND = ((0.0, 8), (0.2e-6, 4), (0.4e-6, 2), (2.35e-6, 8), (2.5e-6, 4), (2.7e-6, 2))
+GAP_CLOSED = ((0.0, 0), (3.8e-6, 1))
+GAP_LOCK = ((0.0, 0), (4.6e-6, 1))
+
+
+def gap_run(lock=GAP_LOCK, band=GAP_BAND, preset_sel=GAP_PRESET, final=None):
+    return run_of(lock=lock, cp_en=GAP_CLOSED, band=band, preset_sel=preset_sel,
+                  final=dict({"band": 15, "trim": 63}, **(final or {})))
+
+
+def test_outage_in_the_gain_windows_judged_on_the_fresh_calibration():
+    case = {"f_ref": 625e6, "ref_gap": GAP}
+    passed, figures = logicbench.judge("outage_gain", case, gap_run(), PARAMS, LOGIC)
+    assert passed, figures
+    assert figures["relock_us"] == pytest.approx(2.3) and figures["closings"] == 1
+
+
+@pytest.mark.parametrize("run", [
+    # lock asserted before the fresh calibration closes
+    gap_run(lock=((0.0, 0), (2.4e-6, 1), (2.5e-6, 0), (4.6e-6, 1))),
+    # no search after the outage
+    gap_run(band=GAP_BAND[:3]),
+    # the outage missed GAIN_HIGH
+    gap_run(preset_sel=((0.0, 0), (1.0e-6, 2), (1.2e-6, 0))),
+    # a trim off its rule, and no lock at the end
+    gap_run(final={"trim": 20}),
+    gap_run(lock=((0.0, 0),)),
+])
+def test_outage_that_breaks_a_rule_fails(run):
+    case = {"f_ref": 625e6, "ref_gap": GAP}
+    assert not logicbench.judge("outage_gain", case, run, PARAMS, LOGIC)[0]
+
+
+def test_outage_in_lock_needs_lock_at_its_start():
+    case = {"f_ref": 625e6, "ref_gap": GAP}
+    held = gap_run(lock=((0.0, 0), (1.0e-6, 1), (1.38e-6, 0), (4.6e-6, 1)))
+    passed, figures = logicbench.judge("outage_locked", case, held, PARAMS, LOGIC)
+    assert passed and figures["clear_ns"] == pytest.approx(80)
+    assert not logicbench.judge("outage_locked", case, gap_run(), PARAMS, LOGIC)[0]
+
+
+def test_outages_placed_by_the_source_run():
+    f_ref = 625e6
+    source = run_of(lock=((0.0, 0), (2.0e-6, 1)), preset_sel=((0.0, 0), (0.8e-6, 1),
+                                                               (1.0e-6, 2), (1.6e-6, 0)),
+                    lock_time=1.98e-6)
+    placed = logicbench.outage_cases(source, f_ref, LOGIC)
+    gain_start, gain_length = placed["outage_gain"]["ref_gap"]
+    # GAIN_SETTLE and half of GAIN_COUNT, in logic cycles of two reference cycles
+    assert gain_start == pytest.approx(1.0e-6 + 2 * (8 + 80) / f_ref)
+    assert gain_length == logicbench.GAIN_GAP
+    locked_start, locked_length = placed["outage_locked"]["ref_gap"]
+    assert locked_start == pytest.approx(2.0e-6 + logicbench.LOCKED_GAP_DELAY / f_ref)
+    stop = placed["outage_locked"]["stop"]
+    assert stop * f_ref == pytest.approx(round(stop * f_ref))
+    assert stop >= locked_start + locked_length + 1.98e-6
+
+
+@pytest.mark.parametrize("source", [
+    run_of(lock=((0.0, 0), (2.0e-6, 1)), lock_time=1.98e-6),
+    run_of(preset_sel=((0.0, 0), (1.0e-6, 2)), lock_time=None),
+])
+def test_outages_without_a_placing_event_fail(source):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.outage_cases(source, 625e6, LOGIC)
+
+
+# ring 3% a band, +-9% of frequency at the low and high presets
+STEEP = dict(PARAMS, ring=dict(PARAMS["ring"], period_a=[1 / 8e9, -1.5 / 8e9, 0.0]),
+             pump=dict(PARAMS["pump"], shape_up=[1.0], shape_dn=[1.0]))
+
+
+def test_reference_inside_the_reach_expects_lock():
+    band = 5
+    f_ref = logicbench.middle_reference(STEEP, band)
+    outcome, margin = logicbench.reach_outcome(STEEP, f_ref, LOGIC)
+    difference = logicbench.gain_difference(STEEP, band, f_ref, LOGIC)
+    # the target sits on the middle preset's count, 3.9 counts under the
+    # middle of the two gain counts, so the low side's reach is nearer
+    low = logicbench.window_count(logicbench.model.ring_frequency(STEEP, band, 0.25), f_ref, 160)
+    high = logicbench.window_count(logicbench.model.ring_frequency(STEEP, band, 0.37), f_ref, 160)
+    assert difference == pytest.approx(high - low)
+    assert 640 - 0.5 * (low + high) == pytest.approx(-3.94, abs=0.01)
+    assert outcome == "lock"
+    assert margin == pytest.approx(7 / 8 * difference - 3.94, abs=0.01)
+
+
+def test_reference_beyond_the_reach_expects_search_fail():
+    f_ref = 1.3 * logicbench.middle_reference(STEEP, 0)
+    outcome, margin = logicbench.reach_outcome(STEEP, f_ref, LOGIC)
+    assert outcome == "search_fail" and margin < -20
+
+
+def test_gain_difference_under_the_floor_expects_search_fail():
+    # PARAMS give band 15 a D of 18.5 at its own middle reference, under
+    # MIN_DIFFERENCE, with the target inside both reach ends
+    f_ref = logicbench.middle_reference(PARAMS, 15)
+    outcome, margin = logicbench.reach_outcome(PARAMS, f_ref, LOGIC)
+    difference = logicbench.gain_difference(PARAMS, 15, f_ref, LOGIC)
+    assert difference == pytest.approx(18.54, abs=0.01)
+    assert outcome == "search_fail"
+    assert margin == pytest.approx((difference - LOGIC["MIN_DIFFERENCE"]) * 3.25 / 2)
+
+
+def test_reference_beyond_the_ring_window_expects_search_fail():
+    # within the count rule, but above the ring's window top
+    narrow = dict(STEEP, ring=dict(STEEP["ring"], v_high=0.33))
+    f_ref = 1.08 * logicbench.middle_reference(narrow, 0)
+    outcome, margin = logicbench.reach_outcome(narrow, f_ref, LOGIC)
+    assert outcome == "search_fail" and margin > 0
+
+
+def test_reference_on_the_reach_edge_or_of_a_garbled_ring_fails():
+    f_ref = logicbench.middle_reference(STEEP, 5)
+    with pytest.raises(logicbench.LogicBenchError, match="within"):
+        logicbench.reach_outcome(STEEP, f_ref, LOGIC, slack=200)
+    broken = dict(STEEP, ring=dict(STEEP["ring"], period_b=[math.nan, 0.0, 0.0]))
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.reach_outcome(broken, f_ref, LOGIC)
+
+
+@pytest.mark.parametrize("final, lock_time, passed", [
+    ({"lock": 1}, 1.8e-6, True),
+    ({"lock": 1}, None, False),
+    ({"lock": 0, "search_fail": 1}, None, False),
+])
+def test_edge_reference_judged_on_its_expected_outcome(final, lock_time, passed):
+    f_ref = logicbench.middle_reference(STEEP, 5)
     lock = ((0.0, 0), (1.7e-6, 1)) if final["lock"] else ((0.0, 0),)
     run = run_of(lock=lock, final=final, lock_time=lock_time)
-    ok, figures = logicbench.judge("range_700", {"f_ref": 700e6}, run, PARAMS, LOGIC)
-    assert ok is passed
-    if outcome:
-        assert figures[outcome] == 1
+    ok, figures = logicbench.judge("range_700", {"f_ref": f_ref}, run, STEEP, LOGIC)
+    assert ok is passed and figures["expected_lock"] == 1
+
+
+def test_unclipped_gain_needs_its_rule_inside_the_clip_and_lock():
+    f_ref = logicbench.middle_reference(STEEP, 5)
+    difference = logicbench.gain_difference(STEEP, 5, f_ref, LOGIC, relative_gain=0.8)
+    rule = loopbench.trim_rule(LOGIC["TRIM_CONSTANT"], round(difference), 1, 63)
+    case = {"f_ref": f_ref}
+    held = run_of(lock=((0.0, 0), (1.7e-6, 1)), final={"band": 5, "trim": rule},
+                  lock_time=1.8e-6)
+    passed, figures = logicbench.judge("gain_middle", case, held, STEEP, LOGIC)
+    assert 1 < rule < 63 and figures["rule"] == rule
+    assert passed is (logicbench.BANDWIDTH_LOW <= figures["bandwidth_ratio"]
+                      <= logicbench.BANDWIDTH_HIGH)
+    # the same trim without lock, or two codes off
+    unlocked = run_of(final={"band": 5, "trim": rule})
+    assert not logicbench.judge("gain_middle", case, unlocked, STEEP, LOGIC)[0]
+    off = run_of(lock=((0.0, 0), (1.7e-6, 1)), final={"band": 5, "trim": rule + 2},
+                 lock_time=1.8e-6)
+    assert not logicbench.judge("gain_middle", case, off, STEEP, LOGIC)[0]
 
 
 def test_a_run_that_fails_is_recorded(tmp_path):
     chosen = {"broken": {"f_ref": 625e6, "unknown_key": 1}}
     results, errors = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so", tmp_path)
     assert results == {} and "unknown case keys" in errors["broken"]
+
+
+def test_cases_that_follow_a_failed_run_are_recorded(tmp_path):
+    chosen = {"source": {"f_ref": 625e6, "unknown_key": 1}}
+    follow = ("source", ("first", "second"), lambda result: {})
+    results, errors = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                           tmp_path, follow)
+    assert results == {} and set(errors) == {"source", "first", "second"}

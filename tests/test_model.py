@@ -275,3 +275,80 @@ def test_charge_shape_scales_with_current():
 def test_charge_shape_garbled_fails(errors, values):
     with pytest.raises(model.ModelError):
         model.charge_shape(errors, values, 40e-6, 35e-12)
+
+
+# =============================================================================
+# Model deck cases
+# =============================================================================
+
+DECK_PARAMS = {
+    "vdd": 0.7,
+    "ring": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.50, "start": 0.6e-9,
+             "period_a": [1 / 8e9, -0.35 / 8e9, 0.0], "period_b": [0.03 / 8e9, 0.0, 0.0]},
+    "pump": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.5,
+             "up_on": [50e-6, 0, 0], "dn_on": [50e-6, 0, 0],
+             "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0],
+             "shape_up": [1.0, 0.9], "shape_dn": [1.0, 0.9], "shape_reset": 35e-12,
+             "shape_ages": [40e-12, 60e-12]},
+    "filter": {"r": 5e3, "c1": 7.2e-12, "c2": 115e-15, "r_drive": 530.0, "r_park": 14e3,
+               "park": 0.3},
+    "presets": {"low": 0.25, "middle": 0.31, "high": 0.37},
+    "timing": {"doubler_delay": 44e-12, "doubler_width": 56e-12, "pfd_up_delay": 23e-12,
+               "pfd_dn_delay": 22e-12, "pfd_up_width": 34e-12, "pfd_dn_width": 36e-12,
+               "divider_delay": 24e-12},
+    "stage": {"fb16_rise": 26e-12, "fb16_fall": 25e-12, "fbq1_rise": 27e-12,
+              "fbq1_fall": 26e-12},
+    "stage_delay": 26e-12,
+}
+
+
+def deck(**case):
+    text, _ = model.model_deck(DECK_PARAMS, dict({"f_ref": 625e6}, **case), "osc.osdi",
+                               cosim="logic.so")
+    return text
+
+
+def line(text, start):
+    found = [row for row in text.splitlines() if row.startswith(start)]
+    assert len(found) == 1, found
+    return found[0]
+
+
+def test_deck_dead_pfd_holds_both_flops_in_reset():
+    assert "areset [up dn] pfd_reset and_fast" in deck()
+    dead = deck(dead_pfd=True)
+    assert line(dead, "apfd_hold") == "apfd_hold pfd_reset pullup"
+    assert "areset" not in dead
+
+
+def test_deck_reference_gap_stops_and_returns():
+    pwl = line(deck(ref_gap=[1.5e-6, 1e-6]), "vrun")
+    knots = [float(value) for value in pwl.split("pwl(")[1].rstrip(")").split()]
+    assert knots == pytest.approx([0, 1, 1.5e-6, 1, 1.5e-6 + 1e-15, 0,
+                                   2.5e-6, 0, 2.5e-6 + 1e-15, 1], abs=1e-18)
+    assert line(deck(), "vrun") == "vrun run_a 0 1"
+
+
+@pytest.mark.parametrize("case", [
+    {"ref_gap": [1.5e-6, 1e-6], "ref_stop": 2e-6},
+    {"ref_gap": [1.5e-6, 0.0]},
+    {"ref_gap": [-1e-9, 1e-6]},
+])
+def test_deck_reference_gap_garbled_fails(case):
+    with pytest.raises(model.ModelError):
+        deck(**case)
+
+
+def test_deck_slow_after_lock_caps_the_ring_from_lock_to_reopening():
+    slow = deck(slow_after_lock=0.99)
+    cap = float(line(slow, "+ relative_gain").split("f_cap=")[1])
+    assert cap == pytest.approx(0.99 * 8 * 625e6)
+    assert line(slow, "alocked") == "alocked one lock NULL NULL locked locked_b dff_fast"
+    assert line(slow, "areopened").startswith("areopened locked cal_en ")
+    assert line(slow, "aslow") == "aslow [locked reopened_b] slow and_fast"
+    assert float(line(deck(), "+ relative_gain").split("f_cap=")[1]) == 0
+
+
+def test_run_case_refuses_the_old_slowing_key(tmp_path):
+    with pytest.raises(model.ModelError, match="slow_after_close"):
+        model.run_case(DECK_PARAMS, {"slow_after_close": 0.96}, tmp_path)

@@ -8,14 +8,14 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from pathlib import Path
 
 from tildar import cosim, loopbench, loopcalc, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
-PARALLEL = 3
+PARALLEL = 2
 
 # fb periods of the stage-delay cases, at the case's reference
 STAGE_HALF = 0.5
@@ -24,7 +24,10 @@ STAGE_LATE = 0.9
 LOCK_LIMIT = 5e-6
 BANDWIDTH_LOW = 1 / 40
 BANDWIDTH_HIGH = 1 / 20
-RELATIVE_GAINS = {"gain_low": 0.6, "gain_high": 1.5}
+RELATIVE_GAINS = {"gain_low": 0.6, "gain_middle": 0.8, "gain_high": 1.5}
+
+# Gain case whose trim must lie inside the clip, with lock
+UNCLIPPED_GAIN = "gain_middle"
 
 # Sync stages between the watchdog and the lock output, in fb16 cycles
 WATCHDOG_SLACK = 4
@@ -32,8 +35,32 @@ WATCHDOG_SLACK = 4
 # A window count may read one above or below the exact fb periods it holds
 COUNT_SLACK = 1.0
 
-COUNTED = ("SEARCH_COUNT", "GAIN_COUNT", "BAND_BITS", "FB_PER_CYCLE", "TRIM_CONSTANT",
-           "TRIM_MIN", "TRIM_MAX", "WATCHDOG_CYCLES", "RING_START_TRIES")
+# Dead loops at a band's middle-preset frequency over 8, where the search
+# count of that band is the target. Live loops at these references lock
+# 1297 to 1300 reference cycles after the start (model at tt), so each dead
+# run stops at 1.3 times that.
+DEAD_PUMP_BANDS = (3, 4, 5, 7)
+DEAD_PFD_BAND = 4
+DEAD_CYCLES = 1690
+
+# Ring held 1% under the target from the first lock, 1.28 counts a window
+SLOW_AFTER_LOCK = 0.99
+
+# Reference outages, placed by the events of lock_625: one in the middle of
+# GAIN_HIGH, one after four lock windows of lock. Each run goes on for the
+# lock time of lock_625 and RECOVERY_CYCLES more after the reference returns.
+GAIN_GAP = 1e-6
+LOCKED_GAP = 2e-6
+LOCKED_GAP_DELAY = 256
+RECOVERY_CYCLES = 300
+SOURCE_CASE = "lock_625"
+OUTAGE_CASES = ("outage_gain", "outage_locked")
+
+PRESET_CODES = {"middle": 0, "low": 1, "high": 2}
+
+COUNTED = ("SEARCH_COUNT", "GAIN_COUNT", "GAIN_SETTLE", "BAND_BITS", "FB_PER_CYCLE",
+           "TRIM_CONSTANT", "TRIM_MIN", "TRIM_MAX", "WATCHDOG_CYCLES", "RING_START_TRIES",
+           "CLOSE_MARGIN", "MIN_DIFFERENCE", "REACH_HIGH_EIGHTHS", "REACH_LOW_EIGHTHS")
 
 
 class LogicBenchError(RuntimeError):
@@ -48,19 +75,30 @@ def note(text):
 # Cases
 # =============================================================================
 
-def cases(f_high=625e6, f_low=312.5e6):
+def middle_reference(params, band):
+    """Reference at which a band's middle-preset frequency is 8 x f_ref."""
+    return model.ring_frequency(params, band, params["presets"]["middle"]) / model.MULTIPLY
+
+
+def cases(params, f_high=625e6, f_low=312.5e6):
     """{name: case} with run lengths counted in reference cycles."""
     fb_period = 1 / (2 * f_high)
-    return {
+
+    # slow_ring loses lock after about 1740 reference cycles and locks again
+    # after about 3040
+    chosen = {
         "lock_625":       {"f_ref": f_high, "stop": 1450 / f_high},
         "lock_312":       {"f_ref": f_low, "stop": 1400 / f_low},
         "range_150":      {"f_ref": 150e6, "stop": 1100 / 150e6},
         "range_700":      {"f_ref": 700e6, "stop": 1500 / 700e6},
-        "slow_ring":      {"f_ref": f_high, "stop": 1560 / f_high, "slow_after_close": 0.96},
+        "slow_ring":      {"f_ref": f_high, "stop": 3200 / f_high,
+                           "slow_after_lock": SLOW_AFTER_LOCK},
         "dead_pump":      {"f_ref": f_high, "stop": 1560 / f_high, "dead_pump": True},
         "reference_loss": {"f_ref": f_high, "stop": 1500 / f_high, "ref_stop": 1400 / f_high},
         "gain_low":       {"f_ref": f_high, "stop": 1200 / f_high,
                            "relative_gain": RELATIVE_GAINS["gain_low"]},
+        "gain_middle":    {"f_ref": f_high, "stop": 1600 / f_high,
+                           "relative_gain": RELATIVE_GAINS["gain_middle"]},
         "gain_high":      {"f_ref": f_high, "stop": 1200 / f_high,
                            "relative_gain": RELATIVE_GAINS["gain_high"]},
         "stage_half":     {"f_ref": f_high, "stop": 1450 / f_high,
@@ -69,6 +107,41 @@ def cases(f_high=625e6, f_low=312.5e6):
                            "stage_delay": STAGE_LATE * fb_period},
         "ring_dead":      {"f_ref": f_high, "stop": 300 / f_high, "ring_dead": True},
     }
+
+    # dead loops where the chosen band's search count meets the target
+    for band in DEAD_PUMP_BANDS:
+        f_ref = middle_reference(params, band)
+        chosen[f"dead_pump_band{band}"] = {"f_ref": f_ref, "stop": DEAD_CYCLES / f_ref,
+                                           "dead_pump": True}
+    f_ref = middle_reference(params, DEAD_PFD_BAND)
+    chosen["dead_pfd"] = {"f_ref": f_ref, "stop": DEAD_CYCLES / f_ref, "dead_pfd": True}
+    return chosen
+
+
+def outage_cases(source, f_ref, logic):
+    """Reference outages placed by the events of a live run at f_ref.
+
+    The outage in the gain windows starts half way through GAIN_HIGH (the
+    first time preset_sel reads high), the one in lock LOCKED_GAP_DELAY
+    reference cycles after lock first rises.
+    """
+    events = source["events"]
+    high = [when for when, value in events["preset_sel"] if value == PRESET_CODES["high"]]
+    locks = rose(events["lock"])
+    if not high:
+        raise LogicBenchError(f"{SOURCE_CASE} never set the high preset")
+    if not locks or source["lock_time"] is None:
+        raise LogicBenchError(f"{SOURCE_CASE} did not lock")
+    recovery = source["lock_time"] + RECOVERY_CYCLES / f_ref
+    gain_start = high[0] + 2 * (logic["GAIN_SETTLE"] + logic["GAIN_COUNT"] // 2) / f_ref
+    locked_start = locks[0] + LOCKED_GAP_DELAY / f_ref
+
+    def case(start, length):
+        cycles = math.ceil((start + length + recovery) * f_ref)
+        return {"f_ref": f_ref, "stop": cycles / f_ref, "ref_gap": [start, length]}
+
+    return dict(zip(OUTAGE_CASES, (case(gain_start, GAIN_GAP),
+                                   case(locked_start, LOCKED_GAP))))
 
 
 # =============================================================================
@@ -162,6 +235,52 @@ def gain_difference(params, band, f_ref, logic, relative_gain=None):
             - window_count(frequency(presets["low"]), f_ref, logic["GAIN_COUNT"]))
 
 
+def reach_outcome(params, f_ref, logic, slack=COUNT_SLACK):
+    """("lock" or "search_fail", margin in counts) of the reach rule at f_ref.
+
+    The gain counts of every band that the search can give are held to the
+    logic's reach test (the target within REACH_HIGH_EIGHTHS / 8 of the gain
+    difference above the middle of the two counts, REACH_LOW_EIGHTHS / 8
+    below it, and a difference of MIN_DIFFERENCE or more). A lock also needs
+    the ring's window to hold the target. The margin is the least distance
+    to a threshold, positive within reach. An outcome within slack of a
+    threshold on either count is not definite and raises.
+    """
+    presets = params["presets"]
+    frequencies = [model.ring_frequency(params, band, presets["middle"])
+                   for band in range(2 ** logic["BAND_BITS"])]
+    target = logic["FB_PER_CYCLE"] * logic["GAIN_COUNT"]
+    high_share = logic["REACH_HIGH_EIGHTHS"] / 8
+    low_share = logic["REACH_LOW_EIGHTHS"] / 8
+    # A count off by slack moves the middle by slack and the difference by 2
+    # slack, so the reach margins can be off by edge. The difference's own
+    # margin is scaled to the same edge.
+    share = max(high_share, low_share)
+    edge = slack * (1 + 2 * share)
+    outcomes, margins = set(), []
+    for band in sorted(expected_bands(frequencies, f_ref, logic)):
+        low = window_count(model.ring_frequency(params, band, presets["low"]), f_ref,
+                           logic["GAIN_COUNT"])
+        high = window_count(model.ring_frequency(params, band, presets["high"]), f_ref,
+                            logic["GAIN_COUNT"])
+        difference = high - low
+        offset = target - 0.5 * (low + high)
+        margin = min(high_share * difference - offset, low_share * difference + offset,
+                     (difference - logic["MIN_DIFFERENCE"]) * edge / (2 * slack))
+        if abs(margin) < edge:
+            raise LogicBenchError(f"{f_ref / 1e6:.1f} MHz lies within {abs(margin):.1f} counts"
+                                  f" of band {band}'s reach")
+        ring = params["ring"]
+        window = (model.ring_frequency(params, band, ring["v_low"]),
+                  model.ring_frequency(params, band, ring["v_high"]))
+        reached = window[0] < model.MULTIPLY * f_ref < window[1]
+        outcomes.add("lock" if margin > 0 and reached else "search_fail")
+        margins.append(margin)
+    if len(outcomes) != 1:
+        raise LogicBenchError(f"the bands at {f_ref / 1e6:.1f} MHz give {sorted(outcomes)}")
+    return outcomes.pop(), min(margins, key=abs)
+
+
 def bandwidth_ratio(params, trim, relative_gain, band, f_ref, vctrl):
     """Unity-gain frequency over ref2 of the trimmed loop, tracking on."""
     filt = params["filter"]
@@ -193,6 +312,109 @@ def locked(result, limit=LOCK_LIMIT):
             and result["lock_time"] is not None and result["lock_time"] < limit)
 
 
+def closing_preset(result):
+    """preset_sel at the first rise of cp_en, None if the loop never closed."""
+    closings = rose(result["events"]["cp_en"])
+    if not closings:
+        return None
+    return model.value_at(result["events"]["preset_sel"], closings[0])
+
+
+def band_and_trim(final, params, f_ref, logic, figures):
+    """Band and trim at the end of a run as the search and trim rules give."""
+    frequencies = [model.ring_frequency(params, band, params["presets"]["middle"])
+                   for band in range(2 ** logic["BAND_BITS"])]
+    figures["band"] = final["band"]
+    figures["trim"] = final["trim"]
+    if final["band"] not in expected_bands(frequencies, f_ref, logic):
+        return False
+    difference = gain_difference(params, final["band"], f_ref, logic)
+    figures["difference"] = difference
+    return final["trim"] in allowed_trims(difference, logic)
+
+
+def judge_dead(result, far):
+    """A closed loop that cannot correct its phase never asserts lock.
+
+    With far set, the loop must also have closed from the low or high
+    preset, the rule's branch where the chosen band's count meets the
+    target at the middle preset.
+    """
+    preset = closing_preset(result)
+    closings = rose(result["events"]["cp_en"])
+    locks = rose(result["events"]["lock"])
+    figures = {"closings": len(closings),
+               "closing_preset": -1 if preset is None else preset,
+               "lock_rises": len(locks)}
+    if locks:
+        figures["first_lock_us"] = locks[0] * 1e6
+    passed = not locks and len(closings) > 0
+    if far:
+        passed = passed and preset in (PRESET_CODES["low"], PRESET_CODES["high"])
+    return passed, figures
+
+
+def judge_slow(result):
+    """Lock falls on the running count, the logic recalibrates and locks again."""
+    events = result["events"]
+    final = result["final"]
+    locks = rose(events["lock"])
+    closings = rose(events["cp_en"])
+    figures = {"closings": len(closings), "lock_rises": len(locks)}
+    if not locks:
+        return False, figures
+    falls = [when for when in fell(events["lock"]) if when > locks[0]]
+    if not falls:
+        return False, figures
+    figures["held_us"] = (falls[0] - locks[0]) * 1e6
+
+    # cal_en rises on the edge that clears lock
+    reopened = [when for when in rose(events["cal_en"]) if when >= falls[0]]
+    again = [when for when in closings if reopened and when > reopened[0]]
+    relocked = [when for when in locks if again and when > again[0]]
+    if relocked:
+        figures["relock_us"] = relocked[0] * 1e6
+    passed = (bool(reopened) and bool(again) and bool(relocked) and len(closings) >= 2
+              and final["lock"] == 1 and final["search_fail"] == 0)
+    return passed, figures
+
+
+def judge_outage(result, gap, params, f_ref, logic, in_lock):
+    """No lock from an outage until a fresh calibration closes and locks.
+
+    gap is (start, length) of the outage. With in_lock the run must hold lock
+    at the start, else preset_sel must read high there (GAIN_HIGH), so that
+    a run that was somewhere else fails.
+    """
+    events = result["events"]
+    final = result["final"]
+    start, length = gap
+    end = start + length
+    figures = {"gap_start_us": start * 1e6}
+    if in_lock:
+        placed = model.value_at(events["lock"], start) == 1
+    else:
+        placed = model.value_at(events["preset_sel"], start) == PRESET_CODES["high"]
+
+    # the next closing after the reference returns, and a search before it
+    closings = [when for when in rose(events["cp_en"]) if when > end]
+    next_closing = closings[0] if closings else math.inf
+    searched = any(start < when < next_closing for when, _ in events["band"])
+    early = [when for when in rose(events["lock"]) if start <= when < next_closing]
+    late = [when for when in rose(events["lock"]) if when > next_closing]
+    if in_lock:
+        cleared = [when for when in fell(events["lock"]) if when >= start]
+        if cleared:
+            figures["clear_ns"] = (cleared[0] - start) * 1e9
+    if late:
+        figures["relock_us"] = (late[0] - end) * 1e6
+    figures["closings"] = len(rose(events["cp_en"]))
+    rules = band_and_trim(final, params, f_ref, logic, figures)
+    passed = (placed and searched and not early and bool(late) and rules
+              and final["lock"] == 1 and final["search_fail"] == 0)
+    return passed, figures
+
+
 def judge(name, case, result, params, logic):
     """(passed, {figure: value}) of one case."""
     final = result["final"]
@@ -219,16 +441,30 @@ def judge(name, case, result, params, logic):
         return final["search_fail"] == 1 and never_locked(result), figures
 
     if name == "range_700":
-        # either outcome, but a lock must be a real one and the run must end in one
+        # the outcome that the reach rule gives for the fitted ring
+        outcome, margin = reach_outcome(params, f_ref, logic)
+        figures["expected_lock"] = int(outcome == "lock")
+        figures["reach_margin"] = margin
         figures["lock"] = int(final["lock"] == 1)
         figures["search_fail"] = int(final["search_fail"] == 1)
-        if final["lock"] == 1:
+        if outcome == "lock":
             return locked(result) and final["search_fail"] == 0, figures
         return final["search_fail"] == 1 and never_locked(result), figures
 
-    if name in ("slow_ring", "dead_pump"):
-        figures["closings"] = len(rose(result["events"]["cp_en"]))
-        return never_locked(result) and figures["closings"] > 0, figures
+    if name == "slow_ring":
+        return judge_slow(result)
+
+    if name == "dead_pump":
+        return judge_dead(result, far=False)
+
+    if name.startswith("dead_"):
+        passed, figures = judge_dead(result, far=True)
+        figures["f_ref_mhz"] = f_ref / 1e6
+        return passed, figures
+
+    if name in ("outage_gain", "outage_locked"):
+        return judge_outage(result, case["ref_gap"], params, f_ref, logic,
+                            in_lock=name == "outage_locked")
 
     if name == "reference_loss":
         stop = case["ref_stop"]
@@ -257,6 +493,10 @@ def judge(name, case, result, params, logic):
                        bandwidth_ratio=ratio, lock=int(final["lock"] == 1))
         passed = (abs(final["trim"] - rule) <= 1 and BANDWIDTH_LOW <= ratio <= BANDWIDTH_HIGH
                   and final["ring_fail"] == 0)
+        if name == UNCLIPPED_GAIN:
+            # a clipped rule would pass any trim near the clip
+            passed = (passed and logic["TRIM_MIN"] < rule < logic["TRIM_MAX"]
+                      and locked(result))
         return passed, figures
 
     if name == "ring_dead":
@@ -280,20 +520,40 @@ def run_one(name, params, case, folder):
     return name, model.run_case(params, case, folder)
 
 
-def run_cases(params, chosen, library, folder):
+def run_cases(params, chosen, library, folder, follow=None):
+    """Results and errors of every case, PARALLEL runs at a time.
+
+    follow, if given, is (source, names, builder): once the case source has
+    run, builder(result) gives the cases named in names, which run next.
+    """
     results, errors = {}, {}
+    pending = list(chosen.items())
+    running = {}
     with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = {}
-        for name, case in chosen.items():
-            full = dict(case, cosim=str(library), osc_file=params["osc_file"])
-            futures[name] = pool.submit(run_one, name, params, full, Path(folder) / name)
-        for name, future in futures.items():
-            # any failure of a run counts against its case and fails the bench
-            try:
-                _, results[name] = future.result()
-            except Exception as error:
-                errors[name] = f"{type(error).__name__}: {error}"
-                note(f"{name}: {errors[name]}")
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name, case = pending.pop(0)
+                full = dict(case, cosim=str(library), osc_file=params["osc_file"])
+                running[pool.submit(run_one, name, params, full, Path(folder) / name)] = name
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                name = running.pop(future)
+                # any failure of a run counts against its case and fails the bench
+                try:
+                    _, results[name] = future.result()
+                except Exception as error:
+                    errors[name] = f"{type(error).__name__}: {error}"
+                    note(f"{name}: {errors[name]}")
+                if follow and name == follow[0]:
+                    _, names, builder = follow
+                    try:
+                        if name in errors:
+                            raise LogicBenchError(f"no run of {name}")
+                        pending[:0] = builder(results[name]).items()
+                    except (LogicBenchError, KeyError, TypeError) as error:
+                        for other in names:
+                            errors[other] = f"{type(error).__name__}: {error}"
+                            note(f"{other}: {errors[other]}")
     return results, errors
 
 
@@ -362,11 +622,20 @@ def main():
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")
 
-    chosen = cases()
-    results, errors = run_cases(params, chosen, library, folder / "cases")
+    chosen = cases(params)
+    f_source = chosen[SOURCE_CASE]["f_ref"]
+    outages = {}
+
+    def place_outages(result):
+        outages.update(outage_cases(result, f_source, logic))
+        return outages
+
+    follow = (SOURCE_CASE, OUTAGE_CASES, place_outages)
+    results, errors = run_cases(params, chosen, library, folder / "cases", follow)
 
     failures = 0
-    for name, case in chosen.items():
+    for name in list(chosen) + list(OUTAGE_CASES):
+        case = chosen.get(name) or outages.get(name)
         if name in errors:
             passed, figures = False, {}
             broken.append(name)

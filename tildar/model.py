@@ -10,8 +10,9 @@ and cap_scale, as tildar.loopbench.environment() gives them.
 run_case(params, case, folder) runs one cold start with the logic and returns
 
     events        {signal: [(time_s, value), ...]} for lock, search_fail,
-                  ring_fail, band, trim, cp_en, cal_en and vco_en, every
-                  change from time 0 (the first entry is the value at 0)
+                  ring_fail, band, trim, preset_sel, cp_en, cal_en and
+                  vco_en, every change from time 0 (the first entry is the
+                  value at 0)
     reset_release time at which rst_n rises (s)
     lock_time     reset release to the moment after which lock stays
                   asserted and every PFD phase error lies within +-25 ps
@@ -29,9 +30,13 @@ Case keys, all optional:
     duty              reference duty (0.49)
     stop              run length (8e-6 s)
     ref_stop          the reference stops and stays low from this time (None)
-    slow_after_close  factor: from the first rise of cp_en the ring runs at
-                      or below factor * 8 * f_ref (None)
+    ref_gap           (start_s, length_s): the reference stops at start and
+                      returns after length (None)
+    slow_after_lock   factor: from the first rise of lock until cal_en next
+                      rises the ring runs at or below factor * 8 * f_ref (None)
     dead_pump         no pump current ever (False)
+    dead_pfd          both PFD flops held in reset, so up and dn stay low
+                      (False)
     relative_gain     Kvco/f in 1/V replacing the fitted slope of every band
                       about the middle preset (None)
     stage_delay       fb16 stage output to the counter's clock (from the fit)
@@ -101,7 +106,7 @@ DOUT = ([f"prdata{k}" for k in reversed(range(16))]
         + [f"band{k}" for k in reversed(range(4))])
 
 RECORDED = ("lock", "search_fail", "ring_fail", "cp_en", "cal_en", "vco_en")
-BUSES = {"band": 4, "trim": 6}
+BUSES = {"band": 4, "trim": 6, "preset_sel": 2}
 
 
 class ModelError(RuntimeError):
@@ -909,7 +914,7 @@ def _oscillator_model(params, f_nominal, case, step_mode=False, aim=RING_AIM):
     if gain:
         # hold each band's frequency at the middle preset
         a1 = a2 = b1 = b2 = 0.0
-    slow = case.get("slow_after_close")
+    slow = case.get("slow_after_lock")
     f_cap = slow * f_nominal if slow else 0.0
     start = 1e-12 if step_mode else ring["start"]
     return "\n".join([
@@ -991,8 +996,19 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
         first = REF_START
         lines.append(f"vref ref_a 0 pulse(0 1 {first:.6e} 1f 1f {duty * period - 1e-15:.6e} {period:.9e})")
     ref_stop = case.get("ref_stop")
+    ref_gap = case.get("ref_gap")
+    if ref_stop and ref_gap:
+        raise ModelError("a case takes ref_stop or ref_gap, not both")
+    # 1 fs edges need twelve digits at microseconds
     if ref_stop:
-        lines.append(f"vrun run_a 0 pwl(0 1 {ref_stop:.6e} 1 {ref_stop + 1e-15:.6e} 0)")
+        lines.append(f"vrun run_a 0 pwl(0 1 {ref_stop:.12e} 1 {ref_stop + 1e-15:.12e} 0)")
+    elif ref_gap:
+        gap_start, gap_length = (float(value) for value in ref_gap)
+        if not (gap_start > 0 and gap_length > 0):
+            raise ModelError(f"reference gap of {gap_length} s at {gap_start} s")
+        gap_end = gap_start + gap_length
+        lines.append(f"vrun run_a 0 pwl(0 1 {gap_start:.12e} 1 {gap_start + 1e-15:.12e} 0"
+                     f" {gap_end:.12e} 0 {gap_end + 1e-15:.12e} 1)")
     else:
         lines.append("vrun run_a 0 1")
     lines += [
@@ -1007,7 +1023,7 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
         "aone one pullup",
         "aup one ref2 NULL pfd_reset up upb dff_up",
         "adn one fb NULL pfd_reset dn dnb dff_dn",
-        "areset [up dn] pfd_reset and_fast",
+        "apfd_hold pfd_reset pullup" if case.get("dead_pfd") else "areset [up dn] pfd_reset and_fast",
         "",
         "* ---------------------------------------------------------------- pump",
         "* dac_bridge sets no breakpoint at the end of its ramp, so a coarse step",
@@ -1044,9 +1060,6 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
         "adiv_c fb16 fb NULL NULL fbq1 fbq1_b dff_fbq1",
         "adiv_d fbq1_b fb NULL NULL fb16 fb16_b dff_fb16",
         "astage fb16 fb16_clock stage_delay",
-        "",
-        "* ---------------------------------------------------------------- ring slowed after closing",
-        "aslow one cp_en NULL NULL slow slow_b dff_fast",
     ]
 
     controls = (["band3", "band2", "band1", "band0", "trim5", "trim4", "trim3", "trim2",
@@ -1063,7 +1076,7 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
                 continue
             node = analog.get(name, f"{name}_a")
             lines.append(f"vhold_{name} {node} 0 {levels[name]}")
-        lines.append("acp_en cp_en pullup")
+        lines.append("aslow slow pulldown")
         lines.append("aslow_dac [slow] [slow_a] dac_control")
     else:
         lines += [
@@ -1079,6 +1092,13 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
             f".model logic d_cosim simulation=\"{cosim}\"",
             f"acontrols [{' '.join(controls)}]",
             f"+ [{' '.join(analog.get(name, name + '_a') for name in controls)}] dac_control",
+            "",
+            "* ---------------------------------------------------------------- ring slowed after lock",
+            "* slow is set by the first rise of lock and cleared for good by the next",
+            "* rise of cal_en, when the loop opens",
+            "alocked one lock NULL NULL locked locked_b dff_fast",
+            "areopened locked cal_en NULL NULL reopened reopened_b dff_fast",
+            "aslow [locked reopened_b] slow and_fast",
         ]
 
     lines += [
@@ -1129,7 +1149,8 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
         "echo \"reached = $&tend\"",
         "eprvcd ref2 fb " + ("" if step else
                              "rst_n lock search_fail ring_fail cp_en cal_en vco_en "
-                             "band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0")
+                             "band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0 "
+                             "preset_sel1 preset_sel0")
         + " > events.vcd",
         "linearize vctrl",
         "wrdata vctrl.txt v(vctrl)",
@@ -1270,8 +1291,9 @@ def _cosim(case, folder):
 def run_case(params, case, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    known = {"f_ref", "duty", "stop", "ref_stop", "slow_after_close", "dead_pump",
-             "relative_gain", "stage_delay", "ring_dead", "track", "osc_file", "cosim"}
+    known = {"f_ref", "duty", "stop", "ref_stop", "ref_gap", "slow_after_lock", "dead_pump",
+             "dead_pfd", "relative_gain", "stage_delay", "ring_dead", "track", "osc_file",
+             "cosim"}
     unknown = set(case) - known
     if unknown:
         raise ModelError(f"unknown case keys {sorted(unknown)}")
@@ -1283,8 +1305,8 @@ def run_case(params, case, folder):
 
     events = read_vcd(folder / "events.vcd")
     recorded = {name: changes(events[name]) for name in RECORDED}
-    recorded["band"] = bus(events, "band", 4)
-    recorded["trim"] = bus(events, "trim", 6)
+    for name, width in BUSES.items():
+        recorded[name] = bus(events, name, width)
     release = next((when for when, value in events["rst_n"] if value == 1), None)
     if release is None:
         raise ModelError("rst_n never rose")

@@ -13,8 +13,8 @@ from concurrent.futures import ProcessPoolExecutor
 from tildar import cosim, model, waves
 from tildar.loopbench import environment
 
-# fit decks run three at a time, the two cold starts side by side
-PARALLEL = 3
+# two ngspice processes at most, in the fit and beside the cold starts
+PARALLEL = 2
 
 # -----------------------------------------------------------------------------
 # Cold starts
@@ -23,6 +23,16 @@ CASES = {
     "low":  {"f_ref": 312.5e6, "duty": 0.49, "stop": 7e-6},
     "high": {"f_ref": 625e6,   "duty": 0.49, "stop": 6e-6},
 }
+
+# -----------------------------------------------------------------------------
+# Dead pump at a band's middle-preset frequency over 8
+# -----------------------------------------------------------------------------
+# The chosen band's search count meets the target there, so the loop closes
+# from a far preset. The run stops about 1.3 times the lock time of a live
+# loop at that reference, in reference cycles.
+DEAD_CORNERS = ("ss",)
+DEAD_BAND    = 4
+DEAD_CYCLES  = 1690
 
 
 def note(text):
@@ -79,6 +89,14 @@ def report_fit(params):
     print("\n".join(lines))
 
 
+def dead_loop(params, case, folder):
+    """Lock rises and closings of a loop whose pump is dead."""
+    run = model.run_case(params, case, folder)
+    lock_rises = sum(1 for _, value in run["events"]["lock"] if value == 1)
+    closings = sum(1 for _, value in run["events"]["cp_en"] if value == 1)
+    return lock_rises, closings, run["cpu_s"]
+
+
 def cold_start(name, params, case, folder):
     """One cold start and its open loop, in a worker process so that its CPU
     time is its own."""
@@ -101,16 +119,28 @@ def main():
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         report_fit(params)
 
-        # both cold starts side by side
+        # both cold starts side by side, then the dead loop where it runs
         figures = {}
-        with ProcessPoolExecutor(max_workers=len(CASES)) as pool:
+        dead = None
+        with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
             futures = {name: pool.submit(cold_start, name, params, dict(case, cosim=library),
                                          folder / f"cold_{name}")
                        for name, case in CASES.items()}
+            if os.environ.get("SIGNOFF_CORNER") in DEAD_CORNERS:
+                f_dead = (model.ring_frequency(params, DEAD_BAND, params["presets"]["middle"])
+                          / model.MULTIPLY)
+                case = {"f_ref": f_dead, "duty": 0.49, "stop": DEAD_CYCLES / f_dead,
+                        "dead_pump": True, "cosim": library}
+                dead = pool.submit(dead_loop, params, case, folder / "dead_loop")
             for name, future in futures.items():
                 run, final, point, cpu = future.result()
                 cost["cpu"] += cpu
                 figures[name] = (run, final, point)
+            if dead is not None:
+                lock_rises, closings, cpu = dead.result()
+                cost["cpu"] += cpu
+                if closings == 0:
+                    raise model.ModelError("the dead loop never closed")
 
         for name, (run, final, point) in figures.items():
             gain = point["kvco"] / point["frequency"]
@@ -124,6 +154,11 @@ def main():
             print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
             print(f"phase_margin_{name}_deg = {point['margin']:.3f}")
             print(f"cold_cpu_{name}_s = {run['cpu_s']:.1f}")
+        if dead is not None:
+            print(f"dead_loop_f_ref_mhz = {f_dead / 1e6:.2f}")
+            print(f"dead_loop_closings = {closings}")
+            print(f"dead_loop_lock_rises = {lock_rises}")
+            print(f"dead_loop_cpu_s = {cpu:.1f}")
     except (model.ModelError, cosim.CosimError, waves.WaveError, ValueError, KeyError,
             OSError) as error:
         sys.exit(f"modelbench: {error}")
