@@ -145,8 +145,11 @@ hand or by the shortest run that shows it.
        accumulates across windows. Lock is asserted only while that sum stays
        still, and is cleared when it drifts by 8 (section 3 of the logic
        description).
-     - Logic bench cases slow_ring (ring held 4% slow from closing) and
-       dead_pump: the loop closes and lock is never asserted.
+     - Logic bench cases slow_ring (ring held 1% slow from the first lock:
+       lock falls, the logic recalibrates and locks again), dead_pump, and
+       dead_pump_band3, 4, 5, 7 and dead_pfd at band middle references (lock
+       never asserted; the last five miss, see the logic description,
+       section 9).
    * - S2
      - The band is chosen once at start-up. A ring that drifts with temperature
        or supply at fixed vctrl can use up the reach left between the lock point
@@ -414,14 +417,16 @@ logic_reset), as listed below.
    * - Two Gray counters on opposite fb16 edges (section 2)
      - Cases stage_half and stage_late, and the ideal-loop pytest case
    * - Lock on the running count difference (section 3)
-     - Cases slow_ring and dead_pump (lock never asserted), lock_625 and
-       lock_312 (lock held)
+     - Cases slow_ring, dead_pump, dead_pump_band3, 4, 5, 7 and dead_pfd,
+       lock_625 and lock_312 (lock held)
    * - Recalibration after loss of lock and the reference watchdog
-     - Case reference_loss (lock cleared within the watchdog's time)
+     - Cases reference_loss (lock cleared within the watchdog's time),
+       outage_gain and outage_locked (a fresh calibration after each outage)
    * - Band search, neighbour check and search_fail
      - Cases lock_625, lock_312, range_150 and range_700
    * - Gain count and trim rule
-     - Cases gain_low and gain_high, and the pytest case of the trim divider
-       against the package's trim_code for every difference up to 2047
+     - Cases gain_low, gain_middle and gain_high, and the pytest case of the
+       trim divider against the package's trim_code for every difference up
+       to 2047
    * - vco_en retry and ring_fail
      - Case ring_dead (three tries, then ring_fail)

@@ -416,8 +416,9 @@ ngspice's d_cosim with Verilator, fits the model at the typical corner and runs
 the cases below through it, two at a time. It prints ``case_NAME`` as 1 or 0,
 ``failures`` and ``reset_unknowns``. The expected band and trim come from the
 model's fitted ring, through the search rule and the trim rule applied to the
-window counts, with one count of slack on each count. The rules are tested by
-the cases below.
+window counts, with one count of slack on each count. Run lengths are counted in
+reference cycles. The rules are tested by the cases below, and each case fails
+when the rule in its row is broken.
 
 .. list-table::
    :header-rows: 1
@@ -432,21 +433,43 @@ the cases below.
    * - search_fail beyond reach
      - range_150
      - search_fail, lock never asserted
-   * - Reference just outside the range
+   * - Reach test at a reference just outside the range
      - range_700
-     - a real lock or search_fail, printed as range_700_lock and
-       range_700_search_fail
+     - the outcome that the reach test gives for the fitted ring's gain counts
+       (lock when 5.6 GHz lies within the chosen band's reach and window,
+       search_fail otherwise); a reference within the count slack of a reach
+       edge fails the case
+   * - Closing from the far preset, dead loop never locks
+     - dead_pump_band3, dead_pump_band4, dead_pump_band5, dead_pump_band7,
+       dead_pfd
+     - at the band's middle-preset frequency over 8, with the pump dead or
+       both PFD flops held in reset: the loop closes from the low or high
+       preset and lock is never asserted, up to 1690 reference cycles (1.3
+       times the 1297 to 1300 cycles of a live loop there)
+   * - Dead loop off a band's middle frequency
+     - dead_pump
+     - at 625 MHz the loop closes and lock is never asserted
    * - Lock on the running difference
-     - slow_ring, dead_pump
-     - the loop closes and lock is never asserted
+     - slow_ring
+     - the ring held 1% under the target from the first lock until the loop
+       opens (1.28 counts a window, inside the 2-count window test): lock
+       falls, cal_en rises, the loop closes again and locks
    * - Reference watchdog
      - reference_loss
-     - lock held until the reference stops, cleared within 20 fb16 cycles of
-       the band's slowest frequency
+     - lock held until the reference stops, cleared within WATCHDOG_CYCLES + 4
+       fb16 cycles of the band's slowest frequency
+   * - Every outage recalibrates
+     - outage_gain, outage_locked
+     - reference stopped for 1 µs half way through GAIN_HIGH, and for 2 µs
+       four lock windows after lock, both placed by the events of lock_625:
+       a fresh search after the outage, lock never asserted from the outage
+       until the next closing, band and trim as the rules give, lock at the end
    * - Gain count and trim
-     - gain_low, gain_high
-     - trim within one code of the rule for the gain of 0.6 and 1.5 /V, and
-       the trimmed bandwidth within 1/40 to 1/20 of ref2 (loopcalc)
+     - gain_low, gain_middle, gain_high
+     - trim within one code of the rule for a gain of 0.6, 0.8 and 1.5 /V, and
+       the trimmed bandwidth within 1/40 to 1/20 of ref2 (loopcalc); at 0.8 /V
+       the rule must lie inside the clip and the loop must lock without
+       search_fail
    * - Two Gray counters
      - stage_half, stage_late
      - with 0.5 and 0.9 fb periods of stage delay, lock and the right band
@@ -465,8 +488,13 @@ output in reset, 4 and 20 reference cycles after release, and while each of the
 cycle against the true number of fb edges, with stage delays up to 0.95 fb
 periods. A read of the falling-edge counter alone fails that check.
 
-The results of the logic bench at the typical corner are listed below, with the
-CPU time of each model run on an idle machine. The model fit took 118 s more.
+The model bench (bench model) runs one more dead-pump loop at ss, at band 4's
+middle-preset frequency over 8 from that corner's own fit, and prints
+``dead_loop_lock_rises``, which the project row dead_loop_lock holds at 0.
+
+The results of the logic bench are listed below (logic bench, model at tt,
+``signoff sim`` at commit c9e4a0b), with the CPU time of each model run on a
+shared machine. The model fit took 193 s more, and the bench 1446 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -478,55 +506,107 @@ CPU time of each model run on an idle machine. The model fit took 118 s more.
      - CPU
    * - lock_625
      - 1
-     - band 2, trim 30, lock at 2.05 µs
-     - 26 s
+     - band 2, trim 30, lock at 2.06 µs
+     - 49 s
    * - lock_312
      - 1
-     - band 10, trim 30, lock at 4.10 µs
-     - 30 s
+     - band 10, trim 30, lock at 4.12 µs
+     - 54 s
    * - range_150
      - 1
-     - search_fail at 7.17 µs
-     - 64 s
+     - search_fail, no lock
+     - 102 s
    * - range_700
      - 1
-     - lock (band 1) at 1.84 µs
-     - 27 s
+     - lock expected (margin 65 counts), lock in band 1 at 1.84 µs
+     - 52 s
    * - slow_ring
      - 1
-     - no lock
-     - 27 s
+     - lock held 0.71 µs, cleared, two closings, lock again
+       4.86 µs into the run
+     - 100 s
    * - dead_pump
      - 1
-     - no lock
-     - 30 s
+     - closed from the high preset, no lock
+     - 51 s
+   * - dead_pump_band3
+     - 0
+     - 560.5 MHz, closed from the high preset, lock rises
+       2.32 µs into the run
+     - 66 s
+   * - dead_pump_band4
+     - 0
+     - 501.4 MHz, closed from the high preset, lock rises
+       2.59 µs into the run
+     - 62 s
+   * - dead_pump_band5
+     - 0
+     - 453.5 MHz, closed from the high preset, lock rises
+       2.86 µs into the run
+     - 64 s
+   * - dead_pump_band7
+     - 0
+     - 380.8 MHz, closed from the high preset, lock rises
+       3.40 µs into the run
+     - 69 s
+   * - dead_pfd
+     - 0
+     - 501.4 MHz, closed from the high preset, lock rises
+       2.59 µs into the run
+     - 44 s
    * - reference_loss
      - 1
-     - lock cleared 74 ns after the reference stopped, bound 79 ns
-     - 27 s
+     - lock cleared 102 ns after the reference stopped, bound 110 ns
+     - 50 s
+   * - outage_gain
+     - 1
+     - outage from 1.55 µs, fresh search, band 2, trim 30, lock 2.08 µs after
+       the reference returned
+     - 106 s
+   * - outage_locked
+     - 1
+     - outage from 2.49 µs, lock cleared after 92 ns, fresh search, band 2,
+       trim 30, lock 2.08 µs after the reference returned
+     - 117 s
    * - gain_low
      - 1
-     - D 47.9, trim 63 (clipped), fc/fref2 = 1/26.5
-     - 21 s
+     - D 47.9, trim 63 (clipped), fc/fref2 = 1/27.3
+     - 42 s
+   * - gain_middle
+     - 1
+     - D 63.9, rule 51, trim 52, fc/fref2 = 1/25.5, lock
+     - 55 s
    * - gain_high
      - 1
-     - D 119.8, trim 27, fc/fref2 = 1/24.8
-     - 22 s
+     - D 119.8, trim 27, fc/fref2 = 1/25.5
+     - 46 s
    * - stage_half
      - 1
-     - band 2, trim 31, lock at 2.06 µs
-     - 27 s
+     - band 2, trim 31, lock at 2.07 µs
+     - 53 s
    * - stage_late
      - 1
-     - band 2, trim 31, lock at 2.06 µs
-     - 27 s
+     - band 2, trim 31, lock at 2.07 µs
+     - 49 s
    * - ring_dead
      - 1
      - ring_fail after 3 tries
-     - 7 s
+     - 11 s
 
-At 0.6 /V the rule asks for code 69, and the trim clips at 63. The measured ring
-gains (1.12 to 1.30 /V at the corners) keep the code below 63.
+At 0.6 /V the rule asks for code 69, and the trim clips at 63, so gain_low holds
+any difference up to 53. The 0.8 /V case keeps the rule inside the clip. The
+measured ring gains (1.12 to 1.30 /V at the corners) keep the code below 63.
+
+The five dead loops at band middle references fail, and stay in the bench as
+listed misses. The logic closes from the high preset as its rule gives, but the
+filter parks C1 at the middle preset whatever preset_sel selects, and only vctrl
+(C2) is driven to the high preset. When cal_en falls, C2 shares its charge with
+C1 through R, and vctrl settles within 75 ns at the middle preset plus
+C2/(C1 + C2), 1.6% of the preset step (0.3097 V against a middle preset of
+0.3088 V, model at tt). A loop without pump current then runs within 0.1% of the
+target, and lock rises two windows after closing, as in a live loop. The model
+bench's dead loop at ss does the same (367.1 MHz, lock rises 3.53 µs into the
+run).
 
 10. Build notes
 ===============

@@ -333,26 +333,33 @@ second divider's stage code. A watchdog in the fb16 domain clears lock when the
 reference stops. The states, registers and rules are in `doc/logic.rst`.
 
 The logic bench (bench `logic`) builds the RTL into ngspice's d_cosim with
-Verilator, fits the model at the typical corner, and runs twelve cases around it.
+Verilator, fits the model at the typical corner, and runs twenty cases around it.
 The Icarus reset test counts unknown outputs in reset, after release and on every
-register read. The results are listed below (logic bench, model at tt, CI run at
-commit aecfa52).
+register read. The results are listed below (logic bench, model at tt,
+`signoff sim` at commit c9e4a0b, not a CI run).
 
 | Case | What it checks | Result |
 |---|---|---|
-| lock_625, lock_312 | search, neighbour, trim, lock time | band 2 and 10, trim 30, lock at 2.05 and 4.10 µs |
+| lock_625, lock_312 | search, neighbour, trim, lock time | band 2 and 10, trim 30, lock at 2.06 and 4.12 µs |
 | range_150 | reference below the ring's reach | search_fail, no lock |
-| range_700 | reference just above the range | locks (band 1) |
-| slow_ring, dead_pump | lock on the running count difference | the loop closes, lock never asserted |
-| reference_loss | fb16-domain watchdog | lock cleared 74 ns after the reference stops |
-| gain_low, gain_high | gain count and trim at 0.6 and 1.5 /V | D 47.9 and 119.8, trim 63 and 27 as the rule gives, fc/fref2 0.037 and 0.039 |
-| stage_half, stage_late | two Gray counters, 0.5 and 0.9 fb periods of stage delay | band 2, lock at 2.06 µs |
+| range_700 | reach test just above the range | lock expected from the fit and reached (band 1) |
+| dead_pump_band3, 4, 5, 7 and dead_pfd | closing from the far preset at a band's middle-preset reference | missed: lock rises two windows after closing |
+| dead_pump | dead pump at 625 MHz | the loop closes, lock never asserted |
+| slow_ring | lock on the running count difference, ring 1% slow from lock | lock held 0.71 µs, then cleared, a second closing and lock again 4.86 µs into the run |
+| reference_loss | fb16-domain watchdog | lock cleared 102 ns after the reference stops (bound 110 ns) |
+| outage_gain, outage_locked | every outage recalibrates | 1 µs in GAIN_HIGH and 2 µs in lock: fresh search, no lock until the next closing, band 2 and trim 30, lock again 2.08 µs after the reference returns |
+| gain_low, gain_middle, gain_high | gain count and trim at 0.6, 0.8 and 1.5 /V | D 47.9, 63.9 and 119.8, trim 63, 52 and 27 against rules 63, 51 and 27 |
+| stage_half, stage_late | two Gray counters, 0.5 and 0.9 fb periods of stage delay | band 2, lock at 2.07 µs |
 | ring_dead | vco_en retries | three tries, then ring_fail |
 | Icarus reset test | unknown outputs | 0 |
 
-Every case passed (failures 0). The bench took 827 s of CPU in that run, of which
-190 s for the model fit, against the 3 minutes of the plan's table
-(logic_bench_cost in `signoff/pending`).
+The run gave failures = 5, all of them dead loops at band middle
+references, which stay in the bench as listed misses. The filter parks C1 at the
+middle preset in calibration, so closing from a far preset moves only vctrl on C2,
+which settles at the middle preset within 75 ns of closing (`doc/logic.rst`,
+section 9). The model bench's dead-pump run at ss (row dead_loop_lock) misses for
+the same reason. The bench took 1446 s of CPU, of which 193 s for the model fit,
+against the 3 minutes of the plan's table (logic_bench_cost in `signoff/pending`).
 
 The 700 MHz reference locks at the typical corner (band 1), so a reference just
 above the range that the ring still reaches locks without a flag. The RTL is lint
