@@ -56,11 +56,14 @@ PRE_RUN        = 8.0e-9
 RAMP           = 200e-12
 RING_START     = 0.5e-9
 PRESET_SETTLED = 5.0e-9
-MAX_STEP       = 2e-12
 # 50 steps a 5 GHz cycle. At tt the closed run read 9.5 against 10.0 ps of
 # phase error, -43.7 against -43.1 dBc of input spur and 39.6 against
-# 39.4 MHz of step bandwidth at 4 and 2 ps, with half the time points.
+# 39.4 MHz of step bandwidth at 4 and 2 ps, with half the time points. The
+# preset and closing runs take the same step, so that the calibration counts
+# the ring as the closed run simulates it (a 4 ps step reads a 5.4 GHz ring
+# 0.2% slow against 1 ps).
 CLOSED_STEP    = 4e-12
+MAX_STEP       = CLOSED_STEP
 
 PRESETS = {"middle": 0, "low": 1, "high": 2}
 
