@@ -58,7 +58,8 @@ module tildar_ctrl
     ACQUIRE       = 4'd9,
     LOCKED        = 4'd10,
     SEARCH_FAILED = 4'd11,
-    RING_FAILED   = 4'd12
+    RING_FAILED   = 4'd12,
+    MIDDLE        = 4'd13
   } state_t;
 
   // window lengths must fit the timer, and the neighbour is judged against
@@ -228,14 +229,15 @@ module tildar_ctrl
   logic [5:0]             held_q,      held_d;
   logic                   miss;
   logic                   outage;
-  logic [1:0]             close_preset;
   logic [TRIM_BITS-1:0]   trim_next;
   logic                   trim_update;
   logic [2:0]             rest_q,      rest_d;
   logic [1:0]             rising_q,    rising_d;
   logic                   trim_held_q, trim_held_d;
   logic [TRIM_BITS-1:0]   trim_fixed_q, trim_fixed_d;
-  logic                   middle_known_q, middle_known_d;
+  logic                   far_low_q,   far_low_d;
+  logic                   enter_gain;
+  logic signed [ERROR_BITS-1:0] middle_error;
 
   // window count and its error against the target
   logic [COUNT_BITS-1:0]        window;
@@ -275,28 +277,17 @@ module tildar_ctrl
   assign out_of_reach    = gain_difference < $signed(COUNT_BITS'(MIN_DIFFERENCE))
                         || target_offset > reach_high || -target_offset > reach_low;
 
-  // middle count of the chosen band from its search window
-  logic signed [ERROR_BITS-1:0] middle_error_q, middle_error_d;
-  logic                         middle_near;
+  // The loop closes from the preset on the far side of the target, judged by
+  // the chosen band's count at the middle preset, so that a dead pump or PFD
+  // leaves the ring half a preset span or more from the target. The gain
+  // window at that preset comes last, and the filter parks C1 at the
+  // selected preset, so C1 is there when the loop closes.
 
-  assign middle_near = !middle_known_q
-                    || magnitude(middle_error_q) < ERROR_BITS'(CLOSE_MARGIN);
-
-  // The loop closes at the middle preset when the chosen band's count there
-  // lies well off the target, else from the preset on the far side of it,
-  // judged against the middle of the two gain counts at the end of GAIN_HIGH
-  assign close_preset = !middle_near ? PRESET_MIDDLE
-                      : 2 * (COUNT_BITS + 1)'(GAIN_TARGET) > (COUNT_BITS + 1)'(low_q)
-                                                           + (COUNT_BITS + 1)'(window)
-                      ? PRESET_LOW : PRESET_HIGH;
-
-  // an outage seen while calibrating or closed; a stretch counts only where a
-  // count is being taken, because the ring starts in the search's first cycles
   // SEARCH to LOCKED are numbered in order
   logic calibrating_or_closed;
   logic closed;
 
-  assign calibrating_or_closed = state_q >= SEARCH && state_q <= LOCKED;
+  assign calibrating_or_closed = (state_q >= SEARCH && state_q <= LOCKED) || state_q == MIDDLE;
   assign closed                = state_q == ACQUIRE || state_q == LOCKED;
   assign outage = calibrating_or_closed
                && ((lost_sync && !acknowledge) || (stretched && rest_q == 0));
@@ -345,8 +336,9 @@ module tildar_ctrl
     rising_d      = rising_q;
     trim_held_d   = trim_held_q;
     trim_fixed_d  = trim_fixed_q;
-    middle_known_d = middle_known_q;
-    middle_error_d = middle_error_q;
+    far_low_d     = far_low_q;
+    enter_gain    = 1'b0;
+    middle_error  = '0;
 
     case (state_q)
       // -----------------------------------------------------------------------
@@ -388,7 +380,7 @@ module tildar_ctrl
       // -----------------------------------------------------------------------
       // Band search at the middle preset, band 0 fastest
       // -----------------------------------------------------------------------
-      SEARCH, BASE, NEIGHBOUR, GAIN_LOW, GAIN_HIGH:
+      SEARCH, BASE, NEIGHBOUR, MIDDLE, GAIN_LOW, GAIN_HIGH:
         if (timer_q == 0 && !measuring_q) begin
           measuring_d = 1'b1;
           start_d     = fb_count;
@@ -412,11 +404,8 @@ module tildar_ctrl
                 // a kept band counts the target or more: try the slower one
                 band_d = search_error >= 0 ? band_q : kept_q;
                 if (band_d == '1) begin
-                  state_d        = GAIN_LOW;
-                  preset_d       = PRESET_LOW;
-                  timer_d        = TIMER_BITS'(GAIN_SETTLE - 1);
-                  middle_known_d = 1'b1;
-                  middle_error_d = search_error >= 0 ? search_error : kept_error;
+                  enter_gain   = 1'b1;
+                  middle_error = search_error >= 0 ? search_error : kept_error;
                 end else begin
                   state_d = NEIGHBOUR;
                   kept_d  = band_d;
@@ -439,46 +428,71 @@ module tildar_ctrl
                 band_d  = BAND_BITS'(1);
                 timer_d = TIMER_BITS'(NEIGHBOUR_SETTLE - 1);
               end else begin
-                state_d        = GAIN_LOW;
-                preset_d       = PRESET_LOW;
-                timer_d        = TIMER_BITS'(GAIN_SETTLE - 1);
-                middle_known_d = 1'b1;
-                middle_error_d = search_error;
+                enter_gain   = 1'b1;
+                middle_error = search_error;
               end
             end
 
             NEIGHBOUR: begin
               // a tie keeps the searched band
-              middle_known_d = 1'b1;
-              middle_error_d = search_error;
+              enter_gain   = 1'b1;
+              middle_error = search_error;
               if (magnitude(search_error) >= magnitude(kept_error)) begin
-                band_d         = kept_q;
-                middle_error_d = kept_error;
+                band_d       = kept_q;
+                middle_error = kept_error;
               end
-              state_d  = GAIN_LOW;
-              preset_d = PRESET_LOW;
-              timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+            end
+
+            // an override band is counted at the middle preset first
+            MIDDLE: begin
+              enter_gain   = 1'b1;
+              middle_error = search_error;
             end
 
             // ---------------------------------------------------------------
-            // Gain at the low and high presets
+            // Gain at the low and high presets, the far one last
             // ---------------------------------------------------------------
             GAIN_LOW: begin
-              low_d    = window;
-              state_d  = GAIN_HIGH;
-              preset_d = PRESET_HIGH;
-              timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+              low_d = window;
+              if (far_low_q) begin
+                state_d      = TRIM;
+                timer_d      = TIMER_BITS'(CLOSE_SETTLE - 1);
+                trim_ready_d = 1'b0;
+                trim_go_d    = 1'b1;
+              end else begin
+                state_d  = GAIN_HIGH;
+                preset_d = PRESET_HIGH;
+                timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+              end
             end
 
             default: begin
-              high_d       = window;
-              state_d      = TRIM;
-              preset_d     = close_preset;
-              timer_d      = TIMER_BITS'(CLOSE_SETTLE - 1);
-              trim_ready_d = 1'b0;
-              trim_go_d    = 1'b1;
+              high_d = window;
+              if (far_low_q) begin
+                state_d  = GAIN_LOW;
+                preset_d = PRESET_LOW;
+                timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+              end else begin
+                state_d      = TRIM;
+                timer_d      = TIMER_BITS'(CLOSE_SETTLE - 1);
+                trim_ready_d = 1'b0;
+                trim_go_d    = 1'b1;
+              end
             end
           endcase
+
+          // a ring slow at the middle preset closes from the low one
+          if (enter_gain) begin
+            far_low_d = middle_error < 0;
+            timer_d   = TIMER_BITS'(GAIN_SETTLE - 1);
+            if (middle_error < 0) begin
+              state_d  = GAIN_HIGH;
+              preset_d = PRESET_HIGH;
+            end else begin
+              state_d  = GAIN_LOW;
+              preset_d = PRESET_LOW;
+            end
+          end
         end
 
       // -----------------------------------------------------------------------
@@ -631,12 +645,11 @@ module tildar_ctrl
       accepted_d     = 1'b0;
       trim_held_d    = trim_override;
       trim_fixed_d   = trim_value;
-      middle_known_d = 1'b0;
       if (band_override) begin
-        state_d  = GAIN_LOW;
+        state_d  = MIDDLE;
         band_d   = band_value;
-        preset_d = PRESET_LOW;
-        timer_d  = TIMER_BITS'(GAIN_SETTLE - 1);
+        preset_d = PRESET_MIDDLE;
+        timer_d  = TIMER_BITS'(SEARCH_SETTLE - 1);
       end else begin
         state_d  = SEARCH;
         bit_d    = 2'(SEARCH_STEPS - 1);
@@ -692,8 +705,7 @@ module tildar_ctrl
       rising_q     <= '0;
       trim_held_q  <= 1'b0;
       trim_fixed_q <= '0;
-      middle_known_q <= 1'b0;
-      middle_error_q <= '0;
+      far_low_q    <= 1'b0;
       trim_q       <= TRIM_BITS'(TRIM_MAX);
       band         <= '0;
       trim         <= TRIM_BITS'(TRIM_MAX);
@@ -735,8 +747,7 @@ module tildar_ctrl
       rising_q     <= rising_d;
       trim_held_q  <= trim_held_d;
       trim_fixed_q <= trim_fixed_d;
-      middle_known_q <= middle_known_d;
-      middle_error_q <= middle_error_d;
+      far_low_q    <= far_low_d;
       trim_q       <= trim_next;
       band         <= band_d;
       trim         <= trim_next;

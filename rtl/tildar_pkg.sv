@@ -72,13 +72,11 @@ package tildar_pkg;
   // ---------------------------------------------------------------------------
   // Closing and repeated misses
   // ---------------------------------------------------------------------------
-  // A chosen band whose search count lies CLOSE_MARGIN or more from the
-  // target closes at the middle preset. Otherwise the loop closes from the
-  // preset on the far side of the target, half a preset span or more from it,
-  // which is D/10 counts a lock window. Either way a dead pump or PFD leaves
-  // a count error above LOCK_TOLERANCE in every window. Below MIN_DIFFERENCE
-  // that error would come within the lock test's reach.
-  localparam int unsigned CLOSE_MARGIN       = 4;
+  // The loop closes from the preset on the far side of the target, half a
+  // preset span or more from it, which is D/10 counts a lock window, so a
+  // dead pump or PFD leaves a count error above LOCK_TOLERANCE in every
+  // window. Below MIN_DIFFERENCE that error would come within the lock
+  // test's reach.
   localparam int unsigned MIN_DIFFERENCE     = 28;
 
   // Acquisition time-outs or drift losses in one band before search_fail,

@@ -461,13 +461,13 @@ def test_a_lock_of_a_dead_loop_fails_its_case(name):
     assert not logicbench.judge(name, case, never_closed, PARAMS, LOGIC)[0]
 
 
-def test_a_dead_loop_at_a_band_reference_must_close_from_a_far_preset():
+def test_a_dead_loop_must_close_from_a_far_preset():
     closed = ((0.0, 0), (1.9e-6, 1))
     case = {"f_ref": 625e6}
     # the low preset set for GAIN_LOW and left before the closing
     middle = run_of(cp_en=closed, preset_sel=((0.0, 0), (1.0e-6, 1), (1.5e-6, 0)))
     assert logicbench.closing_preset(middle) == 0
-    assert logicbench.judge("dead_pump", case, middle, PARAMS, LOGIC)[0]
+    assert not logicbench.judge("dead_pump", case, middle, PARAMS, LOGIC)[0]
     assert not logicbench.judge("dead_pump_band4", case, middle, PARAMS, LOGIC)[0]
     low = run_of(cp_en=closed, preset_sel=((0.0, 0), (1.5e-6, 1)))
     assert logicbench.closing_preset(low) == 1

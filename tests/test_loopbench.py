@@ -389,16 +389,14 @@ def test_model_agreement_fit_failure():
 # -----------------------------------------------------------------------------
 # Closing preset
 # -----------------------------------------------------------------------------
-CLOSING = {"FB_PER_CYCLE": 4, "SEARCH_COUNT": 32, "GAIN_COUNT": 160, "CLOSE_MARGIN": 4}
+CLOSING = {"FB_PER_CYCLE": 4, "SEARCH_COUNT": 32}
 
 
-@pytest.mark.parametrize("middle, low, high, preset", [
-    (120.0, 600.0, 700.0, "middle"),   # 8 counts slow
-    (136.0, 560.0, 680.0, "middle"),   # 8 counts fast
-    (126.0, 580.0, 690.0, "low"),      # near, target above the gain middle
-    (130.0, 590.0, 700.0, "high"),     # near, target below the gain middle
-    (124.5, 600.0, 690.0, "high"),     # just inside the margin
-    (123.9, 600.0, 690.0, "middle"),   # just outside it
+@pytest.mark.parametrize("middle, preset", [
+    (120.0, "low"),    # slow at the middle preset: the target lies above it
+    (136.0, "high"),   # fast: the target lies below
+    (127.9, "low"),
+    (128.0, "high"),
 ])
-def test_closing_preset(middle, low, high, preset):
-    assert bench.closing_preset(middle, low, high, CLOSING) == preset
+def test_closing_preset(middle, preset):
+    assert bench.closing_preset(middle, CLOSING) == preset

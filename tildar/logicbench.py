@@ -60,7 +60,7 @@ PRESET_CODES = {"middle": 0, "low": 1, "high": 2}
 
 COUNTED = ("SEARCH_COUNT", "GAIN_COUNT", "GAIN_SETTLE", "BAND_BITS", "FB_PER_CYCLE",
            "TRIM_CONSTANT", "TRIM_MIN", "TRIM_MAX", "WATCHDOG_CYCLES", "RING_START_TRIES",
-           "CLOSE_MARGIN", "MIN_DIFFERENCE", "REACH_HIGH_EIGHTHS", "REACH_LOW_EIGHTHS")
+           "MIN_DIFFERENCE", "REACH_HIGH_EIGHTHS", "REACH_LOW_EIGHTHS")
 
 
 class LogicBenchError(RuntimeError):
@@ -333,13 +333,9 @@ def band_and_trim(final, params, f_ref, logic, figures):
     return final["trim"] in allowed_trims(difference, logic)
 
 
-def judge_dead(result, far):
-    """A closed loop that cannot correct its phase never asserts lock.
-
-    With far set, the loop must also have closed from the low or high
-    preset, the rule's branch where the chosen band's count meets the
-    target at the middle preset.
-    """
+def judge_dead(result):
+    """A closed loop that cannot correct its phase never asserts lock, and it
+    closed from the low or high preset, as the closing rule has it."""
     preset = closing_preset(result)
     closings = rose(result["events"]["cp_en"])
     locks = rose(result["events"]["lock"])
@@ -348,9 +344,8 @@ def judge_dead(result, far):
                "lock_rises": len(locks)}
     if locks:
         figures["first_lock_us"] = locks[0] * 1e6
-    passed = not locks and len(closings) > 0
-    if far:
-        passed = passed and preset in (PRESET_CODES["low"], PRESET_CODES["high"])
+    passed = (not locks and len(closings) > 0
+              and preset in (PRESET_CODES["low"], PRESET_CODES["high"]))
     return passed, figures
 
 
@@ -454,11 +449,8 @@ def judge(name, case, result, params, logic):
     if name == "slow_ring":
         return judge_slow(result)
 
-    if name == "dead_pump":
-        return judge_dead(result, far=False)
-
     if name.startswith("dead_"):
-        passed, figures = judge_dead(result, far=True)
+        passed, figures = judge_dead(result)
         figures["f_ref_mhz"] = f_ref / 1e6
         return passed, figures
 

@@ -68,7 +68,7 @@ MAX_STEP       = CLOSED_STEP
 PRESETS = {"middle": 0, "low": 1, "high": 2}
 
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "tildar_pkg.sv"
-CONSTANTS = ("BAND_BITS", "TRIM_BITS", "TRIM_MIN", "TRIM_MAX", "FB_PER_CYCLE", "CLOSE_MARGIN",
+CONSTANTS = ("BAND_BITS", "TRIM_BITS", "TRIM_MIN", "TRIM_MAX", "FB_PER_CYCLE",
              "SEARCH_SETTLE", "SEARCH_COUNT", "NEIGHBOUR_SETTLE", "NEIGHBOUR_COUNT",
              "GAIN_SETTLE", "GAIN_COUNT", "TRIM_CONSTANT")
 
@@ -376,7 +376,7 @@ def calibrate(state):
     difference = count_high - count_low
     trim = trim_rule(logic["TRIM_CONSTANT"], difference, logic["TRIM_MIN"], logic["TRIM_MAX"])
 
-    close_preset = closing_preset(counts[band], count_low, count_high, logic)
+    close_preset = closing_preset(counts[band], logic)
 
     step = state["presets"]["high"] - state["presets"]["low"]
     state.update(band=band, trim=trim, counts=counts, f_middle=frequencies[band],
@@ -386,18 +386,11 @@ def calibrate(state):
                  relative_gain=(f_high - f_low) / step / F_OUT if step > 0 else math.nan)
 
 
-def closing_preset(count_middle, count_low, count_high, logic):
-    """Preset that the logic closes the loop from.
-
-    The middle preset when the band's search count lies CLOSE_MARGIN or more
-    from the target, else the preset on the far side of the target, so that
-    a dead pump or PFD leaves a count error in every lock window.
-    """
-    search_target = logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"]
-    if abs(count_middle - search_target) >= logic["CLOSE_MARGIN"]:
-        return "middle"
-    gain_target = logic["FB_PER_CYCLE"] * logic["GAIN_COUNT"]
-    return "low" if 2 * gain_target > count_low + count_high else "high"
+def closing_preset(count_middle, logic):
+    """Preset that the logic closes the loop from: the one on the far side of
+    the target from the band's count at the middle preset, so that a dead
+    pump or PFD leaves a count error in every lock window."""
+    return "low" if count_middle < logic["FB_PER_CYCLE"] * logic["SEARCH_COUNT"] else "high"
 
 
 # =============================================================================

@@ -1081,11 +1081,15 @@ def model_deck(params, case, osc_file, cosim=None, step=None):
         _pump_source(params, case),
         "",
         "* ---------------------------------------------------------------- filter",
-        "* cal_en high parks R-C1 and lets the preset buffer drive vctrl",
+        "* cal_en high parks R-C1 at the selected preset and lets the preset",
+        "* buffer drive vctrl",
         f"c2 vctrl 0 {filt['c2']:.6e}",
         f"c1 c1 0 {filt['c1']:.6e}",
         f"bloop vctrl c1 I = (v(vctrl) - v(c1)) * (1 - v(cal_a)) / {filt['r']:.6e}",
-        f"bpark c1 0 I = (v(c1) - {filt['park']:.6f}) * v(cal_a) / {filt['r_park']:.6e}",
+        f"bpark c1 0 I = (v(c1) - ({filt['park']:.6f}"
+        f" + v(sel0_a) * {presets['low'] - presets['middle']:.6f}"
+        f" + v(sel1_a) * {presets['high'] - presets['middle']:.6f}))"
+        f" * v(cal_a) / {filt['r_park']:.6e}",
         f"bdrive vctrl 0 I = (v(vctrl) - ({presets['middle']:.6f}"
         f" + v(sel0_a) * {presets['low'] - presets['middle']:.6f}"
         f" + v(sel1_a) * {presets['high'] - presets['middle']:.6f}))"

@@ -9,7 +9,6 @@ package tildar_pkg;
   localparam int unsigned TRIM_MIN         = 1;
   localparam int unsigned TRIM_MAX         = 63;
   localparam int unsigned FB_PER_CYCLE     = 4;
-  localparam int unsigned CLOSE_MARGIN     = 4;
   localparam int unsigned SEARCH_STEPS     = BAND_WIDTH;
   localparam int unsigned SEARCH_SETTLE    = 8;
   localparam int unsigned SEARCH_COUNT     = 32;

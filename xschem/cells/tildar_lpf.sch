@@ -222,7 +222,7 @@ C {lab_pin.sym} 80 140 0 0 {name=l158 lab=a_z}
 C {res.sym} 80 260 0 0 {name=Ra value=2k comment="near 1/gm of the second stage"}
 C {lab_pin.sym} 80 230 0 0 {name=l159 lab=a_z}
 C {lab_pin.sym} 80 290 0 0 {name=l160 lab=a_o1}
-T {buffer b} -600 520 0 0 0.3 0.3 {}
+T {buffer b, C1 parked at the selected preset} -600 520 0 0 0.3 0.3 {}
 C {pfet.sym} -450 620 0 0 {name=Np50 model=pmos_slvt nfin=2 comment="2 fins: 5 uA tail, C1 needs no speed"}
 C {lab_pin.sym} -430 590 0 0 {name=l161 lab=b_tail}
 C {lab_pin.sym} -470 620 0 0 {name=l162 lab=pbias}
@@ -238,14 +238,14 @@ C {lab_pin.sym} -580 830 0 0 {name=l169 lab=b_da}
 C {lab_pin.sym} -620 860 0 0 {name=l170 lab=park}
 C {lab_pin.sym} -580 890 0 0 {name=l171 lab=b_sa}
 C {lab_pin.sym} -580 860 0 0 {name=l172 lab=vdd}
-C {pfet.sym} -300 740 0 0 {name=Np53 model=pmos_slvt nfin=16 comment="16 fins: matched to Np51"}
+C {pfet.sym} -300 740 0 0 {name=Np53 model=pmos_slvt nfin=16 comment="16 fins: matched to Np51; on vsel, so C1 parks at the selected preset and the loop closes from it"}
 C {lab_pin.sym} -280 710 0 0 {name=l173 lab=b_sb}
-C {lab_pin.sym} -320 740 0 0 {name=l174 lab=vpre_mid}
+C {lab_pin.sym} -320 740 0 0 {name=l174 lab=vsel}
 C {lab_pin.sym} -280 770 0 0 {name=l175 lab=b_tail}
 C {lab_pin.sym} -280 740 0 0 {name=l176 lab=vdd}
 C {pfet.sym} -300 860 0 0 {name=Np54 model=pmos_slvt nfin=16 comment="16 fins: matched to Np52"}
 C {lab_pin.sym} -280 830 0 0 {name=l177 lab=b_o1}
-C {lab_pin.sym} -320 860 0 0 {name=l178 lab=vpre_mid}
+C {lab_pin.sym} -320 860 0 0 {name=l178 lab=vsel}
 C {lab_pin.sym} -280 890 0 0 {name=l179 lab=b_sb}
 C {lab_pin.sym} -280 860 0 0 {name=l180 lab=vdd}
 C {nfet.sym} -600 980 0 0 {name=Nn55 model=nmos_slvt nfin=4 comment="4 fins: load diode, stacked"}
