@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot cold-plot noise-plot wireload-report test ring drift noise loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf behavioural clean
+.PHONY: all setup netlist lock lock-plot cold-plot noise-plot wireload-report test ring drift noise loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf tuning behavioural clean
 
 all: netlist
 
@@ -56,7 +56,7 @@ test: setup netlist
 	signoff run $(CONFIG)
 
 # one bench at one corner
-ring drift noise model doubler pfd pump vctrl_cap filter bias divider outbuf: setup netlist
+ring drift noise model doubler pfd pump vctrl_cap filter bias divider outbuf tuning: setup netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 loop: lock

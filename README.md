@@ -151,7 +151,7 @@ environment in `build/venv`, the xschem netlists):
 | `make test` | pytest, then the whole sign-off run `signoff run signoff/tildar.toml` |
 
 `make ring`, `make drift`, `make divider`, `make filter`, `make bias`, `make pump`,
-`make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf`, `make model` and
+`make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf`, `make tuning`, `make model` and
 `make noise` run one bench at `CORNER`, and `make logic` runs the logic bench,
 which has no corner. `make behavioural` runs the first fixed-band behavioural loop,
 `make lock-plot` draws the lock transient of the last tt loop run, `make cold-plot`
