@@ -455,9 +455,10 @@ named case must fail.
        left the ring at the band's middle frequency. Where that lay within about
        1.2% of 8·f_ref, lock was asserted and stayed high (model at tt, 560.5 to
        380.9 MHz, lock at 2.31 to 3.39 µs).
-     - The loop closes at the middle preset only when the chosen band's search
-       count lies 4 or more from 128, else from the preset on the far side of
-       the target, D/10 counts a window away. D below 28 raises search_fail.
+     - The loop closes from the preset on the far side of the target from the
+       chosen band's middle count, D/10 counts a window away, after its gain
+       window there. The filter parks C1 at the selected preset, so C1 is at
+       that preset when the loop closes. D below 28 raises search_fail.
      - pytest test_dead_loop_at_a_band_middle_never_locks (bands 3, 4, 5 and 7
        of the ideal ring), and the logic bench's dead-loop cases of section 9
        of the logic document

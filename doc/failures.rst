@@ -702,13 +702,17 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
      - A dead pump or PFD locked wherever the band's middle-preset frequency lay
        within about 1.2% of the target, because the loop closed at the middle
        preset and the count test cannot tell a free-running ring there from a
-       locked one.
-     - Closing at the middle preset only when the search count lies 4 or more
-       off the target, else from the far preset. A draft closed from the far
-       preset always; the transistor loop at ss then pulled in from 16.5%
-       below the target and settled in 244 against 214 ns (loop bench by hand
-       on a working copy with that rule), and the review found the pull-in
-       up to 1.6 spans long.
+       locked one. A first fix closed from the far preset when the search count
+       lay within 4 of 128, but the logic bench's dead loops at band middle
+       references still locked (five cases, lock at 2.32 to 3.40 µs, commit
+       c9e4a0b), and so did the model bench's at ss: the filter parked C1 at
+       the middle preset whatever preset_sel chose, and only vctrl on C2 moved,
+       so vctrl fell back to the middle preset within 75 ns of closing.
+     - The park follower of tildar_lpf takes the selected preset, and the logic
+       closes from the far preset always, after its gain window there. A draft
+       that closed from the far preset with C1 placed there pulled the
+       transistor loop at ss in from 16.5% below the target in 244 against
+       214 ns (loop bench by hand on a working copy).
    * - Watchdog
      - ref_lost released itself when the heartbeat returned, before the logic
        had seen the outage, and the heartbeat toggled every cycle, which the

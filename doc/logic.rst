@@ -99,17 +99,18 @@ was asserted, so a lasting frequency error of any size clears it. A window end
 outside the 2 counts starts the two windows again. A loop that runs m counts a
 window off its target never passes the test for m of 1.5 or more.
 
-The loop closes from a preset that keeps a dead loop off the target. When the
-chosen band's own 32-cycle search count lies 4 or more from 128, the loop closes
-at the middle preset. Otherwise it closes from the preset on the far side of the
-target, judged against the middle of the two gain counts, LOW when the target
-lies above it and HIGH when below. That preset lies half the preset span or more
-from the target, D/10 counts a lock window, where D is the gain difference of
-section 5. A dead pump or PFD leaves vctrl and C1 where the loop closed, so the
-ring runs 4 or more counts a window off the target in the first case and D/10 in
-the second, and lock is never asserted. D below 28 raises search_fail, so that
-D/10 stays above the lock tolerance. A live loop pulls in from the far preset, by
-up to about 0.7 of the preset span.
+The loop closes from a preset that keeps a dead loop off the target: the one on
+the far side of the target from the chosen band's count at the middle preset,
+LOW when that count is under 128 and HIGH otherwise. The gain window at that
+preset is counted last, and the filter parks C1 at the selected preset while
+cal_en is high, so vctrl and C1 both sit there when cal_en falls. That preset
+lies half the preset span or more from the target, D/10 counts a lock window,
+where D is the gain difference of section 5. A dead pump or PFD leaves vctrl and
+C1 where the loop closed, so the ring runs at least D/10 counts a window off the
+target and lock is never asserted. D below 28 raises search_fail, so that D/10
+stays above the lock tolerance. A live loop pulls in from the far preset, by half
+a span plus the band's offset from the target at the middle preset, up to about
+1.2 spans (ff, 2.5 GHz).
 
 If lock is not asserted within 16 windows of closing, or is lost, the logic
 recalibrates from the band search with the loop open. With the hold bit of the
@@ -168,16 +169,18 @@ The state code is readable in the STATUS register.
    * - 6
      - GAIN_LOW
      - 8 + 160
-     - Counts the chosen band at the low preset
+     - Counts the chosen band at the low preset, last when the loop will close
+       from it
    * - 7
      - GAIN_HIGH
      - 8 + 160
-     - Counts the chosen band at the high preset
+     - Counts the chosen band at the high preset, last when the loop will close
+       from it
    * - 8
      - TRIM
      - 19, at least 8
-     - preset_sel at the closing preset of section 3, trim division and reach
-       check, then cal_en falls and cp_en rises on the same edge
+     - preset_sel stays at the closing preset of section 3, trim division and
+       reach check, then cal_en falls and cp_en rises on the same edge
    * - 9
      - ACQUIRE
      - 32 a window
@@ -196,6 +199,11 @@ The state code is readable in the STATUS register.
      - none
      - ring_fail asserted, vco_en low, until reset or a RECAL write, which
        clears ring_fail and starts the ring again with three fresh tries
+   * - 13
+     - MIDDLE
+     - 8 + 32
+     - Counts a band override at the middle preset, which sets the closing
+       preset, before its gain windows
 
 Every settle time is 8 logic cycles (25.6 to 51.2 ns over the range), against the
 10 ns within which the filter bench requires vctrl to settle after a preset
@@ -213,7 +221,7 @@ searched band. When the search keeps no bit, band 0 is counted first, and the
 neighbour is band 1 only if band 0 reaches the target.
 
 The gain windows count the chosen band for 160 cycles at the low and high
-presets. Their difference D is proportional to (Kvco/fout)·ΔV, and gives 40.7
+presets, the one at the closing preset last. Their difference D is proportional to (Kvco/fout)·ΔV, and gives 40.7
 counts at the lowest gain of the plan (0.6 /V) with the least preset step of the
 corners (106 mV at ff). The trim code is round(C/D), clipped to 1..63, where C is
 the CONSTANT register (reset value 3294, worked in the package). A serial divider

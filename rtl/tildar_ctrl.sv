@@ -496,10 +496,10 @@ module tildar_ctrl
         end
 
       // -----------------------------------------------------------------------
-      // Trim, reach and closing at the middle preset
+      // Trim, reach and closing at the far preset
       // -----------------------------------------------------------------------
       TRIM: begin
-        // the divider starts once the high count is registered
+        // the divider starts once the last gain count is registered
         trim_start = trim_go_q;
         if (trim_done) begin
           trim_ready_d = 1'b1;
@@ -633,7 +633,7 @@ module tildar_ctrl
     end
 
     // -------------------------------------------------------------------------
-    // Calibration from the band search, or from the gain with a band override
+    // Calibration from the band search, or from a band override counted first
     // -------------------------------------------------------------------------
     if (recalibrate) begin
       lock_d         = 1'b0;

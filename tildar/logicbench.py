@@ -15,7 +15,9 @@ from tildar import cosim, loopbench, loopcalc, model
 
 ROOT = Path(__file__).resolve().parent.parent
 RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
-PARALLEL = 2
+
+# model runs side by side, so that a rerun of the bench fits the CI run
+PARALLEL = 4
 
 # fb periods of the stage-delay cases, at the case's reference
 STAGE_HALF = 0.5
@@ -609,7 +611,7 @@ def main():
 
     try:
         library = cosim.build(folder / "logic")
-        params = model.fit(state, parallel=PARALLEL)
+        params = model.shared_fit(state, parallel=PARALLEL)
     except (cosim.CosimError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")

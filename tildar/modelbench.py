@@ -13,8 +13,9 @@ from concurrent.futures import ProcessPoolExecutor
 from tildar import cosim, model, waves
 from tildar.loopbench import environment
 
-# two ngspice processes at most, in the fit and beside the cold starts
-PARALLEL = 2
+# three ngspice processes at most, in the fit and for the cold starts and the
+# dead-pump run side by side
+PARALLEL = 3
 
 # -----------------------------------------------------------------------------
 # Cold starts
