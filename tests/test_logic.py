@@ -661,13 +661,37 @@ def test_unclipped_gain_needs_its_rule_inside_the_clip_and_lock():
 
 def test_a_run_that_fails_is_recorded(tmp_path):
     chosen = {"broken": {"f_ref": 625e6, "unknown_key": 1}}
-    results, errors = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so", tmp_path)
-    assert results == {} and "unknown case keys" in errors["broken"]
+    results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                                  tmp_path)
+    assert results == {} and "unknown case keys" in errors["broken"] and unrun == []
 
 
 def test_cases_that_follow_a_failed_run_are_recorded(tmp_path):
     chosen = {"source": {"f_ref": 625e6, "unknown_key": 1}}
     follow = ("source", ("first", "second"), lambda result: {})
-    results, errors = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
-                                           tmp_path, follow)
-    assert results == {} and set(errors) == {"source", "first", "second"}
+    results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                                  tmp_path, follow)
+    assert results == {} and set(errors) == {"source", "first", "second"} and unrun == []
+
+
+def test_no_case_starts_after_a_failed_one(tmp_path, monkeypatch):
+    # one run at a time, so the order is known; the second case fails its judge
+    monkeypatch.setattr(logicbench, "PARALLEL", 1)
+    chosen = {name: {"f_ref": 625e6, "unknown_key": 1} for name in ("a", "b", "c", "d")}
+    judged = []
+
+    def passes(name, result):
+        judged.append(name)
+        return name != "b"
+
+    results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                                  tmp_path, passes=passes)
+    assert judged == ["a", "b"] and unrun == ["c", "d"] and set(errors) == {"a", "b"}
+
+
+def test_every_case_runs_when_none_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logicbench, "PARALLEL", 1)
+    chosen = {name: {"f_ref": 625e6, "unknown_key": 1} for name in ("a", "b", "c")}
+    results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                                  tmp_path, passes=lambda name, result: True)
+    assert unrun == [] and set(errors) == {"a", "b", "c"}

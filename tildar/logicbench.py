@@ -514,18 +514,22 @@ def run_one(name, params, case, folder):
     return name, model.run_case(params, case, folder)
 
 
-def run_cases(params, chosen, library, folder, follow=None):
-    """Results and errors of every case, PARALLEL runs at a time.
+def run_cases(params, chosen, library, folder, follow=None, passes=None):
+    """Results and errors of the cases, PARALLEL runs at a time.
 
     follow, if given, is (source, names, builder): once the case source has
     run, builder(result) gives the cases named in names, which run next.
+    passes, if given, judges each case as its run ends; after the first case
+    that fails, no new run starts, the runs under way end, and the cases
+    never started are returned as not run.
     """
     results, errors = {}, {}
     pending = list(chosen.items())
     running = {}
+    failed = False
     with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
-        while pending or running:
-            while pending and len(running) < PARALLEL:
+        while (pending and not failed) or running:
+            while pending and not failed and len(running) < PARALLEL:
                 name, case = pending.pop(0)
                 full = dict(case, cosim=str(library), osc_file=params["osc_file"])
                 running[pool.submit(run_one, name, params, full, Path(folder) / name)] = name
@@ -548,7 +552,12 @@ def run_cases(params, chosen, library, folder, follow=None):
                         for other in names:
                             errors[other] = f"{type(error).__name__}: {error}"
                             note(f"{other}: {errors[other]}")
-    return results, errors
+                if passes is not None and not passes(name, results.get(name)):
+                    failed = True
+    unrun = [name for name, _ in pending]
+    if unrun:
+        note(f"not run after a failed case: {', '.join(unrun)}")
+    return results, errors, unrun
 
 
 # =============================================================================
@@ -592,6 +601,7 @@ def reset_test(folder, rtl=cosim.RTL, bench=RESET_BENCH):
 # =============================================================================
 
 def main():
+    loopbench.yield_to_loop()
     state = loopbench.environment()
     state["cost"] = {"cpu": 0.0}
     folder = Path(state["dir"])
@@ -625,22 +635,34 @@ def main():
         return outages
 
     follow = (SOURCE_CASE, OUTAGE_CASES, place_outages)
-    results, errors = run_cases(params, chosen, library, folder / "cases", follow)
+    verdicts = {}
+
+    def passes(name, result):
+        case = chosen.get(name) or outages.get(name)
+        if result is None:
+            verdicts[name] = (False, {})
+            return False
+        try:
+            passed, figures = judge(name, case, result, params, logic)
+        except (LogicBenchError, loopbench.BenchError, ValueError, KeyError,
+                TypeError) as error:
+            note(f"{name}: cannot judge ({error})")
+            passed, figures = False, {}
+        figures["cpu_s"] = result["cpu_s"]
+        verdicts[name] = (passed, figures)
+        return passed
+
+    # the first failed case ends the bench, and the cases not run count as failed
+    results, errors, unrun = run_cases(params, chosen, library, folder / "cases", follow,
+                                       passes)
 
     failures = 0
     for name in list(chosen) + list(OUTAGE_CASES):
-        case = chosen.get(name) or outages.get(name)
         if name in errors:
-            passed, figures = False, {}
             broken.append(name)
-        else:
-            try:
-                passed, figures = judge(name, case, results[name], params, logic)
-            except (LogicBenchError, loopbench.BenchError, ValueError, KeyError,
-                    TypeError) as error:
-                note(f"{name}: cannot judge ({error})")
-                passed, figures = False, {}
-            figures["cpu_s"] = results[name]["cpu_s"]
+        passed, figures = verdicts.get(name, (False, {}))
+        if name not in verdicts:
+            note(f"{name}: not run")
         failures += 0 if passed else 1
         print(f"case_{name} = {int(passed)}")
         for key, value in figures.items():

@@ -28,6 +28,9 @@ T_REF2      = T_IN / 2
 T_LOGIC     = 2 * T_IN
 EDGE        = 20e-12
 
+# niceness of the other multi-process benches beside the loop bench
+LOOP_YIELD = 10
+
 # Controls come from the logic's output flip-flops, a few kOhm each
 CONTROL_OHMS = 2e3
 SOURCE_OHMS = 500.0
@@ -603,6 +606,15 @@ def model_agreement(state, fitting, result, traces):
 # =============================================================================
 # Main
 # =============================================================================
+
+def yield_to_loop():
+    """Lower this bench's priority, and its simulators', below the loop bench's.
+
+    The loop bench's closed runs are the longest of a sign-off run and set its
+    wall time, so the benches that share the machine with them give way.
+    """
+    os.nice(LOOP_YIELD)
+
 
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",

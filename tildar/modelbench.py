@@ -10,7 +10,7 @@ from pathlib import Path
 
 from concurrent.futures import ProcessPoolExecutor
 
-from tildar import cosim, model, waves
+from tildar import cosim, loopbench, model, waves
 from tildar.loopbench import environment
 
 # three ngspice processes at most, in the fit and for the cold starts and the
@@ -110,6 +110,7 @@ def cold_start(name, params, case, folder):
 
 
 def main():
+    loopbench.yield_to_loop()
     state = environment()
     folder = Path(state["dir"])
     cost = {"cpu": 0.0}

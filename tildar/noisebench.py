@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tildar import budget, loopcalc, measure, model
+from tildar import budget, loopbench, loopcalc, measure, model
 from tildar.loopbench import (F_OUT, PACKAGE, read_package, search_band, trim_rule,
                               window_count)
 from tildar.loopbench import environment as loop_environment
@@ -303,9 +303,13 @@ def frozen_ring(state, data, index, instant):
         result[node[5:]] = spectrum(folder, f"noise_{clean(node)}.txt")
     capacitance = {name: figure(log, f"c_{name}", f"held_{index:02d}") for name in ("p2", "p4")}
 
-    # head: its own nodes solve, vhead is shorted for AC through a sense source
+    # head: its own nodes solve, vhead is shorted for AC through a sense source.
+    # The head's nodes start from the ring run's values, because from 0 V the
+    # held ring leaves vhead without conductance and the operating point
+    # needs gmin stepping.
     free = {f"xdut.{name}" for name in HEAD_NODES}
     hold, names = hold_lines(values, RING_DRIVEN, free=free)
+    hold += [f".nodeset v({node})={values[node]:.6f}" for node in sorted(free) if node in values]
     lines = head(state, f"Tildar noise bench: head at instant {index}") + circuit + hold
     lines += [
         "vsense xdut.vhead head_short dc 0 ac 0",
@@ -727,6 +731,7 @@ def linearity(plan, curves, offsets):
 
 
 def main():
+    loopbench.yield_to_loop()
     state = environment()
     folder = Path(state["dir"])
     try:

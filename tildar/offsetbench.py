@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tildar import measure, model, waves
+from tildar import loopbench, measure, model, waves
 from tildar.loopbench import (EDGE, F_OUT, PACKAGE, SOURCE_OHMS, T_IN, T_REF2, BenchError,
                               environment, read_package, reference_source, search_band, trim_rule,
                               window_count)
@@ -987,6 +987,7 @@ def write_offsets(folder, results):
 
 
 def main():
+    loopbench.yield_to_loop()
     state = environment()
     folder = Path(state["dir"])
     try:
