@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -672,6 +673,21 @@ def test_cases_that_follow_a_failed_run_are_recorded(tmp_path):
     results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
                                                   tmp_path, follow)
     assert results == {} and set(errors) == {"source", "first", "second"} and unrun == []
+
+
+def test_cases_that_a_run_cannot_place_fail_as_cases(tmp_path, monkeypatch):
+    # the source's run errs here too, so stand in a result for it
+    monkeypatch.setattr(logicbench, "run_one", lambda name, params, case, folder: (name, {}))
+    monkeypatch.setattr(logicbench, "ProcessPoolExecutor", ThreadPoolExecutor)
+
+    def builder(result):
+        raise logicbench.LogicBenchError("no GAIN_HIGH in the source run")
+
+    chosen = {"source": {"f_ref": 625e6}}
+    follow = ("source", ("first", "second"), builder)
+    results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
+                                                  tmp_path, follow)
+    assert errors == {} and unrun == ["first", "second"] and results == {"source": {}}
 
 
 def test_no_case_starts_after_a_failed_one(tmp_path, monkeypatch):

@@ -518,14 +518,15 @@ def run_cases(params, chosen, library, folder, follow=None, passes=None):
     """Results and errors of the cases, PARALLEL runs at a time.
 
     follow, if given, is (source, names, builder): once the case source has
-    run, builder(result) gives the cases named in names, which run next.
-    passes, if given, judges each case as its run ends; after the first case
+    run, builder(result) gives the cases named in names, which run next; if it
+    cannot, they are returned as not run. passes, if given, judges each case as its run ends; after the first case
     that fails, no new run starts, the runs under way end, and the cases
     never started are returned as not run.
     """
     results, errors = {}, {}
     pending = list(chosen.items())
     running = {}
+    unplaced = []
     failed = False
     with ProcessPoolExecutor(max_workers=PARALLEL) as pool:
         while (pending and not failed) or running:
@@ -544,20 +545,24 @@ def run_cases(params, chosen, library, folder, follow=None, passes=None):
                     note(f"{name}: {errors[name]}")
                 if follow and name == follow[0]:
                     _, names, builder = follow
-                    try:
-                        if name in errors:
-                            raise LogicBenchError(f"no run of {name}")
-                        pending[:0] = builder(results[name]).items()
-                    except (LogicBenchError, KeyError, TypeError) as error:
+                    if name in errors:
                         for other in names:
-                            errors[other] = f"{type(error).__name__}: {error}"
+                            errors[other] = f"no run of {name}"
                             note(f"{other}: {errors[other]}")
+                    else:
+                        # a source run that cannot place its followers fails them
+                        # as cases: the simulator did its part
+                        try:
+                            pending[:0] = builder(results[name]).items()
+                        except (LogicBenchError, KeyError, TypeError) as error:
+                            note(f"{', '.join(names)} not placed: {error}")
+                            unplaced += list(names)
                 if passes is not None and not passes(name, results.get(name)):
                     failed = True
     unrun = [name for name, _ in pending]
     if unrun:
         note(f"not run after a failed case: {', '.join(unrun)}")
-    return results, errors, unrun
+    return results, errors, unrun + unplaced
 
 
 # =============================================================================
