@@ -737,8 +737,8 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        mix two writes in one calibration.
      - Both are taken in when a calibration starts.
 
-9. Bench costs
-==============
+9. Benches
+==========
 
 .. list-table::
    :header-rows: 1
@@ -757,3 +757,67 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        too small" at the clock buffer, at 0.72 and 15 ns. 8 ps also failed
        and 7 ps passed.
      - A 5 ps step, with the stop-time check reporting a short run.
+   * - Noise bench head runs at ss
+     - In the CI run at commit c979542 one frozen head state at ss (instant 9)
+       needed gmin stepping, with ngspice reporting a singular matrix at vhead,
+       which the bench rightly counts as an error. From 0 V the held ring
+       leaves vhead without conductance. The calibration there had moved by a
+       millivolt with the filter's new park buffer.
+     - The head's free nodes start from the ring run's values (.nodeset). The
+       bench at ss then read 1.74 ps rms, as before (by hand, commit 58188da).
+   * - Logic bench reference gate
+     - The reference gate's PWL lost its 1 fs edge, because times printed with
+       six digits made both times of a stop or a gap equal.
+     - Times printed with 12 digits, checked by a deck test.
+   * - Logic bench slow_ring
+     - A stop at 3000 reference cycles came before the relock at about 3040,
+       so the case failed.
+     - A stop at 3200 cycles.
+   * - Logic bench with the gain slip planted
+     - In the CI run at commit 58188da the fault gain_difference_swapped was not
+       caught: the faulted logic never reaches GAIN_HIGH, so the outage cases
+       that are placed by the events of lock_625 could not be built, the bench
+       counted that as an error of its own and exited 1, and the sign-off run
+       took the crash, not the logic_bench row.
+     - Followers that a source run cannot place are counted as failed cases,
+       since the simulator did its part. The faulted bench then printed 19
+       failures and exited 0, and the fault was caught in the CI run at commit
+       6c77647.
+
+10. Tuning bench
+================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Settling
+     - 1.5 ns after enable the ring still drifts by about 0.07% a period (about
+       0.7 ns time constant) and rises by about 0.01%/ns, which against a
+       0.7% step read the time constant wrong by tens of percent.
+     - A reference run with the same breakpoints, equal up to the step, and the
+       response read from the difference of the two runs' edges.
+   * - Instant part
+     - A fit with a free instant part gave it negative (-18 to -23% at tt),
+       because the response starts about 40 ps late through the replica,
+       amplifier, head and stages.
+     - Instant part with a pole, and dead time with a pole, fitted as separate
+       shapes, the closer kept; the row reads the pole with the same lag.
+   * - Joint fit
+     - An instant part and a dead time fitted together trade against each
+       other once the time constant is under a quarter period, and read a
+       synthesised 47.5 ps pole 2% off.
+     - The two separate shapes above.
+   * - Reference check at ff
+     - The enable edge kicks vctrl by about 1.5 mV at 0.5 ns, after the first
+       output edge at ff, and the check of the reference run read from there.
+     - The reference vctrl is checked only over the period before the step.
+   * - Pole at ss
+     - 345 MHz at ss, nearly the same in the 2.5 GHz band (336 MHz), so it
+       comes from the head amplifier (2-fin tail, vbp node), not the ring's
+       load. It would cost 8.7° at the 53 MHz crossover.
+     - Not made: the lag is to be budgeted in the model, or the head amplifier
+       made faster (tuning_lag_margin in signoff/pending).

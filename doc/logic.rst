@@ -460,24 +460,26 @@ The lock time as built is shown below in logic cycles, with the time at a
    * - Trim division and closing
      - 20
      - 0.13 µs
-   * - Lock, 2 windows of 32
-     - 64
-     - 0.41 µs
+   * - Lock, 2 windows of 32, and the 3-cycle delay of the lock rise
+     - 67
+     - 0.43 µs
    * - Total
-     - 642
-     - 4.11 µs
+     - 645
+     - 4.13 µs
 
-When the search keeps no bit, band 0 is counted first and the total is 682
-cycles (4.36 µs). The model at the typical corner gives a lock time (reset release
-to lock held with every PFD phase error within ±25 ps) of 4.10 µs at 312.5 MHz and
-2.05 µs at 625 MHz, against the specification's 5 µs.
+When the search keeps no bit, band 0 is counted first and the total is 685
+cycles (4.38 µs). The pull-in from the far preset comes on top, when it lasts
+longer than the first lock windows. The model gives a lock time (reset release to
+lock held with every PFD phase error within ±25 ps) of 4.12 µs at 312.5 MHz and
+2.06 µs at 625 MHz at the typical corner, and at most 4.12 µs at ss (model bench,
+CI run at commit 6c77647), against the specification's 5 µs.
 
 9. Verification
 ===============
 
 The logic bench (``tildar/logicbench.py``, bench logic) builds the logic into
-ngspice's d_cosim with Verilator, fits the model at the typical corner and runs
-the cases below through it, two at a time. It prints ``case_NAME`` as 1 or 0,
+ngspice's d_cosim with Verilator, reads the typical corner's shared model fit (or
+makes it) and runs the cases below through it, four at a time. It prints ``case_NAME`` as 1 or 0,
 ``failures`` and ``reset_unknowns``. The expected band and trim come from the
 model's fitted ring, through the search rule and the trim rule applied to the
 window counts, with one count of slack on each count. Run lengths are counted in
@@ -552,6 +554,10 @@ output in reset, 4 and 20 reference cycles after release, and while each of the
 cycle against the true number of fb edges, with stage delays up to 0.95 fb
 periods. A read of the falling-edge counter alone fails that check.
 
+In the CI run at commit 6c77647 every case passed (failures 0, reset_unknowns 0),
+and the bench took 1490 s of CPU, 13 s for ring_dead and 50 to 148 s for each
+other case, with the fit read from the model bench's.
+
 The model bench (bench model) runs one more dead-pump loop at ss, at band 4's
 middle-preset frequency over 8 from that corner's own fit, and prints
 ``dead_loop_lock_rises``, which the project row dead_loop_lock holds at 0.
@@ -594,29 +600,24 @@ shared machine. The model fit took 193 s more, and the bench 1446 s in all.
      - closed from the high preset, no lock
      - 51 s
    * - dead_pump_band3
-     - 0
-     - 560.5 MHz, closed from the high preset, lock rises
-       2.32 µs into the run
+     - 1
+     - 560.5 MHz, closed from the high preset, no lock
      - 66 s
    * - dead_pump_band4
-     - 0
-     - 501.4 MHz, closed from the high preset, lock rises
-       2.59 µs into the run
+     - 1
+     - 501.4 MHz, closed from the high preset, no lock
      - 62 s
    * - dead_pump_band5
-     - 0
-     - 453.5 MHz, closed from the high preset, lock rises
-       2.86 µs into the run
+     - 1
+     - 453.5 MHz, closed from the high preset, no lock
      - 64 s
    * - dead_pump_band7
-     - 0
-     - 380.8 MHz, closed from the high preset, lock rises
-       3.40 µs into the run
+     - 1
+     - 380.8 MHz, closed from the high preset, no lock
      - 69 s
    * - dead_pfd
-     - 0
-     - 501.4 MHz, closed from the high preset, lock rises
-       2.59 µs into the run
+     - 1
+     - 501.4 MHz, closed from the high preset, no lock
      - 44 s
    * - reference_loss
      - 1
@@ -661,16 +662,11 @@ At 0.6 /V the rule asks for code 69, and the trim clips at 63, so gain_low holds
 any difference up to 53. The 0.8 /V case keeps the rule inside the clip. The
 measured ring gains (1.12 to 1.30 /V at the corners) keep the code below 63.
 
-The five dead loops at band middle references fail, and stay in the bench as
-listed misses. The logic closes from the high preset as its rule gives, but the
-filter parks C1 at the middle preset whatever preset_sel selects, and only vctrl
-(C2) is driven to the high preset. When cal_en falls, C2 shares its charge with
-C1 through R, and vctrl settles within 75 ns at the middle preset plus
-C2/(C1 + C2), 1.6% of the preset step (0.3097 V against a middle preset of
-0.3088 V, model at tt). A loop without pump current then runs within 0.1% of the
-target, and lock rises two windows after closing, as in a live loop. The model
-bench's dead loop at ss does the same (367.1 MHz, lock rises 3.53 µs into the
-run).
+Every dead loop closes from the high preset, where the filter has parked C1
+during the last gain window, and runs half a preset span or more off the target.
+Before the filter parked C1 at the selected preset, these five cases failed: C1
+stayed at the middle preset, vctrl fell back there within 75 ns of closing, and
+lock rose two windows later (``doc/failures.rst``, section 8).
 
 10. Clocks for the constraints
 =============================

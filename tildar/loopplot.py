@@ -26,6 +26,21 @@ def table(path, columns):
     return data
 
 
+def closing_preset(log):
+    """Name of the preset whose voltage the bench printed as close_preset_v."""
+    values = {}
+    for line in log.splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep and key in ("close_preset_v", "preset_low_v", "preset_middle_v", "preset_high_v"):
+            values[key] = float(value)
+    if len(values) != 4:
+        raise ValueError("the bench log lacks close_preset_v or a preset voltage")
+    for name in ("low", "middle", "high"):
+        if values[f"preset_{name}_v"] == values["close_preset_v"]:
+            return name
+    raise ValueError("close_preset_v equals no preset voltage")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -35,6 +50,7 @@ def main(argv=None):
         times = json.loads((folder / "timeline.json").read_text())
         data = waves.read_wrdata(folder / "closed" / "waves.txt")
         waves.require(data, ["time", VCTRL])
+        preset = closing_preset((folder / "command.log").read_text())
     except (OSError, ValueError) as error:
         sys.exit(f"loopplot: {error}")
     closing = table(folder / "phase_error.txt", 2)
@@ -80,7 +96,7 @@ def main(argv=None):
 
     for axis in axes.ravel():
         axis.grid(alpha=0.3)
-    figure.suptitle("Transistor loop, 5.0 GHz from 625 MHz, closed at the middle preset")
+    figure.suptitle(f"Transistor loop, 5.0 GHz from 625 MHz, closed at the {preset} preset")
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target)

@@ -54,8 +54,8 @@ as the logic does. The behavioural model of the loop is `model/tildar_osc.va` wi
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit aecfa52 (`signoff run signoff/tildar.toml`, 1949 s of wall time and 215
-minutes of CPU on 8 cores), from the schematic (the xschem cells with junction areas
+at commit 6c77647 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
+1995 s of wall time and 211 minutes of CPU on 8 cores), from the schematic (the xschem cells with junction areas
 and estimated wire loads), the model, or an estimate as the last column says. Only
 SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is not
 built and model agreement is unmet at ff.
@@ -66,21 +66,22 @@ built and model agreement is unmet at ff.
 | Output range, high end (range_high) | 5.00 GHz or more | 6.41 GHz | ss | ring | schematic |
 | Band overlap (band_overlap) | 5% or more | 6.4% | ss | ring | schematic |
 | Ring start (ring_start) | 5 ns or less | 2.47 ns | ss | ring | schematic |
-| Band hold over temperature and supply (band_hold) | 0% or more | 4.5% | ff | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 8.8 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.9 ps | ss | loop | schematic |
+| Band hold over temperature and supply (band_hold) | 0% or more | 4.6% | ff | drift | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.1 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.8 ps | ss | loop | schematic |
 | Input spur (spur_input) | -35 dBc or less | -38.4 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -55.4 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -56.7 dBc | ff | loop | schematic |
 | Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
-| Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.10 µs | ss, 2.5 GHz | model | model |
+| Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.12 µs | ss, 2.5 GHz | model | model |
 | Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0321 to 0.0426 | ff 2.5 GHz, ss 5.0 GHz | model | model |
 | Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 62.2° | ss, 5.0 GHz | model | model |
 | Random jitter (jitter) | 5 ps rms or less | 1.74 ps rms | ss | noise | estimate |
 | Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.74 ps rms | ss | noise | estimate |
 | Model agreement (model_agreement) | 20% or less | 20.5% (unmet) | ff | loop | model and schematic |
-| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.4 ps | ff | offset | schematic |
+| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.6 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
+| Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
 | Detailed-route violations of the logic (logic_routing) | 0 | not built | | flow | |
 | Setup and hold slack at the slow and fast corners (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | 0 ns or more | not built | | flow | |
@@ -93,7 +94,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.14 to 1.38 /V | ss, ff |
 | Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 0.69% | ss |
 | Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.60 to 8.24 GHz | tt |
-| Band overlap at typical | 10% or more | 17.4% | tt |
+| Band overlap at typical | 10% or more | 17.6% | tt |
 | Ring power | 2 mW or less | 0.51 mW | ff |
 | Middle preset over vdd | 0.42 to 0.46 | 0.439 to 0.444 | ff, ss |
 | Low preset above the window bottom (R1) | 0 mV or more | 20.9 mV | ss |
@@ -101,7 +102,8 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Preset step | 80 to 160 mV | 106 to 153 mV | ff, ss |
 | Pump unit current from the bias (icp) | 7.5 to 17.5 µA | 12.9 to 14.0 µA | tt, ff |
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
-| vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.2 ns | ss |
+| vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.4 ns | ss |
+| Tuning path pole (tuning bench) | 300 MHz or more | 346 MHz | ss |
 | vctrl parasitic capacitance | 20 fF or less | 9.2 fF | ff |
 | Pump up against down current over the window | 5% or less | 2.7% | ss |
 | Pump current over the window, tracking off | 10% or less | 2.3% | ss |
@@ -132,9 +134,9 @@ The window is 0.20 V to vdd - 0.25 V.
 The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
 schematic, run by hand on the netlist of commit ba29673, whose ring core the later
 commits keep), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
-schematic, the CI run above). The lock plot
-shows the closing from the middle preset, the settled error, vctrl and the response
-to the 30 ps reference advance.
+schematic, the CI run above). The lock plot shows the closing from the high preset
+(11.2% above the target), the settled error, vctrl and the response to the 30 ps
+reference advance.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
@@ -174,7 +176,8 @@ fault that is not met or not built yet, with its reason, and CI prints it.
 
 The loop bench (`tildar/loopbench.py`, bench `loop`) closes the loop where the
 logic will leave it. Band search and gain measurement run with the loop open, the
-R-C1 branch parked at the middle preset and a buffered preset on vctrl. Each count
+R-C1 branch parked at the selected preset and a buffered preset on vctrl. Every
+control comes through 2 kOhm, as from the logic's output flip-flops. Each count
 is the whole number of fb edges that a window of the package's logic cycles holds
 at the ring frequency of a short transistor run. The band is found by binary
 search at the middle preset (count target 4 × 32), the neighbouring band on the
@@ -182,28 +185,30 @@ other side is counted too, and the band whose count is nearer the target is kept
 The count difference D between the low and high presets over 160 logic cycles sets
 the trim as round(3294 / D), clipped to 1 to 63, the rule of `rtl/tildar_pkg.sv`.
 The loop then closes as cal_en falls and cp_en rises, with vctrl and C1 at the
-middle preset and the reference placed so that ref2 leads fb by 30 ps at the first
-comparison. It settles for 5·R·C1 at the corner, counted in input cycles (113, 162
-and 72 at tt, ss and ff), then runs 64 input cycles, over whose last 32 the phase
+preset on the far side of the target from the band's middle count (section 4.4),
+and the reference placed so that ref2 leads fb by 30 ps at the first comparison.
+It settles for 5·R·C1 at the corner, counted in input cycles (113, 162 and 72 at
+tt, ss and ff), then runs 64 input cycles, over whose last 32 the phase
 error, spurs and power are taken, and last a 30 ps advance of the reference, whose
 response is saved for the model comparison. The reference has 49% duty and 20 ps
 edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-aecfa52). The step figure is the mean of the first two errors after the 30 ps
+6c77647). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 112 | 29 | 0.305 | +2.3% | 8.8 (-8.8) | -0.2 | 91 | -42.7 | -79.8 | 0.64 | 28.1 |
-| ss | 1 | 115 | 29 | 0.293 | -8.0% | 11.9 (-11.9) | -3.9 | 214 | -48.0 | -73.1 | 0.60 | 28.7 |
-| ff | 5 | 104 | 32 | 0.321 | +3.3% | 11.3 | +2.4 | 80 | -38.4 | -55.4 | 0.81 | 28.2 |
+| tt | 2 | 112 | 29 | 0.305 | +11.2% (high) | 9.1 (-9.1) | -0.3 | 155 | -43.0 | -75.4 | 0.64 | 28.4 |
+| ss | 1 | 115 | 29 | 0.293 | -16.6% (low) | 11.8 (-11.8) | -3.6 | 244 | -47.8 | -74.2 | 0.60 | 28.6 |
+| ff | 5 | 104 | 32 | 0.321 | +11.3% (high) | 11.3 | +2.4 | 102 | -38.4 | -56.7 | 0.81 | 28.2 |
 
-The closed runs held 100,618, 120,930 and 83,894 time points at tt, ss and ff, at
-7.9 to 8.6 ms a step, and the whole bench took 1252, 1407 and 1183 s of CPU (same
+The closed runs held 100,698, 121,013 and 83,819 time points at tt, ss and ff, at
+8.3 to 9.1 ms a step, and the whole bench took 1033, 1153 and 927 s of CPU (same
 CI run), under the 30 minutes a corner above which the specification's two-run
-form would serve.
+form would serve. The closing now starts from the far preset, so the error at
+closing is 11 to 17% and settling to ±3 ps takes 102 to 244 ns.
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
@@ -212,9 +217,9 @@ read 402 ps, and a pytest case with fb running free from the same start fails th
 row. No figure of this bench is random jitter: the run is noiseless.
 
 The closed run is one run at every corner, at a 4 ps largest step (50 steps a
-5 GHz cycle); the preset and closing runs keep 2 ps, so that the counts and trim
-are those of the finer step. The 4 ps step was chosen from two loop bench runs at
-tt on the same band and trim (runs by hand at commit 8657063 and at d3c8998 with
+5 GHz cycle), and the preset and closing runs take the same step, so that the
+calibration counts the ring as the closed run simulates it. The 4 ps step was
+chosen from two loop bench runs at tt on the same band and trim (runs by hand at commit 8657063 and at d3c8998 with
 2 ps). The table below compares them.
 
 | Closed run at tt | 2 ps | 4 ps |
@@ -246,6 +251,16 @@ transistor step bandwidth of 36.26 MHz and a step error of 19.9%, against 11.3 p
 4 ps step therefore reads the lock and spur rows about 1 ps and 1.3 dB worse, and
 model agreement 0.6 points worse, which is enough to leave that row unmet at ff
 (section 4.5).
+
+A loop bench run at ff with only its reference changed to 400 MHz once stopped
+with "timestep too small" at the cp_en source's branch, 11.6 ns after closing, when
+every control was an ideal source with a 20 ps edge straight on the core's input.
+With every control driven through 2 kOhm, the same case ran to its end (by hand on
+a copy with F_IN at 400 MHz, commit 725a521): band 12, trim 32, 9.8% above the
+target at closing, settled in 89 ns, 16.3 ps of phase error, -38.4 dBc of input
+spur, 0.77 mW and a step error of 9.1%. The failing run was not repeated with the
+ideal sources, so which of the edge or the missing source resistance caused it was
+not isolated.
 
 ### 4.2 Ring start, supply pushing and band hold
 
@@ -325,26 +340,38 @@ The control logic runs at ref_in/2 from its own divide-by-2. After reset it star
 the bias, raises vco_en and waits for an fb16 edge, with two retries before it raises
 ring_fail. It then searches the band at the middle preset, counts the neighbour on
 the other side of the target, counts fb at the low and high presets over 160 logic
-cycles each, and sets the trim as round(3294 / D), clipped to 1 to 63. The loop
-closes as cal_en falls and cp_en rises, and lock is judged on the difference between
-the fb count and four times the logic-cycle count, run on across windows of 32.
-The fb count comes from two Gray counters on opposite fb16 edges, extended by the
-second divider's stage code. A watchdog in the fb16 domain clears lock when the
-reference stops. The states, registers and rules are in `doc/logic.rst`.
+cycles each, and sets the trim as round(3294 / D), clipped to 1 to 63. The gain
+window on the far side of the target from the band's middle count comes last, the
+filter parks C1 at the selected preset, and the loop closes from there as cal_en
+falls and cp_en rises. A loop whose pump or PFD is dead therefore stays half a
+preset span or more off the target. Lock is judged on the difference between the fb
+count and four times the logic-cycle count, run on across windows of 32, and rises 3
+cycles after the test passes. The fb count comes from two Gray counters on opposite
+fb16 edges, extended by the second divider's stage code.
+
+Every reference outage is seen, by a logic cycle whose count advance is stretched or
+by the fb16-domain watchdog, whose ref_lost flag is released only by the logic's
+acknowledge, and every outage recalibrates. Overrides are taken in only when a
+calibration starts, and the RECAL bit of CONTROL starts one, from the failed states
+too. Three acquisition time-outs or drift losses in one band raise search_fail. A
+ring pinned at its window end just short of a target beyond the ss window can still
+assert lock for a few windows before each of those misses (reach_pinned_lock in
+`signoff/pending`). The states, registers, rules and the clocks for the constraints
+are in `doc/logic.rst`, and the review that led to these rules in
+`doc/design_review.rst`, section 6.
 
 The logic bench (bench `logic`) builds the RTL into ngspice's d_cosim with
-Verilator, fits the model at the typical corner, and runs twenty cases around it.
-The Icarus reset test counts unknown outputs in reset, after release and on every
-register read. The results are listed below (logic bench, model at tt,
-`signoff sim` at commit c9e4a0b, not a CI run).
+Verilator, runs twenty cases around the model at the typical corner's fit, and the
+Icarus reset test. The results are listed below (logic bench, model at tt, CI run
+at commit 6c77647).
 
 | Case | What it checks | Result |
 |---|---|---|
 | lock_625, lock_312 | search, neighbour, trim, lock time | band 2 and 10, trim 30, lock at 2.06 and 4.12 µs |
 | range_150 | reference below the ring's reach | search_fail, no lock |
 | range_700 | reach test just above the range | lock expected from the fit and reached (band 1) |
-| dead_pump_band3, 4, 5, 7 and dead_pfd | closing from the far preset at a band's middle-preset reference | missed: lock rises two windows after closing |
-| dead_pump | dead pump at 625 MHz | the loop closes, lock never asserted |
+| dead_pump_band3, 4, 5, 7 and dead_pfd | dead pump or PFD at a band's middle-preset reference (560.5, 501.4, 453.5, 380.8 and 501.4 MHz) | closed from the high preset, lock never asserted |
+| dead_pump | dead pump at 625 MHz | closed from the high preset, lock never asserted |
 | slow_ring | lock on the running count difference, ring 1% slow from lock | lock held 0.71 µs, then cleared, a second closing and lock again 4.86 µs into the run |
 | reference_loss | fb16-domain watchdog | lock cleared 102 ns after the reference stops (bound 110 ns) |
 | outage_gain, outage_locked | every outage recalibrates | 1 µs in GAIN_HIGH and 2 µs in lock: fresh search, no lock until the next closing, band 2 and trim 30, lock again 2.08 µs after the reference returns |
@@ -353,13 +380,19 @@ register read. The results are listed below (logic bench, model at tt,
 | ring_dead | vco_en retries | three tries, then ring_fail |
 | Icarus reset test | unknown outputs | 0 |
 
-The run gave failures = 5, all of them dead loops at band middle
-references, which stay in the bench as listed misses. The filter parks C1 at the
-middle preset in calibration, so closing from a far preset moves only vctrl on C2,
-which settles at the middle preset within 75 ns of closing (`doc/logic.rst`,
-section 9). The model bench's dead-pump run at ss (row dead_loop_lock) misses for
-the same reason. The bench took 1446 s of CPU, of which 193 s for the model fit,
-against the 3 minutes of the plan's table (logic_bench_cost in `signoff/pending`).
+Every case passed (failures 0). The model bench adds a dead-pump run at ss at band
+4's middle-preset reference (367.1 MHz, row dead_loop_lock), which never locks. The
+bench took 1490 s of CPU in that run (58 to 148 s a case), against the 3 minutes of the plan's
+table (logic_bench_cost in `signoff/pending`).
+
+pytest runs the logic around an ideal ring in Icarus (`tests/cases/logic/loop_tb.sv`)
+in further cases: dead loops at four band middles, a ring slowing 1% after lock,
+outages of 5 ns, 1 µs and 2 µs in GAIN_HIGH and in lock, an override written in
+GAIN_HIGH followed by RECAL, and targets just inside and outside the reach with the
+typical and the ss window. Three deliberate mutations of the RTL
+(`tests/cases/logic/mutations/`: the drift test removed, ref_lost released before
+the logic has seen it, an override taken at once) must each make one of these cases
+fail, and do.
 
 The 700 MHz reference locks at the typical corner (band 1), so a reference just
 above the range that the ring still reaches locks without a flag. The RTL is lint
@@ -389,30 +422,35 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit aecfa52).
+CI run at commit 6c77647).
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10, 30, 0.319 | 4.10 | 0.0415 | 67.2° | 2, 30, 0.296 | 2.05 | 0.0388 | 67.1° |
-| ss | 6, 28, 0.336 | 4.10 | 0.0414 | 67.7° | 1, 31, 0.370 | 2.18 | 0.0426 | 62.2° |
-| ff | 15, 28, 0.244 | 3.84 | 0.0321 | 62.3° | 5, 32, 0.304 | 2.05 | 0.0358 | 68.2° |
+| tt | 10, 30, 0.319 | 4.12 | 0.0415 | 67.2° | 2, 30, 0.296 | 2.06 | 0.0388 | 67.1° |
+| ss | 6, 28, 0.336 | 4.12 | 0.0414 | 67.7° | 1, 31, 0.370 | 2.30 | 0.0426 | 62.2° |
+| ff | 15, 28, 0.244 | 3.86 | 0.0321 | 62.3° | 5, 32, 0.304 | 2.06 | 0.0358 | 68.2° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
 or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
 tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
-The bench took 415 to 431 s of CPU a corner.
+The bench took 472 to 528 s of CPU a corner (the ss figure includes the 74 s
+dead-pump run of row dead_loop_lock).
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
-settled vctrl and compares the two responses (row model_agreement). It read 8.5%,
-19.7% and 20.5% at tt, ss and ff (loop bench, CI run at commit aecfa52). The fitted
-bandwidths are 40.8 and 44.3 MHz at tt, 51.3 and 41.2 MHz at ss and 36.1 and 43.5 MHz
-at ff (transistors, model). The row stays open at ff after three attempts
+settled vctrl and compares the two responses (row model_agreement). It read 13.5%,
+19.4% and 20.5% at tt, ss and ff (loop bench, CI run at commit 6c77647). The fitted
+bandwidths are 39.0 and 44.3 MHz at tt, 51.1 and 41.2 MHz at ss and 36.1 and 43.5 MHz
+at ff (transistors, model). At tt the figure rose from 8.5% (CI run at commit
+aecfa52): the transistor bandwidth fell from 40.8 to 39.0 MHz while the model's
+stayed at 44.3 MHz. Between the two runs the loop bench began to close from the far
+preset and to drive every control through 2 kOhm; which of the two moved the
+transistor response was not isolated. The row stays open at ff after three attempts
 (`doc/failures.rst`, section 3). The pump's charge against phase error at ss dips
 and rises again with the error, which one curve of current against pulse age
 cannot follow.
 
 The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
-CI run at commit aecfa52, drawn by `tildar/coldplot.py`).
+CI run at commit 6c77647, drawn by `tildar/coldplot.py`).
 
 ![Cold start at tt](doc/plots/coldstart_tt.png)
 
@@ -583,13 +621,13 @@ bias current and the preset step to 177 mV at ss, against 160 mV, and were taken
 out. The attempts are listed in `doc/failures.rst`.
 
 The figures at the three corners are listed below (offset bench, schematic, CI run
-at commit aecfa52).
+at commit 6c77647).
 
 | Corner | Worst (ps) | Seed | Mean (ps) | Sigma (ps) | Nominal (ps) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 14.3 | 29 | 0.8 | 6.4 | -0.9 | 473 |
-| ss | 13.6 | 22 | -3.5 | 4.9 | -4.3 | 429 |
-| ff | 22.4 | 15 | 4.0 | 7.7 | 1.7 | 518 |
+| tt | 14.3 | 29 | 0.8 | 6.4 | -0.9 | 494 |
+| ss | 13.5 | 22 | -3.5 | 4.9 | -4.4 | 456 |
+| ff | 22.6 | 15 | 4.0 | 7.7 | 1.8 | 547 |
 
 Runs by hand on the same cells read 13.7, 13.5 and 22.4 ps (commits 76df111,
 db6dc47 and 4fe1627, which differ only in how the bench handles a failed run). Since
@@ -607,26 +645,23 @@ gain 0.92 to 0.98).
 
 ### 4.8 Planted faults
 
-Three of the four faults are built, each as a patch under `tests/faults/`. Only
-pump_copy_full is a [[fault]] of the sign-off run, which applies it to a copy of
-the project and reruns the pump bench at every corner. The other two would add
-about 33 CPU minutes and 9 minutes of wall time after the rest of a CI run that is
-already over its CPU budget, so they are run by hand until the benches cost less,
-and both stand in `signoff/pending`. The layout fault waits for the logic's flow.
-The faults and the figures that catch them are listed below (runs by hand with
-`signoff sim` on a patched copy at commit d3c8998).
+Three of the four faults are built, each as a patch under `tests/faults/` and a
+[[fault]] of the sign-off run, which applies it to a copy of the project and reruns
+the bench of its row. The layout fault waits for the logic's flow. The faults and
+the figures that catch them in the CI run at commit 6c77647 are listed below.
 
-| Patch | Slip | Row and bench | Figure at tt, ss, ff | CPU |
-|---|---|---|---|---|
-| pump_reference_half | pump reference diode at 8 fins instead of 16, so Icp nearly doubles at every trim code | bandwidth_high, model | 0.0718, 0.0762, 0.0669 of fref2 (limit 0.05) | 382, 365, 413 s |
-| pump_copy_full | sink-side copy of the DAC current at 64 fins instead of 32 | pump_mismatch, pump | 67.5%, 68.6%, 67.5% (limit 5%) | 13, 13, 16 s |
-| gain_difference_swapped | gain difference taken as low count less high count, so every calibration raises search_fail | logic_bench, logic | 8 failed cases (limit 0), no corner | 865 s |
+| Patch | Slip | Row and bench | Figure in the faulted copy |
+|---|---|---|---|
+| pump_reference_half | pump reference diode at 8 fins instead of 16, so Icp nearly doubles at every trim code | bandwidth_high, model, every corner | 0.0726, 0.0769 and 0.0677 of fref2 at tt, ss and ff, against 0.05 at most (model) |
+| pump_copy_full | sink-side copy of the DAC current at 64 fins instead of 32 | pump_mismatch, pump, every corner | 67.5%, 68.6% and 67.5% at tt, ss and ff, against 5% at most (schematic) |
+| gain_difference_swapped | gain difference taken as low count less high count, so every calibration raises search_fail | logic_bench, logic | 19 failures, against 0 (RTL with the model) |
 
-The model fault also fails bandwidth_low (0.0792, 0.0773 and 0.0554 of fref2) and
-phase_margin_high at tt and ss. A swapped sign of the band search error also fails
-the logic bench (9 failed cases) but took 1074 s of CPU, with 293 and 172 s in its
-range_150 and lock_312 cases against 106 and 58 s under the gain slip, so the gain
-slip is planted instead.
+The logic bench stops starting runs after its first failed case and counts the
+cases it never ran as failed, so the faulted logic bench ends after its first four
+runs. The model bench has no such shortcut, because its rows come from the whole
+fit and both cold starts. A swapped sign of the band search error also fails the
+logic bench (9 failed cases, run by hand before the rules of section 4.4), but the
+gain slip is planted instead, because its runs were shorter.
 
 ### 4.9 Doubled wire loads
 
@@ -651,7 +686,36 @@ corner's top to the fastest corner's bottom, against the 2.67 that any fraction 
 0.6 to 0.8 needs, so a faster core with the same bank ratio would serve, for example
 three stages in place of four.
 
-### 4.10 Open items
+### 4.10 Cost of a CI run
+
+The CI run at commit 6c77647 took 1995 s of wall time and 210.9 minutes of CPU on
+8 cores, against the 40 minutes and 160 CPU minutes that a CI run may take
+(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1452 s and
+its fault phase 494 s. The CPU of each bench, summed over the corners where it
+runs, is listed below (from the bench CPU table that `.ci/run` prints).
+
+| Bench | Corners | CPU (s) |
+|---|---|---|
+| loop | tt, ss, ff | 3113 (1033, 1153, 927) |
+| offset | tt, ss, ff | 1496 |
+| logic | tt | 1490 |
+| model | tt, ss, ff | 1482 |
+| drift | tt, ss, ff | 987 |
+| ring | tt, ss, ff | 879 |
+| noise | ss | 310 |
+| tuning | tt, ss, ff | 285 |
+| pfd | tt, ss, ff | 256 |
+| outbuf | tt, ss, ff | 228 |
+| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 319 |
+| Spec phase in all | | 10844 |
+| Fault pump_reference_half (model bench) | tt, ss, ff | 1291 |
+| Fault gain_difference_swapped (logic bench) | tt | 306 |
+| Fault pump_copy_full (pump bench) | tt, ss, ff | 50 |
+
+The rest, about 160 s, goes to the set-up, the netlists, the Verilator builds and
+pytest.
+
+### 4.11 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
@@ -663,8 +727,12 @@ response agrees with the transistors' within 20% at tt and ss but not at ff
 (model_agreement, section 4.5). At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
-160 CPU minutes (ci_cpu_time), so the model and logic faults are run by hand and
-not yet by the sign-off run (section 4.8). The flow bench is not built, so the
+160 CPU minutes (ci_cpu_time). The ring's tuning path lags vctrl by 461 ps at ss
+(an equivalent pole of 345 MHz, tuning bench, schematic), which would cost 8.7° at
+the 53 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
+at once (tuning_lag_margin). A ring pinned at its window end just short of a target
+beyond the ss window can assert lock briefly before each of its three misses
+(reach_pinned_lock, section 4.4). The flow bench is not built, so the
 routed-logic rows stand open, and the layout fault and the datasheet are not built
 either. The design review and its tests are in `doc/design_review.rst`, the design
 failures and every attempt at a missed row in `doc/failures.rst`, and the rules that
