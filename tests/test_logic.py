@@ -406,7 +406,11 @@ PARAMS = {
     "filter": {"r": 5e3, "c1": 7.2e-12, "c2": 115e-15},
     "pump": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.5,
              "up_on": [50e-6, 0, 0], "dn_on": [50e-6, 0, 0],
-             "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0]},
+             "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0],
+             # a pump whose charge grows at its DC current at every error
+             "charge_errors": [k * 5e-12 for k in range(-9, 10)],
+             "charges": [50e-6 * k * 5e-12 for k in range(-9, 10)],
+             "charge_current": 50e-6},
 }
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tildar import loopcalc, model
+from tildar import loopcalc, model, waves
 
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 
@@ -265,9 +265,28 @@ def test_charge_shape_scales_with_current():
     assert up == pytest.approx([0.5, 0.5, 0.5])
 
 
+def test_charge_shape_keeps_a_dip_as_measured():
+    # at ss and ff the up slope dips between 10 and 20 ps and rises again
+    ages, up, dn = model.charge_shape(ERRORS, charges((0.96, 0.4, 0.8), (0.9, 0.9, 0.9)),
+                                      40e-6, 35e-12)
+    assert up == pytest.approx([0.96, 0.4, 0.8])
+
+
+def test_charge_shape_interpolates_zero_between_measured_errors():
+    # measured errors 0.4 ps off the plan, with no case at zero: the charge
+    # at zero is interpolated, and the slopes away from it are unchanged
+    shifted = [e + 0.4e-12 for e in ERRORS[:3] + ERRORS[4:]]
+    values = charges((1.0, 0.8, 0.5), (1.0, 0.8, 0.5))
+    slope = 40e-6
+    moved = [q + 0.4e-12 * slope for q in values[:3] + values[4:]]
+    ages, up, dn = model.charge_shape(shifted, moved, 40e-6, 35e-12)
+    assert up[-1] == pytest.approx(0.5) and dn[-1] == pytest.approx(0.5)
+    assert up[0] == pytest.approx(1.0, abs=0.05)
+
+
 @pytest.mark.parametrize("errors, values", [
-    (ERRORS[:3] + ERRORS[4:], charges((1, 1, 1), (1, 1, 1))[:3]
-     + charges((1, 1, 1), (1, 1, 1))[4:]),                             # no zero-phase case
+    ((1e-12, 10e-12, 20e-12, 30e-12, 35e-12),
+     [0.1e-15, 0.4e-15, 0.8e-15, 1.2e-15, 1.4e-15]),                  # errors on one side only
     (tuple(reversed(ERRORS)), charges((1, 1, 1), (1, 1, 1))),          # unordered errors
     (ERRORS, [0.0] * len(ERRORS)),                                     # no charge at all
     (ERRORS, charges((1, 1, 1), (1, 1, 1))[:-1] + [float("nan")]),     # garbled reading
@@ -341,6 +360,7 @@ DECK_PARAMS = {
              "up_on": [50e-6, 0, 0], "dn_on": [50e-6, 0, 0],
              "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0],
              "shape_up": [1.0, 0.9], "shape_dn": [1.0, 0.9], "shape_reset": 35e-12,
+             "shape_zero_up": 1.0, "shape_zero_dn": 1.0,
              "shape_ages": [40e-12, 60e-12]},
     "filter": {"r": 5e3, "c1": 7.2e-12, "c2": 115e-15, "r_drive": 530.0, "r_park": 14e3,
                "park": 0.3},
@@ -404,3 +424,123 @@ def test_deck_slow_after_lock_caps_the_ring_from_lock_to_reopening():
 def test_run_case_refuses_the_old_slowing_key(tmp_path):
     with pytest.raises(model.ModelError, match="slow_after_close"):
         model.run_case(DECK_PARAMS, {"slow_after_close": 0.96}, tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Pump charge on the slice of the loop
+# -----------------------------------------------------------------------------
+
+VDD = 0.7
+
+
+def pulse(time, edge, width=100e-12, ramp=10e-12):
+    """A pulse of VDD with linear 10 ps edges, centred on its crossings."""
+    rise = np.clip((time - edge) / ramp + 0.5, 0, 1)
+    fall = np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+    return VDD * (rise - fall)
+
+
+def slice_waves(path, fb_offset=0.0, gain=40e-6, fb_jitter=0.0, drop_edge=False, drift=0.0):
+    """A wrdata file of the charge slice: ref2 on the plan, fb fixed, and a
+    pump current pulse of gain x error in each ref2 cycle."""
+    plan, _ = model.slice_plan()
+    period = model.SLICE_PERIOD
+    fb = [model.SLICE_START + k * period + fb_offset for k in range(len(plan) + 1)]
+    ref2 = [f - e for f, e in zip(fb, plan)]
+    if drop_edge:
+        ref2 = ref2[:-1]
+    time = np.arange(0, fb[-1] + period, 0.5e-12)
+    v_ref2 = np.zeros_like(time)
+    v_fb = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for k, edge in enumerate(ref2):
+        v_ref2 += pulse(time, edge)
+        error = plan[k]
+        # a 20 ps current pulse carrying gain * error
+        carrying = (time >= edge + 10e-12) & (time < edge + 30e-12)
+        # a lead that still settles loses drift a cycle less as it goes on
+        late = -drift * max(model.SLICE_LEAD - k, 0)
+        current[carrying] = (gain * error + late) / 20e-12
+    for k, edge in enumerate(fb):
+        v_fb += pulse(time, edge + fb_jitter * (k % 2))
+    rows = np.column_stack([time, v_ref2, v_fb, current])
+    header = "time v(ref2) v(fb) i(vq)"
+    np.savetxt(path, rows, header=header, comments="")
+    return path
+
+
+def test_charge_slice_reads_errors_and_charges(tmp_path):
+    errors, charges = model.read_charge_slice(slice_waves(tmp_path / "s.txt"), VDD)
+    assert errors == pytest.approx(sorted(model.SLICE_ERRORS), abs=0.05e-12)
+    # gain * error, positive when fb lags ref2
+    assert charges == pytest.approx([40e-6 * e for e in errors], rel=0.03, abs=0.01e-15)
+    assert charges[0] < 0 < charges[-1]
+
+
+def test_charge_slice_whose_lead_still_settles_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_charge_slice(slice_waves(tmp_path / "s.txt", drift=0.05e-15), VDD)
+
+
+def test_charge_slice_with_an_edge_missing_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_charge_slice(slice_waves(tmp_path / "s.txt", drop_edge=True), VDD)
+
+
+def test_charge_slice_missing_column_fails(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("time v(ref2) v(fb)\n0 0 0\n1e-12 0 0\n")
+    with pytest.raises(waves.WaveError):
+        model.read_charge_slice(path, VDD)
+
+
+def test_align_reads_fb_less_ref2(tmp_path):
+    # even reference edges: fb 123 ps after ref2, and 123 ps before it
+    for offset in (123e-12, -123e-12):
+        path = tmp_path / "a.txt"
+        period = model.SLICE_PERIOD
+        time = np.arange(0, model.SLICE_START + 7 * period, 0.5e-12)
+        ref2 = [model.SLICE_START + k * period for k in range(7)]
+        v_ref2 = np.zeros_like(time)
+        v_fb = np.zeros_like(time)
+        for edge in ref2:
+            v_ref2 += pulse(time, edge)
+            v_fb += pulse(time, edge + offset)
+        np.savetxt(path, np.column_stack([time, v_ref2, v_fb]), header="time v(ref2) v(fb)",
+                   comments="")
+        assert model.read_align(path, VDD) == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_locked_swing_from_the_duty():
+    assert model.locked_swing(625e6, 0.49) == pytest.approx(8e-12)
+    assert model.locked_swing(312.5e6, 0.49) == pytest.approx(16e-12)
+    assert model.locked_swing(625e6, 0.51) == pytest.approx(8e-12)
+
+
+def test_charge_gain_is_the_chord_over_the_swing():
+    errors = [k * 5e-12 for k in range(-9, 10)]
+    # up slope 1.0, down slope 0.6 of a 40 uA current
+    charges = [40e-6 * (1.0 if e > 0 else 0.6) * e for e in errors]
+    params = {"pump": {"charge_errors": errors, "charges": charges, "charge_current": 40e-6,
+                       "shape_up": [1.0], "shape_dn": [0.6]}}
+    assert model.charge_gain(params, 10e-12) == pytest.approx(0.8)
+    assert model.charge_gain(params) == pytest.approx(0.8)
+    with pytest.raises(model.ModelError):
+        model.charge_gain(params, 50e-12)
+
+
+def test_zero_error_shapes_give_the_measured_charge():
+    # 40 and 38 uA pulses of 35 and 37 ps, 0.12 fC measured at zero error
+    up, down = model.zero_error_shapes(0.12e-15, 40e-6, 38e-6, 35e-12, 37e-12, 0.9)
+    assert up * 40e-6 * 35e-12 - down * 38e-6 * 37e-12 == pytest.approx(0.12e-15)
+    assert up + down == pytest.approx(1.8)
+    # a charge of the other sign moves the shares the other way
+    up2, down2 = model.zero_error_shapes(-0.12e-15, 40e-6, 38e-6, 35e-12, 37e-12, 0.9)
+    assert up2 < up and down2 > down
+
+
+def test_zero_error_shapes_out_of_reach_fail():
+    with pytest.raises(model.ModelError):
+        model.zero_error_shapes(5e-15, 40e-6, 40e-6, 35e-12, 35e-12, 0.9)
+    with pytest.raises(model.ModelError):
+        model.zero_error_shapes(0.1e-15, 0.0, 40e-6, 35e-12, 35e-12, 0.9)

@@ -286,7 +286,8 @@ def reach_outcome(params, f_ref, logic, slack=COUNT_SLACK):
 def bandwidth_ratio(params, trim, relative_gain, band, f_ref, vctrl):
     """Unity-gain frequency over ref2 of the trimmed loop, tracking on."""
     filt = params["filter"]
-    icp = model.pump_current(params, trim, vctrl, track=True) * model.charge_gain(params)
+    swing = model.locked_swing(f_ref, model.DUTY)
+    icp = model.pump_current(params, trim, vctrl, track=True) * model.charge_gain(params, swing)
     kvco = relative_gain * model.ring_frequency(params, band, params["presets"]["middle"])
     fc = loopcalc.crossover(icp, kvco, filt["r"], filt["c1"], filt["c2"])
     return fc / (2 * f_ref)

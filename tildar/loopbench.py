@@ -540,7 +540,8 @@ def figures(state, data, times):
     }
     traces = {
         "closing": np.column_stack([ref_closed, trace]),
-        "step": np.column_stack([ref_step, ref_step - times["step_at"], response]),
+        # timed from the first stepped ref2 edge, as the model's response is
+        "step": np.column_stack([ref_step, ref_step - ref_step[0], response]),
     }
     return result, traces
 
@@ -591,10 +592,11 @@ def model_agreement(state, fitting, result, traces):
                                PHASE_STEP, shape=shape)
     np.savetxt(Path(state["dir"]) / "model_step_response.txt",
                np.column_stack([response["time"], response["error"]]),
-               header="time_from_step error_from_offset (model)")
+               header="time_from_first_stepped_edge error_from_offset (model)")
     return {
         "model_vctrl_v":          response["vctrl"],
         "model_offset_ps":        response["offset"] * 1e12,
+        "offset_difference_ps":   abs(response["offset"] * 1e12 - result["static_offset_ps"]),
         "fc_transistor_mhz":      compared["fc_transistor"] / 1e6,
         "fc_model_mhz":           compared["fc_model"] / 1e6,
         "step_bandwidth_pct":     compared["bandwidth_pct"],
@@ -695,7 +697,7 @@ def main():
     (folder / "timeline.json").write_text(json.dumps(times, indent=1) + "\n")
     np.savetxt(folder / "phase_error.txt", traces["closing"], header="time error")
     np.savetxt(folder / "step_response.txt", traces["step"],
-               header=f"time time_from_step error_from_offset"
+               header=f"time time_from_first_stepped_edge error_from_offset"
                       f" (reference advanced {PHASE_STEP * 1e12:.0f} ps at"
                       f" {times['step_at']:.6e} s, offset {result['static_offset_ps']:.3f} ps)")
     report(state, result, times, len(data["time"]), cpu, agreement)

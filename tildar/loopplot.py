@@ -91,7 +91,7 @@ def main(argv=None):
     response.axhline(PHASE_STEP * 1e12, color="r", lw=0.6, ls="--")
     response.axhline(0, color="k", lw=0.6)
     response.set_title("Error after a 30 ps reference advance")
-    response.set_xlabel("time from step (ns)")
+    response.set_xlabel("time from the first stepped ref2 edge (ns)")
     response.set_ylabel("error from offset (ps)")
 
     for axis in axes.ravel():

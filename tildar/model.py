@@ -58,6 +58,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -81,6 +82,7 @@ MAX_STEP      = 100e-12
 FINE_STEP     = 0.05e-12
 RING_AIM      = 1e-12
 SWING         = 1.0
+DUTY          = 0.49        # reference duty of the model's cases
 XSPICE_MIN    = 1e-12
 PUMP_HEADROOM = 0.1
 
@@ -158,10 +160,17 @@ def simulate(jobs, folder, cost=None, parallel=PARALLEL):
                 process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                            stdout=log, stderr=subprocess.STDOUT)
                 running.append((name, stop, process, log))
-            name, stop, process, log = running.pop(0)
-            code = process.wait()
+            # take whichever run ends first, so that a long run does not hold
+            # back the short ones queued behind it
+            done = None
+            while done is None:
+                done = next((job for job in running if job[2].poll() is not None), None)
+                if done is None:
+                    time.sleep(0.2)
+            running.remove(done)
+            name, stop, process, log = done
             log.close()
-            logs[name] = _check_log(name, folder, code, stop)
+            logs[name] = _check_log(name, folder, process.returncode, stop)
     finally:
         for _, _, process, log in running:
             process.kill()
@@ -492,65 +501,173 @@ wrdata blocks.txt v(ref_in) v(ref2d) v(ref2) v(fb) v(up) v(dn) v(fbc) v(fb16) v(
 """, stop
 
 
-CHARGE_ERRORS = (-35e-12, -20e-12, -10e-12, 0.0, 10e-12, 20e-12, 35e-12)
-CHARGE_PERIOD = 0.8e-9
-CHARGE_CYCLE  = 3
+# The pump's charge is fitted on a slice of the loop: the doubler from the
+# 500 Ohm reference, the PFD with fb from tildar_div4 (loaded by the second
+# divider), the pump at a lock trim with tracking on, and tildar_lpf in loop
+# mode with vctrl and C1 at the middle preset and the ring's tuning input as
+# its load. One run steps the phase error from cycle to cycle, so that the
+# pump and its replica amplifier carry their state from one pulse to the next
+# as in the loop.
+SLICE_ERRORS = tuple(k * 5e-12 for k in (0, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5,
+                                         6, -6, 7, -7, 8, -8, 9, -9))
+SLICE_TRIM   = 30          # lock trims at 5.0 and 2.5 GHz lie between 28 and 32
+SLICE_PERIOD = 0.8e-9      # ref2 period at 625 MHz in
+SLICE_START  = 0.8e-9      # first reference edge, before any shift
+SLICE_POWERED = 0.3e-9     # ref2 edges before this come from the supply ramp
+SLICE_EDGE   = 20e-12      # reference edges, through 500 Ohm
+SLICE_LEAD   = 20          # ref2 cycles at zero error while the bias and pump settle
+SLICE_SETTLED = 0.02e-15   # largest change of the zero-error charge over two cycles of the lead's end
+SLICE_REPEAT = 2           # ref2 cycles at each error, the last one measured
+SLICE_ALIGN  = 6           # ref2 cycles of the alignment run
 
 
-def _charge_name(error):
-    return f"{'m' if error < 0 else 'p'}{abs(error) * 1e12:.0f}"
-
-
-def charge_deck(state, vhold):
-    """PFD into the pump at code 32, tracking off, one case per phase error."""
+def _slice(state, vhold, reference):
+    """One slice of the loop between the reference and vctrl."""
     vdd = state["vdd"]
-    start = 0.3e-9
-    stop = start + (CHARGE_CYCLE + 1.5) * CHARGE_PERIOD
+    bits = [(SLICE_TRIM >> k) & 1 for k in reversed(range(6))]
+    trims = " ".join("vdd" if bit else "0" for bit in bits)
     lines = [
-        _head(state, "Tildar model fit: pump charge against phase error"),
         f"vsup vdd 0 pwl(0 0 100p {vdd})",
-        f"vpump vdd_pump 0 pwl(0 0 100p {vdd})",
-        f"vhigh high 0 pwl(0 0 100p {vdd})",
-        f"vhold vhold 0 {vhold:.4f}",
-        ".subckt charge_case r2_src fb_src out vctrl vdd vpump high vhold",
-        "rr2 r2_src ref2 200",
-        "rfb fb_src fb 200",
+        reference,
+        "rref ref_src ref_in 500",
+        "xdbl ref_in ref2 vdd 0 tildar_doubler",
         "xpfd ref2 fb up upb dn dnb vdd 0 tildar_pfd",
-        "xbias high icp ilpf lo mid hi vpump 0 tildar_bias",
-        f"Nlpf ilpf ilpf 0 0 nmos_slvt {DEVICE.format(n=2)}",
-        "xcp up upb dn dnb high 0 0 0 0 0 0 high icp mid out vpump 0 tildar_cp",
-        "rhold vctrl vhold {2k*res_scale}",
-        "chold vctrl 0 {100f*cap_scale}",
+        f"vclk clk_src 0 pulse(0 {vdd} 0.1n {SLICE_EDGE:.3e} {SLICE_EDGE:.3e}"
+        f" {SLICE_PERIOD / 8 - SLICE_EDGE:.4e} {SLICE_PERIOD / 4:.4e})",
+        _inverter("ck1", "clk_src", "clk_mid", "vdd"),
+        _inverter("ck2", "clk_mid", "ringp", "vdd"),
+        "xdiv ringp 0 fb fbq0 vdd 0 tildar_div4",
+        "xdiv16 fb vdd fb16 fbq1 vdd 0 tildar_div4",
+        f"xcp up upb dn dnb {trims} vdd vdd icp mid pout vdd 0 tildar_cp",
+        "vq pout vctrl 0",
+        "xlpf vctrl 0 0 0 lo mid hi ilpf vdd 0 tildar_lpf",
+        "xbias vdd icp ilpf lo mid hi vdd 0 tildar_bias",
+        "xvco vctrl 0 0 0 0 0 ring_off_p ring_off_n vdd 0 tildar_vco",
+        f".ic v(vctrl)={vhold:.4f} v(xlpf.node_c1)={vhold:.4f} v(xcp.dummy)={vhold:.4f}",
     ]
-    lines += [f"cw_{node} {node} 0 {{4*cwire}}" for node in ("ref2", "fb", "up", "upb", "dn", "dnb", "out")]
-    lines.append(".ends charge_case")
-    measures = []
-    for error in CHARGE_ERRORS:
-        name = _charge_name(error)
-        lines += [
-            f"vr2_{name} r2_{name} 0 pulse(0 {vdd} {start:.4e} 15p 15p 45p {CHARGE_PERIOD:.4e})",
-            f"vfb_{name} fb_{name} 0 pulse(0 {vdd} {start + error:.4e} 15p 15p"
-            f" {CHARGE_PERIOD / 2 - 15e-12:.4e} {CHARGE_PERIOD:.4e})",
-            f"vq_{name} out_{name} node_{name} 0",
-            f"x{name} r2_{name} fb_{name} out_{name} node_{name} vdd vdd_pump high vhold charge_case",
-            f".ic v(x{name}.xcp.dummy)={vhold:.4f} v(node_{name})={vhold:.4f}",
-        ]
-        begin = start + (CHARGE_CYCLE - 0.5) * CHARGE_PERIOD
-        measures.append(f"meas tran q_{name} integ i(vq_{name}) from={begin:.4e}"
-                        f" to={begin + CHARGE_PERIOD:.4e}")
-    lines += [
+    lines += [f"cw_{node} {node} 0 {{4*cwire}}" for node in
+              ("ref_in", "ref2", "fb", "fbq0", "up", "upb", "dn", "dnb", "vctrl", "icp",
+               "ilpf", "lo", "mid", "hi", "ringp", "fb16", "fbq1")]
+    return "\n".join(lines)
+
+
+def _reference_pwl(edges, vdd):
+    knots = [(0.0, 0.0)]
+    level = 0.0
+    for edge in edges:
+        knots.append((edge, level))
+        level = vdd - level
+        knots.append((edge + SLICE_EDGE, level))
+    rows = [" ".join(f"{t:.6e} {v:.4g}" for t, v in knots[i:i + 6])
+            for i in range(0, len(knots), 6)]
+    return "vref ref_src 0 pwl(\n+ " + "\n+ ".join(rows) + " )"
+
+
+def _slice_deck(state, vhold, title, edges, stop, out):
+    text = "\n".join([
+        _head(state, title),
+        _slice(state, vhold, _reference_pwl(edges, state["vdd"])),
         ".control",
         "set num_threads=1",
-        f"tran 1p {stop:.4e} 0 1p uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save ref2 fb vq#branch",
+        f"tran 1p {stop:.6e} 0 1p uic",
         "let tend = time[length(time) - 1]",
         "echo \"reached = $&tend\"",
-        *measures,
-    ]
-    for error in CHARGE_ERRORS:
-        name = _charge_name(error)
-        lines.append(f"echo \"charge_{name} = $&q_{name}\"")
-    lines += ["echo \"done = 1\"", ".endc", ".end"]
-    return "\n".join(lines) + "\n", stop
+        f"wrdata {out} v(ref2) v(fb) i(vq)",
+        ".endc",
+        ".end",
+    ])
+    return text + "\n", stop
+
+
+def align_deck(state, vhold):
+    """The slice with evenly spaced reference edges, to find where fb falls."""
+    edges = [SLICE_START + k * SLICE_PERIOD for k in range(SLICE_ALIGN + 1)]
+    stop = edges[-1] + 0.5 * SLICE_PERIOD
+    return _slice_deck(state, vhold, "Tildar model fit: slice alignment", edges, stop,
+                       "slice_align.txt")
+
+
+def slice_plan():
+    """Planned error of every reference edge, and the edges that are measured."""
+    plan = [0.0] * SLICE_LEAD
+    measured = []
+    for error in SLICE_ERRORS:
+        plan += [error] * SLICE_REPEAT
+        measured.append(len(plan) - 1)
+    return plan, measured
+
+
+def _nearest_offset(ref2, fb):
+    """fb less ref2 of each ref2 edge, to the nearest fb edge."""
+    fb = np.asarray(fb, dtype=float)
+    if not len(fb):
+        raise ModelError("the slice gave no fb edge")
+    return np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in ref2])
+
+
+def read_align(path, vdd):
+    """Shift of the reference that puts ref2 on fb, within half a ref2 period."""
+    data = waves.read_wrdata(path)
+    waves.require(data, ["v(ref2)", "v(fb)"])
+    ref2 = _edges(data, "v(ref2)", 0.5 * vdd)
+    fb = _edges(data, "v(fb)", 0.5 * vdd)
+    settled = ref2[ref2 > SLICE_START + 2.5 * SLICE_PERIOD]
+    if len(settled) < 3 or len(fb) < 3:
+        raise ModelError(f"slice alignment: {len(settled)} ref2 and {len(fb)} fb edges")
+    offsets = _nearest_offset(settled, fb)
+    if np.ptp(offsets) > 2e-12:
+        raise ModelError(f"slice alignment: fb moves by {np.ptp(offsets) * 1e12:.1f} ps"
+                         " from one ref2 edge to the next")
+    return float(np.mean(offsets))
+
+
+def charge_slice_deck(state, vhold, shift):
+    """The slice with each reference edge placed for its planned error."""
+    plan, _ = slice_plan()
+    edges = [SLICE_START + k * SLICE_PERIOD + shift - error for k, error in enumerate(plan)]
+    stop = edges[-1] + SLICE_PERIOD
+    return _slice_deck(state, vhold, "Tildar model fit: pump charge on a slice of the loop",
+                       edges, stop, "slice_charge.txt")
+
+
+def read_charge_slice(path, vdd):
+    """(errors, charges) of the measured cycles, errors as fb less ref2."""
+    data = waves.read_wrdata(path)
+    waves.require(data, ["time", "v(ref2)", "v(fb)", "i(vq)"])
+    plan, measured = slice_plan()
+    ref2 = _edges(data, "v(ref2)", 0.5 * vdd)
+    ref2 = ref2[ref2 > SLICE_POWERED]
+    fb = _edges(data, "v(fb)", 0.5 * vdd)
+    if len(ref2) != len(plan):
+        raise ModelError(f"the charge slice gave {len(ref2)} ref2 edges for {len(plan)} planned")
+    errors = _nearest_offset(ref2[measured], fb)
+    time, current = data["time"], data["i(vq)"]
+
+    def charge(edge):
+        inside = (time >= edge - 0.5 * SLICE_PERIOD) & (time <= edge + 0.5 * SLICE_PERIOD)
+        if np.count_nonzero(inside) < 20:
+            raise ModelError(f"the charge slice holds too few points near {edge:.4e} s")
+        x, y = time[inside], current[inside]
+        return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+    # the bias and the pump's replica amplifier start from the supply ramp, so
+    # the zero-error charge must have stopped moving by the end of the lead;
+    # cycles two apart are compared, because the doubler's rising and falling
+    # input edges give ref2 edges a fraction of a picosecond apart
+    moved = charge(ref2[SLICE_LEAD - 1]) - charge(ref2[SLICE_LEAD - 3])
+    if abs(moved) > SLICE_SETTLED:
+        raise ModelError(f"the charge slice has not settled: the zero-error charge moves by"
+                         f" {moved * 1e18:.0f} aC over the last two lead cycles")
+    charges = [charge(edge) for edge in ref2[measured]]
+    planned = np.array([plan[k] for k in measured])
+    if np.max(np.abs(errors - planned)) > 3e-12:
+        raise ModelError("the charge slice's errors stray from the plan by"
+                         f" {np.max(np.abs(errors - planned)) * 1e12:.1f} ps")
+    order = np.argsort(errors)
+    return errors[order].tolist(), np.asarray(charges)[order].tolist()
 
 
 def charge_shape(errors, charges, current, reset):
@@ -559,35 +676,32 @@ def charge_shape(errors, charges, current, reset):
     The net charge of a cycle grows with the phase error at the rate at which
     the longer pulse still carries current, so the slope between two errors
     gives the current, as a share of the DC current, at the age the longer
-    pulse has then reached (the reset pulse plus the error). Returns
-    (ages, up_shape, down_shape), each as knots of a piecewise-linear curve.
+    pulse has then reached (the reset pulse plus the error). The charge at
+    zero error is interpolated between the measured errors, and the slopes
+    are kept as measured. Returns (ages, up_shape, down_shape), each as knots
+    of a piecewise-linear curve.
     """
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.shape != charges.shape or errors.size < 5 or not np.all(np.diff(errors) > 0):
         raise ModelError("the charge fit needs five or more rising phase errors")
-    if not (np.all(np.isfinite(charges)) and current > 0 and reset > 0):
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors))
+            and current > 0 and reset > 0):
         raise ModelError("the charge fit holds non-finite values or no current")
-    zero = int(np.argmin(np.abs(errors)))
-    if abs(errors[zero]) > 1e-15:
-        raise ModelError("the charge fit needs a case at zero phase error")
+    if not (errors[0] < 0 < errors[-1]):
+        raise ModelError("the charge fit needs errors on both sides of zero")
+    q_zero = float(np.interp(0.0, errors, charges))
 
     def side(sign):
-        picked = errors * sign >= 0
-        x = np.abs(errors[picked])
-        q = (charges[picked] - charges[zero]) * sign
+        picked = errors * sign > 0
+        x = np.concatenate([[0.0], np.abs(errors[picked])])
+        q = np.concatenate([[0.0], (charges[picked] - q_zero) * sign])
         order = np.argsort(x)
         x, q = x[order], q[order]
         slopes = np.diff(q) / np.diff(x) / current
         if np.any(slopes <= 0):
             raise ModelError(f"the pump charge does not grow with the phase error: {slopes}")
-        ages = reset + 0.5 * (x[1:] + x[:-1])
-
-        # At ss the up slope dips between 10 and 20 ps of error and rises
-        # again beyond (the same with six settling cycles as with three), which
-        # one curve of current against age cannot follow, so the running
-        # minimum is kept and a pulse's current never rises as it ages.
-        return ages, np.minimum.accumulate(slopes)
+        return reset + 0.5 * (x[1:] + x[:-1]), slopes
 
     up_ages, up = side(1)
     dn_ages, dn = side(-1)
@@ -748,10 +862,43 @@ def pump_current(params, trim, vctrl, track=True):
     return 0.5 * both * trim / CODE_FULL
 
 
-def charge_gain(params):
-    """Charge per unit of phase error near lock, as a share of the DC current."""
+def zero_error_shapes(q_zero, up_current, dn_current, up_width, dn_width, common):
+    """Shares of the DC current that the up and down pulses carry up to the
+    reset width, so that at zero error the model's pulses (up_width and
+    dn_width long, of up_current and dn_current) give the measured net charge
+    q_zero, while their mean stays at common."""
+    if not (up_current > 0 and dn_current > 0 and up_width > 0 and dn_width > 0):
+        raise ModelError("zero-error shapes need positive currents and widths")
+    total = 2 * common
+    up = (q_zero + dn_current * total * dn_width) / (up_current * up_width + dn_current * dn_width)
+    down = total - up
+    if not (up > 0 and down > 0):
+        raise ModelError(f"a zero-error charge of {q_zero * 1e15:.3f} fC needs shares"
+                         f" {up:.3f} and {down:.3f}")
+    return float(up), float(down)
+
+
+def charge_gain(params, swing=None):
+    """Charge per unit of phase error, as a share of the DC current.
+
+    Without swing, the slope next to zero error. With swing, the chord of the
+    measured charge between -swing and +swing, the gain that a loop sees
+    whose error alternates over that swing.
+    """
     pump = params["pump"]
-    return 0.5 * (pump["shape_up"][0] + pump["shape_dn"][0])
+    if not swing:
+        return 0.5 * (pump["shape_up"][0] + pump["shape_dn"][0])
+    errors, charges = pump["charge_errors"], pump["charges"]
+    if not (errors[0] <= -swing and swing <= errors[-1]):
+        raise ModelError(f"a swing of {swing * 1e12:.1f} ps lies beyond the charge fit")
+    chord = np.interp(swing, errors, charges) - np.interp(-swing, errors, charges)
+    return float(chord / (2 * swing * pump["charge_current"]))
+
+
+def locked_swing(f_ref, duty):
+    """Half the alternation of the locked error that the reference duty gives:
+    every second doubler pulse moves by (1/2 - duty) of an input period."""
+    return 0.5 * abs(0.5 - duty) / f_ref
 
 
 # =============================================================================
@@ -807,9 +954,11 @@ def fit(state, parallel=PARALLEL):
     vdd = state["vdd"]
     sweep_low, sweep_high = WINDOW_LOW - 0.05, vdd - WINDOW_TOP_BELOW_VDD + 0.05
 
-    # network first: the ring runs need the presets
-    logs = simulate([("network", network_deck(state, sweep_low, sweep_high), None)],
-                    folder, cost)
+    # network first, since the ring runs need the presets; beside it the
+    # slice's alignment, whose fb phase does not depend on vctrl
+    text, stop = align_deck(state, 0.44 * vdd)
+    logs = simulate([("network", network_deck(state, sweep_low, sweep_high), None),
+                     ("slice_align", text, stop)], folder, cost, parallel)
     log = logs["network"]
     if not re.search(r"^done = 1", log, re.M):
         raise ModelError("network: the fit deck did not finish")
@@ -833,8 +982,12 @@ def fit(state, parallel=PARALLEL):
     if not (r > 0 and c1 > 0 and c2 > 0):
         raise ModelError(f"filter fit gave R {r}, C1 {c1}, C2 {c2}")
 
-    # ring runs: two bands at the three presets, one more band to check
-    jobs, names = [], {}
+    # the slice of the loop, each reference edge placed for its error, first
+    # because it is the longest run; then the ring runs: two bands at the
+    # three presets, one more band to check
+    shift = read_align(folder / "slice_align.txt", vdd)
+    text, stop = charge_slice_deck(state, vmiddle, shift)
+    jobs, names = [("slice_charge", text, stop)], {}
     for band in FIT_BANDS:
         for preset, volts in presets.items():
             # band 0 at the low preset runs near 200 ps at ss
@@ -847,8 +1000,6 @@ def fit(state, parallel=PARALLEL):
     jobs.append(("ring_check", text, stop))
     text, stop = blocks_deck(state)
     jobs.append(("blocks", text, stop))
-    text, stop = charge_deck(state, vmiddle)
-    jobs.append(("charge", text, stop))
     logs = simulate(jobs, folder, cost, parallel)
 
     rings = {}
@@ -889,17 +1040,27 @@ def fit(state, parallel=PARALLEL):
             pump[f"{direction}_{kind}"] = read_pump(folder, f"pump_{direction}_{kind}", vmiddle)
     pump["check_63_pct"] = 100 * (read["pump_up_63"] / (63 / 32 * read["pump_up_32"]) - 1)
 
-    # charge of a pump pulse against its age, from the PFD into the pump
-    charges = [figure(logs["charge"], f"charge_{_charge_name(error)}", "charge")
-               for error in CHARGE_ERRORS]
-    current = 0.5 * (pump["up_off"][0] + pump["dn_off"][0])
+    # charge of a pump pulse against its age, on the slice of the loop at the
+    # slice's trim with tracking on, against the tracked DC current there
+    errors, charges = read_charge_slice(folder / "slice_charge.txt", vdd)
+    current = 0.5 * (pump["up_on"][0] + pump["dn_on"][0]) * SLICE_TRIM / CODE_FULL
     reset = 0.5 * (blocks["pfd_up_width"] + blocks["pfd_dn_width"])
-    ages, up_shape, dn_shape = charge_shape(CHARGE_ERRORS, charges, current, reset)
-    pump["charges"] = dict(zip((_charge_name(error) for error in CHARGE_ERRORS), charges))
+    ages, up_shape, dn_shape = charge_shape(errors, charges, current, reset)
+    pump["slice_shift"] = shift
+    pump["charge_errors"] = errors
+    pump["charges"] = charges
+    pump["charge_current"] = current
     pump["shape_reset"] = reset
     pump["shape_ages"] = ages
     pump["shape_up"] = up_shape
     pump["shape_dn"] = dn_shape
+    # the measured charge at zero error sets the shares before the reset width,
+    # so that the model settles where the slice of the loop says it will
+    scale = SLICE_TRIM / CODE_FULL
+    pump["charge_zero"] = float(np.interp(0.0, errors, charges))
+    pump["shape_zero_up"], pump["shape_zero_dn"] = zero_error_shapes(
+        pump["charge_zero"], pump["up_on"][0] * scale, pump["dn_on"][0] * scale,
+        blocks["pfd_up_width"], blocks["pfd_dn_width"], 0.5 * (up_shape[0] + dn_shape[0]))
     pump["check_16_pct"] = 100 * (read["pump_up_16"] / (16 / 32 * read["pump_up_32"]) - 1)
 
     params.update({
@@ -995,13 +1156,12 @@ def _pump_source(params, case):
     # A pulse's current falls as the pulse ages, as the PFD-into-pump run
     # shows, so each branch follows the fitted shape of its own pulse's age.
     def shape(direction):
-        # Both pulses share one value up to the reset width, so that the
-        # shape adds no charge at zero phase error, where the pump bench
-        # holds up and down within their mismatch row.
+        # Up to the reset width each pulse carries the share that gives the
+        # slice's net charge at zero phase error, beyond it the fitted shape.
         values = pump[f"shape_{direction}"]
-        common = charge_gain(params)
+        zero = pump[f"shape_zero_{direction}"]
         ages = [0.0, pump["shape_reset"]] + list(pump["shape_ages"]) + [1e-9]
-        values = [common, common] + list(values) + [values[-1]]
+        values = [zero, zero] + list(values) + [values[-1]]
         knots = ", ".join(f"{age * 1e12:.3f}, {value:.5f}" for age, value in zip(ages, values))
         return f"pwl(v(age_{direction}), {knots})"
 
@@ -1419,7 +1579,7 @@ def step_response(params, band, trim, vctrl, f_ref, step, folder, duty=0.49, max
 
     The model starts closed at the given band, trim and vctrl (C1 at vctrl
     too), settles for 8 R C1, and the reference is then advanced by step.
-    Returns {"time": [s from the step], "error": [s, less the settled
+    Returns {"time": [s from the first stepped ref2 edge], "error": [s, less the settled
     offset], "offset": s, "step_at": s, "vctrl": settled V, "cpu_s": s}, one
     entry per ref2 rise after the step, error positive when fb lags ref2.
     """
@@ -1457,7 +1617,8 @@ def step_response(params, band, trim, vctrl, f_ref, step, folder, duty=0.49, max
     offset = float(np.mean(before[:, 1]))
     trace = waves.read_wrdata(folder / "vctrl.txt")
     result = {
-        "time": (after[:, 0] - step_at).tolist(),
+        # timed from the first stepped ref2 edge, as the transistors' are
+        "time": (after[:, 0] - after[0, 0]).tolist(),
         "error": (after[:, 1] - offset).tolist(),
         "offset": offset,
         "step_at": step_at,
@@ -1473,15 +1634,19 @@ def step_response(params, band, trim, vctrl, f_ref, step, folder, duty=0.49, max
 # Open-loop gain in .ac
 # =============================================================================
 
-def loop_point(params, band, trim, vctrl, f_ref, track=True):
-    """Linear loop at an operating point: Icp, Kvco, filter and loop delay."""
+def loop_point(params, band, trim, vctrl, f_ref, track=True, duty=DUTY):
+    """Linear loop at an operating point: Icp, Kvco, filter and loop delay.
+
+    Icp carries the charge gain over the swing of the locked error that the
+    reference duty gives (8 ps at 625 MHz, 16 ps at 312.5 MHz)."""
     timing = params["timing"]
     filt = params["filter"]
     fref2 = 2 * f_ref
     delay = (timing["divider_delay"] + 0.5 * (timing["pfd_up_delay"] + timing["pfd_dn_delay"])
              + XSPICE_MIN)
     return {
-        "icp": pump_current(params, trim, vctrl, track) * charge_gain(params),
+        "icp": pump_current(params, trim, vctrl, track)
+               * charge_gain(params, locked_swing(f_ref, duty)),
         "kvco": kvco(params, band, vctrl),
         "frequency": ring_frequency(params, band, vctrl),
         "r": filt["r"], "c1": filt["c1"], "c2": filt["c2"],
