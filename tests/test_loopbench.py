@@ -116,7 +116,9 @@ def test_step_lands_positive_and_decays(locked):
     assert result["step_landed_ps"] == pytest.approx(30.0, abs=1.5)
     assert abs(result["step_left_ps"]) < 1.0
     step = traces["step"]
-    assert step[0, 1] > 0 and step[0, 1] < bench.T_REF2
+    # timed from the first stepped ref2 edge, then one ref2 period apart
+    assert step[0, 1] == 0.0
+    assert step[1, 1] == pytest.approx(bench.T_REF2, rel=0.01)
     assert step[0, 2] == pytest.approx(bench.PHASE_STEP, abs=3e-12)
 
 
@@ -373,8 +375,27 @@ def test_model_agreement(monkeypatch, tmp_path, model_icp, low, high):
     monkeypatch.setattr(bench.model, "loop_point", lambda *args, **kw: POINT)
     state = {"band": 2, "trim": 30, "dir": str(tmp_path)}
     traces = {"step": np.column_stack([times, times, transistor])}
-    figures = bench.model_agreement(state, fake_fit({}), {"vctrl_settled_v": 0.3}, traces)
+    figures = bench.model_agreement(state, fake_fit({}), {"vctrl_settled_v": 0.3,
+                                                         "static_offset_ps": 0.0}, traces)
     assert low <= figures["step_error_pct"] <= high
+
+
+@pytest.mark.parametrize("model_offset, static, difference", [
+    (3e-12, -2.5, 5.5),      # the model settles late, the transistors early
+    (-2.5e-12, 3.0, 5.5),    # the other way round
+    (1e-12, 1.0, 0.0),
+])
+def test_offset_difference(monkeypatch, tmp_path, model_offset, static, difference):
+    times = np.arange(1, 128) * 0.8e-9
+    step = bench.PHASE_STEP * linear_step(times, 50e-6)
+    monkeypatch.setattr(bench.model, "step_response", lambda *args, **kw: {
+        "time": times.tolist(), "error": step.tolist(), "vctrl": 0.3, "offset": model_offset})
+    monkeypatch.setattr(bench.model, "loop_point", lambda *args, **kw: POINT)
+    state = {"band": 2, "trim": 30, "dir": str(tmp_path)}
+    traces = {"step": np.column_stack([times, times, step])}
+    figures = bench.model_agreement(state, fake_fit({}), {"vctrl_settled_v": 0.3,
+                                                         "static_offset_ps": static}, traces)
+    assert figures["offset_difference_ps"] == pytest.approx(difference, abs=1e-6)
 
 
 def test_model_agreement_fit_failure():
