@@ -508,3 +508,63 @@ The smaller findings were mended as well. STATUS.busy covers a written word not
 yet sent. The heartbeat toggles every 4 logic cycles instead of every cycle, so
 the watchdog no longer aliases near 4·f_ref/n. SEARCH_FAILED and RING_FAILED are
 left by a RECAL write. The DRIFT register is cleared at each closing.
+
+7. Review of the behavioural model
+==================================
+
+The findings below concern the model and its fit decks as they stood at commit
+f6c4486, set against the loop bench's transistor runs. Each is listed with the
+change made and the run or test that checks it. M3 to M5 are not
+mended yet, and the model is not yet written as plain decks; both stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Ref
+     - Finding
+     - Change
+     - Run or test
+   * - M1
+     - The pump charge was fitted with ideal 15 ps PFD edges through 200 Ohm, at
+       code 32 with tracking off, into 2 kOhm and 100 fF, and a running minimum
+       clipped the measured slopes (0.79 to 0.44 at ss).
+     - A slice of the loop: the doubler from the 500 Ohm reference, the PFD
+       with fb from tildar_div4 (loaded by the second divider), the pump at
+       trim 30 with tracking on, tildar_lpf in loop mode with the ring's tuning
+       input as its load, vctrl and C1 at the middle preset. One run places
+       each reference edge for errors of -45 to +45 ps in 5 ps steps, two
+       cycles each after 20 at zero error; the curve is kept as measured, and
+       the slice's zero-error charge sets the pulse shares before the reset
+       width.
+     - pytest cases of ``read_charge_slice``, ``read_align``,
+       ``charge_shape`` (a dip kept, zero interpolated, one-sided errors
+       fail) and ``zero_error_shapes``; row model_offset_agreement (the
+       model's settled offset within 5 ps of the loop bench's)
+   * - M2
+     - Bandwidth and phase margin took the slope of the first 10 ps, while the
+       locked loop swings ±8 ps at 625 MHz and ±16 ps at 312.5 MHz.
+     - The open loop takes the chord of the measured charge over the swing
+       that the reference duty gives, (1/2 - duty) of an input period, half
+       each way.
+     - pytest test_locked_swing_from_the_duty and
+       test_charge_gain_is_the_chord_over_the_swing
+   * - M3
+     - The ring period is fitted from bands 0 and 15 only.
+     - Not changed.
+     - Open: the fit's check band 7 reads -0.7 to -0.9% at the middle preset
+   * - M4
+     - The tracked pump current is a quadratic through 12 swept points.
+     - Not changed.
+     - Open
+   * - M5
+     - The tuning path has no pole in the model.
+     - Measured, not modelled: 655, 345 and 1196 MHz at tt, ss and ff (tuning
+       bench, row tuning_pole).
+     - Open as tuning_lag_margin in ``signoff/pending``
+   * - M6
+     - The transistor step was timed from 0.4 ns before its first stepped ref2
+       edge, the model's from 0.255 of an input period plus the doubler delay.
+     - Both responses are timed from their first stepped ref2 edge.
+     - pytest test_step_lands_positive_and_decays (the trace starts at 0 and
+       steps by a ref2 period)

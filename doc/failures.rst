@@ -513,6 +513,27 @@ attempts at a row can be counted.
        model's step runs by hand against the transistor responses of that CI
        run then read 11.2%, 18.9% and 20.4% at tt, ss and ff, and the cold
        starts at ss lock in 4.10 and 2.18 µs.
+   * - model_agreement
+     - 4
+     - CI run at commit 6c77647: 13.5%, 19.4% and 20.5% at tt, ss and ff. The
+       charge deck drove the PFD with ideal 15 ps edges through 200 Ohm, at
+       code 32 with tracking off into 2 kOhm and 100 fF, and the running
+       minimum turned a measured up slope of 0.79 into 0.44 at ss. The
+       transistor step was timed from 0.37 to 0.41 ns before its first stepped
+       ref2 edge and the model's from 0.41 to 0.45 ns.
+     - The charge is fitted on a slice of the loop (doubler from 500 Ohm, PFD
+       with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf
+       in loop mode, vctrl and C1 at the middle preset), 19 errors from -45 to
+       +45 ps, each held two cycles, after 20 cycles at zero error; the curve is
+       kept as measured, the slice's zero-error charge sets the shares before
+       the reset width, and both steps are timed from their first stepped
+       edge. The model's step runs by hand against the transistor responses of
+       that CI run read 5.6%, 10.7% and 9.0%, with offsets 0.4, 0.6 and 1.2 ps
+       from the transistors'. A first slice with 5 cycles at zero error read a
+       dead zone at ss (slope 0.004 from -5 to 0 ps): the bias and the pump's
+       replica amplifier were still settling from the supply ramp, and the
+       slice now fails when the zero-error charge still moves by more than
+       20 aC over two cycles at the end of its lead.
    * - static_phase_error
      - 1
      - Offset bench at tt, cells of commit d3c8998, 30 seeds: worst 48.9 ps

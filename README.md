@@ -408,15 +408,28 @@ netlists:
 |---|---|---|
 | Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, start delay | bands 0 and 15 at the three presets, band 7 as a check |
 | Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | one transient of the doubler, the PFD into the pump and the second divider |
-| Pump | B-source of the DC current against code and vctrl, tracking on and off, scaled by the age of each pulse | pump sweeps at code 32, 16 and 63, and the PFD into the pump at seven phase errors |
+| Pump | B-source of the DC current against code and vctrl, tracking on and off, scaled by the age of each pulse | pump sweeps at code 32, 16 and 63, and a slice of the loop (doubler from 500 Ohm, PFD with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf in loop mode) at 19 phase errors from -45 to +45 ps |
 | Filter | R, C1 and C2 with the vctrl parasitic, park switch, preset buffer resistance and the three presets | small-signal runs of the filter, pump and ring on vctrl |
 | Logic | tildar_ctrl through d_cosim | the RTL |
 
-The pump's charge per picosecond of phase error falls as an up pulse grows (at tt
-from 0.97 of the DC current near lock to 0.58 at 28 ps of error, model bench fit),
-which slows the response to a large step. The model therefore scales each branch
-by the age of its pulse. Without it the model's step response was 22.6% faster
-than the transistors' (`doc/failures.rst`, section 3).
+The pump's charge per picosecond of phase error changes as a pulse grows, which
+changes the response to a large step, so the model scales each branch by the age
+of its pulse. The charge is read on a slice of the loop: one run places each
+reference edge so that fb lags ref2 by -45 to +45 ps in 5 ps steps, after 20
+cycles at zero error in which the bias and the pump's replica amplifier settle
+from the supply ramp. Each error is held two cycles and the second is read,
+because the first cycle after a change of sign carries up to 90 aC more or less
+(ff, slice run by hand), while in a step response the error moves slowly. The curve is kept as measured. On the up
+side it dips to 0.22, 0.30 and 0.35 of the DC current at about 15, 20 and 28 ps of
+error at ff, tt and ss, a little over half the reset width, and rises again to
+about 0.75 beyond (slice runs by hand on the cells of commit 6c77647, schematic),
+which the former clipped curve missed. The slice's charge
+at zero error sets the up and down shares before the reset width, so that the
+model settles where the transistors do. The open loop takes the chord of the
+charge over the locked swing that the 49% duty gives, ±8 ps at 625 MHz and ±16 ps
+at 312.5 MHz. The slice costs about 290 s of CPU at each corner's fit. Earlier
+forms of the pump model and their results are listed in `doc/failures.rst`,
+section 3.
 
 The model bench (bench `model`) cold-starts the loop with the logic from reset at
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
