@@ -440,10 +440,11 @@ def pulse(time, edge, width=100e-12, ramp=10e-12):
     return VDD * (rise - fall)
 
 
-def slice_waves(path, fb_offset=0.0, gain=40e-6, fb_jitter=0.0, drop_edge=False, drift=0.0):
+def slice_waves(path, fb_offset=0.0, gain=40e-6, fb_jitter=0.0, drop_edge=False, drift=0.0,
+                errors=model.SLICE_ERRORS):
     """A wrdata file of the charge slice: ref2 on the plan, fb fixed, and a
     pump current pulse of gain x error in each ref2 cycle."""
-    plan, _ = model.slice_plan()
+    plan, _ = model.slice_plan(errors)
     period = model.SLICE_PERIOD
     fb = [model.SLICE_START + k * period + fb_offset for k in range(len(plan) + 1)]
     ref2 = [f - e for f, e in zip(fb, plan)]
@@ -475,6 +476,19 @@ def test_charge_slice_reads_errors_and_charges(tmp_path):
     # gain * error, positive when fb lags ref2
     assert charges == pytest.approx([40e-6 * e for e in errors], rel=0.03, abs=0.01e-15)
     assert charges[0] < 0 < charges[-1]
+
+
+def test_charge_slice_groups_read_their_own_errors(tmp_path):
+    assert sorted(sum(model.SLICE_GROUPS, ())) == sorted(model.SLICE_ERRORS)
+    for k, group in enumerate(model.SLICE_GROUPS):
+        path = slice_waves(tmp_path / f"s{k}.txt", errors=group)
+        errors, charges = model.read_charge_slice(path, VDD, group)
+        assert errors == pytest.approx(sorted(group), abs=0.05e-12)
+        assert charges == pytest.approx([40e-6 * e for e in errors], rel=0.03, abs=0.01e-15)
+    # a group read against the other group's plan fails
+    path = slice_waves(tmp_path / "s.txt", errors=model.SLICE_GROUPS[0])
+    with pytest.raises(model.ModelError):
+        model.read_charge_slice(path, VDD, model.SLICE_GROUPS[1])
 
 
 def test_charge_slice_whose_lead_still_settles_fails(tmp_path):

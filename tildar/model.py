@@ -510,6 +510,8 @@ wrdata blocks.txt v(ref_in) v(ref2d) v(ref2) v(fb) v(up) v(dn) v(fbc) v(fb16) v(
 # as in the loop.
 SLICE_ERRORS = tuple(k * 5e-12 for k in (0, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5,
                                          6, -6, 7, -7, 8, -8, 9, -9))
+# two runs side by side, each with its own lead, halve the fit's longest run
+SLICE_GROUPS = (SLICE_ERRORS[:9], SLICE_ERRORS[9:])
 SLICE_TRIM   = 30          # lock trims at 5.0 and 2.5 GHz lie between 28 and 32
 SLICE_PERIOD = 0.8e-9      # ref2 period at 625 MHz in
 SLICE_START  = 0.8e-9      # first reference edge, before any shift
@@ -590,11 +592,11 @@ def align_deck(state, vhold):
                        "slice_align.txt")
 
 
-def slice_plan():
+def slice_plan(errors=SLICE_ERRORS):
     """Planned error of every reference edge, and the edges that are measured."""
     plan = [0.0] * SLICE_LEAD
     measured = []
-    for error in SLICE_ERRORS:
+    for error in errors:
         plan += [error] * SLICE_REPEAT
         measured.append(len(plan) - 1)
     return plan, measured
@@ -624,20 +626,20 @@ def read_align(path, vdd):
     return float(np.mean(offsets))
 
 
-def charge_slice_deck(state, vhold, shift):
+def charge_slice_deck(state, vhold, shift, errors=SLICE_ERRORS, out="slice_charge.txt"):
     """The slice with each reference edge placed for its planned error."""
-    plan, _ = slice_plan()
+    plan, _ = slice_plan(errors)
     edges = [SLICE_START + k * SLICE_PERIOD + shift - error for k, error in enumerate(plan)]
     stop = edges[-1] + SLICE_PERIOD
     return _slice_deck(state, vhold, "Tildar model fit: pump charge on a slice of the loop",
-                       edges, stop, "slice_charge.txt")
+                       edges, stop, out)
 
 
-def read_charge_slice(path, vdd):
+def read_charge_slice(path, vdd, errors=SLICE_ERRORS):
     """(errors, charges) of the measured cycles, errors as fb less ref2."""
     data = waves.read_wrdata(path)
     waves.require(data, ["time", "v(ref2)", "v(fb)", "i(vq)"])
-    plan, measured = slice_plan()
+    plan, measured = slice_plan(errors)
     ref2 = _edges(data, "v(ref2)", 0.5 * vdd)
     ref2 = ref2[ref2 > SLICE_POWERED]
     fb = _edges(data, "v(fb)", 0.5 * vdd)
@@ -986,8 +988,10 @@ def fit(state, parallel=PARALLEL):
     # because it is the longest run; then the ring runs: two bands at the
     # three presets, one more band to check
     shift = read_align(folder / "slice_align.txt", vdd)
-    text, stop = charge_slice_deck(state, vmiddle, shift)
-    jobs, names = [("slice_charge", text, stop)], {}
+    jobs, names = [], {}
+    for k, group in enumerate(SLICE_GROUPS):
+        text, stop = charge_slice_deck(state, vmiddle, shift, group, f"slice_charge_{k}.txt")
+        jobs.append((f"slice_charge_{k}", text, stop))
     for band in FIT_BANDS:
         for preset, volts in presets.items():
             # band 0 at the low preset runs near 200 ps at ss
@@ -1042,7 +1046,10 @@ def fit(state, parallel=PARALLEL):
 
     # charge of a pump pulse against its age, on the slice of the loop at the
     # slice's trim with tracking on, against the tracked DC current there
-    errors, charges = read_charge_slice(folder / "slice_charge.txt", vdd)
+    measured = [read_charge_slice(folder / f"slice_charge_{k}.txt", vdd, group)
+                for k, group in enumerate(SLICE_GROUPS)]
+    pairs = sorted(pair for errors, charges in measured for pair in zip(errors, charges))
+    errors, charges = [e for e, _ in pairs], [q for _, q in pairs]
     current = 0.5 * (pump["up_on"][0] + pump["dn_on"][0]) * SLICE_TRIM / CODE_FULL
     reset = 0.5 * (blocks["pfd_up_width"] + blocks["pfd_dn_width"])
     ages, up_shape, dn_shape = charge_shape(errors, charges, current, reset)
