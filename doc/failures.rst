@@ -533,7 +533,8 @@ attempts at a row can be counted.
        dead zone at ss (slope 0.004 from -5 to 0 ps): the bias and the pump's
        replica amplifier were still settling from the supply ramp, and the
        slice now fails when the zero-error charge still moves by more than
-       20 aC over two cycles at the end of its lead.
+       20 aC over two cycles at the end of its lead. Met: the CI run at commit
+       5a651e7 read 5.6%, 10.7% and 9.1% at tt, ss and ff.
    * - static_phase_error
      - 1
      - Offset bench at tt, cells of commit d3c8998, 30 seeds: worst 48.9 ps
@@ -794,6 +795,14 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
      - A stop at 3000 reference cycles came before the relock at about 3040,
        so the case failed.
      - A stop at 3200 cycles.
+   * - CI wall time with the slice fit
+     - The CI run at commit 5a651e7 took 2437 s, against 40 minutes. Each model
+       fit waited about 290 s for its slice of the loop, one run of 58 ref2
+       cycles at a 1 ps step (a 2 ps step moved the charges at ff by up to
+       24 aC), and the faulted model bench of pump_reference_half ran two
+       corners at a time, so its fault phase took 880 s against 494 s.
+     - The slice runs as two runs side by side, errors up to ±20 ps and
+       beyond, each with its own 20-cycle lead (commit 51b55b0).
    * - Logic bench with the gain slip planted
      - In the CI run at commit 58188da the fault gain_difference_swapped was not
        caught: the faulted logic never reaches GAIN_HIGH, so the outage cases

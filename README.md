@@ -54,11 +54,13 @@ as the logic does. The behavioural model of the loop is `model/tildar_osc.va` wi
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit 6c77647 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
-1995 s of wall time and 211 minutes of CPU on 8 cores), from the schematic (the xschem cells with junction areas
-and estimated wire loads), the model, or an estimate as the last column says. Only
-SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is not
-built and model agreement is unmet at ff.
+at commit 5a651e7 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
+2437 s of wall time and 234 minutes of CPU on 8 cores), from the schematic (the
+xschem cells with junction areas and estimated wire loads), the model, or an
+estimate as the last column says. The transistor benches read the same figures
+as in the CI run at commit 6c77647, whose cells and benches they share. Only
+SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is
+not built.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -74,11 +76,12 @@ built and model agreement is unmet at ff.
 | Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
 | Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.12 µs | ss, 2.5 GHz | model | model |
-| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0321 to 0.0426 | ff 2.5 GHz, ss 5.0 GHz | model | model |
-| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 62.2° | ss, 5.0 GHz | model | model |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0275 to 0.0437 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 60.6° | ff, 2.5 GHz | model | model |
 | Random jitter (jitter) | 5 ps rms or less | 1.74 ps rms | ss | noise | estimate |
 | Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.74 ps rms | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 20.5% (unmet) | ff | loop | model and schematic |
+| Model agreement (model_agreement) | 20% or less | 10.7% | ss | loop | model and schematic |
+| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 1.2 ps | ff | loop | model and schematic |
 | Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.6 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
@@ -249,8 +252,8 @@ error, +1.3 ps of offset, -39.7 dBc of input spur, -71.8 dBc of reference spur, 
 transistor step bandwidth of 36.26 MHz and a step error of 19.9%, against 11.3 ps,
 +2.4 ps, -38.4 dBc, -55.4 dBc, 36.06 MHz and 20.5% at 4 ps in the CI run. At ff the
 4 ps step therefore reads the lock and spur rows about 1 ps and 1.3 dB worse, and
-model agreement 0.6 points worse, which is enough to leave that row unmet at ff
-(section 4.5).
+model agreement 0.6 points worse, which then left that row unmet at ff. With the
+pump fitted on a slice of the loop the row is met at ff by 9.1% (section 4.5).
 
 A loop bench run at ff with only its reference changed to 400 MHz once stopped
 with "timestep too small" at the cp_en source's branch, 11.6 ns after closing, when
@@ -435,35 +438,34 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 6c77647).
+CI run at commit 5a651e7).
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10, 30, 0.319 | 4.12 | 0.0415 | 67.2° | 2, 30, 0.296 | 2.06 | 0.0388 | 67.1° |
-| ss | 6, 28, 0.336 | 4.12 | 0.0414 | 67.7° | 1, 31, 0.370 | 2.30 | 0.0426 | 62.2° |
-| ff | 15, 28, 0.244 | 3.86 | 0.0321 | 62.3° | 5, 32, 0.304 | 2.06 | 0.0358 | 68.2° |
+| tt | 10, 30, 0.319 | 4.12 | 0.0365 | 67.5° | 2, 30, 0.296 | 2.06 | 0.0365 | 67.8° |
+| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 67.4° | 1, 31, 0.370 | 2.19 | 0.0437 | 61.7° |
+| ff | 15, 28, 0.244 | 3.86 | 0.0275 | 60.6° | 5, 32, 0.304 | 2.06 | 0.0358 | 68.2° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
 or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
 tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
-The bench took 472 to 528 s of CPU a corner (the ss figure includes the 74 s
-dead-pump run of row dead_loop_lock).
+The bench took 799 to 821 s of CPU a corner, of which about 290 s for the slice
+(the ss figure includes the 71 s dead-pump run of row dead_loop_lock). The charge
+gain over the locked swing is 0.90, 0.90 and 0.89 of the DC current at 625 MHz and
+0.84, 0.90 and 0.74 at 312.5 MHz at tt, ss and ff (same run), which moved fc/fref2
+at ff and 2.5 GHz from 0.0321 to 0.0275.
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
-settled vctrl and compares the two responses (row model_agreement). It read 13.5%,
-19.4% and 20.5% at tt, ss and ff (loop bench, CI run at commit 6c77647). The fitted
-bandwidths are 39.0 and 44.3 MHz at tt, 51.1 and 41.2 MHz at ss and 36.1 and 43.5 MHz
-at ff (transistors, model). At tt the figure rose from 8.5% (CI run at commit
-aecfa52): the transistor bandwidth fell from 40.8 to 39.0 MHz while the model's
-stayed at 44.3 MHz. Between the two runs the loop bench began to close from the far
-preset and to drive every control through 2 kOhm; which of the two moved the
-transistor response was not isolated. The row stays open at ff after three attempts
-(`doc/failures.rst`, section 3). The pump's charge against phase error at ss dips
-and rises again with the error, which one curve of current against pulse age
-cannot follow.
+settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
+5.6%, 10.7% and 9.1% at tt, ss and ff (loop bench, CI run at commit 5a651e7), with
+fitted bandwidths of 44.1 and 45.2 MHz at tt, 56.1 and 57.9 MHz at ss and 39.0 and
+42.6 MHz at ff (transistors, model). The model's settled offset lies 0.4, 0.6 and
+1.2 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
+most). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
+commit 6c77647); the attempts are listed in `doc/failures.rst`, section 3.
 
 The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
-CI run at commit 6c77647, drawn by `tildar/coldplot.py`).
+CI run at commit 5a651e7, drawn by `tildar/coldplot.py`).
 
 ![Cold start at tt](doc/plots/coldstart_tt.png)
 
@@ -701,32 +703,37 @@ three stages in place of four.
 
 ### 4.10 Cost of a CI run
 
-The CI run at commit 6c77647 took 1995 s of wall time and 210.9 minutes of CPU on
+The CI run at commit 5a651e7 took 2437 s of wall time and 234.4 minutes of CPU on
 8 cores, against the 40 minutes and 160 CPU minutes that a CI run may take
-(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1452 s and
-its fault phase 494 s. The CPU of each bench, summed over the corners where it
-runs, is listed below (from the bench CPU table that `.ci/run` prints).
+(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1510 s and
+its fault phase 880 s, in which the faulted model bench ran two corners at a time.
+The CPU of each bench, summed over the corners where it runs, is listed below
+(from the bench CPU table that `.ci/run` prints).
 
 | Bench | Corners | CPU (s) |
 |---|---|---|
-| loop | tt, ss, ff | 3113 (1033, 1153, 927) |
-| offset | tt, ss, ff | 1496 |
-| logic | tt | 1490 |
-| model | tt, ss, ff | 1482 |
-| drift | tt, ss, ff | 987 |
-| ring | tt, ss, ff | 879 |
-| noise | ss | 310 |
-| tuning | tt, ss, ff | 285 |
-| pfd | tt, ss, ff | 256 |
-| outbuf | tt, ss, ff | 228 |
-| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 319 |
-| Spec phase in all | | 10844 |
-| Fault pump_reference_half (model bench) | tt, ss, ff | 1291 |
-| Fault gain_difference_swapped (logic bench) | tt | 306 |
-| Fault pump_copy_full (pump bench) | tt, ss, ff | 50 |
+| loop | tt, ss, ff | 3152 (1053, 1187, 912) |
+| model | tt, ss, ff | 2422 (799, 821, 802) |
+| offset | tt, ss, ff | 1423 |
+| logic | tt | 1403 |
+| drift | tt, ss, ff | 973 |
+| ring | tt, ss, ff | 871 |
+| noise | ss | 293 |
+| tuning | tt, ss, ff | 286 |
+| pfd | tt, ss, ff | 244 |
+| outbuf | tt, ss, ff | 211 |
+| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 281 |
+| Spec phase in all | | 11558 |
+| Fault pump_reference_half (model bench) | tt, ss, ff | 2019 |
+| Fault gain_difference_swapped (logic bench) | tt | 284 |
+| Fault pump_copy_full (pump bench) | tt, ss, ff | 43 |
 
 The rest, about 160 s, goes to the set-up, the netlists, the Verilator builds and
-pytest.
+pytest. The model fit's slice of the loop (section 4.5) added about 290 s of CPU to
+each of the six model fits of the run and about 6 minutes to the fault phase
+against the CI run at commit 6c77647 (1995 s, 210.9 minutes). Since commit 51b55b0
+the slice runs as two runs side by side, each with its own 20-cycle lead, which
+shortens the fit's longest run and adds about 100 s of CPU to each fit.
 
 ### 4.11 Open items
 
@@ -735,14 +742,15 @@ Every row, bench, cell and fault that is not met or not built is listed in
 crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead of
 adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
 schematic), and the pump's tracking departs from a straight line by 4.8% at ff
-(1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model's step
-response agrees with the transistors' within 20% at tt and ss but not at ff
-(model_agreement, section 4.5). At the plan's lowest ring gain the trim rule would
+(1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model still
+takes its ring period from bands 0 and 15 and its tracked current as a quadratic,
+and is not yet written as plain decks. At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
-160 CPU minutes (ci_cpu_time). The ring's tuning path lags vctrl by 461 ps at ss
-(an equivalent pole of 345 MHz, tuning bench, schematic), which would cost 8.7° at
-the 53 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
+160 CPU minutes and, at commit 5a651e7, more than its 40 minutes of wall time
+(ci_cpu_time). The ring's tuning path lags vctrl by 461 ps at ss
+(an equivalent pole of 345 MHz, tuning bench, schematic), which would cost about 9°
+at the 54.6 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
 at once (tuning_lag_margin). A ring pinned at its window end just short of a target
 beyond the ss window can assert lock briefly before each of its three misses
 (reach_pinned_lock, section 4.4). The flow bench is not built, so the
