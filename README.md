@@ -733,7 +733,10 @@ pytest. The model fit's slice of the loop (section 4.5) added about 290 s of CPU
 each of the six model fits of the run and about 6 minutes to the fault phase
 against the CI run at commit 6c77647 (1995 s, 210.9 minutes). Since commit 51b55b0
 the slice runs as two runs side by side, each with its own 20-cycle lead, which
-shortens the fit's longest run and adds about 100 s of CPU to each fit.
+shortens the fit's longest run. The CI run at commit 51b55b0 then took 2063 s of
+wall time and 213.6 minutes of CPU (spec phase 1343 s, fault phase 679 s), with
+model agreement at 6.3%, 10.6% and 8.9% at tt, ss and ff and every other row as
+in the run above.
 
 ### 4.11 Open items
 
@@ -747,8 +750,8 @@ takes its ring period from bands 0 and 15 and its tracked current as a quadratic
 and is not yet written as plain decks. At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
-160 CPU minutes and, at commit 5a651e7, more than its 40 minutes of wall time
-(ci_cpu_time). The ring's tuning path lags vctrl by 461 ps at ss
+160 CPU minutes (ci_cpu_time; 213.6 minutes and 2063 s of wall time at commit
+51b55b0). The ring's tuning path lags vctrl by 461 ps at ss
 (an equivalent pole of 345 MHz, tuning bench, schematic), which would cost about 9°
 at the 54.6 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
 at once (tuning_lag_margin). A ring pinned at its window end just short of a target
