@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -109,10 +110,8 @@ def test_open_loop_deck_matches_loopcalc(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not installed"
     point = {"icp": LOOP["icp"], "kvco": LOOP["kvco_hz_per_v"], "r": LOOP["r"],
              "c1": LOOP["c1"], "c2": LOOP["c2"], "sampling": 0.4e-9, "delay": 50e-12}
-    (tmp_path / "ol.sp").write_text(model.open_loop_deck(point))
-    subprocess.run(["ngspice", "-b", "ol.sp"], cwd=tmp_path, check=True, capture_output=True)
-    from tildar import waves
-    data = waves.read_wrdata(tmp_path / "openloop.txt")
+    model.simulate([model.job("openloop", "open_loop.sp", point)], tmp_path)
+    data = waves.read_wrdata(tmp_path / "openloop" / "openloop.txt")
     crossing, margin = model.margin_from_ac(data["frequency"], data["magnitude"], data["phase"])
     assert crossing == pytest.approx(loopcalc.crossover(**LOOP), rel=2e-3)
     assert margin == pytest.approx(loopcalc.phase_margin(**LOOP, fref2=1.25e9, delay=50e-12),
@@ -241,7 +240,7 @@ def charges(up_slopes, dn_slopes, current=40e-6, offset=-0.3e-15):
 
 
 def test_charge_shape_known():
-    ages, up, dn = model.charge_shape(ERRORS, charges((0.96, 0.8, 0.5), (0.9, 0.7, 0.6)),
+    ages, up, dn, _ = model.charge_shape(ERRORS, charges((0.96, 0.8, 0.5), (0.9, 0.7, 0.6)),
                                       40e-6, 35e-12)
     assert ages == pytest.approx([40e-12, 50e-12, 62.5e-12])
     assert up == pytest.approx([0.96, 0.8, 0.5])
@@ -250,24 +249,24 @@ def test_charge_shape_known():
 
 def test_charge_shape_sides_not_swapped():
     # a pump that loses charge only on its up pulses
-    ages, up, dn = model.charge_shape(ERRORS, charges((1.0, 0.5, 0.5), (1.0, 1.0, 1.0)),
+    ages, up, dn, _ = model.charge_shape(ERRORS, charges((1.0, 0.5, 0.5), (1.0, 1.0, 1.0)),
                                       40e-6, 35e-12)
     assert up[-1] == pytest.approx(0.5) and dn[-1] == pytest.approx(1.0)
-    ages, up, dn = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 0.5, 0.5)),
+    ages, up, dn, _ = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 0.5, 0.5)),
                                       40e-6, 35e-12)
     assert up[-1] == pytest.approx(1.0) and dn[-1] == pytest.approx(0.5)
 
 
 def test_charge_shape_scales_with_current():
     # twice the DC current for the same charges halves the shape
-    _, up, _ = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 1.0, 1.0)),
+    _, up, _, _ = model.charge_shape(ERRORS, charges((1.0, 1.0, 1.0), (1.0, 1.0, 1.0)),
                                   80e-6, 35e-12)
     assert up == pytest.approx([0.5, 0.5, 0.5])
 
 
 def test_charge_shape_keeps_a_dip_as_measured():
     # at ss and ff the up slope dips between 10 and 20 ps and rises again
-    ages, up, dn = model.charge_shape(ERRORS, charges((0.96, 0.4, 0.8), (0.9, 0.9, 0.9)),
+    ages, up, dn, _ = model.charge_shape(ERRORS, charges((0.96, 0.4, 0.8), (0.9, 0.9, 0.9)),
                                       40e-6, 35e-12)
     assert up == pytest.approx([0.96, 0.4, 0.8])
 
@@ -279,7 +278,7 @@ def test_charge_shape_interpolates_zero_between_measured_errors():
     values = charges((1.0, 0.8, 0.5), (1.0, 0.8, 0.5))
     slope = 40e-6
     moved = [q + 0.4e-12 * slope for q in values[:3] + values[4:]]
-    ages, up, dn = model.charge_shape(shifted, moved, 40e-6, 35e-12)
+    ages, up, dn, _ = model.charge_shape(shifted, moved, 40e-6, 35e-12)
     assert up[-1] == pytest.approx(0.5) and dn[-1] == pytest.approx(0.5)
     assert up[0] == pytest.approx(1.0, abs=0.05)
 
@@ -374,31 +373,92 @@ DECK_PARAMS = {
 }
 
 
-def deck(**case):
-    text, _ = model.model_deck(DECK_PARAMS, dict({"f_ref": 625e6}, **case), "osc.osdi",
-                               cosim="logic.so")
-    return text
+KNOTS = model.SHAPE_KNOTS
+DECK_PARAMS["pump"].update(knots_up_ages=[(40 + 5 * k) * 1e-12 for k in range(KNOTS)],
+                           knots_up=[1.0 - 0.02 * k for k in range(KNOTS)],
+                           knots_dn_ages=[(38 + 5 * k) * 1e-12 for k in range(KNOTS - 1)],
+                           knots_dn=[0.9 - 0.01 * k for k in range(KNOTS - 1)])
 
 
-def line(text, start):
-    found = [row for row in text.splitlines() if row.startswith(start)]
-    assert len(found) == 1, found
-    return found[0]
+def values(**case):
+    return model.loop_values(DECK_PARAMS, dict({"f_ref": 625e6}, **case), 8e-6)
 
 
-def test_deck_dead_pfd_holds_both_flops_in_reset():
-    assert "areset [up dn] pfd_reset and_fast" in deck()
-    dead = deck(dead_pfd=True)
-    assert line(dead, "apfd_hold") == "apfd_hold pfd_reset pullup"
-    assert "areset" not in dead
+def deck_names(name):
+    """Every parameter that a deck under model/ names in braces."""
+    text = (model.MODEL_DIR / name).read_text()
+    text = "\n".join(row for row in text.splitlines() if not row.startswith("*"))
+    words = set()
+    for expression in re.findall(r"\{([^}]*)\}", text):
+        words |= set(re.findall(r"(?<![0-9.])[A-Za-z_][A-Za-z_0-9]*", expression))
+    own = set(re.findall(r"^\.param\s+(\w+)", text, re.M))
+    return words - own
 
 
-def test_deck_reference_gap_stops_and_returns():
-    pwl = line(deck(ref_gap=[1.5e-6, 1e-6]), "vrun")
-    knots = [float(value) for value in pwl.split("pwl(")[1].rstrip(")").split()]
-    assert knots == pytest.approx([0, 1, 1.5e-6, 1, 1.5e-6 + 1e-15, 0,
-                                   2.5e-6, 0, 2.5e-6 + 1e-15, 1], abs=1e-18)
-    assert line(deck(), "vrun") == "vrun run_a 0 1"
+def test_loop_decks_get_every_parameter_they_name():
+    given = set(values()) | set(model.loop_values(DECK_PARAMS, {}, 1e-6, step_mode=True))
+    loop = deck_names("loop.sp")
+    assert "pump_on" in loop and f"dn_age{KNOTS}" in loop
+    assert loop <= given
+    assert deck_names("cold_start.sp") <= given
+    held = given | {f"band{k}" for k in range(4)} | {f"trim{k}" for k in range(6)}
+    assert deck_names("phase_step.sp") <= held
+
+
+def test_values_switch_the_dead_blocks():
+    plain = values()
+    assert (plain["pfd_on"], plain["pump_on"], plain["ring_dead"], plain["track_on"]) == (1, 1, 0, 1)
+    assert values(dead_pfd=True)["pfd_on"] == 0
+    assert values(dead_pump=True)["pump_on"] == 0
+    assert values(ring_dead=True)["ring_dead"] == 1
+    assert values(track=False)["track_on"] == 0
+
+
+def test_values_pump_in_microamps_and_shape_in_ps():
+    found = values()
+    assert found["up_on0"] == pytest.approx(50.0)
+    assert found["up_age1"] == pytest.approx(40.0)
+    assert found["dn_age1"] == pytest.approx(38.0)
+    assert found[f"up_age{KNOTS}"] == pytest.approx(40.0 + 5 * (KNOTS - 1))
+    assert (found["up2"], found["dn2"]) == pytest.approx((0.98, 0.89))
+    assert found["reset_ps"] == pytest.approx(35.0)
+
+
+def test_values_pad_the_shorter_side_with_its_last_knot():
+    found = values()
+    last = KNOTS - 1
+    assert found[f"dn_age{KNOTS}"] == pytest.approx(found[f"dn_age{last}"] + 1.0)
+    assert found[f"dn{KNOTS}"] == found[f"dn{last}"]
+    ages = [found[f"dn_age{k}"] for k in range(1, KNOTS + 1)]
+    assert all(b > a for a, b in zip(ages, ages[1:]))
+
+
+def test_values_with_too_many_knots_fail():
+    long = [(40 + k) * 1e-12 for k in range(KNOTS + 1)]
+    params = dict(DECK_PARAMS, pump=dict(DECK_PARAMS["pump"], knots_up_ages=long,
+                                         knots_up=[1.0] * (KNOTS + 1)))
+    with pytest.raises(model.ModelError):
+        model.loop_values(params, {}, 8e-6)
+
+
+def test_charge_shape_keeps_each_side_on_its_own_errors():
+    _, _, _, sides = model.charge_shape(ERRORS, charges((1.0, 0.5, 0.5), (1.0, 1.0, 1.0)),
+                                        40e-6, 35e-12)
+    up_ages, up = sides["up"]
+    dn_ages, dn = sides["dn"]
+    assert len(up_ages) == np.count_nonzero(np.asarray(ERRORS) > 0)
+    assert len(dn_ages) == np.count_nonzero(np.asarray(ERRORS) < 0)
+    assert up[-1] == pytest.approx(0.5, rel=0.01)
+    assert dn[-1] == pytest.approx(1.0, rel=0.01)
+
+
+def test_values_reference_gap_stops_and_returns():
+    found = values(ref_gap=[1.5e-6, 1e-6])
+    assert (found["gap_start"], found["gap_end"]) == pytest.approx((1.5e-6, 2.5e-6))
+    stopped = values(ref_stop=2e-6)
+    assert stopped["gap_start"] == pytest.approx(2e-6)
+    assert stopped["gap_end"] > 8e-6
+    assert values()["gap_start"] > 8e-6
 
 
 @pytest.mark.parametrize("case", [
@@ -406,19 +466,61 @@ def test_deck_reference_gap_stops_and_returns():
     {"ref_gap": [1.5e-6, 0.0]},
     {"ref_gap": [-1e-9, 1e-6]},
 ])
-def test_deck_reference_gap_garbled_fails(case):
+def test_values_reference_gap_garbled_fails(case):
     with pytest.raises(model.ModelError):
-        deck(**case)
+        values(**case)
 
 
-def test_deck_slow_after_lock_caps_the_ring_from_lock_to_reopening():
-    slow = deck(slow_after_lock=0.99)
-    cap = float(line(slow, "+ relative_gain").split("f_cap=")[1])
-    assert cap == pytest.approx(0.99 * 8 * 625e6)
-    assert line(slow, "alocked") == "alocked one lock NULL NULL locked locked_b dff_fast"
-    assert line(slow, "areopened").startswith("areopened locked cal_en ")
-    assert line(slow, "aslow") == "aslow [locked reopened_b] slow and_fast"
-    assert float(line(deck(), "+ relative_gain").split("f_cap=")[1]) == 0
+def test_values_slow_after_lock_caps_the_ring():
+    assert values(slow_after_lock=0.99)["f_cap"] == pytest.approx(0.99 * 8 * 625e6)
+    assert values()["f_cap"] == 0
+    text = (model.MODEL_DIR / "cold_start.sp").read_text()
+    assert "alocked   one lock NULL NULL locked locked_b dff_fast" in text
+    assert "aslow     [locked reopened_b] slow and_fast" in text
+
+
+def test_values_relative_gain_holds_each_band():
+    found = values(relative_gain=0.8)
+    assert found["relative_gain"] == 0.8
+    assert found["period_a1"] == found["period_b1"] == 0.0
+    assert values()["period_a1"] == pytest.approx(-0.35 / 8e9)
+
+
+def test_params_text_is_marked_and_exact():
+    text = model.params_text({"a": 1.0 / 3.0, "b": 2}, "a test")
+    rows = text.splitlines()
+    assert rows[0].startswith("* params.inc: generated by tildar.model")
+    assert float(rows[1].split("=")[1]) == 1.0 / 3.0
+    with pytest.raises(model.ModelError):
+        model.params_text({"a": float("nan")}, "a test")
+
+
+def test_reference_pwl_edges_in_order():
+    text = model.reference_pwl([1e-9, 1.4e-9], 0.7)
+    assert text.startswith("* reference.inc: generated by tildar.model")
+    body = text.split("pwl(")[1].rstrip(" )\n")
+    knots = [float(v) for row in body.splitlines() for v in row.lstrip("+ ").split()]
+    assert knots == pytest.approx([0, 0, 1e-9, 0, 1.02e-9, 0.7, 1.4e-9, 0.7, 1.42e-9, 0],
+                                  abs=1e-18)
+
+
+def test_job_of_a_missing_deck_fails():
+    with pytest.raises(model.ModelError):
+        model.job("x", "nodeck.sp")
+
+
+def test_run_check_reads_the_printed_end_time(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("reached = 3.160450000000e-07\n")
+    assert model._check_log("run", log, 0, 3.16045e-7)
+    log.write_text("reached = 3.160440000000e-07\n")
+    with pytest.raises(model.ModelError):
+        model._check_log("run", log, 0, 3.16045e-7)
+    log.write_text("no end time\n")
+    with pytest.raises(model.ModelError):
+        model._check_log("run", log, 0, 3.16045e-7)
+    with pytest.raises(model.ModelError):
+        model._check_log("run", log, 1)
 
 
 def test_run_case_refuses_the_old_slowing_key(tmp_path):
@@ -558,3 +660,15 @@ def test_zero_error_shapes_out_of_reach_fail():
         model.zero_error_shapes(5e-15, 40e-6, 40e-6, 35e-12, 35e-12, 0.9)
     with pytest.raises(model.ModelError):
         model.zero_error_shapes(0.1e-15, 0.0, 40e-6, 35e-12, 35e-12, 0.9)
+
+
+def test_behavioural_sources_hold_one_name_a_brace():
+    # numparam pastes a B-source's braces in name by name, unevaluated
+    for path in sorted(model.MODEL_DIR.glob("*.sp")):
+        source = False
+        for row in path.read_text().splitlines():
+            if not row.startswith("+"):
+                source = row[:1].lower() == "b"
+            if source:
+                for inside in re.findall(r"\{([^}]*)\}", row):
+                    assert re.fullmatch(r"\s*\w+\s*", inside), f"{path.name}: {row}"

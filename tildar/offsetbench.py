@@ -433,13 +433,14 @@ def presets(state, folder):
 
 def ring_frequency(state, folder, band, vctrl):
     guess = RING_GUESS_BASE + band * RING_GUESS_BAND
-    text, stop = model.ring_deck(state, band, vctrl, guess)
     name = f"ring_b{band:02d}_{vctrl * 1e4:.0f}"
-    _, cpu = spice(folder, name, text, stop)
+    cost = {}
     try:
-        ring = model.read_ring(Path(folder) / f"{name}.txt", state["vdd"])
+        model.simulate([model.ring_job(state, band, vctrl, guess, name)], folder, cost)
+        ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
     except model.ModelError as error:
         raise BenchError(str(error)) from None
+    cpu = cost["cpu"]
     note(f"{name}: band {band} at {vctrl:.4f} V, {ring['frequency'] / 1e9:.4f} GHz")
     return ring["frequency"], cpu
 
