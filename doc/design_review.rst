@@ -514,8 +514,13 @@ left by a RECAL write. The DRIFT register is cleared at each closing.
 
 The findings below concern the model and its fit decks as they stood at commit
 f6c4486, set against the loop bench's transistor runs. Each is listed with the
-change made and the run or test that checks it. M3 to M5 are not
-mended yet, and the model is not yet written as plain decks; both stay open.
+change made and the run or test that checks it. M3 to M5 are not mended yet and
+stay open. The model has since been rewritten as plain decks under ``model/``
+(section 4.5 of the README), with the same equations and fits; the fit of the
+rewritten decks at tt gave the same parameters within 0.05% and the same cold
+starts (lock 2.062 and 4.116 µs, fc/fref2 0.0365, margins 67.8° and 67.5°) as
+the former decks written from Python strings (runs by hand at tt against the
+model bench at commit ab37933).
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +560,10 @@ mended yet, and the model is not yet written as plain decks; both stay open.
      - Open: the fit's check band 7 reads -0.7 to -0.9% at the middle preset
    * - M4
      - The tracked pump current is a quadratic through 12 swept points.
-     - Not changed.
+     - Not changed. A table of the swept points was tried (``doc/failures.rst``,
+       section 3) and left out, because under the planted fault
+       pump_reference_half the model's cold start at ss no longer locked, so
+       the fault was not caught by its row.
      - Open
    * - M5
      - The tuning path has no pole in the model.

@@ -595,6 +595,29 @@ attempts at a row can be counted.
        10, 11, 01 and not 00, 01, 11, 10 as first assumed.
      - The counter selection decodes the order that the divider bench and the
        model show.
+   * - Model decks
+     - In a B-source expression ngspice pastes each brace in name by name and
+       does not evaluate it, so ``v(sel0_a) * {preset_low - preset_middle}``
+       read as ``v(sel0_a) * 0.248 - 0.309`` and the preset buffer drove vctrl
+       to -0.309 V. Both cold starts raised search_fail (runs by hand at tt).
+     - Each brace of a B-source holds one parameter, with the arithmetic
+       outside it. A pytest case reads every B-source line under ``model/``.
+   * - Model decks
+     - The fitted pulse shapes were written on the union of the up and down
+       ages, whose count follows the measured errors (19 knots at tt, where
+       the error read as zero is +0.3 ps), so a deck with a fixed count of
+       knots could not take them.
+     - Each side keeps the knots of its own errors, ten at most, and the
+       shorter side is padded with its last value 1 ps apart.
+   * - Model decks
+     - With the tracked pump current as a table of its 12 swept points in
+       place of the quadratic (M4), the planted fault pump_reference_half was
+       not caught: the faulted model bench at ss stopped with "low: no lock
+       within 7.0 us", so no row went from pass to fail (CI run on a branch
+       that did not land, model agreement 5.4%, 11.5% and 9.1% at tt, ss and
+       ff otherwise).
+     - The quadratic is kept and M4 stays open until the faulted cold start
+       is understood.
 
 5. Noise budget
 ===============

@@ -1,5 +1,5 @@
 # =============================================================================
-# model.py: behavioural Tildar loop with the logic in d_cosim
+# model.py: runs, fits and readings of the loop model
 # =============================================================================
 """Runs, readings and fits of the behavioural Tildar loop.
 

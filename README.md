@@ -403,9 +403,18 @@ clean under Verilator with -Wall and synthesises in Yosys, both run by pytest.
 
 ### 4.5 Behavioural model
 
-The model (`tildar/model.py`) is a behavioural loop in ngspice whose every parameter
-is fitted at its corner by short block runs through the corner's models and
-netlists:
+The model is a behavioural loop written as plain ngspice decks under `model/`,
+whose every parameter is fitted at its corner by short runs of the corner's cells.
+The loop from the reference to fb is `model/loop.sp`, and three top decks use it:
+`cold_start.sp` (the loop with tildar_ctrl in d_cosim, from reset),
+`phase_step.sp` (held controls and a stepped reference) and `open_loop.sp` (the
+linear loop gain in .ac). The fit runs are `fit_network.sp`, `fit_ring.sp`,
+`fit_blocks.sp` and `fit_slice.sp`. Every run has a folder of its own, holding a
+`params.inc` of `.param` lines (and a `reference.inc` of reference edges where a
+run places them) that `tildar/model.py` writes, marked as generated. The bench
+cases (dead pump or PFD, ring held dead or slowed, reference gaps, tracking held
+off) are `.param` switches of the same decks. Python runs the decks and reads
+their waves and logs, makes the fits and prints the figures.
 
 | Part | Model | Fitted from |
 |---|---|---|
@@ -422,7 +431,8 @@ reference edge so that fb lags ref2 by -45 to +45 ps in 5 ps steps, after 20
 cycles at zero error in which the bias and the pump's replica amplifier settle
 from the supply ramp. Each error is held two cycles and the second is read,
 because the first cycle after a change of sign carries up to 90 aC more or less
-(ff, slice run by hand), while in a step response the error moves slowly. The curve is kept as measured. On the up
+(ff, slice run by hand), while in a step response the error moves slowly. The curve is kept as measured, up and down each on the knots of its own errors
+(ten knots a side at most, the shorter side padded with its last value). On the up
 side it dips to 0.22, 0.30 and 0.35 of the DC current at about 15, 20 and 28 ps of
 error at ff, tt and ss, a little over half the reset width, and rises again to
 about 0.75 beyond (slice runs by hand on the cells of commit 6c77647, schematic),
