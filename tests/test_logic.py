@@ -416,14 +416,14 @@ PARAMS = {
 
 def run_of(lock=((0.0, 0),), vco=((0.0, 0), (80e-9, 1)), ring_fail=((0.0, 0),),
            cp_en=((0.0, 0),), final=None, lock_time=None, preset_sel=((0.0, 0),),
-           cal_en=((0.0, 1),), band=((0.0, 0),)):
+           cal_en=((0.0, 1),), band=((0.0, 0),), stop=5e-6):
     base = {"band": 3, "trim": 30, "vctrl": 0.31, "lock": lock[-1][1], "search_fail": 0,
             "ring_fail": ring_fail[-1][1]}
     base.update(final or {})
     return {"events": {"lock": list(lock), "vco_en": list(vco), "ring_fail": list(ring_fail),
                        "cp_en": list(cp_en), "preset_sel": list(preset_sel),
                        "cal_en": list(cal_en), "band": list(band)},
-            "final": base, "lock_time": lock_time}
+            "final": base, "lock_time": lock_time, "stop": stop}
 
 
 def test_dead_ring_judged_on_exactly_three_tries():
@@ -466,6 +466,20 @@ def test_a_lock_of_a_dead_loop_fails_its_case(name):
     assert not logicbench.judge(name, case, never_closed, PARAMS, LOGIC)[0]
 
 
+def test_a_dead_loop_judged_on_its_windows_after_the_closing():
+    # lock windows of 102.4 ns at 625 MHz, the closing at 1.9 us
+    closed = ((0.0, 0), (1.9e-6, 1))
+    far = ((0.0, 0), (1.8e-6, 2))
+    case = {"f_ref": 625e6}
+    enough = 1.9e-6 + logicbench.DEAD_WINDOWS * 102.4e-9
+    passed, figures = logicbench.judge("dead_pfd", case,
+                                       run_of(cp_en=closed, preset_sel=far, stop=enough),
+                                       PARAMS, LOGIC)
+    assert passed and figures["closed_windows"] == pytest.approx(logicbench.DEAD_WINDOWS)
+    short = run_of(cp_en=closed, preset_sel=far, stop=enough - 20e-9)
+    assert not logicbench.judge("dead_pfd", case, short, PARAMS, LOGIC)[0]
+
+
 def test_a_dead_loop_must_close_from_a_far_preset():
     closed = ((0.0, 0), (1.9e-6, 1))
     case = {"f_ref": 625e6}
@@ -490,6 +504,9 @@ def test_slow_ring_judged_on_a_loss_and_a_second_lock():
     passed, figures = logicbench.judge("slow_ring", {"f_ref": 625e6}, run, PARAMS, LOGIC)
     assert passed and figures["closings"] == 2
     assert figures["held_us"] == pytest.approx(0.7)
+    # the second lock held one lock window when the run stops
+    early = run_of(lock=SLOW_LOCK, cp_en=SLOW_CLOSED, cal_en=SLOW_CAL, stop=4.71e-6)
+    assert not logicbench.judge("slow_ring", {"f_ref": 625e6}, early, PARAMS, LOGIC)[0]
 
 
 @pytest.mark.parametrize("lock, cp_en, cal_en", [
@@ -538,6 +555,8 @@ def test_outage_in_the_gain_windows_judged_on_the_fresh_calibration():
     # a trim off its rule, and no lock at the end
     gap_run(final={"trim": 20}),
     gap_run(lock=((0.0, 0),)),
+    # lock held one lock window when the run stops
+    dict(gap_run(), stop=4.71e-6),
 ])
 def test_outage_that_breaks_a_rule_fails(run):
     case = {"f_ref": 625e6, "ref_gap": GAP}
@@ -552,21 +571,25 @@ def test_outage_in_lock_needs_lock_at_its_start():
     assert not logicbench.judge("outage_locked", case, gap_run(), PARAMS, LOGIC)[0]
 
 
-def test_outages_placed_by_the_source_run():
+def test_outage_in_gain_placed_by_the_source_run():
     f_ref = 625e6
     source = run_of(lock=((0.0, 0), (2.0e-6, 1)), preset_sel=((0.0, 0), (0.8e-6, 1),
                                                                (1.0e-6, 2), (1.6e-6, 0)),
                     lock_time=1.98e-6)
-    placed = logicbench.outage_cases(source, f_ref, LOGIC)
-    gain_start, gain_length = placed["outage_gain"]["ref_gap"]
+    placed = logicbench.follower_runs(source, f_ref, LOGIC)
+    assert set(placed) == set(logicbench.FOLLOWER_RUNS)
+    run = placed["outage_gain"]
+    gain_start, gain_length = run["ref_gap"]
     # GAIN_SETTLE and half of GAIN_COUNT, in logic cycles of two reference cycles
     assert gain_start == pytest.approx(1.0e-6 + 2 * (8 + 80) / f_ref)
     assert gain_length == logicbench.GAIN_GAP
-    locked_start, locked_length = placed["outage_locked"]["ref_gap"]
-    assert locked_start == pytest.approx(2.0e-6 + logicbench.LOCKED_GAP_DELAY / f_ref)
-    stop = placed["outage_locked"]["stop"]
+    assert run["slow_after_lock"] == logicbench.SLOW_AFTER_LOCK
+    stop = run["stop"]
     assert stop * f_ref == pytest.approx(round(stop * f_ref))
-    assert stop >= locked_start + locked_length + 1.98e-6
+    # a calibration as long as the source's, the slowed ring's relock and
+    # two lock windows of 102.4 ns
+    assert stop >= (gain_start + gain_length + 2.0e-6
+                    + logicbench.SLOW_RELOCK_CYCLES / f_ref + 204.8e-9)
 
 
 @pytest.mark.parametrize("source", [
@@ -575,7 +598,104 @@ def test_outages_placed_by_the_source_run():
 ])
 def test_outages_without_a_placing_event_fail(source):
     with pytest.raises(logicbench.LogicBenchError):
-        logicbench.outage_cases(source, 625e6, LOGIC)
+        logicbench.follower_runs(source, 625e6, LOGIC)
+
+
+# =============================================================================
+# Cases that share a run
+# =============================================================================
+
+def shared_run(lock, cp_en, gap, stop, band=15, trim=63):
+    """A run with PFD errors of 10 ps on every ref2 edge of 0.8 ns outside gap."""
+    start, length = gap
+    edges = [k * 0.8e-9 for k in range(round(stop / 0.8e-9))]
+    errors = [[when, 10e-12] for when in edges if not start <= when < start + length]
+    run = run_of(lock=lock, cp_en=cp_en, final={"band": band, "trim": trim}, stop=stop)
+    run["events"]["band"] = [(0.0, band)]
+    run["events"].update(trim=[(0.0, trim)], search_fail=[(0.0, 0)])
+    run.update(reset_release=20e-9, phase_errors=errors, vctrl=[[0.0, 0.31], [stop, 0.3]],
+               cpu_s=1.0)
+    return run
+
+
+def test_a_cut_run_reads_as_if_it_had_stopped():
+    run = shared_run(lock=((0.0, 0), (2.0e-6, 1), (2.6e-6, 0)), cp_en=((0.0, 0), (1.8e-6, 1)),
+                     gap=(2.5e-6, 2e-6), stop=5e-6)
+    early = logicbench.cut(run, 2.4e-6)
+    assert early["final"]["lock"] == 1 and early["stop"] == 2.4e-6
+    assert early["lock_time"] == pytest.approx(2.0e-6 - 20e-9)
+    assert early["events"]["lock"] == [(0.0, 0), (2.0e-6, 1)]
+    assert early["final"]["vctrl"] == 0.31
+    # 16 ref2 errors are needed after the lock
+    assert logicbench.cut(run, 2.005e-6)["lock_time"] is None
+    assert logicbench.cut(run, 3e-6)["final"]["lock"] == 0
+
+
+# lock at 2.0 us, an outage of 2 us from 2.5 us that clears lock 50 ns
+# later, a fresh closing at 5.5 us and lock again at 5.8 us
+LOCKED_GAP = (2.5e-6, 2e-6)
+LOCKED_LOCK = ((0.0, 0), (2.0e-6, 1), (2.55e-6, 0), (5.8e-6, 1))
+LOCKED_CLOSED = ((0.0, 0), (1.8e-6, 1), (4.6e-6, 0), (5.5e-6, 1))
+
+
+def test_lock_and_watchdog_judged_on_the_run_with_the_outage_in_lock():
+    case = {"f_ref": 625e6, "ref_gap": list(LOCKED_GAP), "stop": 6.1e-6}
+    run = shared_run(LOCKED_LOCK, LOCKED_CLOSED, LOCKED_GAP, 6.1e-6)
+    run["events"]["band"] = [(0.0, 8), (0.5e-6, 15), (4.6e-6, 8), (4.8e-6, 15)]
+    verdicts = {}
+    for name in ("lock_625", "reference_loss", "outage_locked"):
+        seen_case, seen = logicbench.views(name, case, run, LOGIC)
+        verdicts[name] = logicbench.judge(name, seen_case, seen, PARAMS, LOGIC)
+    assert verdicts["lock_625"][0], verdicts
+    assert verdicts["lock_625"][1]["lock_time_us"] == pytest.approx(1.98)
+    assert verdicts["reference_loss"][1]["clear_ns"] == pytest.approx(50)
+    assert verdicts["outage_locked"][0], verdicts
+
+    # lock before the outage for less than two lock windows
+    late = shared_run(((0.0, 0), (2.4e-6, 1), (2.55e-6, 0), (5.8e-6, 1)), LOCKED_CLOSED,
+                      LOCKED_GAP, 6.1e-6)
+    seen_case, seen = logicbench.views("lock_625", case, late, LOGIC)
+    assert not logicbench.judge("lock_625", seen_case, seen, PARAMS, LOGIC)[0]
+
+
+def test_outage_in_gain_judged_before_the_slowed_ring_drifts():
+    # outage from 1.3 us, closing at 3.8 us and lock at 4.6 us, loss by drift
+    # at 5.3 us, a closing at 7.0 us and lock again at 7.4 us
+    lock = ((0.0, 0), (4.6e-6, 1), (5.3e-6, 0), (7.4e-6, 1))
+    closed = ((0.0, 0), (3.8e-6, 1), (5.3e-6, 0), (7.0e-6, 1))
+    case = {"f_ref": 625e6, "ref_gap": [1.3e-6, 1e-6], "stop": 7.7e-6}
+    run = shared_run(lock, closed, case["ref_gap"], 7.7e-6)
+    seen_case, seen = logicbench.views("outage_gain", case, run, LOGIC)
+    assert seen["stop"] == pytest.approx(4.6e-6 + 2 * 102.4e-9)
+    assert seen["final"]["lock"] == 1
+    assert logicbench.views("slow_ring", case, run, LOGIC)[1] is run
+
+
+def test_every_case_has_a_run_long_enough_for_its_judge():
+    chosen = logicbench.runs(PARAMS, LOGIC)
+    assert list(chosen) == list(logicbench.RUN_ORDER)
+    assert ({logicbench.run_of(name) for name in logicbench.CASES}
+            == set(chosen) | set(logicbench.FOLLOWER_RUNS))
+    window = 2 * LOGIC["LOCK_WINDOW"]
+    held = logicbench.LOCK_CYCLES + logicbench.HELD_WINDOWS * window
+    for name, case in chosen.items():
+        cycles = case["stop"] * case["f_ref"]
+        if case.get("dead_pump") or case.get("dead_pfd"):
+            assert cycles >= logicbench.CLOSING_CYCLES + logicbench.DEAD_WINDOWS * window
+        elif name not in ("range_150", "ring_dead"):
+            assert cycles >= held, name
+
+    # the outage in lock after two held lock windows, and a held lock after it
+    source = chosen[logicbench.SOURCE_RUN]
+    start, length = source["ref_gap"]
+    assert start * source["f_ref"] >= held
+    assert source["stop"] * source["f_ref"] >= (start + length) * source["f_ref"] + held
+
+    # each gain case on a run of its own gain
+    for name, gain in logicbench.RELATIVE_GAINS.items():
+        assert chosen[logicbench.run_of(name)]["relative_gain"] == gain
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.judge("gain_low", chosen["stage_late"], run_of(), PARAMS, LOGIC)
 
 
 # ring 3% a band, +-9% of frequency at the low and high presets
@@ -632,15 +752,17 @@ def test_reference_on_the_reach_edge_or_of_a_garbled_ring_fails():
         logicbench.reach_outcome(broken, f_ref, LOGIC)
 
 
-@pytest.mark.parametrize("final, lock_time, passed", [
-    ({"lock": 1}, 1.8e-6, True),
-    ({"lock": 1}, None, False),
-    ({"lock": 0, "search_fail": 1}, None, False),
+@pytest.mark.parametrize("final, lock_time, stop, passed", [
+    ({"lock": 1}, 1.8e-6, 5e-6, True),
+    ({"lock": 1}, None, 5e-6, False),
+    ({"lock": 0, "search_fail": 1}, None, 5e-6, False),
+    # lock held less than two lock windows when the run stops
+    ({"lock": 1}, 1.8e-6, 1.8e-6, False),
 ])
-def test_edge_reference_judged_on_its_expected_outcome(final, lock_time, passed):
+def test_edge_reference_judged_on_its_expected_outcome(final, lock_time, stop, passed):
     f_ref = logicbench.middle_reference(STEEP, 5)
     lock = ((0.0, 0), (1.7e-6, 1)) if final["lock"] else ((0.0, 0),)
-    run = run_of(lock=lock, final=final, lock_time=lock_time)
+    run = run_of(lock=lock, final=final, lock_time=lock_time, stop=stop)
     ok, figures = logicbench.judge("range_700", {"f_ref": f_ref}, run, STEEP, LOGIC)
     assert ok is passed and figures["expected_lock"] == 1
 

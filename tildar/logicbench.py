@@ -37,32 +37,77 @@ WATCHDOG_SLACK = 4
 # A window count may read one above or below the exact fb periods it holds
 COUNT_SLACK = 1.0
 
+# Run lengths, in reference cycles of the model at tt (signoff sim of the
+# bench at commit ab37933). Live runs close 1159 to 1171 cycles after the
+# start and lock 1293 to 1305 cycles after it, and a recalibration after an
+# outage locks 1300 cycles after the reference returns. Every run stops
+# SPARE_CYCLES after the latest of these, plus the lock windows that its
+# judge asks for, and the judge fails a run that stopped short of them.
+CLOSING_CYCLES = 1171
+LOCK_CYCLES = 1305
+SPARE_CYCLES = 16
+
+# Lock windows that a lock must hold before the end of a run, and that a
+# dead loop must stay closed without lock. A live loop locks 2.1 windows
+# after its closing.
+HELD_WINDOWS = 2
+DEAD_WINDOWS = 4
+
 # Dead loops at a band's middle-preset frequency over 8, where the search
-# count of that band is the target. Live loops at these references lock
-# 1297 to 1300 reference cycles after the start (model at tt), so each dead
-# run stops at 1.3 times that.
+# count of that band is the target. The model's dead pump and dead PFD give
+# the same vctrl (band 4 runs at commit ab37933 agree within 1 nV), so the
+# dead PFD run holds the pump dead too and serves both band 4 cases.
 DEAD_PUMP_BANDS = (3, 4, 5, 7)
 DEAD_PFD_BAND = 4
-DEAD_CYCLES = 1690
 
-# Ring held 1% under the target from the first lock, 1.28 counts a window
+# The out-of-range run raises search_fail 1075 cycles after the start and
+# the dead ring raises ring_fail after 207 (same run). Both states hold until
+# reset.
+RANGE_LOW_CYCLES = 1100
+RING_DEAD_CYCLES = 240
+
+# Ring held 1% under the target from the first lock, 1.28 counts a window.
+# Lock falls 442 cycles after it rises and the second lock comes 1736
+# cycles after the first (same run).
 SLOW_AFTER_LOCK = 0.99
+SLOW_RELOCK_CYCLES = 1750
 
-# Reference outages, placed by the events of lock_625: one in the middle of
-# GAIN_HIGH, one after four lock windows of lock. Each run goes on for the
-# lock time of lock_625 and RECOVERY_CYCLES more after the reference returns.
+# Reference outages. The one in lock starts LOCKED_GAP_DELAY cycles after
+# the latest live lock, four lock windows into lock, and the watchdog case is
+# judged on it up to the reference's return. The one in GAIN_HIGH is placed
+# by the events of that run.
 GAIN_GAP = 1e-6
 LOCKED_GAP = 2e-6
 LOCKED_GAP_DELAY = 256
-RECOVERY_CYCLES = 300
-SOURCE_CASE = "lock_625"
-OUTAGE_CASES = ("outage_gain", "outage_locked")
+SOURCE_RUN = "lock_625"
+FOLLOWER_RUNS = ("outage_gain",)
+
+# Cases judged on another case's run, each with its own view of it
+SHARED_RUNS = {
+    "reference_loss": "lock_625",
+    "outage_locked": "lock_625",
+    "slow_ring": "outage_gain",
+    "gain_low": "dead_pump",
+    "gain_high": "stage_late",
+    "dead_pump_band4": "dead_pfd",
+}
+
+# Cases in the order printed, and runs in the order started. The short
+# runs that any broken rule fails go first, so that a faulty logic ends the
+# bench before the long runs start.
+CASES = ("lock_625", "lock_312", "range_150", "range_700", "slow_ring", "dead_pump",
+         "reference_loss", "gain_low", "gain_middle", "gain_high", "stage_half",
+         "stage_late", "ring_dead", "dead_pump_band3", "dead_pump_band4",
+         "dead_pump_band5", "dead_pump_band7", "dead_pfd", "outage_gain", "outage_locked")
+RUN_ORDER = ("stage_half", "lock_312", "gain_middle", "range_700", "lock_625", "stage_late",
+             "dead_pump", "dead_pump_band3", "dead_pfd", "dead_pump_band5", "dead_pump_band7",
+             "range_150", "ring_dead")
 
 PRESET_CODES = {"middle": 0, "low": 1, "high": 2}
 
 COUNTED = ("SEARCH_COUNT", "GAIN_COUNT", "GAIN_SETTLE", "BAND_BITS", "FB_PER_CYCLE",
            "TRIM_CONSTANT", "TRIM_MIN", "TRIM_MAX", "WATCHDOG_CYCLES", "RING_START_TRIES",
-           "MIN_DIFFERENCE", "REACH_HIGH_EIGHTHS", "REACH_LOW_EIGHTHS")
+           "MIN_DIFFERENCE", "REACH_HIGH_EIGHTHS", "REACH_LOW_EIGHTHS", "LOCK_WINDOW")
 
 
 class LogicBenchError(RuntimeError):
@@ -73,8 +118,17 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def run_of(name):
+    return SHARED_RUNS.get(name, name)
+
+
+def window_time(f_ref, logic, windows=1):
+    """Length of lock windows in seconds; the logic runs at half the reference."""
+    return windows * 2 * logic["LOCK_WINDOW"] / f_ref
+
+
 # =============================================================================
-# Cases
+# Runs
 # =============================================================================
 
 def middle_reference(params, band):
@@ -82,68 +136,96 @@ def middle_reference(params, band):
     return model.ring_frequency(params, band, params["presets"]["middle"]) / model.MULTIPLY
 
 
-def cases(params, f_high=625e6, f_low=312.5e6):
-    """{name: case} with run lengths counted in reference cycles."""
+def runs(params, logic, f_high=625e6, f_low=312.5e6):
+    """{run: model case} of the runs that start at once, lengths in reference cycles."""
     fb_period = 1 / (2 * f_high)
+    held = 2 * logic["LOCK_WINDOW"] * HELD_WINDOWS
+    live = LOCK_CYCLES + held + SPARE_CYCLES
+    dead = CLOSING_CYCLES + 2 * logic["LOCK_WINDOW"] * DEAD_WINDOWS + SPARE_CYCLES
 
-    # slow_ring loses lock after about 1740 reference cycles and locks again
-    # after about 3040
+    # the outage in lock, then a fresh calibration to a held lock
+    gap_start = (LOCK_CYCLES + LOCKED_GAP_DELAY) / f_high
+    gap_end = gap_start + LOCKED_GAP
+    outage_stop = math.ceil(gap_end * f_high) + live
+
     chosen = {
-        "lock_625":       {"f_ref": f_high, "stop": 1450 / f_high},
-        "lock_312":       {"f_ref": f_low, "stop": 1400 / f_low},
-        "range_150":      {"f_ref": 150e6, "stop": 1100 / 150e6},
-        "range_700":      {"f_ref": 700e6, "stop": 1500 / 700e6},
-        "slow_ring":      {"f_ref": f_high, "stop": 3200 / f_high,
-                           "slow_after_lock": SLOW_AFTER_LOCK},
-        "dead_pump":      {"f_ref": f_high, "stop": 1560 / f_high, "dead_pump": True},
-        "reference_loss": {"f_ref": f_high, "stop": 1500 / f_high, "ref_stop": 1400 / f_high},
-        "gain_low":       {"f_ref": f_high, "stop": 1200 / f_high,
+        "lock_625":       {"f_ref": f_high, "stop": outage_stop / f_high,
+                           "ref_gap": [gap_start, LOCKED_GAP]},
+        "lock_312":       {"f_ref": f_low, "stop": live / f_low},
+        "range_150":      {"f_ref": 150e6, "stop": RANGE_LOW_CYCLES / 150e6},
+        "range_700":      {"f_ref": 700e6, "stop": live / 700e6},
+        "dead_pump":      {"f_ref": f_high, "stop": dead / f_high, "dead_pump": True,
                            "relative_gain": RELATIVE_GAINS["gain_low"]},
-        "gain_middle":    {"f_ref": f_high, "stop": 1600 / f_high,
+        "gain_middle":    {"f_ref": f_high, "stop": live / f_high,
                            "relative_gain": RELATIVE_GAINS["gain_middle"]},
-        "gain_high":      {"f_ref": f_high, "stop": 1200 / f_high,
-                           "relative_gain": RELATIVE_GAINS["gain_high"]},
-        "stage_half":     {"f_ref": f_high, "stop": 1450 / f_high,
+        "stage_half":     {"f_ref": f_high, "stop": live / f_high,
                            "stage_delay": STAGE_HALF * fb_period},
-        "stage_late":     {"f_ref": f_high, "stop": 1450 / f_high,
-                           "stage_delay": STAGE_LATE * fb_period},
-        "ring_dead":      {"f_ref": f_high, "stop": 300 / f_high, "ring_dead": True},
+        "stage_late":     {"f_ref": f_high, "stop": live / f_high,
+                           "stage_delay": STAGE_LATE * fb_period,
+                           "relative_gain": RELATIVE_GAINS["gain_high"]},
+        "ring_dead":      {"f_ref": f_high, "stop": RING_DEAD_CYCLES / f_high,
+                           "ring_dead": True},
     }
 
     # dead loops where the chosen band's search count meets the target
     for band in DEAD_PUMP_BANDS:
+        if band == DEAD_PFD_BAND:
+            continue
         f_ref = middle_reference(params, band)
-        chosen[f"dead_pump_band{band}"] = {"f_ref": f_ref, "stop": DEAD_CYCLES / f_ref,
+        chosen[f"dead_pump_band{band}"] = {"f_ref": f_ref, "stop": dead / f_ref,
                                            "dead_pump": True}
     f_ref = middle_reference(params, DEAD_PFD_BAND)
-    chosen["dead_pfd"] = {"f_ref": f_ref, "stop": DEAD_CYCLES / f_ref, "dead_pfd": True}
-    return chosen
+    chosen["dead_pfd"] = {"f_ref": f_ref, "stop": dead / f_ref, "dead_pfd": True,
+                          "dead_pump": True}
+    return {name: chosen[name] for name in RUN_ORDER}
 
 
-def outage_cases(source, f_ref, logic):
-    """Reference outages placed by the events of a live run at f_ref.
+def follower_runs(source, f_ref, logic):
+    """The run with an outage in GAIN_HIGH and the slowed ring, placed by source.
 
-    The outage in the gain windows starts half way through GAIN_HIGH (the
-    first time preset_sel reads high), the one in lock LOCKED_GAP_DELAY
-    reference cycles after lock first rises.
+    The outage starts half way through GAIN_HIGH (the first time preset_sel
+    reads high). The run then goes on for two calibrations to lock, each as
+    long as the source's first, the slowed ring's loss and relock, and the
+    held lock windows.
     """
     events = source["events"]
     high = [when for when, value in events["preset_sel"] if value == PRESET_CODES["high"]]
     locks = rose(events["lock"])
     if not high:
-        raise LogicBenchError(f"{SOURCE_CASE} never set the high preset")
-    if not locks or source["lock_time"] is None:
-        raise LogicBenchError(f"{SOURCE_CASE} did not lock")
-    recovery = source["lock_time"] + RECOVERY_CYCLES / f_ref
-    gain_start = high[0] + 2 * (logic["GAIN_SETTLE"] + logic["GAIN_COUNT"] // 2) / f_ref
-    locked_start = locks[0] + LOCKED_GAP_DELAY / f_ref
+        raise LogicBenchError(f"{SOURCE_RUN} never set the high preset")
+    if not locks:
+        raise LogicBenchError(f"{SOURCE_RUN} did not lock")
+    start = high[0] + 2 * (logic["GAIN_SETTLE"] + logic["GAIN_COUNT"] // 2) / f_ref
+    held = 2 * logic["LOCK_WINDOW"] * HELD_WINDOWS
+    cycles = (math.ceil((start + GAIN_GAP + locks[0]) * f_ref) + SLOW_RELOCK_CYCLES + held
+              + SPARE_CYCLES)
+    return {"outage_gain": {"f_ref": f_ref, "stop": cycles / f_ref, "ref_gap": [start, GAIN_GAP],
+                            "slow_after_lock": SLOW_AFTER_LOCK}}
 
-    def case(start, length):
-        cycles = math.ceil((start + length + recovery) * f_ref)
-        return {"f_ref": f_ref, "stop": cycles / f_ref, "ref_gap": [start, length]}
 
-    return dict(zip(OUTAGE_CASES, (case(gain_start, GAIN_GAP),
-                                   case(locked_start, LOCKED_GAP))))
+def views(name, case, result, logic):
+    """(case, result) of a case as its judge sees them.
+
+    A case that shares a run is judged on the run up to the end of its own
+    events: lock_625 up to the outage in lock, reference_loss up to the
+    reference's return (the start of the outage as its stop), and outage_gain
+    up to its held lock after the outage, before the slowed ring drifts.
+    """
+    if name in ("lock_625", "reference_loss"):
+        start, length = case["ref_gap"]
+        if name == "lock_625":
+            return {"f_ref": case["f_ref"]}, cut(result, start)
+        return {"f_ref": case["f_ref"], "ref_stop": start}, cut(result, start + length)
+    if name == "outage_gain":
+        start, length = case["ref_gap"]
+        closings = [when for when in rose(result["events"]["cp_en"]) if when > start + length]
+        locks = [when for when in rose(result["events"]["lock"])
+                 if closings and when > closings[0]]
+        if locks:
+            until = locks[0] + window_time(case["f_ref"], logic, HELD_WINDOWS)
+            if until < result["stop"]:
+                return case, cut(result, until)
+    return case, result
 
 
 # =============================================================================
@@ -309,10 +391,33 @@ def never_locked(result):
     return not rose(result["events"]["lock"])
 
 
-def locked(result, limit=LOCK_LIMIT):
+def held(result, f_ref, logic):
+    """Lock asserted for HELD_WINDOWS lock windows or more when the run stops."""
+    lock = result["events"]["lock"]
+    if not lock or lock[-1][1] != 1:
+        return False
+    return result["stop"] - lock[-1][0] >= window_time(f_ref, logic, HELD_WINDOWS) * (1 - 1e-9)
+
+
+def locked(result, f_ref, logic, limit=LOCK_LIMIT):
     final = result["final"]
     return (final["lock"] == 1 and final["search_fail"] == 0 and final["ring_fail"] == 0
-            and result["lock_time"] is not None and result["lock_time"] < limit)
+            and result["lock_time"] is not None and result["lock_time"] < limit
+            and held(result, f_ref, logic))
+
+
+def cut(result, until):
+    """A run as it stood at until, as if it had stopped there."""
+    events = {name: [(when, value) for when, value in changes if when <= until]
+              for name, changes in result["events"].items()}
+    final = {name: model.value_at(result["events"][name], until)
+             for name in ("band", "trim", "lock", "search_fail", "ring_fail")}
+    trace = [point for point in result["vctrl"] if point[0] <= until]
+    final["vctrl"] = trace[-1][1] if trace else None
+    errors = [point for point in result["phase_errors"] if point[0] <= until]
+    lock_time = model.lock_time(result["reset_release"], events["lock"], errors, until)
+    return dict(result, events=events, final=final, phase_errors=errors, vctrl=trace,
+                lock_time=lock_time, stop=until)
 
 
 def closing_preset(result):
@@ -336,9 +441,10 @@ def band_and_trim(final, params, f_ref, logic, figures):
     return final["trim"] in allowed_trims(difference, logic)
 
 
-def judge_dead(result):
+def judge_dead(result, f_ref, logic):
     """A closed loop that cannot correct its phase never asserts lock, and it
-    closed from the low or high preset, as the closing rule has it."""
+    closed from the low or high preset, as the closing rule has it. The run
+    must go on for DEAD_WINDOWS lock windows after the closing."""
     preset = closing_preset(result)
     closings = rose(result["events"]["cp_en"])
     locks = rose(result["events"]["lock"])
@@ -347,12 +453,15 @@ def judge_dead(result):
                "lock_rises": len(locks)}
     if locks:
         figures["first_lock_us"] = locks[0] * 1e6
+    if closings:
+        figures["closed_windows"] = (result["stop"] - closings[0]) / window_time(f_ref, logic)
     passed = (not locks and len(closings) > 0
-              and preset in (PRESET_CODES["low"], PRESET_CODES["high"]))
+              and preset in (PRESET_CODES["low"], PRESET_CODES["high"])
+              and figures["closed_windows"] >= DEAD_WINDOWS * (1 - 1e-9))
     return passed, figures
 
 
-def judge_slow(result):
+def judge_slow(result, f_ref, logic):
     """Lock falls on the running count, the logic recalibrates and locks again."""
     events = result["events"]
     final = result["final"]
@@ -373,7 +482,7 @@ def judge_slow(result):
     if relocked:
         figures["relock_us"] = relocked[0] * 1e6
     passed = (bool(reopened) and bool(again) and bool(relocked) and len(closings) >= 2
-              and final["lock"] == 1 and final["search_fail"] == 0)
+              and final["lock"] == 1 and final["search_fail"] == 0 and held(result, f_ref, logic))
     return passed, figures
 
 
@@ -409,7 +518,7 @@ def judge_outage(result, gap, params, f_ref, logic, in_lock):
     figures["closings"] = len(rose(events["cp_en"]))
     rules = band_and_trim(final, params, f_ref, logic, figures)
     passed = (placed and searched and not early and bool(late) and rules
-              and final["lock"] == 1 and final["search_fail"] == 0)
+              and final["lock"] == 1 and final["search_fail"] == 0 and held(result, f_ref, logic))
     return passed, figures
 
 
@@ -421,11 +530,15 @@ def judge(name, case, result, params, logic):
     frequencies = [model.ring_frequency(params, band, params["presets"]["middle"])
                    for band in range(2 ** logic["BAND_BITS"])]
 
+    gain = case.get("relative_gain")
+    if name in RELATIVE_GAINS and gain not in (None, RELATIVE_GAINS[name]):
+        raise LogicBenchError(f"{name} judged on a run of relative gain {gain}")
+
     if name in ("lock_625", "lock_312", "stage_half", "stage_late"):
         bands = expected_bands(frequencies, f_ref, logic)
-        passed = locked(result) and final["band"] in bands
+        passed = locked(result, f_ref, logic) and final["band"] in bands
         if passed:
-            difference = gain_difference(params, final["band"], f_ref, logic)
+            difference = gain_difference(params, final["band"], f_ref, logic, gain)
             trims = allowed_trims(difference, logic)
             passed = final["trim"] in trims
             figures["difference"] = difference
@@ -446,14 +559,14 @@ def judge(name, case, result, params, logic):
         figures["lock"] = int(final["lock"] == 1)
         figures["search_fail"] = int(final["search_fail"] == 1)
         if outcome == "lock":
-            return locked(result) and final["search_fail"] == 0, figures
+            return locked(result, f_ref, logic) and final["search_fail"] == 0, figures
         return final["search_fail"] == 1 and never_locked(result), figures
 
     if name == "slow_ring":
-        return judge_slow(result)
+        return judge_slow(result, f_ref, logic)
 
     if name.startswith("dead_"):
-        passed, figures = judge_dead(result)
+        passed, figures = judge_dead(result, f_ref, logic)
         figures["f_ref_mhz"] = f_ref / 1e6
         return passed, figures
 
@@ -491,7 +604,7 @@ def judge(name, case, result, params, logic):
         if name == UNCLIPPED_GAIN:
             # a clipped rule would pass any trim near the clip
             passed = (passed and logic["TRIM_MIN"] < rule < logic["TRIM_MAX"]
-                      and locked(result))
+                      and locked(result, f_ref, logic))
         return passed, figures
 
     if name == "ring_dead":
@@ -606,6 +719,16 @@ def reset_test(folder, rtl=cosim.RTL, bench=RESET_BENCH):
 # Main
 # =============================================================================
 
+def time_points(log):
+    """Time points of one model run, from its ngspice log; 0 if not printed."""
+    try:
+        found = re.findall(r"^No\. of Data Rows : (\d+)", Path(log).read_text(errors="replace"),
+                           re.M)
+    except OSError:
+        return 0
+    return int(found[-1]) if found else 0
+
+
 def main():
     loopbench.yield_to_loop()
     state = loopbench.environment()
@@ -632,39 +755,44 @@ def main():
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")
 
-    chosen = cases(params)
-    f_source = chosen[SOURCE_CASE]["f_ref"]
-    outages = {}
+    chosen = runs(params, logic)
+    f_source = chosen[SOURCE_RUN]["f_ref"]
+    followers = {}
 
-    def place_outages(result):
-        outages.update(outage_cases(result, f_source, logic))
-        return outages
+    def place(result):
+        followers.update(follower_runs(result, f_source, logic))
+        return followers
 
-    follow = (SOURCE_CASE, OUTAGE_CASES, place_outages)
+    follow = (SOURCE_RUN, FOLLOWER_RUNS, place)
     verdicts = {}
 
-    def passes(name, result):
-        case = chosen.get(name) or outages.get(name)
-        if result is None:
-            verdicts[name] = (False, {})
-            return False
-        try:
-            passed, figures = judge(name, case, result, params, logic)
-        except (LogicBenchError, loopbench.BenchError, ValueError, KeyError,
-                TypeError) as error:
-            note(f"{name}: cannot judge ({error})")
-            passed, figures = False, {}
-        figures["cpu_s"] = result["cpu_s"]
-        verdicts[name] = (passed, figures)
-        return passed
+    def passes(run, result):
+        case = chosen.get(run) or followers.get(run)
+        every = True
+        for name in (name for name in CASES if run_of(name) == run):
+            if result is None:
+                verdicts[name] = (False, {})
+                every = False
+                continue
+            try:
+                seen_case, seen = views(name, case, result, logic)
+                passed, figures = judge(name, seen_case, seen, params, logic)
+            except (LogicBenchError, loopbench.BenchError, ValueError, KeyError,
+                    TypeError) as error:
+                note(f"{name}: cannot judge ({error})")
+                passed, figures = False, {}
+            figures["cpu_s"] = result["cpu_s"]
+            verdicts[name] = (passed, figures)
+            every = every and passed
+        return every
 
-    # the first failed case ends the bench, and the cases not run count as failed
+    # the first failed run ends the bench, and the cases not run count as failed
     results, errors, unrun = run_cases(params, chosen, library, folder / "cases", follow,
                                        passes)
 
     failures = 0
-    for name in list(chosen) + list(OUTAGE_CASES):
-        if name in errors:
+    for name in CASES:
+        if run_of(name) in errors:
             broken.append(name)
         passed, figures = verdicts.get(name, (False, {}))
         if name not in verdicts:
@@ -679,6 +807,9 @@ def main():
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"fit_cpu_s = {state['cost']['cpu']:.1f}")
+    print(f"runs = {len(results)}")
+    print(f"time_points = {sum(time_points(folder / 'cases' / run / 'model.log') for run in results)}")
+    print(f"runs_cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
 
     # the case workers have been joined, so their simulators count here
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
