@@ -691,6 +691,12 @@ def test_every_case_has_a_run_long_enough_for_its_judge():
     assert start * source["f_ref"] >= held
     assert source["stop"] * source["f_ref"] >= (start + length) * source["f_ref"] + held
 
+    # every dead loop with the pump dead and the PFD held
+    for name in logicbench.CASES:
+        if name.startswith("dead_"):
+            case = chosen[logicbench.run_of(name)]
+            assert case["dead_pump"] and case["dead_pfd"], name
+
     # each gain case on a run of its own gain
     for name, gain in logicbench.RELATIVE_GAINS.items():
         assert chosen[logicbench.run_of(name)]["relative_gain"] == gain

@@ -55,10 +55,14 @@ DEAD_WINDOWS = 4
 
 # Dead loops at a band's middle-preset frequency over 8, where the search
 # count of that band is the target. The model's dead pump and dead PFD give
-# the same vctrl (band 4 runs at commit ab37933 agree within 1 nV), so the
-# dead PFD run holds the pump dead too and serves both band 4 cases.
+# the same vctrl (band 4 runs at commit ab37933 agree within 1 nV), and the
+# logic sees nothing else of the loop, so every dead run holds the pump dead
+# and the PFD in reset, and the band 4 run serves both band 4 cases. A held
+# PFD skips the pump pulses, and the dead PFD run had 30% fewer time points
+# than the dead pump run there.
 DEAD_PUMP_BANDS = (3, 4, 5, 7)
 DEAD_PFD_BAND = 4
+DEAD_LOOP = {"dead_pump": True, "dead_pfd": True}
 
 # The out-of-range run raises search_fail 1075 cycles after the start and
 # the dead ring raises ring_fail after 207 (same run). Both states hold until
@@ -154,7 +158,7 @@ def runs(params, logic, f_high=625e6, f_low=312.5e6):
         "lock_312":       {"f_ref": f_low, "stop": live / f_low},
         "range_150":      {"f_ref": 150e6, "stop": RANGE_LOW_CYCLES / 150e6},
         "range_700":      {"f_ref": 700e6, "stop": live / 700e6},
-        "dead_pump":      {"f_ref": f_high, "stop": dead / f_high, "dead_pump": True,
+        "dead_pump":      {"f_ref": f_high, "stop": dead / f_high, **DEAD_LOOP,
                            "relative_gain": RELATIVE_GAINS["gain_low"]},
         "gain_middle":    {"f_ref": f_high, "stop": live / f_high,
                            "relative_gain": RELATIVE_GAINS["gain_middle"]},
@@ -172,11 +176,9 @@ def runs(params, logic, f_high=625e6, f_low=312.5e6):
         if band == DEAD_PFD_BAND:
             continue
         f_ref = middle_reference(params, band)
-        chosen[f"dead_pump_band{band}"] = {"f_ref": f_ref, "stop": dead / f_ref,
-                                           "dead_pump": True}
+        chosen[f"dead_pump_band{band}"] = {"f_ref": f_ref, "stop": dead / f_ref, **DEAD_LOOP}
     f_ref = middle_reference(params, DEAD_PFD_BAND)
-    chosen["dead_pfd"] = {"f_ref": f_ref, "stop": dead / f_ref, "dead_pfd": True,
-                          "dead_pump": True}
+    chosen["dead_pfd"] = {"f_ref": f_ref, "stop": dead / f_ref, **DEAD_LOOP}
     return {name: chosen[name] for name in RUN_ORDER}
 
 
