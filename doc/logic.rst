@@ -483,8 +483,14 @@ makes it) and runs the cases below through it, four at a time. It prints ``case_
 ``failures`` and ``reset_unknowns``. The expected band and trim come from the
 model's fitted ring, through the search rule and the trim rule applied to the
 window counts, with one count of slack on each count. Run lengths are counted in
-reference cycles. The rules are tested by the cases below, and each case fails
-when the rule in its row is broken.
+reference cycles. A run that ends in lock stops two lock windows (128 reference
+cycles) and 16 cycles of spare after the latest first lock of the live runs, and
+a dead loop four lock windows and the same spare after their latest closing, so
+that the outcome is settled (lock at 1293 to 1305 cycles and closing at 1159 to
+1171 cycles, model at tt, signoff sim at commit ab37933). The judge fails a run
+whose lock has been held for less than two windows at its end, or whose dead loop
+has been closed for less than four. The rules are tested by the cases below, and
+each case fails when the rule in its row is broken.
 
 .. list-table::
    :header-rows: 1
@@ -508,10 +514,10 @@ when the rule in its row is broken.
    * - Closing from the far preset, dead loop never locks
      - dead_pump_band3, dead_pump_band4, dead_pump_band5, dead_pump_band7,
        dead_pfd
-     - at the band's middle-preset frequency over 8, with the pump dead or
+     - at the band's middle-preset frequency over 8, with the pump dead and
        both PFD flops held in reset: the loop closes from the low or high
-       preset and lock is never asserted, up to 1690 reference cycles (1.3
-       times the 1297 to 1300 cycles of a live loop there)
+       preset and lock is never asserted for four lock windows after the
+       closing (a live loop locks 2.1 windows after it)
    * - Dead loop off a band's middle frequency
      - dead_pump
      - at 625 MHz the loop closes and lock is never asserted
@@ -527,7 +533,8 @@ when the rule in its row is broken.
    * - Every outage recalibrates
      - outage_gain, outage_locked
      - reference stopped for 1 µs half way through GAIN_HIGH, and for 2 µs
-       four lock windows after lock, both placed by the events of lock_625:
+       four lock windows after the latest live lock, the first placed by the
+       events of the lock_625 run:
        a fresh search after the outage, lock never asserted from the outage
        until the next closing, band and trim as the rules give, lock at the end
    * - Gain count and trim
@@ -546,6 +553,44 @@ when the rule in its row is broken.
      - Icarus reset test
      - no X or Z on any output in reset, after release and on every read
 
+The model's dead pump and dead PFD give the same vctrl (within 1 nV in the band 4
+runs of a signoff sim run at commit ab37933), and the logic sees nothing else of
+the loop. Every dead loop therefore has its pump dead and its PFD held, which
+skips the pump pulses and saves about 30% of the time points.
+
+The twenty cases share fourteen model runs. A case that shares a run is judged on
+the run up to the end of its own events, and the stimuli of one run do not change
+what the other case's rule sees. A gain case is judged on the trim, which is set
+before the loop closes, and a stage delay leaves every count within its slack.
+The shared runs are listed below, and every other case has a run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Run
+     - Cases
+     - Stimulus and the part of the run judged
+   * - lock_625
+     - lock_625, reference_loss, outage_locked
+     - 625 MHz and a 2 µs outage from 1561 reference cycles. lock_625 is judged
+       up to the outage, reference_loss up to the reference's return, and
+       outage_locked on the whole run.
+   * - outage_gain
+     - outage_gain, slow_ring
+     - a 1 µs outage in GAIN_HIGH, placed by the lock_625 run, and the ring held
+       1% slow from the first lock. outage_gain is judged up to two lock windows
+       after the lock that follows the outage, and slow_ring on the whole run.
+   * - dead_pump
+     - dead_pump, gain_low
+     - dead loop at 625 MHz, ring gain 0.6 /V
+   * - stage_late
+     - stage_late, gain_high
+     - 0.9 fb periods of stage delay, ring gain 1.5 /V
+   * - dead_pfd
+     - dead_pfd, dead_pump_band4
+     - dead loop at band 4's middle-preset reference
+
 The Icarus testbench ``benches/logic_reset.sv`` holds reset with the clocks
 running and the other inputs low, releases it, and counts X or Z bits of every
 output in reset, 4 and 20 reference cycles after release, and while each of the
@@ -554,109 +599,112 @@ output in reset, 4 and 20 reference cycles after release, and while each of the
 cycle against the true number of fb edges, with stage delays up to 0.95 fb
 periods. A read of the falling-edge counter alone fails that check.
 
-In the CI run at commit 6c77647 every case passed (failures 0, reset_unknowns 0),
-and the bench took 1490 s of CPU, 13 s for ring_dead and 50 to 148 s for each
-other case, with the fit read from the model bench's.
+The cost of a model run follows its simulated time, at about 196,000 time points
+a microsecond and 0.09 ms of CPU a time point (the runs of the results below). In
+a signoff sim run at commit ab37933, with a run for each case, the bench took
+15.1 million time points and 1449 s of CPU in its runs. The fourteen runs below
+take 9.92 million time points and 920 s.
 
 The model bench (bench model) runs one more dead-pump loop at ss, at band 4's
 middle-preset frequency over 8 from that corner's own fit, and prints
 ``dead_loop_lock_rises``, which the project row dead_loop_lock holds at 0.
 
 The results of the logic bench are listed below (logic bench, model at tt,
-``signoff sim`` at commit c9e4a0b), with the CPU time of each model run on a
-shared machine. The model fit took 193 s more, and the bench 1446 s in all.
+``signoff sim`` at commit 8d76633, two runs at a time on a shared machine), with
+the run that each case is judged on and that run's CPU time. The fit was read
+from its store, and the bench took 930 s in all.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 48 20
+   :widths: 20 8 50 22
 
    * - Case
      - Pass
      - Result
-     - CPU
+     - Run and CPU
    * - lock_625
      - 1
      - band 2, trim 30, lock at 2.06 µs
-     - 49 s
+     - lock_625, 128 s
    * - lock_312
      - 1
      - band 10, trim 30, lock at 4.12 µs
-     - 54 s
+     - lock_312, 64 s
    * - range_150
      - 1
      - search_fail, no lock
-     - 102 s
+     - range_150, 115 s
    * - range_700
      - 1
      - lock expected (margin 65 counts), lock in band 1 at 1.84 µs
-     - 52 s
+     - range_700, 52 s
    * - slow_ring
      - 1
-     - lock held 0.71 µs, cleared, two closings, lock again
-       4.86 µs into the run
-     - 100 s
+     - lock held 0.71 µs, cleared, two closings after the outage, lock again
+       7.41 µs into the run
+     - outage_gain, 170 s
    * - dead_pump
      - 1
-     - closed from the high preset, no lock
-     - 51 s
+     - closed from the high preset, no lock in 4.3 lock windows
+     - dead_pump, 38 s
    * - dead_pump_band3
      - 1
-     - 560.5 MHz, closed from the high preset, no lock
-     - 66 s
+     - 560.5 MHz, closed from the high preset, no lock in 4.3 lock windows
+     - dead_pump_band3, 48 s
    * - dead_pump_band4
      - 1
-     - 501.4 MHz, closed from the high preset, no lock
-     - 62 s
+     - 501.4 MHz, closed from the high preset, no lock in 4.3 lock windows
+     - dead_pfd, 42 s
    * - dead_pump_band5
      - 1
-     - 453.5 MHz, closed from the high preset, no lock
-     - 64 s
+     - 453.5 MHz, closed from the high preset, no lock in 4.4 lock windows
+     - dead_pump_band5, 45 s
    * - dead_pump_band7
      - 1
-     - 380.8 MHz, closed from the high preset, no lock
-     - 69 s
+     - 380.8 MHz, closed from the high preset, no lock in 4.4 lock windows
+     - dead_pump_band7, 50 s
    * - dead_pfd
      - 1
-     - 501.4 MHz, closed from the high preset, no lock
-     - 44 s
+     - 501.4 MHz, closed from the high preset, no lock in 4.3 lock windows
+     - dead_pfd, 42 s
    * - reference_loss
      - 1
-     - lock cleared 102 ns after the reference stopped, bound 110 ns
-     - 50 s
+     - lock cleared 100 ns after the reference stopped, bound 110 ns
+     - lock_625, 128 s
    * - outage_gain
      - 1
      - outage from 1.55 µs, fresh search, band 2, trim 30, lock 2.08 µs after
        the reference returned
-     - 106 s
+     - outage_gain, 170 s
    * - outage_locked
      - 1
-     - outage from 2.49 µs, lock cleared after 92 ns, fresh search, band 2,
+     - outage from 2.50 µs, lock cleared after 100 ns, fresh search, band 2,
        trim 30, lock 2.08 µs after the reference returned
-     - 117 s
+     - lock_625, 128 s
    * - gain_low
      - 1
-     - D 47.9, trim 63 (clipped), fc/fref2 = 1/27.3
-     - 42 s
+     - D 47.9, trim 63 (clipped), fc/fref2 = 1/29.0
+     - dead_pump, 38 s
    * - gain_middle
      - 1
-     - D 63.9, rule 51, trim 52, fc/fref2 = 1/25.5, lock
-     - 55 s
+     - D 63.9, rule 51, trim 52, fc/fref2 = 1/27.1, lock
+     - gain_middle, 50 s
    * - gain_high
      - 1
-     - D 119.8, trim 27, fc/fref2 = 1/25.5
-     - 46 s
+     - D 119.8, trim 27, fc/fref2 = 1/27.5, lock
+     - stage_late, 56 s
    * - stage_half
      - 1
      - band 2, trim 31, lock at 2.07 µs
-     - 53 s
+     - stage_half, 52 s
    * - stage_late
      - 1
-     - band 2, trim 31, lock at 2.07 µs
-     - 49 s
+     - band 2, trim 27 at 1.5 /V, lock at 2.07 µs
+     - stage_late, 56 s
    * - ring_dead
      - 1
      - ring_fail after 3 tries
-     - 11 s
+     - ring_dead, 10 s
 
 At 0.6 /V the rule asks for code 69, and the trim clips at 63, so gain_low holds
 any difference up to 53. The 0.8 /V case keeps the rule inside the clip. The
