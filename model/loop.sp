@@ -23,11 +23,14 @@ adouble_delay ref_in ref_delayed pulse_delay
 adouble       [ref_in ref_delayed] ref2 xor_doubler
 
 * ---------------------------------------------------------------- PFD
-* pfd_on low keeps both flops from setting (a dead PFD)
+* pfd_on low keeps both flops from setting (a dead PFD). While cp_en is low
+* the pump gives no current, so the flops are held too: their pulses would
+* only cost time points.
 vpfd_on  pfd_on_a 0 {pfd_on}
-apfd_on  [pfd_on_a] [pfd_on] adc_ideal
-aup      pfd_on ref2 NULL pfd_reset up upb dff_up
-adn      pfd_on fb   NULL pfd_reset dn dnb dff_dn
+apfd_on  [pfd_on_a cp_a] [pfd_on cp_on] adc_ideal
+apfd_run [pfd_on cp_on] pfd_run and_fast
+aup      pfd_run ref2 NULL pfd_reset up upb dff_up
+adn      pfd_run fb   NULL pfd_reset dn dnb dff_dn
 areset   [up dn] pfd_reset and_fast
 
 * ---------------------------------------------------------------- pump
