@@ -474,6 +474,26 @@ fitted bandwidths of 44.1 and 45.2 MHz at tt, 56.1 and 57.9 MHz at ss and 39.0 a
 most). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
 commit 6c77647); the attempts are listed in `doc/failures.rst`, section 3.
 
+The loop bench was also run at every corner with only its reference changed to
+312.5 MHz (2.5 GHz out), outside CI, at commit 0230b91 (runs by hand, schematic
+and model). The table below sets it beside the 625 MHz runs above.
+
+| Corner | Band, trim | Middle preset over 2.5 GHz | Settled vctrl (V) | Phase error (ps) | Static offset, model offset (ps) | fc transistors, model (MHz) | Model agreement |
+|---|---|---|---|---|---|---|---|
+| tt | 10, 31 | -2.2% | 0.322 | 18.6 | -0.6, -1.1 | 22.5, 23.3 | 3.7% |
+| ss | 5, 25 | +5.3% | 0.255 | 20.5 | -3.5, -4.7 | 24.8, 24.3 | 3.2% |
+| ff | 15, 28 | +13.0% | 0.244 | 22.6 | +4.7, -0.4 | 18.1, 17.4 | 8.4% |
+
+Model agreement holds at 312.5 MHz at every corner, but the low end has little
+room at ff. There the slowest band runs 13% above 2.5 GHz at its middle preset and
+the loop settles 44 mV above the window's bottom (0.20 V), where the ring's gain and
+the pump's tracked current fall, so the phase error reaches 22.6 ps against the 25
+ps of the lock rows and the model's settled offset lies 5.1 ps from the
+transistors' (5 ps is the limit of model_offset_agreement, which is judged at 625
+MHz). More capacitance on the band bank's most significant bit, or a fifth bank
+bit, would move band 15 down by the 13% and leave the 2.5 GHz point near the
+middle of its window at every corner.
+
 The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
 CI run at commit 5a651e7, drawn by `tildar/coldplot.py`).
 
