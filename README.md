@@ -486,11 +486,10 @@ and model). The table below sets it beside the 625 MHz runs above.
 
 Model agreement holds at 312.5 MHz at every corner, but the low end has little
 room at ff. There the slowest band runs 13% above 2.5 GHz at its middle preset and
-the loop settles 44 mV above the window's bottom (0.20 V), where the ring's gain and
-the pump's tracked current fall, so the phase error reaches 22.6 ps against the 25
-ps of the lock rows and the model's settled offset lies 5.1 ps from the
-transistors' (5 ps is the limit of model_offset_agreement, which is judged at 625
-MHz). More capacitance on the band bank's most significant bit, or a fifth bank
+the loop settles 44 mV above the window's bottom (0.20 V). Its phase error reaches
+22.6 ps against the 25 ps of the lock rows, and the model's settled offset lies
+5.1 ps from the transistors' (5 ps is the limit of model_offset_agreement, which
+is judged at 625 MHz). More capacitance on the band bank's most significant bit, or a fifth bank
 bit, would move band 15 down by the 13% and leave the 2.5 GHz point near the
 middle of its window at every corner.
 
