@@ -536,10 +536,10 @@ model bench at commit ab37933).
        clipped the measured slopes (0.79 to 0.44 at ss).
      - A slice of the loop: the doubler from the 500 Ohm reference, the PFD
        with fb from tildar_div4 (loaded by the second divider), the pump at
-       trim 30 with tracking on, tildar_lpf in loop mode with the ring's tuning
-       input as its load, vctrl and C1 at the middle preset. One run places
-       each reference edge for errors of -45 to +45 ps in 5 ps steps, two
-       cycles each after 20 at zero error; the curve is kept as measured, and
+       trim 30 with tracking on, tildar_lpf in loop mode, vctrl and C1 at the
+       middle preset. One run places each reference edge for errors of -45 to
+       +45 ps in 5 ps steps, two cycles each after 4 at zero error from an
+       operating point; the curve is kept as measured, and
        the slice's zero-error charge sets the pulse shares before the reset
        width.
      - pytest cases of ``read_charge_slice``, ``read_align``,

@@ -825,7 +825,10 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        24 aC), and the faulted model bench of pump_reference_half ran two
        corners at a time, so its fault phase took 880 s against 494 s.
      - The slice runs as two runs side by side, errors up to ±20 ps and
-       beyond, each with its own 20-cycle lead (commit 51b55b0).
+       beyond, each with its own 20-cycle lead (commit 51b55b0). Later the
+       slice starts from an operating point with the PFD reset and the
+       dividers set, with a 4-cycle lead, and the disabled ring leaves
+       vctrl: 57 to 64% less CPU (README section 4.5).
    * - Logic bench with the gain slip planted
      - In the CI run at commit 58188da the fault gain_difference_swapped was not
        caught: the faulted logic never reaches GAIN_HIGH, so the outage cases

@@ -5,8 +5,10 @@
 * Run in a folder that holds corner.spice, cells.spice, params.inc (trim5 to
 * trim0 as 0 or 1, vhold, clock_period, slice_stop) and reference.inc (the
 * reference edges placed for each phase error), written by tildar.model. The
-* ring is replaced by an inverter-buffered clock at 8 x f_ref, and the
-* disabled ring stays on vctrl as its tuning-input load.
+* ring is replaced by an inverter-buffered clock at 8 x f_ref. The disabled
+* ring is left off vctrl: its tuning input moved no charge by more than
+* 0.2 aC and took 35 to 43% of the runs' CPU (slice runs at tt and ss on the
+* cells of commit ab37933).
 
 .include corner.spice
 .include cells.spice
@@ -15,7 +17,11 @@
 .options method=trap
 .param edge = 20p
 
-vsup vdd 0 pwl(0 0 100p {vdd})
+* The operating point fails at ff with no shunt or with 1 TOhm; 10 GOhm
+* moves no charge by more than 0.16 aC (slice runs at tt).
+.options rshunt=1e10
+
+vsup vdd 0 {vdd}
 rref ref_src ref_in 500
 
 * ---------------------------------------------------------------- doubler, PFD and dividers
@@ -44,8 +50,15 @@ xcp up upb dn dnb t5 t4 t3 t2 t1 t0 vdd vdd icp mid pout vdd 0 tildar_cp
 vq pout vctrl 0
 xlpf vctrl 0 0 0 lo mid hi ilpf vdd 0 tildar_lpf
 xbias vdd icp ilpf lo mid hi vdd 0 tildar_bias
-xvco vctrl 0 0 0 0 0 ring_off_p ring_off_n vdd 0 tildar_vco
-.ic v(vctrl)={vhold} v(xlpf.node_c1)={vhold} v(xcp.dummy)={vhold}
+.ic v(vctrl)={vhold} v(xlpf.node_c1)={vhold}
+
+* The operating point leaves the PFD's flip-flops half set and the dividers'
+* dynamic nodes floating, so both flip-flops start reset and fb starts high
+* with its first rise near 0.55 ns, where the first ref2 edge meets it. With
+* fb high the dn side's master node is driven by nothing until fb falls, so
+* it is set low as after a reset.
+.ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.master_dn)=0
+.ic v(xdiv.out0)={vdd} v(xdiv.out1)={vdd} v(xdiv16.out0)=0 v(xdiv16.out1)=0
 
 cw_ref_in ref_in 0 {4*cwire}
 cw_ref2 ref2 0 {4*cwire}
@@ -65,7 +78,7 @@ cw_ringp ringp 0 {4*cwire}
 cw_fb16 fb16 0 {4*cwire}
 cw_fbq1 fbq1 0 {4*cwire}
 
-.tran 1p {slice_stop} 0 1p uic
+.tran 1p {slice_stop} 0 1p
 
 .control
 set num_threads=1

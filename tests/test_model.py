@@ -543,13 +543,15 @@ def pulse(time, edge, width=100e-12, ramp=10e-12):
 
 
 def slice_waves(path, fb_offset=0.0, gain=40e-6, fb_jitter=0.0, drop_edge=False, drift=0.0,
-                errors=model.SLICE_ERRORS):
+                errors=model.SLICE_ERRORS, early_fb=False):
     """A wrdata file of the charge slice: ref2 on the plan, fb fixed, and a
     pump current pulse of gain x error in each ref2 cycle."""
     plan, _ = model.slice_plan(errors)
     period = model.SLICE_PERIOD
     fb = [model.SLICE_START + k * period + fb_offset for k in range(len(plan) + 1)]
     ref2 = [f - e for f, e in zip(fb, plan)]
+    if early_fb:
+        fb.insert(0, model.SLICE_START - 0.6 * period)
     if drop_edge:
         ref2 = ref2[:-1]
     time = np.arange(0, fb[-1] + period, 0.5e-12)
@@ -598,6 +600,11 @@ def test_charge_slice_whose_lead_still_settles_fails(tmp_path):
         model.read_charge_slice(slice_waves(tmp_path / "s.txt", drift=0.05e-15), VDD)
 
 
+def test_charge_slice_with_fb_ahead_of_the_first_ref2_edge_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="before the first ref2 edge"):
+        model.read_charge_slice(slice_waves(tmp_path / "s.txt", early_fb=True), VDD)
+
+
 def test_charge_slice_with_an_edge_missing_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.read_charge_slice(slice_waves(tmp_path / "s.txt", drop_edge=True), VDD)
@@ -611,12 +618,14 @@ def test_charge_slice_missing_column_fails(tmp_path):
 
 
 def test_align_reads_fb_less_ref2(tmp_path):
-    # even reference edges: fb 123 ps after ref2, and 123 ps before it
+    # even reference edges over the alignment run: fb 123 ps after ref2, and
+    # 123 ps before it
     for offset in (123e-12, -123e-12):
         path = tmp_path / "a.txt"
         period = model.SLICE_PERIOD
-        time = np.arange(0, model.SLICE_START + 7 * period, 0.5e-12)
-        ref2 = [model.SLICE_START + k * period for k in range(7)]
+        count = model.SLICE_ALIGN + 1
+        time = np.arange(0, model.SLICE_START + (count - 0.5) * period, 0.5e-12)
+        ref2 = [model.SLICE_START + k * period for k in range(count)]
         v_ref2 = np.zeros_like(time)
         v_fb = np.zeros_like(time)
         for edge in ref2:
@@ -625,6 +634,42 @@ def test_align_reads_fb_less_ref2(tmp_path):
         np.savetxt(path, np.column_stack([time, v_ref2, v_fb]), header="time v(ref2) v(fb)",
                    comments="")
         assert model.read_align(path, VDD) == pytest.approx(offset, abs=0.5e-12)
+
+
+def slice_state():
+    return {"header": "header.sp", "netlist": "cells.spice", "vdd": VDD}
+
+
+def test_slice_deck_starts_from_an_operating_point():
+    deck = (model.MODEL_DIR / "fit_slice.sp").read_text()
+    lines = deck.splitlines()
+    assert "vsup vdd 0 {vdd}" in lines
+    assert not [line for line in lines if line.startswith(".tran") and "uic" in line]
+    # PFD reset and both dividers set while the operating point is found
+    assert ".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd} v(xpfd.master_dn)=0" in lines
+    assert any(line.startswith(".options rshunt=") for line in lines)
+    assert any(line.startswith(".ic v(xdiv.out0)=") and "v(xdiv16.out0)=" in line
+               for line in lines)
+    # vctrl is loaded by the filter and the pump only
+    assert "tildar_vco" not in "\n".join(line for line in lines if not line.startswith("*"))
+
+
+def test_slice_jobs_place_every_planned_edge():
+    plan, _ = model.slice_plan()
+    item = model.charge_slice_job(slice_state(), 0.31, 50e-12)
+    pwl = item["files"]["reference.inc"].split("pwl(")[1].split(")")[0]
+    knots = [float(value) for line in pwl.splitlines() for value in line.lstrip("+ ").split()]
+    times = knots[0::2]
+    # a flat start, then two knots a reference edge
+    assert len(times) == 1 + 2 * len(plan)
+    assert times[1] == pytest.approx(model.SLICE_START + 50e-12)
+    assert item["stop"] == pytest.approx(times[-2] + model.SLICE_PERIOD)
+    assert item["params"]["slice_stop"] == item["stop"]
+    assert item["params"]["vhold"] == 0.31
+    assert [item["params"][f"trim{k}"] for k in reversed(range(6))] == [0, 1, 1, 1, 1, 0]
+    align = model.align_job(slice_state(), 0.31)
+    last = model.SLICE_START + model.SLICE_ALIGN * model.SLICE_PERIOD
+    assert align["stop"] == pytest.approx(last + 0.5 * model.SLICE_PERIOD)
 
 
 def test_locked_swing_from_the_duty():

@@ -288,23 +288,22 @@ def blocks_job(state, f_ref=625e6, duty=0.49):
 # The pump's charge is fitted on a slice of the loop: the doubler from the
 # 500 Ohm reference, the PFD with fb from tildar_div4 (loaded by the second
 # divider), the pump at a lock trim with tracking on, and tildar_lpf in loop
-# mode with vctrl and C1 at the middle preset and the ring's tuning input as
-# its load. One run steps the phase error from cycle to cycle, so that the
-# pump and its replica amplifier carry their state from one pulse to the next
-# as in the loop.
+# mode with vctrl and C1 at the middle preset, from an operating point. One
+# run steps the phase error from cycle to cycle, so that the pump and its
+# replica amplifier carry their state from one pulse to the next as in the
+# loop.
 SLICE_ERRORS = tuple(k * 5e-12 for k in (0, 1, -1, 2, -2, 3, -3, 4, -4, 5, -5,
                                          6, -6, 7, -7, 8, -8, 9, -9))
 # two runs side by side, each with its own lead, halve the fit's longest run
 SLICE_GROUPS = (SLICE_ERRORS[:9], SLICE_ERRORS[9:])
 SLICE_TRIM   = 30          # lock trims at 5.0 and 2.5 GHz lie between 28 and 32
 SLICE_PERIOD = 0.8e-9      # ref2 period at 625 MHz in
-SLICE_START  = 0.8e-9      # first reference edge, before any shift
-SLICE_POWERED = 0.3e-9     # ref2 edges before this come from the supply ramp
+SLICE_START  = 0.5e-9      # first reference edge, before any shift
 SLICE_EDGE   = 20e-12      # reference edges, through 500 Ohm
-SLICE_LEAD   = 20          # ref2 cycles at zero error while the bias and pump settle
+SLICE_LEAD   = 4           # ref2 cycles at zero error after the operating point
 SLICE_SETTLED = 0.02e-15   # largest change of the zero-error charge over two cycles of the lead's end
 SLICE_REPEAT = 2           # ref2 cycles at each error, the last one measured
-SLICE_ALIGN  = 6           # ref2 cycles of the alignment run
+SLICE_ALIGN  = 4           # ref2 cycles of the alignment run
 
 
 def reference_pwl(edges, vdd, edge=SLICE_EDGE, name="vref ref_src 0", what="the slice"):
@@ -359,7 +358,7 @@ def read_align(path, vdd):
     waves.require(data, ["v(ref2)", "v(fb)"])
     ref2 = _edges(data, "v(ref2)", 0.5 * vdd)
     fb = _edges(data, "v(fb)", 0.5 * vdd)
-    settled = ref2[ref2 > SLICE_START + 2.5 * SLICE_PERIOD]
+    settled = ref2[ref2 > SLICE_START + 0.5 * SLICE_PERIOD]
     if len(settled) < 3 or len(fb) < 3:
         raise ModelError(f"slice alignment: {len(settled)} ref2 and {len(fb)} fb edges")
     offsets = _nearest_offset(settled, fb)
@@ -382,10 +381,14 @@ def read_charge_slice(path, vdd, errors=SLICE_ERRORS):
     waves.require(data, ["time", "v(ref2)", "v(fb)", "i(vq)"])
     plan, measured = slice_plan(errors)
     ref2 = _edges(data, "v(ref2)", 0.5 * vdd)
-    ref2 = ref2[ref2 > SLICE_POWERED]
     fb = _edges(data, "v(fb)", 0.5 * vdd)
     if len(ref2) != len(plan):
         raise ModelError(f"the charge slice gave {len(ref2)} ref2 edges for {len(plan)} planned")
+    # an fb rise that no ref2 edge meets gives the lead a dn pulse of most of
+    # a period, more than its few cycles can settle
+    if len(fb) and fb[0] < ref2[0] - 0.5 * SLICE_PERIOD:
+        raise ModelError(f"the charge slice's fb rises at {fb[0]:.4e} s, before the first"
+                         f" ref2 edge at {ref2[0]:.4e} s")
     errors = _nearest_offset(ref2[measured], fb)
     time, current = data["time"], data["i(vq)"]
 

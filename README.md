@@ -427,9 +427,10 @@ their waves and logs, makes the fits and prints the figures.
 The pump's charge per picosecond of phase error changes as a pulse grows, which
 changes the response to a large step, so the model scales each branch by the age
 of its pulse. The charge is read on a slice of the loop: one run places each
-reference edge so that fb lags ref2 by -45 to +45 ps in 5 ps steps, after 20
-cycles at zero error in which the bias and the pump's replica amplifier settle
-from the supply ramp. Each error is held two cycles and the second is read,
+reference edge so that fb lags ref2 by -45 to +45 ps in 5 ps steps, after 4
+cycles at zero error. The run starts from an operating point with vctrl and C1 at
+the middle preset, both PFD flip-flops reset and both dividers set, so that the
+first ref2 edge meets the first fb rise. Each error is held two cycles and the second is read,
 because the first cycle after a change of sign carries up to 90 aC more or less
 (ff, slice run by hand), while in a step response the error moves slowly. The curve is kept as measured, up and down each on the knots of its own errors
 (ten knots a side at most, the shorter side padded with its last value). On the up
@@ -440,7 +441,14 @@ which the former clipped curve missed. The slice's charge
 at zero error sets the up and down shares before the reset width, so that the
 model settles where the transistors do. The open loop takes the chord of the
 charge over the locked swing that the 49% duty gives, ±8 ps at 625 MHz and ±16 ps
-at 312.5 MHz. The slice costs about 290 s of CPU at each corner's fit. Earlier
+at 312.5 MHz. The slice's alignment run and its two charge runs cost 191, 173 and
+179 s of CPU at tt, ss and ff, against 497, 481 and 418 s when they started from a
+supply ramp with a 20-cycle lead (slice runs by hand on the cells of commit
+ab37933, two processes). The charges of both forms agree within 0.8 aC at tt and
+0.5 aC at ff. At ss the zero-error charge reads 120.8 aC against 114.2 aC, and a
+24-cycle lead gives 128.1 aC, because the replica amplifier follows the mean of
+vctrl, which the lead's net charge lifts by about 0.9 mV over a time constant of
+about 3.7 ns; the former slice was not settled there either. Earlier
 forms of the pump model and their results are listed in `doc/failures.rst`,
 section 3.
 
