@@ -147,14 +147,16 @@ set coupling_mhz = "$&coupling_mhz"
 * ==============================================================================
 * Stand-in clocks and the running ring
 * ==============================================================================
-* One transient serves the stand-ins and the ring, which share no supply.
-* Against the former 0.5 ps stand-in run and 1 ps ring run, a 2 ps step moves
-* every duty by 0.006% or less and power by 0.12 uW or less at tt, ss and ff.
-* The rails read up to 0.07% of vdd nearer the supplies, because the peaks
-* fall between points (runs by hand, CI figures of the former deck at ss, ff).
-tran 2p 30n 0 2p
+* One transient serves the stand-ins and the ring, which share no supply, and
+* the ring is read in the same window as the stand-ins, from 20 ns. Against a
+* 30 ns run at 2 ps that read the ring from 25 ns, this one moves the stand-in
+* duty by 0.013% or less, the ring duty by 0.04% or less at tt and ss and 0.13%
+* at ff, power by 0.07 uW or less and the rails by 0.11% of vdd or less
+* (outbuf bench at tt, ss and ff against the deck of commit ab37933). The ring
+* duty at ss, the corner nearest its limit, moves by 0.009%.
+tran 3p 24.6n 0 3p
 let n = length(time)
-if time[n-1] lt 29.9n
+if time[n-1] lt 24.5n
   set complete = 0
 end
 let vsup = v(vdd)[n-1]
@@ -226,21 +228,21 @@ set power_uw = "$&power_uw"
 * Real ring
 * ------------------------------------------------------------------------------
 * The ring starts from its stopped level, so the coupling capacitor starts
-* 0.3 V off its running charge and settles before 25 ns.
-meas tran ring_first when v(ring_clk)=$&half rise=1 td=25n
-meas tran ring_last when v(ring_clk)=$&half rise=11 td=25n
+* 0.3 V off its running charge and settles before 20 ns.
+meas tran ring_first when v(ring_clk)=$&half rise=1 td=20n
+meas tran ring_last when v(ring_clk)=$&half rise=11 td=20n
 meas tran ring_fall when v(ring_clk)=$&half fall=1 td=ring_first
 meas tran ring_fall_last when v(ring_clk)=$&half fall=1 td=ring_last
 let ring_period = (ring_last - ring_first)/10
 let ring_ghz = 1e-9/ring_period
 let duty_ring_pct = 100*(ring_fall - ring_first + ring_fall_last - ring_last)/(2*ring_period)
-meas tran outn_first when v(outn)=$&half rise=1 td=25n
+meas tran outn_first when v(outn)=$&half rise=1 td=20n
 meas tran outn_fall when v(outn)=$&half fall=1 td=outn_first
 let outn_duty_pct = 100*(outn_fall - outn_first)/ring_period
-meas tran ring_min min v(ring_clk) from=25n to=30n
-meas tran ring_max max v(ring_clk) from=25n to=30n
-meas tran outn_min min v(outn) from=25n to=30n
-meas tran outn_max max v(outn) from=25n to=30n
+meas tran ring_min min v(ring_clk) from=20n to=24n
+meas tran ring_max max v(ring_clk) from=20n to=24n
+meas tran outn_min min v(outn) from=20n to=24n
+meas tran outn_max max v(outn) from=20n to=24n
 let outn_swing_v = outn_max - outn_min
 let low_ring_pct = 100*abs(ring_min)/vsup
 let high_ring_pct = 100*abs(vsup - ring_max)/vsup

@@ -96,11 +96,15 @@ echo "band,vctrl,f_ghz" > ring.csv
 * =============================================================================
 * Bands, slow end of each band first
 * =============================================================================
-* Three periods are timed from 1.5 ns after the enable edge, once the regulated
-* head has settled (within 0.3% of its final frequency, runs by hand at tt and
-* ss, bands 0, 2 and 15). A row is written
-* only from the measurements of its own run, because a failed meas would keep
-* the value of an earlier run, so a missing row fails the post-processor.
+* The second period after 1.5 ns from the enable edge is timed, once the
+* regulated head has settled (within 0.3% of its final frequency, runs by hand
+* at tt and ss, bands 0, 2 and 15). It is the middle one of the three periods
+* that the deck of commit ab37933 timed, so the drift that is left reads the
+* same. Against those three, every band end reads within 0.2%, the band
+* overlap 0.07 points higher at ss and ff and the gains within 0.004 /V (ring
+* bench at tt, ss and ff). A row is written only from the measurements of its
+* own run, because a failed meas would keep the value of an earlier run, so a
+* missing row fails the post-processor.
 let band = 0
 while band < 16
   let bit0 = band - 2*floor(band/2)
@@ -139,7 +143,7 @@ while band < 16
     else
       let tguess = 0.85*period
     end
-    let tstop = 12p*ceil((ten + 1.5n + 4.5*tguess)/12p)
+    let tstop = 12p*ceil((ten + 1.5n + 3.5*tguess)/12p)
     let tstep = 1p*floor(tguess/70p)
     if tstep < 1p
       let tstep = 1p
@@ -156,14 +160,14 @@ while band < 16
     if tend < 0.999*tstop
       echo "ERROR: run $&run stopped at $&tend of $&tstop"
     else
-      meas tran tfirst when v(outp)=$&vmid rise=1 td=1.92n > /dev/null
-      meas tran tlast  when v(outp)=$&vmid rise=4 td=1.92n > /dev/null
+      meas tran tfirst when v(outp)=$&vmid rise=2 td=1.92n > /dev/null
+      meas tran tlast  when v(outp)=$&vmid rise=3 td=1.92n > /dev/null
     end
     if tfirst > 0 and tlast > tfirst
       let span = tlast - tfirst
-      let fghz = 3/span/1e9
+      let fghz = 1/span/1e9
       if side = 0
-        let period = span/3
+        let period = span
         let flo = fghz
       else
         let fhi = fghz
@@ -171,7 +175,7 @@ while band < 16
       echo "$&band,$&vtuning,$&fghz" >> ring.csv
       let rows = rows + 1
     else
-      echo "ERROR: band $&band at $&vtuning V gave no three periods"
+      echo "ERROR: band $&band at $&vtuning V gave no whole period"
       let failed = failed + 1
     end
     destroy all
@@ -188,6 +192,9 @@ echo "ring.csv holds $&rows runs, $&failed failed"
 * Start is the second rising edge of outp at vdd/2, timed from the enable
 * edge, and from t = 0 for the latched start with vco_en high throughout.
 * p1 - n1 just before the enable edge shows the state that vco_en low forces.
+* Both runs stop at 6 ns, which still times a start past the 5 ns limit. A
+* 4 ps step reads every start within 0.8 ps of the 2 ps step of commit
+* ab37933 (ring bench at tt, ss and ff).
 alter vb0 dc = $&vlevel
 alter vb1 dc = $&vlevel
 alter vb2 dc = $&vlevel
@@ -195,13 +202,13 @@ alter vb3 dc = $&vlevel
 alter vtune dc = $&vlo
 
 save outp xdut.p1 xdut.n1
-tran 2p 8n 0 1.94p uic
+tran 4p 6n 0 3.88p uic
 let tend = time[length(time) - 1]
 let tstart_en = -1
 let forced_p1 = -1
 let forced_n1 = -1
-if tend < 0.999*8n
-  echo "ERROR: enable start run stopped at $&tend of 8n"
+if tend < 0.999*6n
+  echo "ERROR: enable start run stopped at $&tend of 6n"
 else
   meas tran tstart_en when v(outp)=$&vmid rise=2 td=$&ten > /dev/null
   meas tran forced_p1 find v(xdut.p1) at=0.4n > /dev/null
@@ -215,12 +222,12 @@ end
 destroy all
 save outp
 
-alter @ven[pwl] = [ 0 $&vlevel 8n $&vlevel ]
-tran 2p 8n 0 1.94p uic
+alter @ven[pwl] = [ 0 $&vlevel 6n $&vlevel ]
+tran 4p 6n 0 3.88p uic
 let tend = time[length(time) - 1]
 let tstart_latch = -1
-if tend < 0.999*8n
-  echo "ERROR: latched start run stopped at $&tend of 8n"
+if tend < 0.999*6n
+  echo "ERROR: latched start run stopped at $&tend of 6n"
 else
   meas tran tstart_latch when v(outp)=$&vmid rise=2 > /dev/null
 end
@@ -239,14 +246,16 @@ if start_en > 0 and start_latch > 0
   echo "start_latch_ns = $&start_latch_ns"
   echo "start_ns = $&start_ns"
 else
-  echo "ERROR: a start run gave no second edge within 8 ns"
+  echo "ERROR: a start run gave no second edge within 6 ns"
 end
 
 * =============================================================================
 * Duty and ring power, band 2 at the window centre
 * =============================================================================
 * Four whole cycles are averaged. The k-th fall is counted from the first
-* rise, so each fall belongs to the rise with the same number.
+* rise, so each fall belongs to the rise with the same number. Against a 1 ps
+* step, a 2 ps step reads the duty within 0.03% and the power within 0.6 uW
+* (ring bench at tt, ss and ff against the deck of commit ab37933).
 alter vb0 dc = 0
 alter vb1 dc = $&vlevel
 alter vb2 dc = 0
@@ -254,12 +263,12 @@ alter vb3 dc = 0
 let vtuning = (vlevel - 0.05)/2
 alter vtune dc = $&vtuning
 save outp outn vsup_vco#branch
-tran 1p 5n 0 0.97p uic
+tran 2p 3.5n 0 1.94p uic
 
 let tend = time[length(time) - 1]
 let measured = 0
-if tend < 0.999*5n
-  echo "ERROR: duty run stopped at $&tend of 5n"
+if tend < 0.999*3.5n
+  echo "ERROR: duty run stopped at $&tend of 3.5n"
 else
   let measured = 1
   let duty_high_p = 0
