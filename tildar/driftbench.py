@@ -22,10 +22,15 @@ WINDOW_TOP_BELOW_VDD = 0.25
 PUSH_STEP = 0.05
 
 # Run lengths: the ring starts from the differential state that vco_en low
-# forces, its regulated head settles, and then a fixed count of periods is
-# timed. The head is within 0.3% of its final frequency by 1.5 ns.
+# forces, its regulated head settles, and then one period is timed. The head
+# is within 0.3% of its final frequency by 1.5 ns. The timed period is the
+# second after settling, the middle one of the three that the runs of commit
+# ab37933 timed, so the drift that is left reads the same. Against those, the
+# hold margin reads within 0.013 points and the pushing within 0.012 (drift
+# bench at tt, ss and ff).
 SETTLE = 1.5e-9
-PERIODS = 3
+LEAD = 1
+PERIODS = 1
 BIAS_STOP = 40e-9
 
 # Time step: a whole picosecond near 1/70 of the period, 1 to 4 ps, as in the
@@ -160,7 +165,7 @@ def time_step(period):
 
 def ring_deck(state, temp, vdd, band, vctrl, guess, step):
     levels = [vdd * ((band >> bit) & 1) for bit in range(BAND_BITS)]
-    stop = GRID * -(-(SETTLE + (PERIODS + 1.5) * 1.4 * guess) // GRID)
+    stop = GRID * -(-(SETTLE + (LEAD + PERIODS + 1.5) * 1.4 * guess) // GRID)
     lines = [
         "* Tildar ring drift run",
         f".include {state['header']}",
@@ -186,8 +191,8 @@ def ring_deck(state, temp, vdd, band, vctrl, guess, step):
         "echo \"reached = $&tend\"",
         "let tfirst = -1",
         "let tlast = -1",
-        f"meas tran tfirst when v(outp)={vdd / 2} rise=1 td={SETTLE:.3e}",
-        f"meas tran tlast when v(outp)={vdd / 2} rise={PERIODS + 1} td={SETTLE:.3e}",
+        f"meas tran tfirst when v(outp)={vdd / 2} rise={LEAD + 1} td={SETTLE:.3e}",
+        f"meas tran tlast when v(outp)={vdd / 2} rise={LEAD + PERIODS + 1} td={SETTLE:.3e}",
         "if tfirst > 0 and tlast > tfirst",
         f"  let fghz = {PERIODS}/(tlast - tfirst)/1e9",
         "  echo \"fghz = $&fghz\"",
@@ -284,7 +289,7 @@ def frequency(state, point, band, vctrl, step=None):
                 # too short for the periods: run again twice as long
                 guess *= 2
         else:
-            raise BenchError(f"{name}: no {PERIODS} periods within {stop:.3e} s")
+            raise BenchError(f"{name}: too few periods within {stop:.3e} s")
         with state["lock"]:
             state["frequencies"][key] = value
             state["steps"][key] = step
