@@ -609,6 +609,16 @@ attempts at a row can be counted.
        knots could not take them.
      - Each side keeps the knots of its own errors, ten at most, and the
        shorter side is padded with its last value 1 ps apart.
+   * - Model step run
+     - In the CI run at commit 1b9a29b model agreement at tt read 14.6%
+       against 5.6% and 6.3% in earlier CI runs. The model's step run, at its
+       free step, placed one fb edge 10.5 ps late about 19 ns after the step,
+       and that single cycle set the peak difference. The fit's parameters
+       moved by under 0.3%, and the same parameters in the former decks gave
+       no such edge, so the glitch follows the run's step sequence.
+     - The loop bench runs the model's step at a fixed 1 ps step: 5.70%
+       (13 s of CPU) against 5.68% at 0.5 ps, 5.95% at 2 ps and 9.43% at 4 ps,
+       on the fit and transistor trace of that CI run at tt (runs by hand).
    * - Model decks
      - With the tracked pump current as a table of its 12 swept points in
        place of the quadratic (M4), the planted fault pump_reference_half was

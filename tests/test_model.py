@@ -307,6 +307,16 @@ def fit_inputs(folder, cell_text="* cell a\n"):
             "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
 
 
+def test_fit_key_follows_a_model_deck(tmp_path, monkeypatch):
+    decks = tmp_path / "model"
+    decks.mkdir()
+    (decks / "fit_ring.sp").write_text("* ring\n")
+    monkeypatch.setattr(model, "MODEL_DIR", decks)
+    first = model.fit_key(fit_inputs(tmp_path / "a"))
+    (decks / "fit_ring.sp").write_text("* ring, changed\n")
+    assert model.fit_key(fit_inputs(tmp_path / "a")) != first
+
+
 def test_fit_key_follows_an_included_cell(tmp_path):
     first = model.fit_key(fit_inputs(tmp_path / "a"))
     assert model.fit_key(fit_inputs(tmp_path / "b")) == first

@@ -66,6 +66,9 @@ PRESET_SETTLED = 5.0e-9
 # the ring as the closed run simulates it (a 4 ps step reads a 5.4 GHz ring
 # 0.2% slow against 1 ps).
 CLOSED_STEP    = 4e-12
+# The model's step run at a fixed 1 ps step: at its free step one fb edge
+# came 10.5 ps late and moved model agreement at tt from 5.7% to 14.6%
+MODEL_STEP     = 1e-12
 MAX_STEP       = CLOSED_STEP
 
 PRESETS = {"middle": 0, "low": 1, "high": 2}
@@ -581,7 +584,7 @@ def model_agreement(state, fitting, result, traces):
     vctrl = result["vctrl_settled_v"]
     folder = Path(fitting["state"]["dir"]) / "step"
     response = model.step_response(params, state["band"], state["trim"], vctrl, F_IN,
-                                   PHASE_STEP, folder, duty=DUTY)
+                                   PHASE_STEP, folder, duty=DUTY, max_step=MODEL_STEP)
 
     # both responses are fitted with the loop shape of this corner
     point = model.loop_point(params, state["band"], state["trim"], vctrl, F_IN)

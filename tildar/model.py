@@ -670,7 +670,7 @@ FIT_STORE = ROOT / "build" / "fit"
 def fit_key(state):
     """Digest of everything that a fit reads: the corner's header, every cell
     netlist that the bench's netlist includes, the corner's supply and passive
-    scales, and the model's own code and oscillator source."""
+    scales, and the model's own code, decks and oscillator source."""
     digest = hashlib.sha256()
     lines = Path(state["netlist"]).read_text().splitlines()
     included = sorted(re.sub(r'^\.include\s+', "", line).strip('"') for line in lines
@@ -679,7 +679,8 @@ def fit_key(state):
     own = [line for line in lines if line.strip() and not line.startswith("*")
            and not line.lower().startswith(".include")]
     digest.update("\n".join(own).encode())
-    for path in [state["header"], __file__, OSC_SOURCE] + included:
+    decks = sorted(MODEL_DIR.glob("*.sp"))
+    for path in [state["header"], __file__, OSC_SOURCE] + decks + included:
         digest.update(Path(path).read_bytes())
     digest.update(repr((state["vdd"], state["res_scale"], state["cap_scale"])).encode())
     return digest.hexdigest()[:20]

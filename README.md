@@ -34,8 +34,9 @@ hand-written `spice/tildar_core.spice`. The control logic (`tildar_ctrl`) is
 synthesisable SystemVerilog in `rtl/`, described with its registers in
 `doc/logic.rst`. Its code widths, window lengths and trim rule are held once in the
 package `rtl/tildar_pkg.sv`, which the transistor loop bench also reads to calibrate
-as the logic does. The behavioural model of the loop is `model/tildar_osc.va` with
-`tildar/model.py`.
+as the logic does. The behavioural model of the loop is a set of plain ngspice
+decks in `model/` (the loop itself in `model/loop.sp`, the ring in
+`model/tildar_osc.va`), which `tildar/model.py` fits and runs.
 
 | Cell | Function |
 |---|---|
@@ -783,8 +784,7 @@ crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead 
 adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
 schematic), and the pump's tracking departs from a straight line by 4.8% at ff
 (1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model still
-takes its ring period from bands 0 and 15 and its tracked current as a quadratic,
-and is not yet written as plain decks. At the plan's lowest ring gain the trim rule would
+takes its ring period from bands 0 and 15 and its tracked current as a quadratic. At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
 160 CPU minutes (ci_cpu_time; 213.6 minutes and 2063 s of wall time at commit
