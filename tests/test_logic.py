@@ -843,3 +843,17 @@ def test_every_case_runs_when_none_fails(tmp_path, monkeypatch):
     results, errors, unrun = logicbench.run_cases({"osc_file": "none.osdi"}, chosen, "none.so",
                                                   tmp_path, passes=lambda name, result: True)
     assert unrun == [] and set(errors) == {"a", "b", "c"}
+
+
+def test_time_points_read_from_the_model_log(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("No. of Data Rows : 12\nNo. of Data Rows : 455145\n")
+    assert logicbench.time_points(log) == 455145
+
+
+def test_time_points_missing_or_unprinted_fail(tmp_path):
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.time_points(tmp_path / "absent.log")
+    (tmp_path / "ngspice.log").write_text("reached = 1e-6\n")
+    with pytest.raises(logicbench.LogicBenchError):
+        logicbench.time_points(tmp_path / "ngspice.log")

@@ -722,13 +722,15 @@ def reset_test(folder, rtl=cosim.RTL, bench=RESET_BENCH):
 # =============================================================================
 
 def time_points(log):
-    """Time points of one model run, from its ngspice log; 0 if not printed."""
+    """Time points of one model run, from its ngspice log."""
     try:
         found = re.findall(r"^No\. of Data Rows : (\d+)", Path(log).read_text(errors="replace"),
                            re.M)
-    except OSError:
-        return 0
-    return int(found[-1]) if found else 0
+    except OSError as error:
+        raise LogicBenchError(f"no model log to count time points: {error}") from None
+    if not found:
+        raise LogicBenchError(f"{log}: no count of time points")
+    return int(found[-1])
 
 
 def main():
@@ -810,7 +812,7 @@ def main():
         print(f"reset_unknowns = {unknowns}")
     print(f"fit_cpu_s = {state['cost']['cpu']:.1f}")
     print(f"runs = {len(results)}")
-    print(f"time_points = {sum(time_points(folder / 'cases' / run / 'model.log') for run in results)}")
+    print(f"time_points = {sum(time_points(folder / 'cases' / run / 'model' / 'ngspice.log') for run in results)}")
     print(f"runs_cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
 
     # the case workers have been joined, so their simulators count here
