@@ -55,11 +55,13 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit 5a651e7 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
+at commit 1bd4984 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
 2437 s of wall time and 234 minutes of CPU on 8 cores), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
-estimate as the last column says. The transistor benches read the same figures
-as in the CI run at commit 6c77647, whose cells and benches they share. Only
+estimate as the last column says. The ring, drift and outbuf benches time fewer
+or shorter runs than before commit 294853d, and each of their figures moved by 5%
+of its margin to the limit or less (runs by hand at tt, ss and ff on both forms).
+Only
 SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is
 not built.
 
@@ -77,13 +79,13 @@ not built.
 | Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
 | Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.12 µs | ss, 2.5 GHz | model | model |
-| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0275 to 0.0437 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0274 to 0.0437 | ff 2.5 GHz, ss 5.0 GHz | model | model |
 | Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 60.6° | ff, 2.5 GHz | model | model |
-| Random jitter (jitter) | 5 ps rms or less | 1.74 ps rms | ss | noise | estimate |
-| Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.74 ps rms | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 10.7% | ss | loop | model and schematic |
+| Random jitter (jitter) | 5 ps rms or less | 1.72 ps rms | ss | noise | estimate |
+| Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.72 ps rms | ss | noise | estimate |
+| Model agreement (model_agreement) | 20% or less | 10.6% | ss | loop | model and schematic |
 | Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 1.2 ps | ff | loop | model and schematic |
-| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.6 ps | ff | offset | schematic |
+| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.4 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
@@ -365,19 +367,23 @@ are in `doc/logic.rst`, and the review that led to these rules in
 `doc/design_review.rst`, section 6.
 
 The logic bench (bench `logic`) builds the RTL into ngspice's d_cosim with
-Verilator, runs twenty cases around the model at the typical corner's fit, and the
-Icarus reset test. The results are listed below (logic bench, model at tt, CI run
-at commit 6c77647).
+Verilator, runs twenty cases around the model at the typical corner's fit in
+fourteen model runs, and the Icarus reset test. Cases that can share a run are
+judged on it up to their own events (lock_625 with reference_loss and
+outage_locked, outage_gain with slow_ring, dead_pump with gain_low, stage_late with
+gain_high, dead_pfd with dead_pump_band4), every dead run holds both the pump and
+the PFD dead, and a run that stops before its case is decided fails it. The results
+are listed below (logic bench, model at tt, CI run at commit 1b9a29b).
 
 | Case | What it checks | Result |
 |---|---|---|
 | lock_625, lock_312 | search, neighbour, trim, lock time | band 2 and 10, trim 30, lock at 2.06 and 4.12 µs |
 | range_150 | reference below the ring's reach | search_fail, no lock |
 | range_700 | reach test just above the range | lock expected from the fit and reached (band 1) |
-| dead_pump_band3, 4, 5, 7 and dead_pfd | dead pump or PFD at a band's middle-preset reference (560.5, 501.4, 453.5, 380.8 and 501.4 MHz) | closed from the high preset, lock never asserted |
-| dead_pump | dead pump at 625 MHz | closed from the high preset, lock never asserted |
-| slow_ring | lock on the running count difference, ring 1% slow from lock | lock held 0.71 µs, then cleared, a second closing and lock again 4.86 µs into the run |
-| reference_loss | fb16-domain watchdog | lock cleared 102 ns after the reference stops (bound 110 ns) |
+| dead_pump_band3, 4, 5, 7 and dead_pfd | dead loop at a band's middle-preset reference (560.5, 501.4, 453.5, 380.8 and 501.4 MHz) | closed from the high preset, lock never asserted over 4.3 lock windows |
+| dead_pump | dead loop at 625 MHz | closed from the high preset, lock never asserted |
+| slow_ring | lock on the running count difference, ring 1% slow from lock | lock held 0.71 µs, then cleared, a second closing and lock again 7.41 µs into the run |
+| reference_loss | fb16-domain watchdog | lock cleared 100 ns after the reference stops (bound 110 ns) |
 | outage_gain, outage_locked | every outage recalibrates | 1 µs in GAIN_HIGH and 2 µs in lock: fresh search, no lock until the next closing, band 2 and trim 30, lock again 2.08 µs after the reference returns |
 | gain_low, gain_middle, gain_high | gain count and trim at 0.6, 0.8 and 1.5 /V | D 47.9, 63.9 and 119.8, trim 63, 52 and 27 against rules 63, 51 and 27 |
 | stage_half, stage_late | two Gray counters, 0.5 and 0.9 fb periods of stage delay | band 2, lock at 2.07 µs |
@@ -386,8 +392,9 @@ at commit 6c77647).
 
 Every case passed (failures 0). The model bench adds a dead-pump run at ss at band
 4's middle-preset reference (367.1 MHz, row dead_loop_lock), which never locks. The
-bench took 1490 s of CPU in that run (58 to 148 s a case), against the 3 minutes of the plan's
-table (logic_bench_cost in `signoff/pending`).
+bench took 490 s of CPU in that run (5 to 85 s a run), against the 3 minutes of the
+plan's table (logic_bench_cost in `signoff/pending`), and 1490 s with twenty runs in
+the CI run at commit 6c77647.
 
 pytest runs the logic around an ideal ring in Icarus (`tests/cases/logic/loop_tb.sv`)
 in further cases: dead loops at four band middles, a ring slowing 1% after lock,
@@ -457,30 +464,32 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 5a651e7).
+CI run at commit 1b9a29b).
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
 | tt | 10, 30, 0.319 | 4.12 | 0.0365 | 67.5° | 2, 30, 0.296 | 2.06 | 0.0365 | 67.8° |
-| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 67.4° | 1, 31, 0.370 | 2.19 | 0.0437 | 61.7° |
-| ff | 15, 28, 0.244 | 3.86 | 0.0275 | 60.6° | 5, 32, 0.304 | 2.06 | 0.0358 | 68.2° |
+| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 67.4° | 1, 31, 0.370 | 2.30 | 0.0437 | 61.7° |
+| ff | 15, 28, 0.244 | 3.86 | 0.0274 | 60.6° | 5, 32, 0.304 | 2.06 | 0.0357 | 68.2° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
 or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
 tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
-The bench took 799 to 821 s of CPU a corner, of which about 290 s for the slice
-(the ss figure includes the 71 s dead-pump run of row dead_loop_lock). The charge
-gain over the locked swing is 0.90, 0.90 and 0.89 of the DC current at 625 MHz and
-0.84, 0.90 and 0.74 at 312.5 MHz at tt, ss and ff (same run), which moved fc/fref2
-at ff and 2.5 GHz from 0.0321 to 0.0275.
+The bench took 629, 655 and 658 s of CPU at tt, ss and ff, the fit included (the
+ss figure includes the 38 s dead-pump run of row dead_loop_lock). The charge gain
+over the locked swing is 0.90, 0.90 and 0.88 of the DC current at 625 MHz and 0.84,
+0.90 and 0.74 at 312.5 MHz at tt, ss and ff (same run). With the charge gain of the
+first 10 ps, fc/fref2 at ff and 2.5 GHz read 0.0321 (CI run at commit 6c77647).
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
-5.6%, 10.7% and 9.1% at tt, ss and ff (loop bench, CI run at commit 5a651e7), with
-fitted bandwidths of 44.1 and 45.2 MHz at tt, 56.1 and 57.9 MHz at ss and 39.0 and
-42.6 MHz at ff (transistors, model). The model's settled offset lies 0.4, 0.6 and
+5.7%, 10.6% and 8.5% at tt, ss and ff (loop bench, CI run at commit 1bd4984), with
+fitted bandwidths of 44.1 and 44.6 MHz at tt, 56.1 and 58.0 MHz at ss and 39.0 and
+42.3 MHz at ff (transistors, model). The model's settled offset lies 0.4, 0.6 and
 1.2 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
-most). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
+most). The model's step run is held to a fixed 1 ps step, because at its free
+step one fb edge once came 10.5 ps late and moved the row at tt to 14.6% (CI run
+at commit 1b9a29b, `doc/failures.rst`, section 4). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
 commit 6c77647); the attempts are listed in `doc/failures.rst`, section 3.
 
 The loop bench was also run at every corner with only its reference changed to
@@ -741,40 +750,40 @@ three stages in place of four.
 
 ### 4.10 Cost of a CI run
 
-The CI run at commit 5a651e7 took 2437 s of wall time and 234.4 minutes of CPU on
+The CI run at commit 1bd4984 took 2106 s of wall time and 212.6 minutes of CPU on
 8 cores, against the 40 minutes and 160 CPU minutes that a CI run may take
-(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1510 s and
-its fault phase 880 s, in which the faulted model bench ran two corners at a time.
-The CPU of each bench, summed over the corners where it runs, is listed below
-(from the bench CPU table that `.ci/run` prints).
+(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1586 s and
+its fault phase 459 s. The CPU of each bench, summed over the corners where it
+runs, is listed below (from the bench CPU table that `.ci/run` prints), beside the
+CI run at commit 5a651e7.
 
-| Bench | Corners | CPU (s) |
-|---|---|---|
-| loop | tt, ss, ff | 3152 (1053, 1187, 912) |
-| model | tt, ss, ff | 2422 (799, 821, 802) |
-| offset | tt, ss, ff | 1423 |
-| logic | tt | 1403 |
-| drift | tt, ss, ff | 973 |
-| ring | tt, ss, ff | 871 |
-| noise | ss | 293 |
-| tuning | tt, ss, ff | 286 |
-| pfd | tt, ss, ff | 244 |
-| outbuf | tt, ss, ff | 211 |
-| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 281 |
-| Spec phase in all | | 11558 |
-| Fault pump_reference_half (model bench) | tt, ss, ff | 2019 |
-| Fault gain_difference_swapped (logic bench) | tt | 284 |
-| Fault pump_copy_full (pump bench) | tt, ss, ff | 43 |
+| Bench | Corners | CPU (s), commit 1bd4984 | CPU (s), commit 5a651e7 |
+|---|---|---|---|
+| loop | tt, ss, ff | 3348 (1110, 1279, 958) | 3152 |
+| model | tt, ss, ff | 1874 (605, 638, 632) | 2422 |
+| offset | tt, ss, ff | 1760 | 1423 |
+| drift | tt, ss, ff | 1214 | 973 |
+| ring | tt, ss, ff | 865 | 871 |
+| logic | tt | 433 | 1403 |
+| noise | ss | 331 | 293 |
+| tuning | tt, ss, ff | 301 | 286 |
+| pfd | tt, ss, ff | 244 | 244 |
+| outbuf | tt, ss, ff | 161 | 211 |
+| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 301 | 281 |
+| Spec phase in all | | 10830 | 11558 |
 
-The rest, about 160 s, goes to the set-up, the netlists, the Verilator builds and
-pytest. The model fit's slice of the loop (section 4.5) added about 290 s of CPU to
-each of the six model fits of the run and about 6 minutes to the fault phase
-against the CI run at commit 6c77647 (1995 s, 210.9 minutes). Since commit 51b55b0
-the slice runs as two runs side by side, each with its own 20-cycle lead, which
-shortens the fit's longest run. The CI run at commit 51b55b0 then took 2063 s of
-wall time and 213.6 minutes of CPU (spec phase 1343 s, fault phase 679 s), with
-model agreement at 6.3%, 10.6% and 8.9% at tt, ss and ff and every other row as
-in the run above.
+The rest, 1929 s, went to the three planted faults, the set-up, the netlists, the
+Verilator builds and pytest. The corner's model fit is made once for every bench
+of that corner, by whichever bench comes first, so its CPU (about 520 s a corner
+with the slice from an operating point, runs by hand at tt and ss) falls to
+different benches from run to run. The CPU that a bench takes also depends on
+how busy the machine is: the CI run at commit 1b9a29b, with the same benches and
+model, took 2392 s of wall time and 241.8 minutes of CPU, its loop bench 1316,
+1507 and 1190 s at tt, ss and ff. The logic bench fell by 970 s with fourteen
+model runs for its twenty cases, the model bench by 548 s with the slice from an
+operating point, and the ring and outbuf benches by 56 s with shorter runs, while
+the loop, offset and drift benches took more than in the run at commit 5a651e7
+for the same runs.
 
 ### 4.11 Open items
 
@@ -787,8 +796,8 @@ schematic), and the pump's tracking departs from a straight line by 4.8% at ff
 takes its ring period from bands 0 and 15 and its tracked current as a quadratic. At the plan's lowest ring gain the trim rule would
 ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
 than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
-160 CPU minutes (ci_cpu_time; 213.6 minutes and 2063 s of wall time at commit
-51b55b0). The ring's tuning path lags vctrl by 461 ps at ss
+160 CPU minutes (ci_cpu_time; 212.6 minutes and 2106 s of wall time at commit
+1bd4984). The ring's tuning path lags vctrl by 461 ps at ss
 (an equivalent pole of 345 MHz, tuning bench, schematic), which would cost about 9°
 at the 54.6 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
 at once (tuning_lag_margin). A ring pinned at its window end just short of a target
