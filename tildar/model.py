@@ -27,7 +27,7 @@ run_case(params, case, folder) runs one cold start with the logic and returns
                   "ring_fail"} at the end of the run
     phase_errors  [(time_s, error_s), ...] at each ref2 rise after cp_en
                   first rises, fb minus ref2 (positive when fb lags)
-    vctrl         [(time_s, volts), ...] every VCTRL_STEP
+    vctrl         [(time_s, volts), ...] every 0.5 ns
     cpu_s         CPU time of the run
 
 Case keys, all optional:
@@ -84,14 +84,10 @@ CODE_FULL     = 32
 LOCK_WINDOW   = 25e-12
 RESET_RELEASE = 20e-9
 REF_START     = 1.0e-9
-VCTRL_STEP    = 0.5e-9
 MAX_STEP      = 100e-12
-FINE_STEP     = 0.05e-12
 RING_AIM      = 1e-12
-SWING         = 1.0
 DUTY          = 0.49        # reference duty of the model's cases
 XSPICE_MIN    = 1e-12
-PUMP_HEADROOM = 0.1
 
 # -----------------------------------------------------------------------------
 # Fit runs
@@ -105,16 +101,6 @@ RING_SETTLE          = 1.5e-9
 RING_PERIODS         = 5
 PUMP_POINTS          = 12
 PARALLEL             = 2
-
-# din and dout of tildar_ctrl_cosim, most significant bit first, as d_cosim
-# lists a Verilator vector (position k holds bit width-1-k)
-DIN = (["fb16"] + ["zero"] * 16 + ["zero"] * 4 + ["zero"] * 4
-       + ["fbq1", "fb16_clock", "rst_n", "ref_in"])
-DOUT = ([f"prdata{k}" for k in reversed(range(16))]
-        + ["ring_fail", "search_fail", "lock", "bias_en", "vco_en",
-           "preset_sel1", "preset_sel0", "cal_en", "cp_en", "track_en"]
-        + [f"trim{k}" for k in reversed(range(6))]
-        + [f"band{k}" for k in reversed(range(4))])
 
 # fitted knots of each side's pulse shape in loop.sp: one a measured error
 SHAPE_KNOTS = 10
