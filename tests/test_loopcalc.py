@@ -112,3 +112,29 @@ def test_garbled_loop_raises():
         loopcalc.phase_margin(ICP, KVCO, R, C1, C2, fref2=-1.0)
     with pytest.raises(ValueError):
         loopcalc.phase_margin(ICP, KVCO, R, C1, C2, delay=-1e-12)
+
+
+# -----------------------------------------------------------------------------
+# Tuning pole of the ring
+# -----------------------------------------------------------------------------
+
+def test_tuning_pole_costs_its_phase_at_the_crossover():
+    tau = 1 / (2 * math.pi * 345.5e6)
+    plain = loopcalc.phase_margin(ICP, KVCO, R, C1, C2, fref2=FREF2)
+    fc = loopcalc.crossover(ICP, KVCO, R, C1, C2, tune_tau=tau)
+    pole_deg = math.degrees(math.atan(2 * math.pi * fc * tau))
+    # the pole's own phase at the new crossover, the rest of the loop unchanged
+    rest = loopcalc.open_loop(fc, ICP, KVCO, R, C1, C2, fref2=FREF2)
+    expected = 180 + math.degrees(np.angle(rest)) - pole_deg
+    moved = loopcalc.phase_margin(ICP, KVCO, R, C1, C2, fref2=FREF2, tune_tau=tau)
+    assert moved == pytest.approx(expected, abs=0.01)
+    # near 8 degrees at 50 MHz: half or twice the pole would miss by 4
+    assert plain - moved == pytest.approx(pole_deg, abs=1.0)
+    assert 6 < pole_deg < 10
+    gain = loopcalc.open_loop(fc, ICP, KVCO, R, C1, C2, tune_tau=tau)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_tuning_pole_negative_fails():
+    with pytest.raises(ValueError):
+        loopcalc.open_loop(1e6, ICP, KVCO, R, C1, C2, tune_tau=-1e-12)

@@ -19,7 +19,7 @@ def _positive(name, value):
         raise ValueError(f"{name} must be positive and finite, got {value!r}")
 
 
-def _check(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
+def _check(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0, tune_tau=0.0):
     _positive("icp", icp)
     _positive("kvco_hz_per_v", kvco_hz_per_v)
     _positive("r", r)
@@ -31,6 +31,8 @@ def _check(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
         raise ValueError(f"delay must be zero or positive, got {delay!r}")
     if fref2 is not None:
         _positive("fref2", fref2)
+    if not (np.isfinite(tune_tau) and tune_tau >= 0):
+        raise ValueError(f"tune_tau must be zero or positive, got {tune_tau!r}")
 
 
 def loop_delay(fref2=None, delay=0.0):
@@ -49,8 +51,9 @@ def zero_pole(r, c1, c2):
     return fz, fp
 
 
-def open_loop(f, icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
-    _check(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay)
+def open_loop(f, icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0, tune_tau=0.0):
+    """Open-loop gain; tune_tau is the pole of the ring's tuning path (s)."""
+    _check(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay, tune_tau)
     s = 2j * math.pi * np.asarray(f, dtype=float)
     tp = r * c1 * c2 / (c1 + c2)
     z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * tp))
@@ -58,18 +61,19 @@ def open_loop(f, icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
     # two factors cancel, so fc is near Icp R Kvco / N with Kvco in Hz/V.
     kpd = icp / (2 * math.pi)
     kvco = 2 * math.pi * kvco_hz_per_v
-    return kpd * z * kvco / (n * s) * np.exp(-s * loop_delay(fref2, delay))
+    return (kpd * z * kvco / (n * s) / (1 + s * tune_tau)
+            * np.exp(-s * loop_delay(fref2, delay)))
 
 
-def crossover(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
+def crossover(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0, tune_tau=0.0):
     """Unity-gain frequency in Hz. A pure delay leaves |G| unchanged."""
-    _check(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay)
+    _check(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay, tune_tau)
 
     def gain(f):
-        return abs(open_loop(f, icp, kvco_hz_per_v, r, c1, c2, n))
+        return abs(open_loop(f, icp, kvco_hz_per_v, r, c1, c2, n, tune_tau=tune_tau))
 
     grid = np.logspace(0, 13, 131)
-    above = np.abs(open_loop(grid, icp, kvco_hz_per_v, r, c1, c2, n)) >= 1
+    above = np.abs(open_loop(grid, icp, kvco_hz_per_v, r, c1, c2, n, tune_tau=tune_tau)) >= 1
     if above.all() or not above.any():
         raise ValueError("no unity-gain crossing between 1 Hz and 10 THz")
     k = int(np.argmin(above))
@@ -84,10 +88,10 @@ def crossover(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
     return math.exp(0.5 * (lo + hi))
 
 
-def phase_margin(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0):
+def phase_margin(icp, kvco_hz_per_v, r, c1, c2, n=N_DIV, fref2=None, delay=0.0, tune_tau=0.0):
     """Phase margin in degrees, delay phase taken unwrapped."""
-    fc = crossover(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay)
-    g0 = open_loop(fc, icp, kvco_hz_per_v, r, c1, c2, n)
+    fc = crossover(icp, kvco_hz_per_v, r, c1, c2, n, fref2, delay, tune_tau)
+    g0 = open_loop(fc, icp, kvco_hz_per_v, r, c1, c2, n, tune_tau=tune_tau)
     delay_deg = math.degrees(2 * math.pi * fc * loop_delay(fref2, delay))
     return 180.0 + math.degrees(np.angle(g0)) - delay_deg
 
