@@ -41,7 +41,7 @@ alocked   one lock NULL NULL locked locked_b dff_fast
 areopened locked cal_en NULL NULL reopened reopened_b dff_fast
 aslow     [locked reopened_b] slow and_fast
 
-.ic v(vctrl)={vstart} v(c1)={vstart}
+.ic v(vctrl)={vstart} v(c1)={vstart} v(tune_a)={vstart} v(tune)={vstart}
 .options method=trap
 .tran 0.5n {stop} 0 {max_step} uic
 

@@ -89,9 +89,21 @@ bloop  vctrl c1 I = (v(vctrl) - v(c1)) * (1 - v(cal_a)) / {r}
 bpark  c1 0 I = (v(c1) - (v(preset) - {preset_middle} + {park})) * v(cal_a) / {r_park}
 bdrive vctrl 0 I = (v(vctrl) - v(preset)) * v(cal_a) / {r_drive}
 
+* ---------------------------------------------------------------- tuning path
+* The ring follows vctrl through the fitted pole of its head. The fitted
+* delay is carried as a second pole of the same time constant, whose phase at
+* the crossover is within 0.01 degree of the delay's, to keep a delay line
+* and its breakpoints out of the transient.
+gtune   0 tune_a vctrl 0 1
+rtune   tune_a 0 1
+ctune   tune_a 0 {tune_tau}
+gdelay  0 tune tune_a 0 1
+rdelay  tune 0 1
+cdelay  tune 0 {tune_delay}
+
 * ---------------------------------------------------------------- ring
-* period = a(x) + band * b(x), each quadratic in x = vctrl - v_middle
-Nosc vctrl band3_a band2_a band1_a band0_a vco_a slow_a ring osc
+* period = a(x) + band * b(x), each quadratic in x = tune - v_middle
+Nosc tune band3_a band2_a band1_a band0_a vco_a slow_a ring osc
 .model osc tildar_osc f_nominal={8*f_ref} v_middle={v_middle}
 + v_low={v_low} v_high={v_high}
 + period_a0={period_a0} period_a1={period_a1} period_a2={period_a2}

@@ -31,7 +31,7 @@ vsel0  sel0_a 0 0
 vvco   vco_a 0 1
 vslow  slow_a 0 0
 
-.ic v(vctrl)={vstart} v(c1)={vstart}
+.ic v(vctrl)={vstart} v(c1)={vstart} v(tune_a)={vstart} v(tune)={vstart}
 .options method=trap
 .tran 0.5n {stop} 0 {max_step} uic
 

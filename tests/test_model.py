@@ -2,6 +2,7 @@
 # test_model.py: readings of the behavioural model
 # =============================================================================
 
+import json
 import math
 import re
 import shutil
@@ -106,16 +107,20 @@ def test_margin_garbled_fails():
         model.margin_from_ac(FREQ[::-1], magnitude, phase)
 
 
-def test_open_loop_deck_matches_loopcalc(tmp_path):
+@pytest.mark.parametrize("pole, tune_delay", [(None, 0.0), (415e6, 69e-12)])
+def test_open_loop_deck_matches_loopcalc(tmp_path, pole, tune_delay):
     assert shutil.which("ngspice"), "ngspice is not installed"
+    tau = 1 / (2 * math.pi * pole) if pole else 0.0
     point = {"icp": LOOP["icp"], "kvco": LOOP["kvco_hz_per_v"], "r": LOOP["r"],
-             "c1": LOOP["c1"], "c2": LOOP["c2"], "sampling": 0.4e-9, "delay": 50e-12}
+             "c1": LOOP["c1"], "c2": LOOP["c2"], "sampling": 0.4e-9, "delay": 50e-12,
+             "tune_tau": tau, "tune_delay": tune_delay}
     model.simulate([model.job("openloop", "open_loop.sp", point)], tmp_path)
     data = waves.read_wrdata(tmp_path / "openloop" / "openloop.txt")
     crossing, margin = model.margin_from_ac(data["frequency"], data["magnitude"], data["phase"])
-    assert crossing == pytest.approx(loopcalc.crossover(**LOOP), rel=2e-3)
-    assert margin == pytest.approx(loopcalc.phase_margin(**LOOP, fref2=1.25e9, delay=50e-12),
-                                   abs=0.1)
+    assert crossing == pytest.approx(loopcalc.crossover(**LOOP, tune_tau=tau), rel=2e-3)
+    assert margin == pytest.approx(loopcalc.phase_margin(**LOOP, fref2=1.25e9,
+                                                         delay=50e-12 + tune_delay,
+                                                         tune_tau=tau), abs=0.1)
 
 
 # =============================================================================
@@ -382,6 +387,10 @@ DECK_PARAMS = {
     "stage_delay": 26e-12,
 }
 
+
+TUNE_5G = {"target": 5.0e9, "tau": 1 / (2 * math.pi * 415e6), "delay": 69e-12}
+TUNE_2G5 = {"target": 2.5e9, "tau": 1 / (2 * math.pi * 300e6), "delay": 0.0}
+DECK_PARAMS["tuning"] = [TUNE_5G, TUNE_2G5]
 
 KNOTS = model.SHAPE_KNOTS
 DECK_PARAMS["pump"].update(knots_up_ages=[(40 + 5 * k) * 1e-12 for k in range(KNOTS)],
@@ -727,3 +736,241 @@ def test_behavioural_sources_hold_one_name_a_brace():
             if source:
                 for inside in re.findall(r"\{([^}]*)\}", row):
                     assert re.fullmatch(r"\s*\w+\s*", inside), f"{path.name}: {row}"
+
+
+# =============================================================================
+# Tuning path
+# =============================================================================
+
+T_STEP = 1.92e-9
+F_STEP = 50e6
+
+
+def settled_share(t, tau, delay):
+    return np.where(t > T_STEP + delay, -np.expm1(-(t - T_STEP - delay) / tau), 0.0)
+
+
+def tuning_periods(pole, delay=0.0, final=F_STEP, period=200e-12, first=1.0e-9, count=25):
+    """Period-mean frequency change of a first-order step, by direct integration."""
+    tau = 1 / (2 * math.pi * pole)
+    starts = first + period * np.arange(count)
+    ends = starts + period
+    change = []
+    for start, end in zip(starts, ends):
+        t = np.linspace(start, end, 2001)
+        change.append(final * np.mean(settled_share(t, tau, delay)))
+    return starts, ends, np.array(change)
+
+
+@pytest.mark.parametrize("pole", [345e6, 690e6])
+def test_tuning_pole_known(pole):
+    found = model.fit_tuning_pole(*tuning_periods(pole), T_STEP, 5e-3)
+    assert found["pole"] == pytest.approx(pole, rel=0.01)
+    assert found["delay"] == 0.0
+    assert found["gain"] == pytest.approx(F_STEP / 5e-3, rel=0.01)
+
+
+def test_tuning_pole_with_delay_keeps_it():
+    found = model.fit_tuning_pole(*tuning_periods(415e6, 69e-12), T_STEP, 5e-3)
+    assert found["pole"] == pytest.approx(415e6, rel=0.02)
+    assert found["delay"] == pytest.approx(69e-12, abs=2e-12)
+    assert found["residual"] < 0.5 * found["residual_pole"]
+
+
+def test_tuning_pole_of_a_falling_step():
+    starts, ends, change = tuning_periods(500e6)
+    found = model.fit_tuning_pole(starts, ends, -change, T_STEP, -5e-3)
+    assert found["pole"] == pytest.approx(500e6, rel=0.01)
+    assert found["gain"] == pytest.approx(F_STEP / 5e-3, rel=0.01)
+
+
+def test_tuning_pole_against_the_step_fails():
+    starts, ends, change = tuning_periods(500e6)
+    with pytest.raises(model.ModelError, match="against"):
+        model.fit_tuning_pole(starts, ends, -change, T_STEP, 5e-3)
+
+
+def test_tuning_pole_garbled_or_short_fails():
+    starts, ends, change = tuning_periods(500e6)
+    bad = change.copy()
+    bad[10] = np.nan
+    with pytest.raises(model.ModelError):
+        model.fit_tuning_pole(starts, ends, bad, T_STEP, 5e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_tuning_pole(starts[:10], ends[:10], change[:10], T_STEP, 5e-3)
+    with pytest.raises(model.ModelError):
+        model.fit_tuning_pole(starts[::-1], ends[::-1], change[::-1], T_STEP, 5e-3)
+    drifting = change + np.where(ends <= T_STEP, 0.1 * F_STEP, 0.0)
+    with pytest.raises(model.ModelError, match="differ before the step"):
+        model.fit_tuning_pole(starts, ends, drifting, T_STEP, 5e-3)
+
+
+def ring_edges(pole, f0=5e9, stepped=True, stop=6e-9):
+    """Rising edges of a ring whose frequency steps by F_STEP through one pole."""
+    tau = 1 / (2 * math.pi * pole)
+    t = np.arange(0, stop, 0.1e-12)
+    extra = F_STEP * settled_share(t, tau, 0.0) * (1.0 if stepped else 0.0)
+    cycles = np.concatenate([[0.0], np.cumsum((f0 + extra)[:-1] * np.diff(t))])
+    return np.interp(np.arange(1, math.floor(cycles[-1])), cycles, t)
+
+
+def vctrl_trace(stepped=True):
+    t = np.arange(0, 6e-9, 1e-12)
+    return t, 0.3 + 5e-3 * settled_share(t, 20e-12, -10e-12) * (1.0 if stepped else 0.0)
+
+
+def test_tuning_change_from_ring_edges():
+    times, vctrl = vctrl_trace()
+    starts, ends, change, t_step, step_v, frequency = model.tuning_change(
+        ring_edges(400e6), ring_edges(400e6, stepped=False), times, vctrl)
+    assert step_v == pytest.approx(5e-3, rel=1e-3)
+    assert t_step == pytest.approx(T_STEP - 10e-12 + 20e-12 * math.log(2), abs=1.5e-12)
+    assert frequency == pytest.approx(5e9, rel=1e-4)
+    found = model.fit_tuning_pole(starts, ends, change, T_STEP, step_v)
+    assert found["pole"] == pytest.approx(400e6, rel=0.02)
+
+
+def test_tuning_change_with_no_step_or_few_edges_fails():
+    times, vctrl = vctrl_trace(stepped=False)
+    with pytest.raises(model.ModelError, match="steps by"):
+        model.tuning_change(ring_edges(400e6), ring_edges(400e6, stepped=False), times, vctrl)
+    times, vctrl = vctrl_trace()
+    with pytest.raises(model.ModelError):
+        model.tuning_change(ring_edges(400e6, stop=2.2e-9), ring_edges(400e6, stepped=False),
+                            times, vctrl)
+
+
+def test_tuning_run_garbled_fails(tmp_path):
+    (tmp_path / "step.txt").write_text("time v(outp) v(vctrl)\n0 0 0.3\n1e-12 oops 0.3\n")
+    (tmp_path / "still.txt").write_text("time v(outp) v(vctrl)\n0 0 0.3\n1e-12 0.1 0.3\n")
+    with pytest.raises((model.ModelError, waves.WaveError)):
+        model.read_tuning(tmp_path / "step.txt", tmp_path / "still.txt", 0.7)
+    with pytest.raises((model.ModelError, waves.WaveError)):
+        model.read_tuning(tmp_path / "missing.txt", tmp_path / "still.txt", 0.7)
+
+
+def test_tuning_point_from_the_ring_fit():
+    # 8 GHz / (1 + 0.03 band) at the middle preset: band 5 gives 6.96 GHz and
+    # band 11 6.02 GHz, and vctrl moves each onto its target
+    for target, expected in ((7.0e9, 5), (6.0e9, 11)):
+        band, volts = model.tuning_point(DECK_PARAMS, target)
+        assert band == expected
+        assert model.ring_frequency(DECK_PARAMS, band, volts) == pytest.approx(target, rel=1e-4)
+
+
+def test_tuning_path_nearest_the_output():
+    assert model.tuning_path(DECK_PARAMS, 625e6) == (TUNE_5G["tau"], TUNE_5G["delay"])
+    assert model.tuning_path(DECK_PARAMS, 312.5e6) == (TUNE_2G5["tau"], TUNE_2G5["delay"])
+    with pytest.raises(model.ModelError):
+        model.tuning_path({}, 625e6)
+
+
+def test_tuning_job_steps_only_the_stepped_run():
+    state = slice_state()
+    step = model.tuning_job(state, 5, 0.33, 5e3, "a", True)
+    still = model.tuning_job(state, 5, 0.33, 5e3, "b", False)
+    assert step["params"]["vstep"] == model.TUNE_VOLTS and still["params"]["vstep"] == 0.0
+    assert step["params"]["band0"] == 1 and step["params"]["band2"] == 1
+    assert step["stop"] == still["stop"] >= model.TUNE_AT + model.TUNE_AFTER
+    assert deck_names("fit_tuning.sp") <= set(step["params"]) | {"vdd", "cwire"}
+
+
+# =============================================================================
+# Small-signal charge gain and charge slope
+# =============================================================================
+
+CURRENT = 40e-6
+CURVE_ERRORS = [k * 5e-12 for k in range(-9, 10)]
+
+
+def curve(slopes, zero_at=0.0):
+    """Charges of a piecewise curve: slopes (share of CURRENT) on each 5 ps
+    segment, the charge zero at zero_at."""
+    charge = np.concatenate([[0.0], np.cumsum(np.array(slopes) * CURRENT * 5e-12)])
+    return list(charge - np.interp(zero_at, CURVE_ERRORS, charge))
+
+
+def dipped(segment, value):
+    slopes = [1.0] * (len(CURVE_ERRORS) - 1)
+    slopes[segment] = value
+    return slopes
+
+
+# segment k spans CURVE_ERRORS[k] to CURVE_ERRORS[k + 1]: 11 is +10 to +15 ps
+UP_DIP = 11
+DOWN_DIP = 7
+
+
+def test_small_signal_gain_worked_by_hand():
+    # settled offset +2.5 ps, swing 10 ps: slopes at +12.5 ps (0.3 in the dip)
+    # and at -7.5 ps (1.0), mean 0.65
+    charges = curve(dipped(UP_DIP, 0.3), zero_at=2.5e-12)
+    gain, offset = model.small_signal_gain(CURVE_ERRORS, charges, CURRENT, 10e-12)
+    assert offset == pytest.approx(2.5e-12, abs=1e-15)
+    assert gain == pytest.approx(0.65)
+
+
+def test_small_signal_gain_dip_on_either_side():
+    # a 0.5 dip at -7.5 ps instead: (1.0 + 0.5) / 2
+    charges = curve(dipped(DOWN_DIP, 0.5), zero_at=2.5e-12)
+    gain, _ = model.small_signal_gain(CURVE_ERRORS, charges, CURRENT, 10e-12)
+    assert gain == pytest.approx(0.75)
+    # both dips, and the chord over the same swing misses them
+    slopes = dipped(UP_DIP, 0.3)
+    slopes[DOWN_DIP] = 0.5
+    charges = curve(slopes, zero_at=2.5e-12)
+    gain, _ = model.small_signal_gain(CURVE_ERRORS, charges, CURRENT, 10e-12)
+    assert gain == pytest.approx(0.4)
+
+
+def test_small_signal_gain_follows_the_settled_offset():
+    # offset -2.5 ps puts the swing on -12.5 and +7.5 ps, clear of the up dip
+    charges = curve(dipped(UP_DIP, 0.3), zero_at=-2.5e-12)
+    gain, offset = model.small_signal_gain(CURVE_ERRORS, charges, CURRENT, 10e-12)
+    assert offset == pytest.approx(-2.5e-12, abs=1e-15)
+    assert gain == pytest.approx(1.0)
+
+
+def test_small_signal_gain_without_a_zero_crossing_fails():
+    charges = [q + 1e-15 for q in curve([1.0] * 18, zero_at=-45e-12)]
+    with pytest.raises(model.ModelError, match="cross zero"):
+        model.small_signal_gain(CURVE_ERRORS, charges, CURRENT, 10e-12)
+    with pytest.raises(model.ModelError, match="beyond"):
+        model.small_signal_gain(CURVE_ERRORS, curve([1.0] * 18, 40e-12), CURRENT, 10e-12)
+
+
+def test_loop_point_takes_the_small_signal_gain():
+    params = json.loads(json.dumps(DECK_PARAMS))
+    params["pump"].update(charge_errors=CURVE_ERRORS, charge_current=CURRENT,
+                          charges=curve(dipped(UP_DIP, 0.3), zero_at=2.5e-12))
+    # 625 MHz at duty 0.49 swings by 8 ps: the slope over 8 to 13 ps is
+    # (2 x 1.0 + 3 x 0.3) / 5 = 0.58, over -8 to -3 ps 1.0, mean 0.79
+    point = model.loop_point(params, 4, 32, 0.31, 625e6)
+    assert point["charge_gain"] == pytest.approx(0.79)
+    assert point["icp"] == pytest.approx(50e-6 * 0.79)
+    assert point["tune_tau"] == TUNE_5G["tau"]
+
+
+@pytest.mark.parametrize("segment, where", [(3, -27.5e-12), (14, 27.5e-12)])
+def test_charge_slope_least_first_and_last(segment, where):
+    # the span's 12 segments are 3 to 14; a 0.1 slope outside them is ignored
+    slopes = dipped(segment, 0.4)
+    slopes[0] = slopes[-1] = 0.1
+    ratio, at = model.charge_slope(CURVE_ERRORS, curve(slopes))
+    assert ratio == pytest.approx(0.4 / (11.4 / 12))
+    assert at == pytest.approx(where)
+
+
+def test_charge_slope_smooth_curve_is_one():
+    ratio, _ = model.charge_slope(CURVE_ERRORS, curve([1.0] * 18))
+    assert ratio == pytest.approx(1.0)
+
+
+def test_charge_slope_missing_point_fails():
+    errors = CURVE_ERRORS[:11] + CURVE_ERRORS[12:]
+    charges = curve([1.0] * 18)
+    charges = charges[:11] + charges[12:]
+    with pytest.raises(model.ModelError, match="no error near 10"):
+        model.charge_slope(errors, charges)
+    with pytest.raises(model.ModelError):
+        model.charge_slope(CURVE_ERRORS[4:-4], curve([1.0] * 18)[4:-4])

@@ -68,6 +68,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from tildar import measure, waves
 
@@ -95,12 +96,31 @@ XSPICE_MIN    = 1e-12
 WINDOW_LOW           = 0.20
 WINDOW_TOP_BELOW_VDD = 0.25
 FIT_BANDS            = (0, 15)
-CHECK_BAND           = 7
 RING_ENABLE          = 0.42e-9
 RING_SETTLE          = 1.5e-9
 RING_PERIODS         = 5
+RING_STEP            = 2e-12
 PUMP_POINTS          = 12
 PARALLEL             = 2
+
+# Tuning path, fitted at 5.0 GHz only. In fit_tuning.sp runs at tt and ss
+# the 2.5 GHz band's pole came within 8% of the 5.0 GHz band's, 0.3 degree
+# at the low end's crossover, where the margin is largest. The fitted pole
+# moved by 0.3% at tt and not at ss between 3 ns and 4 or 6 ns of response.
+TUNE_TARGETS   = (5.0e9,)
+TUNE_VOLTS     = 5e-3
+TUNE_AT        = RING_ENABLE + RING_SETTLE
+TUNE_AFTER     = 3e-9
+TUNE_TIME_STEP = 2e-12
+TUNE_PERIODS   = 8
+TUNE_DRIFT     = 0.02       # largest frequency change before the step, as a share of the step's
+TUNE_TAUS      = np.geomspace(5e-12, 20e-9, 121)
+TUNE_DELAYS    = np.linspace(0.0, 400e-12, 41)
+DELAY_KEPT     = 0.8        # a delay is kept only if it brings the residual under this share
+
+# charge curve: 5 ps local slopes over +-30 ps
+SLOPE_STEP = 5e-12
+SLOPE_SPAN = 30e-12
 
 # fitted knots of each side's pulse shape in loop.sp: one a measured error
 SHAPE_KNOTS = 10
@@ -255,8 +275,13 @@ def network_job(state, vlow, vhigh):
 
 
 def ring_job(state, band, vctrl, guess, name):
-    """The ring at a band and vctrl with its loads, long enough for its periods."""
-    step = 1e-12 if guess < 250e-12 else 2e-12
+    """The ring at a band and vctrl with its loads, long enough for its periods.
+
+    Every band runs at a 2 ps step. At ff band 0, the fastest ring, 1 ps
+    moved the frequency by 0.1% and the ring-to-fb delay by 0.2 ps, for twice
+    the time points; 4 ps at band 15 moved that delay by 0.8 ps, so the slow
+    band stays at 2 ps too."""
+    step = RING_STEP
     stop = 10e-12 * math.ceil((RING_ENABLE + RING_SETTLE + (RING_PERIODS + 1.5) * 1.3 * guess)
                               / 10e-12)
     values = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
@@ -269,6 +294,186 @@ def blocks_job(state, f_ref=625e6, duty=0.49):
     stop = 10e-12 * math.ceil((4 / f_ref + 0.3e-9) / 10e-12)
     return job("blocks", "fit_blocks.sp", {"f_ref": f_ref, "duty": duty, "blocks_stop": stop},
                stop, links=fit_links(state))
+
+
+def tuning_point(params, target):
+    """Band nearest target at the middle preset, and the vctrl that gives
+    target in that band (held inside the fitted window)."""
+    ring = params["ring"]
+    middle = ring["v_middle"]
+    band = min(range(16), key=lambda code: abs(ring_frequency(params, code, middle) - target))
+    volts = np.linspace(ring["v_low"], ring["v_high"], 401)
+    frequency = np.array([ring_frequency(params, band, v) for v in volts])
+    if not np.all(np.diff(frequency) > 0):
+        raise ModelError(f"the fitted ring frequency of band {band} does not rise with vctrl")
+    return band, float(np.interp(target, frequency, volts))
+
+
+def tuning_job(state, band, vctrl, r, name, stepped):
+    """The ring with its loads, vctrl through R, with or without the step."""
+    stop = 10e-12 * math.ceil((TUNE_AT + TUNE_AFTER) / 10e-12)
+    values = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    values.update(vtune=vctrl, vstep=TUNE_VOLTS if stepped else 0.0, r_tune=r,
+                  tune_at=TUNE_AT, tune_step=TUNE_TIME_STEP, tune_stop=stop)
+    return job(name, "fit_tuning.sp", values, stop, links=fit_links(state))
+
+
+def tuning_change(step_edges, reference_edges, times, vctrl, volts=TUNE_VOLTS):
+    """Frequency change of each ring period of the stepped run against the
+    reference run, and the time and size of the vctrl step.
+
+    times and vctrl are the stepped run's vctrl. Returns (starts, ends,
+    change_hz, t_step, step_v, frequency_hz)."""
+    step_edges = np.asarray(step_edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if times.shape != vctrl.shape or times.size < 4 or not np.all(np.isfinite(vctrl)):
+        raise ModelError("the tuning run's vctrl is short or garbled")
+    if min(step_edges.size, reference_edges.size) < TUNE_PERIODS + 3:
+        raise ModelError(f"the tuning runs give {step_edges.size} and {reference_edges.size}"
+                         " ring edges")
+
+    # vctrl levels are medians over 0.3 ns before the step and the last 1 ns
+    before = np.median(vctrl[(times > TUNE_AT - 0.3e-9) & (times < TUNE_AT)])
+    after = np.median(vctrl[times > times[-1] - 1e-9])
+    step_v = float(after - before)
+    if not 0.5 < step_v / volts < 1.5:
+        raise ModelError(f"vctrl steps by {step_v * 1e3:.3f} mV, not {volts * 1e3:.1f} mV")
+    half = 0.5 * (before + after)
+    rising = (vctrl - half) * math.copysign(1, step_v) >= 0
+    crossed = np.nonzero((times > TUNE_AT - 0.1e-9) & rising)[0]
+    if crossed.size == 0 or crossed[0] == 0:
+        raise ModelError("vctrl never crosses the middle of its step")
+    k = crossed[0]
+    t_step = float(times[k - 1] + (half - vctrl[k - 1]) / (vctrl[k] - vctrl[k - 1])
+                   * (times[k] - times[k - 1]))
+
+    # cycles gained by the stepped run at each of its own edges
+    inside = (step_edges >= reference_edges[0]) & (step_edges <= reference_edges[-1])
+    cycles = np.arange(step_edges.size)[inside]
+    edges = step_edges[inside]
+    advance = cycles - np.interp(edges, reference_edges, np.arange(reference_edges.size))
+    starts, ends = edges[:-1], edges[1:]
+    change = np.diff(advance) / (ends - starts)
+
+    early = ends <= t_step
+    late = starts >= t_step
+    if np.count_nonzero(early) < 2 or np.count_nonzero(late) < TUNE_PERIODS:
+        raise ModelError(f"the tuning runs hold {np.count_nonzero(early)} periods before the"
+                         f" step and {np.count_nonzero(late)} after it")
+    periods = np.diff(reference_edges)
+    frequency = float(1 / np.interp(t_step, 0.5 * (reference_edges[1:] + reference_edges[:-1]),
+                                    periods))
+    return starts, ends, change, t_step, step_v, frequency
+
+
+def _lagged(x, tau):
+    """Integral of 1 - exp(-t/tau) from 0 to x, zero before the step."""
+    x = np.maximum(x, 0.0)
+    return x + tau * np.expm1(-x / tau)
+
+
+def _tuning_shape(starts, ends, t_step, tau, delay):
+    return (_lagged(ends - t_step - delay, tau) - _lagged(starts - t_step - delay, tau)) \
+        / (ends - starts)
+
+
+def _tuning_residual(starts, ends, change, t_step, tau, delay):
+    shape = _tuning_shape(starts, ends, t_step, tau, delay)
+    norm = float(shape @ shape)
+    if norm <= 0:
+        return math.inf, 0.0
+    final = float(shape @ change) / norm
+    return float(np.sqrt(np.mean((change - final * shape) ** 2))), final
+
+
+def fit_tuning_pole(starts, ends, change, t_step, step_v):
+    """Single pole, and a delay where it fits better, of the ring's tuning path.
+
+    change[k] is the mean frequency change (Hz) of the period from starts[k]
+    to ends[k] after a vctrl step of step_v at t_step. Returns {"pole" (Hz),
+    "tau", "delay" (s), "gain" (Hz/V), "residual" and "residual_pole" (RMS
+    misfit as a share of the settled change, with the delay kept and with the
+    pole alone)}.
+    """
+    starts, ends, change = (np.asarray(a, dtype=float) for a in (starts, ends, change))
+    if not (starts.shape == ends.shape == change.shape) or starts.ndim != 1:
+        raise ModelError("the tuning fit needs periods of equal length")
+    if not (np.all(np.isfinite(starts)) and np.all(np.isfinite(ends))
+            and np.all(np.isfinite(change)) and math.isfinite(step_v) and step_v != 0):
+        raise ModelError("the tuning fit holds non-finite values or no step")
+    if np.any(ends <= starts) or np.any(np.diff(starts) <= 0):
+        raise ModelError("the tuning fit's periods are out of order")
+    before = ends <= t_step
+    used = ends > t_step
+    if np.count_nonzero(used) < TUNE_PERIODS:
+        raise ModelError(f"{np.count_nonzero(used)} periods after the tuning step,"
+                         f" {TUNE_PERIODS} or more are needed")
+    starts, ends, drift, change = starts[used], ends[used], change[before], change[used]
+
+    def pole_cost(log_tau):
+        return _tuning_residual(starts, ends, change, t_step, math.exp(log_tau), 0.0)[0]
+
+    def delay_cost(point):
+        if point[1] < 0:
+            return math.inf
+        return _tuning_residual(starts, ends, change, t_step, math.exp(point[0]), point[1])[0]
+
+    start = min(np.log(TUNE_TAUS), key=pole_cost)
+    found = optimize.minimize_scalar(pole_cost, bounds=(start - 0.1, start + 0.1),
+                                     method="bounded", options={"xatol": 1e-6})
+    tau_pole = math.exp(found.x)
+    start = min(([math.log(tau), delay] for tau in TUNE_TAUS for delay in TUNE_DELAYS),
+                key=delay_cost)
+    found = optimize.minimize(delay_cost, start, method="Nelder-Mead",
+                              options={"xatol": 1e-6, "fatol": 1e-3, "maxiter": 2000})
+    tau_delay, delay = math.exp(found.x[0]), max(float(found.x[1]), 0.0)
+
+    residual_pole, final_pole = _tuning_residual(starts, ends, change, t_step, tau_pole, 0.0)
+    residual_delay, final_delay = _tuning_residual(starts, ends, change, t_step, tau_delay,
+                                                   delay)
+    if residual_delay < DELAY_KEPT * residual_pole:
+        tau, final, residual = tau_delay, final_delay, residual_delay
+    else:
+        tau, delay, final, residual = tau_pole, 0.0, final_pole, residual_pole
+    if not TUNE_TAUS[0] * 1.01 < tau < TUNE_TAUS[-1] / 1.01:
+        raise ModelError(f"the tuning pole's time constant of {tau:.3g} s lies at the end"
+                         " of the fitted range")
+    if final * step_v <= 0:
+        raise ModelError("the ring frequency moves against the vctrl step")
+    if drift.size and np.max(np.abs(drift)) > TUNE_DRIFT * abs(final):
+        raise ModelError("the tuning runs differ before the step by"
+                         f" {np.max(np.abs(drift)) / 1e6:.3f} MHz")
+    return {"pole": 1 / (2 * math.pi * tau), "tau": tau, "delay": delay,
+            "gain": final / step_v, "residual": residual / abs(final),
+            "residual_pole": residual_pole / abs(final_pole)}
+
+
+def read_tuning(step_path, reference_path, vdd, volts=TUNE_VOLTS):
+    """Fitted tuning path of one pair of tuning runs."""
+    runs = []
+    for path in (step_path, reference_path):
+        data = waves.read_wrdata(path)
+        waves.require(data, ["time", "v(outp)", "v(vctrl)"])
+        runs.append(data)
+    step, reference = runs
+    edges = [_edges(data, "v(outp)", 0.5 * vdd) for data in runs]
+    starts, ends, change, t_step, step_v, frequency = tuning_change(
+        edges[0], edges[1], step["time"], step["v(vctrl)"], volts)
+    result = fit_tuning_pole(starts, ends, change, t_step, step_v)
+    result.update(frequency=frequency, t_step=t_step, step_v=step_v)
+    return result
+
+
+def tuning_path(params, f_ref):
+    """(tau, delay) of the tuning path fitted nearest the loop's output, 8 f_ref."""
+    fits = params.get("tuning")
+    if not fits:
+        raise ModelError("the fit holds no tuning path")
+    target = MULTIPLY * f_ref
+    nearest = min(fits, key=lambda item: abs(math.log(item["target"] / target)))
+    return nearest["tau"], nearest["delay"]
 
 
 # The pump's charge is fitted on a slice of the loop: the doubler from the
@@ -640,6 +845,82 @@ def charge_gain(params, swing=None):
     return float(chord / (2 * swing * pump["charge_current"]))
 
 
+def _charge_curve(errors, charges):
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+        raise ModelError("the charge curve needs three or more errors with their charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ModelError("the charge curve holds non-finite values")
+    if not np.all(np.diff(errors) > 0):
+        raise ModelError("the charge curve's errors are not rising")
+    return errors, charges
+
+
+def local_slope(errors, charges, error, width=SLOPE_STEP):
+    """Slope of the charge curve over width centred on error (C/s)."""
+    errors, charges = _charge_curve(errors, charges)
+    low, high = error - 0.5 * width, error + 0.5 * width
+    if low < errors[0] or high > errors[-1]:
+        raise ModelError(f"a slope at {error * 1e12:.1f} ps lies beyond the charge curve")
+    return float((np.interp(high, errors, charges) - np.interp(low, errors, charges)) / width)
+
+
+def settled_offset(errors, charges):
+    """Error at which the net charge crosses zero, nearest zero error if there are several."""
+    errors, charges = _charge_curve(errors, charges)
+    sign = np.sign(charges)
+    found = []
+    for k in range(errors.size - 1):
+        q0, q1 = charges[k], charges[k + 1]
+        if q0 == 0:
+            found.append(errors[k])
+        elif q0 * q1 < 0:
+            found.append(errors[k] - q0 * (errors[k + 1] - errors[k]) / (q1 - q0))
+    if sign[-1] == 0:
+        found.append(errors[-1])
+    if not found:
+        raise ModelError("the net charge does not cross zero over the slice's errors")
+    return float(min(found, key=abs))
+
+
+def small_signal_gain(errors, charges, current, swing):
+    """Charge gain that the locked loop sees, as a share of the DC current.
+
+    The locked error alternates by swing about the settled offset, so the
+    gain is the mean of the local slopes at the offset plus and minus swing.
+    Returns (gain, offset)."""
+    if not (current > 0 and swing > 0):
+        raise ModelError("the small-signal gain needs a current and a swing")
+    offset = settled_offset(errors, charges)
+    slopes = [local_slope(errors, charges, offset + side * swing) for side in (1, -1)]
+    return float(np.mean(slopes) / current), offset
+
+
+def charge_slope(errors, charges, span=SLOPE_SPAN, step=SLOPE_STEP):
+    """Least 5 ps slope over -span to +span against the mean slope there.
+
+    Every multiple of step from -span to +span needs a measured error within
+    half a step. Returns (ratio, error of the least slope)."""
+    errors, charges = _charge_curve(errors, charges)
+    count = int(round(span / step))
+    points = []
+    for k in range(-count, count + 1):
+        nearest = int(np.argmin(np.abs(errors - k * step)))
+        if abs(errors[nearest] - k * step) > 0.5 * step:
+            raise ModelError(f"the charge curve has no error near {k * step * 1e12:.0f} ps")
+        points.append(nearest)
+    if len(set(points)) != len(points):
+        raise ModelError("the charge curve's errors are too close to hold every 5 ps point")
+    x, q = errors[points], charges[points]
+    slopes = np.diff(q) / np.diff(x)
+    mean = (q[-1] - q[0]) / (x[-1] - x[0])
+    if not mean > 0:
+        raise ModelError("the net charge does not grow across the span")
+    least = int(np.argmin(slopes))
+    return float(slopes[least] / mean), float(0.5 * (x[least] + x[least + 1]))
+
+
 def locked_swing(f_ref, duty):
     """Half the alternation of the locked error that the reference duty gives:
     every second doubler pulse moves by (1/2 - duty) of an input period."""
@@ -727,13 +1008,9 @@ def fit(state, parallel=PARALLEL):
     if not (r > 0 and c1 > 0 and c2 > 0):
         raise ModelError(f"filter fit gave R {r}, C1 {c1}, C2 {c2}")
 
-    # the slice of the loop, each reference edge placed for its error, first
-    # because it is the longest run; then the ring runs: two bands at the
-    # three presets, one more band to check
+    # ring runs: two bands at the three presets
     shift = read_align(folder / "slice_align" / "slice.txt", vdd)
     jobs, names = [], {}
-    for k, group in enumerate(SLICE_GROUPS):
-        jobs.append(charge_slice_job(state, vmiddle, shift, group, f"slice_charge_{k}"))
     for band in FIT_BANDS:
         for preset, volts in presets.items():
             # band 0 at the low preset runs near 200 ps at ss
@@ -741,14 +1018,12 @@ def fit(state, parallel=PARALLEL):
             name = f"ring_b{band:02d}_{preset}"
             jobs.append(ring_job(state, band, volts, guess, name))
             names[name] = (band, preset, volts)
-    jobs.append(ring_job(state, CHECK_BAND, vmiddle, 400e-12, "ring_check"))
     jobs.append(blocks_job(state))
     simulate(jobs, folder, cost, parallel)
 
     rings = {}
     for name, (band, preset, volts) in names.items():
         rings[(band, preset)] = read_ring(folder / name / "ring.txt", vdd)
-    check = read_ring(folder / "ring_check" / "ring.txt", vdd)
     blocks = read_blocks(folder / "blocks" / "blocks.txt", vdd, 625e6)
     if not blocks["gray_ok"]:
         raise ModelError("the second divider's stage outputs do not step 00 10 11 01")
@@ -771,10 +1046,29 @@ def fit(state, parallel=PARALLEL):
         "fits": {f"{band}_{preset}": run["frequency"] for (band, preset), run in rings.items()},
     }
     params = {"ring": ring}
-    predicted = 1 / (polynomial(ring["period_a"], 0) + CHECK_BAND * polynomial(ring["period_b"], 0))
-    ring["check_band"] = CHECK_BAND
-    ring["check_frequency"] = check["frequency"]
-    ring["check_error_pct"] = 100 * (predicted / check["frequency"] - 1)
+
+    # the slice of the loop, each reference edge placed for its error, first
+    # because it is the longest run; beside it the tuning path, stepped and
+    # still, at the band and vctrl that the ring fit gives for each target
+    jobs = [charge_slice_job(state, vmiddle, shift, group, f"slice_charge_{k}")
+            for k, group in enumerate(SLICE_GROUPS)]
+    points = {}
+    for target in TUNE_TARGETS:
+        tag = f"{target / 1e9:.1f}".replace(".", "g")
+        points[tag] = (target,) + tuning_point(params, target)
+        for stepped, kind in ((True, "step"), (False, "still")):
+            jobs.append(tuning_job(state, points[tag][1], points[tag][2], r,
+                                   f"tuning_{tag}_{kind}", stepped))
+    simulate(jobs, folder, cost, parallel)
+    params["tuning"] = []
+    for tag, (target, band, volts) in points.items():
+        found = read_tuning(folder / f"tuning_{tag}_step" / "tuning.txt",
+                            folder / f"tuning_{tag}_still" / "tuning.txt", vdd)
+        # the still run checks the ring fit at a band and vctrl of its own
+        predicted = ring_frequency(params, band, volts)
+        found.update(target=target, band=band, vctrl=volts, tag=tag,
+                     error_pct=100 * (predicted / found["frequency"] - 1))
+        params["tuning"].append(found)
 
     # pump at code 32, scaled by code
     pump = {"v_middle": vmiddle, "v_low": sweep_low, "v_high": sweep_high}
@@ -891,6 +1185,7 @@ def loop_values(params, case, stop, step_mode=False, aim=RING_AIM, max_step=MAX_
         # each band's frequency held at the middle preset
         a1 = a2 = b1 = b2 = 0.0
     start = 1e-12 if step_mode else ring["start"]
+    tune_tau, tune_delay = tuning_path(params, f_ref)
     values = {
         "f_ref": f_ref, "duty": case.get("duty", DUTY), "ref_start": REF_START,
         "gap_start": gap_start, "gap_end": gap_end, "reset_release": RESET_RELEASE,
@@ -909,6 +1204,7 @@ def loop_values(params, case, stop, step_mode=False, aim=RING_AIM, max_step=MAX_
         "r_drive": filt["r_drive"], "park": filt["park"],
         "preset_low": presets["low"], "preset_middle": presets["middle"],
         "preset_high": presets["high"],
+        "tune_tau": tune_tau, "tune_delay": tune_delay,
         "pump_v_low": pump["v_low"], "pump_v_high": pump["v_high"],
         "pump_v_middle": pump["v_middle"],
     }
@@ -1203,18 +1499,29 @@ def step_response(params, band, trim, vctrl, f_ref, step, folder, duty=0.49, max
 # =============================================================================
 
 def loop_point(params, band, trim, vctrl, f_ref, track=True, duty=DUTY):
-    """Linear loop at an operating point: Icp, Kvco, filter and loop delay.
+    """Linear loop at an operating point: Icp, Kvco, tuning path, filter and
+    loop delay.
 
-    Icp carries the charge gain over the swing of the locked error that the
-    reference duty gives (8 ps at 625 MHz, 16 ps at 312.5 MHz)."""
+    Icp carries the small-signal charge gain about the slice's settled
+    offset, over the swing of the locked error that the reference duty gives
+    (8 ps at 625 MHz, 16 ps at 312.5 MHz)."""
     timing = params["timing"]
     filt = params["filter"]
+    pump = params["pump"]
     fref2 = 2 * f_ref
     delay = (timing["divider_delay"] + 0.5 * (timing["pfd_up_delay"] + timing["pfd_dn_delay"])
              + XSPICE_MIN)
+    swing = locked_swing(f_ref, duty)
+    gain, offset = small_signal_gain(pump["charge_errors"], pump["charges"],
+                                     pump["charge_current"], swing)
+    tune_tau, tune_delay = tuning_path(params, f_ref)
     return {
-        "icp": pump_current(params, trim, vctrl, track)
-               * charge_gain(params, locked_swing(f_ref, duty)),
+        "icp": pump_current(params, trim, vctrl, track) * gain,
+        "charge_gain": gain,
+        "chord_gain": charge_gain(params, swing),
+        "settled_offset": offset,
+        "tune_tau": tune_tau,
+        "tune_delay": tune_delay,
         "kvco": kvco(params, band, vctrl),
         "frequency": ring_frequency(params, band, vctrl),
         "r": filt["r"], "c1": filt["c1"], "c2": filt["c2"],
@@ -1257,7 +1564,8 @@ def margin_from_ac(frequency, magnitude, phase_deg):
 def open_loop(params, band, trim, vctrl, f_ref, folder, track=True, cost=None):
     folder = Path(folder)
     point = loop_point(params, band, trim, vctrl, f_ref, track)
-    values = {name: point[name] for name in ("icp", "kvco", "r", "c1", "c2", "delay", "sampling")}
+    values = {name: point[name] for name in ("icp", "kvco", "r", "c1", "c2", "delay", "sampling",
+                                             "tune_tau", "tune_delay")}
     logs = simulate([job("openloop", "open_loop.sp", values)], folder, cost)
     if not re.search(r"^done = 1", logs["openloop"], re.M):
         raise ModelError("openloop: the .ac run did not finish")

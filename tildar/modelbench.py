@@ -13,9 +13,9 @@ from concurrent.futures import ProcessPoolExecutor
 from tildar import cosim, loopbench, model, waves
 from tildar.loopbench import environment
 
-# three ngspice processes at most, in the fit and for the cold starts and the
-# dead-pump run side by side
-PARALLEL = 3
+# two ngspice processes at most, in the fit and for the cold starts; at ss
+# the dead-pump run follows the first cold start to end
+PARALLEL = 2
 
 # -----------------------------------------------------------------------------
 # Cold starts
@@ -58,6 +58,8 @@ def report_fit(params):
     filt = params["filter"]
     timing = params["timing"]
     pump = params["pump"]
+    errors, charges = pump["charge_errors"], pump["charges"]
+    slope_ratio, slope_at = model.charge_slope(errors, charges)
     lines = [
         f"fit_r_kohm = {filt['r'] / 1e3:.4f}",
         f"fit_c1_pf = {filt['c1'] * 1e12:.4f}",
@@ -70,9 +72,6 @@ def report_fit(params):
     for key, value in sorted(ring["fits"].items()):
         lines.append(f"fit_ring_b{key}_ghz = {value / 1e9:.4f}")
     lines += [
-        f"fit_check_band = {ring['check_band']}",
-        f"fit_check_ghz = {ring['check_frequency'] / 1e9:.4f}",
-        f"fit_check_error_pct = {ring['check_error_pct']:.3f}",
         f"fit_ring_start_ns = {ring['start'] * 1e9:.3f}",
         f"fit_pump_up_ua = {pump['up_off'][0] * 1e6:.3f}",
         f"fit_pump_dn_ua = {pump['dn_off'][0] * 1e6:.3f}",
@@ -82,6 +81,9 @@ def report_fit(params):
         f"fit_slice_gain_near = {model.charge_gain(params):.4f}",
         f"fit_slice_gain_625 = {model.charge_gain(params, model.locked_swing(625e6, model.DUTY)):.4f}",
         f"fit_slice_gain_312 = {model.charge_gain(params, model.locked_swing(312.5e6, model.DUTY)):.4f}",
+        f"fit_slice_settled_offset_ps = {model.settled_offset(errors, charges) * 1e12:.2f}",
+        f"charge_slope_ratio = {slope_ratio:.4f}",
+        f"charge_slope_min_error_ps = {slope_at * 1e12:.2f}",
         f"fit_slice_zero_up = {pump['shape_zero_up']:.4f}",
         f"fit_slice_zero_dn = {pump['shape_zero_dn']:.4f}",
         f"fit_doubler_delay_ps = {timing['doubler_delay'] * 1e12:.2f}",
@@ -93,6 +95,19 @@ def report_fit(params):
         f"fit_divider_delay_ps = {timing['divider_delay'] * 1e12:.2f}",
         f"fit_stage_delay_ps = {params['stage_delay'] * 1e12:.2f}",
     ]
+    for path in params["tuning"]:
+        tag = path["tag"]
+        lines += [
+            f"fit_tuning_{tag}_band = {path['band']}",
+            f"fit_tuning_{tag}_vctrl_v = {path['vctrl']:.4f}",
+            f"fit_tuning_{tag}_ghz = {path['frequency'] / 1e9:.4f}",
+            f"fit_tuning_{tag}_error_pct = {path['error_pct']:.3f}",
+            f"fit_tuning_{tag}_pole_mhz = {path['pole'] / 1e6:.1f}",
+            f"fit_tuning_{tag}_delay_ps = {path['delay'] * 1e12:.2f}",
+            f"fit_tuning_{tag}_gain_per_v = {path['gain'] / path['frequency']:.4f}",
+            f"fit_tuning_{tag}_residual_pct = {path['residual'] * 100:.2f}",
+            f"fit_tuning_{tag}_residual_pole_pct = {path['residual_pole'] * 100:.2f}",
+        ]
     print("\n".join(lines))
 
 
@@ -157,6 +172,10 @@ def main():
             print(f"vctrl_{name}_v = {final['vctrl']:.4f}")
             print(f"ring_gain_{name}_per_v = {gain:.4f}")
             print(f"icp_{name}_ua = {point['icp'] * 1e6:.3f}")
+            print(f"charge_gain_{name} = {point['charge_gain']:.4f}")
+            print(f"chord_gain_{name} = {point['chord_gain']:.4f}")
+            print(f"tune_pole_{name}_mhz = {1 / (2 * math.pi * point['tune_tau']) / 1e6:.1f}")
+            print(f"tune_delay_{name}_ps = {point['tune_delay'] * 1e12:.2f}")
             print(f"crossover_{name}_mhz = {point['crossing'] / 1e6:.3f}")
             print(f"lock_time_{name}_us = {run['lock_time'] * 1e6:.4f}")
             print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
