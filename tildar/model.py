@@ -5,9 +5,9 @@
 
 The loop and its fit runs are plain decks under model/: loop.sp with its top
 decks cold_start.sp, phase_step.sp and open_loop.sp, and the fit decks
-fit_network.sp, fit_ring.sp, fit_blocks.sp and fit_slice.sp. Each run has a
-folder of its own, with a params.inc written here and links to what the
-deck includes.
+fit_network.sp, fit_ring.sp, fit_blocks.sp, fit_slice.sp and fit_tuning.sp.
+Each run has a folder of its own, with a params.inc written here and links
+to what the deck includes.
 
 fit(state) runs the fit decks in state["dir"] and returns the parameters
 as a JSON-able dict. state holds dir, header, netlist, root, vdd, res_scale
@@ -104,9 +104,10 @@ PUMP_POINTS          = 12
 PARALLEL             = 2
 
 # Tuning path, fitted at 5.0 GHz only. In fit_tuning.sp runs at tt and ss
-# the 2.5 GHz band's pole came within 8% of the 5.0 GHz band's, 0.3 degree
-# at the low end's crossover, where the margin is largest. The fitted pole
-# moved by 0.3% at tt and not at ss between 3 ns and 4 or 6 ns of response.
+# the 2.5 GHz band's pole came 7% and 10% below the 5.0 GHz band's (780
+# against 837 MHz, 381 against 423 MHz), at most 0.4 degree at the low
+# end's crossover. The fitted pole moved by 0.3% at tt and not at ss between
+# 3 ns and 4 or 6 ns of response.
 TUNE_TARGETS   = (5.0e9,)
 TUNE_VOLTS     = 5e-3
 TUNE_AT        = RING_ENABLE + RING_SETTLE
