@@ -149,7 +149,16 @@ def test_edge_jitter():
 # =============================================================================
 
 LOOP = {"carrier": 5e9, "fref2": 1.25e9, "divide": 4, "icp": 50e-6, "kvco": 5e9,
-        "r": 5e3, "c1": 7.2e-12, "c2": 115e-15, "delay": 30e-12}
+        "r": 5e3, "c1": 7.2e-12, "c2": 115e-15, "delay": 30e-12, "tune_tau": 0.0}
+
+
+def test_tuning_pole_adds_peaking_in_band():
+    # a 400 MHz pole in the tuning path lowers the margin, so the error
+    # transfer peaks higher near the crossover than without it
+    frequency = np.logspace(6, 9, 301)
+    _, plain = budget.transfers(frequency, LOOP)
+    _, lagged = budget.transfers(frequency, dict(LOOP, tune_tau=1 / (2 * math.pi * 400e6)))
+    assert np.max(np.abs(lagged)) > np.max(np.abs(plain)) * 1.02
 
 
 def test_closed_loop_limits():

@@ -30,7 +30,7 @@ GRID_COUNT = 601
 
 KINDS  = ("ring", "current", "filter", "timing")
 GROUPS = ("ring_flicker", "ring_thermal", "pump", "resistor", "reference_path")
-LOOP_KEYS = ("carrier", "fref2", "divide", "icp", "kvco", "r", "c1", "c2", "delay")
+LOOP_KEYS = ("carrier", "fref2", "divide", "icp", "kvco", "r", "c1", "c2", "delay", "tune_tau")
 
 
 class BudgetError(ValueError):
@@ -183,7 +183,7 @@ def edge_jitter(white, flicker, current, slope, swing):
 def open_loop(frequency, loop):
     return loopcalc.open_loop(frequency, loop["icp"], loop["kvco"], loop["r"], loop["c1"],
                               loop["c2"], n=loop["divide"], fref2=loop["fref2"],
-                              delay=loop["delay"])
+                              delay=loop["delay"], tune_tau=loop["tune_tau"])
 
 
 def transfers(frequency, loop):

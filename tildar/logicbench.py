@@ -371,7 +371,10 @@ def bandwidth_ratio(params, trim, relative_gain, band, f_ref, vctrl):
     """Unity-gain frequency over ref2 of the trimmed loop, tracking on."""
     filt = params["filter"]
     swing = model.locked_swing(f_ref, model.DUTY)
-    icp = model.pump_current(params, trim, vctrl, track=True) * model.charge_gain(params, swing)
+    pump = params["pump"]
+    gain, _ = model.small_signal_gain(pump["charge_errors"], pump["charges"],
+                                      pump["charge_current"], swing)
+    icp = model.pump_current(params, trim, vctrl, track=True) * gain
     kvco = relative_gain * model.ring_frequency(params, band, params["presets"]["middle"])
     fc = loopcalc.crossover(icp, kvco, filt["r"], filt["c1"], filt["c2"])
     return fc / (2 * f_ref)

@@ -783,7 +783,8 @@ def main():
         loops[track] = {"carrier": TARGET, "fref2": F_REF2, "divide": DIVIDE,
                         "icp": point["icp"], "kvco": state["kvco_ring"],
                         "r": point["r"], "c1": point["c1"], "c2": point["c2"],
-                        "delay": point["delay"]}
+                        "delay": point["delay"] + point["tune_delay"],
+                        "tune_tau": point["tune_tau"]}
 
     # pump noise flows to vctrl only while a switch is on: white scales by
     # the on-time share, the slow flicker by its square
@@ -812,9 +813,11 @@ def main():
 
     sigma, shares = results[True]
     fc = loopcalc.crossover(loops[True]["icp"], loops[True]["kvco"], loops[True]["r"],
-                            loops[True]["c1"], loops[True]["c2"], n=DIVIDE)
+                            loops[True]["c1"], loops[True]["c2"], n=DIVIDE,
+                            tune_tau=loops[True]["tune_tau"])
     fc_off = loopcalc.crossover(loops[False]["icp"], loops[False]["kvco"], loops[False]["r"],
-                                loops[False]["c1"], loops[False]["c2"], n=DIVIDE)
+                                loops[False]["c1"], loops[False]["c2"], n=DIVIDE,
+                                tune_tau=loops[False]["tune_tau"])
     print(f"band = {state['band']}")
     print(f"trim = {state['trim']}")
     print(f"count_difference = {state['difference']}")
