@@ -30,7 +30,7 @@ KICK   = 0.42e-9
 # Synthesised runs
 # =============================================================================
 
-def run(tau=TAU, change=CHANGE, direct=0.0, delay=0.0, f0=F0, step=VSTEP):
+def run(tau=TAU, change=CHANGE, direct=0.0, delay=0.0, f0=F0, step=VSTEP, ripple=0.0):
     """outp and vctrl of a ring whose frequency follows a vctrl step.
 
     The head's settling from enable and the enable edge's kick on vctrl are
@@ -46,12 +46,13 @@ def run(tau=TAU, change=CHANGE, direct=0.0, delay=0.0, f0=F0, step=VSTEP):
     outp = 0.35 - 0.35 * np.cos(2 * np.pi * phase)
     control = VCTRL + step * np.clip((t - T_STEP + EDGE / 2) / EDGE, 0.0, 1.0)
     control += 2e-3 * np.where(t > KICK, np.exp(-(t - KICK) / 50e-12), 0.0)
+    control += ripple * np.sin(2 * np.pi * 4 * phase)
     control[t < 10e-12] = 0.0
     return {"time": t, tuningpost.OUTPUT: outp, tuningpost.CONTROL: control}
 
 
-def reference(f0=F0):
-    return run(change=0.0, f0=f0, step=0.0)
+def reference(f0=F0, ripple=0.0):
+    return run(change=0.0, f0=f0, step=0.0, ripple=ripple)
 
 
 def respond(step_run, reference_run=None):
@@ -102,6 +103,24 @@ def test_dead_time_read_apart():
     assert result["residual"] < 0.01
 
 
+def test_ring_ripple_on_vctrl_ignored():
+    # 0.3 mV peak to peak, three times the held-level limit for a 5 mV step
+    result = respond(run(ripple=0.15e-3), reference(ripple=0.15e-3))
+    assert result["pole"] == pytest.approx(1 / (2 * math.pi * TAU), rel=0.02)
+    assert result["volts"] == pytest.approx(VSTEP, rel=0.01)
+
+
+def test_period_means():
+    t = np.arange(0.0, 1e-9, 1e-13)
+    edges = np.array([0.1e-9, 0.3e-9, 0.5e-9, 0.9e-9])
+    sine = 0.3 + 0.01 * np.sin(2 * np.pi * 5e9 * t)
+    assert tuningpost.period_means(t, sine, edges) == pytest.approx([0.3] * 3, abs=1e-6)
+    ramp = 2e9 * t
+    assert tuningpost.period_means(t, ramp, edges) == pytest.approx([0.4, 0.8, 1.4], rel=1e-6)
+    with pytest.raises(tuningpost.TuningError):
+        tuningpost.period_means(t, ramp, edges[:1])
+
+
 def test_phase_cost():
     assert tuningpost.phase_cost(300e6, 45e6) == pytest.approx(8.53, abs=0.01)
     assert tuningpost.phase_cost(600e6, 45e6) < tuningpost.phase_cost(300e6, 45e6)
@@ -132,6 +151,14 @@ def test_reference_moving_after_step_fails():
         moving["time"] > 5e-9, 1e-3, 0.0)
     with pytest.raises(tuningpost.TuningError):
         respond(run(), moving)
+
+
+def test_reference_small_move_under_ripple_fails():
+    moving = reference(ripple=0.15e-3)
+    moving[tuningpost.CONTROL] = moving[tuningpost.CONTROL] + np.where(
+        moving["time"] > 5e-9, 0.2e-3, 0.0)
+    with pytest.raises(tuningpost.TuningError):
+        respond(run(ripple=0.15e-3), moving)
 
 
 def test_short_run_fails():

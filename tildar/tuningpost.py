@@ -63,6 +63,16 @@ def control_step(times, control, start):
     return _half_crossing(times, control, before, after), after - before
 
 
+def period_means(times, values, edges):
+    """Mean of values over each period between consecutive edges."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if edges.size < 2:
+        raise TuningError("fewer than two edges to average vctrl over")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)])
+    return np.diff(np.interp(edges, times, area)) / np.diff(edges)
+
+
 def phase_advance(step_edges, reference_edges):
     """Cycles gained by the stepped run at each of its own edges."""
     covered = (step_edges >= reference_edges[0]) & (step_edges <= reference_edges[-1])
@@ -169,13 +179,15 @@ def step_response(step_waves, reference_waves, level):
 
     # vctrl charges from zero at the start of a uic run and takes a kick from
     # the enable edge, which both runs share, so the reference is held still
-    # only from the period before the step
+    # only from the period before the step. The ring's edges couple a ripple
+    # into vctrl that is the same in both runs, so the held level is judged
+    # on its mean over each ring period.
     t_step, volts = control_step(step_waves["time"], step_waves[CONTROL], step_edges[0])
     window_start = reference_edges[reference_edges < t_step]
     if window_start.size == 0:
         raise TuningError("the reference run has no edge before the step")
-    window = reference_waves["time"] >= window_start[-1]
-    quiet = np.ptp(reference_waves[CONTROL][window])
+    held = reference_edges[reference_edges >= window_start[-1]]
+    quiet = np.ptp(period_means(reference_waves["time"], reference_waves[CONTROL], held))
     if quiet > QUIET_SHARE * abs(volts):
         raise TuningError(f"vctrl of the reference run moves by {quiet * 1e3:.3f} mV "
                           f"against a {volts * 1e3:.3f} mV step")
