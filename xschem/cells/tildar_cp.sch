@@ -190,22 +190,22 @@ C {lab_pin.sym} 220 870 0 0 {name=l129 lab=src_p}
 C {lab_pin.sym} 180 900 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 220 930 0 0 {name=l131 lab=up_mid}
 C {lab_pin.sym} 220 900 0 0 {name=l132 lab=vdd}
-C {pfet.sym} 400 900 0 0 {name=Nup_out model=pmos_slvt nfin=48 comment="48 fins: small drop at the window top with 130 uA (code 63, ff, 125 C, 0.665 V)"}
+C {pfet.sym} 400 900 0 0 {name=Nup_out model=pmos_slvt nfin=24 comment="24 fins: half of the former 48 halves its edge charge on vctrl, and code 63 still holds at the ss window top"}
 C {lab_pin.sym} 420 870 0 0 {name=l133 lab=vctrl}
 C {lab_pin.sym} 380 900 0 0 {name=l134 lab=upb}
 C {lab_pin.sym} 420 930 0 0 {name=l135 lab=src_p}
 C {lab_pin.sym} 420 900 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 600 900 0 0 {name=Nup_dummy model=pmos_slvt nfin=48 comment="mirrors Nup_out so injection matches"}
+C {pfet.sym} 600 900 0 0 {name=Nup_dummy model=pmos_slvt nfin=24 comment="mirrors Nup_out so the source sees the same switch both ways"}
 C {lab_pin.sym} 620 870 0 0 {name=l137 lab=dummy}
 C {lab_pin.sym} 580 900 0 0 {name=l138 lab=up}
 C {lab_pin.sym} 620 930 0 0 {name=l139 lab=src_p}
 C {lab_pin.sym} 620 900 0 0 {name=l140 lab=vdd}
-C {nfet.sym} 800 900 0 0 {name=Ndn_out model=nmos_slvt nfin=48 comment="48 fins: same drop as Nup_out at the window bottom"}
+C {nfet.sym} 800 900 0 0 {name=Ndn_out model=nmos_slvt nfin=24 comment="24 fins: same sizing rule as Nup_out at the window bottom"}
 C {lab_pin.sym} 820 870 0 0 {name=l141 lab=vctrl}
 C {lab_pin.sym} 780 900 0 0 {name=l142 lab=dn}
 C {lab_pin.sym} 820 930 0 0 {name=l143 lab=src_n}
 C {lab_pin.sym} 820 900 0 0 {name=l144 lab=vss}
-C {nfet.sym} 1000 900 0 0 {name=Ndn_dummy model=nmos_slvt nfin=48 comment="mirrors Ndn_out"}
+C {nfet.sym} 1000 900 0 0 {name=Ndn_dummy model=nmos_slvt nfin=24 comment="mirrors Ndn_out"}
 C {lab_pin.sym} 1020 870 0 0 {name=l145 lab=dummy}
 C {lab_pin.sym} 980 900 0 0 {name=l146 lab=dnb}
 C {lab_pin.sym} 1020 930 0 0 {name=l147 lab=src_n}
@@ -381,3 +381,24 @@ C {lab_pin.sym} 820 1910 0 0 {name=l263 lab=icp}
 C {lab_pin.sym} 780 1940 0 0 {name=l264 lab=trk_a}
 C {lab_pin.sym} 820 1970 0 0 {name=l265 lab=trks_mid}
 C {lab_pin.sym} 820 1940 0 0 {name=l266 lab=vdd}
+T {switch feedthrough cancellation} -40 2100 0 0 0.3 0.3 {}
+C {pfet.sym} 0 2180 0 0 {name=Nup_cancel model=pmos_slvt nfin=12 comment="12 fins, half of Nup_out, driven by up: cancels its gate and channel charge on vctrl"}
+C {lab_pin.sym} 20 2150 0 0 {name=l401 lab=vctrl}
+C {lab_pin.sym} -20 2180 0 0 {name=l402 lab=up}
+C {lab_pin.sym} 20 2210 0 0 {name=l403 lab=vctrl}
+C {lab_pin.sym} 20 2180 0 0 {name=l404 lab=vdd}
+C {nfet.sym} 200 2180 0 0 {name=Ndn_cancel model=nmos_slvt nfin=12 comment="12 fins, half of Ndn_out, driven by dnb"}
+C {lab_pin.sym} 220 2150 0 0 {name=l405 lab=vctrl}
+C {lab_pin.sym} 180 2180 0 0 {name=l406 lab=dnb}
+C {lab_pin.sym} 220 2210 0 0 {name=l407 lab=vctrl}
+C {lab_pin.sym} 220 2180 0 0 {name=l408 lab=vss}
+C {pfet.sym} 400 2180 0 0 {name=Nup_dummy_cancel model=pmos_slvt nfin=12 comment="12 fins on dummy, driven by upb: keeps up and upb loaded alike"}
+C {lab_pin.sym} 420 2150 0 0 {name=l409 lab=dummy}
+C {lab_pin.sym} 380 2180 0 0 {name=l410 lab=upb}
+C {lab_pin.sym} 420 2210 0 0 {name=l411 lab=dummy}
+C {lab_pin.sym} 420 2180 0 0 {name=l412 lab=vdd}
+C {nfet.sym} 600 2180 0 0 {name=Ndn_dummy_cancel model=nmos_slvt nfin=12 comment="12 fins on dummy, driven by dn: keeps dn and dnb loaded alike"}
+C {lab_pin.sym} 620 2150 0 0 {name=l413 lab=dummy}
+C {lab_pin.sym} 580 2180 0 0 {name=l414 lab=dn}
+C {lab_pin.sym} 620 2210 0 0 {name=l415 lab=dummy}
+C {lab_pin.sym} 620 2180 0 0 {name=l416 lab=vss}

@@ -8,6 +8,8 @@ T {tildar_pfd.sch: pass-transistor PFD with NAND reset} -400 -520 0 0 0.4 0.4 {}
 T {The pass device joins the slave to the armed master on the clock edge.} 200 -460 0 0 0.25 0.25 {}
 T {s_rstb clears both slaves, and m_rst clears the masters one inverter later, so the} 200 -435 0 0 0.25 0.25 {}
 T {slave reset always leads. Reset loop: NAND, slave pull-up, output inverter.} 200 -410 0 0 0.25 0.25 {}
+T {s_rstb also opens each slave's pass path. ref2 is a short doubler pulse and fb a half-period level,} 200 -385 0 0 0.25 0.25 {}
+T {so without the cut the up slave fought the pass path in reset only at small phase errors.} 200 -360 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -460 0 0 {name=p1 lab=ref2}
 C {ipin.sym} -400 -440 0 0 {name=p2 lab=fb}
 C {opin.sym} -400 -420 0 0 {name=p3 lab=up}
@@ -37,17 +39,17 @@ C {lab_pin.sym} 620 -330 0 0 {name=l13 lab=arm_upb}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=master_up}
 C {lab_pin.sym} 620 -270 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 620 -300 0 0 {name=l16 lab=vdd}
-C {nfet.sym} 800 -300 0 0 {name=Nn_up_arm model=nmos_slvt nfin=4 comment="4 fins: sinks the slave node through the pass device, clk-to-out path"}
+C {nfet.sym} 800 -300 0 0 {name=Nn_up_arm model=nmos_slvt nfin=8 comment="8 fins: sinks the slave through the cut and pass devices, clk-to-out path"}
 C {lab_pin.sym} 820 -330 0 0 {name=l17 lab=arm_upb}
 C {lab_pin.sym} 780 -300 0 0 {name=l18 lab=master_up}
 C {lab_pin.sym} 820 -270 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 820 -300 0 0 {name=l20 lab=vss}
-C {nfet.sym} 1000 -300 0 0 {name=Nn_up_pass model=nmos_slvt nfin=4 comment="4 fins: the pass transistor, one device from clock edge to slave"}
-C {lab_pin.sym} 1020 -330 0 0 {name=l21 lab=slave_upb}
+C {nfet.sym} 1000 -300 0 0 {name=Nn_up_pass model=nmos_slvt nfin=6 comment="6 fins: joins the armed master to the slave on the clock edge"}
+C {lab_pin.sym} 1020 -330 0 0 {name=l21 lab=pass_up}
 C {lab_pin.sym} 980 -300 0 0 {name=l22 lab=ref2}
 C {lab_pin.sym} 1020 -270 0 0 {name=l23 lab=arm_upb}
 C {lab_pin.sym} 1020 -300 0 0 {name=l24 lab=vss}
-C {pfet.sym} 1200 -300 0 0 {name=Np_up_srst model=pmos_slvt nfin=3 comment="3 fins: slave reset, must win over pass and arm devices until m_rst lands"}
+C {pfet.sym} 1200 -300 0 0 {name=Np_up_srst model=pmos_slvt nfin=6 comment="6 fins: slave reset; with the pass path cut it has nothing to fight"}
 C {lab_pin.sym} 1220 -330 0 0 {name=l25 lab=slave_upb}
 C {lab_pin.sym} 1180 -300 0 0 {name=l26 lab=s_rstb}
 C {lab_pin.sym} 1220 -270 0 0 {name=l27 lab=vdd}
@@ -107,6 +109,11 @@ C {lab_pin.sym} 220 -10 0 0 {name=l69 lab=upb}
 C {lab_pin.sym} 180 20 0 0 {name=l70 lab=inner_up}
 C {lab_pin.sym} 220 50 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 220 20 0 0 {name=l72 lab=vss}
+C {nfet.sym} 400 20 0 0 {name=Nn_up_cut model=nmos_slvt nfin=6 comment="6 fins: s_rstb opens the pass path, so the reset time does not follow the ref2 level"}
+C {lab_pin.sym} 420 -10 0 0 {name=l301 lab=slave_upb}
+C {lab_pin.sym} 380 20 0 0 {name=l302 lab=s_rstb}
+C {lab_pin.sym} 420 50 0 0 {name=l303 lab=pass_up}
+C {lab_pin.sym} 420 20 0 0 {name=l304 lab=vss}
 T {dn flip-flop (fb)} -40 300 0 0 0.3 0.3 {}
 C {pfet.sym} 0 380 0 0 {name=Np_dn_clock model=pmos_slvt nfin=1 comment="1 fin: master recharges while the clock is low, half a period is plenty"}
 C {lab_pin.sym} 20 350 0 0 {name=l73 lab=stack_dn}
@@ -128,17 +135,17 @@ C {lab_pin.sym} 620 350 0 0 {name=l85 lab=arm_dnb}
 C {lab_pin.sym} 580 380 0 0 {name=l86 lab=master_dn}
 C {lab_pin.sym} 620 410 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 620 380 0 0 {name=l88 lab=vdd}
-C {nfet.sym} 800 380 0 0 {name=Nn_dn_arm model=nmos_slvt nfin=4 comment="4 fins: sinks the slave node through the pass device, clk-to-out path"}
+C {nfet.sym} 800 380 0 0 {name=Nn_dn_arm model=nmos_slvt nfin=8 comment="8 fins: sinks the slave through the cut and pass devices, clk-to-out path"}
 C {lab_pin.sym} 820 350 0 0 {name=l89 lab=arm_dnb}
 C {lab_pin.sym} 780 380 0 0 {name=l90 lab=master_dn}
 C {lab_pin.sym} 820 410 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 820 380 0 0 {name=l92 lab=vss}
-C {nfet.sym} 1000 380 0 0 {name=Nn_dn_pass model=nmos_slvt nfin=4 comment="4 fins: the pass transistor, one device from clock edge to slave"}
-C {lab_pin.sym} 1020 350 0 0 {name=l93 lab=slave_dnb}
+C {nfet.sym} 1000 380 0 0 {name=Nn_dn_pass model=nmos_slvt nfin=6 comment="6 fins: joins the armed master to the slave on the clock edge"}
+C {lab_pin.sym} 1020 350 0 0 {name=l93 lab=pass_dn}
 C {lab_pin.sym} 980 380 0 0 {name=l94 lab=fb}
 C {lab_pin.sym} 1020 410 0 0 {name=l95 lab=arm_dnb}
 C {lab_pin.sym} 1020 380 0 0 {name=l96 lab=vss}
-C {pfet.sym} 1200 380 0 0 {name=Np_dn_srst model=pmos_slvt nfin=3 comment="3 fins: slave reset, must win over pass and arm devices until m_rst lands"}
+C {pfet.sym} 1200 380 0 0 {name=Np_dn_srst model=pmos_slvt nfin=6 comment="6 fins: slave reset; with the pass path cut it has nothing to fight"}
 C {lab_pin.sym} 1220 350 0 0 {name=l97 lab=slave_dnb}
 C {lab_pin.sym} 1180 380 0 0 {name=l98 lab=s_rstb}
 C {lab_pin.sym} 1220 410 0 0 {name=l99 lab=vdd}
@@ -198,6 +205,11 @@ C {lab_pin.sym} 220 670 0 0 {name=l141 lab=dnb}
 C {lab_pin.sym} 180 700 0 0 {name=l142 lab=inner_dn}
 C {lab_pin.sym} 220 730 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 220 700 0 0 {name=l144 lab=vss}
+C {nfet.sym} 400 700 0 0 {name=Nn_dn_cut model=nmos_slvt nfin=6 comment="6 fins: same as Nn_up_cut, so both slaves reset alike"}
+C {lab_pin.sym} 420 670 0 0 {name=l305 lab=slave_dnb}
+C {lab_pin.sym} 380 700 0 0 {name=l306 lab=s_rstb}
+C {lab_pin.sym} 420 730 0 0 {name=l307 lab=pass_dn}
+C {lab_pin.sym} 420 700 0 0 {name=l308 lab=vss}
 T {reset: NAND to slave, inverter to master} -40 980 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1060 0 0 {name=Np_nand_up model=pmos_slvt nfin=2 comment="2 fins: releases the slave reset"}
 C {lab_pin.sym} 20 1030 0 0 {name=l145 lab=s_rstb}
@@ -209,12 +221,12 @@ C {lab_pin.sym} 220 1030 0 0 {name=l149 lab=s_rstb}
 C {lab_pin.sym} 180 1060 0 0 {name=l150 lab=dn}
 C {lab_pin.sym} 220 1090 0 0 {name=l151 lab=vdd}
 C {lab_pin.sym} 220 1060 0 0 {name=l152 lab=vdd}
-C {nfet.sym} 400 1060 0 0 {name=Nn_nand_up model=nmos_slvt nfin=3 comment="3 fins: stack sets the first NAND delay"}
+C {nfet.sym} 400 1060 0 0 {name=Nn_nand_up model=nmos_slvt nfin=1 comment="1 fin: up over dn, one of two stacks in opposite order; 1-fin stacks set the reset width"}
 C {lab_pin.sym} 420 1030 0 0 {name=l153 lab=s_rstb}
 C {lab_pin.sym} 380 1060 0 0 {name=l154 lab=up}
 C {lab_pin.sym} 420 1090 0 0 {name=l155 lab=nand_mid}
 C {lab_pin.sym} 420 1060 0 0 {name=l156 lab=vss}
-C {nfet.sym} 600 1060 0 0 {name=Nn_nand_dn model=nmos_slvt nfin=3 comment="3 fins: stack sets the first NAND delay"}
+C {nfet.sym} 600 1060 0 0 {name=Nn_nand_dn model=nmos_slvt nfin=1 comment="1 fin: bottom of the up-over-dn stack"}
 C {lab_pin.sym} 620 1030 0 0 {name=l157 lab=nand_mid}
 C {lab_pin.sym} 580 1060 0 0 {name=l158 lab=dn}
 C {lab_pin.sym} 620 1090 0 0 {name=l159 lab=vss}
@@ -229,3 +241,13 @@ C {lab_pin.sym} 1020 1030 0 0 {name=l165 lab=m_rst}
 C {lab_pin.sym} 980 1060 0 0 {name=l166 lab=s_rstb}
 C {lab_pin.sym} 1020 1090 0 0 {name=l167 lab=vss}
 C {lab_pin.sym} 1020 1060 0 0 {name=l168 lab=vss}
+C {nfet.sym} 1200 1060 0 0 {name=Nn_nand_dn2 model=nmos_slvt nfin=1 comment="1 fin: dn over up, so up and dn load the NAND alike"}
+C {lab_pin.sym} 1220 1030 0 0 {name=l309 lab=s_rstb}
+C {lab_pin.sym} 1180 1060 0 0 {name=l310 lab=dn}
+C {lab_pin.sym} 1220 1090 0 0 {name=l311 lab=nand_mid2}
+C {lab_pin.sym} 1220 1060 0 0 {name=l312 lab=vss}
+C {nfet.sym} 1400 1060 0 0 {name=Nn_nand_up2 model=nmos_slvt nfin=1 comment="1 fin: bottom of the dn-over-up stack"}
+C {lab_pin.sym} 1420 1030 0 0 {name=l313 lab=nand_mid2}
+C {lab_pin.sym} 1380 1060 0 0 {name=l314 lab=up}
+C {lab_pin.sym} 1420 1090 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 1420 1060 0 0 {name=l316 lab=vss}
