@@ -576,3 +576,72 @@ model bench at commit ab37933).
      - Both responses are timed from their first stepped ref2 edge.
      - pytest test_step_lands_positive_and_decays (the trace starts at 0 and
        steps by a ref2 period)
+
+8. Review of the loop's margins at both ends of the range
+=========================================================
+
+The design at commit 9d06d94 was read against a clean-clone CI run (1954 s,
+195 CPU minutes, only the five flow rows open), the model's own open-loop deck
+with a tuning pole added by hand, the slice of the loop with its switch nodes
+saved, and the offset bench with its reference or its seeds changed. Three
+rows that the CI run met rested on effects that the benches did not reach.
+Each finding is listed with the change made and the run or test that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Ref
+     - Finding
+     - Change
+     - Run or test
+   * - P1
+     - The model's open loop had no pole between vctrl and the ring, while
+       the tuning bench measured 345.5 MHz at ss. With the pole added, the
+       margin at ss and 5.0 GHz read 53.0° against 55°, and the row
+       tuning_pole (300 MHz) passed a pole that gave 52°.
+     - The head's Chead goes from 0.3 pF to 80 fF and Cbp from 50 fF to
+       10 fF (998 MHz at ss). The model's fit measures the tuning path at
+       its own corner with a 5 mV vctrl step on the transistor ring
+       (``model/fit_tuning.sp``) and fits a pole and a delay, which both
+       the open loop and the transient loop carry. tuning_pole is raised
+       to 981 MHz, the pole that leaves 58° at ss and 5.0 GHz.
+     - Rows phase_margin_low, phase_margin_high and tuning_pole at every
+       corner; pytest cases of ``fit_tuning_pole`` and ``tuning_change``
+   * - P2
+     - The slice's local charge slope dipped to 0.22 to 0.38 of the DC
+       current on the up side near half the reset pulse past zero. The
+       48-fin output switch coupled about 8 ps worth of pump charge onto
+       vctrl at each edge, and the PFD reset came earlier after fb the
+       longer up had been high. The open loop took the chord across the
+       swing, which hid the dip.
+     - The PFD's pass path is cut by the slave reset and the reset NAND is
+       two stacks in opposite order. The pump's output and dummy switches
+       go from 48 to 24 fins, with half-size devices on vctrl and on the
+       dummy driven by the opposite phase. The open loop takes the mean of
+       the local slopes at the settled offset plus and minus the swing.
+     - Project row pump_charge_slope (model bench, 0.7 or more at every
+       corner); bandwidth rows on the small-signal gain; pytest cases of
+       ``small_signal_gain`` and ``charge_slope``
+   * - P3
+     - Static phase error was measured at 5.0 GHz and on seeds 1 to 30 only.
+       At 2.5 GHz at ff the worst was 26.15 ps, and seeds 101 to 130 at
+       625 MHz at ff gave 50.95 ps where a seed's offset fell in the flat
+       part of the charge curve.
+     - The offset bench runs its 30 seeds at 625 MHz and at 312.5 MHz, at
+       the band and trim that the search picks, and prints each seed's
+       dummy offset, current mismatch and pump gain beside its error. The
+       flat part of the charge curve is removed (P2).
+     - Rows static_phase_error and static_phase_error_low at every corner;
+       seeds 31 to 90 at ff, recorded outside CI (README, section 4.7)
+   * - P4
+     - Seed 105 of seeds 101 to 130 stopped the offset bench at ff on
+       'timestep too small' at vdd_ana, and the loop bench at 400 MHz at
+       ff stopped the same way. Every supply was an ideal source at 0 Ohm.
+     - Supplies of the transistor decks through a package and grid
+       resistance into on-chip decoupling, and controls through a logic
+       driver's resistance. A run whose operating point fails is tried
+       alone, then with a shunt.
+     - Offset bench with seeds 101 to 130 at ff and loop bench at 400 MHz
+       at ff, run to the end outside CI (README, sections 4.1 and 4.7)

@@ -887,3 +887,89 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        load. It would cost 8.7° at the 53 MHz crossover.
      - Not made: the lag is to be budgeted in the model, or the head amplifier
        made faster (tuning_lag_margin in signoff/pending).
+
+11. Tuning path, pump charge and model margins
+==============================================
+
+The failures met while the ring's tuning path was made faster, the pump's
+charge curve straightened and the tuning pole put into the model are listed
+below. The tuning runs were made with the tuning deck at ss on the cells
+before commit ce1444e, the slice runs with the slice of the loop
+(``model/fit_slice.sp`` through ``tildar.model``) at tt on the cells before
+commit aad485a, and the model runs with the model bench at commit af12d67.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Part
+     - Failure and cause
+     - Fix
+   * - Head, Chead alone
+     - Chead of 0.15 and 0.1 pF gave a tuning pole of 449 and 500 MHz at
+       ss, because about 250 ps of the 460 ps lag does not depend on Chead
+       (about 589 ps per pF of Chead, 3.6 ps per fF of Cbp, 70 ps neither).
+     - Cbp cut as well.
+   * - Head, amplifier current
+     - A 4-fin amplifier tail gave 357 MHz, and twice the tail current cut
+       only 15 ps of lag.
+     - A smaller Cbp instead.
+   * - Head, Cbp 25 fF
+     - 428 MHz alone and 697 MHz with Chead 0.1 pF, because the Cbp share
+       of the lag was still about 90 ps.
+     - Cbp 12.5 fF.
+   * - Head, wire load
+     - Chead 0.1 pF with Cbp 12.5 fF gave 871 MHz at ss but 782 MHz with
+       the wire loads doubled.
+     - Chead 80 fF and Cbp 10 fF: 998 MHz, and 898 MHz with doubled wire
+       loads (tuning bench at ss, commit ce1444e).
+   * - Tuning bench at ff
+     - The smaller head capacitors leave 0.13 mV of ring ripple on vctrl at
+       ff, and the bench refused its reference run against a 0.1 mV limit
+       on the held level.
+     - The held level is judged on the mean of vctrl over each ring period.
+   * - PFD, cut at the arm node
+     - A device cutting the pass path next to the arm node left the slope
+       at 0.689 of the mean at tt, because the pass node's charge still
+       reached the slave while ref2 was high.
+     - The cut placed next to the slave node.
+   * - PFD, 2-fin reset stacks
+     - With the cut gated by the slave reset and 2-fin NAND stacks the
+       slope held at every corner (0.801 at ff), but the dead-zone gain read
+       1.21 to 1.26 at tt and ss, the PFD missed an edge at 1.4 GHz at ss,
+       and the reset pulse was 24.3 ps at ff.
+     - 1-fin NAND stacks, an 8-fin arm pull-down and a 6-fin slave reset.
+   * - PFD, delayed cut
+     - The cut gated through two inverters after the slave reset passed
+       every PFD row, but the slope dipped to 0.538 at tt, because the fight
+       between the slave pull-up and the pass device returned for those two
+       gate delays.
+     - The cut gated by the slave reset directly.
+   * - PFD, stronger reset alone
+     - A 6-fin slave reset without a cut left the slope at 0.588 at tt and
+       gave a reset pulse of 21 ps at ff.
+     - The cut is kept.
+   * - PFD, clock to output
+     - 8 and 12-fin pass and cut devices left clock to up at 37.2 ps at ss,
+       because the 4-fin arm pull-down limited it.
+     - An 8-fin arm pull-down gave 32.4 ps.
+   * - Model, tuning runs at 2.5 GHz
+     - Tuning runs of 3 ns in the 2.5 GHz band hold only 7 ring periods
+       after the step, and the pole fit needs 8.
+     - The fit measures the 5.0 GHz band only. At tt and ss the 2.5 GHz
+       band's pole was 7 and 10% lower, which costs under 0.4° at that
+       end's crossover.
+   * - Model, ring step
+     - A 4 ps step on the band-15 ring runs lengthened the ring-to-fb delay
+       by 0.8 ps at ff, which moves the model's settled offset.
+     - Band 15 stays at 2 ps; band 0 runs at 2 ps (frequency -0.1%, delay
+       +0.2 ps at ff).
+   * - Model, small-signal gain on the old pump
+     - With the mean of the local slopes in place of the chord, the model
+       on the old pump read bandwidth_low 0.0239 at ff (gain 0.631 of the DC
+       current against a chord of 0.742) and phase_margin_high 53.5° at ss
+       (pole 421 MHz with 69 ps of delay).
+     - The pump's charge curve straightened and the head made faster, after
+       which the model bench read 0.0289 at ff and 58.5° at ss (model
+       bench runs at ff and ss on the cells of commit aad485a with the head
+       of ce1444e).
