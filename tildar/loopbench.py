@@ -19,7 +19,9 @@ from tildar import measure, model, stepfit, waves
 # -----------------------------------------------------------------------------
 # Operating point of the run
 # -----------------------------------------------------------------------------
-F_IN        = 625e6
+# TILDAR_F_IN_MHZ moves the reference for a run by hand; sign-off runs at 625
+F_IN_VARIABLE = "TILDAR_F_IN_MHZ"
+F_IN        = float(os.environ.get(F_IN_VARIABLE) or 625.0) * 1e6
 DUTY        = 0.49
 MULTIPLY    = 8
 F_OUT       = MULTIPLY * F_IN
@@ -31,9 +33,24 @@ EDGE        = 20e-12
 # niceness of the other multi-process benches beside the loop bench
 LOOP_YIELD = 10
 
-# Controls come from the logic's output flip-flops, a few kOhm each
+# Controls come from the logic's output flip-flops, a few kOhm each, and
+# reach their gates over a wire. A control held by an ideal source at the
+# gate stopped the loop at 400 MHz with 'timestep too small' on its branch.
 CONTROL_OHMS = 2e3
-SOURCE_OHMS = 500.0
+CONTROL_WIRE = "{4*cwire}"
+SOURCE_OHMS  = 500.0
+
+# -----------------------------------------------------------------------------
+# Supply network of each group
+# -----------------------------------------------------------------------------
+# A bump, its package trace and the IP's share of the grid feed each group,
+# with MOS decoupling under the group. An ideal 0 Ohm supply gave 'timestep
+# too small' at vdd_ana when a seed's operating point moved fast. The package
+# inductance is left out, since 1 Ohm into 200 pF already sets the supply's
+# own time constant at 200 ps.
+SUPPLY_OHMS     = 1.0
+DECOUPLING      = 200e-12
+DECOUPLING_OHMS = 0.5
 
 # -----------------------------------------------------------------------------
 # Timeline of the closed run
@@ -131,12 +148,13 @@ def read_package(path, names=CONSTANTS):
     return {name: values[name] for name in names}
 
 
-def window_count(frequency, cycles):
+def window_count(frequency, cycles, period=None):
     """fb edges that a window of the given logic cycles holds, ring at frequency."""
     # The logic counts fb (ring / 4) over whole logic cycles (ref_in / 2). The
     # count is taken from the ring's measured frequency as the whole number of
     # fb periods that fit in the window, which is what the counter reads.
-    return int(math.floor(frequency / 4 * cycles * T_LOGIC * (1 + 1e-12)))
+    logic_period = 2 * period if period else T_LOGIC
+    return int(math.floor(frequency / 4 * cycles * logic_period * (1 + 1e-12)))
 
 
 def trim_rule(constant, difference, low, high):
@@ -182,24 +200,25 @@ def bits(value, count):
     return [(value >> k) & 1 for k in reversed(range(count))]
 
 
-def reference_edges(first, stop, step_at=None, step=0.0):
+def reference_edges(first, stop, step_at=None, step=0.0, period=None):
     """Rising and falling times of ref_in; edges after step_at come step earlier."""
+    period = period or T_IN
     edges = []
-    start = first % T_IN
+    start = first % period
     if start < 2 * EDGE:
-        start += T_IN
+        start += period
     while start < stop:
-        for edge in (start, start + DUTY * T_IN):
+        for edge in (start, start + DUTY * period):
             moved = edge - step if step_at is not None and edge > step_at else edge
             edges.append(moved)
-        start += T_IN
+        start += period
     return edges
 
 
-def reference_source(vdd, first, stop, step_at=None, step=0.0):
+def reference_source(vdd, first, stop, step_at=None, step=0.0, period=None):
     knots = [(0.0, 0.0)]
     level = 0.0
-    for edge in reference_edges(first, stop, step_at, step):
+    for edge in reference_edges(first, stop, step_at, step, period):
         knots.append((edge, level))
         level = vdd - level
         knots.append((edge + EDGE, level))
@@ -228,7 +247,19 @@ def step_source(name, vdd, rise=None, fall=None):
 
 
 def control(name, wave):
-    return f"v{name} {name}_drive 0 {wave}\nr{name} {name}_drive {name} {CONTROL_OHMS:g}"
+    return "\n".join([f"v{name} {name}_drive 0 {wave}",
+                      f"r{name} {name}_drive {name} {CONTROL_OHMS:g}",
+                      f"cw_{name} {name} 0 {CONTROL_WIRE}"])
+
+
+def supply(name, wave):
+    """A supply group fed through the package and grid, with its decoupling."""
+    return "\n".join([
+        f"v{name} {name}_pad 0 {wave}",
+        f"rpkg_{name} {name}_pad {name} {SUPPLY_OHMS:g}",
+        f"rdec_{name} {name} {name}_dec {DECOUPLING_OHMS:g}",
+        f"cdec_{name} {name}_dec 0 {{{DECOUPLING:.3e}*cap_scale}}",
+    ])
 
 
 def deck(state, stop, save, ic, max_step=MAX_STEP):
@@ -244,7 +275,7 @@ def deck(state, stop, save, ic, max_step=MAX_STEP):
     # power-up ramp, so the run needs no operating point
     ramp = f"pwl(0 0 {RAMP:.3e} {vdd})"
     for name in SUPPLIES:
-        lines.append(f"v{name} {name} 0 {ramp}")
+        lines.append(supply(name, ramp))
 
     # reference: real edges through a source resistance
     lines += [
@@ -640,6 +671,7 @@ def environment():
 
 def report(state, result, times, points, cpu, agreement):
     logic = state["logic"]
+    print(f"f_in_mhz = {F_IN / 1e6:.4f}")
     print(f"trim_constant = {logic['TRIM_CONSTANT']}")
     for band, count in sorted(state["counts"].items()):
         print(f"count_band_{band:02d} = {count}")
