@@ -49,11 +49,28 @@ def test_pair_phases_fail_on_a_missing_rise_or_far_from_lock():
     with pytest.raises(BenchError):
         bench.pair_phases(np.delete(ref2, 3), fb, bench.samples(FIRST, 5))
     with pytest.raises(BenchError):
-        bench.pair_phases(ref2, fb + 0.3 * T_REF2, bench.samples(FIRST, 5))
+        bench.pair_phases(ref2, fb + 0.45 * T_REF2, bench.samples(FIRST, 5))
     with pytest.raises(BenchError):
         bench.pair_phases(ref2, [], bench.samples(FIRST, 5))
     with pytest.raises(BenchError):
         bench.pair_phases(ref2, fb, bench.samples(FIRST, 5)[::-1])
+
+
+def test_pair_phases_read_a_lock_far_from_ref2():
+    ref2, fb = edges(250e-12)
+    phases = bench.pair_phases(ref2, fb, bench.samples(FIRST, 5))
+    assert phases == pytest.approx(np.full(5, 250e-12), abs=1e-16)
+
+
+def test_pair_phases_follow_the_period_of_the_bounds():
+    period = 2 * T_IN
+    rising = FIRST + 40e-12 + np.arange(4) * period
+    ref2 = np.sort(np.concatenate([rising, rising + period / 2]))
+    fb = ref2 + 300e-12
+    bounds = bench.samples(FIRST, 3, period)
+    assert bench.pair_phases(ref2, fb, bounds) == pytest.approx(np.full(3, 300e-12), abs=1e-16)
+    with pytest.raises(BenchError):
+        bench.pair_phases(ref2, fb, bench.samples(FIRST, 3))
 
 
 def test_samples_open_each_cycle_before_its_rising_edge():
@@ -63,6 +80,17 @@ def test_samples_open_each_cycle_before_its_rising_edge():
     assert late[0] == pytest.approx(bounds[0])
     early = bench.samples(0.1e-9, 1)
     assert early[0] == pytest.approx(0.1e-9 + T_IN - bench.SAMPLE_BEFORE)
+
+
+@pytest.mark.parametrize("period", [T_IN, 2 * T_IN])
+@pytest.mark.parametrize("first", [0.05e-9, 0.3e-9, 0.7e-9, 1.4e-9, 1.63e-9])
+def test_earliest_keeps_the_alignment_and_the_first_quiet_instant(period, first):
+    moved = bench.earliest(first, period)
+    halves = (first - moved) / (period / 2)
+    assert halves == pytest.approx(round(halves), abs=1e-9) and halves >= 0
+    if first >= bench.SAMPLE_BEFORE + bench.EDGE:
+        assert bench.SAMPLE_BEFORE + bench.EDGE <= moved < bench.SAMPLE_BEFORE + bench.EDGE + period / 2
+    assert bench.samples(moved, 1, period)[0] > 0
 
 
 def test_pair_charges_known_answer():
@@ -96,7 +124,7 @@ def closed_record(phase, charge, cycles):
     times = np.linspace(0.0, FIRST + (cycles + 1) * T_IN, 4001)
     bounds = bench.samples(FIRST, cycles)
     node_c1 = 0.3 + np.interp(times, bounds, charge / 7.2e-12 * np.arange(cycles + 1))
-    data = {"time": times, bench.VCTRL: node_c1, bench.C1: node_c1}
+    data = {"time": times, bench.VCTRL: node_c1, bench.C1: node_c1, bench.DUMMY: node_c1 + 2e-3}
     return data, ref2, fb
 
 
@@ -104,10 +132,11 @@ def test_closed_error_moves_the_phase_by_the_charge_over_the_gain():
     cycles = bench.CLOSED_SETTLE + bench.CLOSED_MEASURE
     state = {"caps": (7.2e-12, 0.0)}
     data, ref2, fb = closed_record(10e-12, 0.12e-15, cycles)
-    error, measured, change = bench.closed_error(state, data, ref2, fb, FIRST, 60e-6)
+    error, measured, change, dummy = bench.closed_error(state, data, ref2, fb, FIRST, 60e-6)
     assert measured == pytest.approx(10e-12, abs=1e-16)
     assert error == pytest.approx(8e-12, abs=1e-15)
     assert change == pytest.approx(0.0, abs=1e-15)
+    assert dummy == pytest.approx(2e-3, abs=1e-9)
     data, ref2, fb = closed_record(10e-12, -0.12e-15, cycles)
     assert bench.closed_error(state, data, ref2, fb, FIRST, 60e-6)[0] == pytest.approx(12e-12)
     with pytest.raises(BenchError):
@@ -181,6 +210,93 @@ def test_mean_and_sample_sigma():
 def test_statistics_fail_without_two_finite_errors(errors):
     with pytest.raises(BenchError):
         bench.statistics(errors)
+
+
+def end_report(capsys, end, worst_seed, worst):
+    point = {"f_out": 5e9, "band": 5, "f_middle": 5.1e9, "count_low": 40, "count_high": 46,
+             "trim": 30, "kvco": 7e9, "v_lock": 0.3, "c_ring": 5e-17}
+    nominal = {"seed": None, "error": 1e-12, "gain": 50e-6}
+    results = [{"seed": seed, "error": worst if seed == worst_seed else 2e-12, "gain": 50e-6,
+                "start": 0.0, "change": 0.0, "passes": 1} for seed in (1, 2, 3)]
+    bench.report_end(end, point, nominal, results)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return printed
+
+
+@pytest.mark.parametrize("high, low", [((2, -9e-12), (3, 14e-12)), ((3, 14e-12), (2, -9e-12))])
+def test_each_end_reports_its_own_worst(capsys, high, low):
+    first = end_report(capsys, "", *high)
+    second = end_report(capsys, "_low", *low)
+    assert float(first["worst_ps"]) == pytest.approx(abs(high[1]) * 1e12)
+    assert first["worst_seed"] == str(high[0])
+    assert float(second["worst_low_ps"]) == pytest.approx(abs(low[1]) * 1e12)
+    assert second["worst_seed_low"] == str(low[0])
+    assert "worst_ps" not in second and "worst_low_ps" not in first
+
+
+@pytest.mark.parametrize("text, seeds", [("101-130", tuple(range(101, 131))),
+                                         ("3,7,12", (3, 7, 12)), (" 5 - 6 , 9", (5, 6, 9))])
+def test_seed_list_reads_ranges_and_lists(text, seeds):
+    assert bench.seed_list(text) == seeds
+
+
+@pytest.mark.parametrize("text", ["", "101-", "a", "130-101", "7,7", "5", "3;4"])
+def test_seed_list_fails_on_garbled_or_short_lists(text):
+    with pytest.raises(BenchError):
+        bench.seed_list(text)
+
+
+def test_sign_off_seeds_without_the_variable(monkeypatch):
+    monkeypatch.delenv(bench.SEEDS_VARIABLE, raising=False)
+    assert bench.chosen_seeds() == tuple(range(1, 31))
+    monkeypatch.setenv(bench.SEEDS_VARIABLE, "101-130")
+    assert bench.chosen_seeds() == tuple(range(101, 131))
+
+
+# =============================================================================
+# Pump currents
+# =============================================================================
+
+def test_seed_table_reads_each_run():
+    table = bench.read_seed_table((CASES / "pump_good.log").read_text(), ["nominal", "seed_01"])
+    assert table["nominal"] == {"up": 4.612034e-05, "dn": -4.387211e-05}
+    assert table["seed_01"] == {"up": 3.907152e-05, "dn": -4.250833e-05}
+
+
+@pytest.mark.parametrize("case", ["pump_missing.log", "pump_garbled.log", "pump_twice.log"])
+def test_seed_table_with_a_missing_garbled_or_repeated_line_fails(case):
+    with pytest.raises(BenchError):
+        bench.read_seed_table((CASES / case).read_text(), ["nominal", "seed_01"])
+
+
+def test_seed_table_fails_on_a_tag_not_run_or_not_a_number():
+    with pytest.raises(BenchError):
+        bench.read_seed_table((CASES / "pump_good.log").read_text(), ["seed_02"])
+    with pytest.raises(BenchError):
+        bench.read_seed_table("up nominal = nan\ndn nominal = 1e-6\n", ["nominal"])
+
+
+def test_current_mismatch_known_answer_and_sign():
+    assert bench.current_mismatch(44e-6, -40e-6) == pytest.approx(4 / 42)
+    assert bench.current_mismatch(40e-6, -44e-6) == pytest.approx(-4 / 42)
+    with pytest.raises(BenchError):
+        bench.current_mismatch(40e-6, 44e-6)
+    with pytest.raises(BenchError):
+        bench.current_mismatch(-40e-6, -44e-6)
+
+
+def test_pump_deck_steers_up_then_dn_for_each_seed():
+    runs = [("nominal", []), ("seed_01", ["alter @n.xcp.nup_out[delvtrand] = 1e-3"])]
+    text = bench.pump_deck(STATE, "cells.spice", runs)
+    control = text.split(".control\n", 1)[1]
+    assert control.startswith("set num_threads=1")
+    assert "vhold vctrl 0 0.290000" in text
+    assert text.count("destroy all") == 2 and text.count("\nop\n") == 4
+    up = control.index('echo "up seed_01')
+    assert control.index("alter @n.xcp.nup_out") < up < control.index('echo "dn seed_01')
+    block = control[control.index("* run seed_01"):up]
+    assert "alter vup dc = 0.7" in block and "alter vdn dc = 0.0" in block
+    assert "alter vupb dc = 0.0" in block and "alter vdnb dc = 0.7" in block
 
 
 # =============================================================================
@@ -366,12 +482,12 @@ def test_filter_caps_fail_when_missing_or_garbled(case):
 
 
 def test_written_netlist_holds_the_ring_model(tmp_path):
-    point = {"kvco": 6.9e9, "v_lock": 0.29, "c_ring": 5e-17}
+    point = {"kvco": 6.9e9, "v_lock": 0.29, "c_ring": 5e-17, "f_out": 5e9}
     path = bench.write_netlist(tmp_path, bench.expand(CASES / "netlist_top.spice"), point)
     text = path.read_text()
     assert ".subckt tildar_ring_model vctrl fb close lag vdd vss" in text
     assert "v(close, vss)*6.900000e+09*(v(vctrl, vss) - 0.290000)" in text
-    assert "1e-12*v(lag, vss)" in text
+    assert "(5.000000e+09*(time - 1e-12*v(lag, vss))" in text
     assert text.count("delvtrand=0.000000e+00") == 7
 
 
@@ -398,14 +514,14 @@ def test_clock_input_fails_without_the_divider():
 
 def test_lock_point_known_answer_in_any_order():
     points = [(0.25, 4.7e9), (0.31, 5.13e9), (0.37, 5.58e9)]
-    kvco, volts = bench.lock_point(points)
+    kvco, volts = bench.lock_point(points, 5e9)
     assert kvco == pytest.approx(0.43e9 / 0.06)
     assert volts == pytest.approx(0.25 + 0.3e9 / kvco)
-    assert bench.lock_point(points[::-1]) == pytest.approx((kvco, volts))
+    assert bench.lock_point(points[::-1], 5e9) == pytest.approx((kvco, volts))
 
 
 def test_lock_point_uses_the_upper_pair_above_the_middle():
-    kvco, volts = bench.lock_point([(0.25, 4.0e9), (0.31, 4.6e9), (0.37, 5.8e9)])
+    kvco, volts = bench.lock_point([(0.25, 4.0e9), (0.31, 4.6e9), (0.37, 5.8e9)], 5e9)
     assert kvco == pytest.approx(1.2e9 / 0.06)
     assert volts == pytest.approx(0.31 + 0.4e9 / kvco)
 
@@ -414,7 +530,25 @@ def test_lock_point_uses_the_upper_pair_above_the_middle():
                                     [(0.25, 4.5e9), (0.25, 5.5e9)]])
 def test_lock_point_fails_on_bad_points(points):
     with pytest.raises(BenchError):
-        bench.lock_point(points)
+        bench.lock_point(points, 5e9)
+
+
+def test_period_estimate_from_the_nearest_ring():
+    assert bench.period_estimate({}, 5, 0.3) is None
+    rings = {(5, 0.3): 5e9, (8, 0.3): 4e9, (5, 0.25): 4.6e9}
+    assert bench.period_estimate(rings, 5, 0.3) == pytest.approx(200e-12)
+    assert bench.period_estimate(rings, 6, 0.3) == pytest.approx(200e-12 * 1.08)
+    assert bench.period_estimate(rings, 9, 0.3) == pytest.approx(250e-12 * 1.08)
+    slower = bench.period_estimate(rings, 5, 0.26)
+    assert slower == pytest.approx(math.exp(1.4 * -0.01) / 4.6e9)
+
+
+def test_ring_stop_holds_the_timed_periods():
+    stop = bench.ring_stop(200e-12)
+    settled = bench.model.RING_ENABLE + bench.model.RING_SETTLE
+    assert stop >= settled + (bench.model.RING_PERIODS + 1) * 1.2 * 200e-12
+    assert stop < settled + (bench.model.RING_PERIODS + 1) * 1.2 * 200e-12 + 10e-12
+    assert bench.ring_stop(400e-12) > stop
 
 
 def test_search_band_as_the_logic():
@@ -435,6 +569,30 @@ def test_search_band_picks_the_closer_neighbour():
     counts[2] = target - 1
     counts[1] = target + 20
     assert bench.search_band(lambda trial: counts[trial], logic) == 2
+
+
+def test_both_references_share_the_rings_and_pick_their_own_band(monkeypatch, tmp_path):
+    volts = {"low": 0.25, "middle": 0.3, "high": 0.35}
+    runs = []
+
+    def ring(state, folder, band, vctrl, estimate=None):
+        runs.append((band, vctrl, estimate))
+        return 7.0e9 * 0.93 ** band * (1 + 1.3 * (vctrl - 0.3)), 1.0
+
+    monkeypatch.setattr(bench, "presets", lambda state, folder: (dict(volts), 2.0))
+    monkeypatch.setattr(bench, "ring_frequency", ring)
+    monkeypatch.setattr(bench, "spice", lambda folder, name, text: ("c_ring = 5e-17\n", 0.5))
+    state = {"logic": read_package(PACKAGE), "vdd": 0.7, "header": "h", "netlist": "n"}
+    rings = {}
+    high = bench.ring_gain(dict(state, period=1 / 625e6), tmp_path, rings)
+    count = len(runs)
+    low = bench.ring_gain(dict(state, period=1 / 312.5e6), tmp_path, rings)
+    assert high["f_out"] == pytest.approx(5e9) and low["f_out"] == pytest.approx(2.5e9)
+    assert low["band"] > high["band"]
+    assert 0.25 < high["v_lock"] < 0.35 and 0.25 < low["v_lock"] < 0.35
+    assert len(set((band, vctrl) for band, vctrl, _ in runs)) == len(runs)
+    assert runs[0][2] is None and all(estimate for _, _, estimate in runs[1:])
+    assert high["cpu"] == pytest.approx(2.0 + count + 0.5)
 
 
 # =============================================================================
@@ -459,7 +617,9 @@ def test_batch_deck_runs_each_seed_from_a_clean_plot():
     assert ".ic v(vctrl)=0.290000 v(xlpf.node_c1)=0.290000" in text
     for cell in bench.MISMATCH_CELLS + ("tildar_ring_model", "tildar_div4_clock"):
         assert f" {cell}" in text
-    assert "vtrim4 trim4 0 0.7" in text and "vtrim0 trim0 0 0.0" in text
+    assert "vtrim4 trim4_drive 0 dc 0.7" in text and "vtrim0 trim0_drive 0 dc 0.0" in text
+    assert "rtrim4 trim4_drive trim4 2000" in text
+    assert "rpkg_vdd_ana vdd_ana_pad vdd_ana 1" in text and "cdec_vdd_dig vdd_dig_dec 0" in text
     assert "rref ref_src ref_in 500" in text
 
 

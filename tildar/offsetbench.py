@@ -13,14 +13,17 @@ from pathlib import Path
 import numpy as np
 
 from tildar import loopbench, measure, model, waves
-from tildar.loopbench import (EDGE, F_OUT, PACKAGE, SOURCE_OHMS, T_IN, T_REF2, BenchError,
-                              environment, read_package, reference_source, search_band, trim_rule,
-                              window_count)
+from tildar.loopbench import (EDGE, MULTIPLY, PACKAGE, SOURCE_OHMS, T_IN,
+                              BenchError, control, environment, read_package, reference_source,
+                              search_band, supply, trim_rule, window_count)
 
 # -----------------------------------------------------------------------------
 # Mismatch
 # -----------------------------------------------------------------------------
 SEEDS          = tuple(range(1, 31))
+# TILDAR_OFFSET_SEEDS (such as 101-130 or 3,7,12) sets other seeds for a run
+# by hand; sign-off runs seeds 1 to 30
+SEEDS_VARIABLE = "TILDAR_OFFSET_SEEDS"
 SIGMA_VT       = 15e-3
 MISMATCH_CELLS = ("tildar_doubler", "tildar_pfd", "tildar_cp", "tildar_lpf", "tildar_bias")
 NEEDED_CELLS   = MISMATCH_CELLS + ("tildar_div4",)
@@ -47,18 +50,35 @@ RING_PHASE0     = 0.75
 DIVIDE          = 4
 PROBE_HZ        = 1e9
 
+# Stop of a ring run from the nearest ring already run: 8% a band and 140%
+# a volt of vctrl apart, within 20%
+BAND_STEP       = 1.08
+RELATIVE_GAIN   = 1.4
+RING_MARGIN     = 1.2
+
+# -----------------------------------------------------------------------------
+# Both ends of the range, named as their figures are suffixed
+# -----------------------------------------------------------------------------
+REFERENCES = (("", 625e6), ("_low", 312.5e6))
+
 # -----------------------------------------------------------------------------
 # Runs, counted in input cycles (pairs of ref2 rises)
 # -----------------------------------------------------------------------------
 OPEN_LAGS        = (-30.0, 30.0)
-OPEN_SETTLE      = 1
+# The open run measures its first cycle at once, since the first and second
+# cycles after the operating point took the same charge within 0.05 fC at
+# ff, and settles one cycle after the lag step
+OPEN_SETTLE      = 0
 OPEN_MEASURE     = 1
+OPEN_STEP_SETTLE = 1
+OPEN_CYCLES      = OPEN_SETTLE + 2 * OPEN_MEASURE + OPEN_STEP_SETTLE
 CLOSED_SETTLE    = 1
 CLOSED_MEASURE   = 1
-SAMPLE_BEFORE    = 0.15 * T_IN
-LAG_RAMP         = 0.12 * T_IN
+SAMPLE_BEFORE    = 240e-12
+LAG_RAMP         = 192e-12
 START_TOLERANCE  = 5e-12
-CLOSED_PASSES    = 2
+CLOSED_PASSES    = 3
+NEAR_LOCK        = 0.4
 MAX_STEP         = 10e-12
 CHARGE_TOLERANCE = 1e-17
 SHUNT_OHMS       = 1e12
@@ -71,7 +91,16 @@ REF2  = "v(ref2)"
 FB    = "v(fb)"
 VCTRL = "v(vctrl)"
 C1    = "v(xlpf.node_c1)"
-SAVED = (REF2, FB, VCTRL, C1)
+DUMMY = "v(xcp.dummy)"
+SAVED = (REF2, FB, VCTRL, C1, DUMMY)
+
+# -----------------------------------------------------------------------------
+# Pump currents at the lock voltage
+# -----------------------------------------------------------------------------
+# Each seed's pump is solved twice with vctrl held at the lock voltage, once
+# with only up steered to vctrl and once with only dn
+PUMP_CELLS  = ("tildar_cp", "tildar_bias")
+PUMP_STATES = {"up": (1, 0), "dn": (0, 1)}
 
 
 def note(text):
@@ -308,10 +337,10 @@ def alters(listed, volts):
 def ring_model(point):
     """Ring and first divider as an integrator of phase, with the divider's output stage.
 
-    close at 0 V holds the ring at F_OUT, at 1 V it follows vctrl. lag in
-    volts delays fb by that many picoseconds.
+    close at 0 V holds the ring at the output frequency, at 1 V it follows
+    vctrl. lag in volts delays fb by that many picoseconds.
     """
-    quarter = (f"({F_OUT:.6e}*(time - 1e-12*v(lag, vss)) + v(phase, vss))/{DIVIDE}"
+    quarter = (f"({point['f_out']:.6e}*(time - 1e-12*v(lag, vss)) + v(phase, vss))/{DIVIDE}"
                f" + {RING_PHASE0}")
     return "\n".join([
         ".subckt tildar_ring_model vctrl fb close lag vdd vss",
@@ -431,13 +460,46 @@ def presets(state, folder):
     return volts, cpu
 
 
-def ring_frequency(state, folder, band, vctrl):
+def ring_stop(period):
+    """Stop of a ring run that holds its timed periods, period guessed within RING_MARGIN."""
+    settled = model.RING_ENABLE + model.RING_SETTLE
+    return 10e-12 * math.ceil((settled + (model.RING_PERIODS + 1) * RING_MARGIN * period)
+                              / 10e-12)
+
+
+def period_estimate(rings, band, vctrl):
+    """Period of a band at vctrl from the nearest ring already run, else None."""
+    known = [(abs(other - band), abs(volts - vctrl), other, volts, frequency)
+             for (other, volts), frequency in rings.items()]
+    if not known:
+        return None
+    _, _, other, volts, frequency = min(known)
+    return BAND_STEP ** (band - other) * math.exp(RELATIVE_GAIN * (volts - vctrl)) / frequency
+
+
+def ring_frequency(state, folder, band, vctrl, estimate=None):
+    """The ring's frequency at a band and vctrl, and the CPU of its run.
+
+    The step follows the band as before; the stop comes from estimate
+    when there is one, since the timed periods do not depend on it. A run
+    too short for them is run again to the stop of the band's guess.
+    """
     guess = RING_GUESS_BASE + band * RING_GUESS_BAND
     name = f"ring_b{band:02d}_{vctrl * 1e4:.0f}"
     cost = {}
+    job = model.ring_job(state, band, vctrl, guess, name)
+    if estimate is not None and ring_stop(estimate) < job["stop"]:
+        job["stop"] = job["params"]["ring_stop"] = ring_stop(estimate)
     try:
-        model.simulate([model.ring_job(state, band, vctrl, guess, name)], folder, cost)
-        ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
+        model.simulate([job], folder, cost)
+        try:
+            ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
+        except model.ModelError:
+            if estimate is None:
+                raise
+            note(f"{name}: too few periods by {job['stop'] * 1e9:.3f} ns, run again")
+            cost["cpu"] += ring_frequency(state, folder, band, vctrl)[1]
+            ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
     except model.ModelError as error:
         raise BenchError(str(error)) from None
     cpu = cost["cpu"]
@@ -445,7 +507,7 @@ def ring_frequency(state, folder, band, vctrl):
     return ring["frequency"], cpu
 
 
-def lock_point(points, target=F_OUT):
+def lock_point(points, target):
     """Kvco and the lock voltage from (vctrl, frequency) points.
 
     The secant of the pair that brackets target is used, or of the end pair
@@ -488,43 +550,53 @@ def ring_input_deck(state, band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def ring_gain(state, folder):
-    """Band, trim, Kvco, lock voltage and tuning-input load of the ring at the corner."""
+def ring_gain(state, folder, rings=None):
+    """Band, trim, Kvco, lock voltage and tuning-input load of the ring at the corner.
+
+    rings holds the presets and the ring frequencies already run at this
+    corner, so that the second reference runs only the bands it adds.
+    """
     logic = state["logic"]
-    volts, cpu = presets(state, folder)
-    cost = [cpu]
-    frequencies = {}
+    period = state["period"]
+    f_out = MULTIPLY / period
+    rings = {} if rings is None else rings
+    cost = []
+    if "presets" not in rings:
+        rings["presets"], cpu = presets(state, folder)
+        cost.append(cpu)
+    volts = rings["presets"]
 
     def frequency(band, preset):
-        if (band, preset) not in frequencies:
-            hertz, seconds = ring_frequency(state, folder, band, volts[preset])
-            frequencies[(band, preset)] = hertz
+        if (band, preset) not in rings:
+            run = {(key[0], volts[key[1]]): value for key, value in rings.items()
+                   if key != "presets"}
+            estimate = period_estimate(run, band, volts[preset])
+            hertz, seconds = ring_frequency(state, folder, band, volts[preset], estimate)
+            rings[(band, preset)] = hertz
             cost.append(seconds)
-        return frequencies[(band, preset)]
+        return rings[(band, preset)]
 
     band = search_band(lambda trial: window_count(frequency(trial, "middle"),
-                                                  logic["SEARCH_COUNT"]), logic)
-    for preset in ("low", "high"):
-        frequency(band, preset)
-    count_low = window_count(frequencies[(band, "low")], logic["GAIN_COUNT"])
-    count_high = window_count(frequencies[(band, "high")], logic["GAIN_COUNT"])
+                                                  logic["SEARCH_COUNT"], period), logic)
+    count_low = window_count(frequency(band, "low"), logic["GAIN_COUNT"], period)
+    count_high = window_count(frequency(band, "high"), logic["GAIN_COUNT"], period)
     trim = trim_rule(logic["TRIM_CONSTANT"], count_high - count_low,
                      logic["TRIM_MIN"], logic["TRIM_MAX"])
 
-    kvco, v_lock = lock_point([(volts[name], frequencies[(band, name)])
-                               for name in ("low", "middle", "high")])
+    kvco, v_lock = lock_point([(volts[name], frequency(band, name))
+                               for name in ("low", "middle", "high")], f_out)
     top = state["vdd"] - model.WINDOW_TOP_BELOW_VDD
     if not model.WINDOW_LOW <= v_lock <= top:
-        raise BenchError(f"band {band} reaches {F_OUT / 1e9:.2f} GHz at {v_lock:.4f} V,"
+        raise BenchError(f"band {band} reaches {f_out / 1e9:.2f} GHz at {v_lock:.4f} V,"
                          f" outside the tuning window {model.WINDOW_LOW:.2f} to {top:.3f} V")
 
-    log, seconds = spice(folder, "ring_input", ring_input_deck(state, band, v_lock))
+    log, seconds = spice(folder, f"ring_input_b{band:02d}", ring_input_deck(state, band, v_lock))
     cost.append(seconds)
     c_ring = figure(log, "c_ring", "ring_input")
     return {
         "band": band, "trim": trim, "kvco": kvco, "v_lock": v_lock, "c_ring": c_ring,
-        "presets": volts, "count_low": count_low, "count_high": count_high,
-        "f_middle": frequencies[(band, "middle")], "cpu": sum(cost),
+        "f_out": f_out, "presets": volts, "count_low": count_low, "count_high": count_high,
+        "f_middle": frequency(band, "middle"), "cpu": sum(cost),
     }
 
 
@@ -536,25 +608,25 @@ WIRED = ("ref_in", "ref2", "fb", "up", "upb", "dn", "dnb", "vctrl", "icp", "ilpf
          "vpre_lo", "vpre_mid", "vpre_hi")
 
 
-def samples(first, count):
+def samples(first, count, period=T_IN):
     """Quiet instants that open each input cycle, before its rising reference edge.
 
-    The reference rises first at first modulo T_IN, as reference_edges
+    The reference rises first at first modulo period, as reference_edges
     places it, and the cycles start from the first rise with a quiet
     instant after time zero.
     """
-    rise = first % T_IN
+    rise = first % period
     if rise < 2 * EDGE:
-        rise += T_IN
+        rise += period
     if rise < SAMPLE_BEFORE + EDGE:
-        rise += T_IN
-    return rise + np.arange(count + 1) * T_IN - SAMPLE_BEFORE
+        rise += period
+    return rise + np.arange(count + 1) * period - SAMPLE_BEFORE
 
 
-def open_lag(first, lags=OPEN_LAGS):
+def open_lag(first, lags=OPEN_LAGS, period=T_IN):
     """PWL of fb's lag for the open run, stepped in the quiet time of its second segment."""
     segment = OPEN_SETTLE + OPEN_MEASURE
-    at = samples(first, segment)[-1]
+    at = samples(first, segment, period)[-1]
     return (f"pwl(0 {lags[0]:.4f} {at:.6e} {lags[0]:.4f}"
             f" {at + LAG_RAMP:.6e} {lags[1]:.4f})")
 
@@ -564,12 +636,12 @@ def round_stop(stop):
     return math.ceil(stop / 10e-12) * 10e-12
 
 
-def open_stop(first):
-    return round_stop(samples(first, 2 * (OPEN_SETTLE + OPEN_MEASURE))[-1] + EDGE)
+def open_stop(first, period=T_IN):
+    return round_stop(samples(first, OPEN_CYCLES, period)[-1] + EDGE)
 
 
-def closed_stop(first):
-    return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE)[-1] + EDGE)
+def closed_stop(first, period=T_IN):
+    return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE, period)[-1] + EDGE)
 
 
 def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
@@ -580,26 +652,27 @@ def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
     """
     vdd = state["vdd"]
     point = state["point"]
+    period = state.get("period", T_IN)
     lines = [
         "* Tildar static phase error",
         f".include {state['header']}",
         f".include {netlist}",
         "* supplies",
-        f"vdd_ana vdd_ana 0 {vdd}",
-        f"vdd_dig vdd_dig 0 {vdd}",
+        supply("vdd_ana", f"dc {vdd}"),
+        supply("vdd_dig", f"dc {vdd}"),
         "* reference",
-        reference_source(vdd, first, stop + T_IN),
+        reference_source(vdd, first, stop + period, period=period),
         f"rref ref_src ref_in {SOURCE_OHMS}",
     ]
 
     levels = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
     levels.update(track_en=1, cp_en=1, cal_en=0, preset_sel1=0, preset_sel0=0, bias_en=1)
     lines.append("* controls")
-    lines += [f"v{control} {control} 0 {vdd * level}" for control, level in levels.items()]
+    lines += [control(name, f"dc {vdd * level}") for name, level in levels.items()]
     lines += [
-        "* ring stand-in: closed or held at F_OUT, and fb's lag in ps",
+        "* ring stand-in: closed or held at the output frequency, and fb's lag in ps",
         f"vclose close 0 {1 if closed else 0}",
-        "vlag lag 0 dc 0" if closed else f"vlag lag 0 {open_lag(first)}",
+        "vlag lag 0 dc 0" if closed else f"vlag lag 0 {open_lag(first, period=period)}",
     ]
 
     # blocks joined as in tildar_core, with the ring and first divider
@@ -698,6 +771,7 @@ def pair_phases(ref2, fb, bounds):
     bounds = np.asarray(bounds, dtype=float)
     if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
         raise BenchError("the cycle bounds must rise and hold two or more times")
+    ref2_period = 0.5 * float(np.min(np.diff(bounds)))
     if fb.size == 0:
         raise BenchError("no fb rise")
     phases = []
@@ -707,7 +781,10 @@ def pair_phases(ref2, fb, bounds):
             raise BenchError(f"{inside.size} ref2 rises between {start * 1e9:.3f}"
                              f" and {stop * 1e9:.3f} ns, 2 expected")
         errors = measure.phase_errors(inside, fb)
-        if np.any(np.abs(errors) > 0.25 * T_REF2):
+        # A seed whose pump current collapses can lock 200 ps or more from
+        # ref2 at 625 MHz, which is still well inside the half period that
+        # pairs each ref2 rise with its own fb rise.
+        if np.any(np.abs(errors) > NEAR_LOCK * ref2_period):
             raise BenchError(f"fb is {np.max(np.abs(errors)) * 1e12:.0f} ps from ref2,"
                              " so the loop is not near lock")
         phases.append(float(np.mean(errors)))
@@ -738,16 +815,17 @@ def zero_charge(phase_a, charge_a, phase_b, charge_b):
 def open_estimate(state, data, ref2, fb, first):
     """Lock phase of one open run, from the charge of its two measured segments."""
     segment = OPEN_SETTLE + OPEN_MEASURE
-    bounds = samples(first, 2 * segment)
+    bounds = samples(first, OPEN_CYCLES, state.get("period", T_IN))
     phases = pair_phases(ref2, fb, bounds)
     c1, c2 = state["caps"]
     charges = pair_charges(data["time"], data[VCTRL], data[C1], bounds, c1, c2)
     measured_a = slice(OPEN_SETTLE, segment)
-    measured_b = slice(segment + OPEN_SETTLE, 2 * segment)
+    measured_b = slice(segment + OPEN_STEP_SETTLE, OPEN_CYCLES)
     phase_a, charge_a = float(np.mean(phases[measured_a])), float(np.mean(charges[measured_a]))
     phase_b, charge_b = float(np.mean(phases[measured_b])), float(np.mean(charges[measured_b]))
     lock = zero_charge(phase_a, charge_a, phase_b, charge_b)
     return {"lock": lock, "phase_a": phase_a, "phase_b": phase_b,
+            "charge_a": charge_a, "charge_b": charge_b,
             "gain": (charge_b - charge_a) / (phase_b - phase_a)}
 
 
@@ -757,16 +835,26 @@ def closed_error(state, data, ref2, fb, first, gain):
     Each cycle's phase is moved by the charge that the pump still gave in
     it, over the pump's gain from the open run, which removes what is left
     of the start error. Returns the mean corrected phase, the mean measured
-    phase and the change of the corrected phase over the measured cycles.
+    phase, the change of the corrected phase over the measured cycles and
+    the mean of dummy less vctrl over them.
     """
-    bounds = samples(first, CLOSED_SETTLE + CLOSED_MEASURE)
+    bounds = samples(first, CLOSED_SETTLE + CLOSED_MEASURE, state.get("period", T_IN))
     phases = pair_phases(ref2, fb, bounds)[CLOSED_SETTLE:]
     c1, c2 = state["caps"]
     charges = pair_charges(data["time"], data[VCTRL], data[C1], bounds, c1, c2)[CLOSED_SETTLE:]
     if gain <= 0:
         raise BenchError("the pump gain must be positive")
     corrected = phases - charges / gain
-    return float(np.mean(corrected)), float(np.mean(phases)), float(corrected[-1] - corrected[0])
+    measured = (data["time"] >= bounds[CLOSED_SETTLE]) & (data["time"] <= bounds[-1])
+    if not np.any(measured):
+        raise BenchError("no time point inside the measured cycles")
+    times = data["time"][measured]
+    if times[-1] <= times[0]:
+        raise BenchError("the measured cycles hold a single time point")
+    apart = data[DUMMY][measured] - data[VCTRL][measured]
+    dummy = float(np.trapezoid(apart, times) / (times[-1] - times[0]))
+    return (float(np.mean(corrected)), float(np.mean(phases)),
+            float(corrected[-1] - corrected[0]), dummy)
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -795,6 +883,18 @@ def filter_caps(lines, cap_scale, cell="tildar_lpf", names=("C1", "C2")):
     return tuple(values[name] * cap_scale for name in names)
 
 
+def earliest(first, period):
+    """The earliest reference timing with the same fb alignment.
+
+    fb rises every half input period at lock, so the reference can move
+    by whole half periods. Moved as early as the first quiet instant
+    allows, the runs spend less time before their first cycle.
+    """
+    while first - period / 2 >= SAMPLE_BEFORE + EDGE:
+        first -= period / 2
+    return first
+
+
 def align(state, folder, netlist):
     """Reference timing that puts the first ref2 rise on an fb rise, nominal devices."""
     low = 2 * EDGE
@@ -810,8 +910,8 @@ def align(state, folder, netlist):
         phase = float(measure.phase_errors(ref2[:1], fb)[0])
         note(f"{tag}: fb {phase * 1e12:.2f} ps after ref2 at {ref2[0] * 1e9:.3f} ns")
         if abs(phase) < ALIGN_TOLERANCE:
-            return first, cost
-        first = (first + phase - low) % T_IN + low
+            return earliest(first, state["period"]), cost
+        first = (first + phase - low) % state["period"] + low
     raise BenchError(f"no reference timing within {ALIGN_TRIES} runs put ref2 on fb")
 
 
@@ -827,7 +927,8 @@ def run_batches(state, folder, name, runs, closed):
     without a solution otherwise.
     """
     first = state["first"]
-    stop = closed_stop(first) if closed else open_stop(first)
+    period = state["period"]
+    stop = closed_stop(first, period) if closed else open_stop(first, period)
     groups = [runs[index::PARALLEL] for index in range(PARALLEL)]
     groups = [group for group in groups if group]
     failures, cost, missed = [], [], []
@@ -853,6 +954,7 @@ def run_batches(state, folder, name, runs, closed):
         worker.join()
     if failures:
         raise BenchError("; ".join(failures))
+    note(f"{name}: {len(runs)} runs, {sum(cost):.1f} s of CPU")
 
     for run in runs:
         if run[0] in missed:
@@ -885,11 +987,14 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
     estimates = {}
     for seed in order:
         data, ref2, fb = read_run(folder / f"open_{tags[seed]}.txt", state["vdd"])
+        state["points"] = state.get("points", 0) + len(data["time"])
         estimates[seed] = open_estimate(state, data, ref2, fb, state["first"])
 
-    # A seed whose closed run lands more than START_TOLERANCE from its start
-    # is run again from its corrected phase, because the correction holds
-    # only near lock.
+    # A seed whose closed run, measured or corrected, lands more than
+    # START_TOLERANCE from its start is run again from its corrected phase,
+    # because the correction holds only near lock. A seed with little pump
+    # gain barely moves in two cycles, so only its correction shows that it
+    # started far from lock.
     starts = {seed: estimates[seed]["lock"] for seed in order}
     results = {}
     pending = list(order)
@@ -904,16 +1009,17 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
         missed = []
         for seed in pending:
             data, ref2, fb = read_run(folder / f"closed{attempt}_{tags[seed]}.txt", state["vdd"])
+            state["points"] = state.get("points", 0) + len(data["time"])
             estimate = estimates[seed]
-            error, measured, change = closed_error(state, data, ref2, fb, state["first"],
-                                                   estimate["gain"])
-            start = measured - starts[seed]
+            error, measured, change, dummy = closed_error(state, data, ref2, fb, state["first"],
+                                                          estimate["gain"])
+            start = max(measured - starts[seed], error - starts[seed], key=abs)
             note(f"{tags[seed]}: {error * 1e12:+.3f} ps, measured {measured * 1e12:+.3f} ps,"
                  f" started at {starts[seed] * 1e12:+.3f} ps, change {change * 1e12:+.3f} ps,"
                  f" gain {estimate['gain'] * 1e6:.1f} uA")
             results[seed] = {"seed": seed, "error": error, "measured": measured,
                              "change": change, "start": start, "lock": starts[seed],
-                             "gain": estimate["gain"], "passes": attempt + 1}
+                             "gain": estimate["gain"], "dummy": dummy, "passes": attempt + 1}
             if abs(start) > START_TOLERANCE:
                 missed.append(seed)
                 starts[seed] = error
@@ -925,10 +1031,110 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
                                    for seed in pending)
                          + f" from its start after {CLOSED_PASSES} closed runs, more than"
                          f" {START_TOLERANCE * 1e12:.0f} ps, so it did not start at lock")
+    currents, seconds = pump_currents(state, folder, listed,
+                                      [(tags[seed], draws[seed]) for seed in order])
+    cost += seconds
+    for seed in order:
+        results[seed].update(currents[tags[seed]])
     results = [results[seed] for seed in order]
 
     write_table(folder / "delvtrand.txt", listed, seeds, [draws[seed] for seed in seeds])
     return results, cost
+
+
+# =============================================================================
+# Pump currents of each seed
+# =============================================================================
+
+def pump_deck(state, netlist, runs):
+    """Operating points of the bias and pump with vctrl held at the lock voltage.
+
+    runs holds (tag, alter lines); each run solves the pump with up, then
+    dn, steered to vctrl and echoes the current into vctrl.
+    """
+    vdd = state["vdd"]
+    point = state["point"]
+    levels = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
+    levels.update(track_en=1, cp_en=1, bias_en=1)
+    lines = [
+        "* Tildar offset bench: pump currents at lock",
+        f".include {state['header']}",
+        f".include {netlist}",
+        f"vsup vdd 0 {vdd}",
+    ]
+    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in levels.items()]
+    lines += [
+        f"vup up 0 {vdd}",
+        "vupb upb 0 0",
+        "vdn dn 0 0",
+        f"vdnb dnb 0 {vdd}",
+        f"vhold vctrl 0 {point['v_lock']:.6f}",
+        "xcp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid",
+        "+ vctrl vdd 0 tildar_cp",
+        "xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd 0 tildar_bias",
+        f"Nilpf ilpf ilpf 0 0 nmos_lvt {model.DEVICE.format(n=2)}",
+        # Some draws leave the bias cell without a solution, so every node
+        # has 1 TOhm to ground, which takes under 1 pA.
+        f".options rshunt={SHUNT_OHMS:.0e}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for tag, altered in runs:
+        lines += [f"* run {tag}", "destroy all"] + altered
+        for name, (up, dn) in PUMP_STATES.items():
+            lines += [
+                f"alter vup dc = {vdd * up}",
+                f"alter vupb dc = {vdd * (1 - up)}",
+                f"alter vdn dc = {vdd * dn}",
+                f"alter vdnb dc = {vdd * (1 - dn)}",
+                "op",
+                "let i_pump = i(vhold)",
+                f"echo \"{name} {tag} = $&i_pump\"",
+            ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_seed_table(log, tags, names=tuple(PUMP_STATES)):
+    """{tag: {name: value}} from 'name tag = value' lines; each exactly once."""
+    table = {}
+    for tag in tags:
+        table[tag] = {}
+        for name in names:
+            found = re.findall(rf"^{re.escape(name)} {re.escape(tag)} = (\S*)\s*$", log, re.M)
+            if len(found) != 1:
+                raise BenchError(f"{len(found)} lines of {name} for {tag}, one expected")
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise BenchError(f"cannot read {name} of {tag}: {found[0]!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{name} of {tag} is {found[0]}")
+            table[tag][name] = value
+    return table
+
+
+def current_mismatch(up, down):
+    """Up less down current over their mean, from the currents into vctrl."""
+    source, sink = up, -down
+    if source <= 0 or sink <= 0:
+        raise BenchError(f"the pump gives {source * 1e6:.3f} uA up and takes"
+                         f" {sink * 1e6:.3f} uA down")
+    return (source - sink) / (0.5 * (source + sink))
+
+
+def pump_currents(state, folder, listed, runs):
+    """Up and dn current and their mismatch for each (tag, draw), in one deck."""
+    kept = [index for index, (cell, _, _, _) in enumerate(listed) if cell in PUMP_CELLS]
+    chosen = [listed[index] for index in kept]
+    deck = [(tag, alters(chosen, [volts[index] for index in kept])) for tag, volts in runs]
+    log, cpu = spice(folder, "pump", pump_deck(state, state["netlist_cells"], deck))
+    table = read_seed_table(log, [tag for tag, _ in runs])
+    currents = {}
+    for tag, values in table.items():
+        currents[tag] = {"up": values["up"], "dn": -values["dn"],
+                         "mismatch": current_mismatch(values["up"], values["dn"])}
+    return currents, cpu
 
 
 def statistics(errors):
@@ -941,57 +1147,110 @@ def statistics(errors):
             "mean": float(np.mean(errors)), "sigma": float(np.std(errors, ddof=1))}
 
 
+def seed_list(text):
+    """Seeds from a list such as '101-130' or '3,7,12'; two or more, none twice."""
+    seeds = []
+    for part in text.split(","):
+        found = re.fullmatch(r"\s*(\d+)\s*(?:-\s*(\d+)\s*)?", part)
+        if not found:
+            raise BenchError(f"cannot read seeds {text!r}")
+        low = int(found.group(1))
+        high = int(found.group(2) or low)
+        if high < low:
+            raise BenchError(f"seed range {part.strip()} runs backwards")
+        seeds += range(low, high + 1)
+    if len(seeds) < 2 or len(set(seeds)) != len(seeds):
+        raise BenchError(f"seeds {text!r} must name two or more seeds, none twice")
+    return tuple(seeds)
+
+
+def chosen_seeds():
+    text = os.environ.get(SEEDS_VARIABLE, "").strip()
+    return seed_list(text) if text else SEEDS
+
+
 # =============================================================================
 # Main
 # =============================================================================
 
-def report(state, shifts, nominal, results, cost):
-    point = state["point"]
+def report_end(end, point, nominal, results):
+    """Figures of one end of the range, each name carrying the end's suffix."""
     stats = statistics([result["error"] for result in results])
+    figures = {
+        "f_in{}_mhz":           f"{point['f_out'] / MULTIPLY / 1e6:.4f}",
+        "f_out{}_ghz":          f"{point['f_out'] / 1e9:.4f}",
+        "band{}":               f"{point['band']}",
+        "f_middle{}_ghz":       f"{point['f_middle'] / 1e9:.4f}",
+        "count_gain_low{}":     f"{point['count_low']}",
+        "count_gain_high{}":    f"{point['count_high']}",
+        "trim{}":               f"{point['trim']}",
+        "kvco{}_ghz_per_v":     f"{point['kvco'] / 1e9:.4f}",
+        "v_lock{}_v":           f"{point['v_lock']:.4f}",
+        "c_ring{}_ff":          f"{point['c_ring'] * 1e15:.3f}",
+        "pump_gain{}_ua":       f"{nominal['gain'] * 1e6:.2f}",
+        "nominal{}_ps":         f"{nominal['error'] * 1e12:.3f}",
+        "worst{}_ps":           f"{stats['worst'] * 1e12:.3f}",
+        "worst_seed{}":         f"{results[stats['index']]['seed']}",
+        "mean{}_ps":            f"{stats['mean'] * 1e12:.3f}",
+        "sigma{}_ps":           f"{stats['sigma'] * 1e12:.3f}",
+        "start_error_worst{}_ps": f"{max(abs(item['start']) for item in results) * 1e12:.3f}",
+        "change_worst{}_ps":    f"{max(abs(item['change']) for item in results) * 1e12:.3f}",
+        "closed_reruns{}":      f"{sum(item['passes'] > 1 for item in results)}",
+    }
+    for name, value in figures.items():
+        print(f"{name.format(end)} = {value}")
+
+
+def report(state, shifts, ends, cost):
     print(f"vt_shift_nmos_mv = {shifts['n'] * 1e3:.3f}")
     print(f"vt_shift_pmos_mv = {shifts['p'] * 1e3:.3f}")
     print(f"delvtrand_check_mv = {CHECK_SHIFT * 1e3:.1f}")
     for name in ("low", "middle", "high"):
-        print(f"preset_{name}_v = {point['presets'][name]:.4f}")
-    print(f"band = {point['band']}")
-    print(f"f_middle_ghz = {point['f_middle'] / 1e9:.4f}")
-    print(f"count_gain_low = {point['count_low']}")
-    print(f"count_gain_high = {point['count_high']}")
-    print(f"trim = {point['trim']}")
-    print(f"kvco_ghz_per_v = {point['kvco'] / 1e9:.4f}")
-    print(f"v_lock_v = {point['v_lock']:.4f}")
-    print(f"c_ring_ff = {point['c_ring'] * 1e15:.3f}")
-    print(f"pump_gain_ua = {nominal['gain'] * 1e6:.2f}")
-    print(f"nominal_ps = {nominal['error'] * 1e12:.3f}")
+        print(f"preset_{name}_v = {state['presets'][name]:.4f}")
     print(f"sigma_vt_mv = {SIGMA_VT * 1e3:.0f}")
-    print(f"seeds = {len(results)}")
-    print(f"worst_ps = {stats['worst'] * 1e12:.3f}")
-    print(f"worst_seed = {results[stats['index']]['seed']}")
-    print(f"mean_ps = {stats['mean'] * 1e12:.3f}")
-    print(f"sigma_ps = {stats['sigma'] * 1e12:.3f}")
-    print(f"start_error_worst_ps = {max(abs(result['start']) for result in results) * 1e12:.3f}")
-    print(f"change_worst_ps = {max(abs(result['change']) for result in results) * 1e12:.3f}")
-    print(f"closed_reruns = {sum(result['passes'] > 1 for result in results)}")
+    seeds = [result["seed"] for result in ends[0][3]]
+    print(f"seeds = {len(seeds)}")
+    print(f"seed_first = {seeds[0]}")
+    print(f"seed_last = {seeds[-1]}")
+    for end, point, nominal, results in ends:
+        report_end(end, point, nominal, results)
     print(f"runs_alone = {state.get('reruns', 0)}")
+    print(f"time_points = {state['points']}")
     print(f"cpu_s = {cost:.1f}")
+
+    # each seed at both ends, beside what moves its error
+    print("seed  f_in_mhz  error_ps  dummy_mv  mismatch_pct  gain_ua")
+    for end, point, nominal, results in ends:
+        f_in = point["f_out"] / MULTIPLY / 1e6
+        for result in [nominal] + results:
+            name = "nominal" if result["seed"] is None else f"{result['seed']}"
+            print(f"{name:>7}  {f_in:8.2f}  {result['error'] * 1e12:+8.3f}"
+                  f"  {result['dummy'] * 1e3:+8.3f}  {result['mismatch'] * 100:+12.2f}"
+                  f"  {result['gain'] * 1e6:7.2f}")
 
 
 def write_offsets(folder, results):
     with open(Path(folder) / "offsets.txt", "w") as table:
         table.write(f"# sigma {SIGMA_VT * 1e3:.0f} mV/sqrt(nfin); closed error is the mean over"
                     f" {CLOSED_MEASURE} input cycles\n")
-        table.write("# seed closed_ps open_lock_ps change_ps gain_ua\n")
+        table.write("# seed closed_ps open_lock_ps change_ps gain_ua dummy_mv up_ua dn_ua"
+                    " mismatch_pct\n")
         for result in results:
             table.write(f"{result['seed']} {result['error'] * 1e12:.4f}"
                         f" {result['lock'] * 1e12:.4f} {result['change'] * 1e12:.4f}"
-                        f" {result['gain'] * 1e6:.3f}\n")
+                        f" {result['gain'] * 1e6:.3f} {result['dummy'] * 1e3:.4f}"
+                        f" {result['up'] * 1e6:.4f} {result['dn'] * 1e6:.4f}"
+                        f" {result['mismatch'] * 100:.3f}\n")
 
 
 def main():
     loopbench.yield_to_loop()
     state = environment()
     folder = Path(state["dir"])
+    ends = []
     try:
+        seeds = chosen_seeds()
+        note(f"seeds {seeds[0]} to {seeds[-1]} ({len(seeds)})")
         state["logic"] = read_package(PACKAGE)
         shifts, cost = check_delvtrand(state, folder / "check")
         note(f"delvtrand {CHECK_SHIFT * 1e3:.0f} mV: nmos {shifts['n'] * 1e3:+.3f} mV,"
@@ -1003,19 +1262,26 @@ def main():
         clock_input(lines)
         state["caps"] = filter_caps(lines, state["cap_scale"])
 
-        state["point"] = ring_gain(state, folder / "gain")
-        cost += state["point"]["cpu"]
-        state["netlist_cells"] = write_netlist(folder / "runs", lines, state["point"])
-        state["first"], seconds = align(state, folder / "align", state["netlist_cells"])
-        cost += seconds
+        rings = {}
+        for end, f_in in REFERENCES:
+            where = folder / f"ref_{f_in / 1e6:.0f}"
+            trial = dict(state, period=1.0 / f_in)
+            trial["point"] = ring_gain(trial, folder / "gain", rings)
+            cost += trial["point"]["cpu"]
+            trial["netlist_cells"] = write_netlist(where, lines, trial["point"])
+            trial["first"], seconds = align(trial, where / "align", trial["netlist_cells"])
+            cost += seconds
 
-        results, seconds = run_seeds(state, folder / "runs", listed)
-        cost += seconds
+            results, seconds = run_seeds(trial, where / "runs", listed, seeds)
+            cost += seconds
+            state["reruns"] = state.get("reruns", 0) + trial.get("reruns", 0)
+            state["points"] = state.get("points", 0) + trial.get("points", 0)
+            write_offsets(where, results[1:])
+            ends.append((end, trial["point"], results[0], results[1:]))
+        state["presets"] = rings["presets"]
     except (BenchError, model.ModelError, waves.WaveError, ValueError) as error:
         sys.exit(f"offsetbench: {error}")
-    nominal, seeds = results[0], results[1:]
-    write_offsets(folder, seeds)
-    report(state, shifts, nominal, seeds, cost)
+    report(state, shifts, ends, cost)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from tildar import model, offsetbench as bench, waves
-from tildar.loopbench import PACKAGE, BenchError, environment, read_package
+from tildar.loopbench import PACKAGE, T_IN, BenchError, environment, read_package
 
 # -----------------------------------------------------------------------------
 # Device groups, as (cell, device name pattern)
@@ -45,6 +45,7 @@ def main(argv):
     seeds = tuple(int(seed) for seed in argv[1:])
 
     state = environment()
+    state["period"] = T_IN
     folder = Path(state["dir"])
     try:
         state["logic"] = read_package(PACKAGE)
