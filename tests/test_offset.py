@@ -273,7 +273,9 @@ def test_seed_table_fails_on_a_tag_not_run_or_not_a_number():
     with pytest.raises(BenchError):
         bench.read_seed_table((CASES / "pump_good.log").read_text(), ["seed_02"])
     with pytest.raises(BenchError):
-        bench.read_seed_table("up nominal = nan\ndn nominal = 1e-6\n", ["nominal"])
+        bench.read_seed_table("up nominal = nan ;\ndn nominal = 1e-6 ;\n", ["nominal"])
+    with pytest.raises(BenchError):
+        bench.read_seed_table("up nominal = 1e-6\ndn nominal = -1e-6\n", ["nominal"])
 
 
 def test_current_mismatch_known_answer_and_sign():
@@ -292,6 +294,7 @@ def test_pump_deck_steers_up_then_dn_for_each_seed():
     assert control.startswith("set num_threads=1")
     assert "vhold vctrl 0 0.290000" in text
     assert text.count("destroy all") == 2 and text.count("\nop\n") == 4
+    assert 'echo "up seed_01 = $&i_pump ;"' in control
     up = control.index('echo "up seed_01')
     assert control.index("alter @n.xcp.nup_out") < up < control.index('echo "dn seed_01')
     block = control[control.index("* run seed_01"):up]

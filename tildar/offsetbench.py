@@ -1089,19 +1089,23 @@ def pump_deck(state, netlist, runs):
                 f"alter vdnb dc = {vdd * (1 - dn)}",
                 "op",
                 "let i_pump = i(vhold)",
-                f"echo \"{name} {tag} = $&i_pump\"",
+                f"echo \"{name} {tag} = $&i_pump ;\"",
             ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_seed_table(log, tags, names=tuple(PUMP_STATES)):
-    """{tag: {name: value}} from 'name tag = value' lines; each exactly once."""
+    """{tag: {name: value}} from 'name tag = value ;' lines; each exactly once.
+
+    ngspice can write a note of its own right after an echo, on the same
+    line, so each value is closed by its semicolon.
+    """
     table = {}
     for tag in tags:
         table[tag] = {}
         for name in names:
-            found = re.findall(rf"^{re.escape(name)} {re.escape(tag)} = (\S*)\s*$", log, re.M)
+            found = re.findall(rf"^{re.escape(name)} {re.escape(tag)} = (\S*) ;", log, re.M)
             if len(found) != 1:
                 raise BenchError(f"{len(found)} lines of {name} for {tag}, one expected")
             try:
