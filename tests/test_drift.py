@@ -78,6 +78,40 @@ def test_search_at_the_ends_of_the_bank():
     assert bank(1.0)[0] == 15
 
 
+def guessed(target, guess):
+    visited = []
+
+    def search(band):
+        visited.append(band)
+        return 7.0 * 0.9 ** band
+
+    return driftbench.pick_band(search, target, guess), visited
+
+
+@pytest.mark.parametrize("target", [8.0, 5.0, 4.8, 3.1, 2.5, 1.4, 1.0])
+@pytest.mark.parametrize("guess", [0, 3, 7, 8, 14, 15])
+def test_a_guess_keeps_the_band_of_the_full_search(target, guess):
+    assert guessed(target, guess)[0] == bank(target)[0]
+
+
+def test_a_right_guess_runs_two_bands():
+    # 2.441 GHz in band 10 is nearer 2.5 than 2.712 GHz in band 9
+    band, visited = guessed(2.5, 9)
+    assert band == 10 and sorted(visited) == [9, 10]
+    band, visited = guessed(2.5, 10)
+    assert band == 10 and sorted(visited) == [9, 10]
+
+
+def test_bank_that_slows_with_the_band_passes():
+    driftbench.check_bank({0: 7.0, 3: 5.1, 4: 4.6, 9: 2.7})
+
+
+@pytest.mark.parametrize("bank_ghz", [{2: 5.0, 3: 5.2}, {3: 5.2, 2: 5.0}, {4: 4.6, 5: 4.6}])
+def test_bank_that_does_not_slow_fails(bank_ghz):
+    with pytest.raises(driftbench.BenchError):
+        driftbench.check_bank(bank_ghz)
+
+
 # The bias current is the witness that a run saw its temperature.
 BIAS_UA = {(-40.0, 0.665): 9.71, (125.0, 0.665): 16.64, (-40.0, 0.735): 10.80, (125.0, 0.735): 18.26}
 
@@ -107,7 +141,7 @@ def test_temperature_without_a_pair_fails():
         driftbench.check_temperature({(-40.0, 0.665): 9.71, (125.0, 0.735): 18.26})
 
 
-@pytest.mark.parametrize("period, step", [(100e-12, 1e-12), (150e-12, 2e-12), (200e-12, 2e-12),
-                                          (230e-12, 3e-12), (357e-12, 4e-12), (700e-12, 4e-12)])
+@pytest.mark.parametrize("period, step", [(60e-12, 1e-12), (100e-12, 2e-12), (160e-12, 3e-12),
+                                          (190e-12, 3e-12), (200e-12, 4e-12), (700e-12, 4e-12)])
 def test_step_follows_the_period(period, step):
     assert driftbench.time_step(period) == pytest.approx(step)

@@ -2,6 +2,7 @@
 # driftbench.py: band hold over temperature and supply
 # =============================================================================
 
+import math
 import os
 import re
 import resource
@@ -33,9 +34,18 @@ LEAD = 1
 PERIODS = 1
 BIAS_STOP = 40e-9
 
-# Time step: a whole picosecond near 1/70 of the period, 1 to 4 ps, as in the
-# ring bench, with the stop time on a 12 ps grid that every step divides
-POINTS_PER_PERIOD = 70
+# Stop time: the timed rises come within LEAD + PERIODS + 1 periods of the
+# end of settling. The period is guessed from the nearest band already run
+# at the point, 8% a band and 140% a volt of vctrl apart, within 15%; a run
+# too short for its rises is run again with twice the guess.
+GUESS_MARGIN = 1.15
+BAND_STEP = 1.08
+RELATIVE_GAIN = 1.4
+
+# Time step: a whole picosecond near 1/50 of the period, 1 to 4 ps, with the
+# stop time on a 12 ps grid that every step divides. The ring bench takes
+# 1/70, and a 5 GHz band at ss read 0.07% slower at 4 ps than at 3 ps.
+POINTS_PER_PERIOD = 50
 GRID = 12e-12
 WORKERS = 2
 
@@ -107,26 +117,65 @@ def check_temperature(currents):
                              "the temperature did not take")
 
 
-def pick_band(search, target):
+def pick_band(search, target, guess=None):
     """Band the logic keeps: binary search, then the neighbour on the other side.
 
     search(band) gives the ring frequency of a band at the middle preset.
     Higher band numbers are slower. Returns the kept band.
+
+    With a guess, the guessed band and its neighbour towards the target are
+    run first, and a trial whose outcome follows from a band already run is
+    not run, since a band that reaches the target means that every faster
+    band does too. The kept band is then the one that the full search finds
+    on a bank whose frequency falls with the band number, which check_bank
+    confirms.
     """
+    known = {}
+
+    def measure(band):
+        if band not in known:
+            known[band] = search(band)
+        return known[band]
+
+    def reaches(band):
+        for other, frequency in known.items():
+            if frequency >= target and band <= other:
+                return True
+            if frequency < target and band >= other:
+                return False
+        return measure(band) >= target
+
+    if guess is not None:
+        beside = guess + 1 if measure(guess) >= target else guess - 1
+        if 0 <= beside < BANDS:
+            measure(beside)
+
     band = 0
     for bit in reversed(range(BAND_BITS)):
         trial = band | (1 << bit)
-        if search(trial) >= target:
+        if reaches(trial):
             band = trial
-    if search(band) >= target:
+    if measure(band) >= target:
         neighbour = band + 1
     else:
         neighbour = band - 1
     if not 0 <= neighbour < BANDS:
         return band
-    if abs(search(neighbour) - target) < abs(search(band) - target):
+    if abs(measure(neighbour) - target) < abs(measure(band) - target):
         return neighbour
     return band
+
+
+def check_bank(frequencies):
+    """Fail unless the bands run at one point and preset slow with the band number.
+
+    frequencies maps band to frequency.
+    """
+    bands = sorted(frequencies)
+    for faster, slower in zip(bands, bands[1:]):
+        if not frequencies[slower] < frequencies[faster]:
+            raise BenchError(f"band {slower} runs at {frequencies[slower]:.4f} GHz, not below"
+                             f" band {faster} at {frequencies[faster]:.4f} GHz")
 
 
 # -----------------------------------------------------------------------------
@@ -165,7 +214,7 @@ def time_step(period):
 
 def ring_deck(state, temp, vdd, band, vctrl, guess, step):
     levels = [vdd * ((band >> bit) & 1) for bit in range(BAND_BITS)]
-    stop = GRID * -(-(SETTLE + (LEAD + PERIODS + 1.5) * 1.4 * guess) // GRID)
+    stop = GRID * -(-(SETTLE + (LEAD + PERIODS + 1) * GUESS_MARGIN * guess) // GRID)
     lines = [
         "* Tildar ring drift run",
         f".include {state['header']}",
@@ -260,23 +309,25 @@ def point_name(point):
     return f"{'m' if temp < 0 else 'p'}{abs(temp):g}c_{vdd * 1000:.0f}mv"
 
 
-def period_guess(state, point, band):
+def period_guess(state, point, band, vctrl):
     """Period from the nearest band already run at the point, else the same band
     elsewhere, else a slow ring."""
     with state["lock"]:
         periods = list(state["periods"].items())
-    known = [(abs(band - other), other, period) for (where, other), period in periods if where == point]
+    known = [(abs(band - other), abs(vctrl - volts), other, volts, period)
+             for (where, other, volts), period in periods if where == point]
     if not known:
-        elsewhere = [period for (where, other), period in periods if other == band]
+        elsewhere = [period * math.exp(RELATIVE_GAIN * (volts - vctrl))
+                     for (where, other, volts), period in periods if other == band]
         return max(elsewhere) if elsewhere else 1.0 / 1.5e9
-    _, other, period = min(known)
-    return period * 1.08 ** (band - other)
+    _, _, other, volts, period = min(known)
+    return period * BAND_STEP ** (band - other) * math.exp(RELATIVE_GAIN * (volts - vctrl))
 
 
 def frequency(state, point, band, vctrl, step=None):
     key = (point, band, round(vctrl, 5))
     if key not in state["frequencies"]:
-        guess = period_guess(state, point, band)
+        guess = period_guess(state, point, band, vctrl)
         step = step or time_step(guess)
         temp, vdd = point
         name = f"ring_{point_name(point)}_b{band:02d}_{vctrl * 1000:.0f}mv"
@@ -293,7 +344,7 @@ def frequency(state, point, band, vctrl, step=None):
         with state["lock"]:
             state["frequencies"][key] = value
             state["steps"][key] = step
-            state["periods"][(point, band)] = 1e-9 / value
+            state["periods"][(point, band, round(vctrl, 5))] = 1e-9 / value
     return state["frequencies"][key]
 
 
@@ -329,11 +380,12 @@ def main():
     }
     corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
 
-    def search(point, targets):
+    def search(point, targets, guesses=None):
         middle = middle_preset(state, point)
         kept = {}
         for target in targets:
-            band = pick_band(lambda trial: frequency(state, point, trial, middle), target)
+            guess = (guesses or {}).get(target)
+            band = pick_band(lambda trial: frequency(state, point, trial, middle), target, guess)
             kept[(target, point)] = band
             note(f"{point_name(point)}: {target} GHz in band {band} "
                  f"({frequency(state, point, band, middle):.3f} GHz at {middle:.4f} V)")
@@ -347,13 +399,24 @@ def main():
     # Each point's search is sequential, the points run side by side
     try:
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            # band search at each point, and the 5 GHz band at the corner itself
-            tasks = [(point, TARGETS_GHZ) for point in POINTS] + [(corner, (5.0,))]
+            # The 5 GHz band at the corner itself and the 2.5 GHz band at the
+            # first point are searched in full, and each other search starts
+            # from their band.
+            first = POINTS[0]
+            tasks = [(corner, (5.0,)), (first, (2.5,))]
             found = list(pool.map(lambda task: search(*task), tasks))
-            chosen = {}
-            for kept in found[:-1]:
+            band = found[0][(5.0, corner)]
+            guesses = {5.0: band, 2.5: found[1][(2.5, first)]}
+            chosen = dict(found[1])
+            tasks = [(point, tuple(target for target in TARGETS_GHZ
+                                   if (target, point) not in chosen), guesses)
+                     for point in POINTS]
+            for kept in pool.map(lambda task: search(*task), tasks):
                 chosen.update(kept)
-            band = found[-1][(5.0, corner)]
+            for point in POINTS + (corner,):
+                middle = round(middle_preset(state, point), 5)
+                check_bank({other: value for (where, other, volts), value
+                            in state["frequencies"].items() if where == point and volts == middle})
 
             # span of every chosen band at every other point
             pairs = sorted({(holding, kept) for (_, calibration), kept in chosen.items()
