@@ -618,6 +618,7 @@ def test_batch_deck_runs_each_seed_from_a_clean_plot():
     assert "echo \"reached closed0_seed_02 = $&tstop\"" in text
     assert "vclose close 0 1" in text and "vlag lag 0 dc 0" in text
     assert ".ic v(vctrl)=0.290000 v(xlpf.node_c1)=0.290000" in text
+    assert ".ic v(fb)=0 v(xring.q0b)=0.7" in text
     for cell in bench.MISMATCH_CELLS + ("tildar_ring_model", "tildar_div4_clock"):
         assert f" {cell}" in text
     assert "vtrim4 trim4_drive 0 dc 0.7" in text and "vtrim0 trim0_drive 0 dc 0.0" in text

@@ -696,6 +696,11 @@ def batch_deck(state, netlist, first, stop, runs, closed):
         # The operating point leaves the PFD's flip-flops half way, and the
         # first edge then gives a pulse of 15 mV on vctrl, so they start reset.
         f".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
+        # The stand-in's output starts low for any lag within a quarter of
+        # its period, so fb starts low too. Left free, fb and the second
+        # divider's clock input could sit at mid-rail, and the operating
+        # point of seed 5 at tt then failed in its batch and alone.
+        f".ic {FB}=0 v(xring.q0b)={vdd}",
         # The default charge tolerance of 10 fC lets the step stay at its
         # limit through edges that move a few fF, which misplaces them by
         # a picosecond or more, so it is set to 0.01 fC.
