@@ -627,12 +627,12 @@ def test_batch_deck_runs_each_seed_from_a_clean_plot():
     assert "rref ref_src ref_in 500" in text
 
 
-def test_every_deck_carries_the_shunt_before_its_runs():
+def test_only_a_deck_run_with_the_shunt_carries_it():
     runs = [("closed0_seed_05", [], 0.0)]
-    for closed in (False, True):
-        text = bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=closed)
-        assert text.count(".options rshunt=1e+12") == 1
-        assert text.index("rshunt") < text.index(".control")
+    assert "rshunt" not in bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=True)
+    text = bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=True, shunt=True)
+    assert ".options rshunt=1e+12" in text
+    assert text.index("rshunt") < text.index(".control")
 
 
 def test_open_deck_holds_the_ring_and_steps_the_lag_between_cycles():

@@ -644,7 +644,7 @@ def closed_stop(first, period=T_IN):
     return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE, period)[-1] + EDGE)
 
 
-def batch_deck(state, netlist, first, stop, runs, closed):
+def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
     """One deck for several runs, each its own delvtrand and start lag.
 
     runs holds (tag, alter lines, lag in ps). In the open deck lag is the
@@ -706,11 +706,12 @@ def batch_deck(state, netlist, first, stop, runs, closed):
         # a picosecond or more, so it is set to 0.01 fC.
         f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}",
     ]
-    # 1 TOhm on every node lets an operating point converge that fails
-    # without it; it takes under 1 pA, a small fraction of a femtosecond of
-    # pump current a cycle. Without it 7 of 62 runs at ff failed their
-    # operating point in a batch and had to be run alone.
-    lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
+    if shunt:
+        # 1 TOhm on every node lets an operating point converge that fails
+        # without it; it takes under 1 pA, a small fraction of a femtosecond
+        # of pump current a cycle. It is kept out of the batches, since with
+        # it seed 14's open run at tt failed at its first time point.
+        lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
     lines += [
         ".control",
         "set num_threads=1",
@@ -927,9 +928,9 @@ def align(state, folder, netlist):
 def run_batches(state, folder, name, runs, closed):
     """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
 
-    A run that fails inside a batch is run once more in a deck of its own,
-    because the operating point of some draws converges only from a fresh
-    start.
+    A run that fails inside a batch is run again in a deck of its own, and
+    then once more with a shunt on every node, because some draws leave the
+    operating point without a solution otherwise.
     """
     first = state["first"]
     period = state["period"]
@@ -938,9 +939,9 @@ def run_batches(state, folder, name, runs, closed):
     groups = [group for group in groups if group]
     failures, cost, missed = [], [], []
 
-    def work(deck, group):
+    def work(deck, group, shunt=False):
         try:
-            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed)
+            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt)
             log, cpu = spice(folder, deck, text)
             cost.append(cpu)
             return unfinished(log, [tag for tag, _, _ in group], stop)
@@ -966,9 +967,12 @@ def run_batches(state, folder, name, runs, closed):
             note(f"{run[0]}: no end in its batch, run alone")
             state["reruns"] = state.get("reruns", 0) + 1
             again = work(f"{name}_{run[0]}", [run])
+            if again and not failures:
+                note(f"{run[0]}: no end alone, run with rshunt")
+                again = work(f"{name}_{run[0]}_shunt", [run], shunt=True)
             if failures or again:
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
-                                 f" {stop:.6e} s, in its batch or alone")
+                                 f" {stop:.6e} s, in its batch, alone or with rshunt")
     return sum(cost)
 
 
