@@ -911,6 +911,12 @@ def align(state, folder, netlist):
         text = batch_deck(state, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True)
         log, cpu = spice(folder, tag, text)
         cost += cpu
+        if unfinished(log, [tag], ALIGN_RUN):
+            note(f"{tag}: no end, run with rshunt")
+            text = batch_deck(state, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True,
+                              shunt=True)
+            log, cpu = spice(folder, tag, text)
+            cost += cpu
         reached(log, [tag], ALIGN_RUN)
         _, ref2, fb = read_run(Path(folder) / f"{tag}.txt", state["vdd"])
         phase = float(measure.phase_errors(ref2[:1], fb)[0])
