@@ -19,7 +19,7 @@ GROUPS = {
     "pfd_dn":       [("tildar_pfd", r"_dn_(?!mrst)|_dnb_")],
     "pfd_reset":    [("tildar_pfd", r"nand|_mrst$")],
     "pump_mirrors": [("tildar_cp", r"^N(pdac|copy|ndac|up_(upper|lower)|sink|aux)")],
-    "pump_switches": [("tildar_cp", r"^N(up|dn)_(out|dummy)$")],
+    "pump_switches": [("tildar_cp", r"^N(up|dn)_(out|dummy|cancel|dummy_cancel)$")],
     "pump_amp":     [("tildar_cp", r"^N(amp|abias|hold)")],
     "pump_dac":     [("tildar_cp", r"^N(ref|trim|leg|enable|pull)")],
     "pump_tracking": [("tildar_cp", r"^Ntrack")],
