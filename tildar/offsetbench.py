@@ -1089,8 +1089,11 @@ def pump_deck(state, netlist, runs):
         "xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd 0 tildar_bias",
         f"Nilpf ilpf ilpf 0 0 nmos_lvt {model.DEVICE.format(n=2)}",
         # Some draws leave the bias cell without a solution, so every node
-        # has 1 TOhm to ground, which takes under 1 pA.
-        f".options rshunt={SHUNT_OHMS:.0e}",
+        # has 1 TOhm to ground, which takes under 1 pA. Seed 7's up state at
+        # ff found no operating point by direct iteration (a singular matrix
+        # at the dummy's cancel device), so gmin stepping starts at once;
+        # the other currents moved by 0.01% or less.
+        f".options rshunt={SHUNT_OHMS:.0e} noopiter",
         ".control",
         "set num_threads=1",
     ]

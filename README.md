@@ -41,10 +41,10 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 | Cell | Function |
 |---|---|
 | tildar_doubler | XOR of the reference and a ten-stage slvt delay chain |
-| tildar_pfd | Pass-transistor master-slave flip-flops, NAND reset that clears the slaves one inverter before the masters |
-| tildar_cp | Current-steering pump with 48-fin switches, replica amplifier (input pair of stacked devices) holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
+| tildar_pfd | Pass-transistor master-slave flip-flops, NAND reset of two stacks in opposite order that clears the slaves one inverter before the masters; the slave reset cuts the pass path, so the reset timing does not depend on how long up has been high |
+| tildar_cp | Current-steering pump with 24-fin switches and half-size feedthrough cancel devices on vctrl and the dummy node, replica amplifier (input pair of stacked devices) holding the dummy node, two offset tracking pairs, 6-bit trim of 1.24 µA a code at tt |
 | tildar_lpf | R, C1, C2 (106 fF drawn), the R-C1 park switch, the preset mux and two followers |
-| tildar_vco | Four pseudo-differential slvt stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, 4-bit capacitor bank; a regulated head: the head copies a replica current set by vctrl and a resistor, and a replica amplifier holds the copy against vdd; output stages on the head, AC-coupled into vdd inverters |
+| tildar_vco | Four pseudo-differential slvt stages with half-strength cross-coupled inverters and 1-fin feed-forward pass gates driven by ring nodes, 4-bit capacitor bank; a regulated head: the head copies a replica current set by vctrl and a resistor, and a replica amplifier holds the copy against vdd, with 80 fF on the head and 10 fF on the amplifier's output for a tuning pole near 1 GHz at ss; output stages on the head, AC-coupled into vdd inverters |
 | tildar_div4 | TSPC divide-by-4 as a two-stage twisted ring, keepers enabled on the second instance |
 | tildar_outbuf | 40 fF AC coupling, first inverter biased from a replica through five transmission gates, drive stages into 20 fF |
 | tildar_bias | Constant-gm cell with start-up, middle preset at 0.44·vdd from a vdd divider, I·R preset step |
@@ -417,7 +417,7 @@ The loop from the reference to fb is `model/loop.sp`, and three top decks use it
 `cold_start.sp` (the loop with tildar_ctrl in d_cosim, from reset),
 `phase_step.sp` (held controls and a stepped reference) and `open_loop.sp` (the
 linear loop gain in .ac). The fit runs are `fit_network.sp`, `fit_ring.sp`,
-`fit_blocks.sp` and `fit_slice.sp`. Every run has a folder of its own, holding a
+`fit_blocks.sp`, `fit_slice.sp` and `fit_tuning.sp`. Every run has a folder of its own, holding a
 `params.inc` of `.param` lines (and a `reference.inc` of reference edges where a
 run places them) that `tildar/model.py` writes, marked as generated. The bench
 cases (dead pump or PFD, ring held dead or slowed, reference gaps, tracking held
@@ -426,7 +426,8 @@ their waves and logs, makes the fits and prints the figures.
 
 | Part | Model | Fitted from |
 |---|---|---|
-| Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, start delay | bands 0 and 15 at the three presets, band 7 as a check |
+| Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, start delay | bands 0 and 15 at the three presets, checked against the unstepped run of the tuning pair |
+| Tuning path | one pole and a delay between vctrl and the oscillator's tuning input, in the open loop and in the transient loop | a 5 mV vctrl step on the transistor ring with its loads, driven through the filter's R, at the band and vctrl that the fit predicts for 5.0 GHz, against the same run without the step |
 | Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | one transient of the doubler, the PFD into the pump and the second divider |
 | Pump | B-source of the DC current against code and vctrl, tracking on and off, scaled by the age of each pulse | pump sweeps at code 32, 16 and 63, and a slice of the loop (doubler from 500 Ohm, PFD with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf in loop mode) at 19 phase errors from -45 to +45 ps |
 | Filter | R, C1 and C2 with the vctrl parasitic, park switch, preset buffer resistance and the three presets | small-signal runs of the filter, pump and ring on vctrl |
@@ -442,14 +443,25 @@ first ref2 edge meets the first fb rise. Each error is held two cycles and the s
 because the first cycle after a change of sign carries up to 90 aC more or less
 (ff, slice run by hand), while in a step response the error moves slowly. The curve is kept as measured, up and down each on the knots of its own errors
 (ten knots a side at most, the shorter side padded with its last value). On the up
-side it dips to 0.22, 0.30 and 0.35 of the DC current at about 15, 20 and 28 ps of
-error at ff, tt and ss, a little over half the reset width, and rises again to
-about 0.75 beyond (slice runs by hand on the cells of commit 6c77647, schematic),
-which the former clipped curve missed. The slice's charge
+side it dipped to 0.22, 0.30 and 0.35 of the DC current at about 15, 20 and 28 ps of
+error at ff, tt and ss on the cells of commit 6c77647, because the 48-fin output
+switch coupled charge onto vctrl at each edge and the PFD's reset came earlier the
+longer up had been high. With the 24-fin switches, their cancel devices and the
+PFD's cut pass path, the least 5 ps slope from -30 to +30 ps is 0.909, 0.907 and
+0.869 of the mean slope there at tt, ss and ff (slice runs by hand on the cells
+of commit aad485a, schematic), and the model bench prints it as the project's
+row pump_charge_slope (0.7 or more). The slice's charge
 at zero error sets the up and down shares before the reset width, so that the
-model settles where the transistors do. The open loop takes the chord of the
-charge over the locked swing that the 49% duty gives, ±8 ps at 625 MHz and ±16 ps
-at 312.5 MHz. The slice's alignment run and its two charge runs cost 191, 173 and
+model settles where the transistors do. The open loop takes the small-signal charge gain: the mean of the local 5 ps
+slopes at the settled offset (where the slice's net charge crosses zero) plus and
+minus the locked swing that the 49% duty gives, ±8 ps at 625 MHz and ±16 ps at
+312.5 MHz. The ring's tuning path is fitted as one pole and a delay from a 5 mV
+vctrl step on the transistor ring at the 5.0 GHz band, and both the open loop and
+the transient loop carry it; in loop.sp the delay is a second pole of the same
+time constant, whose phase at the crossover lies within 0.01° of the delay's. At
+the 2.5 GHz band the pole read 7% and 10% lower at tt and ss (runs by hand at
+commit af12d67), which costs under 0.4° at that end's crossover, so only the
+5.0 GHz band is fitted. The slice's alignment run and its two charge runs cost 191, 173 and
 179 s of CPU at tt, ss and ff, against 497, 481 and 418 s when they started from a
 supply ramp with a 20-cycle lead (slice runs by hand on the cells of commit
 ab37933, two processes). The charges of both forms agree within 0.8 aC at tt and
