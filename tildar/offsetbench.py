@@ -644,7 +644,7 @@ def closed_stop(first, period=T_IN):
     return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE, period)[-1] + EDGE)
 
 
-def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
+def batch_deck(state, netlist, first, stop, runs, closed, shunt=False, stepping=False):
     """One deck for several runs, each its own delvtrand and start lag.
 
     runs holds (tag, alter lines, lag in ps). In the open deck lag is the
@@ -712,6 +712,12 @@ def batch_deck(state, netlist, first, stop, runs, closed, shunt=False):
         # of pump current a cycle. It is kept out of the batches, since with
         # it seed 14's open run at tt failed at its first time point.
         lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
+    if stepping:
+        # Seed 117 of seeds 101 to 130 at ff found no operating point by
+        # direct iteration, alone or with the shunt ('timestep too small' at
+        # the initial time point, node vdd_ana), and found it by gmin
+        # stepping from the start.
+        lines.append(".options noopiter")
     lines += [
         ".control",
         "set num_threads=1",
@@ -935,8 +941,9 @@ def run_batches(state, folder, name, runs, closed):
     """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
 
     A run that fails inside a batch is run again in a deck of its own, and
-    then once more with a shunt on every node, because some draws leave the
-    operating point without a solution otherwise.
+    then with gmin stepping from the start, and last with a shunt on every
+    node as well, because some draws leave the operating point without a
+    solution otherwise.
     """
     first = state["first"]
     period = state["period"]
@@ -945,9 +952,10 @@ def run_batches(state, folder, name, runs, closed):
     groups = [group for group in groups if group]
     failures, cost, missed = [], [], []
 
-    def work(deck, group, shunt=False):
+    def work(deck, group, shunt=False, stepping=False):
         try:
-            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt)
+            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt,
+                              stepping)
             log, cpu = spice(folder, deck, text)
             cost.append(cpu)
             return unfinished(log, [tag for tag, _, _ in group], stop)
@@ -974,11 +982,15 @@ def run_batches(state, folder, name, runs, closed):
             state["reruns"] = state.get("reruns", 0) + 1
             again = work(f"{name}_{run[0]}", [run])
             if again and not failures:
-                note(f"{run[0]}: no end alone, run with rshunt")
-                again = work(f"{name}_{run[0]}_shunt", [run], shunt=True)
+                note(f"{run[0]}: no end alone, run with gmin stepping")
+                again = work(f"{name}_{run[0]}_stepping", [run], stepping=True)
+            if again and not failures:
+                note(f"{run[0]}: no end with gmin stepping, run with rshunt")
+                again = work(f"{name}_{run[0]}_shunt", [run], shunt=True, stepping=True)
             if failures or again:
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
-                                 f" {stop:.6e} s, in its batch, alone or with rshunt")
+                                 f" {stop:.6e} s, in its batch, alone, with gmin stepping"
+                                 " or with rshunt")
     return sum(cost)
 
 
