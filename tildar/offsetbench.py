@@ -644,7 +644,7 @@ def closed_stop(first, period=T_IN):
     return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE, period)[-1] + EDGE)
 
 
-def batch_deck(state, netlist, first, stop, runs, closed, shunt=False, stepping=False):
+def batch_deck(state, netlist, first, stop, runs, closed, shunt=False, stepping=True):
     """One deck for several runs, each its own delvtrand and start lag.
 
     runs holds (tag, alter lines, lag in ps). In the open deck lag is the
@@ -713,9 +713,11 @@ def batch_deck(state, netlist, first, stop, runs, closed, shunt=False, stepping=
         # it seed 14's open run at tt failed at its first time point.
         lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
     if stepping:
-        # Seed 117 of seeds 101 to 130 at ff found no operating point by
-        # direct iteration, alone or with the shunt ('timestep too small' at
-        # the initial time point, node vdd_ana), and found it by gmin
+        # With the pump's feedthrough cancel devices (drain tied to source)
+        # direct iteration often meets a singular matrix: seeds 1 and 13 at
+        # ff and seed 117 of seeds 101 to 130 found no operating point in
+        # their batch, alone or with the shunt ('timestep too small' at the
+        # initial time point, node vdd_ana), and all three found it by gmin
         # stepping from the start.
         lines.append(".options noopiter")
     lines += [
@@ -940,10 +942,10 @@ def align(state, folder, netlist):
 def run_batches(state, folder, name, runs, closed):
     """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
 
-    A run that fails inside a batch is run again in a deck of its own, and
-    then with gmin stepping from the start, and last with a shunt on every
-    node as well, because some draws leave the operating point without a
-    solution otherwise.
+    Every deck finds its operating point by gmin stepping from the start. A
+    run that fails inside a batch is run again in a deck of its own, then
+    with direct iteration, and last with a shunt on every node, because some
+    draws leave the operating point without a solution otherwise.
     """
     first = state["first"]
     period = state["period"]
@@ -952,7 +954,7 @@ def run_batches(state, folder, name, runs, closed):
     groups = [group for group in groups if group]
     failures, cost, missed = [], [], []
 
-    def work(deck, group, shunt=False, stepping=False):
+    def work(deck, group, shunt=False, stepping=True):
         try:
             text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt,
                               stepping)
@@ -982,15 +984,15 @@ def run_batches(state, folder, name, runs, closed):
             state["reruns"] = state.get("reruns", 0) + 1
             again = work(f"{name}_{run[0]}", [run])
             if again and not failures:
-                note(f"{run[0]}: no end alone, run with gmin stepping")
-                again = work(f"{name}_{run[0]}_stepping", [run], stepping=True)
+                note(f"{run[0]}: no end alone, run with direct iteration")
+                again = work(f"{name}_{run[0]}_direct", [run], stepping=False)
             if again and not failures:
-                note(f"{run[0]}: no end with gmin stepping, run with rshunt")
+                note(f"{run[0]}: no end with direct iteration, run with rshunt")
                 again = work(f"{name}_{run[0]}_shunt", [run], shunt=True, stepping=True)
             if failures or again:
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
-                                 f" {stop:.6e} s, in its batch, alone, with gmin stepping"
-                                 " or with rshunt")
+                                 f" {stop:.6e} s, in its batch, alone, with direct"
+                                 " iteration or with rshunt")
     return sum(cost)
 
 
