@@ -1075,7 +1075,7 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
 # Pump currents of each seed
 # =============================================================================
 
-def pump_deck(state, netlist, runs):
+def pump_deck(state, netlist, runs, shunt=SHUNT_OHMS, options="noopiter"):
     """Operating points of the bias and pump with vctrl held at the lock voltage.
 
     runs holds (tag, alter lines); each run solves the pump with up, then
@@ -1107,7 +1107,7 @@ def pump_deck(state, netlist, runs):
         # ff found no operating point by direct iteration (a singular matrix
         # at the dummy's cancel device), so gmin stepping starts at once;
         # the other currents moved by 0.01% or less.
-        f".options rshunt={SHUNT_OHMS:.0e} noopiter",
+        f".options rshunt={shunt:.0e} {options}",
         ".control",
         "set num_threads=1",
     ]
@@ -1127,7 +1127,7 @@ def pump_deck(state, netlist, runs):
     return "\n".join(lines) + "\n"
 
 
-def read_seed_table(log, tags, names=tuple(PUMP_STATES)):
+def read_seed_table(log, tags, names=tuple(PUMP_STATES), unsolved=None):
     """{tag: {name: value}} from 'name tag = value ;' lines; each exactly once.
 
     ngspice can write a note of its own right after an echo, on the same
@@ -1140,6 +1140,9 @@ def read_seed_table(log, tags, names=tuple(PUMP_STATES)):
             found = re.findall(rf"^{re.escape(name)} {re.escape(tag)} = (\S*) ;", log, re.M)
             if len(found) != 1:
                 raise BenchError(f"{len(found)} lines of {name} for {tag}, one expected")
+            if unsolved is not None and found[0] == "":
+                unsolved.add(tag)
+                continue
             try:
                 value = float(found[0])
             except ValueError:
@@ -1165,7 +1168,26 @@ def pump_currents(state, folder, listed, runs):
     chosen = [listed[index] for index in kept]
     deck = [(tag, alters(chosen, [volts[index] for index in kept])) for tag, volts in runs]
     log, cpu = spice(folder, "pump", pump_deck(state, state["netlist_cells"], deck))
-    table = read_seed_table(log, [tag for tag, _ in runs])
+    unsolved = set()
+    table = read_seed_table(log, [tag for tag, _ in runs], unsolved=unsolved)
+    # an operating point that gmin stepping leaves unsolved (seed 119 of
+    # seeds 101 to 130 at ff, dn state) is solved again alone, by direct
+    # iteration and then with a shunt of 1 GOhm
+    for tag in sorted(unsolved):
+        again = [(name, lines) for name, lines in deck if name == tag]
+        for attempt, (shunt, options) in enumerate(((SHUNT_OHMS, ""), (1e9, "noopiter"))):
+            text, more = spice(folder, f"pump_{tag}_{attempt}",
+                               pump_deck(state, state["netlist_cells"], again, shunt, options))
+            cpu += more
+            retry = set()
+            found = read_seed_table(text, [tag], unsolved=retry)
+            if not retry:
+                table[tag] = found[tag]
+                note(f"pump currents of {tag}: solved alone, shunt {shunt:.0e} Ohm,"
+                     f" options '{options}'")
+                break
+        else:
+            raise BenchError(f"the pump's operating point of {tag} has no solution")
     currents = {}
     for tag, values in table.items():
         currents[tag] = {"up": values["up"], "dn": -values["dn"],

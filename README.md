@@ -183,7 +183,11 @@ fault that is not met or not built yet, with its reason, and CI prints it.
 The loop bench (`tildar/loopbench.py`, bench `loop`) closes the loop where the
 logic will leave it. Band search and gain measurement run with the loop open, the
 R-C1 branch parked at the selected preset and a buffered preset on vctrl. Every
-control comes through 2 kOhm, as from the logic's output flip-flops. Each count
+control comes through 2 kOhm onto a wire load, as from the logic's output
+flip-flops, and every supply group (vdd_ana, vdd_vco, vdd_dig, vdd_buf) comes from
+its source through 1 Ohm of package and grid into 200 pF of on-chip decoupling
+(scaled with the corner's capacitors) with 0.5 Ohm in series. Package inductance
+is left out, and no run has checked whether it matters. Each count
 is the whole number of fb edges that a window of the package's logic cycles holds
 at the ring frequency of a short transistor run. The band is found by binary
 search at the middle preset (count target 4 × 32), the neighbouring band on the
@@ -266,7 +270,12 @@ a copy with F_IN at 400 MHz, commit 725a521): band 12, trim 32, 9.8% above the
 target at closing, settled in 89 ns, 16.3 ps of phase error, -38.4 dBc of input
 spur, 0.77 mW and a step error of 9.1%. The failing run was not repeated with the
 ideal sources, so which of the edge or the missing source resistance caused it was
-not isolated.
+not isolated. With the supplies through the package, grid and decoupling as well,
+the 400 MHz case at ff ran to its end again (loop bench by hand with
+TILDAR_F_IN_MHZ=400, commit 853d7de, on the pump and ring of commit 9d06d94):
+band 12, trim 32, 16.32 ps of phase error, +2.27 ps of static offset, -38.43 dBc of
+input spur, -67.20 dBc of reference spur, 0.765 mW, a step error of 10.3% and a
+model offset difference of 1.35 ps, in 113,044 time points and 1580 s of CPU.
 
 ### 4.2 Ring start, supply pushing and band hold
 
