@@ -116,14 +116,19 @@ def spice(folder, name, text, stop=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
+
+    # ngspice writes its notes unbuffered to stderr, and in one file they
+    # split echoed lines (seed 13's "dn" at tt after gmin stepping), so the
+    # figures are read from stdout alone
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
+                                   stdout=log, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     text = (folder / f"{name}.log").read_text(errors="replace")
     if code != 0:
-        raise BenchError(f"{name}: ngspice exited {code}; see {folder / name}.log")
+        raise BenchError(f"{name}: ngspice exited {code}; see {folder / name}.log"
+                         f" and {folder / name}.err")
     if stop is not None:
         reached = re.search(r"^reached = ([0-9.eE+-]+)", text, re.M)
         if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
