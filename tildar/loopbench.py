@@ -553,9 +553,10 @@ def figures(state, data, times):
     spurs = measure.spur_dbc(clk, [F_IN, 2 * F_IN])
 
     # power of every supply over the error cycles
-    power = sum(measure.mean_power_mw(t, data[f"i(v{name})"], state["vdd"],
-                                      times["error_start"], times["step_at"])
-                for name in SUPPLIES)
+    groups = {name: measure.mean_power_mw(t, data[f"i(v{name})"], state["vdd"],
+                                          times["error_start"], times["step_at"])
+              for name in SUPPLIES}
+    power = sum(groups.values())
 
     settled = (t >= times["error_start"]) & (t < times["step_at"])
     result = {
@@ -569,6 +570,7 @@ def figures(state, data, times):
         "spur_input_dbc":        spurs[F_IN],
         "spur_reference_dbc":    spurs[2 * F_IN],
         "power_mw":              power,
+        **{f"power_{name}_mw": value for name, value in groups.items()},
         "step_landed_ps":        landed * 1e12,
         "step_left_ps":          left * 1e12,
     }
