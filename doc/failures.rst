@@ -973,3 +973,39 @@ commit aad485a, and the model runs with the model bench at commit af12d67.
        which the model bench read 0.0289 at ff and 58.5° at ss (model
        bench runs at ff and ss on the cells of commit aad485a with the head
        of ce1444e).
+   * - Offset bench, ideal supplies
+     - Seed 105 of seeds 101 to 130 stopped the bench at ff with 'timestep
+       too small' at vdd_ana at 0.39 ns, in its batch and alone with the
+       shunt, while every supply was an ideal source at 0 Ohm.
+     - Supplies through 1 Ohm of package and grid into 200 pF of decoupling,
+       and controls through 2 kOhm (commit a9d4f4f). Seeds 101 to 130 at ff
+       then ran to the end.
+   * - Offset bench, operating points at ff
+     - With the pump's cancel devices, seed 7's up state found no operating
+       point by direct iteration (a singular matrix at the dummy's cancel
+       device), seeds 1 and 13 failed it in their batch and alone, and
+       seed 119's dn state was left unsolved by gmin stepping.
+     - Every deck starts with gmin stepping. A run that fails in its batch
+       is run alone, then by direct iteration, then with a shunt, and a
+       pump state left unsolved is solved alone the same way (commits
+       910d479 to 238d0e8). At ff gmin stepping still fails at the second
+       divider's nodes for 28 of the 124 runs, which direct iteration
+       solves (signoff sim at commit 238d0e8).
+   * - Offset bench, split echo lines
+     - At tt the bench stopped with '0 lines of dn for seed_13', because
+       ngspice's notes on stderr, written into the same log, split the
+       echoed current after gmin stepping. Closing each value with a
+       semicolon (commit bb7bec6) did not cover a note written inside the
+       line.
+     - stderr goes to a file of its own (commit eb08d2a), and the bench at
+       tt then ran to the end.
+   * - Static phase error at 2.5 GHz
+     - On the pump and PFD of commit 9d06d94 the offset bench at 312.5 MHz
+       at ff read 26.09 ps worst of seeds 1 to 30, with the supplies
+       through the package, against 25 ps. Seeds 101 to 130 at 625 MHz read
+       50.95 ps (seed 123, pump gain 9.1 µA at its lock point), because a
+       seed whose offset fell in the flat part of the charge curve saw
+       almost no pump gain.
+     - The linear charge curve of the rows above. At commit 238d0e8 the
+       bench at ff read 13.11 and 18.94 ps at 625 and 312.5 MHz, and 8.61
+       and 11.55 ps with seeds 101 to 130 (signoff sim runs by hand).
