@@ -1,12 +1,17 @@
 # =============================================================================
-# test_noise.py: phase noise spectrum and jitter integration
+# test_noise.py: phase noise, jitter integration, noise bench reference
 # =============================================================================
 
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tildar import noisebench
 from tildar.noise import integrate_jitter, phase_noise
 
 PERIOD = 200e-12
@@ -129,3 +134,54 @@ def test_jitter_bad_input_raises():
         integrate_jitter(f, np.full(4, -110.0), 1e5, 1e7, carrier=5e9)
     with pytest.raises(TypeError):
         integrate_jitter(f, np.full_like(f, -110.0), 1e5, 1e7)
+
+
+# =============================================================================
+# Noise bench reference
+# =============================================================================
+
+@pytest.mark.parametrize("text", [None, "", "  "])
+def test_reference_defaults_to_sign_off(text):
+    assert noisebench.reference_frequency(text) == 625e6
+
+
+@pytest.mark.parametrize("text, hertz", [("312.5", 312.5e6), (" 400 ", 400e6), ("625", 625e6)])
+def test_reference_reads_megahertz(text, hertz):
+    assert noisebench.reference_frequency(text) == pytest.approx(hertz, rel=1e-15)
+
+
+@pytest.mark.parametrize("text", ["312,5", "625MHz", "fast", "nan", "inf", "0", "-312.5",
+                                  "312.4", "700"])
+def test_reference_garbled_or_out_of_range_fails(text):
+    with pytest.raises(ValueError):
+        noisebench.reference_frequency(text)
+
+
+def test_path_timing_at_sign_off():
+    timing = noisebench.path_timing(625e6)
+    assert timing["stop"] == pytest.approx(2.4e-9, rel=1e-12)
+    assert timing["doubler_after"] == pytest.approx(1.9e-9, rel=1e-12)
+    assert timing["up_after"] == pytest.approx(1.7e-9, rel=1e-12)
+    assert timing["dn_after"] == pytest.approx(1.8e-9, rel=1e-12)
+
+
+def test_path_timing_follows_the_reference():
+    timing = noisebench.path_timing(312.5e6)
+    assert timing["fb_period"] == pytest.approx(1.6e-9, rel=1e-12)
+    assert timing["stop"] == pytest.approx(4.8e-9, rel=1e-12)
+    assert timing["doubler_after"] == pytest.approx(3.5e-9, rel=1e-12)
+
+    # every read rise keeps at least the time after it that sign-off leaves
+    sign_off = noisebench.path_timing(625e6)
+    least = min(sign_off["stop"] - sign_off[key] for key in ("doubler_after", "up_after", "dn_after"))
+    for key in ("doubler_after", "up_after", "dn_after"):
+        assert timing["stop"] - timing[key] >= least
+
+
+def test_bench_with_a_garbled_reference_stops():
+    environment = dict(os.environ, **{noisebench.F_IN_VARIABLE: "312.5 MHz"})
+    result = subprocess.run([sys.executable, "-c", "import tildar.noisebench"], env=environment,
+                            cwd=Path(__file__).resolve().parent.parent, capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert noisebench.F_IN_VARIABLE in result.stderr

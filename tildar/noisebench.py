@@ -1,7 +1,7 @@
 # =============================================================================
-# noisebench.py: random jitter estimate at 5 GHz (ISF and .noise)
+# noisebench.py: random jitter estimate (ISF and .noise)
 # =============================================================================
-"""Random jitter of Tildar at 5 GHz, as an estimate.
+"""Random jitter of Tildar at 8 times the reference, as an estimate.
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so every jitter figure here is an estimate built from simulated
@@ -19,17 +19,39 @@ from pathlib import Path
 import numpy as np
 
 from tildar import budget, loopbench, loopcalc, measure, model
-from tildar.loopbench import (F_OUT, PACKAGE, read_package, search_band, trim_rule,
+from tildar.loopbench import (MULTIPLY, PACKAGE, read_package, search_band, trim_rule,
                               window_count)
 from tildar.loopbench import environment as loop_environment
 
 # -----------------------------------------------------------------------------
 # Operating point
 # -----------------------------------------------------------------------------
-F_IN   = 625e6
+# TILDAR_NOISE_F_IN_MHZ moves the reference for a run by hand; sign-off runs
+# at 625, and a value outside the IP's range is refused
+F_IN_VARIABLE = "TILDAR_NOISE_F_IN_MHZ"
+F_IN_DEFAULT  = 625.0
+F_IN_RANGE    = (312.5, 625.0)
+
+
+def reference_frequency(text):
+    """Reference in Hz from the variable's text in MHz, the default when empty."""
+    text = (text or "").strip()
+    if not text:
+        return F_IN_DEFAULT * 1e6
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{F_IN_VARIABLE}={text!r} is not a frequency in MHz") from None
+    low, high = F_IN_RANGE
+    if not (math.isfinite(value) and low <= value <= high):
+        raise ValueError(f"{F_IN_VARIABLE}={text!r} lies outside {low} to {high} MHz")
+    return value * 1e6
+
+
+F_IN   = reference_frequency(os.environ.get(F_IN_VARIABLE))
 F_REF2 = 2 * F_IN
 DIVIDE = 4
-TARGET = F_OUT
+TARGET = MULTIPLY * F_IN
 
 # -----------------------------------------------------------------------------
 # Ring runs
@@ -80,9 +102,14 @@ NOISE_SWEEP = "dec 5 1e3 1e10"
 # -----------------------------------------------------------------------------
 # Reference path run
 # -----------------------------------------------------------------------------
+# ref2 and fb come from their own sources, delayed from the first ref_in
+# rise, and each block is read at the second rise of its cause
 EDGE        = 20e-12
 SOURCE_OHMS = 500.0
-PATH_STOP   = 2.4e-9
+PATH_START  = 0.3e-9
+REF2_DELAY  = 0.6e-9
+FB_DELAY    = 0.7e-9
+PATH_CYCLES = 1.5
 
 DEVICE = ("l=20n nfin={n} asej='{n}*7.29e-16' adej='{n}*7.29e-16' "
           "psej='{n}*1.08e-7' pdej='{n}*1.08e-7'")
@@ -460,11 +487,27 @@ def pump_deck(state, vctrl):
 PATH_DRIVEN = {"0", "vdd", "vdd_pump", "high", "ref_src", "r2_src", "fb_src", "vhold"}
 
 
+def path_timing(f_in):
+    """Source timing of the reference path run, and the rise each block is read after."""
+    period = 1 / f_in
+    fb_period = period / 2
+    return {
+        "period":        period,
+        "fb_period":     fb_period,
+        "ref2_start":    PATH_START + REF2_DELAY,
+        "fb_start":      PATH_START + FB_DELAY,
+        "doubler_after": PATH_START + period,
+        "up_after":      PATH_START + REF2_DELAY + fb_period,
+        "dn_after":      PATH_START + FB_DELAY + fb_period,
+        "stop":          PATH_CYCLES * period,
+    }
+
+
 def path_circuit(state):
     vdd = state["vdd"]
-    period = 1 / F_IN
-    start = 0.3e-9
-    fb_period = period / 2
+    timing = path_timing(F_IN)
+    period, fb_period = timing["period"], timing["fb_period"]
+    start = PATH_START
     hold = (vdd - 0.05) / 2
     return [
         f"vsup vdd 0 {vdd}",
@@ -475,8 +518,8 @@ def path_circuit(state):
         "xdbl ref_in ref2d vdd 0 tildar_doubler",
         "xpfdd ref2d fbd upd upbd dnd dnbd vdd 0 tildar_pfd",
         "rfbd fbd 0 1k",
-        f"vr2 r2_src 0 pulse(0 {vdd} {start + 0.6e-9:.4e} 15p 15p 45p {fb_period:.6e})",
-        f"vfb fb_src 0 pulse(0 {vdd} {start + 0.7e-9:.4e} 15p 15p {fb_period / 2 - 15e-12:.6e} {fb_period:.6e})",
+        f"vr2 r2_src 0 pulse(0 {vdd} {timing['ref2_start']:.4e} 15p 15p 45p {fb_period:.6e})",
+        f"vfb fb_src 0 pulse(0 {vdd} {timing['fb_start']:.4e} 15p 15p {fb_period / 2 - 15e-12:.6e} {fb_period:.6e})",
         "rr2 r2_src ref2 200",
         "rfb fb_src fb 200",
         "xpfd ref2 fb up upb dn dnb vdd 0 tildar_pfd",
@@ -491,7 +534,7 @@ def path_circuit(state):
 
 
 def path_run(state):
-    stop = PATH_STOP
+    stop = path_timing(F_IN)["stop"]
     lines = head(state, "Tildar noise bench: doubler and PFD edges") + path_circuit(state)
     lines += [f".ic v(xcp.dummy)={(state['vdd'] - 0.05) / 2:.4f}",
               ".control", "set num_threads=1", "save all",
@@ -569,7 +612,7 @@ def calibrate(state, params):
     presets = params["presets"]
 
     def count(band, volts, cycles):
-        return window_count(model.ring_frequency(params, band, volts), cycles)
+        return window_count(model.ring_frequency(params, band, volts), cycles, 1 / F_IN)
 
     band = search_band(lambda trial: count(trial, presets["middle"], logic["SEARCH_COUNT"]),
                        logic)
@@ -609,7 +652,7 @@ def operating_point(state, params):
     note(f"calibration: band {band}, trim {trim}, gain count difference {difference}, "
          f"model vctrl {vctrl:.4f} V")
 
-    # vctrl for 5 GHz on the ring itself, by secant steps from the model's;
+    # vctrl for the target on the ring itself, by secant steps from the model's;
     # every later run also writes the ring's states
     frequency, data = timing_run(state, "ring_0", vctrl)
     points = [(vctrl, frequency)]
@@ -758,18 +801,27 @@ def main():
         # doubler and PFD
         path = path_run(state)
         circuit = path_circuit(state)
+        timing = path_timing(F_IN)
+        half = state["vdd"] / 2
         doubler = frozen_edges(state, "doubler", circuit, PATH_DRIVEN, path,
-                               path_nodes(path, "xdbl", "ref_in", "ref2d", state["vdd"] / 2, 1.9e-9))
+                               path_nodes(path, "xdbl", "ref_in", "ref2d", half,
+                                          timing["doubler_after"]))
         pfd_up = frozen_edges(state, "pfd_up", circuit, PATH_DRIVEN, path,
-                              path_nodes(path, "xpfd", "ref2", "up", state["vdd"] / 2, 1.7e-9))
+                              path_nodes(path, "xpfd", "ref2", "up", half, timing["up_after"]))
         pfd_dn = frozen_edges(state, "pfd_dn", circuit, PATH_DRIVEN, path,
-                              path_nodes(path, "xpfd", "fb", "dn", state["vdd"] / 2, 1.8e-9))
+                              path_nodes(path, "xpfd", "fb", "dn", half, timing["dn_after"]))
 
         # pump and filter at the lock vctrl
         log, pump_folder = simulate(state, "pump", pump_deck(state, state["vctrl"]))
         pump = {name: budget.split_density(*spectrum(pump_folder, f"noise_{name}.txt"))
                 for name in ("on", "idle", "off", "filter")}
         f_filter, s_filter = spectrum(pump_folder, "noise_filter.txt")
+
+        # open loop of the model at the ring's lock vctrl, as the model bench reads it
+        margins = {}
+        for track, name in ((True, "open_loop"), (False, "open_loop_tracking_off")):
+            margins[track] = model.open_loop(params, state["band"], state["trim"], state["vctrl"],
+                                             F_IN, folder / name, track=track)
     except (BenchError, budget.BudgetError, model.ModelError, ValueError, IndexError,
             KeyError, OSError) as error:
         sys.exit(f"noisebench: {error}")
@@ -818,6 +870,7 @@ def main():
     fc_off = loopcalc.crossover(loops[False]["icp"], loops[False]["kvco"], loops[False]["r"],
                                 loops[False]["c1"], loops[False]["c2"], n=DIVIDE,
                                 tune_tau=loops[False]["tune_tau"])
+    print(f"f_in_mhz = {F_IN / 1e6:.4f}")
     print(f"band = {state['band']}")
     print(f"trim = {state['trim']}")
     print(f"count_difference = {state['difference']}")
@@ -831,6 +884,10 @@ def main():
     print(f"c2_ff = {loops[True]['c2'] * 1e15:.3f}")
     print(f"bandwidth_mhz = {fc / 1e6:.3f}")
     print(f"bandwidth_tracking_off_mhz = {fc_off / 1e6:.3f}")
+    print(f"open_loop_crossover_mhz = {margins[True]['crossing'] / 1e6:.3f}")
+    print(f"open_loop_crossover_tracking_off_mhz = {margins[False]['crossing'] / 1e6:.3f}")
+    print(f"phase_margin_deg = {margins[True]['margin']:.3f}")
+    print(f"phase_margin_tracking_off_deg = {margins[False]['margin']:.3f}")
     print(f"pump_on_share = {on_time:.4f}")
     print(f"kicks = {len(plan)}")
     print(f"kick_period_ps = {period * 1e12:.4f}")
