@@ -185,3 +185,36 @@ def test_bench_with_a_garbled_reference_stops():
                             text=True)
     assert result.returncode != 0
     assert noisebench.F_IN_VARIABLE in result.stderr
+
+
+# =============================================================================
+# Noise bench logs
+# =============================================================================
+
+STEPPED = """done = 1
+Warning: singular matrix:  check node n.xcp_off.nup_dummy_cancel#di
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xcp_off.nup_dummy_cancel#di and vsup#branch
+
+Note: Dynamic gmin stepping completed
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xcp_off.ndn_dummy_cancel#t
+
+Note: Dynamic gmin stepping completed
+"""
+
+
+def test_cancel_warnings_pass_only_where_allowed():
+    assert noisebench.reports_error(STEPPED)
+    assert not noisebench.reports_error(STEPPED, cancel_stepping=True)
+
+
+@pytest.mark.parametrize("log", [
+    STEPPED.replace("nup_dummy_cancel#di", "xdut.vhead"),
+    STEPPED.replace("Note: Dynamic gmin stepping completed\n", "", 1),
+    STEPPED + "Warning: singular matrix:  check node n.xcp_on.nup_dummy_cancel#di\n",
+    STEPPED + "Error: no convergence in the operating point\n",
+    STEPPED + "doAnalyses: Timestep too small\n",
+])
+def test_other_singular_or_unfinished_stepping_fails(log):
+    assert noisebench.reports_error(log, cancel_stepping=True)

@@ -127,7 +127,25 @@ def note(text):
 # ngspice
 # =============================================================================
 
-def simulate(state, name, text, stop=None):
+# The pump's feedthrough cancel devices have drain tied to source, and ngspice
+# finds their inner nodes singular at its first guess and inside the gmin
+# stepping that then completes. Those warnings alone are passed, and only in
+# the pump deck, whose spectra moved by under 1e-7 with stepping from the
+# start or with the dummy node preset to vctrl.
+CANCEL_WARNING = r"Warning: singular matrix:[ \t]+check nodes? \S+_cancel#\w+(?: and \S+)?[ \t]*\n"
+CANCEL_STEPPED = re.compile(rf"^(?:{CANCEL_WARNING}|[ \t]*\n)*Note: Starting dynamic gmin stepping\n"
+                            rf"(?:{CANCEL_WARNING}|[ \t]*\n)*Note: Dynamic gmin stepping completed$",
+                            re.M)
+
+
+def reports_error(log, cancel_stepping=False):
+    """Whether an ngspice log reports an error, a singular matrix or a time step failure."""
+    if cancel_stepping:
+        log = CANCEL_STEPPED.sub("", log)
+    return bool(re.search(r"^Error|singular matrix|Timestep too small", log, re.M | re.I))
+
+
+def simulate(state, name, text, stop=None, cancel_stepping=False):
     folder = Path(state["dir"]) / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
@@ -138,7 +156,7 @@ def simulate(state, name, text, stop=None):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}; see {folder / name}.log")
-    if re.search(r"^Error|singular matrix|Timestep too small", log, re.M | re.I):
+    if reports_error(log, cancel_stepping):
         raise BenchError(f"{name}: ngspice reported an error; see {folder / name}.log")
     if stop is not None:
         # ten digits, so an early end of a fraction of a picosecond shows
@@ -812,7 +830,8 @@ def main():
                               path_nodes(path, "xpfd", "fb", "dn", half, timing["dn_after"]))
 
         # pump and filter at the lock vctrl
-        log, pump_folder = simulate(state, "pump", pump_deck(state, state["vctrl"]))
+        log, pump_folder = simulate(state, "pump", pump_deck(state, state["vctrl"]),
+                                    cancel_stepping=True)
         pump = {name: budget.split_density(*spectrum(pump_folder, f"noise_{name}.txt"))
                 for name in ("on", "idle", "off", "filter")}
         f_filter, s_filter = spectrum(pump_folder, "noise_filter.txt")
