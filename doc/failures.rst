@@ -820,6 +820,16 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        millivolt with the filter's new park buffer.
      - The head's free nodes start from the ring run's values (.nodeset). The
        bench at ss then read 1.74 ps rms, as before (by hand, commit 58188da).
+   * - Noise bench pump deck at ss
+     - With the pump's feedthrough cancel devices (drain tied to source) the
+       pump deck stopped the bench at ss. ngspice reported a singular matrix
+       at the cancel devices' inner nodes at its first guess and inside gmin
+       stepping, which then completed. Stepping from the start, a 1 TOhm
+       shunt on every node and the dummy node preset to vctrl all left the
+       warnings, and the spectra moved by under 1e-7 between them.
+     - The pump deck alone passes those warnings when the stepping completes,
+       and a singular matrix anywhere else still stops the bench. The bench at
+       ss then read 2.26 ps rms (by hand, commit 8f26ad8).
    * - Logic bench reference gate
      - The reference gate's PWL lost its 1 fs edge, because times printed with
        six digits made both times of a stop or a gap equal.

@@ -625,6 +625,32 @@ is 0.096 rad/fC at tt against 0.068 at ss, and its white term is 3.3 times as
 large, while the loop bandwidth is 49.5 MHz. Without the vhead term the estimate
 would be 1.06 ps at tt and 1.15 ps at ss.
 
+The bench runs at another reference when `TILDAR_NOISE_F_IN_MHZ` gives it in MHz
+(312.5 to 625, default 625, the sign-off case). Band, trim and vctrl are then
+chosen for 8 times that reference as above, and the reference path run and its
+read windows follow the input period. The bench also prints the model's phase
+margin and crossover at the ring's lock vctrl, with tracking on and off, from the
+open-loop .ac of `tildar/model.py` read as the model bench reads its margins. Both
+ends at ss are listed below (noise bench, `signoff sim signoff/tildar.toml noise
+--corner ss` at commit 8f26ad8, the corner's fit already in the store). The
+5.0 GHz column is read on the present cells, and the table above comes from
+commit b8f3ded and was not read again.
+
+| Figure | 625 MHz in, 5.0 GHz out | 312.5 MHz in, 2.5 GHz out |
+|---|---|---|
+| Band, trim, vctrl | 1, 30, 0.358 V | 5, 25, 0.253 V |
+| Loop bandwidth, tracking on and off | 54.5 MHz, 51.6 MHz | 23.8 MHz, 24.6 MHz |
+| Model crossover, tracking on and off | 53.2 MHz, 50.3 MHz | 22.8 MHz, 23.6 MHz |
+| Model phase margin, tracking on and off | 59.5°, 60.7° | 67.5°, 67.2° |
+| Random jitter, tracking on and off (estimate) | 2.26 ps, 2.32 ps rms | 2.16 ps, 2.13 ps rms |
+| CPU | 239 s | 437 s |
+
+At 2.5 GHz the ring's sensitivity is measured less well than at 5.0 GHz. The kick
+fit leaves a residual of 154 fs against 36 fs, and the two kicks of twice the
+charge differ from the pooled p2 and n2 curve by 68% of its peak against 24%. The
+stage nodes carry 79% of the ring's white noise there, so the 2.5 GHz estimate has
+the larger error. Both ends take the tuning pole fitted at 5.0 GHz (section 4.5).
+
 The output phase noise by source is shown in `doc/plots/phase_noise_ss.png` (noise
 bench at ss, same run, drawn by `tildar/noiseplot.py` with `make noise-plot`).
 
