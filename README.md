@@ -276,6 +276,12 @@ TILDAR_F_IN_MHZ=400, commit 853d7de, on the pump and ring of commit 9d06d94):
 band 12, trim 32, 16.32 ps of phase error, +2.27 ps of static offset, -38.43 dBc of
 input spur, -67.20 dBc of reference spur, 0.765 mW, a step error of 10.3% and a
 model offset difference of 1.35 ps, in 113,044 time points and 1580 s of CPU.
+On the faster head, the linear pump and the PFD with its cut pass path, the same
+case at ff ran to its end as well (loop bench by hand with TILDAR_F_IN_MHZ=400,
+commit 47a911a): band 12, trim 32, 9.7% above the target at closing, settled in
+92 ns, 18.18 ps of phase error, -3.76 ps of static offset, -36.43 dBc of input
+spur, -64.15 dBc of reference spur, 0.768 mW, a step error of 4.3% and a model
+offset difference of 0.66 ps, in 113,000 time points and 920 s of CPU.
 
 ### 4.2 Ring start, supply pushing and band hold
 
@@ -514,23 +520,26 @@ at commit 1b9a29b, `doc/failures.rst`, section 4). With the former pump fit the 
 commit 6c77647); the attempts are listed in `doc/failures.rst`, section 3.
 
 The loop bench was also run at every corner with only its reference changed to
-312.5 MHz (2.5 GHz out), outside CI, at commit 0230b91 (runs by hand, schematic
-and model). The table below sets it beside the 625 MHz runs above.
+312.5 MHz (2.5 GHz out), outside CI, on the cells of the CI run (`signoff sim`
+with TILDAR_F_IN_MHZ=312.5 by hand at commits eb08d2a for tt and ff and 23f260d
+for ss, schematic and model). The table below lists the runs.
 
-| Corner | Band, trim | Middle preset over 2.5 GHz | Settled vctrl (V) | Phase error (ps) | Static offset, model offset (ps) | fc transistors, model (MHz) | Model agreement |
-|---|---|---|---|---|---|---|---|
-| tt | 10, 31 | -2.2% | 0.322 | 18.6 | -0.6, -1.1 | 22.5, 23.3 | 3.7% |
-| ss | 5, 25 | +5.3% | 0.255 | 20.5 | -3.5, -4.7 | 24.8, 24.3 | 3.2% |
-| ff | 15, 28 | +13.0% | 0.244 | 22.6 | +4.7, -0.4 | 18.1, 17.4 | 8.4% |
+| Corner | Band, trim | Middle preset over 2.5 GHz | Settled vctrl (V) | Phase error (ps) | Input spur (dBc) | Static offset, model offset (ps) | fc transistors, model (MHz) | Model agreement | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10, 31 | -2.2% | 0.322 | 22.0 | -36.8 | -3.8, -4.6 | 28.0, 26.4 | 5.8% | 0.607 |
+| ss | 5, 25 | +5.4% | 0.256 | 24.0 | -39.2 | -6.4, -7.5 | 27.3, 25.5 | 6.4% | 0.467 |
+| ff | 15, 28 | +13.0% | 0.244 | 19.2 | -40.1 | -1.7, -4.4 | 17.3, 20.3 | 17.3% | 0.667 |
 
-Model agreement holds at 312.5 MHz at every corner, but the low end has little
-room at ff. There the slowest band runs 13% above 2.5 GHz at its middle preset and
-the loop settles 44 mV above the window's bottom (0.20 V). Its phase error reaches
-22.6 ps against the 25 ps of the lock rows, and the model's settled offset lies
-5.1 ps from the transistors' (5 ps is the limit of model_offset_agreement, which
-is judged at 625 MHz). More capacitance on the band bank's most significant bit, or a fifth bank
-bit, would move band 15 down by the 13% and leave the 2.5 GHz point near the
-middle of its window at every corner.
+At 312.5 MHz the 49% duty moves every second doubler pulse by 32 ps, so the
+phase error alternates by about ±16 ps and the worst error lies 3 to 6 ps under
+the 25 ps of the lock rows, which are judged at 625 MHz. The low end has little
+room at ff. There the slowest band runs 13% above 2.5 GHz at its middle preset
+and the loop settles 44 mV above the window's bottom (0.20 V), where the ring's
+gain is lowest, so the transistor bandwidth falls to 17.3 MHz (fref2/36) and
+the model, whose ring is fitted from bands 0 and 15 (M3 in
+`doc/design_review.rst`), reads 17% more. More capacitance on the band bank's
+most significant bit, or a fifth bank bit, would move band 15 down by the 13%
+and leave the 2.5 GHz point near the middle of its window at every corner.
 
 The cold start at tt is shown in `doc/plots/coldstart_tt.png` (model bench at tt,
 CI run at commit 5a651e7, drawn by `tildar/coldplot.py`).
