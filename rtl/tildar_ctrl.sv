@@ -77,13 +77,22 @@ module tildar_ctrl
   // Clock and resets
   // =============================================================================
   logic clk;
+  logic clk_divided;
   logic rst_logic_n;
 
   always_ff @(posedge ref_in or negedge rst_n)
     if (!rst_n)
-      clk <= 1'b0;
+      clk_divided <= 1'b0;
     else
-      clk <= !clk;
+      clk_divided <= !clk_divided;
+
+  // The layout's generated clock sits on this buffer's output, because the
+  // tree builder stops on a generated clock at the divider's own output.
+`ifdef TILDAR_ASAP7
+  BUFx4_ASAP7_75t_R u_clock_buffer (.A(clk_divided), .Y(clk));
+`else
+  assign clk = clk_divided;
+`endif
 
   tildar_ctrl_sync u_reset (.clk, .rst_n, .d(1'b1), .q(rst_logic_n));
 
