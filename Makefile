@@ -17,7 +17,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all setup netlist lock lock-plot cold-plot noise-plot wireload-report test ring drift noise loop model logic doubler pfd pump vctrl_cap filter bias divider outbuf tuning behavioural clean
+.PHONY: all setup netlist lock lock-plot cold-plot noise-plot logic-plot wireload-report test ring drift noise loop model logic flow doubler pfd pump vctrl_cap filter bias divider outbuf tuning behavioural clean
 
 all: netlist
 
@@ -65,6 +65,10 @@ loop: lock
 logic: setup netlist
 	signoff sim $(CONFIG) logic
 
+# the stock OpenROAD flow of the logic, which has no corner either
+flow: setup netlist
+	signoff sim $(CONFIG) flow
+
 # plots for the README, from the last tt runs
 lock-plot:
 	$(PYTHON) -m tildar.loopplot build/signoff/tildar.sim.loop/spec/loop/tt doc/plots/lock_tt.png
@@ -75,6 +79,11 @@ cold-plot:
 # the noise budget is judged at ss, so its plot comes from the last ss run
 noise-plot:
 	$(PYTHON) -m tildar.noiseplot build/signoff/tildar.sim.noise/spec/noise/ss doc/plots/phase_noise_ss.png
+
+# routed logic from the last flow bench run
+FLOW_GDS := build/signoff/tildar.sim.flow/spec/flow/tt/flow/results/asap7/tildar_ctrl/base/6_final.gds
+logic-plot:
+	klayout -zz -r flow/plot_routed.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/logic_routed.png
 
 # ring, model and loop at every corner with single and doubled wire loads;
 # signoff sim exits 1 when a row misses, so the report itself fails on a
