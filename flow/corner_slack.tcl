@@ -23,6 +23,12 @@ read_sdc  $::env(RESULTS_DIR)/6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
 
+# A lost clock or constraint would leave its paths out of the slack
+if { ![check_setup -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay \
+         -generated_clocks -loops -multiple_clock] } {
+  error "timing set-up incomplete at corner $timed_corner"
+}
+
 # Worst path of each path group, slack in ns, then the paths themselves
 set report [open $partial_file w]
 foreach {check side} {setup max hold min} {

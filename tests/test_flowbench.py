@@ -145,3 +145,18 @@ def test_earlier_results_are_cleared(tmp_path):
     result = bench(stand_in_flow(tmp_path / "orfs", "true"), tmp_path / "run")
     assert result.returncode != 0
     assert not (stale / "5_route_drc.rpt").exists()
+
+
+# =============================================================================
+# Derates of the final SDC
+# =============================================================================
+
+def test_final_sdc_derates():
+    assert flowbench.derates(CASES / "final_derated.sdc") == (0.95, 1.05)
+
+
+@pytest.mark.parametrize("name, says", [("final_weak_derate.sdc", "easier"),
+                                        ("final_no_early_derate.sdc", "no early derate")])
+def test_missing_or_weak_derate_fails(name, says):
+    with pytest.raises(FlowBenchError, match=says):
+        flowbench.derates(CASES / name)

@@ -31,10 +31,14 @@ MOST_CORES = 4
 # the flow's metrics are in the library's time unit, ps on ASAP7
 METRIC_NS = 1e-3
 
+EARLY_DERATE = 0.95
+LATE_DERATE = 1.05
+
 VIOLATION = re.compile(r"^\s*violation type:", re.M)
 ROUTE_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK_LINE = re.compile(rf"^slack (\S+) (\S+) ({NUMBER}) ns \S+$")
+DERATE_LINE = re.compile(rf"^set_timing_derate -(early|late) ({NUMBER})$", re.M)
 
 
 class FlowBenchError(Exception):
@@ -99,6 +103,23 @@ def corner_slack(report, corner):
     if missing:
         raise FlowBenchError(f"{report}: no {' or '.join(missing)} slack")
     return found
+
+
+def derates(sdc):
+    """Early and late derates of the flow's final SDC, which must both be
+    set and be no easier than 0.95 and 1.05."""
+    found = {}
+    for side, value in DERATE_LINE.findall(read_text(sdc, "final SDC")):
+        if side in found:
+            raise FlowBenchError(f"{sdc}: {side} derate set twice")
+        found[side] = float(value)
+    for side in ("early", "late"):
+        if side not in found:
+            raise FlowBenchError(f"{sdc}: no {side} derate")
+    if found["early"] > EARLY_DERATE or found["late"] < LATE_DERATE:
+        raise FlowBenchError(f"{sdc}: derates {found['early']} and {found['late']} are easier "
+                             f"than {EARLY_DERATE} and {LATE_DERATE}")
+    return found["early"], found["late"]
 
 
 def read_metrics(path):
@@ -187,6 +208,7 @@ def run(work):
     figures = {"violations": route_violations(paths["reports"] / "5_route_drc.rpt",
                                               paths["logs"] / "5_2_route.log",
                                               paths["logs"] / "5_2_route.json")}
+    figures["early_derate"], figures["late_derate"] = derates(paths["results"] / "6_final.sdc")
     for corner in CORNERS:
         slack = corner_slack(paths["reports"] / f"6_corner_{corner}.rpt", corner)
         for check in CHECKS:
