@@ -16,6 +16,13 @@ The logic has three clock domains. The logic clock is ref_in divided by 2, which
 equals fb16 once the loop is locked. The fb16 domain holds the feedback counters
 and the reference watchdog. The register port runs on pclk.
 
+The divide-by-2 register (clk_divided) drives the logic clock through a buffer
+cell, u_clock_buffer, which the flow's build selects with the define
+TILDAR_ASAP7, and simulation replaces with an assign. The constraints place the
+generated clock on that buffer's output, because the clock tree builder stops on
+a generated clock at a register's own output. The constraints of the routed
+logic are in ``flow/constraint.sdc``.
+
 The reset rst_n is asserted asynchronously in every domain, and its release is
 synchronised by two flip-flops in each. The pclk flip-flops are reset by rst_n
 itself and move only after the synchronised release, so a register port whose
