@@ -763,16 +763,16 @@ gain 0.92 to 0.98).
 
 ### 4.8 Planted faults
 
-Three of the four faults are built, each as a patch under `tests/faults/` and a
-[[fault]] of the sign-off run, which applies it to a copy of the project and reruns
-the bench of its row. The layout fault waits for the logic's flow. The faults and
-the figures that catch them in the CI run at commit 6c77647 are listed below.
+The four faults are built, each as a patch under `tests/faults/` and a [[fault]]
+of the sign-off run, which applies it to a copy of the project and reruns the
+bench of its row. The faults and the figures that catch them are listed below.
 
 | Patch | Slip | Row and bench | Figure in the faulted copy |
 |---|---|---|---|
 | pump_reference_half | pump reference diode at 8 fins instead of 16, so Icp nearly doubles at every trim code | bandwidth_high, model, every corner | 0.0726, 0.0769 and 0.0677 of fref2 at tt, ss and ff, against 0.05 at most (model) |
 | pump_copy_full | sink-side copy of the DAC current at 64 fins instead of 32 | pump_mismatch, pump, every corner | 67.5%, 68.6% and 67.5% at tt, ss and ff, against 5% at most (schematic) |
 | gain_difference_swapped | gain difference taken as low count less high count, so every calibration raises search_fail | logic_bench, logic | 19 failures, against 0 (RTL with the model) |
+| hold_margin_negative | the flow's hold margin written as -20 ps instead of 20 ps, so repair stops short of zero and paths from the register port's inputs keep their hold violations | logic_hold_fast, flow | -0.0166 ns at fast and -0.0129 ns at slow, against 0 at least (routed logic, signoff sim of the patched copy at commit dcd2a84) |
 
 The logic bench stops starting runs after its first failed case and counts the
 cases it never ran as failed, so the faulted logic bench ends after its first four
@@ -841,7 +841,58 @@ operating point, and the ring and outbuf benches by 56 s with shorter runs, whil
 the loop, offset and drift benches took more than in the run at commit 5a651e7
 for the same runs.
 
-### 4.11 Open items
+### 4.11 Routed logic
+
+The control logic is placed and routed by the kit's stock OpenROAD flow
+(`flow/config.mk`, `flow/constraint.sdc`), which the flow bench (`tildar/flowbench.py`,
+bench `flow`, `make flow`) runs in a folder outside the source tree. Synthesis takes
+the slow Liberty (CORNER = WC), and repair and the final reports take both the slow
+and the fast corner (CORNERS = slow fast) with a 20 ps hold margin. The kit's slow
+(0.63 V, 100 °C) and fast (0.77 V, 25 °C) Liberty stand in for the project's ss and
+ff corners, since ASAP7 has no Liberty at 0.665 and 0.735 V. The SDC is in ps and
+fF and carries a 5% derate each way (early 0.95, late 1.05), which the bench reads
+back from the final SDC. The clocks are listed below.
+
+| Clock | Period | Source |
+|---|---|---|
+| ref_in | 1600 ps | the port, 625 MHz, the fastest reference |
+| logic_clk | 3200 ps | ref_in/2, generated on the buffer after the divide-by-2 register |
+| fb16 | 1500 ps, both edges | the port, ring/16 at the fastest band that the search reaches at ff (10.64 GHz) |
+| pclk | 5000 ps | the port, a 200 MHz register bus |
+
+pclk is asynchronous to the rest, because every pclk crossing is a two-flop
+synchroniser or a word held through a handshake. fb16 and the logic clock are
+bounded by a datapath delay of one fb16 period instead of a clock group, because
+OpenSTA lets a clock group override set_max_delay, and the Gray counts reach the
+logic's synchroniser within an fb period less 125 ps for the fb16 tree (the stage
+code's selection rule of `doc/logic.rst`, section 2). Each corner is timed alone on
+the flow's final database, SDC and parasitics, because in one session with both
+corners the fast corner's setup slack read 7 ps optimistic (0.6258 against
+0.6186 ns at a path of the first runs), a divided clock's latency mixing the two.
+A missing report, a missing corner, an unconstrained endpoint or a derate absent
+from the final SDC fails the bench.
+
+The figures of the routed logic are listed below (flow bench, `signoff sim
+signoff/tildar.toml flow` at commit dcd2a84, 939 s of CPU and 363 s of wall time
+on 4 cores).
+
+| Figure | Value |
+|---|---|
+| Detailed-route violations | 0 |
+| Setup slack, slow and fast | 0.079 and 0.172 ns |
+| Hold slack, slow and fast | 0.055 and 0.020 ns |
+| Cells (fill excluded), flip-flops | 4549, 542 |
+| Cell area, core area, utilisation | 547 µm², 1057 µm², 52% |
+
+The setup slack is set by the 250 ps bound on the Gray counts into the
+synchroniser, and the hold slack by the 20 ps repair margin. Detailed routing
+takes 690 of the 921 s of CPU (a run on 2 cores, commit 6d28219). The routed
+logic is shown in `doc/plots/logic_routed.png` (metal 1 to 7 of the flow's final
+layout, drawn by `flow/plot_routed.py` with `make logic-plot`).
+
+![Routed logic](doc/plots/logic_routed.png)
+
+### 4.12 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. The ring misses two plan budgets at the passive
