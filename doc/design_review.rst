@@ -514,8 +514,8 @@ left by a RECAL write. The DRIFT register is cleared at each closing.
 
 The findings below concern the model and its fit decks as they stood at commit
 f6c4486, set against the loop bench's transistor runs. Each is listed with the
-change made and the run or test that checks it. M3 to M5 are not mended yet and
-stay open. The model has since been rewritten as plain decks under ``model/``
+change made and the run or test that checks it. M3 and M4 are not mended yet and
+stay open. M5 was mended with P1 of section 8. The model has since been rewritten as plain decks under ``model/``
 (section 4.5 of the README), with the same equations and fits; the fit of the
 rewritten decks at tt gave the same parameters within 0.05% and the same cold
 starts (lock 2.062 and 4.116 µs, fc/fref2 0.0365, margins 67.8° and 67.5°) as
@@ -549,11 +549,13 @@ model bench at commit ab37933).
    * - M2
      - Bandwidth and phase margin took the slope of the first 10 ps, while the
        locked loop swings ±8 ps at 625 MHz and ±16 ps at 312.5 MHz.
-     - The open loop takes the chord of the measured charge over the swing
-       that the reference duty gives, (1/2 - duty) of an input period, half
-       each way.
-     - pytest test_locked_swing_from_the_duty and
-       test_charge_gain_is_the_chord_over_the_swing
+     - The open loop first took the chord of the measured charge over the
+       swing that the reference duty gives, (1/2 - duty) of an input period,
+       half each way. The chord hid a dip of the local slope inside the
+       swing (P2), so it now takes the mean of the local 5 ps slopes at the
+       settled offset plus and minus the swing.
+     - pytest test_locked_swing_from_the_duty and the cases of
+       ``small_signal_gain``
    * - M3
      - The ring period is fitted from bands 0 and 15 only.
      - Not changed.
@@ -567,9 +569,11 @@ model bench at commit ab37933).
      - Open
    * - M5
      - The tuning path has no pole in the model.
-     - Measured, not modelled: 655, 345 and 1196 MHz at tt, ss and ff (tuning
-       bench, row tuning_pole).
-     - Open as tuning_lag_margin in ``signoff/pending``
+     - The fit measures the pole and a delay at its own corner with a vctrl
+       step on the transistor ring, and the open and transient loops carry
+       them (P1).
+     - Rows phase_margin_low and phase_margin_high with the pole in;
+       tuning_pole at 981 MHz or more
    * - M6
      - The transistor step was timed from 0.4 ns before its first stepped ref2
        edge, the model's from 0.255 of an input period plus the doubler delay.
