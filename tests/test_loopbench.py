@@ -421,3 +421,34 @@ CLOSING = {"FB_PER_CYCLE": 4, "SEARCH_COUNT": 32}
 ])
 def test_closing_preset(middle, preset):
     assert bench.closing_preset(middle, CLOSING) == preset
+
+
+# -----------------------------------------------------------------------------
+# Reference delay steps of the closing alignment
+# -----------------------------------------------------------------------------
+
+def test_first_delay_step_is_one_for_one():
+    assert bench.next_delay_step([(100e-12, 37e-12)]) == pytest.approx(7e-12)
+    assert bench.next_delay_step([(100e-12, 22e-12)]) == pytest.approx(-8e-12)
+
+
+def test_later_delay_step_is_a_secant():
+    # phase falls 2 ps a ps of delay, so the one-for-one step overshoots
+    tried = [(100e-12, 37.35e-12), (107.35e-12, 22.65e-12)]
+    step = bench.next_delay_step(tried)
+    assert step == pytest.approx(-3.675e-12)
+    assert 22.65e-12 - 2.0 * step == pytest.approx(30e-12)
+
+
+def test_delay_step_across_the_wrap():
+    period = bench.T_IN
+    tried = [(period - 2e-12, 40e-12), (3e-12, 35e-12)]
+    # 5 ps of delay across the wrap moved the phase by -5 ps
+    assert bench.next_delay_step(tried) == pytest.approx(5e-12)
+
+
+def test_flat_secant_falls_back_and_steps_are_held():
+    tried = [(100e-12, 40e-12), (110e-12, 40e-12)]
+    assert bench.next_delay_step(tried) == pytest.approx(10e-12)
+    far = [(100e-12, 30e-12 + bench.T_IN)]
+    assert bench.next_delay_step(far) == pytest.approx(0.25 * bench.T_IN)

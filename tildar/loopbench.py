@@ -444,6 +444,26 @@ def first_comparison(data, vdd, close):
     return after[0], float(measure.phase_errors(after[:1], fb)[0])
 
 
+def next_delay_step(tried, target=PHASE_START, most=0.25 * T_IN):
+    """Change of the reference delay after the runs tried, as (delay, phase) pairs.
+
+    The first step takes the phase to move with the delay one for one. Later
+    steps are secant steps through the last two runs, because at ss with the
+    wire loads doubled fb moved against the reference and the one-for-one step
+    swung between 37.4 and 22.4 ps. A secant with no slope falls back to one
+    for one, and every step is held to a quarter of an input period.
+    """
+    delay, phase = tried[-1]
+    step = phase - target
+    if len(tried) >= 2:
+        last_delay, last_phase = tried[-2]
+        moved = (delay - last_delay + 0.5 * T_IN) % T_IN - 0.5 * T_IN
+        slope = (phase - last_phase) / moved if moved else 0.0
+        if abs(slope) > 0.05:
+            step = (target - phase) / slope
+    return float(np.clip(step, -most, most))
+
+
 def align(state):
     save = ["time", REF2, FB]
     preset = state["close_preset"]
@@ -462,6 +482,7 @@ def align(state):
 
     # the pump switches move the ring a little with the reference's timing,
     # so the phase is checked on the closing deck itself
+    tried = []
     for attempt in range(ALIGN_TRIES):
         trial = dict(state, preset=PRESETS[preset])
         data, _ = run(trial, f"close_{attempt}", state["close_at"] + 1.5e-9, save, ic)
@@ -470,7 +491,8 @@ def align(state):
         if abs(phase - PHASE_START) < ALIGN_TOLERANCE:
             state["phase_at_close"] = phase
             return
-        state["ref_delay"] = (state["ref_delay"] + phase - PHASE_START) % T_IN
+        tried.append((state["ref_delay"], phase))
+        state["ref_delay"] = (state["ref_delay"] + next_delay_step(tried)) % T_IN
     raise BenchError(f"no reference phase within {ALIGN_TRIES} runs gave"
                      f" {PHASE_START * 1e12:.0f} ps at closing")
 
