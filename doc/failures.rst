@@ -849,6 +849,15 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        slice starts from an operating point with the PFD reset and the
        dividers set, with a 4-cycle lead, and the disabled ring leaves
        vctrl: 57 to 64% less CPU (README section 4.5).
+   * - Loop bench closing alignment
+     - With every wire load doubled at ss (band 0) the loop bench stopped
+       with 'no reference phase within 6 runs gave 30 ps at closing'. The
+       phase at closing swung between 37.4 and 22.4 ps, because fb moved
+       against the reference there and each step took the phase to move
+       one for one with the reference delay.
+     - Steps after the first are secant steps through the last two runs,
+       held to a quarter of an input period (commit 8d5a7c9). The same case
+       then closed at 30.26 ps on its sixth run.
    * - Logic bench with the gain slip planted
      - In the CI run at commit 58188da the fault gain_difference_swapped was not
        caught: the faulted logic never reaches GAIN_HIGH, so the outage cases
