@@ -4,6 +4,10 @@
 * =============================================================================
 
 .options method=trap
+* With the sink copy at 64 fins the ff sweeps stopped in the bias cell after
+* gmin and source stepping, which singular cancel devices started, and 1 TOhm
+* did not help. 10 GOhm from every node to ground takes under 74 pA.
+.options rshunt=1e10
 .param vcentre = {(vdd - 0.05) / 2}
 
 * -----------------------------------------------------------------------------

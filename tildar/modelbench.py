@@ -41,7 +41,7 @@ def note(text):
 
 
 def finish(name, run):
-    """The cold start's end point; fail unless it locked without a flag."""
+    """The cold start's end point; fail on a flag or an unknown band or trim."""
     final = run["final"]
     for flag in ("search_fail", "ring_fail"):
         if final[flag]:
@@ -49,7 +49,8 @@ def finish(name, run):
     if final["band"] is None or final["trim"] is None:
         raise model.ModelError(f"{name}: band or trim unknown at the end of the run")
     if run["lock_time"] is None:
-        raise model.ModelError(f"{name}: no lock within {run['stop'] * 1e6:.1f} us")
+        note(f"{name}: no lock within {run['stop'] * 1e6:.1f} us; the lock time is given as"
+             f" the run's length and the margins at the point reached")
     return final
 
 
@@ -177,7 +178,11 @@ def main():
             print(f"tune_pole_{name}_mhz = {1 / (2 * math.pi * point['tune_tau']) / 1e6:.1f}")
             print(f"tune_delay_{name}_ps = {point['tune_delay'] * 1e12:.2f}")
             print(f"crossover_{name}_mhz = {point['crossing'] / 1e6:.3f}")
-            print(f"lock_time_{name}_us = {run['lock_time'] * 1e6:.4f}")
+            # a loop that never held lock reads the run's length, which no
+            # lock-time limit passes
+            locked = run["lock_time"] is not None
+            print(f"locked_{name} = {int(locked)}")
+            print(f"lock_time_{name}_us = {(run['lock_time'] if locked else run['stop']) * 1e6:.4f}")
             print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
             print(f"phase_margin_{name}_deg = {point['margin']:.3f}")
             print(f"cold_cpu_{name}_s = {run['cpu_s']:.1f}")
