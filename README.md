@@ -55,53 +55,51 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit 1bd4984 (`signoff run signoff/tildar.toml`; the whole `.ci/run` took
-2437 s of wall time and 234 minutes of CPU on 8 cores), from the schematic (the
+at commit RUN (`signoff run signoff/tildar.toml`), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
-estimate as the last column says. The ring, drift and outbuf benches time fewer
-or shorter runs than before commit 294853d, and each of their figures moved by 5%
-of its margin to the limit or less (runs by hand at tt, ss and ff on both forms).
-Only
-SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN, because the flow bench is
-not built.
+estimate as the last column says. The same table, with the stretch rows, the
+project's own rows and the runs outside CI, is in the datasheet,
+`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. VERDICT
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| Output range, low end (range_low) | 2.50 GHz or less | 2.37 GHz | ff | ring | schematic |
-| Output range, high end (range_high) | 5.00 GHz or more | 6.41 GHz | ss | ring | schematic |
-| Band overlap (band_overlap) | 5% or more | 6.4% | ss | ring | schematic |
-| Ring start (ring_start) | 5 ns or less | 2.47 ns | ss | ring | schematic |
+| Output range, low end (range_low) | 2.50 GHz or less | 2.36 GHz | ff | ring | schematic |
+| Output range, high end (range_high) | 5.00 GHz or more | 6.42 GHz | ss | ring | schematic |
+| Band overlap (band_overlap) | 5% or more | 7.1% | ss | ring | schematic |
+| Ring start (ring_start) | 5 ns or less | 2.45 ns | ss | ring | schematic |
 | Band hold over temperature and supply (band_hold) | 0% or more | 4.6% | ff | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 9.1 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 11.8 ps | ss | loop | schematic |
-| Input spur (spur_input) | -35 dBc or less | -38.4 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -56.7 dBc | ff | loop | schematic |
-| Power at 5 GHz (power) | 12 mW or less | 0.64 mW | tt | loop | schematic |
-| Power, stretch (power_stretch) | 8 mW or less | 0.64 mW | tt | loop | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 12.8 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 13.7 ps | ss | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -38.5 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -59.9 dBc | tt | loop | schematic |
+| Power at 5 GHz (power) | 12 mW or less | 0.645 mW | tt | loop | schematic |
+| Power, stretch (power_stretch) | 8 mW or less | 0.645 mW | tt | loop | schematic |
 | Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.12 µs | ss, 2.5 GHz | model | model |
-| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0274 to 0.0437 | ff 2.5 GHz, ss 5.0 GHz | model | model |
-| Phase margin (phase_margin_low, phase_margin_high) | 55° or more | 60.6° | ff, 2.5 GHz | model | model |
-| Random jitter (jitter) | 5 ps rms or less | 1.72 ps rms | ss | noise | estimate |
-| Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 1.72 ps rms | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 10.6% | ss | loop | model and schematic |
-| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 1.2 ps | ff | loop | model and schematic |
-| Static phase error under mismatch (static_phase_error) | 25 ps or less | 22.4 ps | ff | offset | schematic |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0289 to 0.0444 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Phase margin with the tuning pole (phase_margin_low, phase_margin_high) | 55° or more | 58.5° | ss, 5.0 GHz | model | model |
+| Random jitter (jitter) | 5 ps rms or less | 2.26 ps rms | ss | noise | estimate |
+| Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 2.26 ps rms | ss | noise | estimate |
+| Model agreement (model_agreement) | 20% or less | 5.5% | tt | loop | model and schematic |
+| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 0.50 ps | tt | loop | model and schematic |
+| Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic |
+| Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
-| Detailed-route violations of the logic (logic_routing) | 0 | not built | | flow | |
-| Setup and hold slack at the slow and fast corners (logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast) | 0 ns or more | not built | | flow | |
+| Detailed-route violations of the logic (logic_routing) | 0 | 0 | kit corners | flow | routed logic |
+| Setup slack at the slow and fast corners (logic_setup_slow, logic_setup_fast) | 0 ns or more | 0.079 and 0.172 ns | kit corners | flow | routed logic |
+| Hold slack at the slow and fast corners (logic_hold_slow, logic_hold_fast) | 0 ns or more | 0.055 and 0.020 ns | kit corners | flow | routed logic |
 
 The block budgets of the architecture are held as the project's own rows in the
 same run. Their worst figures are given below (schematic, same CI run).
 
 | Block budget | Limit | Worst | Corner |
 |---|---|---|---|
-| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.14 to 1.38 /V | ss, ff |
-| Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 0.69% | ss |
-| Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.60 to 8.24 GHz | tt |
-| Band overlap at typical | 10% or more | 17.6% | tt |
-| Ring power | 2 mW or less | 0.51 mW | ff |
+| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.18 to 1.37 /V | ss, ff |
+| Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 0.61% | ss |
+| Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.60 to 8.23 GHz | tt |
+| Band overlap at typical | 10% or more | 17.7% | tt |
+| Ring power | 2 mW or less | 0.50 mW | ff |
 | Middle preset over vdd | 0.42 to 0.46 | 0.439 to 0.444 | ff, ss |
 | Low preset above the window bottom (R1) | 0 mV or more | 20.9 mV | ss |
 | High preset below the window top (R1) | 0 mV or more | 41.6 mV | ss |
@@ -109,20 +107,21 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Pump unit current from the bias (icp) | 7.5 to 17.5 µA | 12.9 to 14.0 µA | tt, ff |
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
 | vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.4 ns | ss |
-| Tuning path pole (tuning bench) | 300 MHz or more | 346 MHz | ss |
-| vctrl parasitic capacitance | 20 fF or less | 9.2 fF | ff |
-| Pump up against down current over the window | 5% or less | 2.7% | ss |
-| Pump current over the window, tracking off | 10% or less | 2.3% | ss |
+| Tuning path pole (tuning bench) | 981 MHz or more | 998 MHz | ss |
+| Least 5 ps charge slope over the mean, -30 to +30 ps (model fit's slice) | 0.7 or more | 0.869 | ff |
+| vctrl parasitic capacitance | 20 fF or less | 10.4 fF | ff |
+| Pump up against down current over the window | 5% or less | 4.0% | ss |
+| Pump current over the window, tracking off | 10% or less | 3.0% | ss |
 | Pump dummy node held against vctrl | 25 mV or less | 18.0 mV | ss |
-| Doubler pulse after a rising and a falling edge | 40 to 80 ps | 42.0 to 76.8 ps | ff, ss |
+| Doubler pulse after a rising and a falling edge | 40 to 80 ps | 42.2 to 77.0 ps | ff, ss |
 | Doubler rise-to-fall delay skew | ±2 ps | 0.89 ps | ff |
-| PFD reset pulse | 25 to 50 ps | 26.4 to 49.0 ps | ff, ss |
-| PFD slave reset ahead of master reset | 0 ps or more | 4.1 ps | ff |
-| PFD charge gain at ±2 ps (dead zone) | 0.8 to 1.2 | 0.92 | ff |
+| PFD reset pulse | 25 to 50 ps | 27.1 to 48.2 ps | ff, ss |
+| PFD slave reset ahead of master reset | 0 ps or more | 5.6 ps | ff |
+| PFD charge gain at ±2 ps (dead zone) | 0.8 to 1.2 | 0.94 | ff |
 | PFD at 1.4 GHz | pass | pass | all |
 | Both dividers at both ends of their input ranges (R9) | divide by 4, every period | 4, pass | all |
 | Second divider's stage code 00, 01, 11, 10 | pass | pass | all |
-| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 47.7% | ss |
+| clk_out duty into 20 fF, driven by the ring | 47 to 53% | 47.8% | ss |
 | clk_out duty, 5 GHz stand-ins at full and 0.45 V swing | 47 to 53% | 47.7% | ss |
 | clk_out low and high within 5% of the rails | 5% or less | 1.1% | ff |
 | Output buffer power | 500 µW or less | 80 µW | ff |
@@ -160,17 +159,19 @@ environment in `build/venv`, the xschem netlists):
 
 `make ring`, `make drift`, `make divider`, `make filter`, `make bias`, `make pump`,
 `make vctrl_cap`, `make doubler`, `make pfd`, `make outbuf`, `make tuning`, `make model` and
-`make noise` run one bench at `CORNER`, and `make logic` runs the logic bench,
-which has no corner. `make behavioural` runs the first fixed-band behavioural loop,
+`make noise` run one bench at `CORNER`, and `make logic` and `make flow` run the
+logic bench and the stock OpenROAD flow of the logic, which have no corner. `make behavioural` runs the first fixed-band behavioural loop,
 `make lock-plot` draws the lock transient of the last tt loop run, `make cold-plot`
 the cold start of the last tt model run, and `make noise-plot` the phase noise by
-source of the last ss noise run. `make wireload-report` runs the ring, model and
+source of the last ss noise run, and `make logic-plot` the routed logic of the last
+flow run. `make wireload-report` runs the ring, model and
 loop benches at every corner with single and doubled wire loads (`JOBS` at a time,
 about 3.5 CPU hours) and writes `doc/wireload.rst`.
 
 The project needs these tools on the machine: ngspice 45 with its d_cosim and
 vlnggen, OpenVAF, xschem, Icarus Verilog (the reset test), Verilator (the logic in
-the model, and lint), Yosys (a synthesis check in pytest), and `signoff`, the
+the model, and lint), Yosys (a synthesis check in pytest), OpenROAD-flow-scripts
+(`$FLOW_HOME`, the logic's flow) with KLayout (its plot), and `signoff`, the
 sign-off command, which judges every row of the specification. The set-up installs
 g++, make and Python 3 with numpy, scipy, matplotlib and pytest. Only a run whose
 last line reads SIGNOFF PASS is signed off. `signoff/pending` lists every row, bench, cell and
@@ -205,20 +206,20 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-6c77647). The step figure is the mean of the first two errors after the 30 ps
+RUN). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 112 | 29 | 0.305 | +11.2% (high) | 9.1 (-9.1) | -0.3 | 155 | -43.0 | -75.4 | 0.64 | 28.4 |
-| ss | 1 | 115 | 29 | 0.293 | -16.6% (low) | 11.8 (-11.8) | -3.6 | 244 | -47.8 | -74.2 | 0.60 | 28.6 |
-| ff | 5 | 104 | 32 | 0.321 | +11.3% (high) | 11.3 | +2.4 | 102 | -38.4 | -56.7 | 0.81 | 28.2 |
+| tt | 2 | 111 | 30 | 0.306 | +11.0% (high) | 12.8 | -3.9 | 153 | -40.7 | -59.9 | 0.645 | 27.6 |
+| ss | 1 | 114 | 29 | 0.293 | -16.6% (low) | 13.7 | -5.2 | 244 | -43.8 | -76.4 | 0.606 | 27.4 |
+| ff | 5 | 103 | 32 | 0.321 | +11.1% (high) | 12.9 | -3.3 | 96 | -38.5 | -60.6 | 0.813 | 27.4 |
 
-The closed runs held 100,698, 121,013 and 83,819 time points at tt, ss and ff, at
-8.3 to 9.1 ms a step, and the whole bench took 1033, 1153 and 927 s of CPU (same
+The closed runs held 100,764, 121,028 and 83,868 time points at tt, ss and ff,
+and the whole bench took 962, 1058 and 868 s of CPU (same
 CI run), under the 30 minutes a corner above which the specification's two-run
 form would serve. The closing now starts from the far preset, so the error at
-closing is 11 to 17% and settling to ±3 ps takes 102 to 244 ns.
+closing is 11 to 17% and settling to ±3 ps takes 96 to 244 ns.
 
 The phase error alternates by about ±9 ps from one ref2 cycle to the next, because
 the 49% duty input moves every second doubler pulse by 16 ps. That alternation is
@@ -491,29 +492,31 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 1b9a29b).
+CI run at commit RUN). The open loop carries the tuning pole and delay fitted at
+the corner (2531 MHz and 17.9 ps at tt, 1473 MHz and 29.1 ps at ss, 3055 MHz and
+0 ps at ff) and the small-signal charge gain.
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10, 30, 0.319 | 4.12 | 0.0365 | 67.5° | 2, 30, 0.296 | 2.06 | 0.0365 | 67.8° |
-| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 67.4° | 1, 31, 0.370 | 2.30 | 0.0437 | 61.7° |
-| ff | 15, 28, 0.244 | 3.86 | 0.0274 | 60.6° | 5, 32, 0.304 | 2.06 | 0.0357 | 68.2° |
+| tt | 10, 30, 0.320 | 4.12 | 0.0359 | 66.8° | 2, 30, 0.297 | 2.06 | 0.0357 | 66.6° |
+| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 66.0° | 1, 31, 0.371 | 2.30 | 0.0444 | 58.5° |
+| ff | 15, 28, 0.244 | 4.07 | 0.0289 | 60.8° | 5, 32, 0.305 | 2.06 | 0.0342 | 67.5° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
-or more. The fit checks its period model on band 7 at the middle preset (-0.8% at
-tt, -0.9% at ss, -0.7% at ff) and its pump scaling at codes 16 and 63 (within 1.7%).
-The bench took 629, 655 and 658 s of CPU at tt, ss and ff, the fit included (the
-ss figure includes the 38 s dead-pump run of row dead_loop_lock). The charge gain
-over the locked swing is 0.90, 0.90 and 0.88 of the DC current at 625 MHz and 0.84,
-0.90 and 0.74 at 312.5 MHz at tt, ss and ff (same run). With the charge gain of the
-first 10 ps, fc/fref2 at ff and 2.5 GHz read 0.0321 (CI run at commit 6c77647).
+or more. The bench took 430, 440 and 455 s of CPU at tt, ss and ff, the fit
+included where this bench made it (the corner's fit is shared, section 4.10). The
+small-signal charge gain is 0.88, 0.90 and 0.85 of the DC current at 625 MHz and
+0.82, 0.89 and 0.79 at 312.5 MHz at tt, ss and ff (same run). A cold start that
+holds no lock by the end of its run prints the run's length as its lock time and
+the margins at the point reached, so that a planted fault which stops the loop
+from locking is still judged on its bandwidth.
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
-5.7%, 10.6% and 8.5% at tt, ss and ff (loop bench, CI run at commit 1bd4984), with
-fitted bandwidths of 44.1 and 44.6 MHz at tt, 56.1 and 58.0 MHz at ss and 39.0 and
-42.3 MHz at ff (transistors, model). The model's settled offset lies 0.4, 0.6 and
-1.2 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
+5.5%, 3.4% and 3.1% at tt, ss and ff (loop bench, CI run at commit RUN), with
+fitted bandwidths of 52.2 and 49.3 MHz at tt, 60.1 and 59.8 MHz at ss and 47.5 and
+47.5 MHz at ff (transistors, model). The model's settled offset lies 0.50, 0.23 and
+0.38 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
 most). The model's step run is held to a fixed 1 ps step, because at its free
 step one fb edge once came 10.5 ps late and moved the row at tt to 14.6% (CI run
 at commit 1b9a29b, `doc/failures.rst`, section 4). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
@@ -660,8 +663,13 @@ charge differ from the pooled p2 and n2 curve by 68% of its peak against 24%. Th
 stage nodes carry 79% of the ring's white noise there, so the 2.5 GHz estimate has
 the larger error. Both ends take the tuning pole fitted at 5.0 GHz (section 4.5).
 
-The output phase noise by source is shown in `doc/plots/phase_noise_ss.png` (noise
-bench at ss, same run, drawn by `tildar/noiseplot.py` with `make noise-plot`).
+The CI run at commit RUN read the same 5.0 GHz figures as commit 8f26ad8 (2.26 ps
+rms with tracking on, 2.32 ps rms off, estimates; 276 s of CPU with the corner's fit
+made by another bench). The estimate rose from 1.74 to 2.26 ps rms between the cells
+of commit b8f3ded and the present ones (faster head, new pump and PFD). The shares
+of the table above belong to the earlier cells and were not read again. The output phase
+noise by source is shown in `doc/plots/phase_noise_ss.png` (noise bench at ss, CI
+run at commit b347f87, drawn by `tildar/noiseplot.py`).
 
 ![Output phase noise at ss](doc/plots/phase_noise_ss.png)
 
@@ -738,28 +746,27 @@ mirrors in the bias cell reduced the error too (12.0 ps at tt), but they moved t
 bias current and the preset step to 177 mV at ss, against 160 mV, and were taken
 out. The attempts are listed in `doc/failures.rst`.
 
-The figures at the three corners are listed below (offset bench, schematic, CI run
-at commit 6c77647).
+The bench runs both ends of the range, 625 MHz in for 5.0 GHz out and 312.5 MHz in
+for 2.5 GHz out, each at the band and trim that the search picks there, and prints
+each seed's dummy-to-vctrl offset, up-to-down current mismatch and pump gain at
+its lock point beside its error. The figures are listed below (offset bench,
+schematic, CI run at commit RUN, and two runs by hand at ff with other seeds).
 
-| Corner | Worst (ps) | Seed | Mean (ps) | Sigma (ps) | Nominal (ps) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 14.3 | 29 | 0.8 | 6.4 | -0.9 | 494 |
-| ss | 13.5 | 22 | -3.5 | 4.9 | -4.4 | 456 |
-| ff | 22.6 | 15 | 4.0 | 7.7 | 1.8 | 547 |
+| Corner, seeds | 5.0 GHz: worst (seed), mean, sigma | 2.5 GHz: worst (seed), mean, sigma | Run |
+|---|---|---|---|
+| tt, 1 to 30 | 13.9 ps (19), -2.7, 6.0 ps | 14.5 ps (4), -2.7, 6.4 ps | CI, 844 s of CPU |
+| ss, 1 to 30 | 14.8 ps (4), -5.4, 4.6 ps | 15.6 ps (19), -5.4, 5.3 ps | CI, 704 s of CPU |
+| ff, 1 to 30 | 13.1 ps (6), -1.0, 6.7 ps | 18.9 ps (6), +0.1, 8.2 ps | CI, 929 s of CPU |
+| ff, 31 to 90 | 20.1 ps (79), -1.6, 6.9 ps | 23.0 ps (47), -0.7, 8.1 ps | TILDAR_OFFSET_SEEDS=31-90, commit eb08d2a |
+| ff, 101 to 130 | 8.6 ps (127), -1.3, 4.7 ps | 11.5 ps (115), -0.1, 5.8 ps | TILDAR_OFFSET_SEEDS=101-130, commit 238d0e8 |
 
-Runs by hand on the same cells read 13.7, 13.5 and 22.4 ps (commits 76df111,
-db6dc47 and 4fe1627, which differ only in how the bench handles a failed run). Since
-commit b29b06c the ring runs that give the gain take a 1 ps step up to a 250 ps
-period, so at tt (band 2) and ss (band 1) they no longer run at 2 ps, which moved
-the worst seed at tt by 0.6 ps; ff (band 5) is unchanged.
-The specification's limit is ±25 ps. At tt one seed's operating
-point did not converge in its batch, and that run was repeated alone with 1 TΩ from
-every node to ground. The margin is smallest at ff, where the pump and bias mirrors
-work deepest in weak inversion. After the change the pump bench's rows hold at every
-corner (pump_dummy_hold 5.3, 18.0 and 3.4 mV at tt, ss and ff), and so does
-vctrl_parasitic (9.1 to 9.2 fF), on the netlist of commit 76df111. The PFD bench,
-which loads the PFD with the pump, holds its rows at the three corners too (dead-zone
-gain 0.92 to 0.98).
+Both rows hold at every corner and on the 90 further seeds at ff, the 2.5 GHz end
+with 2 ps to spare on seed 47. On the pump and PFD before the charge curve was
+made linear, the 2.5 GHz end at ff read 26.09 ps and seeds 101 to 130 read
+50.95 ps (seed 123, pump gain 9.1 µA at its lock point), where a seed's offset fell
+in the flat part of the charge curve (`doc/failures.rst`, section 11). At ff,
+gmin stepping leaves about a quarter of the runs without an operating point at the
+second divider's nodes, and those runs are solved alone by direct iteration.
 
 ### 4.8 Planted faults
 
@@ -788,13 +795,14 @@ every wire load doubles (cwire 0.30 fF, 1.2 fF between blocks). `make
 wireload-report` runs the ring, model and loop benches at every corner at 0.15 and
 0.30 fF and writes `doc/wireload.rst`, which gives every figure beside its figure at
 0.15 fF with its run (schematic for range, overlap, spurs and power, model for
-bandwidth and phase margin, runs at commit 8657063, whose pump predates the replica
-amplifier of section 4.7). Every row is met at every corner with doubled loads. The
-top of the range falls by 4.2 to 4.7% (6.11 GHz at ss). At ss the 5.0 GHz lock moves
-to band 0 near the bottom of the window, where the tracked pump current is lower, so
-fc/fref2 falls from 0.042 to 0.031 (model), still above 1/40. The first run at ss
-showed that the model fit's band 0 run was too short for a 200 ps period, which was
-mended (`doc/failures.rst`, section 6) and the model and loop runs at ss made again.
+bandwidth and phase margin, `make wireload-report` at commit 7058e9f on the present
+cells). Every row is met at every corner with doubled loads. The top of the range
+falls by 4.2 to 4.8% (6.11 GHz at ss). At ss the 5.0 GHz lock moves to band 0, so
+fc/fref2 falls from 0.044 to 0.036 and the margin at 5.0 GHz rises from 58.5° to
+62.8° (model). The tuning pole, which the doubled load slows (898 MHz at ss in a
+tuning bench run by hand at commit ce1444e), is in the model's fit at each load.
+That loop run at ss stopped first in its closing alignment and was made again with
+the bench's secant steps at commit 8d5a7c9 (`doc/failures.rst`, section 9).
 
 The report also scales the measured bands by 0.8 and 0.6, the range of an extracted
 ring against its schematic. At 0.8 the range holds at every corner, with 3% to spare
@@ -895,22 +903,19 @@ layout, drawn by `flow/plot_routed.py` with `make logic-plot`).
 ### 4.12 Open items
 
 Every row, bench, cell and fault that is not met or not built is listed in
-`signoff/pending` with its reason. The ring misses two plan budgets at the passive
-crossings (section 4.3). The feed-forward pass gates cost 2.1% of speed instead of
-adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V, runs by hand,
-schematic), and the pump's tracking departs from a straight line by 4.8% at ff
-(1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model still
-takes its ring period from bands 0 and 15 and its tracked current as a quadratic. At the plan's lowest ring gain the trim rule would
-ask for a code above 63 (trim_span_low_gain), and the logic bench costs more CPU
-than the plan's 3 minutes (logic_bench_cost). The whole CI run costs more than its
-160 CPU minutes (ci_cpu_time; 212.6 minutes and 2106 s of wall time at commit
-1bd4984). The ring's tuning path lags vctrl by 461 ps at ss
-(an equivalent pole of 345 MHz, tuning bench, schematic), which would cost about 9°
-at the 54.6 MHz crossover of ss at 5.0 GHz, but the model still takes vctrl as acting
-at once (tuning_lag_margin). A ring pinned at its window end just short of a target
-beyond the ss window can assert lock briefly before each of its three misses
-(reach_pinned_lock, section 4.4). The flow bench is not built, so the
-routed-logic rows stand open, and the layout fault and the datasheet are not built
-either. The design review and its tests are in `doc/design_review.rst`, the design
-failures and every attempt at a missed row in `doc/failures.rst`, and the rules that
-the control logic must keep in `doc/logic.rst`.
+`signoff/pending` with its reason. Every row of the specification is met in the CI
+run at commit RUN. The ring misses two plan budgets at the passive crossings and
+the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
+speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
+runs by hand, schematic), and the pump's tracking departs from a straight line by
+4.8% at ff (1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model
+still takes its ring period from bands 0 and 15 and its tracked current as a
+quadratic (M3 and M4 of `doc/design_review.rst`). At the plan's lowest ring gain
+the trim rule would ask for a code above 63 (trim_span_low_gain), and the logic
+bench costs more CPU than the plan's 3 minutes (logic_bench_cost). The whole CI
+run costs more than its CPU budget (ci_cpu_time, section 4.10). A ring pinned at
+its window end just short of a target beyond the ss window can assert lock briefly
+before each of its three misses (reach_pinned_lock, section 4.4). The design review
+and its tests are in `doc/design_review.rst`, the design failures and every attempt
+at a missed row in `doc/failures.rst`, the rules that the control logic must keep
+in `doc/logic.rst`, and the datasheet in `doc/datasheet.rst`.
