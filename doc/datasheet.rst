@@ -272,7 +272,7 @@ whole through a handshake, and STATUS.busy is set until it has arrived.
 The corners are typical (tt, 0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R and C
 +20%) and fast (ff, 0.735 V, -40 °C, R and C -20%). Unless a row says otherwise,
 every figure comes from the sign-off run of ``.ci/run`` on a clean clone with an
-empty HOME at commit RUN (``signoff run signoff/tildar.toml``), and is the worst
+empty HOME at commit 7ef877b (``signoff run signoff/tildar.toml``), and is the worst
 over the three corners. The source column says whether it comes from the
 schematic (xschem cells with junction areas and estimated wire loads), the model
 (the behavioural loop fitted at the corner) or an estimate. Only a run whose last
@@ -977,7 +977,9 @@ following on the extracted netlist:
 11. Open items
 ==============
 
-Every row of the specification is met in the run of section 6. The items still
+Every row of the specification is met in the run of section 6, which ends SIGNOFF
+PASS. ``signoff run signoff/tildar.toml --release``, tried once at commit 7ef877b,
+ended SIGNOFF PASS with the same figures and 4 of 4 faults caught. The items still
 open are listed with their reasons in ``signoff/pending``: two ring budgets and
 the output buffer's duty at passive crossings (section 6.1), the tracking's
 departure from a straight line in the cold, the trim's range at the plan's lowest

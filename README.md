@@ -55,11 +55,11 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit RUN (`signoff run signoff/tildar.toml`), from the schematic (the
+at commit 7ef877b (`signoff run signoff/tildar.toml`), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
 estimate as the last column says. The same table, with the stretch rows, the
 project's own rows and the runs outside CI, is in the datasheet,
-`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. VERDICT
+`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. The CI run ends SIGNOFF PASS, with 70 of 70 spec items and 4 of 4 planted faults passed; the items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release`, tried once in the same clone at the same commit, also ended SIGNOFF PASS (faults 4 of 4) with the same figures.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -206,7 +206,7 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-RUN). The step figure is the mean of the first two errors after the 30 ps
+7ef877b). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
@@ -492,7 +492,7 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit RUN). The open loop carries the tuning pole and delay fitted at
+CI run at commit 7ef877b). The open loop carries the tuning pole and delay fitted at
 the corner (2531 MHz and 17.9 ps at tt, 1473 MHz and 29.1 ps at ss, 3055 MHz and
 0 ps at ff) and the small-signal charge gain.
 
@@ -513,7 +513,7 @@ from locking is still judged on its bandwidth.
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
-5.5%, 3.4% and 3.1% at tt, ss and ff (loop bench, CI run at commit RUN), with
+5.5%, 3.4% and 3.1% at tt, ss and ff (loop bench, CI run at commit 7ef877b), with
 fitted bandwidths of 52.2 and 49.3 MHz at tt, 60.1 and 59.8 MHz at ss and 47.5 and
 47.5 MHz at ff (transistors, model). The model's settled offset lies 0.50, 0.23 and
 0.38 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
@@ -663,7 +663,7 @@ charge differ from the pooled p2 and n2 curve by 68% of its peak against 24%. Th
 stage nodes carry 79% of the ring's white noise there, so the 2.5 GHz estimate has
 the larger error. Both ends take the tuning pole fitted at 5.0 GHz (section 4.5).
 
-The CI run at commit RUN read the same 5.0 GHz figures as commit 8f26ad8 (2.26 ps
+The CI run at commit 7ef877b read the same 5.0 GHz figures as commit 8f26ad8 (2.26 ps
 rms with tracking on, 2.32 ps rms off, estimates; 276 s of CPU with the corner's fit
 made by another bench). The estimate rose from 1.74 to 2.26 ps rms between the cells
 of commit b8f3ded and the present ones (faster head, new pump and PFD). The shares
@@ -750,7 +750,7 @@ The bench runs both ends of the range, 625 MHz in for 5.0 GHz out and 312.5 MHz 
 for 2.5 GHz out, each at the band and trim that the search picks there, and prints
 each seed's dummy-to-vctrl offset, up-to-down current mismatch and pump gain at
 its lock point beside its error. The figures are listed below (offset bench,
-schematic, CI run at commit RUN, and two runs by hand at ff with other seeds).
+schematic, CI run at commit 7ef877b, and two runs by hand at ff with other seeds).
 
 | Corner, seeds | 5.0 GHz: worst (seed), mean, sigma | 2.5 GHz: worst (seed), mean, sigma | Run |
 |---|---|---|---|
@@ -814,40 +814,33 @@ three stages in place of four.
 
 ### 4.10 Cost of a CI run
 
-The CI run at commit 1bd4984 took 2106 s of wall time and 212.6 minutes of CPU on
-8 cores, against the 40 minutes and 160 CPU minutes that a CI run may take
-(ci_cpu_time in `signoff/pending`). The sign-off run's spec phase took 1586 s and
-its fault phase 459 s. The CPU of each bench, summed over the corners where it
-runs, is listed below (from the bench CPU table that `.ci/run` prints), beside the
-CI run at commit 5a651e7.
+The CI run at commit 7ef877b took 2707 s of wall time and 286.9 minutes of CPU on
+8 cores, against the 40 minutes and 200 CPU minutes that a CI run may take
+(ci_cpu_time in `signoff/pending`). The spec phase took 1976 s and the fault
+phase 653 s. Every bench took 1.3 to 1.8 times the CPU of the CI run at commit
+b347f87 (202.1 minutes and 1992 s, its fault phase cut short by two faults that
+failed there), with the same benches and runs. The CPU of each bench, summed over
+its corners, from the bench CPU table that `.ci/run` prints:
 
-| Bench | Corners | CPU (s), commit 1bd4984 | CPU (s), commit 5a651e7 |
-|---|---|---|---|
-| loop | tt, ss, ff | 3348 (1110, 1279, 958) | 3152 |
-| model | tt, ss, ff | 1874 (605, 638, 632) | 2422 |
-| offset | tt, ss, ff | 1760 | 1423 |
-| drift | tt, ss, ff | 1214 | 973 |
-| ring | tt, ss, ff | 865 | 871 |
-| logic | tt | 433 | 1403 |
-| noise | ss | 331 | 293 |
-| tuning | tt, ss, ff | 301 | 286 |
-| pfd | tt, ss, ff | 244 | 244 |
-| outbuf | tt, ss, ff | 161 | 211 |
-| divider, doubler, pump, filter, bias, vctrl_cap | tt, ss, ff | 301 | 281 |
-| Spec phase in all | | 10830 | 11558 |
+| Bench | Corners | CPU (s), commit 7ef877b |
+|---|---|---|
+| loop | tt, ss, ff | 3698 (1248, 1376, 1075) |
+| offset | tt, ss, ff | 3422 (1131, 970, 1321) |
+| model | tt, ss, ff | 1953 (635, 650, 668) |
+| flow | one run | 1272 |
+| ring | tt, ss, ff | 808 |
+| drift | tt, ss, ff | 663 |
+| logic | tt | 472 |
+| pfd | tt, ss, ff | 359 |
+| noise | ss | 349 |
+| tuning | tt, ss, ff | 292 |
+| outbuf | tt, ss, ff | 185 |
+| doubler, divider, pump, bias, filter, vctrl_cap | tt, ss, ff | 343 |
+| Spec phase in all | | 13817 |
 
-The rest, 1929 s, went to the three planted faults, the set-up, the netlists, the
-Verilator builds and pytest. The corner's model fit is made once for every bench
-of that corner, by whichever bench comes first, so its CPU (about 520 s a corner
-with the slice from an operating point, runs by hand at tt and ss) falls to
-different benches from run to run. The CPU that a bench takes also depends on
-how busy the machine is: the CI run at commit 1b9a29b, with the same benches and
-model, took 2392 s of wall time and 241.8 minutes of CPU, its loop bench 1316,
-1507 and 1190 s at tt, ss and ff. The logic bench fell by 970 s with fourteen
-model runs for its twenty cases, the model bench by 548 s with the slice from an
-operating point, and the ring and outbuf benches by 56 s with shorter runs, while
-the loop, offset and drift benches took more than in the run at commit 5a651e7
-for the same runs.
+The rest, 3398 s, went to the four planted faults (the model bench again at
+every corner and the flow again), the set-up, the netlists, the Verilator builds
+and pytest.
 
 ### 4.11 Routed logic
 
@@ -904,7 +897,7 @@ layout, drawn by `flow/plot_routed.py` with `make logic-plot`).
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. Every row of the specification is met in the CI
-run at commit RUN. The ring misses two plan budgets at the passive crossings and
+run at commit 7ef877b. The ring misses two plan budgets at the passive crossings and
 the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
 speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
 runs by hand, schematic), and the pump's tracking departs from a straight line by
