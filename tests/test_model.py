@@ -301,66 +301,23 @@ def test_charge_shape_garbled_fails(errors, values):
 
 
 # -----------------------------------------------------------------------------
-# Fit shared by the benches of one corner
+# Each bench's own fit
 # -----------------------------------------------------------------------------
-def fit_inputs(folder, cell_text="* cell a\n"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cell.spice").write_text(cell_text)
-    (folder / "header.spice").write_text("* tt\n.param vdd=0.7\n")
-    (folder / "cells.spice").write_text(f'* cells\n.include "{folder / "cell.spice"}"\n')
-    return {"header": str(folder / "header.spice"), "netlist": str(folder / "cells.spice"),
-            "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
+def test_fit_runs_in_the_bench_folder_alone(tmp_path, monkeypatch):
+    folders = []
 
-
-def test_fit_key_follows_a_model_deck(tmp_path, monkeypatch):
-    decks = tmp_path / "model"
-    decks.mkdir()
-    (decks / "fit_ring.sp").write_text("* ring\n")
-    monkeypatch.setattr(model, "MODEL_DIR", decks)
-    first = model.fit_key(fit_inputs(tmp_path / "a"))
-    (decks / "fit_ring.sp").write_text("* ring, changed\n")
-    assert model.fit_key(fit_inputs(tmp_path / "a")) != first
-
-
-def test_fit_key_follows_an_included_cell(tmp_path):
-    first = model.fit_key(fit_inputs(tmp_path / "a"))
-    assert model.fit_key(fit_inputs(tmp_path / "b")) == first
-    assert model.fit_key(fit_inputs(tmp_path / "c", "* cell b\n")) != first
-    assert model.fit_key(dict(fit_inputs(tmp_path / "d"), cap_scale=1.2)) != first
-
-
-def test_fit_key_of_a_missing_cell_fails(tmp_path):
-    state = fit_inputs(tmp_path)
-    (tmp_path / "cell.spice").unlink()
-    with pytest.raises(OSError):
-        model.fit_key(state)
-
-
-def test_shared_fit_is_made_once(tmp_path, monkeypatch):
-    calls = []
-
-    def counted(state, parallel):
-        calls.append(state["dir"])
-        return {"ring": {"fits": {"0_low": 1.0}}, "presets": (0.2, 0.3)}
-
-    monkeypatch.setattr(model, "fit", counted)
-    store = tmp_path / "store"
-    first = model.shared_fit(fit_inputs(tmp_path / "a"), store=store)
-    again = model.shared_fit(fit_inputs(tmp_path / "b"), store=store)
-    other = model.shared_fit(fit_inputs(tmp_path / "c", "* cell b\n"), store=store)
-    assert len(calls) == 2 and first == again == other
-    assert first["presets"] == [0.2, 0.3]
-
-
-def test_shared_fit_that_fails_leaves_no_parameters(tmp_path, monkeypatch):
-    def broken(state, parallel):
+    def recorded(jobs, folder, cost=None, parallel=model.PARALLEL):
+        folders.append(Path(folder))
         raise model.ModelError("network: the fit deck did not finish")
 
-    monkeypatch.setattr(model, "fit", broken)
-    store = tmp_path / "store"
+    monkeypatch.setattr(model, "simulate", recorded)
+    state = {"dir": str(tmp_path / "bench"), "header": "h", "netlist": "n",
+             "vdd": 0.7, "res_scale": 1.0, "cap_scale": 1.0}
     with pytest.raises(model.ModelError):
-        model.shared_fit(fit_inputs(tmp_path / "a"), store=store)
-    assert not list(store.glob("*/params.json"))
+        model.fit(state)
+    assert folders == [tmp_path / "bench" / "fit"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bench"]
+
 
 # =============================================================================
 # Model deck cases

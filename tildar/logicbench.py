@@ -757,7 +757,7 @@ def main():
 
     try:
         library = cosim.build(folder / "logic")
-        params = model.shared_fit(state, parallel=PARALLEL)
+        params = model.fit(state, parallel=PARALLEL)
     except (cosim.CosimError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")

@@ -188,12 +188,9 @@ def search_band(count, logic):
 # Deck
 # =============================================================================
 
-LOAD_INVERTER = """
-.subckt load_inv a vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-7 pdej=2.16e-7
-Np y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-7 pdej=2.16e-7
-.ends load_inv
-"""
+DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
+# what loop.sp saves and writes, in its order
+SAVED = ("time", RING, REF2, FB, VCTRL, C1, CLK) + tuple(f"i(v{name})" for name in SUPPLIES)
 
 
 def bits(value, count):
@@ -216,34 +213,9 @@ def reference_edges(first, stop, step_at=None, step=0.0, period=None):
 
 
 def reference_source(vdd, first, stop, step_at=None, step=0.0, period=None):
-    knots = [(0.0, 0.0)]
-    level = 0.0
-    for edge in reference_edges(first, stop, step_at, step, period):
-        knots.append((edge, level))
-        level = vdd - level
-        knots.append((edge + EDGE, level))
-    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in knots)
-    lines, row = [], []
-    for word in text.split():
-        row.append(word)
-        if len(row) == 12:
-            lines.append("+ " + " ".join(row))
-            row = []
-    if row:
-        lines.append("+ " + " ".join(row))
-    return "vref ref_src 0 pwl(\n" + "\n".join(lines) + "\n+ )"
-
-
-def step_source(name, vdd, rise=None, fall=None):
-    """A control that follows the supply ramp, rises at rise or falls at fall,
-    through the output resistance of the logic's driver."""
-    if rise is not None:
-        wave = f"pwl(0 0 {rise:.6e} 0 {rise + EDGE:.6e} {vdd})"
-    elif fall is not None:
-        wave = f"pwl(0 0 {RAMP:.3e} {vdd} {fall:.6e} {vdd} {fall + EDGE:.6e} 0)"
-    else:
-        wave = f"pwl(0 0 {RAMP:.3e} {vdd})"
-    return control(name, wave)
+    """The reference's PWL source, with real edges, for a deck's reference.inc."""
+    return model.reference_pwl(reference_edges(first, stop, step_at, step, period), vdd,
+                               edge=EDGE, what="a transistor run of the loop")
 
 
 def control(name, wave):
@@ -262,94 +234,53 @@ def supply(name, wave):
     ])
 
 
-def deck(state, stop, save, ic, max_step=MAX_STEP):
-    vdd = state["vdd"]
-    lines = [
-        "* Tildar transistor loop",
-        f".include {state['header']}",
-        f".include {state['netlist']}",
-        f".include {state['root']}/spice/tildar_core.spice",
-        LOAD_INVERTER,
-        "* supplies",
-    ]
-    # power-up ramp, so the run needs no operating point
-    ramp = f"pwl(0 0 {RAMP:.3e} {vdd})"
-    for name in SUPPLIES:
-        lines.append(supply(name, ramp))
-
-    # reference: real edges through a source resistance
-    lines += [
-        "* reference",
-        reference_source(vdd, state["ref_delay"], stop + T_IN,
-                         state.get("step_at"), PHASE_STEP),
-        f"rref ref_src ref_in {SOURCE_OHMS}",
-    ]
-
-    # controls as the logic drives them
-    levels = {}
-    for k, bit in zip(reversed(range(4)), bits(state["band"], 4)):
-        levels[f"band{k}"] = bit
-    for k, bit in zip(reversed(range(6)), bits(state["trim"], 6)):
-        levels[f"trim{k}"] = bit
-    levels.update(track_en=state["track"], bias_en=1,
-                  preset_sel1=state["preset"] >> 1, preset_sel0=state["preset"] & 1)
-    lines.append("* controls")
-    for name, bit in levels.items():
-        lines.append(control(name, ramp if bit else "0"))
-    lines.append(step_source("vco_en", vdd, rise=RING_START))
+def deck_values(state, stop, vctrl_start, c1_start, max_step=MAX_STEP):
+    """The .param values of loop.sp for one run."""
+    values = {f"band{k}": bit for k, bit in zip(reversed(range(4)), bits(state["band"], 4))}
+    values.update({f"trim{k}": bit for k, bit in zip(reversed(range(6)), bits(state["trim"], 6))})
     close = state.get("close_at")
-    if close is None:
-        lines.append(step_source("cal_en", vdd))
-        lines.append(control("cp_en", "0"))
-    else:
-        lines.append(step_source("cal_en", vdd, fall=close))
-        lines.append(step_source("cp_en", vdd, rise=close))
+    values.update(track_en=int(state["track"]), bias_en=1,
+                  preset_sel1=state["preset"] >> 1, preset_sel0=state["preset"] & 1,
+                  ramp=RAMP, edge=EDGE, ring_start=RING_START,
+                  # a run that never closes has its closing beyond its end
+                  close_at=stop + T_IN if close is None else close,
+                  stop=stop, max_step=max_step,
+                  vctrl_start=vctrl_start, c1_start=c1_start)
+    return values
 
-    # loads: serializer clock input and the logic's two inputs
-    lines += [
-        "* loads",
-        "cload clk_out 0 20f",
-        "xload16 fb16 vdd_dig 0 load_inv",
-        "xloadq1 fbq1 vdd_dig 0 load_inv",
-        "* core",
-        "xcore ref_in clk_out band3 band2 band1 band0 trim5 trim4 trim3 trim2 trim1 trim0",
-        "+ track_en cp_en cal_en preset_sel1 preset_sel0 vco_en bias_en fb16 fbq1",
-        "+ vdd_ana vdd_vco vdd_dig vdd_buf 0 tildar_core",
-    ]
-    for node, volts in ic.items():
-        lines.append(f".ic v({node})={volts:.5f}")
-    vectors = " ".join(v for v in save if v != "time")
-    lines += [
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-        f"tran 1p {stop:.6e} 0 {max_step:.3e} uic",
-        "let tstop = time[length(time)-1]",
-        "echo \"reached = $&tstop\"",
-        f"wrdata waves.txt {vectors}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+
+def prepare(state, folder, stop, vctrl_start, c1_start, max_step=MAX_STEP):
+    """A run folder of loop.sp: its params.inc, reference.inc and links."""
+    folder.mkdir(parents=True, exist_ok=True)
+    values = deck_values(state, stop, vctrl_start, c1_start, max_step)
+    (folder / "params.inc").write_text(
+        model.params_text(values, f"{folder.name} (benches/loop.sp)"))
+    (folder / "reference.inc").write_text(
+        reference_source(state["vdd"], state["ref_delay"], stop + T_IN,
+                         state.get("step_at"), PHASE_STEP))
+    links = {"loop.sp": DECK, "corner.spice": state["header"], "cells.spice": state["netlist"],
+             "core.spice": Path(state["root"]) / "spice" / "tildar_core.spice"}
+    for name, target in links.items():
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        if not Path(target).exists():
+            raise BenchError(f"{folder.name}: {target} is missing")
+        link.symlink_to(Path(target).resolve())
 
 
 # =============================================================================
 # Runs
 # =============================================================================
 
-def run(state, name, stop, save, ic, max_step=MAX_STEP):
+def run(state, name, stop, vctrl_start, c1_start, max_step=MAX_STEP):
     folder = Path(state["dir"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(state, stop, save, ic, max_step))
+    prepare(state, folder, stop, vctrl_start, c1_start, max_step)
 
     # the model fits run beside these runs, so each run's CPU is read from
     # its own process rather than from the children's total
     with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+        process = subprocess.Popen(["ngspice", "-b", "loop.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
@@ -362,7 +293,7 @@ def run(state, name, stop, save, ic, max_step=MAX_STEP):
     if not reached or float(reached.group(1)) < stop * (1 - 1e-4):
         raise BenchError(f"{name}: the run stopped before {stop:.3e} s; see {folder}/run.log")
     data = waves.read_wrdata(folder / "waves.txt")
-    waves.require(data, save)
+    waves.require(data, SAVED)
     return data, cpu
 
 
@@ -378,9 +309,7 @@ def ring_frequency(data, start):
 def preset_run(state, band, preset):
     name = f"{preset}_{band:02d}"
     trial = dict(state, band=band, preset=PRESETS[preset], close_at=None)
-    start = state["presets"][preset]
-    ic = {VCTRL[2:-1]: start, C1_NODE: state["presets"]["middle"]}
-    data, _ = run(trial, name, PRE_RUN, ["time", RING, VCTRL], ic)
+    data, _ = run(trial, name, PRE_RUN, state["presets"][preset], state["presets"]["middle"])
     frequency = ring_frequency(data, PRESET_SETTLED)
     volts = float(np.mean(data[VCTRL][data["time"] > PRESET_SETTLED]))
     state["presets"][preset] = volts
@@ -465,11 +394,10 @@ def next_delay_step(tried, target=PHASE_START, most=0.25 * T_IN):
 
 
 def align(state):
-    save = ["time", REF2, FB]
     preset = state["close_preset"]
-    ic = {VCTRL[2:-1]: state["presets"][preset], C1_NODE: state["presets"][preset]}
+    start = state["presets"][preset]
     held = dict(state, preset=PRESETS[preset], close_at=None)
-    data, _ = run(held, "held", CLOSE_NOMINAL + 2e-9, save, ic)
+    data, _ = run(held, "held", CLOSE_NOMINAL + 2e-9, start, start)
 
     # close shortly before the ref2 edge that leads the chosen fb edge by 30 ps
     half = 0.5 * state["vdd"]
@@ -485,7 +413,7 @@ def align(state):
     tried = []
     for attempt in range(ALIGN_TRIES):
         trial = dict(state, preset=PRESETS[preset])
-        data, _ = run(trial, f"close_{attempt}", state["close_at"] + 1.5e-9, save, ic)
+        data, _ = run(trial, f"close_{attempt}", state["close_at"] + 1.5e-9, start, start)
         edge, phase = first_comparison(data, state["vdd"], state["close_at"])
         note(f"close_{attempt}: fb {phase * 1e12:.2f} ps after ref2 at {edge * 1e9:.3f} ns")
         if abs(phase - PHASE_START) < ALIGN_TOLERANCE:
@@ -518,12 +446,11 @@ def timeline(close, res_scale, cap_scale):
 
 
 def closed_run(state):
-    save = ["time", REF2, FB, VCTRL, C1, CLK] + [f"i(v{name})" for name in SUPPLIES]
     times = timeline(state["close_at"], state["res_scale"], state["cap_scale"])
     preset = state["close_preset"]
     trial = dict(state, preset=PRESETS[preset], step_at=times["step_at"])
-    ic = {VCTRL[2:-1]: state["presets"][preset], C1_NODE: state["presets"][preset]}
-    data, cpu = run(trial, "closed", times["stop"], save, ic, CLOSED_STEP)
+    start = state["presets"][preset]
+    data, cpu = run(trial, "closed", times["stop"], start, start, CLOSED_STEP)
     return data, cpu, times
 
 
@@ -611,10 +538,8 @@ def figures(state, data, times):
 def start_model_fit(state):
     """Fit the model at the corner in a thread while the closed run goes on.
 
-    The corner's fit is shared with the other benches of the run, so it is
-    usually read from the model bench's. Made here, it runs one deck at a time
-    and starts with the closed run, so that it never competes with the preset
-    and closing runs.
+    The bench makes its own fit, one deck at a time, and starts it with the
+    closed run, so that it never competes with the preset and closing runs.
     """
     keys = ("header", "netlist", "root", "vdd", "res_scale", "cap_scale")
     fitting = {"state": {key: state[key] for key in keys}}
@@ -622,7 +547,7 @@ def start_model_fit(state):
 
     def work():
         try:
-            fitting["params"] = model.shared_fit(fitting["state"], parallel=1)
+            fitting["params"] = model.fit(fitting["state"], parallel=1)
         except Exception as error:
             fitting["error"] = error
 

@@ -55,8 +55,6 @@ Case keys, all optional:
                       folder by tildar.cosim.build
 """
 
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -932,50 +930,10 @@ def locked_swing(f_ref, duty):
 # Fit
 # =============================================================================
 
-FIT_STORE = ROOT / "build" / "fit"
-
-
-def fit_key(state):
-    """Digest of everything that a fit reads: the corner's header, every cell
-    netlist that the bench's netlist includes, the corner's supply and passive
-    scales, and the model's own code, decks and oscillator source."""
-    digest = hashlib.sha256()
-    lines = Path(state["netlist"]).read_text().splitlines()
-    included = sorted(re.sub(r'^\.include\s+', "", line).strip('"') for line in lines
-                      if line.lower().startswith(".include"))
-    # the netlist's own comment names the bench, so only its other lines count
-    own = [line for line in lines if line.strip() and not line.startswith("*")
-           and not line.lower().startswith(".include")]
-    digest.update("\n".join(own).encode())
-    decks = sorted(MODEL_DIR.glob("*.sp"))
-    for path in [state["header"], __file__, OSC_SOURCE] + decks + included:
-        digest.update(Path(path).read_bytes())
-    digest.update(repr((state["vdd"], state["res_scale"], state["cap_scale"])).encode())
-    return digest.hexdigest()[:20]
-
-
-def shared_fit(state, parallel=PARALLEL, store=FIT_STORE):
-    """The fit at this corner, made once for every bench of a sign-off run.
-
-    The benches of one corner fit the same netlists, so the first to come
-    fits under a lock in the store, keyed by fit_key, and the others wait for
-    it and read its parameters. A bench that finds no finished fit makes it.
-    """
-    folder = Path(store) / fit_key(state)
-    folder.mkdir(parents=True, exist_ok=True)
-    done = folder / "params.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if done.exists():
-            return json.loads(done.read_text())
-        text = json.dumps(fit(dict(state, dir=str(folder)), parallel), indent=1) + "\n"
-        partial = folder / "params.json.partial"
-        partial.write_text(text)
-        os.replace(partial, done)
-        return json.loads(text)
-
-
 def fit(state, parallel=PARALLEL):
+    """Fit the model at the corner of state's header and netlist, in
+    state["dir"]/fit. Every bench that needs the model makes its own fit;
+    nothing is kept for another bench or another run."""
     folder = Path(state["dir"]) / "fit"
     folder.mkdir(parents=True, exist_ok=True)
     cost = state.setdefault("cost", {"cpu": 0.0})

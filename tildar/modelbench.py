@@ -139,7 +139,7 @@ def main():
     state["cost"] = cost
     try:
         library = str(cosim.build(folder / "logic"))
-        params = model.shared_fit(state, parallel=PARALLEL)
+        params = model.fit(state, parallel=PARALLEL)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         report_fit(params)
 
