@@ -580,13 +580,13 @@ def read_charge_slice(path, vdd, errors=SLICE_ERRORS):
         raise ModelError(f"the charge slice's fb rises at {fb[0]:.4e} s, before the first"
                          f" ref2 edge at {ref2[0]:.4e} s")
     errors = _nearest_offset(ref2[measured], fb)
-    time, current = data["time"], data["i(vq)"]
+    times, current = data["time"], data["i(vq)"]
 
     def charge(edge):
-        inside = (time >= edge - 0.5 * SLICE_PERIOD) & (time <= edge + 0.5 * SLICE_PERIOD)
+        inside = (times >= edge - 0.5 * SLICE_PERIOD) & (times <= edge + 0.5 * SLICE_PERIOD)
         if np.count_nonzero(inside) < 20:
             raise ModelError(f"the charge slice holds too few points near {edge:.4e} s")
-        x, y = time[inside], current[inside]
+        x, y = times[inside], current[inside]
         return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
 
     # the bias and the pump's replica amplifier start from the supply ramp, so

@@ -442,11 +442,11 @@ def kick_run(state, plan, stop):
     return table[:, 0], {name: table[:, k + 1] for k, name in enumerate(RING_NODES)}
 
 
-def sensitivities(plan, time, waves, levels):
+def sensitivities(plan, time, traces, levels):
     """Phase per charge of every kick, and its phase against p3's rise."""
     series = []
     for name in RING_NODES:
-        edges = rising(time, waves[name], levels[name])
+        edges = rising(time, traces[name], levels[name])
         series.append(edges[edges > SETTLE])
     kicks = np.array([kick["time"] for kick in plan])
     guards = np.array([kick["guard"] for kick in plan])
@@ -807,8 +807,8 @@ def main():
         states = ring_states(state, data)
         reference = rising(data["time"], data["xdut.p3"], states["levels"]["p3"])
         plan, stop = kick_plan(state, reference, states["charge"])
-        time, waves = kick_run(state, plan, stop)
-        period, residual = sensitivities(plan, time, waves, states["levels"])
+        kick_time, kick_waves = kick_run(state, plan, stop)
+        period, residual = sensitivities(plan, kick_time, kick_waves, states["levels"])
         ring, figures, curves = ring_sources(states, plan)
 
         # first divider, from the ring's own states
