@@ -485,8 +485,8 @@ CI run at commit 6c77647), against the specification's 5 µs.
 ===============
 
 The logic bench (``tildar/logicbench.py``, bench logic) builds the logic into
-ngspice's d_cosim with Verilator, reads the typical corner's shared model fit (or
-makes it) and runs the cases below through it, four at a time. It prints ``case_NAME`` as 1 or 0,
+ngspice's d_cosim with Verilator, makes its own model fit at the typical corner
+and runs the cases below through it, four at a time. It prints ``case_NAME`` as 1 or 0,
 ``failures`` and ``reset_unknowns``. The expected band and trim come from the
 model's fitted ring, through the search rule and the trim rule applied to the
 window counts, with one count of slack on each count. Run lengths are counted in

@@ -182,7 +182,10 @@ fault that is not met or not built yet, with its reason, and CI prints it.
 ### 4.1 Loop bench
 
 The loop bench (`tildar/loopbench.py`, bench `loop`) closes the loop where the
-logic will leave it. Band search and gain measurement run with the loop open, the
+logic will leave it. Every transistor run is the plain deck `benches/loop.sp`,
+run in a folder of its own beside the `params.inc` and `reference.inc` that the
+bench writes for it and links to the corner's header, cells and core, so that
+`ngspice -b loop.sp` in that folder runs it again by hand. Band search and gain measurement run with the loop open, the
 R-C1 branch parked at the selected preset and a buffered preset on vctrl. Every
 control comes through 2 kOhm onto a wire load, as from the logic's output
 flip-flops, and every supply group (vdd_ana, vdd_vco, vdd_dig, vdd_buf) comes from
@@ -503,8 +506,9 @@ the corner (2531 MHz and 17.9 ps at tt, 1473 MHz and 29.1 ps at ss, 3055 MHz and
 | ff | 15, 28, 0.244 | 4.07 | 0.0289 | 60.8° | 5, 32, 0.305 | 2.06 | 0.0342 | 67.5° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
-or more. The bench took 430, 440 and 455 s of CPU at tt, ss and ff, the fit
-included where this bench made it (the corner's fit is shared, section 4.10). The
+or more. The bench took 635, 650 and 668 s of CPU at tt, ss and ff in the CI run
+at commit 7ef877b, when one fit a corner still served every bench; each bench
+that needs the model now makes its own fit (section 4.10). The
 small-signal charge gain is 0.88, 0.90 and 0.85 of the DC current at 625 MHz and
 0.82, 0.89 and 0.79 at 312.5 MHz at tt, ss and ff (same run). A cold start that
 holds no lock by the end of its run prints the run's length as its lock time and
@@ -840,7 +844,10 @@ its corners, from the bench CPU table that `.ci/run` prints:
 
 The rest, 3398 s, went to the four planted faults (the model bench again at
 every corner and the flow again), the set-up, the netlists, the Verilator builds
-and pytest.
+and pytest. In that run one model fit a corner served every bench. Each bench that
+needs the model (model, loop, noise and logic) now makes its own fit, so a CI run
+makes eight fits and three more in the model fault's runs, against three and three;
+the CI run after that change is given below the table when it has been made.
 
 ### 4.11 Routed logic
 
