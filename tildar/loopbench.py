@@ -260,13 +260,10 @@ def prepare(state, folder, stop, vctrl_start, c1_start, max_step=MAX_STEP):
                          state.get("step_at"), PHASE_STEP))
     links = {"loop.sp": DECK, "corner.spice": state["header"], "cells.spice": state["netlist"],
              "core.spice": Path(state["root"]) / "spice" / "tildar_core.spice"}
-    for name, target in links.items():
-        link = folder / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        if not Path(target).exists():
-            raise BenchError(f"{folder.name}: {target} is missing")
-        link.symlink_to(Path(target).resolve())
+    try:
+        model.link_files(folder, links, folder.name)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 # =============================================================================

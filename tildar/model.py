@@ -183,18 +183,23 @@ def fit_links(state):
     return {"corner.spice": state["header"], "cells.spice": state["netlist"]}
 
 
+def link_files(folder, links, what):
+    """Symbolic links in a run folder (name: path) to what its deck includes."""
+    for name, target in links.items():
+        link = Path(folder) / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        if not Path(target).exists():
+            raise ModelError(f"{what}: {target} is missing")
+        link.symlink_to(Path(target).resolve())
+
+
 def _prepare(run, item):
     run.mkdir(parents=True, exist_ok=True)
     (run / "params.inc").write_text(params_text(item["params"], f"{item['name']} ({item['deck']})"))
     for name, text in item["files"].items():
         (run / name).write_text(text)
-    for name, target in item["links"].items():
-        link = run / name
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        if not Path(target).exists():
-            raise ModelError(f"{item['name']}: {target} is missing")
-        link.symlink_to(Path(target).resolve())
+    link_files(run, item["links"], item["name"])
 
 
 def simulate(jobs, folder, cost=None, parallel=PARALLEL):
