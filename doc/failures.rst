@@ -869,6 +869,20 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        failures and exited 0, and the fault was caught in the CI run at commit
        6c77647.
 
+   * - CI wall time and CPU at commit 7ef877b
+     - The CI run at commit 7ef877b on a clean clone took 2707 s and 286.9
+       minutes of CPU on 8 cores, against 40 and 200 minutes, although it
+       ended SIGNOFF PASS. Every bench took 1.3 to 1.8 times the CPU of the
+       CI run at commit b347f87 with the same runs (pfd 111 to 131 s against
+       63 to 74 s a corner, the loop bench 1075 to 1376 s against 868 to
+       1058 s); the speed of the machine's cores was not measured, so the
+       cause is not established. The largest costs are the loop and offset
+       benches (18 to 23 and 16 to 22 CPU minutes a corner) and the model and
+       flow faults, which rerun their benches.
+     - Not mended: ci_cpu_time stays in signoff/pending with these figures.
+       Since then each bench that needs the model makes its own fit, which
+       adds about five fits to a CI run (README section 4.10).
+
 10. Tuning bench
 ================
 
