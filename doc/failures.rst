@@ -883,6 +883,17 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        Since then each bench that needs the model makes its own fit, which
        adds about five fits to a CI run (README section 4.10).
 
+   * - Noise bench time-out with its own fit
+     - In the CI run at commit 83f8ed7, the first in which each bench makes its
+       own model fit, the noise bench at ss was stopped by its 20-minute
+       time-out: its fit took 15 minutes of wall time (14:47 to 15:02) at the
+       lowered priority that it keeps beside the loop bench, with 8 cores
+       busy, and the bench had reached its ring runs. The jitter row had no
+       value and the run ended SIGNOFF FAIL, in 3289 s and 358.2 CPU minutes.
+     - The noise bench's time-out is 45 minutes, as for the loop and logic
+       benches, which also make their own fits. The run's cost stays open
+       (ci_cpu_time).
+
 10. Tuning bench
 ================
 
