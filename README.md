@@ -846,8 +846,13 @@ The rest, 3398 s, went to the four planted faults (the model bench again at
 every corner and the flow again), the set-up, the netlists, the Verilator builds
 and pytest. In that run one model fit a corner served every bench. Each bench that
 needs the model (model, loop, noise and logic) now makes its own fit, so a CI run
-makes eight fits and three more in the model fault's runs, against three and three;
-the CI run after that change is given below the table when it has been made.
+makes eight fits and three more in the model fault's runs, against three and three.
+The CI run at commit acf04fe, the first with those fits, ended SIGNOFF PASS (70 of
+70 spec items, 4 of 4 faults, 711 pytest cases passed) in 3202 s of wall time and
+345.9 minutes of CPU: the loop bench took 5123 s (1686, 1882 and 1556 s at tt, ss
+and ff), the offset bench 3694 s, the model bench 1891 s, the flow 1351 s, the logic
+bench 960 s, the noise bench 846 s and the spec phase 16293 s in all. Both the wall
+time and the CPU are over their limits (ci_cpu_time).
 
 ### 4.11 Routed logic
 
