@@ -514,8 +514,8 @@ left by a RECAL write. The DRIFT register is cleared at each closing.
 
 The findings below concern the model and its fit decks as they stood at commit
 f6c4486, set against the loop bench's transistor runs. Each is listed with the
-change made and the run or test that checks it. M3 and M4 are not mended yet and
-stay open. M5 was mended with P1 of section 8. The model has since been rewritten as plain decks under ``model/``
+change made and the run or test that checks it. M3 and M4 were mended last, with
+the lock-point rows of the model bench. M5 was mended with P1 of section 8. The model has since been rewritten as plain decks under ``model/``
 (section 4.5 of the README), with the same equations and fits; the fit of the
 rewritten decks at tt gave the same parameters within 0.05% and the same cold
 starts (lock 2.062 and 4.116 µs, fc/fref2 0.0365, margins 67.8° and 67.5°) as
@@ -538,7 +538,8 @@ model bench at commit ab37933).
        with fb from tildar_div4 (loaded by the second divider), the pump at
        trim 30 with tracking on, tildar_lpf in loop mode, vctrl and C1 at the
        middle preset. One run places each reference edge for errors of -45 to
-       +45 ps in 5 ps steps, two cycles each after 4 at zero error from an
+       +45 ps in 5 ps steps (now -30 to +30 ps, each side's last slope held
+       beyond), two cycles each after 4 at zero error from an
        operating point; the curve is kept as measured, and
        the slice's zero-error charge sets the pulse shares before the reset
        width.
@@ -558,15 +559,23 @@ model bench at commit ab37933).
        ``small_signal_gain``
    * - M3
      - The ring period is fitted from bands 0 and 15 only.
-     - Not changed.
-     - Open: the fit's check band 7 reads -0.7 to -0.9% at the middle preset
+     - The fit runs each lock band again: the band that the search takes for
+       each target at the middle preset, there and at the target's vctrl, and
+       its neighbours at the middle preset. Each measured band gets a period
+       scale and a slope of it in vctrl, with straight lines between measured
+       bands, in the oscillator and in ``model.period``.
+     - Row model_ring_at_lock (the model's ring at each cold start's end point
+       within 0.5% of a transistor ring run there); pytest cases of
+       ``band_table``, ``ring_segments`` and ``steps_text``
    * - M4
      - The tracked pump current is a quadratic through 12 swept points.
-     - Not changed. A table of the swept points was tried (``doc/failures.rst``,
-       section 3) and left out, because under the planted fault
-       pump_reference_half the model's cold start at ss no longer locked, so
-       the fault was not caught by its row.
-     - Open
+     - The tracked current is the 12 swept points joined by straight lines.
+       A first try (``doc/failures.rst``, section 3) stopped the faulted model
+       bench at ss with no lock; a cold start that does not lock now prints
+       its figures, and the fault is judged on bandwidth_high.
+     - Row model_pump_at_lock (the model's tracked up and down currents at
+       each end point within 1% of the transistor pump there); pytest
+       test_tracked_pump_is_the_swept_points_joined
    * - M5
      - The tuning path has no pole in the model.
      - The fit measures the pole and a delay at its own corner with a vctrl

@@ -1,26 +1,23 @@
-* Tildar model fit: ring at one band and vctrl
+* Tildar model fit: ring at one or more bands and vctrl levels
 * =============================================================================
 * fit_ring.sp: ring frequency, start and ring-to-fb delay
 * =============================================================================
-* Run in a folder that holds corner.spice, cells.spice and params.inc (band3
-* to band0 as 0 or 1, vtune, ring_step and ring_stop), written by
-* tildar.model. The ring is loaded as in the loop: both dividers, the output
-* buffer into 20 fF, the PFD's input and wire loads.
+* Run in a folder that holds corner.spice, cells.spice, params.inc
+* (ring_step and ring_stop) and steps.inc (the vctrl and band sources, each
+* a PWL that holds one band and level a segment), written by tildar.model.
+* The ring is loaded as in the loop: both dividers, the output buffer into
+* 20 fF, the PFD's input and wire loads.
 
 .include corner.spice
 .include cells.spice
 .include params.inc
+.include steps.inc
 .options method=trap
 .param ring_enable = 0.42n
 
 vgnd vss 0 0
 vsup vdd vss {vdd}
 vsup_vco vdd_vco vss {vdd}
-vtune vctrl vss {vtune}
-vb3 band3 vss {band3 * vdd}
-vb2 band2 vss {band2 * vdd}
-vb1 band1 vss {band1 * vdd}
-vb0 band0 vss {band0 * vdd}
 
 * enable through 1 kOhm, ramped from 0.4 ns
 ven en_src vss pwl(0 0 0.4n 0 {ring_enable} {vdd})

@@ -3,12 +3,12 @@
 * fit_slice.sp: doubler, PFD, dividers, pump and filter from the reference
 * =============================================================================
 * Run in a folder that holds corner.spice, cells.spice, params.inc (trim5 to
-* trim0 as 0 or 1, vhold, clock_period, slice_stop) and reference.inc (the
-* reference edges placed for each phase error), written by tildar.model. The
-* ring is replaced by an inverter-buffered clock at 8 x f_ref. The disabled
-* ring is left off vctrl: its tuning input moved no charge by more than
-* 0.2 aC and took 35 to 43% of the runs' CPU (slice runs at tt and ss on the
-* cells of commit ab37933).
+* trim0 as 0 or 1, vhold, clock_period, slice_stop and slice_step) and
+* reference.inc (the reference edges placed for each phase error), written by
+* tildar.model. The ring is replaced by an inverter-buffered clock at
+* 8 x f_ref. The disabled ring is left off vctrl: its tuning input moved no
+* charge by more than 0.2 aC and took 35 to 43% of the runs' CPU (slice runs
+* at tt and ss on the cells of commit ab37933).
 
 .include corner.spice
 .include cells.spice
@@ -78,7 +78,7 @@ cw_ringp ringp 0 {4*cwire}
 cw_fb16 fb16 0 {4*cwire}
 cw_fbq1 fbq1 0 {4*cwire}
 
-.tran 1p {slice_stop} 0 1p
+.tran 1p {slice_stop} 0 {slice_step}
 
 .control
 set num_threads=1

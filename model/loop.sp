@@ -49,14 +49,24 @@ cage_up age_up 0 1p
 bage_dn 0 age_dn I = v(dn_a) - (1 - v(dn_a)) * v(age_dn)
 cage_dn age_dn 0 1p
 
-* DC current of each branch at code 32 in uA, quadratic in vctrl about the
-* middle preset, tracking branch on with track_en
+* DC current of each branch at code 32 in uA, tracking branch on with
+* track_en: without tracking quadratic in vctrl about the middle preset, with
+* it the swept points joined by straight lines
 bpx   px 0 V = min(max(v(vctrl), {pump_v_low}), {pump_v_high}) - {pump_v_middle}
+bpv   pv 0 V = min(max(v(vctrl), {pump_v_low}), {pump_v_high})
 btrk  trk 0 V = {track_on} * v(track_a)
+buptrk uptrk 0 V = pwl(v(pv),
++   {pump_v1}, {up_track1}, {pump_v2}, {up_track2}, {pump_v3}, {up_track3}, {pump_v4}, {up_track4},
++   {pump_v5}, {up_track5}, {pump_v6}, {up_track6}, {pump_v7}, {up_track7}, {pump_v8}, {up_track8},
++   {pump_v9}, {up_track9}, {pump_v10}, {up_track10}, {pump_v11}, {up_track11}, {pump_v12}, {up_track12})
+bdntrk dntrk 0 V = pwl(v(pv),
++   {pump_v1}, {dn_track1}, {pump_v2}, {dn_track2}, {pump_v3}, {dn_track3}, {pump_v4}, {dn_track4},
++   {pump_v5}, {dn_track5}, {pump_v6}, {dn_track6}, {pump_v7}, {dn_track7}, {pump_v8}, {dn_track8},
++   {pump_v9}, {dn_track9}, {pump_v10}, {dn_track10}, {pump_v11}, {dn_track11}, {pump_v12}, {dn_track12})
 bupdc updc 0 V = (1 - v(trk)) * ({up_off0} + v(px) * ({up_off1} + v(px) * {up_off2}))
-+              + v(trk) * ({up_on0} + v(px) * ({up_on1} + v(px) * {up_on2}))
++              + v(trk) * v(uptrk)
 bdndc dndc 0 V = (1 - v(trk)) * ({dn_off0} + v(px) * ({dn_off1} + v(px) * {dn_off2}))
-+              + v(trk) * ({dn_on0} + v(px) * ({dn_on1} + v(px) * {dn_on2}))
++              + v(trk) * v(dntrk)
 
 * share of the DC current against the pulse's age: up to the reset width the
 * share that gives the slice's net charge at zero error, then the fitted shape
@@ -102,12 +112,21 @@ rdelay  tune 0 1
 cdelay  tune 0 {tune_delay}
 
 * ---------------------------------------------------------------- ring
-* period = a(x) + band * b(x), each quadratic in x = tune - v_middle
+* period = (a(x) + band * b(x)) * (scale + slope * x), a and b quadratic in
+* x = tune - v_middle, scale and slope of each band from the lock-band runs
 Nosc tune band3_a band2_a band1_a band0_a vco_a slow_a ring osc
 .model osc tildar_osc f_nominal={8*f_ref} v_middle={v_middle}
 + v_low={v_low} v_high={v_high}
 + period_a0={period_a0} period_a1={period_a1} period_a2={period_a2}
 + period_b0={period_b0} period_b1={period_b1} period_b2={period_b2}
++ scale0={scale0} scale1={scale1} scale2={scale2} scale3={scale3}
++ scale4={scale4} scale5={scale5} scale6={scale6} scale7={scale7}
++ scale8={scale8} scale9={scale9} scale10={scale10} scale11={scale11}
++ scale12={scale12} scale13={scale13} scale14={scale14} scale15={scale15}
++ slope0={slope0} slope1={slope1} slope2={slope2} slope3={slope3}
++ slope4={slope4} slope5={slope5} slope6={slope6} slope7={slope7}
++ slope8={slope8} slope9={slope9} slope10={slope10} slope11={slope11}
++ slope12={slope12} slope13={slope13} slope14={slope14} slope15={slope15}
 + relative_gain={relative_gain} f_cap={f_cap}
 + start_tau={start_tau} dead={ring_dead}
 + swing={swing} fine_step={fine_step} aim={aim} phase0=0.75

@@ -24,6 +24,39 @@ module tildar_osc(vctrl, band3, band2, band1, band0, vco_en, slow, out);
   parameter real period_b0   = 20e-12;
   parameter real period_b1   = 0;
   parameter real period_b2   = 0;
+  // period scale of each band and its change with x, from the lock-band runs
+  parameter real scale0      = 1;
+  parameter real scale1      = 1;
+  parameter real scale2      = 1;
+  parameter real scale3      = 1;
+  parameter real scale4      = 1;
+  parameter real scale5      = 1;
+  parameter real scale6      = 1;
+  parameter real scale7      = 1;
+  parameter real scale8      = 1;
+  parameter real scale9      = 1;
+  parameter real scale10     = 1;
+  parameter real scale11     = 1;
+  parameter real scale12     = 1;
+  parameter real scale13     = 1;
+  parameter real scale14     = 1;
+  parameter real scale15     = 1;
+  parameter real slope0      = 0;
+  parameter real slope1      = 0;
+  parameter real slope2      = 0;
+  parameter real slope3      = 0;
+  parameter real slope4      = 0;
+  parameter real slope5      = 0;
+  parameter real slope6      = 0;
+  parameter real slope7      = 0;
+  parameter real slope8      = 0;
+  parameter real slope9      = 0;
+  parameter real slope10     = 0;
+  parameter real slope11     = 0;
+  parameter real slope12     = 0;
+  parameter real slope13     = 0;
+  parameter real slope14     = 0;
+  parameter real slope15     = 0;
   parameter real relative_gain = 0;
   parameter real f_cap       = 0;
   parameter real start_tau   = 0.5e-9;
@@ -35,6 +68,8 @@ module tildar_osc(vctrl, band3, band2, band1, band0, vco_en, slow, out);
   parameter real phase0      = 0.75;
 
   real code, x, x_middle, period_a, period_b, frequency, deviation;
+  real scale, slope;
+  integer band;
   real radius, theta, fraction, gate, bound;
 
   analog begin
@@ -42,12 +77,32 @@ module tildar_osc(vctrl, band3, band2, band1, band0, vco_en, slow, out);
     // Frequency from band code and vctrl
     code = 8*V(band3) + 4*V(band2) + 2*V(band1) + V(band0);
     x = min(max(V(vctrl), v_low), v_high) - v_middle;
+    band = min(max(floor(code + 0.5), 0), 15);
+    case (band)
+      0: begin scale = scale0; slope = slope0; end
+      1: begin scale = scale1; slope = slope1; end
+      2: begin scale = scale2; slope = slope2; end
+      3: begin scale = scale3; slope = slope3; end
+      4: begin scale = scale4; slope = slope4; end
+      5: begin scale = scale5; slope = slope5; end
+      6: begin scale = scale6; slope = slope6; end
+      7: begin scale = scale7; slope = slope7; end
+      8: begin scale = scale8; slope = slope8; end
+      9: begin scale = scale9; slope = slope9; end
+      10: begin scale = scale10; slope = slope10; end
+      11: begin scale = scale11; slope = slope11; end
+      12: begin scale = scale12; slope = slope12; end
+      13: begin scale = scale13; slope = slope13; end
+      14: begin scale = scale14; slope = slope14; end
+      15: begin scale = scale15; slope = slope15; end
+      default: begin scale = 1; slope = 0; end
+    endcase
     if (relative_gain > 0) begin
-      frequency = 1/(period_a0 + code*period_b0) * (1 + relative_gain*x);
+      frequency = 1/((period_a0 + code*period_b0)*scale) * (1 + relative_gain*x);
     end else begin
       period_a = period_a0 + x*(period_a1 + x*period_a2);
       period_b = period_b0 + x*(period_b1 + x*period_b2);
-      frequency = 1/(period_a + code*period_b);
+      frequency = 1/((period_a + code*period_b)*(scale + slope*x));
     end
     if (f_cap > 0 && V(slow) > 0.5)
       frequency = min(frequency, f_cap);

@@ -407,6 +407,7 @@ PARAMS = {
     "pump": {"v_middle": 0.31, "v_low": 0.15, "v_high": 0.5,
              "up_on": [50e-6, 0, 0], "dn_on": [50e-6, 0, 0],
              "up_off": [50e-6, 0, 0], "dn_off": [50e-6, 0, 0],
+             "track_v": [0.15, 0.5], "up_track": [50e-6, 50e-6], "dn_track": [50e-6, 50e-6],
              # a pump whose charge grows at its DC current at every error
              "charge_errors": [k * 5e-12 for k in range(-9, 10)],
              "charges": [50e-6 * k * 5e-12 for k in range(-9, 10)],

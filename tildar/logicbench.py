@@ -370,11 +370,7 @@ def reach_outcome(params, f_ref, logic, slack=COUNT_SLACK):
 def bandwidth_ratio(params, trim, relative_gain, band, f_ref, vctrl):
     """Unity-gain frequency over ref2 of the trimmed loop, tracking on."""
     filt = params["filter"]
-    swing = model.locked_swing(f_ref, model.DUTY)
-    pump = params["pump"]
-    gain, _ = model.small_signal_gain(pump["charge_errors"], pump["charges"],
-                                      pump["charge_current"], swing)
-    icp = model.pump_current(params, trim, vctrl, track=True) * gain
+    icp, _, _ = model.loop_icp(params, trim, vctrl, f_ref)
     kvco = relative_gain * model.ring_frequency(params, band, params["presets"]["middle"])
     fc = loopcalc.crossover(icp, kvco, filt["r"], filt["c1"], filt["c2"])
     return fc / (2 * f_ref)
@@ -757,7 +753,9 @@ def main():
 
     try:
         library = cosim.build(folder / "logic")
-        params = model.fit(state, parallel=PARALLEL)
+        # the logic is judged around the fit through bands 0 and 15, with no
+        # lock band measured again
+        params = model.fit(state, parallel=PARALLEL, targets=())
     except (cosim.CosimError, model.ModelError, OSError, ValueError) as error:
         sys.exit(f"logicbench: {error}")
     note(f"fit: {state['cost']['cpu']:.1f} s of CPU")

@@ -537,14 +537,23 @@ def start_model_fit(state):
 
     The bench makes its own fit, one deck at a time, and starts it with the
     closed run, so that it never competes with the preset and closing runs.
+    Its ring is measured again at this run's band only.
     """
     keys = ("header", "netlist", "root", "vdd", "res_scale", "cap_scale")
     fitting = {"state": {key: state[key] for key in keys}}
     fitting["state"]["dir"] = str(Path(state["dir"]) / "model")
 
+    # the ring is fitted again at this run's band, about the vctrl that the
+    # calibration's gain gives for the output frequency
+    gain = state["relative_gain"]
+    if not gain > 0:
+        raise BenchError(f"relative ring gain of {gain} per volt at calibration")
+    lock = (state["band"], state["presets"]["middle"] + (1 - state["f_middle"] / F_OUT) / gain)
+
     def work():
         try:
-            fitting["params"] = model.fit(fitting["state"], parallel=1)
+            fitting["params"] = model.fit(fitting["state"], parallel=1, targets=(),
+                                          locks=(lock,))
         except Exception as error:
             fitting["error"] = error
 

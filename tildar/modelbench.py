@@ -72,6 +72,13 @@ def report_fit(params):
         lines.append(f"fit_preset_{name}_v = {params['presets'][name]:.4f}")
     for key, value in sorted(ring["fits"].items()):
         lines.append(f"fit_ring_b{key}_ghz = {value / 1e9:.4f}")
+    for k, point in enumerate(ring["lock_points"]):
+        lines += [f"fit_lock_{k}_band = {point['band']}",
+                  f"fit_lock_{k}_vctrl_v = {point['vctrl']:.4f}",
+                  f"fit_lock_{k}_ghz = {point['frequency'] / 1e9:.4f}"]
+    for band in sorted({point["band"] for point in ring["lock_points"]}):
+        lines += [f"fit_band_{band}_scale = {ring['scale'][band]:.5f}",
+                  f"fit_band_{band}_slope_per_v = {ring['slope'][band]:.4f}"]
     lines += [
         f"fit_ring_start_ns = {ring['start'] * 1e9:.3f}",
         f"fit_pump_up_ua = {pump['up_off'][0] * 1e6:.3f}",
@@ -110,6 +117,51 @@ def report_fit(params):
             f"fit_tuning_{tag}_residual_pole_pct = {path['residual_pole'] * 100:.2f}",
         ]
     print("\n".join(lines))
+
+
+def lock_checks(state, params, ends, folder, cost):
+    """Ring frequency and tracked pump currents at each cold start's end
+    point, the model against a transistor run there; every case's ring
+    point is a segment of one ring run."""
+    names = list(ends)
+    points = [(ends[name]["band"], ends[name]["vctrl"],
+               model.period(params, ends[name]["band"], ends[name]["vctrl"])) for name in names]
+    ring = model.ring_job(state, points, "check_ring", model.LOCK_PERIODS, model.LOCK_MARGIN)
+    pumps = [model.pump_check_job(state, ends[name]["trim"], ends[name]["vctrl"],
+                                  f"check_pump_{name}") for name in names]
+    logs = model.simulate([ring] + pumps, folder, cost, PARALLEL)
+    found = model.read_ring(folder / "check_ring" / "ring.txt", state["vdd"], ring["segments"],
+                            model.LOCK_PERIODS)
+    rows = {}
+    for name, run, (band, volts, _) in zip(names, found, points):
+        up, dn = model.read_pump_check(logs[f"check_pump_{name}"], name)
+        model_up, model_dn = model.pump_branches(params, ends[name]["trim"], volts)
+        rows[name] = {
+            "ring_model": model.ring_frequency(params, band, volts),
+            "ring": run["frequency"],
+            "up_model": model_up, "up": up,
+            "dn_model": model_dn, "dn": dn,
+        }
+    return rows
+
+
+def report_checks(rows):
+    """Each end point's figures and the largest errors, in percent."""
+    ring_worst = pump_worst = 0.0
+    for name, row in rows.items():
+        ring_error = 100 * (row["ring_model"] / row["ring"] - 1)
+        print(f"lock_ring_{name}_model_ghz = {row['ring_model'] / 1e9:.4f}")
+        print(f"lock_ring_{name}_ghz = {row['ring'] / 1e9:.4f}")
+        print(f"lock_ring_{name}_error_pct = {ring_error:.3f}")
+        ring_worst = max(ring_worst, abs(ring_error))
+        for side in ("up", "dn"):
+            error = 100 * (row[f"{side}_model"] / row[side] - 1)
+            print(f"lock_pump_{side}_{name}_model_ua = {row[f'{side}_model'] * 1e6:.3f}")
+            print(f"lock_pump_{side}_{name}_ua = {row[side] * 1e6:.3f}")
+            print(f"lock_pump_{side}_{name}_error_pct = {error:.3f}")
+            pump_worst = max(pump_worst, abs(error))
+    print(f"lock_ring_error_pct = {ring_worst:.3f}")
+    print(f"lock_pump_error_pct = {pump_worst:.3f}")
 
 
 def dead_loop(params, case, folder):
@@ -186,6 +238,9 @@ def main():
             print(f"bandwidth_{name}_ratio = {point['ratio']:.5f}")
             print(f"phase_margin_{name}_deg = {point['margin']:.3f}")
             print(f"cold_cpu_{name}_s = {run['cpu_s']:.1f}")
+        rows = lock_checks(state, params, {name: final for name, (_, final, _) in figures.items()},
+                           folder / "check", cost)
+        report_checks(rows)
         if dead is not None:
             print(f"dead_loop_f_ref_mhz = {f_dead / 1e6:.2f}")
             print(f"dead_loop_closings = {closings}")

@@ -800,7 +800,7 @@ def main():
         fit_state = {key: state[key] for key in ("header", "netlist", "root", "vdd",
                                                   "res_scale", "cap_scale")}
         fit_state["dir"] = str(folder / "model")
-        params = model.fit(fit_state, parallel=2)
+        params = model.fit(fit_state, parallel=2, targets=(TARGET,))
         data = operating_point(state, params)
 
         # frozen noise, then kicks sized from the node capacitances

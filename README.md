@@ -436,27 +436,33 @@ The loop from the reference to fb is `model/loop.sp`, and three top decks use it
 `cold_start.sp` (the loop with tildar_ctrl in d_cosim, from reset),
 `phase_step.sp` (held controls and a stepped reference) and `open_loop.sp` (the
 linear loop gain in .ac). The fit runs are `fit_network.sp`, `fit_ring.sp`,
-`fit_blocks.sp`, `fit_slice.sp` and `fit_tuning.sp`. Every run has a folder of its own, holding a
-`params.inc` of `.param` lines (and a `reference.inc` of reference edges where a
-run places them) that `tildar/model.py` writes, marked as generated. The bench
+`fit_blocks.sp`, `fit_slice.sp` and `fit_tuning.sp`, and `check_pump.sp` reads the
+transistor pump at a lock point. Every run has a folder of its own, holding a
+`params.inc` of `.param` lines (and a `reference.inc` of reference edges or a
+`steps.inc` of the ring's band and vctrl steps where a run has them) that
+`tildar/model.py` writes, marked as generated. The bench
 cases (dead pump or PFD, ring held dead or slowed, reference gaps, tracking held
 off) are `.param` switches of the same decks. Python runs the decks and reads
 their waves and logs, makes the fits and prints the figures.
 
 | Part | Model | Fitted from |
 |---|---|---|
-| Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, start delay | bands 0 and 15 at the three presets, checked against the unstepped run of the tuning pair |
+| Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, times a scale of each band and its slope in vctrl, start delay | one run each of bands 0 and 15 stepped through the three presets, then one run for each lock band: the band at the middle preset and at the vctrl of its target, and its two neighbours at the middle preset |
 | Tuning path | one pole and a delay between vctrl and the oscillator's tuning input, in the open loop and in the transient loop | a 5 mV vctrl step on the transistor ring with its loads, driven through the filter's R, at the band and vctrl that the fit predicts for 5.0 GHz, against the same run without the step |
 | Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | one transient of the doubler, the PFD into the pump and the second divider |
-| Pump | B-source of the DC current against code and vctrl, tracking on and off, scaled by the age of each pulse | pump sweeps at code 32, 16 and 63, and a slice of the loop (doubler from 500 Ohm, PFD with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf in loop mode) at 19 phase errors from -45 to +45 ps |
+| Pump | B-source of the DC current against code and vctrl, scaled by the age of each pulse; with tracking on the 12 swept points joined by straight lines, with it off a quadratic | pump sweeps at code 32, 16 and 63, and a slice of the loop (doubler from 500 Ohm, PFD with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf in loop mode) at 13 phase errors from -30 to +30 ps |
 | Filter | R, C1 and C2 with the vctrl parasitic, park switch, preset buffer resistance and the three presets | small-signal runs of the filter, pump and ring on vctrl |
 | Logic | tildar_ctrl through d_cosim | the RTL |
 
 The pump's charge per picosecond of phase error changes as a pulse grows, which
 changes the response to a large step, so the model scales each branch by the age
 of its pulse. The charge is read on a slice of the loop: one run places each
-reference edge so that fb lags ref2 by -45 to +45 ps in 5 ps steps, after 4
-cycles at zero error. The run starts from an operating point with vctrl and C1 at
+reference edge so that fb lags ref2 by -30 to +30 ps in 5 ps steps, after 4
+cycles at zero error, at a 2 ps step. Against a 1 ps step the 2 ps step moved the
+settled offset by 0.015 ps and the small-signal charge gain by 0.3% for half the
+time points, and 4 ps moved the gain by 5% (slice runs by hand at tt on the cells
+of commit 7418b44). Beyond 30 ps each side's last slope holds; from 30 to 45 ps
+the slope had stayed within 6% of the one from 25 to 30 ps (same runs). The run starts from an operating point with vctrl and C1 at
 the middle preset, both PFD flip-flops reset and both dividers set, so that the
 first ref2 edge meets the first fb rise. Each error is held two cycles and the second is read,
 because the first cycle after a change of sign carries up to 90 aC more or less
@@ -515,6 +521,22 @@ holds no lock by the end of its run prints the run's length as its lock time and
 the margins at the point reached, so that a planted fault which stops the loop
 from locking is still judged on its bandwidth.
 
+The fit through bands 0 and 15 alone read the ring 0.7 to 1.7% fast at the 5.0 GHz
+band (the unstepped tuning run at tt, ss and ff, CI run at commit 7ef877b), and at ff
+the 2.5 GHz cold start locks in band 15 below the lowest preset. The fit therefore
+measures each lock band again. The band that the search takes for each target at
+the middle preset is run at the middle preset and at the vctrl that gives the
+target, and its neighbours at the middle preset, all as segments of one ring run
+that steps band and vctrl and reads three periods 1 ns after each step. Each
+measured band gets a period scale and, from its second point, a slope of that
+scale in vctrl, and bands between measured ones take straight lines between
+their scales. After both cold starts the bench runs the transistor ring at each
+end point's band and vctrl, and the transistor pump at its trim and vctrl with
+tracking on, and prints the model's figures beside them (rows model_ring_at_lock,
+0.5% at most, and model_pump_at_lock, 1% at most). The figures are given below.
+
+LOCKTABLE
+
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
 5.5%, 3.4% and 3.1% at tt, ss and ff (loop bench, CI run at commit 7ef877b), with
@@ -543,8 +565,8 @@ the 25 ps of the lock rows, which are judged at 625 MHz. The low end has little
 room at ff. There the slowest band runs 13% above 2.5 GHz at its middle preset
 and the loop settles 44 mV above the window's bottom (0.20 V), where the ring's
 gain is lowest, so the transistor bandwidth falls to 17.3 MHz (fref2/36) and
-the model, whose ring is fitted from bands 0 and 15 (M3 in
-`doc/design_review.rst`), reads 17% more. More capacitance on the band bank's
+the model, whose ring was then fitted from bands 0 and 15 only (M3 in
+`doc/design_review.rst`, since mended), read 17% more. More capacitance on the band bank's
 most significant bit, or a fifth bank bit, would move band 15 down by the 13%
 and leave the 2.5 GHz point near the middle of its window at every corner.
 
