@@ -3,18 +3,21 @@
 * loop.sp: the core from the reference to clk_out, as the loop bench runs it
 * =============================================================================
 * Run in a folder that holds, beside a link to this deck:
-*   corner.spice   the corner's header (vdd, res_scale, cap_scale, cwire)
-*   cells.spice    the cell netlists
-*   core.spice     spice/tildar_core.spice
-*   params.inc     written by tildar.loopbench for the run: control levels,
-*                  the closing time, the run's length and step, and the
-*                  filter's starting voltages
-*   reference.inc  written by tildar.loopbench: the reference's edges
+*   corner.spice      the corner's header (vdd, res_scale, cap_scale, cwire)
+*   cells.spice       the cell netlists
+*   core.spice        spice/tildar_core.spice
+*   supply_drive.inc  benches/supply_drive.inc, the supply groups and the
+*                     logic's drive of each control
+*   params.inc        written by tildar.loopbench for the run: control levels,
+*                     the closing time, the run's length and step, and the
+*                     filter's starting voltages
+*   reference.inc     written by tildar.loopbench: the reference's edges
 * so that `ngspice -b loop.sp` in that folder reruns it by hand.
 
 .include corner.spice
 .include cells.spice
 .include core.spice
+.include supply_drive.inc
 .include params.inc
 .include reference.inc
 
@@ -25,42 +28,27 @@ Np y a vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=2.16e-7 
 .ends load_inv
 
 * ---------------------------------------------------------------- supplies
-* Each group: a bump and package trace (1 Ohm), the IP's share of the grid,
-* and 200 pF of MOS decoupling under the group through 0.5 Ohm. An ideal
-* 0 Ohm supply gave 'timestep too small' at vdd_ana when a seed's operating
-* point moved fast. The package inductance is left out: 1 Ohm into 200 pF
-* already sets the supply's own time constant at 200 ps. The power-up ramp
-* lets the run start with no operating point.
+* Each group through its package, grid and decoupling (supply_drive.inc).
+* The power-up ramp lets the run start with no operating point.
 vvdd_ana vdd_ana_pad 0 pwl(0 0 {ramp} {vdd})
-rpkg_vdd_ana vdd_ana_pad vdd_ana 1
-rdec_vdd_ana vdd_ana vdd_ana_dec 0.5
-cdec_vdd_ana vdd_ana_dec 0 {2.000e-10*cap_scale}
+xvdd_ana vdd_ana_pad vdd_ana supply_group
 vvdd_vco vdd_vco_pad 0 pwl(0 0 {ramp} {vdd})
-rpkg_vdd_vco vdd_vco_pad vdd_vco 1
-rdec_vdd_vco vdd_vco vdd_vco_dec 0.5
-cdec_vdd_vco vdd_vco_dec 0 {2.000e-10*cap_scale}
+xvdd_vco vdd_vco_pad vdd_vco supply_group
 vvdd_dig vdd_dig_pad 0 pwl(0 0 {ramp} {vdd})
-rpkg_vdd_dig vdd_dig_pad vdd_dig 1
-rdec_vdd_dig vdd_dig vdd_dig_dec 0.5
-cdec_vdd_dig vdd_dig_dec 0 {2.000e-10*cap_scale}
+xvdd_dig vdd_dig_pad vdd_dig supply_group
 vvdd_buf vdd_buf_pad 0 pwl(0 0 {ramp} {vdd})
-rpkg_vdd_buf vdd_buf_pad vdd_buf 1
-rdec_vdd_buf vdd_buf vdd_buf_dec 0.5
-cdec_vdd_buf vdd_buf_dec 0 {2.000e-10*cap_scale}
+xvdd_buf vdd_buf_pad vdd_buf supply_group
 
 * ---------------------------------------------------------------- reference
 * real edges (reference.inc) through the source's 500 Ohm
 rref ref_src ref_in 500
 
 * ---------------------------------------------------------------- controls
-* Each control comes from one of the logic's output flip-flops, about 2 kOhm,
-* over a wire. A control held by an ideal source at the gate stopped the loop
-* at 400 MHz with 'timestep too small' on its branch. Static levels follow
-* the supply ramp.
+* Each control through the logic's drive (supply_drive.inc). Static levels
+* follow the supply ramp.
 .subckt control_drive out level=0
 vdrive drive 0 pwl(0 0 {ramp} {level*vdd})
-rdrive drive out 2000
-cw out 0 {4*cwire}
+xwire drive out control_wire
 .ends control_drive
 xband3 band3 control_drive level={band3}
 xband2 band2 control_drive level={band2}
@@ -79,14 +67,11 @@ xpreset_sel0 preset_sel0 control_drive level={preset_sel0}
 * vco_en rises after the ramp; cal_en falls and cp_en rises at the closing
 * (both placed beyond the run's end when the run never closes)
 vvco_en vco_en_drive 0 pwl(0 0 {ring_start} 0 {ring_start + edge} {vdd})
-rvco_en vco_en_drive vco_en 2000
-cw_vco_en vco_en 0 {4*cwire}
+xvco_en vco_en_drive vco_en control_wire
 vcal_en cal_en_drive 0 pwl(0 0 {ramp} {vdd} {close_at} {vdd} {close_at + edge} 0)
-rcal_en cal_en_drive cal_en 2000
-cw_cal_en cal_en 0 {4*cwire}
+xcal_en cal_en_drive cal_en control_wire
 vcp_en cp_en_drive 0 pwl(0 0 {close_at} 0 {close_at + edge} {vdd})
-rcp_en cp_en_drive cp_en 2000
-cw_cp_en cp_en 0 {4*cwire}
+xcp_en cp_en_drive cp_en control_wire
 
 * ---------------------------------------------------------------- loads
 * serializer clock input, and the logic's two inputs

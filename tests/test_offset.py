@@ -3,6 +3,7 @@
 # =============================================================================
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -288,18 +289,28 @@ def test_current_mismatch_known_answer_and_sign():
 
 
 def test_pump_deck_steers_up_then_dn_for_each_seed():
-    runs = [("nominal", []), ("seed_01", ["alter @n.xcp.nup_out[delvtrand] = 1e-3"])]
-    text = bench.pump_deck(STATE, "cells.spice", runs)
-    control = text.split(".control\n", 1)[1]
+    control = bench.PUMP_DECK.read_text().split(".control\n", 1)[1]
     assert control.startswith("set num_threads=1")
-    assert "vhold vctrl 0 0.290000" in text
-    assert text.count("destroy all") == 2 and text.count("\nop\n") == 4
-    assert 'echo "up seed_01 = $&i_pump ;"' in control
-    up = control.index('echo "up seed_01')
-    assert control.index("alter @n.xcp.nup_out") < up < control.index('echo "dn seed_01')
-    block = control[control.index("* run seed_01"):up]
-    assert "alter vup dc = 0.7" in block and "alter vdn dc = 0.0" in block
-    assert "alter vupb dc = 0.0" in block and "alter vdnb dc = 0.7" in block
+    assert control.count("\n  op\n") == 2
+    up, dn = control.index('echo "up $tag = $&i_pump ;"'), control.index('echo "dn $tag')
+    assert control.index(".include draws.inc") < control.index("alter vup dc = supply") < up < dn
+    block = control[up:dn]
+    assert "alter vup dc = 0" in block and "alter vdn dc = supply" in block
+    assert "alter vupb dc = supply" in block and "alter vdnb dc = 0" in block
+    assert tuple(bench.PUMP_STATES) == ("up", "dn")
+
+
+def test_pump_files_hold_each_seed_and_the_lock_voltage():
+    runs = [("nominal", []), ("seed_01", ["alter @n.xcp.nup_out[delvtrand] = 1e-3"])]
+    files = bench.pump_files(STATE, "pump", runs)
+    assert params_of(files["params.inc"])["v_lock"] == 0.29
+    assert params_of(files["params.inc"])["trim1"] == 1.0
+    assert files["runs.inc"].splitlines()[1] == "set runs = ( nominal seed_01 )"
+    assert files["options.inc"].splitlines()[1] == ".options rshunt=1e+12 noopiter"
+    alone = bench.pump_files(STATE, "pump_seed_01_0", runs[1:], 1e12, "")
+    assert alone["options.inc"].splitlines()[1] == ".options rshunt=1e+12"
+    blocks = draw_blocks(files["draws.inc"])
+    assert blocks == {"nominal": [], "seed_01": ["alter @n.xcp.nup_out[delvtrand] = 1e-3"]}
 
 
 # =============================================================================
@@ -350,7 +361,7 @@ def test_gate_shift_fails_on_garbled_sweeps():
 
 
 def fake_check(monkeypatch, case):
-    def spice(folder, name, text, stop=None):
+    def spice(folder, deck, files=None, links=None, stop=None):
         Path(folder).mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, Path(folder) / "check.txt")
         return "", 0.5
@@ -369,7 +380,7 @@ def test_check_passes_the_kit_behaviour(monkeypatch, tmp_path):
                                   "check_missing.txt"])
 def test_check_fails_on_a_wrong_shift_or_no_sweep(monkeypatch, tmp_path, case):
     if case == "check_missing.txt":
-        monkeypatch.setattr(bench, "spice", lambda folder, name, text, stop=None: ("", 0.0))
+        monkeypatch.setattr(bench, "spice", lambda *args, **kwargs: ("", 0.0))
     else:
         fake_check(monkeypatch, case)
     with pytest.raises((BenchError, ValueError)):
@@ -377,13 +388,14 @@ def test_check_fails_on_a_wrong_shift_or_no_sweep(monkeypatch, tmp_path, case):
 
 
 def test_check_deck_gives_both_signs_to_both_kinds():
-    text = bench.check_deck({"header": "models.spice", "vdd": 0.7})
+    text = bench.CHECK_DECK.read_text()
     assert "set num_threads=1" in text
     for kind in ("nmos_rvt", "pmos_rvt"):
         lines = [line for line in text.splitlines() if f" {kind} " in line]
         assert len(lines) == 3
-        assert sum("delvtrand=0.0300" in line for line in lines) == 1
-        assert sum("delvtrand=-0.0300" in line for line in lines) == 1
+        assert sum(line.endswith(" delvtrand={shift}") for line in lines) == 1
+        assert sum(line.endswith(" delvtrand={-shift}") for line in lines) == 1
+    assert params_of(bench.check_files("check")["params.inc"]) == {"shift": 0.03}
 
 
 # =============================================================================
@@ -584,7 +596,7 @@ def test_both_references_share_the_rings_and_pick_their_own_band(monkeypatch, tm
 
     monkeypatch.setattr(bench, "presets", lambda state, folder: (dict(volts), 2.0))
     monkeypatch.setattr(bench, "ring_frequency", ring)
-    monkeypatch.setattr(bench, "spice", lambda folder, name, text: ("c_ring = 5e-17\n", 0.5))
+    monkeypatch.setattr(bench, "spice", lambda *args, **kwargs: ("c_ring = 5e-17\n", 0.5))
     state = {"logic": read_package(PACKAGE), "vdd": 0.7, "header": "h", "netlist": "n"}
     rings = {}
     high = bench.ring_gain(dict(state, period=1 / 625e6), tmp_path, rings)
@@ -606,61 +618,178 @@ STATE = {"vdd": 0.7, "header": "header.spice", "root": "/root",
          "point": {"trim": 30, "v_lock": 0.29}}
 
 
-def test_batch_deck_runs_each_seed_from_a_clean_plot():
+def params_of(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            name, value = line[len(".param"):].split("=")
+            values[name.strip()] = float(value)
+    return values
+
+
+def draw_blocks(text):
+    """{tag: control lines} of a draws.inc, each block exactly as the deck selects it."""
+    rows = text.splitlines()[1:]
+    blocks = {}
+    while rows:
+        found = re.fullmatch(r"strcmp differs \$tag (\w+)", rows[0])
+        assert found and rows[1] == "if $differs = 0" and found.group(1) not in blocks
+        end = rows.index("end")
+        blocks[found.group(1)] = rows[2:end]
+        rows = rows[end + 1:]
+    return blocks
+
+
+def included(deck):
+    return re.findall(r"^\.include (\S+)$", deck.read_text(), re.M)
+
+
+@pytest.mark.parametrize("deck", [bench.CHECK_DECK, bench.PRESET_DECK, bench.RING_DECK,
+                                  bench.BATCH_DECK, bench.PUMP_DECK])
+def test_each_deck_is_a_plain_file_that_names_the_files_beside_it(deck):
+    text = deck.read_text()
+    assert deck.parent.name == "benches" and deck.name.startswith("offset_")
+    assert text.startswith("* Tildar offset bench: ")
+    header = text[:text.index("\n.include")]
+    assert f"`ngspice -b {deck.name}`" in header
+    for name in included(deck):
+        assert f"*   {name} " in header, name
+    assert "{" not in " ".join(line for line in text.splitlines() if line.startswith(".include"))
+
+
+def test_generated_files_name_their_generator_and_run():
+    runs = [("closed0_seed_01", ["alter @n.xcp.nout[delvtrand] = 1e-3"], 12.5)]
+    files = bench.batch_files(STATE, "closed0_0", FIRST, 6e-9, runs, closed=True)
+    assert set(files) == {name for name in included(bench.BATCH_DECK)
+                          if name not in ("corner.spice", "cells.spice", "supply_drive.inc")}
+    for name, text in files.items():
+        assert text.splitlines()[0] == (f"* {name}: generated by tildar.offsetbench for"
+                                        " closed0_0 (benches/offset_batch.sp); not edited by hand")
+    ring = bench.ring_input_files("ring_input_b02", 2, 0.290979)["params.inc"]
+    assert ring.startswith("* params.inc: generated by tildar.offsetbench for ring_input_b02"
+                           " (benches/offset_ring.sp)")
+
+
+def test_batch_files_run_each_seed_from_its_own_draw_and_lag():
     runs = [("closed0_seed_01", ["alter @n.xcp.nout[delvtrand] = 1e-3"], 12.5),
             ("closed0_seed_02", ["alter @n.xcp.nout[delvtrand] = -2e-3"], -3.0)]
-    text = bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=True)
+    files = bench.batch_files(STATE, "closed0_0", FIRST, 6e-9, runs, closed=True)
+    assert files["runs.inc"].splitlines()[1] == "set runs = ( closed0_seed_01 closed0_seed_02 )"
+    assert draw_blocks(files["draws.inc"]) == {
+        "closed0_seed_01": ["alter @n.xcp.nout[delvtrand] = 1e-3", "alter vlag dc = 12.5000"],
+        "closed0_seed_02": ["alter @n.xcp.nout[delvtrand] = -2e-3", "alter vlag dc = -3.0000"]}
+    values = params_of(files["params.inc"])
+    assert values["closed"] == 1 and values["v_lock"] == 0.29 and values["stop"] == 6e-9
+    # trim 30 = 011110, lsb first
+    assert [values[f"trim{k}"] for k in range(6)] == [0, 1, 1, 1, 1, 0]
+    assert (values["cp_en"], values["cal_en"], values["bias_en"]) == (1, 0, 1)
+    assert files["options.inc"].splitlines()[1:] == [".options noopiter"]
+    assert "vref ref_src 0 pwl(" in files["reference.inc"]
+
+
+def test_batch_deck_runs_each_seed_from_a_clean_plot():
+    text = bench.BATCH_DECK.read_text()
     control = text.split(".control\n", 1)[1].splitlines()
     assert control[0] == "set num_threads=1"
-    assert text.count("destroy all") == 2
-    assert text.index("destroy all") < text.index("alter @n.xcp.nout[delvtrand] = 1e-3") \
-        < text.index("alter vlag dc = 12.5000") < text.index("tran 1p")
-    assert "echo \"reached closed0_seed_02 = $&tstop\"" in text
-    assert "vclose close 0 1" in text and "vlag lag 0 dc 0" in text
-    assert ".ic v(vctrl)=0.290000 v(xlpf.node_c1)=0.290000" in text
-    assert ".ic v(fb)=0 v(xring.q0b)=0.7" in text
+    loop = control[control.index("foreach tag $runs"):]
+    assert loop[1:4] == ["  destroy all", ".include draws.inc", "  run"]
+    assert '  echo "reached $tag = $&tstop"' in loop
+    assert ".ic v(vctrl)={v_lock} v(xlpf.node_c1)={v_lock}" in text
+    assert ".ic v(fb)=0 v(xring.q0b)={vdd}" in text
     for cell in bench.MISMATCH_CELLS + ("tildar_ring_model", "tildar_div4_clock"):
         assert f" {cell}" in text
-    assert "vtrim4 trim4_drive 0 dc 0.7" in text and "vtrim0 trim0_drive 0 dc 0.0" in text
-    assert "rtrim4 trim4_drive trim4 2000" in text
-    assert "rpkg_vdd_ana vdd_ana_pad vdd_ana 1" in text and "cdec_vdd_dig vdd_dig_dec 0" in text
+    assert "vtrim4 trim4_drive 0 dc {trim4*vdd}" in text
+    assert "xtrim4 trim4_drive trim4 control_wire" in text
+    assert "xvdd_ana vdd_ana_pad vdd_ana supply_group" in text
     assert "rref ref_src ref_in 500" in text
 
 
-def test_only_a_deck_run_with_the_shunt_carries_it():
+def test_deck_writes_what_the_bench_reads():
+    text = bench.BATCH_DECK.read_text()
+    for line in ("save ", "  wrdata {$tag}.txt "):
+        row = next(row for row in text.splitlines() if row.startswith(line))
+        assert row[len(line):].split() == list(bench.SAVED)
+
+
+def test_loop_and_offset_decks_share_the_supply_and_control_drive():
+    from tildar import loopbench
+    shared = loopbench.SUPPLY_DRIVE.read_text()
+    assert "rpkg pad rail 1" in shared and "rdec rail dec 0.5" in shared
+    assert "cdec dec 0 {2.000e-10*cap_scale}" in shared
+    assert "rdrive drive pin 2000" in shared and "cw pin 0 {4*cwire}" in shared
+    for deck in (loopbench.DECK, bench.BATCH_DECK):
+        text = deck.read_text()
+        assert "supply_drive.inc" in included(deck)
+        assert "rpkg" not in text and "rdrive" not in text
+
+
+def test_only_a_batch_run_with_the_shunt_carries_it():
     runs = [("closed0_seed_05", [], 0.0)]
-    assert "rshunt" not in bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=True)
-    text = bench.batch_deck(STATE, "cells.spice", FIRST, 6e-9, runs, closed=True, shunt=True)
-    assert ".options rshunt=1e+12" in text
-    assert text.index("rshunt") < text.index(".control")
+    files = bench.batch_files(STATE, "closed0_5", FIRST, 6e-9, runs, closed=True)
+    assert "rshunt" not in files["options.inc"]
+    files = bench.batch_files(STATE, "closed0_5", FIRST, 6e-9, runs, closed=True, shunt=True)
+    assert files["options.inc"].splitlines()[1:] == [".options rshunt=1e+12", ".options noopiter"]
+    files = bench.batch_files(STATE, "closed0_5", FIRST, 6e-9, runs, closed=True,
+                              stepping=False)
+    assert files["options.inc"].splitlines()[1:] == []
 
 
-def test_open_deck_holds_the_ring_and_steps_the_lag_between_cycles():
-    text = bench.batch_deck(STATE, "cells.spice", FIRST, 8e-9, [("open_nominal", [], 0.0)],
-                            closed=False)
-    assert "vclose close 0 0" in text
-    assert "alter vlag" not in text
-    lag = next(line for line in text.splitlines() if line.startswith("vlag"))
-    words = lag.split("pwl(")[1].rstrip(")").split()
-    times, values = [float(word) for word in words[::2]], [float(word) for word in words[1::2]]
-    assert values == [bench.OPEN_LAGS[0]] * 2 + [bench.OPEN_LAGS[1]]
+def test_open_batch_steps_the_lag_between_cycles():
+    files = bench.batch_files(STATE, "open_0", FIRST, 8e-9, [("open_nominal", [], 0.0)],
+                              closed=False)
+    values = params_of(files["params.inc"])
+    assert values["closed"] == 0
+    assert (values["lag_early"], values["lag_late"]) == bench.OPEN_LAGS
     segment = bench.OPEN_SETTLE + bench.OPEN_MEASURE
-    assert times[1] == pytest.approx(bench.samples(FIRST, segment)[-1])
+    assert values["lag_step_at"] == pytest.approx(bench.samples(FIRST, segment)[-1], abs=1e-15)
+    assert values["lag_step_end"] - values["lag_step_at"] == pytest.approx(bench.LAG_RAMP)
+    assert draw_blocks(files["draws.inc"]) == {"open_nominal": []}
+    closed = params_of(bench.batch_files(STATE, "closed0_0", FIRST, 8e-9,
+                                         [("closed0_nominal", [], 0.0)], closed=True)["params.inc"])
+    assert closed["lag_step_at"] == closed["lag_late"] == 0
+
+
+def need_ngspice():
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
 
 
 def test_a_run_that_stops_short_fails(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not installed")
-    deck = "\n".join([
+    need_ngspice()
+    deck = tmp_path / "short.sp"
+    deck.write_text("\n".join([
         "* short run", "v1 a 0 1", "r1 a b 1k", "c1 b 0 1p",
         ".control", "set num_threads=1", "tran 1p 1n",
         "let tstop = time[length(time)-1]", "echo \"reached = $&tstop\"",
-        ".endc", ".end"]) + "\n"
-    bench.spice(tmp_path, "good", deck, 1e-9)
+        ".endc", ".end"]) + "\n")
+    bench.spice(tmp_path / "good", deck, stop=1e-9)
     with pytest.raises(BenchError):
-        bench.spice(tmp_path, "short", deck, 2e-9)
+        bench.spice(tmp_path / "short", deck, stop=2e-9)
+    silent = tmp_path / "silent.sp"
+    silent.write_text(deck.read_text().replace("echo", "* echo"))
     with pytest.raises(BenchError):
-        bench.spice(tmp_path, "silent", deck.replace("echo", "* echo"), 1e-9)
+        bench.spice(tmp_path / "silent", silent, stop=1e-9)
+
+
+def test_each_run_of_a_loop_takes_its_own_draw(tmp_path):
+    need_ngspice()
+    runs = [("half", ["alter r1 = 1k"]), ("quarter", ["alter r1 = 3k"]), ("third", ["alter r1 = 2k"])]
+    files = {"runs.inc": bench.runs_text("loop", CASES / "loop_draws.sp", [tag for tag, _ in runs]),
+             "draws.inc": bench.draws_text("loop", CASES / "loop_draws.sp", runs)}
+    log, _ = bench.spice(tmp_path / "loop", CASES / "loop_draws.sp", files)
+    found = dict(re.findall(r"^divided (\w+) = (\S+)$", log, re.M))
+    assert {tag: float(value) for tag, value in found.items()} \
+        == pytest.approx({"half": 0.5, "quarter": 0.25, "third": 1 / 3}, rel=1e-6)
+    for tag, _ in runs:
+        assert (tmp_path / "loop" / f"{tag}.txt").is_file()
+
+
+def test_a_run_folder_without_its_files_fails(tmp_path):
+    need_ngspice()
+    with pytest.raises(BenchError):
+        bench.spice(tmp_path / "loop", CASES / "loop_draws.sp")
+    with pytest.raises(BenchError):
+        bench.spice(tmp_path / "run", bench.BATCH_DECK, links={"corner.spice": tmp_path / "none"})
 
 
 def test_device_groups_pick_their_devices():

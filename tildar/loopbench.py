@@ -33,25 +33,6 @@ EDGE        = 20e-12
 # niceness of the other multi-process benches beside the loop bench
 LOOP_YIELD = 10
 
-# Controls come from the logic's output flip-flops, a few kOhm each, and
-# reach their gates over a wire. A control held by an ideal source at the
-# gate stopped the loop at 400 MHz with 'timestep too small' on its branch.
-CONTROL_OHMS = 2e3
-CONTROL_WIRE = "{4*cwire}"
-SOURCE_OHMS  = 500.0
-
-# -----------------------------------------------------------------------------
-# Supply network of each group
-# -----------------------------------------------------------------------------
-# A bump, its package trace and the IP's share of the grid feed each group,
-# with MOS decoupling under the group. An ideal 0 Ohm supply gave 'timestep
-# too small' at vdd_ana when a seed's operating point moved fast. The package
-# inductance is left out, since 1 Ohm into 200 pF already sets the supply's
-# own time constant at 200 ps.
-SUPPLY_OHMS     = 1.0
-DECOUPLING      = 200e-12
-DECOUPLING_OHMS = 0.5
-
 # -----------------------------------------------------------------------------
 # Timeline of the closed run
 # -----------------------------------------------------------------------------
@@ -189,6 +170,7 @@ def search_band(count, logic):
 # =============================================================================
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "loop.sp"
+SUPPLY_DRIVE = DECK.parent / "supply_drive.inc"
 # what loop.sp saves and writes, in its order
 SAVED = ("time", RING, REF2, FB, VCTRL, C1, CLK) + tuple(f"i(v{name})" for name in SUPPLIES)
 
@@ -218,22 +200,6 @@ def reference_source(vdd, first, stop, step_at=None, step=0.0, period=None):
                                edge=EDGE, what="a transistor run of the loop")
 
 
-def control(name, wave):
-    return "\n".join([f"v{name} {name}_drive 0 {wave}",
-                      f"r{name} {name}_drive {name} {CONTROL_OHMS:g}",
-                      f"cw_{name} {name} 0 {CONTROL_WIRE}"])
-
-
-def supply(name, wave):
-    """A supply group fed through the package and grid, with its decoupling."""
-    return "\n".join([
-        f"v{name} {name}_pad 0 {wave}",
-        f"rpkg_{name} {name}_pad {name} {SUPPLY_OHMS:g}",
-        f"rdec_{name} {name} {name}_dec {DECOUPLING_OHMS:g}",
-        f"cdec_{name} {name}_dec 0 {{{DECOUPLING:.3e}*cap_scale}}",
-    ])
-
-
 def deck_values(state, stop, vctrl_start, c1_start, max_step=MAX_STEP):
     """The .param values of loop.sp for one run."""
     values = {f"band{k}": bit for k, bit in zip(reversed(range(4)), bits(state["band"], 4))}
@@ -259,7 +225,8 @@ def prepare(state, folder, stop, vctrl_start, c1_start, max_step=MAX_STEP):
         reference_source(state["vdd"], state["ref_delay"], stop + T_IN,
                          state.get("step_at"), PHASE_STEP))
     links = {"loop.sp": DECK, "corner.spice": state["header"], "cells.spice": state["netlist"],
-             "core.spice": Path(state["root"]) / "spice" / "tildar_core.spice"}
+             "core.spice": Path(state["root"]) / "spice" / "tildar_core.spice",
+             "supply_drive.inc": SUPPLY_DRIVE}
     try:
         model.link_files(folder, links, folder.name)
     except model.ModelError as error:

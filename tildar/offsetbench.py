@@ -13,9 +13,19 @@ from pathlib import Path
 import numpy as np
 
 from tildar import loopbench, measure, model, waves
-from tildar.loopbench import (EDGE, MULTIPLY, PACKAGE, SOURCE_OHMS, T_IN,
-                              BenchError, control, environment, read_package, reference_source,
-                              search_band, supply, trim_rule, window_count)
+from tildar.loopbench import (EDGE, MULTIPLY, PACKAGE, SUPPLY_DRIVE, T_IN, BenchError,
+                              environment, read_package, reference_edges, search_band,
+                              trim_rule, window_count)
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+BENCHES     = Path(__file__).resolve().parent.parent / "benches"
+CHECK_DECK  = BENCHES / "offset_check.sp"
+PRESET_DECK = BENCHES / "offset_preset.sp"
+RING_DECK   = BENCHES / "offset_ring.sp"
+BATCH_DECK  = BENCHES / "offset_batch.sp"
+PUMP_DECK   = BENCHES / "offset_pump.sp"
 
 # -----------------------------------------------------------------------------
 # Mismatch
@@ -34,10 +44,8 @@ INSTANCES      = {"tildar_doubler": "xdoubler", "tildar_pfd": "xpfd", "tildar_cp
 # Threshold check
 # -----------------------------------------------------------------------------
 CHECK_SHIFT     = 30e-3
-CHECK_FINS      = 2
 CHECK_VGS       = 0.3
 CHECK_FLOOR     = 0.1
-CHECK_VDS       = 0.05
 CHECK_TOLERANCE = 0.02
 
 # -----------------------------------------------------------------------------
@@ -48,7 +56,6 @@ RING_GUESS_BAND = 40e-12
 RING_SHARPNESS  = 10.0
 RING_PHASE0     = 0.75
 DIVIDE          = 4
-PROBE_HZ        = 1e9
 
 # Stop of a ring run from the nearest ring already run: 8% a band and 140%
 # a volt of vctrl apart, within 20%
@@ -79,8 +86,6 @@ LAG_RAMP         = 192e-12
 START_TOLERANCE  = 5e-12
 CLOSED_PASSES    = 3
 NEAR_LOCK        = 0.4
-MAX_STEP         = 10e-12
-CHARGE_TOLERANCE = 1e-17
 SHUNT_OHMS       = 1e12
 ALIGN_RUN        = 2.5e-9
 ALIGN_TRIES      = 4
@@ -97,10 +102,10 @@ SAVED = (REF2, FB, VCTRL, C1, DUMMY)
 # -----------------------------------------------------------------------------
 # Pump currents at the lock voltage
 # -----------------------------------------------------------------------------
-# Each seed's pump is solved twice with vctrl held at the lock voltage, once
-# with only up steered to vctrl and once with only dn
+# Each seed's pump is solved with vctrl held at the lock voltage, first with
+# only up steered to vctrl and then with only dn (offset_pump.sp)
 PUMP_CELLS  = ("tildar_cp", "tildar_bias")
-PUMP_STATES = {"up": (1, 0), "dn": (0, 1)}
+PUMP_STATES = ("up", "dn")
 
 
 def note(text):
@@ -111,30 +116,55 @@ def note(text):
 # Simulator
 # =============================================================================
 
-def spice(folder, name, text, stop=None):
-    """Run one deck in folder; return its log and the CPU of its process."""
+def spice(folder, deck, files=None, links=None, stop=None):
+    """Run deck in folder beside its files; return its log and the CPU of its process.
+
+    files (name: text) are written into the folder, and links (name: path)
+    point at what the deck includes. The deck is linked in under its own name.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    try:
+        model.link_files(folder, {Path(deck).name: deck, **(links or {})}, folder.name)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
     # ngspice writes its notes unbuffered to stderr, and in one file they
     # split echoed lines (seed 13's "dn" at tt after gmin stepping), so the
     # figures are read from stdout alone
-    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=folder,
                                    stdout=log, stderr=err)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
-    text = (folder / f"{name}.log").read_text(errors="replace")
+    text = (folder / "ngspice.log").read_text(errors="replace")
     if code != 0:
-        raise BenchError(f"{name}: ngspice exited {code}; see {folder / name}.log"
-                         f" and {folder / name}.err")
+        raise BenchError(f"{folder.name}: ngspice exited {code}; see {folder}/ngspice.log"
+                         " and ngspice.err")
     if stop is not None:
         reached = re.search(r"^reached = ([0-9.eE+-]+)", text, re.M)
         if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
-            raise BenchError(f"{name}: the run stopped before {stop:.4e} s;"
-                             f" see {folder / name}.log")
+            raise BenchError(f"{folder.name}: the run stopped before {stop:.4e} s;"
+                             f" see {folder}/ngspice.log")
     return text, usage.ru_utime + usage.ru_stime
+
+
+def generated(name, run, deck):
+    """First line of a file that the bench writes for a run of deck."""
+    return (f"* {name}: generated by tildar.offsetbench for {run} (benches/{Path(deck).name});"
+            " not edited by hand\n")
+
+
+def params(values, run, deck):
+    return model.params_text(values, f"{run} (benches/{Path(deck).name})",
+                             by="tildar.offsetbench")
+
+
+def significant(value, digits=7):
+    """value rounded to a number of significant digits."""
+    return float(f"{value:.{digits - 1}e}")
 
 
 def figure(log, name, source):
@@ -148,32 +178,8 @@ def figure(log, name, source):
 # Threshold check of delvtrand
 # =============================================================================
 
-def check_deck(state):
-    device = model.DEVICE.format(n=CHECK_FINS)
-    lines = [
-        "* Tildar offset bench: threshold shift of delvtrand",
-        f".include {state['header']}",
-        "vg g 0 0",
-        "eg gp 0 g 0 -1",
-    ]
-    for kind, sign in (("n", 1), ("p", -1)):
-        gate = "g" if kind == "n" else "gp"
-        for index, shift in enumerate((0.0, CHECK_SHIFT, -CHECK_SHIFT)):
-            extra = f" delvtrand={shift:.4f}" if shift else ""
-            lines.append(f"vd{kind}{index} d{kind}{index} 0 {sign * CHECK_VDS}")
-            lines.append(f"N{kind}{index} d{kind}{index} {gate} 0 0 {kind}mos_rvt {device}{extra}")
-    currents = " ".join(f"i(vd{kind}{index})" for kind in "np" for index in range(3))
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc vg 0 {state['vdd']:.4f} 1m",
-        f"wrdata check.txt {currents}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def check_files(name):
+    return {"params.inc": params({"shift": CHECK_SHIFT}, name, CHECK_DECK)}
 
 
 def gate_shift(vgs, nominal, shifted, at=CHECK_VGS):
@@ -201,7 +207,8 @@ def gate_shift(vgs, nominal, shifted, at=CHECK_VGS):
 
 def check_delvtrand(state, folder):
     """Gate shift of each kind for +- CHECK_SHIFT; fail unless it is the shift."""
-    _, cpu = spice(folder, "check", check_deck(state))
+    _, cpu = spice(folder, CHECK_DECK, check_files(Path(folder).name),
+                   {"corner.spice": state["header"]})
     data = waves.read_wrdata(Path(folder) / "check.txt")
     names = [f"i(vd{kind}{index})" for kind in "np" for index in range(3)]
     waves.require(data, names)
@@ -404,8 +411,9 @@ def write_netlist(folder, lines, point):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     kept, _ = mismatch(lines, None)
-    text = ("* Tildar cells, every delvtrand zero until altered\n" + "\n".join(kept) + "\n\n"
-            + ring_model(point) + "\n" + clock_input(kept))
+    text = ("* cells.spice: generated by tildar.offsetbench, every delvtrand zero until"
+            " altered\n" + "\n".join(kept) + "\n\n" + ring_model(point) + "\n"
+            + clock_input(kept))
     path = folder / "cells.spice"
     path.write_text(text)
     return path
@@ -423,42 +431,10 @@ def write_table(path, listed, seeds, draws):
 # Ring gain at the corner
 # =============================================================================
 
-def preset_deck(state):
-    """The filter in calibration driving each preset onto vctrl."""
-    vdd = state["vdd"]
-    return "\n".join([
-        "* Tildar offset bench: presets",
-        f".include {state['header']}",
-        f".include {state['netlist']}",
-        f"vsup vdd 0 {vdd}",
-        "xbias vdd icp ilpf lo mid hi vdd 0 tildar_bias",
-        f"Nicp icp icp 0 0 nmos_lvt {model.DEVICE.format(n=2)}",
-        "xlpf vctrl vdd sel1 sel0 lo mid hi ilpf vdd 0 tildar_lpf",
-        "cw vctrl 0 {4*cwire}",
-        "vsel1 sel1 0 0",
-        "vsel0 sel0 0 0",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let x = v(vctrl)",
-        "echo \"drive_middle_v = $&x\"",
-        f"alter vsel0 dc = {vdd}",
-        "op",
-        "let x = v(vctrl)",
-        "echo \"drive_low_v = $&x\"",
-        "alter vsel0 dc = 0",
-        f"alter vsel1 dc = {vdd}",
-        "op",
-        "let x = v(vctrl)",
-        "echo \"drive_high_v = $&x\"",
-        ".endc",
-        ".end",
-    ]) + "\n"
-
-
 def presets(state, folder):
     """Low, middle and high presets as the filter drives them in calibration."""
-    log, cpu = spice(folder, "presets", preset_deck(state))
+    links = {"corner.spice": state["header"], "cells.spice": state["netlist"]}
+    log, cpu = spice(Path(folder) / "presets", PRESET_DECK, links=links)
     volts = {name: figure(log, f"drive_{name}_v", "presets") for name in ("low", "middle", "high")}
     if not volts["low"] < volts["middle"] < volts["high"]:
         raise BenchError(f"presets out of order: {volts}")
@@ -530,29 +506,10 @@ def lock_point(points, target):
     return float(kvco), float(volts[pair] + (target - hertz[pair]) / kvco)
 
 
-def ring_input_deck(state, band, vctrl):
-    vdd = state["vdd"]
-    lines = [
-        "* Tildar offset bench: ring tuning input",
-        f".include {state['header']}",
-        f".include {state['netlist']}",
-        f"vsup vdd 0 {vdd}",
-        f"vtune vctrl 0 dc {vctrl:.5f} ac 1",
-        f"ven vco_en 0 {vdd}",
-    ]
-    lines += [f"vb{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(4)]
-    lines += [
-        "xvco vctrl band3 band2 band1 band0 vco_en outp outn vdd 0 tildar_vco",
-        ".control",
-        "set num_threads=1",
-        "op",
-        f"ac lin 1 {PROBE_HZ:.3e} {PROBE_HZ:.3e}",
-        f"let c = abs(imag(i(vtune))) / (2 * pi * {PROBE_HZ:.3e})",
-        "echo \"c_ring = $&c\"",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def ring_input_files(name, band, vctrl):
+    values = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
+    values["vtune"] = round(vctrl, 5)
+    return {"params.inc": params(values, name, RING_DECK)}
 
 
 def ring_gain(state, folder, rings=None):
@@ -595,7 +552,10 @@ def ring_gain(state, folder, rings=None):
         raise BenchError(f"band {band} reaches {f_out / 1e9:.2f} GHz at {v_lock:.4f} V,"
                          f" outside the tuning window {model.WINDOW_LOW:.2f} to {top:.3f} V")
 
-    log, seconds = spice(folder, f"ring_input_b{band:02d}", ring_input_deck(state, band, v_lock))
+    name = f"ring_input_b{band:02d}"
+    links = {"corner.spice": state["header"], "cells.spice": state["netlist"]}
+    log, seconds = spice(Path(folder) / name, RING_DECK, ring_input_files(name, band, v_lock),
+                         links)
     cost.append(seconds)
     c_ring = figure(log, "c_ring", "ring_input")
     return {
@@ -608,10 +568,6 @@ def ring_gain(state, folder, rings=None):
 # =============================================================================
 # Runs from lock
 # =============================================================================
-
-WIRED = ("ref_in", "ref2", "fb", "up", "upb", "dn", "dnb", "vctrl", "icp", "ilpf",
-         "vpre_lo", "vpre_mid", "vpre_hi")
-
 
 def samples(first, count, period=T_IN):
     """Quiet instants that open each input cycle, before its rising reference edge.
@@ -629,11 +585,10 @@ def samples(first, count, period=T_IN):
 
 
 def open_lag(first, lags=OPEN_LAGS, period=T_IN):
-    """PWL of fb's lag for the open run, stepped in the quiet time of its second segment."""
-    segment = OPEN_SETTLE + OPEN_MEASURE
-    at = samples(first, segment, period)[-1]
-    return (f"pwl(0 {lags[0]:.4f} {at:.6e} {lags[0]:.4f}"
-            f" {at + LAG_RAMP:.6e} {lags[1]:.4f})")
+    """fb's lag step of an open run, in the quiet time of its second segment."""
+    at = samples(first, OPEN_SETTLE + OPEN_MEASURE, period)[-1]
+    return {"lag_early": lags[0], "lag_late": lags[1],
+            "lag_step_at": significant(at), "lag_step_end": significant(at + LAG_RAMP)}
 
 
 def round_stop(stop):
@@ -649,106 +604,71 @@ def closed_stop(first, period=T_IN):
     return round_stop(samples(first, CLOSED_SETTLE + CLOSED_MEASURE, period)[-1] + EDGE)
 
 
-def batch_deck(state, netlist, first, stop, runs, closed, shunt=False, stepping=True):
-    """One deck for several runs, each its own delvtrand and start lag.
+def draws_text(name, deck, runs):
+    """A draws.inc: the control lines of each run, chosen by the run's tag."""
+    lines = [generated("draws.inc", name, deck).rstrip("\n")]
+    for tag, altered in runs:
+        lines += [f"strcmp differs $tag {tag}", "if $differs = 0"] + altered + ["end"]
+    return "\n".join(lines) + "\n"
 
-    runs holds (tag, alter lines, lag in ps). In the open deck lag is the
+
+def runs_text(name, deck, tags):
+    return generated("runs.inc", name, deck) + f"set runs = ( {' '.join(tags)} )\n"
+
+
+def batch_files(state, name, first, stop, runs, closed, shunt=False, stepping=True):
+    """Generated files of offset_batch.sp for several runs, each its own delvtrand and lag.
+
+    runs holds (tag, alter lines, lag in ps). In an open batch lag is the
     starting value of the step of OPEN_LAGS and is ignored.
     """
-    vdd = state["vdd"]
     point = state["point"]
     period = state.get("period", T_IN)
-    lines = [
-        "* Tildar static phase error",
-        f".include {state['header']}",
-        f".include {netlist}",
-        "* supplies",
-        supply("vdd_ana", f"dc {vdd}"),
-        supply("vdd_dig", f"dc {vdd}"),
-        "* reference",
-        reference_source(vdd, first, stop + period, period=period),
-        f"rref ref_src ref_in {SOURCE_OHMS}",
-    ]
+    values = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
+    values.update(track_en=1, cp_en=1, cal_en=0, preset_sel1=0, preset_sel0=0, bias_en=1,
+                  closed=int(closed), lag_early=0.0, lag_late=0.0, lag_step_at=0.0,
+                  lag_step_end=0.0)
+    if not closed:
+        values.update(open_lag(first, period=period))
+    values.update(v_lock=round(point["v_lock"], 6), stop=significant(stop))
 
-    levels = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
-    levels.update(track_en=1, cp_en=1, cal_en=0, preset_sel1=0, preset_sel0=0, bias_en=1)
-    lines.append("* controls")
-    lines += [control(name, f"dc {vdd * level}") for name, level in levels.items()]
-    lines += [
-        "* ring stand-in: closed or held at the output frequency, and fb's lag in ps",
-        f"vclose close 0 {1 if closed else 0}",
-        "vlag lag 0 dc 0" if closed else f"vlag lag 0 {open_lag(first, period=period)}",
-    ]
-
-    # blocks joined as in tildar_core, with the ring and first divider
-    # behavioural and the second divider reduced to its clock input
-    lines += [
-        "* blocks",
-        "xdoubler ref_in ref2 vdd_dig 0 tildar_doubler",
-        "xpfd ref2 fb up upb dn dnb vdd_dig 0 tildar_pfd",
-        "xcp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid",
-        "+ vctrl vdd_ana 0 tildar_cp",
-        "xlpf vctrl cal_en preset_sel1 preset_sel0 vpre_lo vpre_mid vpre_hi ilpf vdd_ana 0 tildar_lpf",
-        "xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd_ana 0 tildar_bias",
-        "xring vctrl fb close lag vdd_dig 0 tildar_ring_model",
-        "xdiv16 fb vdd_dig 0 tildar_div4_clock",
-    ]
-    lines += [f"cw_{net} {net} 0 {{4*cwire}}" for net in WIRED]
-
-    vectors = " ".join(SAVED)
-    lines += [
-        f".ic {VCTRL}={point['v_lock']:.6f} {C1}={point['v_lock']:.6f}",
-        # The operating point leaves the PFD's flip-flops half way, and the
-        # first edge then gives a pulse of 15 mV on vctrl, so they start reset.
-        f".ic v(up)=0 v(dn)=0 v(upb)={vdd} v(dnb)={vdd}",
-        # The stand-in's output starts low for any lag within a quarter of
-        # its period, so fb starts low too. Left free, fb and the second
-        # divider's clock input could sit at mid-rail, and the operating
-        # point of seed 5 at tt then failed in its batch and alone.
-        f".ic {FB}=0 v(xring.q0b)={vdd}",
-        # The default charge tolerance of 10 fC lets the step stay at its
-        # limit through edges that move a few fF, which misplaces them by
-        # a picosecond or more, so it is set to 0.01 fC.
-        f".options method=trap chgtol={CHARGE_TOLERANCE:.0e}",
-    ]
+    options = []
     if shunt:
         # 1 TOhm on every node lets an operating point converge that fails
-        # without it; it takes under 1 pA, a small fraction of a femtosecond
+        # without it. It takes under 1 pA, a small fraction of a femtosecond
         # of pump current a cycle. It is kept out of the batches, since with
         # it seed 14's open run at tt failed at its first time point.
-        lines.append(f".options rshunt={SHUNT_OHMS:.0e}")
+        options.append(f".options rshunt={SHUNT_OHMS:.0e}")
     if stepping:
         # With the pump's feedthrough cancel devices (drain tied to source)
-        # direct iteration often meets a singular matrix: seeds 1 and 13 at
+        # direct iteration often meets a singular matrix. Seeds 1 and 13 at
         # ff and seed 117 of seeds 101 to 130 found no operating point in
         # their batch, alone or with the shunt ('timestep too small' at the
         # initial time point, node vdd_ana), and all three found it by gmin
         # stepping from the start.
-        lines.append(".options noopiter")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {vectors}",
-    ]
+        options.append(".options noopiter")
 
-    # A run that fails leaves no plot, so wrdata and the echo fail too
-    # instead of repeating the last run's data.
-    for tag, altered, lag in runs:
-        lines.append(f"* run {tag}")
-        lines.append("destroy all")
-        lines += altered
-        if closed:
-            lines.append(f"alter vlag dc = {lag:.4f}")
-        lines += [
-            f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-            "let tstop = time[length(time)-1]",
-            f"echo \"reached {tag} = $&tstop\"",
-            f"wrdata {tag}.txt {vectors}",
-        ]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    edges = reference_edges(first, stop + period, period=period)
+    draws = [(tag, altered + ([f"alter vlag dc = {lag:.4f}"] if closed else []))
+             for tag, altered, lag in runs]
+    return {
+        "params.inc":    params(values, name, BATCH_DECK),
+        "options.inc":   generated("options.inc", name, BATCH_DECK) + "".join(
+            f"{line}\n" for line in options),
+        "reference.inc": model.reference_pwl(edges, state["vdd"], edge=EDGE,
+                                             what=f"{name} (benches/{BATCH_DECK.name})",
+                                             by="tildar.offsetbench"),
+        "runs.inc":      runs_text(name, BATCH_DECK, [tag for tag, _, _ in runs]),
+        "draws.inc":     draws_text(name, BATCH_DECK, draws),
+    }
+
+
+def batch(state, folder, netlist, first, stop, runs, closed, shunt=False, stepping=True):
+    """One batch of offset_batch.sp in its own folder; return its log and CPU."""
+    files = batch_files(state, Path(folder).name, first, stop, runs, closed, shunt, stepping)
+    links = {"corner.spice": state["header"], "cells.spice": netlist,
+             "supply_drive.inc": SUPPLY_DRIVE}
+    return spice(folder, BATCH_DECK, files, links)
 
 
 def unfinished(log, tags, stop):
@@ -921,17 +841,16 @@ def align(state, folder, netlist):
     cost = 0.0
     for attempt in range(ALIGN_TRIES):
         tag = f"align_{attempt}"
-        text = batch_deck(state, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True)
-        log, cpu = spice(folder, tag, text)
+        where = Path(folder) / tag
+        log, cpu = batch(state, where, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True)
         cost += cpu
         if unfinished(log, [tag], ALIGN_RUN):
             note(f"{tag}: no end, run with rshunt")
-            text = batch_deck(state, netlist, first, ALIGN_RUN, [(tag, [], 0.0)], closed=True,
-                              shunt=True)
-            log, cpu = spice(folder, tag, text)
+            log, cpu = batch(state, where, netlist, first, ALIGN_RUN, [(tag, [], 0.0)],
+                             closed=True, shunt=True)
             cost += cpu
         reached(log, [tag], ALIGN_RUN)
-        _, ref2, fb = read_run(Path(folder) / f"{tag}.txt", state["vdd"])
+        _, ref2, fb = read_run(where / f"{tag}.txt", state["vdd"])
         phase = float(measure.phase_errors(ref2[:1], fb)[0])
         note(f"{tag}: fb {phase * 1e12:.2f} ps after ref2 at {ref2[0] * 1e9:.3f} ns")
         if abs(phase) < ALIGN_TOLERANCE:
@@ -945,10 +864,11 @@ def align(state, folder, netlist):
 # =============================================================================
 
 def run_batches(state, folder, name, runs, closed):
-    """Runs split over PARALLEL decks, one ngspice process each; returns their CPU.
+    """Runs split over PARALLEL batches, one ngspice process and folder each.
 
-    Every deck finds its operating point by gmin stepping from the start. A
-    run that fails inside a batch is run again in a deck of its own, then
+    Returns the CPU of every batch and the waves file of each run by tag.
+    Every batch finds its operating point by gmin stepping from the start. A
+    run that fails inside a batch is run again in a batch of its own, then
     with direct iteration, and last with a shunt on every node, because some
     draws leave the operating point without a solution otherwise.
     """
@@ -957,23 +877,25 @@ def run_batches(state, folder, name, runs, closed):
     stop = closed_stop(first, period) if closed else open_stop(first, period)
     groups = [runs[index::PARALLEL] for index in range(PARALLEL)]
     groups = [group for group in groups if group]
-    failures, cost, missed = [], [], []
+    failures, cost, missed, places = [], [], [], {}
 
-    def work(deck, group, shunt=False, stepping=True):
+    def work(run_name, group, shunt=False, stepping=True):
+        where = Path(folder) / run_name
         try:
-            text = batch_deck(state, state["netlist_cells"], first, stop, group, closed, shunt,
-                              stepping)
-            log, cpu = spice(folder, deck, text)
+            log, cpu = batch(state, where, state["netlist_cells"], first, stop, group, closed,
+                             shunt, stepping)
             cost.append(cpu)
-            return unfinished(log, [tag for tag, _, _ in group], stop)
+            short = unfinished(log, [tag for tag, _, _ in group], stop)
+            places.update({tag: where / f"{tag}.txt" for tag, _, _ in group if tag not in short})
+            return short
         except BenchError as error:
-            failures.append(f"{deck}: {error}")
+            failures.append(f"{run_name}: {error}")
             return []
 
-    def batch(index, group):
+    def share(index, group):
         missed.extend(work(f"{name}_{index}", group))
 
-    workers = [threading.Thread(target=batch, args=(index, group))
+    workers = [threading.Thread(target=share, args=(index, group))
                for index, group in enumerate(groups)]
     for worker in workers:
         worker.start()
@@ -998,7 +920,7 @@ def run_batches(state, folder, name, runs, closed):
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
                                  f" {stop:.6e} s, in its batch, alone, with direct"
                                  " iteration or with rshunt")
-    return sum(cost)
+    return sum(cost), places
 
 
 def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
@@ -1017,10 +939,10 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
     tags = {seed: "nominal" if seed is None else f"seed_{seed:02d}" for seed in order}
 
     runs = [(f"open_{tags[seed]}", alters(listed, draws[seed]), 0.0) for seed in order]
-    cost = run_batches(state, folder, "open", runs, closed=False)
+    cost, places = run_batches(state, folder, "open", runs, closed=False)
     estimates = {}
     for seed in order:
-        data, ref2, fb = read_run(folder / f"open_{tags[seed]}.txt", state["vdd"])
+        data, ref2, fb = read_run(places[f"open_{tags[seed]}"], state["vdd"])
         state["points"] = state.get("points", 0) + len(data["time"])
         estimates[seed] = open_estimate(state, data, ref2, fb, state["first"])
 
@@ -1038,11 +960,12 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
             estimate = estimates[seed]
             lag = OPEN_LAGS[0] + (starts[seed] - estimate["phase_a"]) * 1e12
             runs.append((f"closed{attempt}_{tags[seed]}", alters(listed, draws[seed]), lag))
-        cost += run_batches(state, folder, f"closed{attempt}", runs, closed=True)
+        seconds, places = run_batches(state, folder, f"closed{attempt}", runs, closed=True)
+        cost += seconds
 
         missed = []
         for seed in pending:
-            data, ref2, fb = read_run(folder / f"closed{attempt}_{tags[seed]}.txt", state["vdd"])
+            data, ref2, fb = read_run(places[f"closed{attempt}_{tags[seed]}"], state["vdd"])
             state["points"] = state.get("points", 0) + len(data["time"])
             estimate = estimates[seed]
             error, measured, change, dummy = closed_error(state, data, ref2, fb, state["first"],
@@ -1080,59 +1003,28 @@ def run_seeds(state, folder, listed, seeds=SEEDS, keep=None):
 # Pump currents of each seed
 # =============================================================================
 
-def pump_deck(state, netlist, runs, shunt=SHUNT_OHMS, options="noopiter"):
-    """Operating points of the bias and pump with vctrl held at the lock voltage.
+def pump_files(state, name, runs, shunt=SHUNT_OHMS, options="noopiter"):
+    """Generated files of offset_pump.sp, runs holding (tag, alter lines).
 
-    runs holds (tag, alter lines); each run solves the pump with up, then
-    dn, steered to vctrl and echoes the current into vctrl.
+    Some draws leave the bias cell without a solution, so every node has
+    1 TOhm to ground, which takes under 1 pA. Seed 7's up state at ff found
+    no operating point by direct iteration (a singular matrix at the dummy's
+    cancel device), so gmin stepping starts at once. The other currents
+    moved by 0.01% or less.
     """
-    vdd = state["vdd"]
     point = state["point"]
-    levels = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
-    levels.update(track_en=1, cp_en=1, bias_en=1)
-    lines = [
-        "* Tildar offset bench: pump currents at lock",
-        f".include {state['header']}",
-        f".include {netlist}",
-        f"vsup vdd 0 {vdd}",
-    ]
-    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in levels.items()]
-    lines += [
-        f"vup up 0 {vdd}",
-        "vupb upb 0 0",
-        "vdn dn 0 0",
-        f"vdnb dnb 0 {vdd}",
-        f"vhold vctrl 0 {point['v_lock']:.6f}",
-        "xcp up upb dn dnb trim5 trim4 trim3 trim2 trim1 trim0 track_en cp_en icp vpre_mid",
-        "+ vctrl vdd 0 tildar_cp",
-        "xbias bias_en icp ilpf vpre_lo vpre_mid vpre_hi vdd 0 tildar_bias",
-        f"Nilpf ilpf ilpf 0 0 nmos_lvt {model.DEVICE.format(n=2)}",
-        # Some draws leave the bias cell without a solution, so every node
-        # has 1 TOhm to ground, which takes under 1 pA. Seed 7's up state at
-        # ff found no operating point by direct iteration (a singular matrix
-        # at the dummy's cancel device), so gmin stepping starts at once;
-        # the other currents moved by 0.01% or less.
-        f".options rshunt={shunt:.0e} {options}",
-        ".control",
-        "set num_threads=1",
-    ]
-    for tag, altered in runs:
-        lines += [f"* run {tag}", "destroy all"] + altered
-        for name, (up, dn) in PUMP_STATES.items():
-            lines += [
-                f"alter vup dc = {vdd * up}",
-                f"alter vupb dc = {vdd * (1 - up)}",
-                f"alter vdn dc = {vdd * dn}",
-                f"alter vdnb dc = {vdd * (1 - dn)}",
-                "op",
-                "let i_pump = i(vhold)",
-                f"echo \"{name} {tag} = $&i_pump ;\"",
-            ]
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    values = {f"trim{k}": (point["trim"] >> k) & 1 for k in range(6)}
+    values.update(track_en=1, cp_en=1, bias_en=1, v_lock=round(point["v_lock"], 6))
+    return {
+        "params.inc":  params(values, name, PUMP_DECK),
+        "options.inc": generated("options.inc", name, PUMP_DECK)
+                       + f".options rshunt={shunt:.0e} {options}".rstrip() + "\n",
+        "runs.inc":    runs_text(name, PUMP_DECK, [tag for tag, _ in runs]),
+        "draws.inc":   draws_text(name, PUMP_DECK, runs),
+    }
 
 
-def read_seed_table(log, tags, names=tuple(PUMP_STATES), unsolved=None):
+def read_seed_table(log, tags, names=PUMP_STATES, unsolved=None):
     """{tag: {name: value}} from 'name tag = value ;' lines; each exactly once.
 
     ngspice can write a note of its own right after an echo, on the same
@@ -1168,11 +1060,12 @@ def current_mismatch(up, down):
 
 
 def pump_currents(state, folder, listed, runs):
-    """Up and dn current and their mismatch for each (tag, draw), in one deck."""
+    """Up and dn current and their mismatch for each (tag, draw), in one run."""
     kept = [index for index, (cell, _, _, _) in enumerate(listed) if cell in PUMP_CELLS]
     chosen = [listed[index] for index in kept]
     deck = [(tag, alters(chosen, [volts[index] for index in kept])) for tag, volts in runs]
-    log, cpu = spice(folder, "pump", pump_deck(state, state["netlist_cells"], deck))
+    links = {"corner.spice": state["header"], "cells.spice": state["netlist_cells"]}
+    log, cpu = spice(Path(folder) / "pump", PUMP_DECK, pump_files(state, "pump", deck), links)
     unsolved = set()
     table = read_seed_table(log, [tag for tag, _ in runs], unsolved=unsolved)
     # an operating point that gmin stepping leaves unsolved (seed 119 of
@@ -1181,8 +1074,9 @@ def pump_currents(state, folder, listed, runs):
     for tag in sorted(unsolved):
         again = [(name, lines) for name, lines in deck if name == tag]
         for attempt, (shunt, options) in enumerate(((SHUNT_OHMS, ""), (1e9, "noopiter"))):
-            text, more = spice(folder, f"pump_{tag}_{attempt}",
-                               pump_deck(state, state["netlist_cells"], again, shunt, options))
+            name = f"pump_{tag}_{attempt}"
+            text, more = spice(Path(folder) / name, PUMP_DECK,
+                               pump_files(state, name, again, shunt, options), links)
             cpu += more
             retry = set()
             found = read_seed_table(text, [tag], unsolved=retry)

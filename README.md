@@ -692,7 +692,11 @@ for both device kinds. The figure is the largest magnitude over the seeds,
 untrimmed.
 
 Each seed takes two runs. Half of the seeds share one ngspice process, and their
-draws are set by `alter` before each run.
+draws are set by `alter` before each run. Every run is a plain deck under `benches/`
+whose name begins with `offset_`, run in a folder of its own beside the include
+files that the bench writes for it, so that `ngspice -b` on that deck runs it again
+there by hand. The loop runs take their supply groups and control drive from
+`benches/supply_drive.inc`, which `benches/loop.sp` includes as well.
 
 1. The open run holds the stand-in at 5 GHz, with fb 30 ps early for two input
    cycles and 30 ps late for two. The charge that C1 and C2 take in the second
