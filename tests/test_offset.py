@@ -784,6 +784,15 @@ def test_each_run_of_a_loop_takes_its_own_draw(tmp_path):
         assert (tmp_path / "loop" / f"{tag}.txt").is_file()
 
 
+def test_a_draw_that_names_no_device_fails(tmp_path):
+    need_ngspice()
+    runs = [("half", ["alter r1 = 1k"]), ("wrong", ["alter r9 = 3k"])]
+    files = {"runs.inc": bench.runs_text("loop", CASES / "loop_draws.sp", [tag for tag, _ in runs]),
+             "draws.inc": bench.draws_text("loop", CASES / "loop_draws.sp", runs)}
+    with pytest.raises(BenchError, match="r9"):
+        bench.spice(tmp_path / "loop", CASES / "loop_draws.sp", files)
+
+
 def test_a_run_folder_without_its_files_fails(tmp_path):
     need_ngspice()
     with pytest.raises(BenchError):

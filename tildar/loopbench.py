@@ -220,7 +220,7 @@ def prepare(state, folder, stop, vctrl_start, c1_start, max_step=MAX_STEP):
     folder.mkdir(parents=True, exist_ok=True)
     values = deck_values(state, stop, vctrl_start, c1_start, max_step)
     (folder / "params.inc").write_text(
-        model.params_text(values, f"{folder.name} (benches/loop.sp)"))
+        model.params_text(values, f"{folder.name} (benches/loop.sp)", by="tildar.loopbench"))
     (folder / "reference.inc").write_text(
         reference_source(state["vdd"], state["ref_delay"], stop + T_IN,
                          state.get("step_at"), PHASE_STEP))

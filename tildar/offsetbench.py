@@ -148,6 +148,14 @@ def spice(folder, deck, files=None, links=None, stop=None):
         if not reached or float(reached.group(1)) < stop * (1 - 1e-6):
             raise BenchError(f"{folder.name}: the run stopped before {stop:.4e} s;"
                              f" see {folder}/ngspice.log")
+
+    # an alter of a device that is not there only prints this, and the run
+    # goes on with the previous draw
+    missing = re.search(r"no such device or model name (\S+)",
+                        (folder / "ngspice.err").read_text(errors="replace"))
+    if missing:
+        raise BenchError(f"{folder.name}: an alter names {missing.group(1)}, which the netlist"
+                         f" does not hold; see {folder}/ngspice.err")
     return text, usage.ru_utime + usage.ru_stime
 
 
