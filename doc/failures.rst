@@ -634,9 +634,10 @@ attempts at a row can be counted.
        reached. Under pump_reference_half the faulted 2.5 GHz cold start at ss
        again held no lock within 7.0 µs, because the doubled pump current puts
        its loop at 0.080 of fref2 with 53.7° of margin, and the bench printed
-       its figures. bandwidth_high read 0.0817 against 0.05 at most, so the
-       fault was caught (signoff sim of the patched copy at ss, before the
-       commit that brought the table).
+       its figures. bandwidth_high read 0.0817 against 0.05 at most, and
+       0.0657 and 0.0618 at tt and ff, so the fault was caught at every corner
+       (signoff sim of the patched copy, before the commit that brought the
+       table).
      - The table stays, with row model_pump_at_lock. The faulted low end not
        locking is the fault's effect, not the model's.
 

@@ -85,10 +85,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save ref2 fb vq#branch
+save ref_in ref2 fb up dn fb16 fbq1 vq#branch
 run
 let reached = time[length(time) - 1]
 print reached
-wrdata slice.txt v(ref2) v(fb) i(vq)
+wrdata slice.txt v(ref2) v(fb) i(vq) v(ref_in) v(up) v(dn) v(fb16) v(fbq1)
 .endc
 .end

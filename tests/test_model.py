@@ -550,6 +550,57 @@ def test_reference_pwl_edges_in_order():
                                   abs=1e-18)
 
 
+def edge_wave(t, rises, falls, vdd=0.7, ramp=4e-12):
+    """A wave that crosses vdd/2 at every rise and fall given."""
+    level = np.zeros_like(t)
+    for when in sorted([(w, 1) for w in rises] + [(w, 0) for w in falls]):
+        start = when[0] - ramp / 2
+        ramped = np.clip((t - start) / ramp, 0, 1)
+        level = np.where(t >= start, level * (1 - ramped) + when[1] * ramped, level)
+    return vdd * level
+
+
+def test_slice_timing_reads_each_delay(tmp_path):
+    errors = model.SLICE_GROUPS[0]
+    plan, _ = model.slice_plan(errors)
+    t = np.arange(0, 0.5e-9 + (len(plan) + 1) * model.SLICE_PERIOD, 1e-12)
+    ref_in = 0.5e-9 + np.arange(len(plan)) * model.SLICE_PERIOD
+    ref2 = ref_in + 40e-12
+    fb = ref2.copy()
+    up, dn = ref2 + 20e-12, fb + 22e-12
+    # (fb16, fbq1) steps 00 10 11 01 on successive fb rises
+    fb16_rise, fbq1_rise = fb[0::4] + 15e-12, fb[1::4] + 17e-12
+    fb16_fall, fbq1_fall = fb[2::4] + 16e-12, fb[3::4] + 18e-12
+    columns = {
+        "v(ref2)": edge_wave(t, ref2, ref2 + 50e-12), "v(fb)": edge_wave(t, fb, fb + 0.4e-9),
+        "i(vq)": 0 * t,
+        "v(ref_in)": edge_wave(t, ref_in[0::2], ref_in[1::2]),
+        "v(up)": edge_wave(t, up, up + 30e-12), "v(dn)": edge_wave(t, dn, dn + 34e-12),
+        "v(fb16)": edge_wave(t, fb16_rise, fb16_fall), "v(fbq1)": edge_wave(t, fbq1_rise, fbq1_fall),
+    }
+    path = tmp_path / "slice.txt"
+    np.savetxt(path, np.column_stack([t] + list(columns.values())),
+               header="time " + " ".join(columns), comments="")
+    found = model.read_slice_timing(path, 0.7, errors)
+    assert found["doubler_delay"] == pytest.approx(40e-12, abs=0.5e-12)
+    assert found["doubler_width"] == pytest.approx(50e-12, abs=0.5e-12)
+    assert found["pfd_up_delay"] == pytest.approx(20e-12, abs=0.5e-12)
+    assert found["pfd_dn_delay"] == pytest.approx(22e-12, abs=0.5e-12)
+    assert found["pfd_up_width"] == pytest.approx(30e-12, abs=0.5e-12)
+    assert found["pfd_dn_width"] == pytest.approx(34e-12, abs=0.5e-12)
+    assert found["stage"]["fb16_rise"] == pytest.approx(15e-12, abs=0.5e-12)
+    assert found["stage"]["fbq1_fall"] == pytest.approx(18e-12, abs=0.5e-12)
+    assert found["gray_ok"]
+
+    # the stages swapped step 00 01 11 10, and a run short of its plan fails
+    columns["v(fb16)"], columns["v(fbq1)"] = columns["v(fbq1)"], columns["v(fb16)"]
+    np.savetxt(path, np.column_stack([t] + list(columns.values())),
+               header="time " + " ".join(columns), comments="")
+    assert not model.read_slice_timing(path, 0.7, errors)["gray_ok"]
+    with pytest.raises(model.ModelError):
+        model.read_slice_timing(path, 0.7, model.SLICE_ERRORS)
+
+
 def test_job_of_a_missing_deck_fails():
     with pytest.raises(model.ModelError):
         model.job("x", "nodeck.sp")

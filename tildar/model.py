@@ -5,7 +5,7 @@
 
 The loop and its fit runs are plain decks under model/: loop.sp with its top
 decks cold_start.sp, phase_step.sp and open_loop.sp, and the fit decks
-fit_network.sp, fit_ring.sp, fit_blocks.sp, fit_slice.sp and fit_tuning.sp.
+fit_network.sp, fit_ring.sp, fit_slice.sp and fit_tuning.sp.
 Each run has a folder of its own, with a params.inc written here and links
 to what the deck includes.
 
@@ -335,13 +335,6 @@ def ring_job(state, points, name, periods=RING_PERIODS, margin=1.3):
     item["segments"] = segments
     item["periods"] = periods
     return item
-
-
-def blocks_job(state, f_ref=625e6, duty=0.49):
-    """Doubler, PFD into the pump, and the second divider, in one transient."""
-    stop = 10e-12 * math.ceil((4 / f_ref + 0.3e-9) / 10e-12)
-    return job("blocks", "fit_blocks.sp", {"f_ref": f_ref, "duty": duty, "blocks_stop": stop},
-               stop, links=fit_links(state))
 
 
 def pump_check_job(state, trim, vctrl, name):
@@ -775,43 +768,49 @@ def read_ring(path, vdd, segments=None, periods=RING_PERIODS):
     return found
 
 
-def read_blocks(path, vdd, f_ref):
-    """Doubler, PFD and second-divider timing from the blocks run."""
+def read_slice_timing(path, vdd, errors):
+    """Doubler, PFD and second-divider timing from a charge slice run: the
+    doubler and the second divider on every cycle, the PFD on the lead's
+    cycles at zero error after the first."""
     data = waves.read_wrdata(path)
-    waves.require(data, ["v(ref_in)", "v(ref2d)", "v(ref2)", "v(fb)", "v(up)", "v(dn)",
-                         "v(fbc)", "v(fb16)", "v(fbq1)"])
+    waves.require(data, ["v(ref_in)", "v(ref2)", "v(fb)", "v(up)", "v(dn)",
+                         "v(fb16)", "v(fbq1)"])
     half = 0.5 * vdd
-    late = data["time"][-1] - 2.0 / f_ref
+    plan, _ = slice_plan(errors)
+    ref2 = _edges(data, "v(ref2)", half)
+    if len(ref2) != len(plan):
+        raise ModelError(f"{path}: {len(ref2)} ref2 edges for {len(plan)} planned")
 
     # doubler: ref_in edge to ref2 rise, and the pulse width
     ref_in = _edges(data, "v(ref_in)", half, "both")
-    rise = _edges(data, "v(ref2d)", half)
-    fall = _edges(data, "v(ref2d)", half, "fall")
-    rise = rise[rise > late]
-    width = _delays(rise, fall[fall > rise[0]])
-    doubler_delay = _delays(ref_in, rise)
+    fall = _edges(data, "v(ref2)", half, "fall")
+    doubler_delay = _delays(ref_in, ref2[1:])
+    width = _delays(ref2[1:], fall)
 
-    # PFD at zero phase: clock to output and the two pulse widths
-    ref2 = _edges(data, "v(ref2)", half)
+    # PFD at zero error: clock to output and the two pulse widths
+    lead = ref2[1:SLICE_LEAD]
     fb = _edges(data, "v(fb)", half)
-    up_rise = _edges(data, "v(up)", half)
-    dn_rise = _edges(data, "v(dn)", half)
-    up_rise, dn_rise = up_rise[up_rise > late], dn_rise[dn_rise > late]
-    up_fall = _edges(data, "v(up)", half, "fall")
-    dn_fall = _edges(data, "v(dn)", half, "fall")
+    within = (lambda edges: edges[(edges > lead[0] - 0.25 * SLICE_PERIOD)
+                                  & (edges < lead[-1] + 0.5 * SLICE_PERIOD)])
+    up_rise, dn_rise = within(_edges(data, "v(up)", half)), within(_edges(data, "v(dn)", half))
+    up_fall = within(_edges(data, "v(up)", half, "fall"))
+    dn_fall = within(_edges(data, "v(dn)", half, "fall"))
+    fb_lead = within(fb)
+    if not (len(up_rise) == len(dn_rise) == len(fb_lead) == len(lead)):
+        raise ModelError(f"{path}: {len(up_rise)} up and {len(dn_rise)} dn pulses on"
+                         f" {len(lead)} lead cycles")
 
     # second divider: fb rise to each stage output edge
-    clock = _edges(data, "v(fbc)", half)
     stage = {}
     for name in ("fb16", "fbq1"):
         for edge in ("rise", "fall"):
             found = _edges(data, f"v({name})", half, edge)
-            stage[f"{name}_{edge}"] = float(np.mean(_delays(clock, found[found > clock[1]])))
+            stage[f"{name}_{edge}"] = float(np.mean(_delays(fb, found[found > fb[1]])))
 
-    # stage code order, sampled after every fb rise
+    # stage code order, sampled a quarter of an fb period after every fb rise
     code = []
-    for when in clock[1:]:
-        after = when + 0.25 / f_ref
+    for when in fb[1:]:
+        after = when + 0.25 * SLICE_PERIOD
         if after < data["time"][-1]:
             bits = [int(np.interp(after, data["time"], data[f"v({name})"]) > half)
                     for name in ("fb16", "fbq1")]
@@ -823,8 +822,8 @@ def read_blocks(path, vdd, f_ref):
     return {
         "doubler_delay": float(np.mean(doubler_delay)),
         "doubler_width": float(np.mean(width)),
-        "pfd_up_delay": float(np.mean(_delays(ref2, up_rise))),
-        "pfd_dn_delay": float(np.mean(_delays(fb, dn_rise))),
+        "pfd_up_delay": float(np.mean(_delays(lead, up_rise))),
+        "pfd_dn_delay": float(np.mean(_delays(fb_lead, dn_rise))),
         "pfd_up_width": float(np.mean(_delays(up_rise, up_fall))),
         "pfd_dn_width": float(np.mean(_delays(dn_rise, dn_fall))),
         "stage": stage,
@@ -1134,16 +1133,13 @@ def fit(state, parallel=PARALLEL, targets=LOCK_TARGETS, locks=()):
         guess = 200e-12 if band == 0 else 700e-12
         jobs.append(ring_job(state, [(band, presets[name], guess) for name in order],
                              f"ring_b{band:02d}"))
-    simulate(jobs + [blocks_job(state)], folder, cost, parallel)
+    simulate(jobs, folder, cost, parallel)
 
     rings = {}
     for band, item in zip(FIT_BANDS, jobs):
         found = read_ring(folder / item["name"] / "ring.txt", vdd, item["segments"])
         for name, run in zip(order, found):
             rings[(band, name)] = run
-    blocks = read_blocks(folder / "blocks" / "blocks.txt", vdd, 625e6)
-    if not blocks["gray_ok"]:
-        raise ModelError("the second divider's stage outputs do not step 00 10 11 01")
 
     # period linear in band code, quadratic in vctrl through the presets
     x = [presets[name] - vmiddle for name in ("low", "middle", "high")]
@@ -1188,6 +1184,9 @@ def fit(state, parallel=PARALLEL, targets=LOCK_TARGETS, locks=()):
                           LOCK_PERIODS)
         measured += [(band, volts, run["frequency"]) for (band, volts, _), run in zip(lock, found)]
     ring.update(band_table(params, measured))
+    blocks = read_slice_timing(folder / "slice_charge_0" / "slice.txt", vdd, SLICE_GROUPS[0])
+    if not blocks["gray_ok"]:
+        raise ModelError("the second divider's stage outputs do not step 00 10 11 01")
     params["tuning"] = []
     for tag, (target, band, volts) in points.items():
         found = read_tuning(folder / f"tuning_{tag}_step" / "tuning.txt",
