@@ -436,7 +436,7 @@ The loop from the reference to fb is `model/loop.sp`, and three top decks use it
 `cold_start.sp` (the loop with tildar_ctrl in d_cosim, from reset),
 `phase_step.sp` (held controls and a stepped reference) and `open_loop.sp` (the
 linear loop gain in .ac). The fit runs are `fit_network.sp`, `fit_ring.sp`,
-`fit_blocks.sp`, `fit_slice.sp` and `fit_tuning.sp`, and `check_pump.sp` reads the
+`fit_slice.sp` and `fit_tuning.sp`, and `check_pump.sp` reads the
 transistor pump at a lock point. Every run has a folder of its own, holding a
 `params.inc` of `.param` lines (and a `reference.inc` of reference edges or a
 `steps.inc` of the ring's band and vctrl steps where a run has them) that
@@ -449,7 +449,7 @@ their waves and logs, makes the fits and prints the figures.
 |---|---|---|
 | Ring | Verilog-A oscillator compiled by OpenVAF; period linear in the band code and quadratic in vctrl, times a scale of each band and its slope in vctrl, start delay | one run each of bands 0 and 15 stepped through the three presets, then one run for each lock band: the band at the middle preset and at the vctrl of its target, and its two neighbours at the middle preset |
 | Tuning path | one pole and a delay between vctrl and the oscillator's tuning input, in the open loop and in the transient loop | a 5 mV vctrl step on the transistor ring with its loads, driven through the filter's R, at the band and vctrl that the fit predicts for 5.0 GHz, against the same run without the step |
-| Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | one transient of the doubler, the PFD into the pump and the second divider |
+| Doubler, PFD, dividers | XSPICE gates and flip-flops with the measured delays and pulse widths | the first charge run of the slice of the loop: the PFD on its lead cycles at zero error, the doubler and the second divider (clocked by fb) on every cycle; at tt these read within 0.6 ps of a former run of their own, and the second divider's stage delay 1.5 ps less, since fb now clocks it in place of a buffered source (model bench at tt, signoff sim before commit 37a6a76) |
 | Pump | B-source of the DC current against code and vctrl, scaled by the age of each pulse; with tracking on the 12 swept points joined by straight lines, with it off a quadratic | pump sweeps at code 32, 16 and 63, and a slice of the loop (doubler from 500 Ohm, PFD with fb from tildar_div4, pump at trim 30 with tracking on, tildar_lpf in loop mode) at 13 phase errors from -30 to +30 ps |
 | Filter | R, C1 and C2 with the vctrl parasitic, park switch, preset buffer resistance and the three presets | small-signal runs of the filter, pump and ring on vctrl |
 | Logic | tildar_ctrl through d_cosim | the RTL |
