@@ -33,10 +33,16 @@ export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 # -----------------------------------------------------------------------------
 # Floorplan, placement and repair
 # -----------------------------------------------------------------------------
-export CORE_UTILIZATION   = 45
-export CORE_ASPECT_RATIO  = 1
-export CORE_MARGIN        = 2
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION                   = 40
+export CORE_ASPECT_RATIO                  = 1
+export CORE_MARGIN                        = 2
+export PLACE_DENSITY                      = 0.65
+
+# A site of padding on each side keeps cells from abutting, so pin access has
+# no neighbouring pins to weigh and detailed routing settles before its slow
+# stubborn-tile pass. The core is grown to hold the padding.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # in ps, above the 10 ps hold uncertainty of the SDC
-export HOLD_SLACK_MARGIN  = 20
+export HOLD_SLACK_MARGIN                  = 20
