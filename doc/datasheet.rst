@@ -748,8 +748,10 @@ The routed control logic is shown in section 8.
 tildar_ctrl is placed and routed by the kit's stock OpenROAD flow
 (``flow/config.mk``, ``flow/constraint.sdc``), with the kit's slow (0.63 V,
 100 °C) and fast (0.77 V, 25 °C) Liberty standing in for the project's ss and ff
-corners, and a 5% derate each way. The figures are listed below (flow bench, same
-run).
+corners, and a 5% derate each way. The core is drawn at 40% utilisation and every
+cell is padded by one site on each side. The figures are listed below (flow bench,
+``signoff sim signoff/tildar.toml flow`` at commit 0fdc7e4). The logic rows of
+section 6 come from the CI run at commit 7ef877b, made before the padding.
 
 .. list-table::
    :header-rows: 1
@@ -761,15 +763,15 @@ run).
      - ref_in 1600 ps, logic clock 3200 ps, fb16 1500 ps (both edges), pclk
        5000 ps
    * - Cells (fill excluded), flip-flops
-     - 4549, 542
+     - 4575, 542
    * - Cell area, core area
-     - 547 µm², 1057 µm²
+     - 549 µm², 1187 µm²
    * - Detailed-route violations
      - 0
    * - Setup slack, slow and fast
-     - 0.079 and 0.172 ns
+     - 0.078 and 0.172 ns
    * - Hold slack, slow and fast
-     - 0.055 and 0.020 ns
+     - 0.054 and 0.020 ns
 
 .. image:: plots/logic_routed.png
 

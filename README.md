@@ -783,7 +783,7 @@ bench of its row. The faults and the figures that catch them are listed below.
 | pump_reference_half | pump reference diode at 8 fins instead of 16, so Icp nearly doubles at every trim code | bandwidth_high, model, every corner | 0.0726, 0.0769 and 0.0677 of fref2 at tt, ss and ff, against 0.05 at most (model) |
 | pump_copy_full | sink-side copy of the DAC current at 64 fins instead of 32 | pump_mismatch, pump, every corner | 67.5%, 68.6% and 67.5% at tt, ss and ff, against 5% at most (schematic) |
 | gain_difference_swapped | gain difference taken as low count less high count, so every calibration raises search_fail | logic_bench, logic | 19 failures, against 0 (RTL with the model) |
-| hold_margin_negative | the flow's hold margin written as -20 ps instead of 20 ps, so repair stops short of zero and paths from the register port's inputs keep their hold violations | logic_hold_fast, flow | -0.0166 ns at fast and -0.0129 ns at slow, against 0 at least (routed logic, signoff sim of the patched copy at commit dcd2a84) |
+| hold_margin_negative | the flow's hold margin written as -20 ps instead of 20 ps, so repair stops short of zero and paths from the register port's inputs keep their hold violations | logic_hold_fast, flow | -0.0154 ns at fast and -0.0024 ns at slow, against 0 at least (routed logic, signoff sim of the patched copy at commit 0fdc7e4) |
 
 The logic bench stops starting runs after its first failed case and counts the
 cases it never ran as failed, so the faulted logic bench ends after its first four
@@ -852,7 +852,8 @@ The CI run at commit acf04fe, the first with those fits, ended SIGNOFF PASS (70 
 345.9 minutes of CPU: the loop bench took 5123 s (1686, 1882 and 1556 s at tt, ss
 and ff), the offset bench 3694 s, the model bench 1891 s, the flow 1351 s, the logic
 bench 960 s, the noise bench 846 s and the spec phase 16293 s in all. Both the wall
-time and the CPU are over their limits (ci_cpu_time).
+time and the CPU are over their limits (ci_cpu_time). The flow bench, which a CI
+run makes twice, has since been cut by padding the placed cells (section 4.11).
 
 ### 4.11 Routed logic
 
@@ -860,7 +861,9 @@ The control logic is placed and routed by the kit's stock OpenROAD flow
 (`flow/config.mk`, `flow/constraint.sdc`), which the flow bench (`tildar/flowbench.py`,
 bench `flow`, `make flow`) runs in a folder outside the source tree. Synthesis takes
 the slow Liberty (CORNER = WC), and repair and the final reports take both the slow
-and the fast corner (CORNERS = slow fast) with a 20 ps hold margin. The kit's slow
+and the fast corner (CORNERS = slow fast) with a 20 ps hold margin. The core is
+drawn at 40% utilisation with a placement density of 0.65, and every cell is padded
+by one site on each side in global and detailed placement. The kit's slow
 (0.63 V, 100 °C) and fast (0.77 V, 25 °C) Liberty stand in for the project's ss and
 ff corners, since ASAP7 has no Liberty at 0.665 and 0.735 V. The SDC is in ps and
 fF and carries a 5% derate each way (early 0.95, late 1.05), which the bench reads
@@ -886,22 +889,46 @@ A missing report, a missing corner, an unconstrained endpoint or a derate absent
 from the final SDC fails the bench.
 
 The figures of the routed logic are listed below (flow bench, `signoff sim
-signoff/tildar.toml flow` at commit dcd2a84, 939 s of CPU and 363 s of wall time
-on 4 cores).
+signoff/tildar.toml flow` at commit 0fdc7e4, 854 s of CPU and 362 s of wall time
+on 4 cores). The logic rows of section 2 still give the CI run at commit 7ef877b,
+which was made without the padding (4549 cells in a 1057 µm² core).
 
 | Figure | Value |
 |---|---|
 | Detailed-route violations | 0 |
-| Setup slack, slow and fast | 0.079 and 0.172 ns |
-| Hold slack, slow and fast | 0.055 and 0.020 ns |
-| Cells (fill excluded), flip-flops | 4549, 542 |
-| Cell area, core area, utilisation | 547 µm², 1057 µm², 52% |
+| Setup slack, slow and fast | 0.078 and 0.172 ns |
+| Hold slack, slow and fast | 0.054 and 0.020 ns |
+| Cells (fill excluded), flip-flops | 4575, 542 |
+| Cell area, core area, utilisation | 549 µm², 1187 µm², 46% |
 
 The setup slack is set by the 250 ps bound on the Gray counts into the
-synchroniser, and the hold slack by the 20 ps repair margin. Detailed routing
-takes 690 of the 921 s of CPU (a run on 2 cores, commit 6d28219). The routed
-logic is shown in `doc/plots/logic_routed.png` (metal 1 to 7 of the flow's final
-layout, drawn by `flow/plot_routed.py` with `make logic-plot`).
+synchroniser, and the hold slack by the 20 ps repair margin. The routed logic is
+shown in `doc/plots/logic_routed.png` (metal 1 to 7 of the flow's final layout,
+drawn by `flow/plot_routed.py` with `make logic-plot`).
+
+Most of the flow's CPU goes to detailed routing. Its first two passes reroute every
+net and take 190 to 270 s of CPU each at every density tried (30% to 45%), so they
+set the floor. Without padding, abutting cells made pin access weigh the pins of
+every pair of neighbours (70 to 90 s of CPU in each of global and detailed routing),
+and two M1 spacing violations outlived the guide passes, so the router ran its
+stubborn-tile pass (216 s of CPU and 6.2 GB for those two). With the padding,
+routing is clean after its fourth pass. The costs of the two settings are compared
+below (flow bench, signoff sim on 4 cores, on a machine shared with other runs).
+
+| Figure | 45%, density 0.60, no padding (commit 7418b44) | 40%, density 0.65, one site (commit 0fdc7e4) |
+|---|---|---|
+| Bench CPU, wall time | 1140 s, 442 s | 854 s, 362 s |
+| Global routing CPU | 124 s | 50 s |
+| Detailed routing CPU | 811 s | 602 s |
+| Pin access CPU in detailed routing | 70 s | 18 s |
+| Routing passes, violations after the first | 6, 782 | 4, 696 |
+| Peak memory of detailed routing | 6.2 GB | 2.6 GB |
+
+The CPU of a pass varies by about 20% with the load of the machine. Detailed routing
+of the padded flow took 490 s in a run by hand with the same settings and the same
+passes, against 602 s in the bench run. Two threads instead of four gave the same
+CPU for detailed routing at twice the wall time, and a top routing layer of M5 saved
+nothing, since only M2 to M5 carry wires (runs by hand at commit 7418b44).
 
 ![Routed logic](doc/plots/logic_routed.png)
 
