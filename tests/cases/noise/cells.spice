@@ -1,0 +1,1 @@
+* cell netlists of the noise deck tests

@@ -596,6 +596,13 @@ frozen at its own crossing, and its noise charge over the 20 to 80% transition i
 divided by the current that moves it. Nodes beside the signal path count too, so
 this part errs high.
 
+Every run of the bench is one of the plain decks `benches/noise_timing.sp`,
+`noise_kicks.sp`, `noise_frozen.sp`, `noise_frozen_head.sp`, `noise_path.sp` and
+`noise_pump.sp`, on the shared circuits `benches/noise_ring_circuit.sp` and
+`noise_path_circuit.sp`. It runs in a folder of its own under `noise/`, beside the
+`params.inc`, held sources, kicks and .noise commands that the bench writes for
+it, so that `ngspice -b` on the deck in that folder runs it again by hand.
+
 The estimate at ss is listed below (noise bench, `signoff sim
 signoff/tildar.toml noise --corner ss` at commit b8f3ded, 505 s of CPU).
 L(f) of the output is integrated from 10 kHz to 100 MHz at 5.0 GHz over both
