@@ -168,7 +168,7 @@ def prepare(state, name, deck, values, circuit=None, includes=None):
     path = DECKS[deck]
     source = f"benches/{path.name}"
     (folder / "params.inc").write_text(
-        model.params_text(values, f"tildar.noisebench run {name} of {source}"))
+        model.params_text(values, f"run {name} of {source}", by="tildar.noisebench"))
     for file, lines in (includes or {}).items():
         (folder / file).write_text(generated(file, name, source, lines))
     links = {path.name: path, "corner.spice": state["header"], "cells.spice": state["netlist"]}
