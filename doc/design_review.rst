@@ -658,3 +658,35 @@ covers it.
        alone, then with a shunt.
      - Offset bench with seeds 101 to 130 at ff and loop bench at 400 MHz
        at ff, run to the end outside CI (README, sections 4.1 and 4.7)
+
+9. Review of the benches' independence
+======================================
+
+The benches at commit 9d06d94 shared one model fit a corner through a store in
+``build/``, and four of them wrote their decks as Python strings. The finding is
+listed with the change made and the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Ref
+     - Finding
+     - Change
+     - Run or test
+   * - P5
+     - The first bench of a corner fitted the model under a lock in
+       ``build/fit``, and the loop, noise and logic benches read its
+       parameters.
+     - The store is gone. The model, loop, noise and logic benches each fit
+       the model in their own folder from their own header and netlist, the
+       loop bench measuring the ring again at its own band only and the logic
+       bench at no lock band. The loop, offset and noise benches keep their
+       decks as plain files under ``benches/``, and the model's under
+       ``model/``, each run with a generated ``params.inc`` that names its
+       writer. The fit became cheaper: the slice at 13 errors and a 2 ps
+       step, the ring stepped through its presets in one run a band, and
+       the doubler, PFD and second divider read from the slice in place of
+       a run of their own.
+     - pytest test_fit_runs_in_the_bench_folder_alone and the deck tests of
+       the offset and noise benches; CIRUN
