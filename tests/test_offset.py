@@ -810,3 +810,25 @@ def test_device_groups_pick_their_devices():
     assert offsetgroups.members(listed, "pfd_reset") == {2}
     assert offsetgroups.members(listed, "bias") == {3}
     assert offsetgroups.members(listed, "doubler") == set()
+
+
+def test_ring_frequency_runs_one_segment_at_its_band(tmp_path, monkeypatch):
+    runs = []
+
+    def simulate(jobs, folder, cost=None, parallel=1):
+        runs.extend(jobs)
+        cost["cpu"] = 1.5
+
+    monkeypatch.setattr(bench.model, "simulate", simulate)
+    monkeypatch.setattr(bench.model, "read_ring",
+                        lambda path, vdd, segments=None, periods=5: [{"frequency": 4.2e9}])
+    state = {"vdd": 0.7, "header": tmp_path / "corner.spice", "netlist": tmp_path / "cells.spice"}
+    hertz, cpu = bench.ring_frequency(state, tmp_path, 5, 0.31)
+    assert (hertz, cpu) == (4.2e9, 1.5)
+    job, = runs
+    assert len(job["segments"]) == 1
+    steps = job["files"]["steps.inc"]
+    # band 5 is 0101: bits 0 and 2 at vdd, bits 1 and 3 at 0
+    assert "vtune vctrl vss pwl(\n+ 0.000000000000e+00 0.31 )" in steps
+    assert "vb0 band0 vss pwl(\n+ 0.000000000000e+00 0.7 )" in steps
+    assert "vb1 band1 vss pwl(\n+ 0.000000000000e+00 0 )" in steps

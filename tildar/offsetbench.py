@@ -476,19 +476,19 @@ def ring_frequency(state, folder, band, vctrl, estimate=None):
     guess = RING_GUESS_BASE + band * RING_GUESS_BAND
     name = f"ring_b{band:02d}_{vctrl * 1e4:.0f}"
     cost = {}
-    job = model.ring_job(state, band, vctrl, guess, name)
+    job = model.ring_job(state, [(band, vctrl, guess)], name)
     if estimate is not None and ring_stop(estimate) < job["stop"]:
         job["stop"] = job["params"]["ring_stop"] = ring_stop(estimate)
     try:
         model.simulate([job], folder, cost)
         try:
-            ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
+            ring, = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
         except model.ModelError:
             if estimate is None:
                 raise
             note(f"{name}: too few periods by {job['stop'] * 1e9:.3f} ns, run again")
             cost["cpu"] += ring_frequency(state, folder, band, vctrl)[1]
-            ring = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
+            ring, = model.read_ring(Path(folder) / name / "ring.txt", state["vdd"])
     except model.ModelError as error:
         raise BenchError(str(error)) from None
     cpu = cost["cpu"]
