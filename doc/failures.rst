@@ -906,6 +906,33 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        benches, which also make their own fits. The run's cost stays open
        (ci_cpu_time).
 
+   * - Offset bench alignment at ff
+     - In the CI run at commit 30a22e9 the offset bench stopped at ff: its
+       first alignment run at 625 MHz ended at 0.199 ns with 'timestep too
+       small' at vdd_ana, and again from an operating point with the 1 TOhm
+       shunt. The ring stand-in's gain read 7.615011 GHz/V against 7.615049
+       GHz/V before, because the ring runs now go through the model's stepped
+       ring deck (band 6 read 4.7703 against 4.7702 GHz). The deck of the CI
+       run at commit acf04fe passes with its own cells file and fails with the
+       new one, whose only difference is that gain (runs by hand), so the
+       alignment run at ff sits on the edge of the simulator's step control.
+       A 5 ps step and a reltol of 5e-4 on the shunted retry did not help.
+     - Not mended yet: rows static_phase_error and static_phase_error_low had
+       no value at ff in that run, so it ended SIGNOFF FAIL. The retries of
+       a run that stops short need a form that does not depend on the last
+       digits of the stand-in's gain.
+   * - Model bench pump check under a fault
+     - In the same CI run the fault pump_reference_half was not caught: the
+       faulted model bench at ff stopped because the pump check's first
+       operating point (up alone, trim 31, vctrl 0.300 V) did not converge,
+       and the bench rightly failed on the missing figure, so bandwidth_high
+       had no value there.
+     - The pump check starts every operating point with gmin stepping, as
+       the offset bench's pump runs do. The faulted check at ff then read
+       39.80 µA up and 39.80 µA down, and the unfaulted one the same figures
+       as in the CI run to seven digits (runs by hand); the fault's CI run is
+       still to be made.
+
 10. Tuning bench
 ================
 

@@ -11,6 +11,11 @@
 .include params.inc
 .csparam vdd = {vdd}
 
+* With the feedthrough cancel devices (drain tied to source) direct iteration
+* can meet a singular matrix, as under the planted fault pump_reference_half
+* at ff, so every operating point starts with gmin stepping.
+.options noopiter
+
 vsup vdd 0 {vdd}
 xbias vdd icp ilpf lo mid hi vdd 0 tildar_bias
 Nlpf ilpf ilpf 0 0 nmos_slvt l=20n nfin=2 asej='2*7.29e-16' adej='2*7.29e-16' psej='2*1.08e-7' pdej='2*1.08e-7'

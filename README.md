@@ -55,11 +55,11 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit 7ef877b (`signoff run signoff/tildar.toml`), from the schematic (the
+at commit 30a22e9 (`signoff run signoff/tildar.toml`), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
 estimate as the last column says. The same table, with the stretch rows, the
 project's own rows and the runs outside CI, is in the datasheet,
-`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. The CI run ends SIGNOFF PASS, with 70 of 70 spec items and 4 of 4 planted faults passed; the items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release`, tried once in the same clone at the same commit, also ended SIGNOFF PASS (faults 4 of 4) with the same figures.
+`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. The CI run ends CIVERDICT; the items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4).
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -74,21 +74,23 @@ project's own rows and the runs outside CI, is in the datasheet,
 | Reference spur (spur_reference) | -35 dBc or less | -59.9 dBc | tt | loop | schematic |
 | Power at 5 GHz (power) | 12 mW or less | 0.645 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.645 mW | tt | loop | schematic |
-| Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.12 µs | ss, 2.5 GHz | model | model |
-| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0289 to 0.0444 | ff 2.5 GHz, ss 5.0 GHz | model | model |
-| Phase margin with the tuning pole (phase_margin_low, phase_margin_high) | 55° or more | 58.5° | ss, 5.0 GHz | model | model |
+| Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.33 µs | ss, 2.5 GHz | model | model |
+| Bandwidth over fref2 (bandwidth_low, bandwidth_high) | 1/40 to 1/20 | 0.0282 to 0.0447 | ff 2.5 GHz, ss 5.0 GHz | model | model |
+| Phase margin with the tuning pole (phase_margin_low, phase_margin_high) | 55° or more | 58.3° | ss, 5.0 GHz | model | model |
 | Random jitter (jitter) | 5 ps rms or less | 2.26 ps rms | ss | noise | estimate |
 | Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 2.26 ps rms | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 5.5% | tt | loop | model and schematic |
-| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 0.50 ps | tt | loop | model and schematic |
+| Model agreement (model_agreement) | 20% or less | 3.4% | ff | loop | model and schematic |
+| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 0.60 ps | ss | loop | model and schematic |
+| Model's ring frequency at each cold start's end point against a transistor ring run there (model_ring_at_lock, the project's own) | 0.5% or less | 0.09% | tt | model | model and schematic |
+| Model's tracked pump currents at each end point against the transistor pump there (model_pump_at_lock, the project's own) | 1% or less | 0.51% | ss | model | model and schematic |
 | Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic |
 | Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
 | Detailed-route violations of the logic (logic_routing) | 0 | 0 | kit corners | flow | routed logic |
-| Setup slack at the slow and fast corners (logic_setup_slow, logic_setup_fast) | 0 ns or more | 0.079 and 0.172 ns | kit corners | flow | routed logic |
-| Hold slack at the slow and fast corners (logic_hold_slow, logic_hold_fast) | 0 ns or more | 0.055 and 0.020 ns | kit corners | flow | routed logic |
+| Setup slack at the slow and fast corners (logic_setup_slow, logic_setup_fast) | 0 ns or more | 0.078 and 0.172 ns | kit corners | flow | routed logic |
+| Hold slack at the slow and fast corners (logic_hold_slow, logic_hold_fast) | 0 ns or more | 0.054 and 0.020 ns | kit corners | flow | routed logic |
 
 The block budgets of the architecture are held as the project's own rows in the
 same run. Their worst figures are given below (schematic, same CI run).
@@ -108,7 +110,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 | Bias start-up after enable | 50 ns or less | 0.53 ns | ss |
 | vctrl settling to 1% of a preset step (R2) | 10 ns or less | 6.4 ns | ss |
 | Tuning path pole (tuning bench) | 981 MHz or more | 998 MHz | ss |
-| Least 5 ps charge slope over the mean, -30 to +30 ps (model fit's slice) | 0.7 or more | 0.869 | ff |
+| Least 5 ps charge slope over the mean, -30 to +30 ps (model fit's slice) | 0.7 or more | 0.870 | ff |
 | vctrl parasitic capacitance | 20 fF or less | 10.4 fF | ff |
 | Pump up against down current over the window | 5% or less | 4.0% | ss |
 | Pump current over the window, tracking off | 10% or less | 3.0% | ss |
@@ -139,7 +141,7 @@ The window is 0.20 V to vdd - 0.25 V.
 The tuning curves at tt are shown in `doc/plots/tuning_tt.png` (ring_curves deck,
 schematic, run by hand on the netlist of commit ba29673, whose ring core the later
 commits keep), and the lock transient at tt in `doc/plots/lock_tt.png` (loop bench,
-schematic, the CI run above). The lock plot shows the closing from the high preset
+schematic, CI run at commit 7ef877b). The lock plot shows the closing from the high preset
 (11.2% above the target), the settled error, vctrl and the response to the 30 ps
 reference advance.
 
@@ -501,22 +503,23 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 7ef877b). The open loop carries the tuning pole and delay fitted at
-the corner (2531 MHz and 17.9 ps at tt, 1473 MHz and 29.1 ps at ss, 3055 MHz and
+CI run at commit 30a22e9). The open loop carries the tuning pole and delay fitted at
+the corner (2430 MHz and 14.7 ps at tt, 1510 MHz and 29.3 ps at ss, 3051 MHz and
 0 ps at ff) and the small-signal charge gain.
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10, 30, 0.320 | 4.12 | 0.0359 | 66.8° | 2, 30, 0.297 | 2.06 | 0.0357 | 66.6° |
-| ss | 6, 28, 0.336 | 4.12 | 0.0425 | 66.0° | 1, 31, 0.371 | 2.30 | 0.0444 | 58.5° |
-| ff | 15, 28, 0.244 | 4.07 | 0.0289 | 60.8° | 5, 32, 0.305 | 2.06 | 0.0342 | 67.5° |
+| tt | 10, 31, 0.320 | 4.12 | 0.0361 | 66.8° | 2, 27, 0.292 | 2.06 | 0.0346 | 67.0° |
+| ss | 6, 25, 0.329 | 4.33 | 0.0419 | 66.2° | 1, 31, 0.359 | 2.30 | 0.0447 | 58.3° |
+| ff | 15, 29, 0.243 | 3.86 | 0.0282 | 60.5° | 5, 31, 0.301 | 2.06 | 0.0327 | 67.7° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
-or more. The bench took 635, 650 and 668 s of CPU at tt, ss and ff in the CI run
-at commit 7ef877b, when one fit a corner still served every bench; each bench
-that needs the model now makes its own fit (section 4.10). The
-small-signal charge gain is 0.88, 0.90 and 0.85 of the DC current at 625 MHz and
-0.82, 0.89 and 0.79 at 312.5 MHz at tt, ss and ff (same run). A cold start that
+or more. The bench took MODELCPU s of CPU at tt, ss and ff with its own fit (same
+run). The small-signal charge gain at the end points is 0.87, 0.90 and 0.84 of the
+DC current at 625 MHz and 0.84, 0.90 and 0.78 at 312.5 MHz at tt, ss and ff (same
+run). Against the fit through bands 0 and 15 alone (CI run at commit 7ef877b) the
+trims at the end points moved by up to 3 codes, and the bandwidths by up to 0.0022
+of fref2, because the trim rule now reads the ring's gain at its own band. A cold start that
 holds no lock by the end of its run prints the run's length as its lock time and
 the margins at the point reached, so that a planted fault which stops the loop
 from locking is still judged on its bandwidth.
@@ -539,11 +542,12 @@ LOCKTABLE
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
-5.5%, 3.4% and 3.1% at tt, ss and ff (loop bench, CI run at commit 7ef877b), with
-fitted bandwidths of 52.2 and 49.3 MHz at tt, 60.1 and 59.8 MHz at ss and 47.5 and
-47.5 MHz at ff (transistors, model). The model's settled offset lies 0.50, 0.23 and
-0.38 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
-most). The model's step run is held to a fixed 1 ps step, because at its free
+2.0%, 3.4% and 3.4% at tt, ss and ff (loop bench, CI run at commit 30a22e9), with
+fitted bandwidths of 52.2 and 52.1 MHz at tt, 60.1 and 60.9 MHz at ss and 47.5 and
+47.8 MHz at ff (transistors, model). The model's settled offset lies 0.48, 0.60 and
+0.28 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
+most). With the fit through bands 0 and 15 alone the row read 5.5%, 3.4% and 3.1%
+(CI run at commit 7ef877b). The model's step run is held to a fixed 1 ps step, because at its free
 step one fb edge once came 10.5 ps late and moved the row at tt to 14.6% (CI run
 at commit 1b9a29b, `doc/failures.rst`, section 4). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
 commit 6c77647); the attempts are listed in `doc/failures.rst`, section 3.
