@@ -928,10 +928,11 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        and the bench rightly failed on the missing figure, so bandwidth_high
        had no value there.
      - The pump check starts every operating point with gmin stepping, as
-       the offset bench's pump runs do. The faulted check at ff then read
-       39.80 µA up and 39.80 µA down, and the unfaulted one the same figures
-       as in the CI run to seven digits (runs by hand); the fault's CI run is
-       still to be made.
+       the offset bench's pump runs do. Rerun by hand from a copy of the
+       faulted run's folder the check converged, and on the unfaulted ff
+       folder it gave the CI run's figures to seven digits. The copy's
+       netlist include was not traced, so whether it read the faulted pump
+       is not established; the fault's CI run is still to be made.
 
 10. Tuning bench
 ================
