@@ -987,5 +987,10 @@ the output buffer's duty at passive crossings (section 6.1), the tracking's
 departure from a straight line in the cold, the trim's range at the plan's lowest
 ring gain, a pinned ring that can assert lock briefly before search_fail, the
 feed-forward pass gates' cost in speed, the logic bench's cost and the CPU time of
-a CI run. The model still takes its ring period from bands 0 and 15 and its
-tracked pump current as a quadratic (M3 and M4 in ``doc/design_review.rst``).
+a CI run. Since that run the model measures the ring again at each lock band
+and takes its tracked pump current as the swept points (M3 and M4 in
+``doc/design_review.rst``), and the model rows read as in README section 4.5
+(CI run at commit 30a22e9, model). That run ended SIGNOFF FAIL on the offset
+bench's alignment at ff and on the pump check of the faulted model bench at ff
+(``doc/failures.rst``, section 9), so the figures of section 6 stay those of
+commit 7ef877b until a CI run passes.

@@ -689,4 +689,7 @@ listed with the change made and the run or test that now covers it.
        the doubler, PFD and second divider read from the slice in place of
        a run of their own.
      - pytest test_fit_runs_in_the_bench_folder_alone and the deck tests of
-       the offset and noise benches; CIRUN
+       the offset and noise benches. The clean-clone CI run at commit
+       30a22e9 took 2834 s and 300.7 CPU minutes, over the 40 and 200
+       minutes, and ended SIGNOFF FAIL (``doc/failures.rst``, section 9);
+       the CI test of this finding is still open

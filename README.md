@@ -59,7 +59,7 @@ at commit 30a22e9 (`signoff run signoff/tildar.toml`), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
 estimate as the last column says. The same table, with the stretch rows, the
 project's own rows and the runs outside CI, is in the datasheet,
-`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. The CI run ends CIVERDICT; the items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4).
+`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. That CI run ended SIGNOFF FAIL, with 70 of 72 spec items and 3 of 4 planted faults passed. The offset bench stopped at ff on its first alignment run, so the two static phase error rows had no value there and are given from the CI run at commit 7ef877b, and the faulted model bench of pump_reference_half stopped at ff on the pump check's operating point (`doc/failures.rst`, section 9). The pump check has since been given gmin stepping; the offset bench's alignment at ff is open. The other items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4).
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -83,8 +83,8 @@ project's own rows and the runs outside CI, is in the datasheet,
 | Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 0.60 ps | ss | loop | model and schematic |
 | Model's ring frequency at each cold start's end point against a transistor ring run there (model_ring_at_lock, the project's own) | 0.5% or less | 0.09% | tt | model | model and schematic |
 | Model's tracked pump currents at each end point against the transistor pump there (model_pump_at_lock, the project's own) | 1% or less | 0.51% | ss | model | model and schematic |
-| Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic |
-| Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic |
+| Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic (CI run at commit 7ef877b; 13.9 and 14.7 ps at tt and ss and no value at ff at 30a22e9) |
+| Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic (CI run at commit 7ef877b; 14.5 and 15.6 ps at tt and ss and no value at ff at 30a22e9) |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
@@ -514,8 +514,8 @@ the corner (2430 MHz and 14.7 ps at tt, 1510 MHz and 29.3 ps at ss, 3051 MHz and
 | ff | 15, 29, 0.243 | 3.86 | 0.0282 | 60.5° | 5, 31, 0.301 | 2.06 | 0.0327 | 67.7° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
-or more. The bench took MODELCPU s of CPU at tt, ss and ff with its own fit (same
-run). The small-signal charge gain at the end points is 0.87, 0.90 and 0.84 of the
+or more. The bench took 603, 613 and 624 s of CPU at tt, ss and ff with its own fit
+(same run). The small-signal charge gain at the end points is 0.87, 0.90 and 0.84 of the
 DC current at 625 MHz and 0.84, 0.90 and 0.78 at 312.5 MHz at tt, ss and ff (same
 run). Against the fit through bands 0 and 15 alone (CI run at commit 7ef877b) the
 trims at the end points moved by up to 3 codes, and the bandwidths by up to 0.0022
@@ -538,7 +538,16 @@ end point's band and vctrl, and the transistor pump at its trim and vctrl with
 tracking on, and prints the model's figures beside them (rows model_ring_at_lock,
 0.5% at most, and model_pump_at_lock, 1% at most). The figures are given below.
 
-LOCKTABLE
+The figures come from the CI run at commit 30a22e9 (model bench; the model against a transistor run of the corner's cells).
+
+| Corner | End | Band, trim, vctrl (V) | Ring (GHz), model and transistors | Up current (µA), model and transistors | Down current (µA), model and transistors |
+|---|---|---|---|---|---|
+| tt | 2.5 GHz | 10, 31, 0.320 | 2.4933, 2.4955 (-0.09%) | 39.180, 39.146 (+0.09%) | 39.265, 39.232 (+0.09%) |
+| tt | 5.0 GHz | 2, 27, 0.292 | 4.9951, 4.9957 (-0.01%) | 32.868, 32.902 (-0.10%) | 32.881, 32.922 (-0.13%) |
+| ss | 2.5 GHz | 6, 25, 0.329 | 2.4935, 2.4956 (-0.08%) | 34.686, 34.863 (-0.51%) | 34.934, 35.113 (-0.51%) |
+| ss | 5.0 GHz | 1, 31, 0.359 | 4.9948, 4.9928 (+0.04%) | 44.322, 44.356 (-0.08%) | 44.810, 44.834 (-0.05%) |
+| ff | 2.5 GHz | 15, 29, 0.243 | 2.4951, 2.4961 (-0.04%) | 33.824, 33.696 (+0.38%) | 33.708, 33.584 (+0.37%) |
+| ff | 5.0 GHz | 5, 31, 0.301 | 4.9946, 4.9923 (+0.05%) | 39.771, 39.796 (-0.06%) | 39.770, 39.795 (-0.06%) |
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
@@ -892,6 +901,42 @@ bench 960 s, the noise bench 846 s and the spec phase 16293 s in all. Both the w
 time and the CPU are over their limits (ci_cpu_time). The flow bench, which a CI
 run makes twice, has since been cut by padding the placed cells (section 4.11).
 
+The CI run at commit 30a22e9 made each fit cheaper (the slice at 13 errors and a
+2 ps step, the ring stepped through its presets in one run a band, the doubler
+and PFD read from the slice, the loop bench's ring measured again at its own band
+only and the logic bench's at none) and carried the padded flow. It took 2834 s of
+wall time and 300.7 minutes of CPU, and ended SIGNOFF FAIL on the offset bench at
+ff and on the faulted model bench at ff (`doc/failures.rst`, section 9), so its
+offset bench ran two corners only and its fault phase one faulted model corner
+less. The CPU of each bench, summed over its corners, from the bench CPU table
+that `.ci/run` printed:
+
+| Bench | Corners | CPU (s), commit 30a22e9 |
+|---|---|---|
+| loop | tt, ss, ff | 5125 (1691, 1855, 1578) |
+| offset | tt, ss (ff stopped) | 2273 (1213, 1060) |
+| model | tt, ss, ff | 1840 (603, 613, 624) |
+| flow | one run | 916 |
+| logic | tt | 864 |
+| ring | tt, ss, ff | 787 |
+| noise | ss | 758 |
+| drift | tt, ss, ff | 665 |
+| pfd | tt, ss, ff | 328 |
+| tuning | tt, ss, ff | 313 |
+| outbuf | tt, ss, ff | 160 |
+| doubler, divider, pump, bias, filter, vctrl_cap | tt, ss, ff | 364 |
+| Spec phase in all | | 14393 |
+
+Against the run at commit acf04fe the model bench's fit and the flow cost less
+(1840 against 1891 s, 916 against 1351 s), while the loop bench's closed runs,
+about 1100 to 1400 s a corner at 84,000 to 121,000 time points, and the offset
+bench's 31 seeds at two ends, about 1000 to 1500 s a corner, are unchanged and
+make up more than half of the spec phase. With the offset bench's third corner
+the run would come to about 325 CPU minutes (an estimate from the acf04fe run's
+ff corner), so the cheaper fits alone cannot bring a CI run under 200 minutes;
+the loop and offset benches' runs would have to be cut, which the settling that
+the loop bench needs at ss (244 ns of its 259 ns) does not leave room for.
+
 ### 4.11 Routed logic
 
 The control logic is placed and routed by the kit's stock OpenROAD flow
@@ -978,8 +1023,10 @@ the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
 speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
 runs by hand, schematic), and the pump's tracking departs from a straight line by
 4.8% at ff (1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model
-still takes its ring period from bands 0 and 15 and its tracked current as a
-quadratic (M3 and M4 of `doc/design_review.rst`). At the plan's lowest ring gain
+now measures the ring again at each lock band and takes its tracked current as
+the swept points (M3 and M4 of `doc/design_review.rst`, section 4.5). The last
+CI run, at commit 30a22e9, ended SIGNOFF FAIL on the offset bench's alignment at
+ff and on the pump check of the faulted model bench at ff (section 2). At the plan's lowest ring gain
 the trim rule would ask for a code above 63 (trim_span_low_gain), and the logic
 bench costs more CPU than the plan's 3 minutes (logic_bench_cost). The whole CI
 run costs more than its CPU budget (ci_cpu_time, section 4.10). A ring pinned at
