@@ -23,7 +23,6 @@
 .include cells.spice
 .include supply_drive.inc
 .include params.inc
-.include options.inc
 
 * ---------------------------------------------------------------- supplies
 vvdd_ana vdd_ana_pad 0 dc {vdd}
@@ -118,6 +117,8 @@ cw_vpre_hi vpre_hi 0 {4*cwire}
 * through edges that move a few fF, which misplaces them by a picosecond or
 * more, so it is set to 0.01 fC.
 .options method=trap chgtol=1e-17
+* the retries' options, after the deck's own so that they can change the method
+.include options.inc
 .tran 1p {stop} 0 10p
 .control
 set num_threads=1

@@ -917,10 +917,12 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        new one, whose only difference is that gain (runs by hand), so the
        alignment run at ff sits on the edge of the simulator's step control.
        A 5 ps step and a reltol of 5e-4 on the shunted retry did not help.
-     - Not mended yet: rows static_phase_error and static_phase_error_low had
-       no value at ff in that run, so it ended SIGNOFF FAIL. The retries of
-       a run that stops short need a form that does not depend on the last
-       digits of the stand-in's gain.
+     - Rows static_phase_error and static_phase_error_low had no value at ff
+       in that run, so it ended SIGNOFF FAIL. A run that still stops short
+       after its other retries is run once more with gear integration, which
+       took the same alignment run at ff to its end (by hand, a 5 ps or 8 ps
+       step did too); the trapezoidal rule stays the method of every run that
+       ends. The next CI run is the test of this change.
    * - Model bench pump check under a fault
      - In the same CI run the fault pump_reference_half was not caught: the
        faulted model bench at ff stopped because the pump check's first

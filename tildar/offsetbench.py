@@ -624,7 +624,7 @@ def runs_text(name, deck, tags):
     return generated("runs.inc", name, deck) + f"set runs = ( {' '.join(tags)} )\n"
 
 
-def batch_files(state, name, first, stop, runs, closed, shunt=False, stepping=True):
+def batch_files(state, name, first, stop, runs, closed, shunt=False, stepping=True, gear=False):
     """Generated files of offset_batch.sp for several runs, each its own delvtrand and lag.
 
     runs holds (tag, alter lines, lag in ps). In an open batch lag is the
@@ -655,6 +655,12 @@ def batch_files(state, name, first, stop, runs, closed, shunt=False, stepping=Tr
         # initial time point, node vdd_ana), and all three found it by gmin
         # stepping from the start.
         options.append(".options noopiter")
+    if gear:
+        # The nominal alignment run at ff stopped at 0.2 ns on 'timestep too
+        # small' at vdd_ana, with and without the shunt, after the ring
+        # stand-in's gain moved by 5 ppm; the same run passed with gear
+        # integration, so it is the last retry of a run that stops short.
+        options.append(".options method=gear")
 
     edges = reference_edges(first, stop + period, period=period)
     draws = [(tag, altered + ([f"alter vlag dc = {lag:.4f}"] if closed else []))
@@ -671,9 +677,11 @@ def batch_files(state, name, first, stop, runs, closed, shunt=False, stepping=Tr
     }
 
 
-def batch(state, folder, netlist, first, stop, runs, closed, shunt=False, stepping=True):
+def batch(state, folder, netlist, first, stop, runs, closed, shunt=False, stepping=True,
+          gear=False):
     """One batch of offset_batch.sp in its own folder; return its log and CPU."""
-    files = batch_files(state, Path(folder).name, first, stop, runs, closed, shunt, stepping)
+    files = batch_files(state, Path(folder).name, first, stop, runs, closed, shunt, stepping,
+                        gear)
     links = {"corner.spice": state["header"], "cells.spice": netlist,
              "supply_drive.inc": SUPPLY_DRIVE}
     return spice(folder, BATCH_DECK, files, links)
@@ -857,6 +865,11 @@ def align(state, folder, netlist):
             log, cpu = batch(state, where, netlist, first, ALIGN_RUN, [(tag, [], 0.0)],
                              closed=True, shunt=True)
             cost += cpu
+        if unfinished(log, [tag], ALIGN_RUN):
+            note(f"{tag}: no end with rshunt, run with gear integration")
+            log, cpu = batch(state, where, netlist, first, ALIGN_RUN, [(tag, [], 0.0)],
+                             closed=True, gear=True)
+            cost += cpu
         reached(log, [tag], ALIGN_RUN)
         _, ref2, fb = read_run(where / f"{tag}.txt", state["vdd"])
         phase = float(measure.phase_errors(ref2[:1], fb)[0])
@@ -887,11 +900,11 @@ def run_batches(state, folder, name, runs, closed):
     groups = [group for group in groups if group]
     failures, cost, missed, places = [], [], [], {}
 
-    def work(run_name, group, shunt=False, stepping=True):
+    def work(run_name, group, shunt=False, stepping=True, gear=False):
         where = Path(folder) / run_name
         try:
             log, cpu = batch(state, where, state["netlist_cells"], first, stop, group, closed,
-                             shunt, stepping)
+                             shunt, stepping, gear)
             cost.append(cpu)
             short = unfinished(log, [tag for tag, _, _ in group], stop)
             places.update({tag: where / f"{tag}.txt" for tag, _, _ in group if tag not in short})
@@ -924,10 +937,13 @@ def run_batches(state, folder, name, runs, closed):
             if again and not failures:
                 note(f"{run[0]}: no end with direct iteration, run with rshunt")
                 again = work(f"{name}_{run[0]}_shunt", [run], shunt=True, stepping=True)
+            if again and not failures:
+                note(f"{run[0]}: no end with rshunt, run with gear integration")
+                again = work(f"{name}_{run[0]}_gear", [run], gear=True)
             if failures or again:
                 raise BenchError("; ".join(failures) or f"run {run[0]} did not reach"
                                  f" {stop:.6e} s, in its batch, alone, with direct"
-                                 " iteration or with rshunt")
+                                 " iteration, with rshunt or with gear integration")
     return sum(cost), places
 
 
