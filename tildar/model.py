@@ -768,6 +768,12 @@ def read_ring(path, vdd, segments=None, periods=RING_PERIODS):
     return found
 
 
+def read_ring_job(folder, item, vdd):
+    """Each segment of a ring job's run, read with the job's own timeline."""
+    return read_ring(Path(folder) / item["name"] / "ring.txt", vdd, item["segments"],
+                     item["periods"])
+
+
 def read_slice_timing(path, vdd, errors):
     """Doubler, PFD and second-divider timing from a charge slice run: the
     doubler and the second divider on every cycle, the PFD on the lead's
@@ -1137,7 +1143,7 @@ def fit(state, parallel=PARALLEL, targets=LOCK_TARGETS, locks=()):
 
     rings = {}
     for band, item in zip(FIT_BANDS, jobs):
-        found = read_ring(folder / item["name"] / "ring.txt", vdd, item["segments"])
+        found = read_ring_job(folder, item, vdd)
         for name, run in zip(order, found):
             rings[(band, name)] = run
 
@@ -1180,8 +1186,7 @@ def fit(state, parallel=PARALLEL, targets=LOCK_TARGETS, locks=()):
     simulate(jobs, folder, cost, parallel)
     measured = []
     for lock, item in zip(lock_runs, lock_jobs):
-        found = read_ring(folder / item["name"] / "ring.txt", vdd, item["segments"],
-                          LOCK_PERIODS)
+        found = read_ring_job(folder, item, vdd)
         measured += [(band, volts, run["frequency"]) for (band, volts, _), run in zip(lock, found)]
     ring.update(band_table(params, measured))
     blocks = read_slice_timing(folder / "slice_charge_0" / "slice.txt", vdd, SLICE_GROUPS[0])

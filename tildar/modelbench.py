@@ -130,8 +130,7 @@ def lock_checks(state, params, ends, folder, cost):
     pumps = [model.pump_check_job(state, ends[name]["trim"], ends[name]["vctrl"],
                                   f"check_pump_{name}") for name in names]
     logs = model.simulate([ring] + pumps, folder, cost, PARALLEL)
-    found = model.read_ring(folder / "check_ring" / "ring.txt", state["vdd"], ring["segments"],
-                            model.LOCK_PERIODS)
+    found = model.read_ring_job(folder, ring, state["vdd"])
     rows = {}
     for name, run, (band, volts, _) in zip(names, found, points):
         up, dn = model.read_pump_check(logs[f"check_pump_{name}"], name)
