@@ -114,7 +114,12 @@ def test_input_spur_from_output_edges(locked):
 def test_step_lands_positive_and_decays(locked):
     result, traces = locked
     assert result["step_landed_ps"] == pytest.approx(30.0, abs=1.5)
-    assert abs(result["step_left_ps"]) < 1.0
+    # what is left is the decay at the last 8 ref2 rises of the step window
+    stop = TIMES["stop"] + 2e-9
+    nominal = np.arange(1, int(stop / bench.T_REF2)) * bench.T_REF2 + 0.4e-9
+    window = nominal[(nominal > TIMES["step_at"]) & (nominal < TIMES["stop"] - bench.T_REF2)]
+    left = bench.PHASE_STEP * np.exp(-(window[-8:] - TIMES["step_at"]) / 20e-9)
+    assert result["step_left_ps"] == pytest.approx(float(np.mean(left)) * 1e12, abs=0.2)
     step = traces["step"]
     # timed from the first stepped ref2 edge, then one ref2 period apart
     assert step[0, 1] == 0.0

@@ -219,7 +219,9 @@ def ring_deck(state, temp, vdd, band, vctrl, guess, step):
         "* Tildar ring drift run",
         f".include {state['header']}",
         f".include {state['netlist']}",
-        ".options method=trap",
+        # abstol 100 pA, as in benches/ring.sp: the fixed-step ring run takes
+        # half the Newton iterations of the default 1 pA
+        ".options method=trap abstol=1e-10",
         "vgnd vss 0 0",
         f"vsup vdd vss {vdd}",
         f"vsup_vco vdd_vco vss {vdd}",

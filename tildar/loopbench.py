@@ -41,9 +41,17 @@ PHASE_STEP     = 30e-12
 R_FILTER       = 5e3
 C1_FILTER      = 7.2e-12
 SETTLE_TAUS    = 5
-SPUR_CYCLES    = 64
+# The spurs, the phase error and the power are read over the same 32 input
+# cycles after settling, and the phase step is followed for 40. From the
+# closed runs of the CI run at commit 2b063a0, read again over the windows
+# that these counts give: the input spur moved by 0.3 dB at most (-38.8
+# against -38.5 dBc at ff), the loop still settled 21 to 31 ns before the
+# window (150, 232 and 94 ns after closing at tt, ss and ff), and the
+# fitted step bandwidth moved by 0.7% at most, the peak difference not at
+# all; against 64 and 64 cycles, the closed run is 89 ns shorter
+SPUR_CYCLES    = 32
 ERROR_CYCLES   = 32
-STEP_CYCLES    = 64
+STEP_CYCLES    = 40
 SETTLE_BAND    = 3e-12
 CLOSE_NOMINAL  = 5.0e-9
 CLOSE_LEAD     = 0.4e-9
@@ -444,7 +452,7 @@ def figures(state, data, times):
     ref2 = measure.crossings(t, data[REF2], half, "rise")
     fb = measure.crossings(t, data[FB], half, "rise")
 
-    # phase error over the last 32 reference cycles before the step
+    # phase error over the last ERROR_CYCLES input cycles before the step
     ref_error = ref2[(ref2 >= times["error_start"]) & (ref2 < times["step_at"])]
     errors = measure.phase_errors(ref_error, fb)
     offset = float(np.mean(errors))
@@ -460,7 +468,7 @@ def figures(state, data, times):
     landed = float(np.mean(response[:2]))
     left = float(np.mean(response[-8:]))
 
-    # spurs from the output's edges over the 64 input cycles
+    # spurs from the output's edges over the SPUR_CYCLES input cycles
     clk = measure.crossings(t, data[CLK], half, "rise")
     clk = clk[(clk >= times["spur_start"]) & (clk < times["step_at"])]
     spurs = measure.spur_dbc(clk, [F_IN, 2 * F_IN])

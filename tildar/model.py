@@ -210,6 +210,19 @@ def _prepare(run, item):
     link_files(run, item["links"], item["name"])
 
 
+def _reaped(process):
+    """True once the ngspice process has ended; its own CPU time (user and
+    system, from wait4) is left on it as process.cpu."""
+    if process.returncode is not None:
+        return True
+    pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+    if pid == 0:
+        return False
+    process.returncode = os.waitstatus_to_exitcode(status)
+    process.cpu = usage.ru_utime + usage.ru_stime
+    return True
+
+
 def simulate(jobs, folder, cost=None, parallel=PARALLEL):
     """Run jobs in folder/NAME, parallel at a time; return {name: log}."""
     folder = Path(folder)
@@ -231,12 +244,16 @@ def simulate(jobs, folder, cost=None, parallel=PARALLEL):
             # back the short ones queued behind it
             done = None
             while done is None:
-                done = next((entry for entry in running if entry[1].poll() is not None), None)
+                done = next((entry for entry in running if _reaped(entry[1])), None)
                 if done is None:
                     time.sleep(0.2)
             running.remove(done)
             item, process, log = done
             log.close()
+            cpu = getattr(process, "cpu", float("nan"))
+            note(f"{item['name']}: {cpu:.1f} s of CPU")
+            if cost is not None:
+                cost.setdefault("runs", {})[item["name"]] = cpu
             path = folder / item["name"] / "ngspice.log"
             logs[item["name"]] = _check_log(item["name"], path, process.returncode, item["stop"])
     finally:

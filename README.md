@@ -204,9 +204,9 @@ The loop then closes as cal_en falls and cp_en rises, with vctrl and C1 at the
 preset on the far side of the target from the band's middle count (section 4.4),
 and the reference placed so that ref2 leads fb by 30 ps at the first comparison.
 It settles for 5·R·C1 at the corner, counted in input cycles (113, 162 and 72 at
-tt, ss and ff), then runs 64 input cycles, over whose last 32 the phase
-error, spurs and power are taken, and last a 30 ps advance of the reference, whose
-response is saved for the model comparison. The reference has 49% duty and 20 ps
+tt, ss and ff), then runs 32 input cycles, over which the phase error, spurs
+and power are taken, and last a 30 ps advance of the reference, whose response
+over 40 input cycles is saved for the model comparison. The reference has 49% duty and 20 ps
 edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
