@@ -272,7 +272,7 @@ whole through a handshake, and STATUS.busy is set until it has arrived.
 The corners are typical (tt, 0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, R and C
 +20%) and fast (ff, 0.735 V, -40 °C, R and C -20%). Unless a row says otherwise,
 every figure comes from the sign-off run of ``.ci/run`` on a clean clone with an
-empty HOME at commit 7ef877b (``signoff run signoff/tildar.toml``), and is the worst
+empty HOME at commit c57602c (``signoff run signoff/tildar.toml``), and is the worst
 over the three corners. The source column says whether it comes from the
 schematic (xschem cells with junction areas and estimated wire loads), the model
 (the behavioural loop fitted at the corner) or an estimate. Only a run whose last
@@ -314,7 +314,7 @@ figure.
      - ring
    * - Lock time from reset, 2.5 GHz (lock_time_low)
      - 5 µs or less
-     - 4.12 µs
+     - 4.33 µs
      - ss
      - model
      - model
@@ -326,25 +326,25 @@ figure.
      - model
    * - Bandwidth over fref2, 2.5 GHz (bandwidth_low)
      - 1/40 to 1/20
-     - 0.0289 to 0.0425
+     - 0.0282 to 0.0419
      - ff, ss
      - model
      - model
    * - Bandwidth over fref2, 5.0 GHz (bandwidth_high)
      - 1/40 to 1/20
-     - 0.0342 to 0.0444
+     - 0.0327 to 0.0447
      - ff, ss
      - model
      - model
    * - Phase margin, 2.5 GHz (phase_margin_low)
      - 55° or more
-     - 60.8°
+     - 60.5°
      - ff
      - model
      - model
    * - Phase margin, 5.0 GHz (phase_margin_high)
      - 55° or more
-     - 58.5°
+     - 58.3°
      - ss
      - model
      - model
@@ -356,26 +356,26 @@ figure.
      - noise
    * - Lock on transistors, typical (lock_typical)
      - 25 ps or less
-     - 12.8 ps
+     - 13.8 ps
      - tt
      - schematic
      - loop
    * - Lock on transistors, every corner (lock_corners)
      - 25 ps or less
-     - 13.7 ps
-     - ss
+     - 13.8 ps
+     - tt
      - schematic
      - loop
    * - Spur at the input frequency (spur_input)
      - -35 dBc or less
-     - -38.5 dBc
+     - -38.8 dBc
      - ff
      - schematic
      - loop
    * - Spur at the doubled reference (spur_reference)
      - -35 dBc or less
-     - -59.9 dBc
-     - tt
+     - -60.3 dBc
+     - ff
      - schematic
      - loop
    * - Power at 5.0 GHz (power)
@@ -386,8 +386,8 @@ figure.
      - loop
    * - Model against transistors on a phase step (model_agreement)
      - 20% or less
-     - 5.5%
-     - tt
+     - 5.2%
+     - ss
      - model and schematic
      - loop
    * - Static phase error under mismatch, 5.0 GHz (static_phase_error)
@@ -422,13 +422,13 @@ figure.
      - flow
    * - Setup slack, slow and fast (logic_setup_slow, logic_setup_fast)
      - 0 ns or more
-     - 0.079 and 0.172 ns
+     - 0.078 and 0.172 ns
      - kit corners
      - routed logic
      - flow
    * - Hold slack, slow and fast (logic_hold_slow, logic_hold_fast)
      - 0 ns or more
-     - 0.055 and 0.020 ns
+     - 0.054 and 0.020 ns
      - kit corners
      - routed logic
      - flow
@@ -481,12 +481,12 @@ listed below (same run, schematic unless stated).
      - ss
    * - Least 5 ps charge slope over the mean, -30 to +30 ps (pump_charge_slope)
      - 0.7 or more
-     - 0.869
+     - 0.870
      - ff
    * - Model offset against the transistors (model_offset_agreement)
      - 5 ps or less
-     - 0.50 ps
-     - tt
+     - 1.73 ps
+     - ss
    * - Dead pump, lock rises (dead_loop_lock, model)
      - 0
      - 0
@@ -571,33 +571,36 @@ pole and delay fitted at the corner and the pump's small-signal charge gain.
      - Lock (µs)
      - fc/fref2, margin
    * - tt
-     - 10, 30, 0.320 V
+     - 10, 31, 0.320 V
      - 4.12
-     - 0.0359
+     - 0.0361
      - 66.8°
-     - 2, 30, 0.297 V
+     - 2, 27, 0.292 V
      - 2.06
-     - 0.0357, 66.6°
+     - 0.0346, 67.0°
    * - ss
-     - 6, 28, 0.336 V
-     - 4.12
-     - 0.0425
-     - 66.0°
-     - 1, 31, 0.371 V
+     - 6, 25, 0.329 V
+     - 4.33
+     - 0.0419
+     - 66.2°
+     - 1, 31, 0.359 V
      - 2.30
-     - 0.0444, 58.5°
+     - 0.0447, 58.3°
    * - ff
-     - 15, 28, 0.244 V
-     - 4.07
-     - 0.0289
-     - 60.8°
-     - 5, 32, 0.305 V
+     - 15, 29, 0.243 V
+     - 3.86
+     - 0.0282
+     - 60.5°
+     - 5, 31, 0.301 V
      - 2.06
-     - 0.0342, 67.5°
+     - 0.0327, 67.7°
 
 The transistor loop was run at 5.0 GHz in CI and at 2.5 GHz by hand (loop bench
 with TILDAR_F_IN_MHZ=312.5 at commits eb08d2a for tt and ff and 23f260d for ss,
-schematic). The figures are listed below.
+schematic). The figures are listed below. The 5.0 GHz figures read the spurs and
+the phase error over the 32 input cycles right after settling and the step over
+40, the 2.5 GHz runs by hand over the last 32 of 64 and over 64 (README, section
+4.1).
 
 .. list-table::
    :header-rows: 1
@@ -611,26 +614,26 @@ schematic). The figures are listed below.
      - fc transistors, 5.0 / 2.5 GHz (MHz)
      - Model agreement, 5.0 / 2.5 GHz
    * - tt
-     - 12.8 / 22.0
-     - -40.7 / -36.8
-     - -59.9 / -89.2
+     - 13.8 / 22.0
+     - -40.5 / -36.8
+     - -60.4 / -89.2
      - 0.645 / 0.607
      - 52.2 / 28.0
-     - 5.5% / 5.8%
+     - 3.2% / 5.8%
    * - ss
-     - 13.7 / 24.0
+     - 13.0 / 24.0
      - -43.8 / -39.2
-     - -76.4 / -66.0
+     - -72.8 / -66.0
      - 0.606 / 0.467
-     - 60.1 / 27.3
-     - 3.4% / 6.4%
+     - 60.5 / 27.3
+     - 5.2% / 6.4%
    * - ff
-     - 12.9 / 19.2
-     - -38.5 / -40.1
-     - -60.6 / -66.7
+     - 13.3 / 19.2
+     - -38.8 / -40.1
+     - -60.3 / -66.7
      - 0.813 / 0.667
-     - 47.5 / 17.3
-     - 3.1% / 17.3%
+     - 47.6 / 17.3
+     - 4.0% / 17.3%
 
 At 2.5 GHz the 49% duty input swings the phase error by about ±16 ps, and at ff
 the loop settles 44 mV above the tuning window's bottom, where the ring's gain is
@@ -751,7 +754,7 @@ tildar_ctrl is placed and routed by the kit's stock OpenROAD flow
 corners, and a 5% derate each way. The core is drawn at 40% utilisation and every
 cell is padded by one site on each side. The figures are listed below (flow bench,
 ``signoff sim signoff/tildar.toml flow`` at commit 0fdc7e4). The logic rows of
-section 6 come from the CI run at commit 7ef877b, made before the padding.
+section 6 come from the CI run at commit c57602c, with the padding.
 
 .. list-table::
    :header-rows: 1
@@ -979,18 +982,15 @@ following on the extracted netlist:
 11. Open items
 ==============
 
-Every row of the specification is met in the run of section 6, which ends SIGNOFF
-PASS. ``signoff run signoff/tildar.toml --release``, tried once at commit 7ef877b,
-ended SIGNOFF PASS with the same figures and 4 of 4 faults caught. The items still
-open are listed with their reasons in ``signoff/pending``: two ring budgets and
-the output buffer's duty at passive crossings (section 6.1), the tracking's
-departure from a straight line in the cold, the trim's range at the plan's lowest
-ring gain, a pinned ring that can assert lock briefly before search_fail, the
-feed-forward pass gates' cost in speed, the logic bench's cost and the CPU time of
-a CI run. Since that run the model measures the ring again at each lock band
-and takes its tracked pump current as the swept points (M3 and M4 in
-``doc/design_review.rst``), and the model rows read as in README section 4.5
-(CI run at commit 30a22e9, model). That run ended SIGNOFF FAIL on the offset
-bench's alignment at ff and on the pump check of the faulted model bench at ff
-(``doc/failures.rst``, section 9), so the figures of section 6 stay those of
-commit 7ef877b until a CI run passes.
+Every row of the specification is met in the run of section 6, which ended SIGNOFF
+PASS with 4 of 4 faults caught, in 2855 s of wall time and 277.8 minutes of CPU on
+8 cores. ``signoff run signoff/tildar.toml --release`` was tried once, at commit
+7ef877b, before the model measured the ring again at each lock band and took its
+tracked pump current as the swept points (M3 and M4 in ``doc/design_review.rst``),
+and ended SIGNOFF PASS with 4 of 4 faults caught; it has not been run since. The
+items still open are listed with their reasons in ``signoff/pending``: two ring
+budgets and the output buffer's duty at passive crossings (section 6.1), the
+tracking's departure from a straight line in the cold, the trim's range at the
+plan's lowest ring gain, a pinned ring that can assert lock briefly before
+search_fail, the feed-forward pass gates' cost in speed, the logic bench's cost
+and the wall time and CPU of a CI run, which are over their 40 and 200 minutes.

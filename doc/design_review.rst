@@ -690,6 +690,7 @@ listed with the change made and the run or test that now covers it.
        a run of their own.
      - pytest test_fit_runs_in_the_bench_folder_alone and the deck tests of
        the offset and noise benches. The clean-clone CI run at commit
-       30a22e9 took 2834 s and 300.7 CPU minutes, over the 40 and 200
-       minutes, and ended SIGNOFF FAIL (``doc/failures.rst``, section 9);
-       the CI test of this finding is still open
+       c57602c, with each bench's own fit, ended SIGNOFF PASS (72 of 72
+       spec items, 4 of 4 faults) in 2855 s and 277.8 CPU minutes, over
+       the 40 and 200 minutes (ci_cpu_time in ``signoff/pending``;
+       ``doc/failures.rst``, section 9)

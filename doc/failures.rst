@@ -922,7 +922,9 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        after its other retries is run once more with gear integration, which
        took the same alignment run at ff to its end (by hand, a 5 ps or 8 ps
        step did too); the trapezoidal rule stays the method of every run that
-       ends. The next CI run is the test of this change.
+       ends. In the CI run at commit c57602c the first alignment run at ff
+       stopped again, ran to its end with gear integration and aligned to
+       0.05 ps, and both rows had their values at ff.
    * - Model bench pump check under a fault
      - In the same CI run the fault pump_reference_half was not caught: the
        faulted model bench at ff stopped because the pump check's first
@@ -934,7 +936,39 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        faulted run's folder the check converged, and on the unfaulted ff
        folder it gave the CI run's figures to seven digits. The copy's
        netlist include was not traced, so whether it read the faulted pump
-       is not established; the fault's CI run is still to be made.
+       is not established. In the CI run at commit c57602c the fault was
+       caught (faults 4 of 4).
+   * - CI wall time and CPU at commit c57602c
+     - Third recorded attempt at ci_cpu_time. The model fit's ring run took
+       6.9 Newton iterations a time point and the noise bench's ring run
+       5.6, against 2.2 to 3.6 in the decks without the ring and in the
+       whole loop: at ngspice's default abstol of 1 pA the fixed-step ring
+       runs iterate on currents far below those that the ring carries
+       (runs by hand with rusage on decks of the CI run at commit 2b063a0).
+       At 100 pA they took 3.2 and 3.0, the ring bench's frequencies moved
+       by 25 ppm at most, the tuning pole by 0.65% at tt toward a run at
+       reltol 1e-4 and not at ss, the kick run's edges by 10 fs, and the
+       jitter estimate from 2.2595 to 2.2580 ps (signoff sim runs). The
+       loop bench read its spurs, phase error and power over the last 32
+       of 64 cycles after settling and followed the step for 64; read again
+       over one 32-cycle window and a 40-cycle step from the same waves, the
+       spurs moved by 0.4 dB at most, the step bandwidth by 0.7%, and the
+       loop still settled 21 to 31 ns before the window.
+     - Every deck that runs the ring on transistors sets abstol to 100 pA,
+       and the loop bench takes the shorter windows; each model run prints
+       its CPU. The CI run at commit c57602c ended SIGNOFF PASS in 2855 s
+       and 277.8 CPU minutes (300.7 at commit 30a22e9 without the offset
+       bench at ff), the spec phase's CPU 13545 s against 14393 s there,
+       about 16000 s with that corner added (estimate). At ss the shorter window reads the loop's offset
+       about 1 ps before it has settled, so model_offset_agreement at ss
+       read 1.73 against 0.60 ps (limit 5 ps). Not mended: ci_cpu_time
+       stays in signoff/pending. The loop and offset benches are 58% of the
+       spec phase, and what is left to cut there is what they measure (the
+       settling from the preset at ss, 30 seeds at each end). The offset
+       bench at ff took 412 to 521 s more than at tt and ss, with 20 seed
+       runs whose operating point failed in their batch and alone and
+       ended with direct iteration or a shunt; the flow, made twice, took
+       1042 s a run.
 
 10. Tuning bench
 ================

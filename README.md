@@ -55,11 +55,18 @@ decks in `model/` (the loop itself in `model/loop.sp`, the ring in
 The rows of the specification are given below, worst over the corners tt (0.70 V,
 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
 Every figure comes from the CI run of `.ci/run` on a clean clone with an empty HOME
-at commit 30a22e9 (`signoff run signoff/tildar.toml`), from the schematic (the
+at commit c57602c (`signoff run signoff/tildar.toml`), from the schematic (the
 xschem cells with junction areas and estimated wire loads), the model, or an
 estimate as the last column says. The same table, with the stretch rows, the
 project's own rows and the runs outside CI, is in the datasheet,
-`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. That CI run ended SIGNOFF FAIL, with 70 of 72 spec items and 3 of 4 planted faults passed. The offset bench stopped at ff on its first alignment run, so the two static phase error rows had no value there and are given from the CI run at commit 7ef877b, and the faulted model bench of pump_reference_half stopped at ff on the pump check's operating point (`doc/failures.rst`, section 9). The pump check has since been given gmin stepping; the offset bench's alignment at ff is open. The other items still open are the project's own, in `signoff/pending`. `signoff run signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4).
+`doc/datasheet.rst`, section 6. Only SIGNOFF PASS is signed off. That CI run ended
+SIGNOFF PASS, with 72 of 72 spec items and 4 of 4 planted faults passed and 754
+pytest cases passed, in 2855 s of wall time and 277.8 minutes of CPU on 8 cores,
+over the 40 and 200 minutes that a CI run may take (ci_cpu_time, section 4.10).
+The items still open are the project's own, in `signoff/pending`. `signoff run
+signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model
+was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4); it has not
+been run since.
 
 | Row | Limit | Worst | Corner | Bench | Source |
 |---|---|---|---|---|---|
@@ -68,10 +75,10 @@ project's own rows and the runs outside CI, is in the datasheet,
 | Band overlap (band_overlap) | 5% or more | 7.1% | ss | ring | schematic |
 | Ring start (ring_start) | 5 ns or less | 2.45 ns | ss | ring | schematic |
 | Band hold over temperature and supply (band_hold) | 0% or more | 4.6% | ff | drift | schematic |
-| Lock on transistors at typical (lock_typical) | 25 ps or less | 12.8 ps | tt | loop | schematic |
-| Lock on transistors at every corner (lock_corners) | 25 ps or less | 13.7 ps | ss | loop | schematic |
-| Input spur (spur_input) | -35 dBc or less | -38.5 dBc | ff | loop | schematic |
-| Reference spur (spur_reference) | -35 dBc or less | -59.9 dBc | tt | loop | schematic |
+| Lock on transistors at typical (lock_typical) | 25 ps or less | 13.8 ps | tt | loop | schematic |
+| Lock on transistors at every corner (lock_corners) | 25 ps or less | 13.8 ps | tt | loop | schematic |
+| Input spur (spur_input) | -35 dBc or less | -38.8 dBc | ff | loop | schematic |
+| Reference spur (spur_reference) | -35 dBc or less | -60.3 dBc | ff | loop | schematic |
 | Power at 5 GHz (power) | 12 mW or less | 0.645 mW | tt | loop | schematic |
 | Power, stretch (power_stretch) | 8 mW or less | 0.645 mW | tt | loop | schematic |
 | Lock time from reset (lock_time_low, lock_time_high) | 5 µs or less | 4.33 µs | ss, 2.5 GHz | model | model |
@@ -79,12 +86,12 @@ project's own rows and the runs outside CI, is in the datasheet,
 | Phase margin with the tuning pole (phase_margin_low, phase_margin_high) | 55° or more | 58.3° | ss, 5.0 GHz | model | model |
 | Random jitter (jitter) | 5 ps rms or less | 2.26 ps rms | ss | noise | estimate |
 | Random jitter, stretch (jitter_stretch) | 4 ps rms or less | 2.26 ps rms | ss | noise | estimate |
-| Model agreement (model_agreement) | 20% or less | 3.4% | ff | loop | model and schematic |
-| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 0.60 ps | ss | loop | model and schematic |
+| Model agreement (model_agreement) | 20% or less | 5.2% | ss | loop | model and schematic |
+| Model's settled offset against the loop's (model_offset_agreement, the project's own) | 5 ps or less | 1.73 ps | ss | loop | model and schematic |
 | Model's ring frequency at each cold start's end point against a transistor ring run there (model_ring_at_lock, the project's own) | 0.5% or less | 0.09% | tt | model | model and schematic |
 | Model's tracked pump currents at each end point against the transistor pump there (model_pump_at_lock, the project's own) | 1% or less | 0.51% | ss | model | model and schematic |
-| Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic (CI run at commit 7ef877b; 13.9 and 14.7 ps at tt and ss and no value at ff at 30a22e9) |
-| Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic (CI run at commit 7ef877b; 14.5 and 15.6 ps at tt and ss and no value at ff at 30a22e9) |
+| Static phase error under mismatch at 5.0 GHz (static_phase_error) | ±25 ps | 14.8 ps | ss | offset | schematic |
+| Static phase error under mismatch at 2.5 GHz (static_phase_error_low) | ±25 ps | 18.9 ps | ff | offset | schematic |
 | Logic bench failures (logic_bench) | 0 | 0 | tt | logic | RTL with the model |
 | Dead-pump run, lock rises (dead_loop_lock, the project's own) | 0 | 0 | ss | model | RTL with the model |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | tt | logic | RTL in Icarus |
@@ -97,7 +104,7 @@ same run. Their worst figures are given below (schematic, same CI run).
 
 | Block budget | Limit | Worst | Corner |
 |---|---|---|---|
-| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.18 to 1.37 /V | ss, ff |
+| Ring Kvco/fout in every band | 0.6 to 1.5 /V | 1.18 to 1.38 /V | ss, ff |
 | Ring supply pushing for a 5% step (drift bench) | 2.5% or less | 0.61% | ss |
 | Typical span | 1.65 GHz or lower to 7.7 GHz or higher | 1.60 to 8.23 GHz | tt |
 | Band overlap at typical | 10% or more | 17.7% | tt |
@@ -211,14 +218,22 @@ edges through 500 Ohm. Every run starts from a 200 ps supply ramp, because
 ngspice's operating point of the core does not converge at every corner.
 
 The table below gives each corner's run (loop bench, schematic, CI run at commit
-7ef877b). The step figure is the mean of the first two errors after the 30 ps
+c57602c). The step figure is the mean of the first two errors after the 30 ps
 advance, less the offset.
 
 | Corner | Band | D | Trim | Middle preset (V) | Error at closing | Phase error (ps) | Static offset (ps) | Settling to ±3 ps (ns) | Input spur (dBc) | Reference spur (dBc) | Power (mW) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 111 | 30 | 0.306 | +11.0% (high) | 12.8 | -3.9 | 153 | -40.7 | -59.9 | 0.645 | 27.6 |
-| ss | 1 | 114 | 29 | 0.293 | -16.6% (low) | 13.7 | -5.2 | 244 | -43.8 | -76.4 | 0.606 | 27.4 |
-| ff | 5 | 103 | 32 | 0.321 | +11.1% (high) | 12.9 | -3.3 | 96 | -38.5 | -60.6 | 0.813 | 27.4 |
+| tt | 2 | 111 | 30 | 0.306 | +11.0% (high) | 13.8 | -4.4 | 150 | -40.5 | -60.4 | 0.645 | 28.0 |
+| ss | 1 | 114 | 29 | 0.293 | -16.6% (low) | 13.0 | -4.1 | 232 | -43.8 | -72.8 | 0.606 | 26.9 |
+| ff | 5 | 103 | 32 | 0.321 | +11.1% (high) | 13.3 | -3.6 | 94 | -38.8 | -60.3 | 0.813 | 27.5 |
+
+The windows were made shorter at commit c57602c to cut the run's CPU (section
+4.10): the spurs, phase error and power were read before over the last 32 of 64
+input cycles after settling, and the step was followed for 64. At ss the loop's
+offset still moves by about 1 ps over the 32 cycles that the window no longer
+waits (-4.1 against -5.2 ps, CI run at commit 2b063a0), which shows in the
+model's offset against the loop's at ss, 1.73 ps against 0.60 ps before (limit 5
+ps); the loop still meets its 3 ps settling band 28 ns before the window there.
 
 The closed runs held 100,764, 121,028 and 83,868 time points at tt, ss and ff,
 and the whole bench took 962, 1058 and 868 s of CPU (same
@@ -503,9 +518,10 @@ The model bench (bench `model`) cold-starts the loop with the logic from reset a
 312.5 and 625 MHz, and reads bandwidth and phase margin from the open-loop gain in
 .ac at the operating point that each cold start reaches, with the PFD's half-period
 sampling delay and the fitted loop delay. Its results are listed below (model bench,
-CI run at commit 30a22e9). The open loop carries the tuning pole and delay fitted at
-the corner (2430 MHz and 14.7 ps at tt, 1510 MHz and 29.3 ps at ss, 3051 MHz and
-0 ps at ff) and the small-signal charge gain.
+CI run at commit c57602c). The open loop carries the tuning pole and delay fitted at
+the corner (2430 MHz and 14.7 ps at tt, 1471 MHz and 27.4 ps at ss, 3055 MHz and
+0 ps at ff; 1510 MHz and 29.3 ps at ss at commit 30a22e9, before the ring decks'
+abstol of 100 pA) and the small-signal charge gain.
 
 | Corner | 2.5 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin | 5.0 GHz: band, trim, vctrl (V) | Lock time (µs) | fc/fref2 | Phase margin |
 |---|---|---|---|---|---|---|---|---|
@@ -514,8 +530,8 @@ the corner (2430 MHz and 14.7 ps at tt, 1510 MHz and 29.3 ps at ss, 3051 MHz and
 | ff | 15, 29, 0.243 | 3.86 | 0.0282 | 60.5° | 5, 31, 0.301 | 2.06 | 0.0327 | 67.7° |
 
 The rows limit lock time to 5 µs, fc/fref2 to 0.025 to 0.05 and phase margin to 55°
-or more. The bench took 603, 613 and 624 s of CPU at tt, ss and ff with its own fit
-(same run). The small-signal charge gain at the end points is 0.87, 0.90 and 0.84 of the
+or more. The bench took 431, 442 and 449 s of CPU at tt, ss and ff with its own fit
+(same run), against 603, 613 and 624 s in the CI run at commit 30a22e9. The small-signal charge gain at the end points is 0.87, 0.90 and 0.84 of the
 DC current at 625 MHz and 0.84, 0.90 and 0.78 at 312.5 MHz at tt, ss and ff (same
 run). Against the fit through bands 0 and 15 alone (CI run at commit 7ef877b) the
 trims at the end points moved by up to 3 codes, and the bandwidths by up to 0.0022
@@ -538,24 +554,26 @@ end point's band and vctrl, and the transistor pump at its trim and vctrl with
 tracking on, and prints the model's figures beside them (rows model_ring_at_lock,
 0.5% at most, and model_pump_at_lock, 1% at most). The figures are given below.
 
-The figures come from the CI run at commit 30a22e9 (model bench; the model against a transistor run of the corner's cells).
+The figures come from the CI run at commit c57602c (model bench; the model against a transistor run of the corner's cells).
 
 | Corner | End | Band, trim, vctrl (V) | Ring (GHz), model and transistors | Up current (µA), model and transistors | Down current (µA), model and transistors |
 |---|---|---|---|---|---|
 | tt | 2.5 GHz | 10, 31, 0.320 | 2.4933, 2.4955 (-0.09%) | 39.180, 39.146 (+0.09%) | 39.265, 39.232 (+0.09%) |
-| tt | 5.0 GHz | 2, 27, 0.292 | 4.9951, 4.9957 (-0.01%) | 32.868, 32.902 (-0.10%) | 32.881, 32.922 (-0.13%) |
-| ss | 2.5 GHz | 6, 25, 0.329 | 2.4935, 2.4956 (-0.08%) | 34.686, 34.863 (-0.51%) | 34.934, 35.113 (-0.51%) |
-| ss | 5.0 GHz | 1, 31, 0.359 | 4.9948, 4.9928 (+0.04%) | 44.322, 44.356 (-0.08%) | 44.810, 44.834 (-0.05%) |
-| ff | 2.5 GHz | 15, 29, 0.243 | 2.4951, 2.4961 (-0.04%) | 33.824, 33.696 (+0.38%) | 33.708, 33.584 (+0.37%) |
-| ff | 5.0 GHz | 5, 31, 0.301 | 4.9946, 4.9923 (+0.05%) | 39.771, 39.796 (-0.06%) | 39.770, 39.795 (-0.06%) |
+| tt | 5.0 GHz | 2, 27, 0.292 | 4.9951, 4.9958 (-0.01%) | 32.868, 32.902 (-0.10%) | 32.881, 32.922 (-0.13%) |
+| ss | 2.5 GHz | 6, 25, 0.329 | 2.4935, 2.4956 (-0.08%) | 34.687, 34.863 (-0.51%) | 34.934, 35.113 (-0.51%) |
+| ss | 5.0 GHz | 1, 31, 0.359 | 4.9947, 4.9928 (+0.04%) | 44.322, 44.356 (-0.08%) | 44.810, 44.834 (-0.05%) |
+| ff | 2.5 GHz | 15, 29, 0.243 | 2.4952, 2.4962 (-0.04%) | 33.825, 33.697 (+0.38%) | 33.709, 33.585 (+0.37%) |
+| ff | 5.0 GHz | 5, 31, 0.301 | 4.9948, 4.9925 (+0.05%) | 39.774, 39.798 (-0.06%) | 39.773, 39.798 (-0.06%) |
 
 The loop bench runs the model on its own 30 ps reference step at its band, trim and
 settled vctrl and compares the two responses (row model_agreement), both timed from their first stepped ref2 edge. It read
-2.0%, 3.4% and 3.4% at tt, ss and ff (loop bench, CI run at commit 30a22e9), with
-fitted bandwidths of 52.2 and 52.1 MHz at tt, 60.1 and 60.9 MHz at ss and 47.5 and
-47.8 MHz at ff (transistors, model). The model's settled offset lies 0.48, 0.60 and
-0.28 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
-most). With the fit through bands 0 and 15 alone the row read 5.5%, 3.4% and 3.1%
+3.2%, 5.2% and 4.0% at tt, ss and ff (loop bench, CI run at commit c57602c), with
+fitted bandwidths of 52.2 and 52.2 MHz at tt, 60.5 and 60.9 MHz at ss and 47.6 and
+47.8 MHz at ff (transistors, model). The model's settled offset lies 0.02, 1.73 and
+0.51 ps from the transistors' static offset (row model_offset_agreement, 5 ps at
+most). At commit 30a22e9, with the transistor step followed for 64 input cycles
+from the end of a 64-cycle window, the rows read 2.0%, 3.4% and 3.4% and 0.48,
+0.60 and 0.28 ps (section 4.1). With the fit through bands 0 and 15 alone the row read 5.5%, 3.4% and 3.1%
 (CI run at commit 7ef877b). The model's step run is held to a fixed 1 ps step, because at its free
 step one fb edge once came 10.5 ps late and moved the row at tt to 14.6% (CI run
 at commit 1b9a29b, `doc/failures.rst`, section 4). With the former pump fit the row read 13.5%, 19.4% and 20.5% (CI run at
@@ -800,13 +818,13 @@ The bench runs both ends of the range, 625 MHz in for 5.0 GHz out and 312.5 MHz 
 for 2.5 GHz out, each at the band and trim that the search picks there, and prints
 each seed's dummy-to-vctrl offset, up-to-down current mismatch and pump gain at
 its lock point beside its error. The figures are listed below (offset bench,
-schematic, CI run at commit 7ef877b, and two runs by hand at ff with other seeds).
+schematic, CI run at commit c57602c, and two runs by hand at ff with other seeds).
 
 | Corner, seeds | 5.0 GHz: worst (seed), mean, sigma | 2.5 GHz: worst (seed), mean, sigma | Run |
 |---|---|---|---|
-| tt, 1 to 30 | 13.9 ps (19), -2.7, 6.0 ps | 14.5 ps (4), -2.7, 6.4 ps | CI, 844 s of CPU |
-| ss, 1 to 30 | 14.8 ps (4), -5.4, 4.6 ps | 15.6 ps (19), -5.4, 5.3 ps | CI, 704 s of CPU |
-| ff, 1 to 30 | 13.1 ps (6), -1.0, 6.7 ps | 18.9 ps (6), +0.1, 8.2 ps | CI, 929 s of CPU |
+| tt, 1 to 30 | 13.9 ps (19), -2.7, 6.0 ps | 14.5 ps (4), -2.7, 6.4 ps | CI, 1208 s of CPU |
+| ss, 1 to 30 | 14.8 ps (4), -5.4, 4.6 ps | 15.6 ps (19), -5.4, 5.3 ps | CI, 1099 s of CPU |
+| ff, 1 to 30 | 13.1 ps (6), -1.0, 6.7 ps | 18.9 ps (6), +0.1, 8.2 ps | CI, 1620 s of CPU |
 | ff, 31 to 90 | 20.1 ps (79), -1.6, 6.9 ps | 23.0 ps (47), -0.7, 8.1 ps | TILDAR_OFFSET_SEEDS=31-90, commit eb08d2a |
 | ff, 101 to 130 | 8.6 ps (127), -1.3, 4.7 ps | 11.5 ps (115), -0.1, 5.8 ps | TILDAR_OFFSET_SEEDS=101-130, commit 238d0e8 |
 
@@ -937,6 +955,50 @@ ff corner), so the cheaper fits alone cannot bring a CI run under 200 minutes;
 the loop and offset benches' runs would have to be cut, which the settling that
 the loop bench needs at ss (244 ns of its 259 ns) does not leave room for.
 
+The CI run at commit c57602c ended SIGNOFF PASS (72 of 72 spec items, 4 of 4
+faults, 754 pytest cases) in 2855 s of wall time and 277.8 minutes of CPU, the
+spec phase in 2178 s and the fault phase in 612 s. Two changes made it cheaper.
+Every deck that runs the ring on transistors (the model fit's ring and tuning
+runs, the ring, tuning and drift benches, and the noise bench's kick and ring
+runs) sets abstol to 100 pA: at ngspice's default of 1 pA the model fit's ring
+run and the noise bench's ring run took 6.9 and 5.6 Newton iterations a time
+point, at 100 pA 3.2 and 3.0, with the ring's frequencies moved by 25 ppm at most
+and the jitter estimate by 0.07% (`doc/failures.rst`, section 9); the decks
+without the ring (the slice of the loop, the PFD, doubler, divider and output
+buffer benches) and the whole loop took 2.2 to 3.6 already and gained nothing. The loop bench reads its spurs, phase error and power
+over one window of 32 input cycles after settling and follows the step for 40
+(section 4.1), which took its closed runs from 84,000 to 121,000 time points to
+61,000 to 98,000. The CPU of each bench, summed over its corners, from the bench
+CPU table that `.ci/run` printed:
+
+| Bench | Corners | CPU (s), commit c57602c |
+|---|---|---|
+| loop | tt, ss, ff | 3965 (1293, 1509, 1163) |
+| offset | tt, ss, ff | 3927 (1208, 1099, 1620) |
+| model | tt, ss, ff | 1321 (431, 442, 449) |
+| flow | one run | 1042 |
+| logic | tt | 799 |
+| noise | ss | 472 |
+| ring | tt, ss, ff | 432 |
+| pfd | tt, ss, ff | 363 |
+| drift | tt, ss, ff | 363 |
+| outbuf | tt, ss, ff | 235 |
+| tuning | tt, ss, ff | 222 |
+| doubler, divider, pump, bias, filter, vctrl_cap | tt, ss, ff | 405 |
+| Spec phase in all | | 13545 |
+
+The rest, 3121 s, went to the four planted faults (the model bench again at every
+corner, the flow again, the logic bench and the pump bench), the set-up, the
+netlists, the Verilator builds and pytest. The loop and offset benches are 58% of
+the spec phase. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
+and tt because 20 of its 124 seed runs (an open and a closed run for the
+nominal and each of 30 seeds at each end) found no operating point in their
+batch nor alone, and ended with direct iteration (16) or with a shunt on every
+node (4), and its first alignment run needed gear integration. The run is still over both limits
+(ci_cpu_time): what is left to cut lies in what the loop and offset benches
+measure, the settling from the preset at ss, 30 seeds at each end, and in the
+flow, which a CI run makes twice (detailed routing 650 s of its 1042 s).
+
 ### 4.11 Routed logic
 
 The control logic is placed and routed by the kit's stock OpenROAD flow
@@ -972,8 +1034,9 @@ from the final SDC fails the bench.
 
 The figures of the routed logic are listed below (flow bench, `signoff sim
 signoff/tildar.toml flow` at commit 0fdc7e4, 854 s of CPU and 362 s of wall time
-on 4 cores). The logic rows of section 2 still give the CI run at commit 7ef877b,
-which was made without the padding (4549 cells in a 1057 µm² core).
+on 4 cores). The logic rows of section 2 give the CI run at commit c57602c, with
+the padding (4575 cells in a 1187 µm² core, 1042 s of CPU and 842 s of wall
+time).
 
 | Figure | Value |
 |---|---|
@@ -1018,18 +1081,17 @@ nothing, since only M2 to M5 carry wires (runs by hand at commit 7418b44).
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. Every row of the specification is met in the CI
-run at commit 7ef877b. The ring misses two plan budgets at the passive crossings and
+run at commit c57602c, which ended SIGNOFF PASS. The ring misses two plan budgets at the passive crossings and
 the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
 speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
 runs by hand, schematic), and the pump's tracking departs from a straight line by
 4.8% at ff (1.4% at tt, pump bench, schematic, CI run at commit 43047aa). The model
 now measures the ring again at each lock band and takes its tracked current as
-the swept points (M3 and M4 of `doc/design_review.rst`, section 4.5). The last
-CI run, at commit 30a22e9, ended SIGNOFF FAIL on the offset bench's alignment at
-ff and on the pump check of the faulted model bench at ff (section 2). At the plan's lowest ring gain
+the swept points (M3 and M4 of `doc/design_review.rst`, section 4.5). At the plan's lowest ring gain
 the trim rule would ask for a code above 63 (trim_span_low_gain), and the logic
 bench costs more CPU than the plan's 3 minutes (logic_bench_cost). The whole CI
-run costs more than its CPU budget (ci_cpu_time, section 4.10). A ring pinned at
+run takes more than its 40 minutes of wall time and 200 of CPU (2855 s and 277.8
+minutes at commit c57602c; ci_cpu_time, section 4.10). A ring pinned at
 its window end just short of a target beyond the ss window can assert lock briefly
 before each of its three misses (reach_pinned_lock, section 4.4). The design review
 and its tests are in `doc/design_review.rst`, the design failures and every attempt
