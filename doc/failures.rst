@@ -944,7 +944,9 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        5.6, against 2.2 to 3.6 in the decks without the ring and in the
        whole loop: at ngspice's default abstol of 1 pA the fixed-step ring
        runs iterate on currents far below those that the ring carries
-       (runs by hand with rusage on decks of the CI run at commit 2b063a0).
+       (runs by hand with rusage on decks of the CI run at commit 2b063a0,
+       whose spec phase passed 72 of 72 items and which was stopped before
+       its fault phase ended).
        At 100 pA they took 3.2 and 3.0, the ring bench's frequencies moved
        by 25 ppm at most, the tuning pole by 0.65% at tt toward a run at
        reltol 1e-4 and not at ss, the kick run's edges by 10 fs, and the
