@@ -989,7 +989,11 @@ CPU table that `.ci/run` printed:
 
 The rest, 3121 s, went to the four planted faults (the model bench again at every
 corner, the flow again, the logic bench and the pump bench), the set-up, the
-netlists, the Verilator builds and pytest. The loop and offset benches are 58% of
+netlists, the Verilator builds and pytest. A second CI run, at commit 318656b,
+whose decks are the same text, ended SIGNOFF PASS with the same figures in 2836 s
+and 278.3 minutes; its benches took 14054 s (the loop bench 4487 s, the model
+bench 1504 s, the offset bench 3860 s), so a bench's CPU moves by up to about 14%
+between runs on the shared machine. The loop and offset benches are 58% of
 the spec phase. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
 and tt because 20 of its 124 seed runs (an open and a closed run for the
 nominal and each of 30 seeds at each end) found no operating point in their
