@@ -19,12 +19,10 @@
 * stages alternate at the start
 .ic v(xdut.p1)={vdd} v(xdut.p2)=0 v(xdut.p3)={vdd} v(xdut.p4)=0
 .ic v(xdut.n1)=0 v(xdut.n2)={vdd} v(xdut.n3)=0 v(xdut.n4)={vdd}
-* abstol 100 pA: at the default 1 pA the ring took 5.6 Newton iterations a
-* time point at reltol 1e-4, at 100 pA 3.0, for half the CPU; in the kick run
-* of the CI run at commit 2b063a0 at ss, rerun by hand, the ring's edges moved
-* by 10 fs at most and each period by 17 fs at most, against period shifts of
-* up to 1.5 ps where the kicks land, and the noise bench at ss then read
-* 2.2580 against 2.2595 ps of jitter (signoff sim after commit c9492a7)
+* abstol 100 pA, as in benches/ring.sp: at the default 1 pA this ring run
+* took 5.6 Newton iterations a time point at reltol 1e-4, at 100 pA 3.0, and
+* its last timed edge moved by 1 fs (ring_0 of the CI run at commit 2b063a0
+* at ss, rerun by hand)
 .options reltol=1e-4 abstol=1e-10
 
 * $& writes six significant digits into a command, which holds the level,

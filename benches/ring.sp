@@ -3,10 +3,11 @@
 * ring.sp: ring frequency per band, start time, duty and power
 * =============================================================================
 
-* abstol 100 pA: at the default 1 pA a fixed-step ring run took 6.7 Newton
-* iterations a time point, at 100 pA 3.2, with the ring's frequencies moved
-* by 25 ppm at most (ring bench at tt, runs by hand of the CI run at commit
-* 2b063a0); the currents that the ring and its loads carry are microamperes
+* abstol 100 pA: at the default 1 pA the model fit's fixed-step ring run took
+* 6.9 Newton iterations a time point, at 100 pA 3.2, and this deck 144 against
+* 250 s of CPU with the ring's frequencies moved by 25 ppm at most (tt, runs
+* by hand of the CI run at commit 2b063a0); the currents that the ring and its
+* loads carry are microamperes
 .options method=trap abstol=1e-10
 
 * =============================================================================

@@ -3,12 +3,9 @@ Tildar ring tuning path: frequency response to a 5 mV vctrl step at the 5 GHz ba
 * tuning.sp: pole of the ring's tuning path from a vctrl step
 * =============================================================================
 
-* abstol 100 pA: at the default 1 pA a fixed-step ring run took 6.7 Newton
-* iterations a time point, at 100 pA 3.2, with the ring's frequencies moved
-* by 25 ppm at most (ring bench at tt, runs by hand of the CI run at commit
-* 2b063a0); the currents that the ring and its loads carry are microamperes
-* (the tuning pole moved from 1690.6 to 1701.6 MHz at tt, toward 1706.0 MHz
-* at reltol 1e-4, and stayed at 998.2 MHz at ss)
+* abstol 100 pA, for the reason given in benches/ring.sp: the tuning pole
+* moved from 1690.6 to 1701.6 MHz at tt, toward 1706.0 MHz at reltol 1e-4,
+* and stayed at 998.2 MHz at ss (runs by hand of the CI run at commit 2b063a0)
 .options method=trap abstol=1e-10
 .csparam capscale = {cap_scale}
 

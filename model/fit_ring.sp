@@ -12,10 +12,9 @@
 .include cells.spice
 .include params.inc
 .include steps.inc
-* abstol 100 pA: at the default 1 pA a fixed-step ring run took 6.7 Newton
-* iterations a time point, at 100 pA 3.2, with the ring's frequencies moved
-* by 25 ppm at most (ring bench at tt, runs by hand of the CI run at commit
-* 2b063a0); the currents that the ring and its loads carry are microamperes
+* abstol 100 pA, as in benches/ring.sp, where the reason and its effect on
+* the ring's frequencies are given; this deck's band 0 run took 6.9 Newton
+* iterations a time point at 1 pA and 3.2 at 100 pA (run by hand)
 .options method=trap abstol=1e-10
 .param ring_enable = 0.42n
 

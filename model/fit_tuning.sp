@@ -9,12 +9,8 @@
 .include corner.spice
 .include cells.spice
 .include params.inc
-* abstol 100 pA: at the default 1 pA a fixed-step ring run took 6.7 Newton
-* iterations a time point, at 100 pA 3.2, with the ring's frequencies moved
-* by 25 ppm at most (ring bench at tt, runs by hand of the CI run at commit
-* 2b063a0); the currents that the ring and its loads carry are microamperes
-* (the tuning pole moved from 1690.6 to 1701.6 MHz at tt, toward 1706.0 MHz
-* at reltol 1e-4, and stayed at 998.2 MHz at ss)
+* abstol 100 pA, as in benches/ring.sp and benches/tuning.sp, where the
+* reason and its effect on the ring's frequency and tuning pole are given
 .options method=trap abstol=1e-10
 .param ring_enable = 0.42n
 .param tune_edge   = 15p

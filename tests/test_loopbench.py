@@ -36,6 +36,11 @@ def steady(lag):
     return lambda t: np.full_like(t, lag)
 
 
+def nominal_rises(stop):
+    """The ref2 rises of a synthesised run, before the duty error moves them."""
+    return np.arange(1, int(stop / bench.T_REF2)) * bench.T_REF2 + 0.4e-9
+
+
 def synthesise(error=steady(5e-12), duty_shift=2e-12, tone=lambda t: 0.1e-12 + 0 * t,
                currents=None, free_fb=None):
     """A closed run with fb edges at ref2 + error(t), ref2 alternating by duty_shift.
@@ -46,7 +51,7 @@ def synthesise(error=steady(5e-12), duty_shift=2e-12, tone=lambda t: 0.1e-12 + 0
     """
     stop = TIMES["stop"] + 2e-9
     t = np.arange(0.0, stop, STEP)
-    nominal = np.arange(1, int(stop / bench.T_REF2)) * bench.T_REF2 + 0.4e-9
+    nominal = nominal_rises(stop)
     shift = np.where(np.arange(nominal.size) % 2, duty_shift, -duty_shift)
     ref2 = nominal + shift
     if free_fb is None:
@@ -115,8 +120,7 @@ def test_step_lands_positive_and_decays(locked):
     result, traces = locked
     assert result["step_landed_ps"] == pytest.approx(30.0, abs=1.5)
     # what is left is the decay at the last 8 ref2 rises of the step window
-    stop = TIMES["stop"] + 2e-9
-    nominal = np.arange(1, int(stop / bench.T_REF2)) * bench.T_REF2 + 0.4e-9
+    nominal = nominal_rises(TIMES["stop"] + 2e-9)
     window = nominal[(nominal > TIMES["step_at"]) & (nominal < TIMES["stop"] - bench.T_REF2)]
     left = bench.PHASE_STEP * np.exp(-(window[-8:] - TIMES["step_at"]) / 20e-9)
     assert result["step_left_ps"] == pytest.approx(float(np.mean(left)) * 1e12, abs=0.2)
@@ -180,7 +184,7 @@ def test_power_of_all_supplies_over_the_error_window():
     def segmented(window_amps):
         def current(t):
             amps = np.full_like(t, -20e-3)
-            amps[(t >= TIMES["error_start"]) & (t < TIMES["step_at"])] = -window_amps
+            amps[(t >= TIMES["window_start"]) & (t < TIMES["step_at"])] = -window_amps
             return amps
         return current
 
@@ -192,7 +196,7 @@ def test_power_of_all_supplies_over_the_error_window():
 
 def test_spur_window_skips_settling_and_step():
     def outside(t):
-        return np.where((t < TIMES["spur_start"]) | (t > TIMES["step_at"]), 2e-12, 0.0)
+        return np.where((t < TIMES["window_start"]) | (t > TIMES["step_at"]), 2e-12, 0.0)
 
     result, _ = evaluate(synthesise(tone=outside))
     assert result["spur_input_dbc"] < -70

@@ -49,8 +49,7 @@ SETTLE_TAUS    = 5
 # window (150, 232 and 94 ns after closing at tt, ss and ff), and the
 # fitted step bandwidth moved by 0.7% at most, the peak difference not at
 # all; against 64 and 64 cycles, the closed run is 89 ns shorter
-SPUR_CYCLES    = 32
-ERROR_CYCLES   = 32
+WINDOW_CYCLES  = 32
 STEP_CYCLES    = 40
 SETTLE_BAND    = 3e-12
 CLOSE_NOMINAL  = 5.0e-9
@@ -405,13 +404,12 @@ def timeline(close, res_scale, cap_scale):
     """Times of the closed run, counted in input cycles from closing."""
     settle = SETTLE_TAUS * R_FILTER * res_scale * C1_FILTER * cap_scale
     settle_cycles = math.ceil(settle / T_IN)
-    spur_start = close + settle_cycles * T_IN
-    step_at = spur_start + SPUR_CYCLES * T_IN
+    window_start = close + settle_cycles * T_IN
+    step_at = window_start + WINDOW_CYCLES * T_IN
     return {
         "close": close,
         "settle_cycles": settle_cycles,
-        "spur_start": spur_start,
-        "error_start": step_at - ERROR_CYCLES * T_IN,
+        "window_start": window_start,
         "step_at": step_at,
         "stop": step_at + STEP_CYCLES * T_IN,
     }
@@ -437,7 +435,7 @@ def settling(edges, errors, times, offset):
     paired = errors[:2 * pairs].reshape(pairs, 2).mean(axis=1)
     ends = edges[1:2 * pairs:2]
     outside = np.abs(paired - offset) > SETTLE_BAND
-    if np.any(outside & (ends >= times["error_start"])):
+    if np.any(outside & (ends >= times["window_start"])):
         return math.inf
     if not np.any(outside):
         return 0.0
@@ -452,8 +450,8 @@ def figures(state, data, times):
     ref2 = measure.crossings(t, data[REF2], half, "rise")
     fb = measure.crossings(t, data[FB], half, "rise")
 
-    # phase error over the last ERROR_CYCLES input cycles before the step
-    ref_error = ref2[(ref2 >= times["error_start"]) & (ref2 < times["step_at"])]
+    # phase error over the WINDOW_CYCLES input cycles before the step
+    ref_error = ref2[(ref2 >= times["window_start"]) & (ref2 < times["step_at"])]
     errors = measure.phase_errors(ref_error, fb)
     offset = float(np.mean(errors))
 
@@ -468,18 +466,18 @@ def figures(state, data, times):
     landed = float(np.mean(response[:2]))
     left = float(np.mean(response[-8:]))
 
-    # spurs from the output's edges over the SPUR_CYCLES input cycles
+    # spurs from the output's edges over the same WINDOW_CYCLES input cycles
     clk = measure.crossings(t, data[CLK], half, "rise")
-    clk = clk[(clk >= times["spur_start"]) & (clk < times["step_at"])]
+    clk = clk[(clk >= times["window_start"]) & (clk < times["step_at"])]
     spurs = measure.spur_dbc(clk, [F_IN, 2 * F_IN])
 
     # power of every supply over the error cycles
     groups = {name: measure.mean_power_mw(t, data[f"i(v{name})"], state["vdd"],
-                                          times["error_start"], times["step_at"])
+                                          times["window_start"], times["step_at"])
               for name in SUPPLIES}
     power = sum(groups.values())
 
-    settled = (t >= times["error_start"]) & (t < times["step_at"])
+    settled = (t >= times["window_start"]) & (t < times["step_at"])
     result = {
         "vctrl_at_close_v":      float(np.interp(times["close"], t, data[VCTRL])),
         "vctrl_settled_v":       float(np.mean(data[VCTRL][settled])),

@@ -62,7 +62,7 @@ def main(argv=None):
     # closing transient
     ns = 1e9
     transient.plot((closing[:, 0] - times["close"]) * ns, closing[:, 1] * 1e12, lw=0.6)
-    transient.axvspan((times["error_start"] - times["close"]) * ns,
+    transient.axvspan((times["window_start"] - times["close"]) * ns,
                       (times["step_at"] - times["close"]) * ns, color="g", alpha=0.15)
     transient.set_ylim(-420, 420)
     transient.set_title("PFD phase error from closing")
@@ -70,7 +70,7 @@ def main(argv=None):
     transient.set_ylabel("fb - ref2 (ps)")
 
     # settled error over the error window
-    inside = (closing[:, 0] >= times["error_start"]) & (closing[:, 0] < times["step_at"])
+    inside = (closing[:, 0] >= times["window_start"]) & (closing[:, 0] < times["step_at"])
     settled.plot((closing[inside, 0] - times["close"]) * ns, closing[inside, 1] * 1e12,
                  ".-", ms=3, lw=0.6)
     for level in (-25, 25):

@@ -213,8 +213,6 @@ def _prepare(run, item):
 def _reaped(process):
     """True once the ngspice process has ended; its own CPU time (user and
     system, from wait4) is left on it as process.cpu."""
-    if process.returncode is not None:
-        return True
     pid, status, usage = os.wait4(process.pid, os.WNOHANG)
     if pid == 0:
         return False
@@ -250,10 +248,7 @@ def simulate(jobs, folder, cost=None, parallel=PARALLEL):
             running.remove(done)
             item, process, log = done
             log.close()
-            cpu = getattr(process, "cpu", float("nan"))
-            note(f"{item['name']}: {cpu:.1f} s of CPU")
-            if cost is not None:
-                cost.setdefault("runs", {})[item["name"]] = cpu
+            note(f"{item['name']}: {process.cpu:.1f} s of CPU")
             path = folder / item["name"] / "ngspice.log"
             logs[item["name"]] = _check_log(item["name"], path, process.returncode, item["stop"])
     finally:
