@@ -950,18 +950,21 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
        At 100 pA they took 3.2 and 3.0, the ring bench's frequencies moved
        by 25 ppm at most, the tuning pole by 0.65% at tt toward a run at
        reltol 1e-4 and not at ss, the kick run's edges by 10 fs, and the
-       jitter estimate from 2.2595 to 2.2580 ps (signoff sim runs). The
-       loop bench read its spurs, phase error and power over the last 32
-       of 64 cycles after settling and followed the step for 64; read again
-       over one 32-cycle window and a 40-cycle step from the same waves, the
-       spurs moved by 0.4 dB at most, the step bandwidth by 0.7%, and the
-       loop still settled 21 to 31 ns before the window.
+       jitter estimate from 2.2595 to 2.2580 ps (schematic, the jitter an
+       estimate; runs by hand and signoff sim runs). The loop bench read its
+       spurs, phase error and power over the last 32 of 64 cycles after
+       settling and followed the step for 64; read again over one 32-cycle
+       window and a 40-cycle step from the same schematic waves, the input
+       spur moved by 0.3 dB at most, the reference spur by 3.7 dB at ss
+       (-72.8 against -76.4 dBc, limit -35 dBc), the step bandwidth by 0.7%,
+       and the loop still settled 21 to 31 ns before the window.
      - Every deck that runs the ring on transistors sets abstol to 100 pA,
        and the loop bench takes the shorter windows; each model run prints
        its CPU. The CI run at commit c57602c ended SIGNOFF PASS in 2855 s
-       and 277.8 CPU minutes (at commit 318656b 2836 s and 278.3 minutes) (300.7 at commit 30a22e9 without the offset
-       bench at ff), the spec phase's CPU 13545 s against 14393 s there,
-       about 16000 s with that corner added (estimate). At ss the shorter window reads the loop's offset
+       and 277.8 CPU minutes, and the one at commit 318656b in 2836 s and
+       278.3 minutes, against 300.7 minutes at commit 30a22e9 without the
+       offset bench at ff; the spec phase's CPU was 13545 s against 14393 s
+       there, about 16000 s with that corner added (estimate). At ss the shorter window reads the loop's offset
        about 1 ps before it has settled, so model_offset_agreement at ss
        read 1.73 against 0.60 ps (limit 5 ps). Not mended: ci_cpu_time
        stays in signoff/pending. The loop and offset benches are 58% of the

@@ -45,7 +45,8 @@ SETTLE_TAUS    = 5
 # cycles after settling, and the phase step is followed for 40. From the
 # closed runs of the CI run at commit 2b063a0, read again over the windows
 # that these counts give: the input spur moved by 0.3 dB at most (-38.8
-# against -38.5 dBc at ff), the loop still settled 21 to 31 ns before the
+# against -38.5 dBc at ff), the reference spur by 3.7 dB at ss (-72.8
+# against -76.4 dBc), the loop still settled 21 to 31 ns before the
 # window (150, 232 and 94 ns after closing at tt, ss and ff), and the
 # fitted step bandwidth moved by 0.7% at most, the peak difference not at
 # all; against 64 and 64 cycles, the closed run is 89 ns shorter

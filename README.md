@@ -231,9 +231,11 @@ The windows were made shorter at commit c57602c to cut the run's CPU (section
 4.10): the spurs, phase error and power were read before over the last 32 of 64
 input cycles after settling, and the step was followed for 64. At ss the loop's
 offset still moves by about 1 ps over the 32 cycles that the window no longer
-waits (-4.1 against -5.2 ps, CI run at commit 2b063a0), which shows in the
-model's offset against the loop's at ss, 1.73 ps against 0.60 ps before (limit 5
-ps); the loop still meets its 3 ps settling band 28 ns before the window there.
+waits (-4.1 against -5.2 ps, schematic, the closed run of the CI run at commit
+2b063a0 read again over both windows), which shows in the model's offset against
+the loop's at ss, 1.73 ps against 0.60 ps before (limit 5 ps, CI runs at commits
+c57602c and 30a22e9); the loop still meets its 3 ps settling band 28 ns before
+the window there (CI run at commit c57602c).
 
 The closed runs held 100,764, 121,028 and 83,868 time points at tt, ss and ff,
 and the whole bench took 962, 1058 and 868 s of CPU (same
@@ -963,12 +965,13 @@ runs, the ring, tuning and drift benches, and the noise bench's kick and ring
 runs) sets abstol to 100 pA: at ngspice's default of 1 pA the model fit's ring
 run and the noise bench's ring run took 6.9 and 5.6 Newton iterations a time
 point, at 100 pA 3.2 and 3.0, with the ring's frequencies moved by 25 ppm at most
-and the jitter estimate by 0.07% (`doc/failures.rst`, section 9); the decks
+(ring bench at tt, schematic) and the jitter estimate by 0.07% (noise bench at ss,
+estimate; runs by hand and signoff sim runs, `doc/failures.rst`, section 9); the decks
 without the ring (the slice of the loop, the PFD, doubler, divider and output
 buffer benches) and the whole loop took 2.2 to 3.6 already and gained nothing. The loop bench reads its spurs, phase error and power
 over one window of 32 input cycles after settling and follows the step for 40
-(section 4.1), which took its closed runs from 84,000 to 121,000 time points to
-61,000 to 98,000. The CPU of each bench, summed over its corners, from the bench
+(section 4.1), which took its closed runs from 84,000 to 121,000 time points
+(CI run at commit 30a22e9) to 61,000 to 98,000 (CI run at commit c57602c). The CPU of each bench, summed over its corners, from the bench
 CPU table that `.ci/run` printed:
 
 | Bench | Corners | CPU (s), commit c57602c |
