@@ -961,8 +961,9 @@ review's prototype runs of the Icarus ring testbench, unless said otherwise.
      - Every deck that runs the ring on transistors sets abstol to 100 pA,
        and the loop bench takes the shorter windows; each model run prints
        its CPU. The CI run at commit c57602c ended SIGNOFF PASS in 2855 s
-       and 277.8 CPU minutes, and the one at commit 318656b in 2836 s and
-       278.3 minutes, against 300.7 minutes at commit 30a22e9 without the
+       and 277.8 CPU minutes, the ones at commits 318656b and 5ddc83e in
+       2836 s and 278.3 minutes and in 2621 s and 260.5 minutes, with the
+       same figures, against 300.7 minutes at commit 30a22e9 without the
        offset bench at ff; the spec phase's CPU was 13545 s against 14393 s
        there, about 16000 s with that corner added (estimate). At ss the shorter window reads the loop's offset
        about 1 ps before it has settled, so model_offset_agreement at ss

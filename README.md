@@ -995,8 +995,9 @@ corner, the flow again, the logic bench and the pump bench), the set-up, the
 netlists, the Verilator builds and pytest. A second CI run, at commit 318656b,
 whose decks are the same text, ended SIGNOFF PASS with the same figures in 2836 s
 and 278.3 minutes; its benches took 14054 s (the loop bench 4487 s, the model
-bench 1504 s, the offset bench 3860 s), so a bench's CPU moves by up to about 14%
-between runs on the shared machine. The loop and offset benches are 58% of
+bench 1504 s, the offset bench 3860 s), and a third, at commit 5ddc83e, with the
+same decks and figures, in 2621 s and 260.5 minutes (benches 12853 s), so a
+bench's CPU moves by up to about 14% between runs on the shared machine. The loop and offset benches are 58% of
 the spec phase. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
 and tt because 20 of its 124 seed runs (an open and a closed run for the
 nominal and each of 30 seeds at each end) found no operating point in their
@@ -1098,7 +1099,8 @@ the swept points (M3 and M4 of `doc/design_review.rst`, section 4.5). At the pla
 the trim rule would ask for a code above 63 (trim_span_low_gain), and the logic
 bench costs more CPU than the plan's 3 minutes (logic_bench_cost). The whole CI
 run takes more than its 40 minutes of wall time and 200 of CPU (2855 s and 277.8
-minutes at commit c57602c; ci_cpu_time, section 4.10). A ring pinned at
+minutes at commit c57602c, 2621 s and 260.5 minutes at commit 5ddc83e;
+ci_cpu_time, section 4.10). A ring pinned at
 its window end just short of a target beyond the ss window can assert lock briefly
 before each of its three misses (reach_pinned_lock, section 4.4). The design review
 and its tests are in `doc/design_review.rst`, the design failures and every attempt
