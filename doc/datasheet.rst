@@ -20,8 +20,9 @@ stock OpenROAD flow.
 - Output 2.5 to 5.0 GHz from a 312.5 to 625 MHz reference, multiply by 8
 - XOR reference doubler, so the PFD compares at 625 to 1250 MHz
 - Loop bandwidth 1/40 to 1/20 of the doubled reference at both ends of the
-  range and every corner, held by a per-band pump trim and by tracking within
-  the band
+  range and every corner, held by a per-band pump trim calibrated at the
+  temperature and supply where the part runs (section 5.1) and by tracking
+  within the band
 - Ring oscillator on a regulated head, so its frequency ignores the supply
 - Self-calibrating start from reset: bias start, ring start with retries, band
   search, gain count, trim, closing and lock within 5 µs
@@ -236,6 +237,19 @@ the preset on the far side of the target, and lock is asserted while the running
 difference between the fb count and four times the logic-cycle count stays
 within 2 counts over two windows of 32 logic cycles. A target beyond the reach
 of the ring raises search_fail and never asserts lock.
+
+The trim is held while lock holds, so the bandwidth and phase-margin rows hold
+at the temperature and supply of the last calibration. The pump's unit current
+comes from the constant-gm bias, whose current rises with temperature while the
+ring's gain moves much less, and neither the held trim nor tracking
+(section 5.2) follows that change. A part calibrated at one end of the
+temperature range and run at the other misses those rows: calibrated at -40 °C
+and run at 125 °C the bandwidth lies above fref2/20 (slow transistors at 2.5 and
+5.0 GHz, fast at 5.0 GHz) and the margin below 55° (slow, 5.0 GHz), and
+calibrated at 125 °C and run at -40 °C on fast transistors it lies below
+fref2/40 at 2.5 GHz. Write CONTROL.recal after such a change of temperature.
+The recalibration opens the loop and clears lock until the loop has closed and
+locked again.
 
 5.2 Tracking on and off
 -----------------------
@@ -921,12 +935,11 @@ columns from the same bench by hand with TILDAR_NOISE_F_IN_MHZ=312.5 at commit
 8f26ad8. In the 0.18 µm design tracking carried the whole range, and without it
 the bandwidth would have stayed at 6.25 MHz, half of the 12.5 MHz of Table II
 at the top end. Here the per-band trim
-carries the range, and tracking only holds the bandwidth across the tuning
-window of one band. At the calibrated point the two modes therefore differ by
-3 to 6% in bandwidth, about 1° in margin and 3% in jitter. Tracking matters
-when vctrl drifts within the band after calibration, with temperature or
-supply, where the architecture budgets fc/fref2 within ±10% with tracking on
-instead of following the ring's gain alone.
+carries the range, and tracking only holds the bandwidth as vctrl moves
+across the tuning window of one band, at the temperature and supply of
+calibration. At the calibrated point the two modes therefore differ by 3 to 6%
+in bandwidth, about 1° in margin and 3% in jitter. Tracking does not follow the
+bias current's change with temperature after calibration (section 5.1).
 
 10. Integration notes
 =====================

@@ -694,3 +694,21 @@ listed with the change made and the run or test that now covers it.
        spec items, 4 of 4 faults) in 2855 s and 277.8 CPU minutes, over
        the 40 and 200 minutes (ci_cpu_time in ``signoff/pending``;
        ``doc/failures.rst``, section 9)
+
+10. Review of the held trim
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Ref
+     - Finding
+     - Change
+     - Run or test
+   * - P6
+     - Calibrated at one temperature end and run at the other, the held trim
+       puts bandwidth or margin outside their rows.
+     - Documented, with CONTROL.recal after such a change (datasheet,
+       section 5.1).
+     - None; every bench calibrates and judges at one corner.

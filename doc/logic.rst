@@ -233,7 +233,11 @@ counts at the lowest gain of the plan (0.6 /V) with the least preset step of the
 corners (106 mV at ff). The trim code is round(C/D), clipped to 1..63, where C is
 the CONSTANT register (reset value 3294, worked in the package). A serial divider
 forms (C + D/2)/D, one quotient bit a cycle, and gives the package's trim_code
-for every D from 0 to 2047.
+for every D from 0 to 2047. The trim is held while lock holds, so the bandwidth
+and phase-margin rows hold only at the temperature and supply of the last
+calibration: a part calibrated at one end of the temperature range and run at
+the other misses them (the datasheet, section 5.1) until a write of
+CONTROL.recal calibrates it again.
 
 search_fail is raised when the target lies beyond the reach of the chosen band.
 The reach is judged by extrapolating the gain windows from their middle,
