@@ -1006,4 +1006,10 @@ budgets and the output buffer's duty at passive crossings (section 6.1), the
 tracking's departure from a straight line in the cold, the trim's range at the
 plan's lowest ring gain, a pinned ring that can assert lock briefly before
 search_fail, the feed-forward pass gates' cost in speed, the logic bench's cost
-and the wall time and CPU of a CI run, which are over their 40 and 200 minutes.
+and the CPU of a CI run, which is over its 200 minutes (the wall time has been
+over its 40 minutes too). The locked limits also carry seven rows of the reference
+duty-cycle corrector, which goes beyond the specification and is not built yet,
+so the CI run at commit 729a46b, with the figures of section 6, ended SIGNOFF OPEN
+on those seven rows alone (72 of 79 spec items, 4 of 4 faults, 2189 s of wall
+time and 219.3 minutes of CPU); the range sweep of the low end of the range and
+the loop bench's reader on repeated time stamps are open as well.

@@ -63,7 +63,12 @@ project's own rows and the runs outside CI, is in the datasheet,
 SIGNOFF PASS, with 72 of 72 spec items and 4 of 4 planted faults passed and 754
 pytest cases passed, in 2855 s of wall time and 277.8 minutes of CPU on 8 cores,
 over the 40 and 200 minutes that a CI run may take (ci_cpu_time, section 4.10).
-The items still open are the project's own, in `signoff/pending`. `signoff run
+The locked limits have since gained seven rows of the reference duty-cycle
+corrector, which goes beyond the specification and is not built yet. They stand
+in `signoff/pending` with the project's own open items, so the CI run at commit
+729a46b, whose benches and figures are those above, ended SIGNOFF OPEN with 72 of
+79 spec items passed (the seven open), 4 of 4 faults and 754 pytest cases passed,
+in 2189 s of wall time and 219.3 minutes of CPU. `signoff run
 signoff/tildar.toml --release` was tried once at commit 7ef877b, before the model
 was fitted at the lock band, and ended SIGNOFF PASS (faults 4 of 4); it has not
 been run since.
@@ -996,8 +1001,11 @@ netlists, the Verilator builds and pytest. A second CI run, at commit 318656b,
 whose decks are the same text, ended SIGNOFF PASS with the same figures in 2836 s
 and 278.3 minutes; its benches took 14054 s (the loop bench 4487 s, the model
 bench 1504 s, the offset bench 3860 s), and a third, at commit 5ddc83e, with the
-same decks and figures, in 2621 s and 260.5 minutes (benches 12853 s), so a
-bench's CPU moves by up to about 14% between runs on the shared machine. The loop and offset benches are 58% of
+same decks and figures, in 2621 s and 260.5 minutes (benches 12853 s). A fourth,
+at commit 729a46b, with the same decks and figures and the corrector's seven rows
+open, ended SIGNOFF OPEN in 2189 s and 219.3 minutes (benches 10754 s: the loop
+bench 3308 s, the offset bench 2864 s, the model bench 1210 s, the flow 830 s), so
+the CPU of the benches together moves by up to about 23% between runs on the shared machine. The loop and offset benches are 58% of
 the spec phase. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
 and tt because 20 of its 124 seed runs (an open and a closed run for the
 nominal and each of 30 seeds at each end) found no operating point in their
@@ -1089,7 +1097,14 @@ nothing, since only M2 to M5 carry wires (runs by hand at commit 7418b44).
 
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. Every row of the specification is met in the CI
-run at commit c57602c, which ended SIGNOFF PASS. The ring misses two plan budgets at the passive crossings and
+run at commit c57602c, which ended SIGNOFF PASS. The seven rows of the reference
+duty-cycle corrector that the locked limits now carry are open until the corrector
+(tildar_dcc) and its bench are built, so the CI run at commit 729a46b ended
+SIGNOFF OPEN on those seven alone; its input spur without the corrector reads
+-38.8 dBc at ff against the -45 dBc of spur_input_corrected (loop bench,
+schematic). The range sweep of the low end of the range and the loop bench's
+reader on repeated time stamps are open too (range_sweep, loop_repeated_stamps).
+The ring misses two plan budgets at the passive crossings and
 the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
 speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
 runs by hand, schematic), and the pump's tracking departs from a straight line by
@@ -1098,9 +1113,10 @@ now measures the ring again at each lock band and takes its tracked current as
 the swept points (M3 and M4 of `doc/design_review.rst`, section 4.5). At the plan's lowest ring gain
 the trim rule would ask for a code above 63 (trim_span_low_gain), and the logic
 bench costs more CPU than the plan's 3 minutes (logic_bench_cost). The whole CI
-run takes more than its 40 minutes of wall time and 200 of CPU (2855 s and 277.8
-minutes at commit c57602c, 2621 s and 260.5 minutes at commit 5ddc83e;
-ci_cpu_time, section 4.10). A ring pinned at
+run takes more than its 200 minutes of CPU, and has taken more than its 40 minutes
+of wall time (2855 s and 277.8 minutes at commit c57602c, 2621 s and 260.5 minutes
+at commit 5ddc83e, 2189 s and 219.3 minutes at commit 729a46b; ci_cpu_time,
+section 4.10). A ring pinned at
 its window end just short of a target beyond the ss window can assert lock briefly
 before each of its three misses (reach_pinned_lock, section 4.4). The design review
 and its tests are in `doc/design_review.rst`, the design failures and every attempt
