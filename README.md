@@ -1005,8 +1005,9 @@ same decks and figures, in 2621 s and 260.5 minutes (benches 12853 s). A fourth,
 at commit 729a46b, with the same decks and figures and the corrector's seven rows
 open, ended SIGNOFF OPEN in 2189 s and 219.3 minutes (benches 10754 s: the loop
 bench 3308 s, the offset bench 2864 s, the model bench 1210 s, the flow 830 s), so
-the CPU of the benches together moves by up to about 23% between runs on the shared machine. The loop and offset benches are 58% of
-the spec phase. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
+the CPU of the benches together moves by up to about 23% between runs on the
+shared machine. The loop and offset benches are 58% of the spec phase at commit
+c57602c and 57% at commit 729a46b. The offset bench at ff cost 1620 s against 1099 and 1208 s at ss
 and tt because 20 of its 124 seed runs (an open and a closed run for the
 nominal and each of 30 seeds at each end) found no operating point in their
 batch nor alone, and ended with direct iteration (16) or with a shunt on every
@@ -1098,13 +1099,13 @@ nothing, since only M2 to M5 carry wires (runs by hand at commit 7418b44).
 Every row, bench, cell and fault that is not met or not built is listed in
 `signoff/pending` with its reason. Every row of the specification is met in the CI
 run at commit c57602c, which ended SIGNOFF PASS. The seven rows of the reference
-duty-cycle corrector that the locked limits now carry are open until the corrector
-(tildar_dcc) and its bench are built, so the CI run at commit 729a46b ended
-SIGNOFF OPEN on those seven alone; its input spur without the corrector reads
--38.8 dBc at ff against the -45 dBc of spur_input_corrected (loop bench,
-schematic). The range sweep of the low end of the range and the loop bench's
-reader on repeated time stamps are open too (range_sweep, loop_repeated_stamps).
-The ring misses two plan budgets at the passive crossings and
+duty-cycle corrector that the locked limits now carry stay open until the corrector
+(tildar_dcc) and its bench are built (section 2); without the corrector the input
+spur reads -38.8 dBc at ff against the -45 dBc of spur_input_corrected (loop
+bench, schematic, CI run at commit 729a46b). The range sweep of the low end of the
+range and the loop bench's reader on repeated time stamps are open too
+(range_sweep, loop_repeated_stamps). The ring misses two plan budgets at the
+passive crossings and
 the output buffer one (section 4.3). The feed-forward pass gates cost 2.1% of
 speed instead of adding it (7.075 against 7.226 GHz, tt, band 1, vctrl 0.45 V,
 runs by hand, schematic), and the pump's tracking departs from a straight line by
